@@ -1,0 +1,56 @@
+# Shared helpers for the command benches (sourced, not run)
+
+root=$(pwd)
+meas="$root/build/bin/pllmeas"
+
+fail() {
+    echo "error: $*" >&2
+    exit 1
+}
+
+# run folder and ngspice start-up
+enter_run_folder() {
+    [ -n "$SIGNOFF_DIR" ] || fail "SIGNOFF_DIR is not set"
+    [ -f "$SIGNOFF_HEADER" ] || fail "no header at $SIGNOFF_HEADER"
+    [ -f "$SIGNOFF_NETLIST" ] || fail "no netlist at $SIGNOFF_NETLIST"
+    [ -x "$meas" ] || fail "$meas is not built (make tools)"
+    cd "$SIGNOFF_DIR" || fail "cannot enter $SIGNOFF_DIR"
+    osdi=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/osdi
+    {
+        echo "set num_threads=1"
+        echo "set ng_nomodcheck"
+        for model in psp103 psp103_nqs r3_cmc mosvar; do
+            echo "osdi $osdi/$model.osdi"
+        done
+    } > .spiceinit
+}
+
+# Runs deck $1.sp and fails on any simulator error.
+run_deck() {
+    ngspice -b "$1.sp" > "$1.log" 2>&1 || fail "ngspice failed on $1.sp (see $SIGNOFF_DIR/$1.log)"
+    if grep -qiE '^(error|.*fatal)|no such vector|simulation\(s\) aborted|timestep too small' "$1.log"; then
+        fail "ngspice reported an error in $1.sp (see $SIGNOFF_DIR/$1.log)"
+    fi
+}
+
+# Prints value NAME from a pllmeas answer held in a file.
+figure() {
+    value=$(sed -n "s/^$1 = //p" "$2" | head -n 1)
+    [ -n "$value" ] || fail "no $1 in $2"
+    echo "$value"
+}
+
+# Floating-point arithmetic through awk.
+calc() {
+    awk "BEGIN { printf \"%.9g\n\", $* }"
+}
+
+bits() {
+    code=$1
+    width=$2
+    index=0
+    while [ "$index" -lt "$width" ]; do
+        printf '%s ' $(( (code >> index) & 1 ))
+        index=$((index + 1))
+    done
+}

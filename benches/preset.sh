@@ -1,0 +1,77 @@
+# Band and vtune_i preset at the corner, from short runs of the oscillator loaded by its divider
+# (sourced after lib.sh; sets preset_band and preset_vi)
+
+# Prints the tank frequency at band $1, vtune_i $2, vtune_p $3.
+vco_point() {
+    name=vco_b$1_$(echo "$2" | tr '.' 'p')
+    set -- $(bits "$1" 3) "$2" "$3"
+    cat > "$name.sp" <<EOF
+* oscillator preset point
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+vdd vdd 0 {vdd}
+xbias ib_vco ib_qdiv ib_cmli ib_cmlq ib_cp vdd 0 bias
+xcoil tankp tankn 0 coil
+xvco tankp tankn vi vp band0 band1 band2 ib_vco vdd 0 vco
+xqdiv tankp tankn ip in qp qn ib_qdiv vdd 0 qdiv
+xcmli ip in ci0 ci180 ib_cmli vdd 0 cml2cmos
+xcmlq qp qn cq90 cq270 ib_cmlq vdd 0 cml2cmos
+xcpload ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u
+vband0 band0 0 {$1*vdd}
+vband1 band1 0 {$2*vdd}
+vband2 band2 0 {$3*vdd}
+vvi vi 0 $4
+vvp vp 0 $5
+.ic v(tankp)={vdd/2+0.1} v(tankn)={vdd/2-0.1}
+.options method=trap
+.tran 2.5p 8n
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata $name.txt v(tankp) v(tankn)
+.endc
+.end
+EOF
+    run_deck "$name"
+    "$meas" freq "$name.txt" "v(tankp):v(tankn)" --from 4e-9 > "$name.freq" || fail "no oscillation in $name"
+    figure freq_hz "$name.freq"
+}
+
+choose_preset() {
+    target=$(calc "32 * $SIGNOFF_FREF")
+
+    # band whose mid-range frequency lies nearest the target
+    preset_band=-1
+    best=1e30
+    for band in 0 1 2 3 4 5 6 7; do
+        f=$(vco_point "$band" 0.6 0.6)
+        distance=$(calc "($f > $target) ? $f - $target : $target - $f")
+        if [ "$(calc "$distance < $best")" = 1 ]; then
+            best=$distance
+            preset_band=$band
+        fi
+    done
+
+    # secant search on vtune_i inside that band
+    v0=0.5
+    f0=$(vco_point "$preset_band" $v0 0.6)
+    v1=0.7
+    f1=$(vco_point "$preset_band" $v1 0.6)
+    step=0
+    while [ $step -lt 6 ]; do
+        error=$(calc "($f1 - $target) / $target")
+        if [ "$(calc "$error < 1e-4 && $error > -1e-4")" = 1 ]; then
+            break
+        fi
+        v2=$(calc "$v1 + ($target - $f1) * ($v1 - $v0) / ($f1 - $f0)")
+        v2=$(calc "($v2 < 0.1) ? 0.1 : (($v2 > 1.1) ? 1.1 : $v2)")
+        v0=$v1
+        f0=$f1
+        v1=$(printf '%.5f' "$v2")
+        f1=$(vco_point "$preset_band" "$v1" 0.6)
+        step=$((step + 1))
+    done
+    preset_vi=$v1
+    preset_error_pct=$(calc "100 * ($f1 - $target) / $target")
+}

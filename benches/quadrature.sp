@@ -1,0 +1,57 @@
+qdiv quadrature spacing and duty at 7.2 GHz, each phase loaded by its buffer
+.param fin=7.2e9 famp=0.8 fbias=0.6
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vqdiv vdd vddq 0
+vcml vdd vddc 0
+xbias ib_vco ib_qdiv ib_cmli ib_cmlq ib_cp vdd 0 bias
+xdvco ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+xdcp ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+
+* tank-like clock, 0.8 V peak a side through 50 Ohm and pad capacitance
+vsrcp srcp 0 sin({fbias} {famp} {fin})
+vsrcn srcn 0 sin({fbias} {-famp} {fin})
+rsrcp srcp ckp 50
+rsrcn srcn ckn 50
+xpadp ckp 0 cap_cmim w=3.65u l=3.65u
+xpadn ckn 0 cap_cmim w=3.65u l=3.65u
+
+* divider and its converters
+xdiv ckp ckn ip in qp qn ib_qdiv vddq 0 qdiv
+xcmli ip in ck0 ck180 ib_cmli vddc 0 cml2cmos
+xcmlq qp qn ck90 ck270 ib_cmlq vddc 0 cml2cmos
+
+* phase buffers, samplers and the divider that phase 0 clocks
+xbuf0 ck0 ph0 tap0 vdd 0 phasebuf
+xbuf90 ck90 ph90 tap90 vdd 0 phasebuf
+xbuf180 ck180 ph180 tap180 vdd 0 phasebuf
+xbuf270 ck270 ph270 tap270 vdd 0 phasebuf
+xs0 ph0 0 cap_cmim w=8.16u l=8.16u
+xs90 ph90 0 cap_cmim w=8.16u l=8.16u
+xs180 ph180 0 cap_cmim w=8.16u l=8.16u
+xs270 ph270 0 cap_cmim w=8.16u l=8.16u
+xtspc tap0 tap90 tap180 tap270 fb vdd 0 tspc16
+
+* A noiseless deck holds the toggle loop at its balanced point, so one
+* valid state is set on the latch outputs to start it.
+.ic v(xdiv.mp)={vdd} v(xdiv.mn)={vdd-0.4} v(xdiv.sp)={vdd} v(xdiv.sn)={vdd-0.4}
+
+.options method=trap
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* 60 input cycles at 100 steps a cycle, the last 40 measured
+tran 1.389p 8.333n
+meas tran iq avg i(vqdiv) from=2.778n to=8.333n
+meas tran ic avg i(vcml) from=2.778n to=8.333n
+let iqdiv_ma = 1e3*iq
+let icml_ma = 0.5e3*ic
+print iqdiv_ma icml_ma
+wrdata quadrature.txt v(ip) v(in) v(qp) v(qn) v(ck0) v(ck180) v(ck90) v(ck270)
+.endc
+
+.end

@@ -1,0 +1,125 @@
+#include "clock.hpp"
+
+#include "failure.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+namespace pllmeas {
+
+namespace {
+
+void require_edges(const std::vector<double>& edges, std::size_t needed, const std::string& what)
+{
+    if (edges.size() < needed)
+        throw unmeasurable("too few edges: " + std::to_string(edges.size()) + " " + what + " in the window, " +
+                           std::to_string(needed) + " needed");
+}
+
+}  // namespace
+
+Frequency frequency(const std::vector<double>& rising, const std::string& name)
+{
+    require_edges(rising, 2, "rising edges of " + name);
+    Frequency result;
+    result.cycles = static_cast<long>(rising.size()) - 1;
+    result.period = (rising.back() - rising.front()) / static_cast<double>(result.cycles);
+    result.hz = 1.0 / result.period;
+    return result;
+}
+
+Results measure_frequency(const Trace& trace, double level)
+{
+    Frequency measured = frequency(crossings(trace, level, Edge::rising), trace.name);
+    return {{"freq_hz", measured.hz}, {"period_s", measured.period}, {"cycles", double(measured.cycles)}};
+}
+
+double duty_percent(const std::vector<double>& rising, const std::vector<double>& falling,
+                    const std::string& name)
+{
+    double high = 0.0;
+    double total = 0.0;
+    for (std::size_t i = 0; i + 1 < rising.size(); ++i) {
+        auto fall = std::upper_bound(falling.begin(), falling.end(), rising[i]);
+        if (fall == falling.end() || *fall >= rising[i + 1])
+            continue;
+        high += *fall - rising[i];
+        total += rising[i + 1] - rising[i];
+    }
+    if (!(total > 0.0))
+        throw unmeasurable("too few edges: no whole cycle of " + name + " in the window");
+    return 100.0 * high / total;
+}
+
+Results measure_quadrature(const Trace& in_phase, const Trace& quadrature)
+{
+    double i_level = default_level(in_phase);
+    double q_level = default_level(quadrature);
+    std::vector<double> i_rise = crossings(in_phase, i_level, Edge::rising);
+    std::vector<double> i_fall = crossings(in_phase, i_level, Edge::falling);
+    std::vector<double> q_rise = crossings(quadrature, q_level, Edge::rising);
+    std::vector<double> q_fall = crossings(quadrature, q_level, Edge::falling);
+
+    Frequency measured = frequency(i_rise, in_phase.name);
+    double quarter = measured.period / 4.0;
+
+    // quarter intervals
+    // Each step takes the first edge of the expected kind after the previous edge. A swapped pair
+    // then shows up as intervals near 3/4 of a period instead of passing as a clean quarter.
+    const std::vector<double>* order[4] = {&i_rise, &q_rise, &i_fall, &q_fall};
+    double now = i_rise.front();
+    long intervals = 0;
+    double worst = 0.0;
+    for (int step = 1;; ++step) {
+        const std::vector<double>& edges = *order[step % 4];
+        auto next = std::upper_bound(edges.begin(), edges.end(), now);
+        if (next == edges.end())
+            break;
+        worst = std::max(worst, std::fabs(*next - now - quarter));
+        now = *next;
+        ++intervals;
+    }
+    if (intervals < 4)
+        throw unmeasurable("too few edges: " + std::to_string(intervals) +
+                           " quarter intervals in the window, 4 needed");
+
+    double duty_i = duty_percent(i_rise, i_fall, in_phase.name);
+    double duty_q = duty_percent(q_rise, q_fall, quadrature.name);
+    return {{"period_ps", measured.period * 1e12},
+            {"spacing_error_ps", worst * 1e12},
+            {"duty_i_pct", duty_i},
+            {"duty_q_pct", duty_q},
+            {"duty_pct", duty_i},
+            {"duty_pct", duty_q}};
+}
+
+Results measure_pulse(const Trace& trace, double level)
+{
+    std::vector<double> rise = crossings(trace, level, Edge::rising);
+    std::vector<double> fall = crossings(trace, level, Edge::falling);
+
+    double width = 0.0;
+    long count = 0;
+    for (double start : rise) {
+        auto end = std::upper_bound(fall.begin(), fall.end(), start);
+        if (end == fall.end())
+            break;
+        width += *end - start;
+        ++count;
+    }
+    if (count == 0)
+        throw unmeasurable("too few edges: no whole pulse of " + trace.name + " in the window");
+    return {{"width_ps", width / double(count) * 1e12}, {"count", double(count)}};
+}
+
+Results measure_ratio(const Trace& input, const Trace& output)
+{
+    Frequency in = frequency(crossings(input, default_level(input), Edge::rising), input.name);
+    Frequency out = frequency(crossings(output, default_level(output), Edge::rising), output.name);
+    return {{"fin_hz", in.hz},
+            {"fout_hz", out.hz},
+            {"ratio", in.hz / out.hz},
+            {"swing_v", maximum(output) - minimum(output)}};
+}
+
+}  // namespace pllmeas

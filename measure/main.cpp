@@ -1,0 +1,272 @@
+#include "area.hpp"
+#include "bands.hpp"
+#include "clock.hpp"
+#include "failure.hpp"
+#include "lock.hpp"
+#include "spur.hpp"
+#include "text.hpp"
+#include "trace.hpp"
+#include "wrdata.hpp"
+
+#include <cstdio>
+#include <functional>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+using namespace pllmeas;
+
+namespace {
+
+const char* usage_text =
+    "usage: pllmeas COMMAND ARGS [OPTIONS]\n"
+    "  freq FILE SIG [--from T] [--to T] [--level V]\n"
+    "  edges FILE SIG [--falling] [--from T] [--to T] [--level V]\n"
+    "  quad FILE IPOS:INEG QPOS:QNEG [--from T] [--to T]\n"
+    "  lock FILE REF FB [--window-ps W] [--last N] [--from T] [--to T] [--level V]\n"
+    "  spur FILE VP VI --kvp HZ_PER_V --kvi HZ_PER_V --fref HZ [--from T] [--cycles N]\n"
+    "  pulse FILE SIG [--from T] [--to T] [--level V]\n"
+    "  mean FILE SIG [--from T] [--to T]\n"
+    "  integral FILE SIG [--from T] [--to T]\n"
+    "  ratio FILE IN OUT [--from T] [--to T]\n"
+    "  bands TABLE\n"
+    "  interp TABLE --band B --target HZ\n"
+    "  fmax TABLE\n"
+    "  area NETLIST [NETLIST ...] --top NAME [--lef FILE]\n"
+    "Figures are printed as 'name = value'. Exit 1 when a figure cannot be measured, 2 on bad input.\n";
+
+struct Command {
+    std::size_t positionals;
+    std::set<std::string> options;
+    std::set<std::string> flags;
+    std::set<std::string> required;
+    bool open_ended = false;
+};
+
+struct Arguments {
+    std::vector<std::string> positional;
+    std::map<std::string, std::string> options;
+    std::set<std::string> flags;
+
+    bool has(const std::string& name) const { return options.count(name) != 0; }
+    double number(const std::string& name, double fallback) const
+    {
+        auto found = options.find(name);
+        return found == options.end() ? fallback : parse_option_number("--" + name, found->second);
+    }
+    long count(const std::string& name, long fallback) const
+    {
+        auto found = options.find(name);
+        return found == options.end() ? fallback : parse_option_count("--" + name, found->second);
+    }
+};
+
+const std::map<std::string, Command>& commands()
+{
+    static const std::map<std::string, Command> table = {
+        {"freq", {2, {"from", "to", "level"}, {}, {}}},
+        {"edges", {2, {"from", "to", "level"}, {"falling"}, {}}},
+        {"quad", {3, {"from", "to"}, {}, {}}},
+        {"lock", {3, {"from", "to", "level", "window-ps", "last"}, {}, {}}},
+        {"spur", {3, {"from", "kvp", "kvi", "fref", "cycles"}, {}, {"kvp", "kvi", "fref"}}},
+        {"pulse", {2, {"from", "to", "level"}, {}, {}}},
+        {"mean", {2, {"from", "to"}, {}, {}}},
+        {"integral", {2, {"from", "to"}, {}, {}}},
+        {"ratio", {3, {"from", "to"}, {}, {}}},
+        {"bands", {1, {}, {}, {}}},
+        {"interp", {1, {"band", "target"}, {}, {"band", "target"}}},
+        {"fmax", {1, {}, {}, {}}},
+        {"area", {1, {"top", "lef"}, {}, {"top"}, true}},
+    };
+    return table;
+}
+
+Arguments parse_arguments(const std::string& name, const Command& command, int argc, char** argv)
+{
+    Arguments arguments;
+    for (int i = 2; i < argc; ++i) {
+        std::string token = argv[i];
+        if (token.rfind("--", 0) != 0) {
+            arguments.positional.push_back(token);
+            continue;
+        }
+
+        std::string option = token.substr(2);
+        std::string value;
+        bool has_value = false;
+        std::size_t equals = option.find('=');
+        if (equals != std::string::npos) {
+            value = option.substr(equals + 1);
+            option = option.substr(0, equals);
+            has_value = true;
+        }
+
+        if (command.flags.count(option)) {
+            if (has_value)
+                throw bad_input("--" + option + " takes no value");
+            arguments.flags.insert(option);
+            continue;
+        }
+        if (!command.options.count(option))
+            throw bad_input(name + ": unknown option " + token);
+        if (!has_value) {
+            if (i + 1 >= argc)
+                throw bad_input("--" + option + " needs a value");
+            value = argv[++i];
+        }
+        arguments.options[option] = value;
+    }
+
+    std::size_t given = arguments.positional.size();
+    if (given < command.positionals || (given > command.positionals && !command.open_ended))
+        throw bad_input(name + ": expected " + std::string(command.open_ended ? "at least " : "") +
+                        std::to_string(command.positionals) + " arguments, got " + std::to_string(given));
+    for (const auto& option : command.required)
+        if (!arguments.has(option))
+            throw bad_input(name + ": --" + option + " is required");
+    return arguments;
+}
+
+Window window_of(const Arguments& arguments)
+{
+    Window window;
+    window.from = arguments.number("from", window.from);
+    window.to = arguments.number("to", window.to);
+    return window;
+}
+
+Trace windowed_trace(const Waveform& waveform, const std::string& signal, const Arguments& arguments)
+{
+    return clip(select_trace(waveform, signal), window_of(arguments));
+}
+
+double level_of(const Trace& trace, const Arguments& arguments)
+{
+    return arguments.number("level", default_level(trace));
+}
+
+void print(const Results& results)
+{
+    for (const auto& result : results)
+        std::printf("%s = %s\n", result.first.c_str(), format_number(result.second).c_str());
+}
+
+Results run(const std::string& name, const Arguments& arguments)
+{
+    const auto& p = arguments.positional;
+
+    if (name == "bands")
+        return measure_bands(read_band_table(p[0]));
+    if (name == "interp") {
+        double band = arguments.number("band", 0.0);
+        if (band < 0.0 || band != static_cast<double>(static_cast<long>(band)))
+            throw bad_input("--band needs a band code, got '" + arguments.options.at("band") + "'");
+        double vtune = interpolate_vtune(read_band_table(p[0]), static_cast<long>(band),
+                                         arguments.number("target", 0.0));
+        return {{"vtune", vtune}};
+    }
+    if (name == "fmax")
+        return {{"fmax_ghz", highest_clean_frequency(read_fmax_table(p[0])) * 1e-9}};
+    if (name == "area") {
+        std::string lef = arguments.has("lef") ? arguments.options.at("lef") : "";
+        if (arguments.has("lef") && lef.empty())
+            throw bad_input("--lef needs a file name");
+        return measure_area(p, arguments.options.at("top"), lef);
+    }
+
+    Waveform waveform = read_wrdata(p[0]);
+
+    if (name == "freq") {
+        Trace trace = windowed_trace(waveform, p[1], arguments);
+        return measure_frequency(trace, level_of(trace, arguments));
+    }
+    if (name == "edges") {
+        Trace trace = windowed_trace(waveform, p[1], arguments);
+        Edge edge = arguments.flags.count("falling") ? Edge::falling : Edge::rising;
+        std::vector<double> edges = crossings(trace, level_of(trace, arguments), edge);
+        if (edges.empty())
+            throw unmeasurable("too few edges: no edge of " + trace.name + " in the window");
+        Results results;
+        for (double time : edges)
+            results.push_back({"edge", time});
+        return results;
+    }
+    if (name == "quad")
+        return measure_quadrature(windowed_trace(waveform, p[1], arguments),
+                                  windowed_trace(waveform, p[2], arguments));
+    if (name == "lock") {
+        Trace reference = windowed_trace(waveform, p[1], arguments);
+        Trace feedback = windowed_trace(waveform, p[2], arguments);
+        LockSettings settings;
+        settings.window_ps = arguments.number("window-ps", settings.window_ps);
+        settings.last = arguments.count("last", settings.last);
+        if (!(settings.window_ps > 0.0))
+            throw bad_input("--window-ps must be positive");
+        return measure_lock(crossings(reference, level_of(reference, arguments), Edge::rising),
+                            crossings(feedback, level_of(feedback, arguments), Edge::rising),
+                            reference.time.back(), settings);
+    }
+    if (name == "spur") {
+        SpurSettings settings;
+        settings.kvp = arguments.number("kvp", 0.0);
+        settings.kvi = arguments.number("kvi", 0.0);
+        settings.fref = arguments.number("fref", 0.0);
+        settings.from = arguments.number("from", settings.from);
+        settings.cycles = arguments.count("cycles", settings.cycles);
+        if (!(settings.fref > 0.0))
+            throw bad_input("--fref must be positive");
+        if (settings.kvp == 0.0 && settings.kvi == 0.0)
+            throw bad_input("--kvp and --kvi are both zero");
+        return measure_spur(select_trace(waveform, p[1]), select_trace(waveform, p[2]), settings);
+    }
+    if (name == "pulse") {
+        Trace trace = windowed_trace(waveform, p[1], arguments);
+        return measure_pulse(trace, level_of(trace, arguments));
+    }
+    if (name == "mean") {
+        Trace trace = windowed_trace(waveform, p[1], arguments);
+        return {{"mean", integral(trace) / (trace.time.back() - trace.time.front())}};
+    }
+    if (name == "integral")
+        return {{"integral", integral(windowed_trace(waveform, p[1], arguments))}};
+    if (name == "ratio")
+        return measure_ratio(windowed_trace(waveform, p[1], arguments), windowed_trace(waveform, p[2], arguments));
+
+    throw bad_input("unknown command " + name);
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc >= 2 && (std::string(argv[1]) == "--help" || std::string(argv[1]) == "help")) {
+        std::fputs(usage_text, stdout);
+        return exit_ok;
+    }
+    if (argc < 2) {
+        std::fputs(usage_text, stderr);
+        return exit_bad_input;
+    }
+
+    std::string name = argv[1];
+    auto command = commands().find(name);
+    if (command == commands().end()) {
+        std::fprintf(stderr, "pllmeas: unknown command '%s'\n%s", name.c_str(), usage_text);
+        return exit_bad_input;
+    }
+
+    // Figures are printed only once the whole measurement has succeeded, so a failed run leaves
+    // nothing on stdout that a post script could mistake for a result.
+    try {
+        Arguments arguments = parse_arguments(name, command->second, argc, argv);
+        print(run(name, arguments));
+    } catch (const Failure& failure) {
+        std::fprintf(stderr, "pllmeas %s: %s\n", name.c_str(), failure.what());
+        return failure.code();
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "pllmeas %s: %s\n", name.c_str(), error.what());
+        return exit_bad_input;
+    }
+    return exit_ok;
+}
