@@ -39,3 +39,12 @@ loop-behavioural: tools
 	cp benches/loop_behavioural.sp build/loop_behavioural/
 	cd build/loop_behavioural && ngspice -b loop_behavioural.sp > loop_behavioural.log 2>&1
 	$(BIN_DIR)/pllmeas lock build/loop_behavioural/loop_behavioural.txt "v(refo)" "v(fbo)" --window-ps 20 --last 20
+
+VCO_RUN := build/signoff/akaquadclock.sim.vco/spec/vco/tt
+LOOP_RUN := build/signoff/akaquadclock.sim.loop/spec/loop/tt
+
+plots: tools
+	gnuplot -e "table='$(VCO_RUN)/vco_table.txt'; output='doc/plots/vco_tuning.png'" scripts/plot_vco.gp
+	sh scripts/lock_errors.sh $(LOOP_RUN)/closed.txt build/lock_errors.txt
+	awk 'NR > 1 { print $$1, $$4, $$5 }' $(LOOP_RUN)/closed.txt > build/lock_tuning.txt
+	gnuplot -e "errors='build/lock_errors.txt'; tuning='build/lock_tuning.txt'; output='doc/plots/lock_transient.png'" scripts/plot_lock.gp

@@ -21,7 +21,7 @@ xdiv ckp ckn ip in qp qn ib_qdiv vddq 0 qdiv
 xcmli ip in ck0 ck180 ib_cmli vdd 0 cml2cmos
 xcmlq qp qn ck90 ck270 ib_cmlq vdd 0 cml2cmos
 
-* phase buffer inputs
+* phase buffers and samplers
 xbuf0 ck0 ph0 tap0 vdd 0 phasebuf
 xbuf90 ck90 ph90 tap90 vdd 0 phasebuf
 xbuf180 ck180 ph180 tap180 vdd 0 phasebuf
@@ -35,7 +35,9 @@ xs270 ph270 0 cap_cmim w=8.16u l=8.16u
 * valid state is set on the latch outputs to start it.
 .ic v(xdiv.mp)={vdd} v(xdiv.mn)={vdd-0.4} v(xdiv.sp)={vdd} v(xdiv.sn)={vdd-0.4}
 
-.options method=trap
+* The self-biased converters park the phase buffers at mid-rail, so the
+* operating point converges only with a light shunt on every node.
+.options method=trap rshunt=1e10
 
 .control
 set num_threads=1

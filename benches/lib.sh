@@ -42,7 +42,7 @@ figure() {
 
 # Floating-point arithmetic through awk.
 calc() {
-    awk "BEGIN { printf \"%.9g\n\", $* }"
+    awk "BEGIN { printf \"%.9g\n\", ($*) }"
 }
 
 bits() {

@@ -2,31 +2,9 @@
 # pfdcp: detector, pumps and loop filter in lock, with the oscillator gain at the same corner
 
 set -u
-
-root=$(pwd)
-meas="$root/build/bin/pllmeas"
-
-fail() {
-    echo "error: $*" >&2
-    exit 1
-}
-
-for name in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_FREF; do
-    eval "value=\${$name:-}"
-    [ -n "$value" ] || fail "$name is not set"
-done
-[ -f "$SIGNOFF_HEADER" ] || fail "no header at $SIGNOFF_HEADER"
-[ -f "$SIGNOFF_NETLIST" ] || fail "no netlist at $SIGNOFF_NETLIST"
-[ -x "$meas" ] || fail "$meas is not built (make tools)"
-cd "$SIGNOFF_DIR" || fail "cannot enter $SIGNOFF_DIR"
-
-osdi=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/osdi
-{
-    echo "set num_threads=1"
-    for model in psp103 psp103_nqs r3_cmc mosvar; do
-        echo "osdi $osdi/$model.osdi"
-    done
-} > .spiceinit
+. benches/lib.sh
+. benches/preset.sh
+enter_run_folder
 
 vdd=$SIGNOFF_VDD
 fref=$SIGNOFF_FREF
@@ -36,15 +14,8 @@ period=$(awk -v f="$fref" 'BEGIN { printf "%.6e", 1 / f }')
 preset=19
 start=1e-9
 
-run_deck() {
-    ngspice -b "$1.sp" > "$1.log" 2>&1 || fail "ngspice failed on $1.sp (see $SIGNOFF_DIR/$1.log)"
-    if grep -qiE '^ *error|simulation\(s\) aborted|timestep too small' "$1.log"; then
-        fail "ngspice reported an error in $1.sp (see $SIGNOFF_DIR/$1.log)"
-    fi
-}
-
 # pllmeas FIGURE COMMAND ARGS: prints the value of one figure
-figure() {
+pll_figure() {
     name=$1
     shift
     result=$("$meas" "$@") || fail "pllmeas $* failed"
@@ -58,9 +29,6 @@ value_of() {
         fail "no $1 in $2"
 }
 
-calc() {
-    awk "BEGIN { printf \"%.6g\", ($1) }"
-}
 
 # shared deck parts
 deck_head() {
@@ -285,20 +253,20 @@ window_to=$(calc "$start + $lock_cycles * $period - 0.5e-9")
 run_deck pfdcp_lock
 
 level=$(calc "$vdd / 2")
-up_width=$(figure width_ps pulse pfdcp_lock.txt 'v(up)' --from "$window_from" --to "$window_to" --level "$level") || exit 1
-dn_width=$(figure width_ps pulse pfdcp_lock.txt 'v(dn)' --from "$window_from" --to "$window_to" --level "$level") || exit 1
-flag=$(figure mean mean pfdcp_lock.txt 'v(lockwin)' --from "$window_from" --to "$window_to") || exit 1
+up_width=$(pll_figure width_ps pulse pfdcp_lock.txt 'v(up)' --from "$window_from" --to "$window_to" --level "$level") || exit 1
+dn_width=$(pll_figure width_ps pulse pfdcp_lock.txt 'v(dn)' --from "$window_from" --to "$window_to" --level "$level") || exit 1
+flag=$(pll_figure mean mean pfdcp_lock.txt 'v(lockwin)' --from "$window_from" --to "$window_to") || exit 1
 echo "up_width_ps = $up_width"
 echo "dn_width_ps = $dn_width"
 echo "lockwin = $(calc "$flag > $vdd / 2 ? 1 : 0")"
 
 # skew at the detector pins, fb after ref
-skew=$(figure final_error_ps lock pfdcp_lock.txt 'v(refo)' 'v(fb)' --last $measured --window-ps 100 --level "$level") || exit 1
+skew=$(pll_figure final_error_ps lock pfdcp_lock.txt 'v(refo)' 'v(fb)' --last $measured --window-ps 100 --level "$level") || exit 1
 # net charge per cycle into each held output, over whole cycles
 charge_from=$(calc "$start + ($lock_cycles - $measured - 0.5) * $period")
 charge_to=$(calc "$charge_from + $measured * $period")
-charge_p=$(figure integral integral pfdcp_lock.txt 'i(vholdp)' --from "$charge_from" --to "$charge_to") || exit 1
-charge_i=$(figure integral integral pfdcp_lock.txt 'i(vholdi)' --from "$charge_from" --to "$charge_to") || exit 1
+charge_p=$(pll_figure integral integral pfdcp_lock.txt 'i(vholdp)' --from "$charge_from" --to "$charge_to") || exit 1
+charge_i=$(pll_figure integral integral pfdcp_lock.txt 'i(vholdi)' --from "$charge_from" --to "$charge_to") || exit 1
 # The integral node sets the lock point: the loop settles where its net
 # charge is zero, so the offset is taken from the integral pump.
 zero_i_ps=$(calc "$skew - $charge_i / $measured / $ii * 1e12")
@@ -317,87 +285,19 @@ echo "static_phase_ps = $(calc "$zero_i_ps < 0 ? -($zero_i_ps) : $zero_i_ps")"
     deck_tran 5 pfdcp_offset.txt "v(refo) v(fb) v(lockwin)"
 } > pfdcp_offset.sp
 run_deck pfdcp_offset
-flag=$(figure mean mean pfdcp_offset.txt 'v(lockwin)' --from "$(calc "$start + 4 * $period")" --to "$(calc "$start + 5 * $period")") || exit 1
+flag=$(pll_figure mean mean pfdcp_offset.txt 'v(lockwin)' --from "$(calc "$start + 4 * $period")" --to "$(calc "$start + 5 * $period")") || exit 1
 echo "lockwin_offset = $(calc "$flag > $vdd / 2 ? 1 : 0")"
 
-# oscillator gain in the band nearest 32 fref
-target=$(calc "32 * $fref") || exit 1
-vco_deck() {
-    cat <<EOF
-pfdcp oscillator gain
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-vdd vdd 0 {vdd}
-xbias ib_vco ib_qdiv ib_cmli ib_cmlq ib_cp vdd 0 bias
-xdcmli ib_cmli ib_cmli 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-xdcmlq ib_cmlq ib_cmlq 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-xdcp ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-xcoil outp outn 0 coil
-xvco outp outn vtune_i vtune_p band0 band1 band2 ib_vco vdd 0 vco
-xqdiv outp outn ip in qp qn ib_qdiv vdd 0 qdiv
-.param band=3 vti=0.6 vtp=0.6
-vband0 band0 0 {vdd*(band-2*floor(band/2))}
-vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
-vband2 band2 0 {vdd*floor(band/4)}
-vvti vtune_i 0 {vti}
-vvtp vtune_p 0 {vtp}
-* Start the tank out of balance so it does not rest on its symmetric point.
-.ic v(outp)={0.5*vdd+0.05} v(outn)={0.5*vdd-0.05} v(xvco.gp)={0.858*vdd} v(xvco.gn)={0.858*vdd}
-.options method=trap
-.control
-set wr_singlescale
-set wr_vecnames
-$1
-.endc
-.end
-EOF
-}
-vco_run() {
-    echo "alterparam band = $1"
-    echo "alterparam vti = $2"
-    echo "alterparam vtp = $3"
-    echo "reset"
-    echo "tran 2.4p 9n 0 2.4p"
-    echo "wrdata $4 v(outp) v(outn)"
-}
-vco_settle=5.5e-9
-vco_frequency() {
-    figure freq_hz freq "$1" 'v(outp):v(outn)' --from $vco_settle
-}
-
-kv_source=0
-kvp=300e6
-kvi=600e6
-if grep -qi '^\.subckt vco ' "$SIGNOFF_NETLIST" && grep -qi '^\.subckt qdiv ' "$SIGNOFF_NETLIST"; then
-    runs=""
-    for band in 0 1 2 3 4 5 6 7; do
-        runs="$runs$(vco_run $band 0.6 0.6 pfdcp_vco_b$band.txt)
-"
-    done
-    vco_deck "$runs" > pfdcp_vco_bands.sp
-    run_deck pfdcp_vco_bands
-    best=""
-    for band in 0 1 2 3 4 5 6 7; do
-        f=$(vco_frequency pfdcp_vco_b$band.txt) || exit 1
-        echo "$band $f"
-    done > pfdcp_vco_bands.table
-    best=$(awk -v t="$target" '{ d = $2 - t; if (d < 0) d = -d; if (NR == 1 || d < m) { m = d; b = $1 } } END { print b }' pfdcp_vco_bands.table)
-    runs="$(vco_run "$best" 0.4 0.6 pfdcp_vco_i0.4.txt)
-$(vco_run "$best" 0.8 0.6 pfdcp_vco_i0.8.txt)
-$(vco_run "$best" 0.6 0.4 pfdcp_vco_p0.4.txt)
-$(vco_run "$best" 0.6 0.8 pfdcp_vco_p0.8.txt)"
-    vco_deck "$runs" > pfdcp_vco_gain.sp
-    run_deck pfdcp_vco_gain
-    fi_low=$(vco_frequency pfdcp_vco_i0.4.txt) || exit 1
-    fi_high=$(vco_frequency pfdcp_vco_i0.8.txt) || exit 1
-    fp_low=$(vco_frequency pfdcp_vco_p0.4.txt) || exit 1
-    fp_high=$(vco_frequency pfdcp_vco_p0.8.txt) || exit 1
-    kvi=$(calc "($fi_high - $fi_low) / 0.4")
-    kvp=$(calc "($fp_high - $fp_low) / 0.4")
-    kv_source=1
-    echo "kv_band = $best"
-fi
-echo "kv_source = $kv_source"
+# oscillator gain at the lock point of the band nearest 32 fref
+choose_preset
+fi_low=$(vco_point "$preset_band" "$(calc "$preset_vi - 0.1")" 0.6)
+fi_high=$(vco_point "$preset_band" "$(calc "$preset_vi + 0.1")" 0.6)
+fp_low=$(vco_point "$preset_band" "$preset_vi" 0.5)
+fp_high=$(vco_point "$preset_band" "$preset_vi" 0.7)
+kvi=$(calc "($fi_high - $fi_low) / 0.2")
+kvp=$(calc "($fp_high - $fp_low) / 0.2")
+echo "kv_band = $preset_band"
+echo "kv_vtune_i = $preset_vi"
 echo "kvp_mhz_per_v = $(calc "$kvp / 1e6")"
 echo "kvi_mhz_per_v = $(calc "$kvi / 1e6")"
 

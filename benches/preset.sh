@@ -3,7 +3,7 @@
 
 # Prints the tank frequency at band $1, vtune_i $2, vtune_p $3.
 vco_point() {
-    name=vco_b$1_$(echo "$2" | tr '.' 'p')
+    name=vco_b$1_$(echo "$2_$3" | tr '.' 'p')
     set -- $(bits "$1" 3) "$2" "$3"
     cat > "$name.sp" <<EOF
 * oscillator preset point
@@ -22,9 +22,10 @@ vband1 band1 0 {$2*vdd}
 vband2 band2 0 {$3*vdd}
 vvi vi 0 $4
 vvp vp 0 $5
-.ic v(tankp)={vdd/2+0.1} v(tankn)={vdd/2-0.1}
-.options method=trap
-.tran 2.5p 8n
+.ic v(tankp)={vdd/2+0.01} v(tankn)={vdd/2-0.01} v(xqdiv.mp)={vdd} v(xqdiv.mn)={vdd-0.4}
++ v(xqdiv.sp)={vdd} v(xqdiv.sn)={vdd-0.4}
+.options method=trap rshunt=1e10
+.tran 2.5p 24n 0 2.75p
 .control
 set wr_singlescale
 set wr_vecnames
@@ -34,7 +35,7 @@ wrdata $name.txt v(tankp) v(tankn)
 .end
 EOF
     run_deck "$name"
-    "$meas" freq "$name.txt" "v(tankp):v(tankn)" --from 4e-9 > "$name.freq" || fail "no oscillation in $name"
+    "$meas" freq "$name.txt" "v(tankp):v(tankn)" --from 14e-9 > "$name.freq" || fail "no oscillation in $name"
     figure freq_hz "$name.freq"
 }
 
@@ -61,7 +62,7 @@ choose_preset() {
     step=0
     while [ $step -lt 6 ]; do
         error=$(calc "($f1 - $target) / $target")
-        if [ "$(calc "$error < 1e-4 && $error > -1e-4")" = 1 ]; then
+        if [ "$(calc "$error < 1e-4 && $error > -1e-4")" = 1 ] || [ "$(calc "$f1 == $f0")" = 1 ]; then
             break
         fi
         v2=$(calc "$v1 + ($target - $f1) * ($v1 - $v0) / ($f1 - $f0)")

@@ -9,7 +9,7 @@ xbias ib_vco ib_qdiv ib_cmli ib_cmlq ib_cp vdd 0 bias
 xdvco ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 xdcp ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 
-* tank-like clock, 0.8 V peak a side through 50 Ohm and pad capacitance
+* large clock like the tank swing, 0.8 V peak a side through 50 Ohm and pad capacitance
 vsrcp srcp 0 sin({fbias} {famp} {fin})
 vsrcn srcn 0 sin({fbias} {-famp} {fin})
 rsrcp srcp ckp 50
@@ -37,17 +37,20 @@ xtspc tap0 tap90 tap180 tap270 fb vdd 0 tspc16
 * valid state is set on the latch outputs to start it.
 .ic v(xdiv.mp)={vdd} v(xdiv.mn)={vdd-0.4} v(xdiv.sp)={vdd} v(xdiv.sn)={vdd-0.4}
 
-.options method=trap
+* The self-biased converters park the buffers and the TSPC divider at mid-rail,
+* so the operating point converges only with a light shunt on every node.
+.options method=trap rshunt=1e10
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* 60 input cycles at 100 steps a cycle, the last 40 measured
-tran 1.389p 8.333n
-meas tran iq avg i(vqdiv) from=2.778n to=8.333n
-meas tran ic avg i(vcml) from=2.778n to=8.333n
+* 80 input cycles at 100 steps a cycle, the last 50 measured after the
+* converters have settled
+tran 1.389p 11.111n
+meas tran iq avg i(vqdiv) from=4.167n to=11.111n
+meas tran ic avg i(vcml) from=4.167n to=11.111n
 let iqdiv_ma = 1e3*iq
 let icml_ma = 0.5e3*ic
 print iqdiv_ma icml_ma

@@ -3,7 +3,7 @@
 set -e
 meas=build/bin/pllmeas
 file=${SIGNOFF_DIR:?}/quadrature.txt
-from=2.778e-9
+from=4.167e-9
 
 # divider amplifier outputs
 $meas quad "$file" "v(ip):v(in)" "v(qp):v(qn)" --from $from

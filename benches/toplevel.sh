@@ -45,8 +45,10 @@ vcalup cal_up 0 0
 vcaldn cal_dn 0 0
 vclear lockwin_clr 0 0
 
-.ic v(xpll.vtune_i)=$preset_vi v(xpll.tankp)={vdd/2+0.1} v(xpll.tankn)={vdd/2-0.1}
-.options method=trap
+* A noiseless run would leave the divider's latches balanced, so they start from one state.
+.ic v(xpll.vtune_i)=$preset_vi v(xpll.xqdiv.mp)={vdd} v(xpll.xqdiv.mn)={vdd-0.4}
++ v(xpll.xqdiv.sp)={vdd} v(xpll.xqdiv.sn)={vdd-0.4}
+.options method=trap rshunt=1e10
 .tran 2.5p $4 0 2.75p
 .control
 set wr_singlescale

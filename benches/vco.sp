@@ -28,9 +28,7 @@ vvtp vtune_p 0 {vtp}
 * start-up kick
 * The tank starts 20 mV out of balance, because a noiseless run would stay on the symmetric DC
 * point. The kick is small so that a weak start shows up as a low swing.
-* The varactor gates start 3% above their bias because the growing swing pulls their mean
-* down, and the bias network would take about 12 ns to restore it.
-.ic v(outp)={0.5*vdd+0.01} v(outn)={0.5*vdd-0.01} v(xvco.gp)={0.858*vdd} v(xvco.gn)={0.858*vdd}
+.ic v(outp)={0.5*vdd+0.01} v(outn)={0.5*vdd-0.01}
 
 .options method=trap
 
@@ -40,20 +38,22 @@ set wr_singlescale
 set wr_vecnames
 
 * run length in cycles
+* The AC-coupled gates in the vco settle with a time constant near 4 ns after start-up, so
+* each run is 160 cycles and the figures come from the last 40.
 let fast = 8.4e9
 let slow = 6.3e9
-let cycles = 80
+let cycles = 160
 let tstep = 1/(50*fast)
 let tstop = cycles/slow
+let tsave = 120/slow
 
 * tuning curves
 foreach b 0 1 2 3 4 5 6 7
-  let k = 0
-  foreach v 0.3 0.4 0.5 0.6 0.7 0.8 0.9
+  foreach v 0.3 0.45 0.6 0.75 0.9
     alterparam band = $b
     alterparam vti = $v
     reset
-    tran $&tstep $&tstop 0 $&tstep
+    tran $&tstep $&tstop $&tsave $&tstep
     wrdata vco_b{$b}_v{$v}.txt v(outp) v(outn) i(vddvco)
   end
 end
@@ -64,7 +64,7 @@ alterparam vti = 0.6
 foreach v 0.4 0.8
   alterparam vtp = $v
   reset
-  tran $&tstep $&tstop 0 $&tstep
+  tran $&tstep $&tstop $&tsave $&tstep
   wrdata vco_p{$v}.txt v(outp) v(outn) i(vddvco)
 end
 

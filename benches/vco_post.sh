@@ -6,8 +6,8 @@ meas=build/bin/pllmeas
 dir=${SIGNOFF_DIR:?}
 table=$dir/vco_table.txt
 
-# skip the first 40 cycles at the slowest band (6.3 GHz) of the 80 that the deck runs
-settle=$(awk 'BEGIN { printf "%.4g", 40 / 6.3e9 }')
+# skip the first 120 cycles at the slowest band (6.3 GHz) of the 160 that the deck runs
+settle=$(awk 'BEGIN { printf "%.4g", 120 / 6.3e9 }')
 
 frequency() {
   value=$($meas freq "$1" 'v(outp):v(outn)' --from $settle | awk '$1 == "freq_hz" { print $3 }')
@@ -30,7 +30,7 @@ swing() {
 # tuning table
 echo "# band vtune_i freq_hz" > "$table"
 for band in 0 1 2 3 4 5 6 7; do
-  for vtune in 0.3 0.4 0.5 0.6 0.7 0.8 0.9; do
+  for vtune in 0.3 0.45 0.6 0.75 0.9; do
     freq=$(frequency "$dir/vco_b${band}_v${vtune}.txt")
     echo "$band $vtune $freq" >> "$table"
   done

@@ -3,37 +3,40 @@
 
 * tail mirror
 xdiode ib ib vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ; unit of the 1:60 mirror
-xtail tail ib vss vss sg13_lv_nmos w=120u l=0.26u ng=60 ; 3 mA, short for headroom at ss
+xtail tail ib vss vss sg13_lv_nmos w=120u l=0.26u ng=60 ; 3 mA ceiling, short for headroom at ss
 xibcap ib vss cap_cmim w=25.8u l=25.8u ; 1 pF on the mirror gate
 
 * cross-coupled pairs
 * The NMOS gates are AC-coupled and biased at 0.65 of vdd. Tied straight to the drains, the
 * two pairs would share vdd at the DC point, and at ss and -40 C they carry too little current
 * to start.
-xmn1 outp ngn tail vss sg13_lv_nmos w=40u l=0.13u ng=20 ; 1.1 mA at the DC point at ss and -40 C
+xmn1 outp ngn tail vss sg13_lv_nmos w=40u l=0.13u ng=20 ; 0.85 mA at the DC point at ss and -40 C
 xmn2 outn ngp tail vss sg13_lv_nmos w=40u l=0.13u ng=20
 xmp1 outp outn vdd vdd sg13_lv_pmos w=80u l=0.13u ng=40 ; twice the NMOS, sets the tank common mode
 xmp2 outn outp vdd vdd sg13_lv_pmos w=80u l=0.13u ng=40
-xcnp outp ngp cap_cmim w=25.8u l=25.8u ; 1 pF, ten times the NMOS gate
-xcnn outn ngn cap_cmim w=25.8u l=25.8u
-xrnp ngp vbn vss rppd w=0.5u l=19.2u ; 10 kOhm
-xrnn ngn vbn vss rppd w=0.5u l=19.2u
+xcnp outp ngp cap_cmim w=21.6u l=21.6u ; 0.7 pF, seven times the NMOS gate
+xcnn outn ngn cap_cmim w=21.6u l=21.6u
+xrnp ngp vbn vss rppd w=0.5u l=2.9u ; 1.5 kOhm
+xrnn ngn vbn vss rppd w=0.5u l=2.9u
 
 * fixed tank capacitance
-xcfix outp outn cap_cmim w=3.56u l=3.56u ; 19 fF, centres bands 3 and 4 on 7.2 GHz with the divider load
+xcfix outp outn cap_cmim w=4.76u l=4.76u ; 34 fF, centres bands 3 and 4 on 7.2 GHz with the divider load
 
 * gate bias
 * The varactor gates are AC-coupled and held near 1.0 V, because at the 0.6 V tank common
 * mode the C-V step of the lv NMOS would sit below vtune = 0.3 V.
-xrtop vdd vbias vss rppd w=0.5u l=4.6u ; 2.4 kOhm
-xrmid vbias vbn vss rppd w=0.5u l=5u ; 2.6 kOhm
-xrbot vbn vss vss rppd w=0.5u l=18u ; 9.4 kOhm, 1.0 V and 0.78 V at 84 uA
+* The swing shifts the mean of every AC-coupled gate, and the bias network has to pull it
+* back. Low resistances keep that time constant near 4 ns, which costs about 15% of the tank
+* resistance and 0.4 mW in the divider.
+xrtop vdd vbias vss rppd w=0.5u l=1.15u ; 0.6 kOhm
+xrmid vbias vbn vss rppd w=0.5u l=1.25u ; 0.65 kOhm
+xrbot vbn vss vss rppd w=0.5u l=4.5u ; 2.35 kOhm, 1.0 V and 0.78 V at 0.33 mA
 xcbias vbias vss cap_cmim w=18.3u l=18.3u ; 0.5 pF
 xcbn vbn vss cap_cmim w=18.3u l=18.3u
 xccp outp gp cap_cmim w=31.6u l=31.6u ; 1.5 pF, three times the varactor Cmax
 xccn outn gn cap_cmim w=31.6u l=31.6u
-xrbp gp vbias vss rppd w=0.5u l=5.7u ; 3 kOhm, about 12 ns with the coupling caps
-xrbn gn vbias vss rppd w=0.5u l=5.7u
+xrbp gp vbias vss rppd w=0.5u l=2.9u ; 1.5 kOhm
+xrbn gn vbias vss rppd w=0.5u l=2.9u
 
 * main varactor
 * The RF model puts a fixed gate resistance on every instance, so each varactor is an

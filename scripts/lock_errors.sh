@@ -1,0 +1,10 @@
+#!/bin/sh
+# Pairs each reference edge with the nearest feedback edge: prints time and error in ps
+set -eu
+meas=build/bin/pllmeas
+"$meas" edges "$1" "v(xpll.refo)" | sed -n 's/^edge = //p' > "$2.ref"
+"$meas" edges "$1" "v(xpll.fb)" | sed -n 's/^edge = //p' > "$2.fb"
+awk 'NR == FNR { fb[n++] = $1; next }
+     { best = 1e9; for (k = 0; k < n; k++) { d = fb[k] - $1; if (d * d < best * best) best = d }
+       printf "%.6e %.3f\n", $1, best * 1e12 }' "$2.fb" "$2.ref" > "$2"
+rm -f "$2.ref" "$2.fb"

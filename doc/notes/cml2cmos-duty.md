@@ -2,16 +2,14 @@
 
 ## What was seen
 
-The first cut, with a 1 um / 2 um first inverter after each mirror stage, gave outputs that stopped at 0.6 V and never crossed mid-rail at 3.6 GHz in a raw run at tt. With a 4 um PMOS the outputs went rail to rail but ck0 was high for 55.7 % of the period, and a 6 um PMOS gave 42.9 %.
+The first converter was a pair of NMOS differential stages with PMOS mirror loads, each followed by two inverters. In raw runs at tt its outputs first stopped at 0.6 V, and with a stronger first inverter they went rail to rail but ck0 was high for 55.7 % of the period (42.9 % with a 6 um PMOS). A weak cross-coupled pair brought tt to 50.9 %, but the quadrature testbench then gave 40.1 % single-ended duty at ss, and the mismatch run at tt spread it from 41 to 66 % with a CMOS spacing error up to 28 ps.
 
 ## Cause
 
-The mirror node swings from about 0.3 V to 1.16 V, centred near 0.73 V, while a 1 um / 2 um inverter trips at 0.62 V. The duty cycle moves by about 6 % for each micron of PMOS width, so it is steep in the trip point.
+The mirror node swings from about 0.3 V to 1.16 V, and the inverter that follows it trips wherever its own PMOS-to-NMOS strength puts it. Any shift of the node's centre (corner, mirror mismatch, input pair mismatch at l = 0.13 um) becomes a duty error, because the node slews slowly on a 0.2 mA stage.
 
 ## Fix
 
-The first inverter PMOS is 4.4 um, and a weak cross-coupled inverter pair (0.5 um / 1 um) joins the two first-inverter outputs. It pulls each crossing towards the differential crossing. At tt the raw run gave 50.9 % on ck0 and 49.1 % on ck180 with a delay of 165 ps.
+The converter is now AC coupled. Each input drives a 216 fF cap_cmim into a 4 um / 8 um inverter that a 10 kOhm rppd holds at its own trip point, and a second inverter drives the phase buffer. The crossing follows the mean of the CML input, so DC offsets of the divider amplifier are removed as well. In the quadrature testbench the single-ended duty is 49.2 % at tt and the mismatch run at tt gives 47.7 to 50.3 % and a CMOS spacing error of 1.1 to 3.7 ps. The converter draws about 0.38 mA, and the bias current only ends in its diode.
 
-## Open
-
-The mismatch run of the quadrature testbench at tt spreads the single-ended CMOS duty from 41 to 62 % and the CMOS spacing error up to 22 ps. The specification's rows hold at the divider outputs, but the phase buffers see this. A converter with more gain before the inverters, or duty correction, is needed.
+Note that the coupling needs about 3 ns to settle after a start, so a testbench must measure after that.

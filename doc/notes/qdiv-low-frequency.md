@@ -2,7 +2,7 @@
 
 ## What was seen
 
-In the divider testbench at ss (1.14 V, 125 C) the divider failed from 4.0 to 4.75 GHz and worked from 5.0 to 8.8 GHz. At tt and ff it worked from 4 GHz. Raw runs at 4 GHz showed output frequencies between 0.6 and 0.75 of the input instead of 0.5.
+In the divider testbench at ss (1.14 V, 125 C) the divider failed from 4.0 to 4.75 GHz and worked from 5.0 GHz up to its fmax of 8.7 to 8.9 GHz. At tt and ff it worked from 4 GHz. Raw runs at 4 GHz showed output frequencies between 0.6 and 0.75 of the input instead of 0.5.
 
 ## Cause
 

@@ -14,6 +14,8 @@ The gates are AC-coupled to the tank through 1.5 pF and held at 1.0 V (0.83 of v
 
 ## Settling of the gate bias
 
-With 20 kOhm gate resistors and a 100 kOhm divider, the mean gate voltage fell by about 80 mV as the swing grew and then crept back with a time constant near 30 ns. The frequency drifted by 0.3% over the first 55 ns, which made a short bench read high. The gate resistors are now 3 kOhm and the divider 2.4 kOhm over 12 kOhm, which brings the time constant to about 12 ns at a cost of about 6% in tank Q. The vco bench also starts the gates 3% above their bias so that the swing lands them near the final value, and the frequency after 40 cycles is then within 0.05% of its settled value at tt.
+The growing swing shifts the mean of every AC-coupled gate (varactors and, later, the NMOS pair), and the bias network must pull it back. With 20 kOhm gate resistors and a 100 kOhm divider this took about 30 ns, and the frequency read after 40 cycles was up to 0.8% away from its settled value (raw ngspice runs at tt and ff, checked against the same run after 400 cycles). Starting the gates at a different initial condition did not help, because the shift happens while the swing builds.
 
-For the loop, the coupling means that a vtune step first reaches the varactors about 9% short and recovers with the 12 ns time constant. This doublet near 13 MHz is well above the 3.5 MHz crossover and costs about one degree of phase margin.
+The gate resistors are now 1.5 kOhm and the divider 3.6 kOhm in all, which brings the time constant to about 4 ns at a cost of about 15% of the tank resistance and 0.4 mW. The vco bench runs 160 cycles and measures the last 40, where the frequency is within about 0.05% of its settled value.
+
+For the loop, the coupling means that a vtune step first reaches the varactors slightly short and recovers with the same time constant. This doublet near 40 MHz lies far above the 3.5 MHz crossover.
