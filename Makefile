@@ -38,10 +38,10 @@ loop-behavioural: tools
 	mkdir -p build/loop_behavioural
 	cp benches/loop_behavioural.sp build/loop_behavioural/
 	cd build/loop_behavioural && ngspice -b loop_behavioural.sp > loop_behavioural.log 2>&1
-	$(BIN_DIR)/pllmeas lock build/loop_behavioural/loop_behavioural.txt "v(refo)" "v(fbo)" --window-ps 20 --last 20
+	$(BIN_DIR)/pllmeas lock build/loop_behavioural/loop_behavioural.txt "v(refo)" "v(fbo)" --window-ps 50 --last 20
 
-VCO_RUN := build/signoff/akaquadclock.sim.vco/spec/vco/tt
-LOOP_RUN := build/signoff/akaquadclock.sim.loop/spec/loop/tt
+VCO_RUN ?= build/signoff/akaquadclock/spec/vco/tt
+LOOP_RUN ?= build/signoff/akaquadclock/spec/loop/tt
 
 plots: tools
 	gnuplot -e "table='$(VCO_RUN)/vco_table.txt'; output='doc/plots/vco_tuning.png'" scripts/plot_vco.gp

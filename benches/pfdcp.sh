@@ -91,7 +91,7 @@ deck_pumps_held() {
 * pumps, outputs held at vcm
 ven cp_en 0 {vdd}
 vholdp vtune_p 0 {vdd/2}
-vholdi vtune_i 0 {vdd/2}
+vholdi vtune_i 0 $preset_vi
 xcpp up upb dn dnb ip0 ip1 ip2 ip3 ip4 cp_en cal_up cal_dn vtune_p itrim ib_cp vddcp 0 cpp
 xcpi up upb dn dnb cp_en itrim vtune_i vddcp 0 cpi
 EOF
@@ -126,6 +126,10 @@ wrdata $2 $3
 EOF
 }
 
+# Lock point of the band nearest 32 fref. The integral pump is held at this vtune_i, because
+# its mismatch, and so the static phase error, depends on where the loop settles.
+choose_preset
+
 # pump currents, range, ratio, mismatch, compliance and supply
 # Each operating point is echoed on its own because vectors do not survive
 # the next plot, so the shell does the arithmetic.
@@ -141,7 +145,7 @@ vdn dn 0 {vdd*dnon}
 vdnb dnb 0 {vdd*(1-dnon)}
 ven cp_en 0 {vdd}
 vholdp vtune_p 0 {vout}
-vholdi vtune_i 0 {vdd/2}
+vholdi vtune_i 0 LOCKVI
 xcpp up upb dn dnb ip0 ip1 ip2 ip3 ip4 cp_en cal_up cal_dn vtune_p itrim ib_cp vddcp 0 cpp
 xcpi up upb dn dnb cp_en itrim vtune_i vddcp 0 cpi
 
@@ -179,7 +183,7 @@ echo "supply = $&s"
 .endc
 .end
 EOF
-} | sed "s/PRESET/$preset/g; s/MID/$(calc "$vdd / 2")/g; s/LOW/0.35/g; s/HIGH/0.85/g" > pfdcp_dc.sp
+} | sed "s/PRESET/$preset/g; s/LOCKVI/$preset_vi/g; s/MID/$(calc "$vdd / 2")/g; s/LOW/0.35/g; s/HIGH/0.85/g" > pfdcp_dc.sp
 run_deck pfdcp_dc
 
 mid=$(calc "$vdd / 2")
@@ -288,8 +292,7 @@ run_deck pfdcp_offset
 flag=$(pll_figure mean mean pfdcp_offset.txt 'v(lockwin)' --from "$(calc "$start + 4 * $period")" --to "$(calc "$start + 5 * $period")") || exit 1
 echo "lockwin_offset = $(calc "$flag > $vdd / 2 ? 1 : 0")"
 
-# oscillator gain at the lock point of the band nearest 32 fref
-choose_preset
+# oscillator gain at the lock point
 fi_low=$(vco_point "$preset_band" "$(calc "$preset_vi - 0.1")" 0.6)
 fi_high=$(vco_point "$preset_band" "$(calc "$preset_vi + 0.1")" 0.6)
 fp_low=$(vco_point "$preset_band" "$preset_vi" 0.5)

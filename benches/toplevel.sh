@@ -48,7 +48,9 @@ vclear lockwin_clr 0 0
 * A noiseless run would leave the divider's latches balanced, so they start from one state.
 .ic v(xpll.vtune_i)=$preset_vi v(xpll.xqdiv.mp)={vdd} v(xpll.xqdiv.mn)={vdd-0.4}
 + v(xpll.xqdiv.sp)={vdd} v(xpll.xqdiv.sn)={vdd-0.4}
-.options method=trap rshunt=1e10
+* The self-biased converters leave the phase path at mid-rail at DC. The operating point needs
+* a 1 GOhm shunt on every node and gmin stepping from the start (noopiter) to converge at ss.
+.options method=trap rshunt=1e9 noopiter
 .tran 2.5p $4 0 2.75p
 .control
 set wr_singlescale
@@ -60,6 +62,27 @@ rusage everything
 .endc
 .end
 EOF
+}
+
+# Runs the PLL open for twelve reference cycles with the vectors in $2, then sets delay, the
+# reference source delay that puts the reference edge $1 ahead of the feedback edge at the detector,
+# and enable, the time at which cp_en closes the loop. The feedback edges before cp_en are the
+# same in the closed run, because the pumps are off until then.
+align_reference() {
+    period=$(calc "1 / $SIGNOFF_FREF")
+    write_top open 0 1 "$(calc "12 * $period")" "$2"
+    run_deck open
+    from=$(calc "6 * $period")
+    "$meas" edges open.txt "v(xpll.fb)" --from "$from" > open.fb || fail "no feedback edges in the open-loop run"
+    "$meas" edges open.txt "v(xpll.refo)" --from "$from" > open.ref || fail "no reference edges in the open-loop run"
+    "$meas" freq open.txt "v(xpll.fb)" --from "$from" > open.freq || fail "no feedback frequency in the open-loop run"
+    fb_edge=$(sed -n 's/^edge = //p' open.fb | sed -n 2p)
+    ref_edge=$(sed -n 's/^edge = //p' open.ref | sed -n 1p)
+    [ -n "$fb_edge" ] && [ -n "$ref_edge" ] || fail "too few edges in the open-loop run"
+    delay=$(calc "$fb_edge - $1 - $ref_edge")
+    delay=$(calc "$delay - $period * int($delay / $period)")
+    delay=$(calc "($delay < 0) ? $delay + $period : $delay")
+    enable=$(calc "$fb_edge - 0.5 * $period")
 }
 
 # CPU seconds that ngspice reported for deck $1

@@ -102,6 +102,11 @@ std::vector<std::string> card_fields(const std::string& text, const std::string&
     return joined;
 }
 
+bool is_kit_cell(const std::string& name)
+{
+    return name.rfind("sg13g2_", 0) == 0;
+}
+
 bool is_regular_file(const std::string& path)
 {
     std::error_code error;
@@ -112,23 +117,17 @@ void read_netlist(const std::string& path, Library& library)
 {
     if (!is_regular_file(path))
         throw bad_input(path + ": no such netlist");
-    std::ifstream input(path);
-    if (!input)
-        throw bad_input(path + ": cannot open");
+    LineReader reader(path);
 
     // logical lines
     std::vector<Line> lines;
     std::string line;
-    long line_number = 0;
-    while (std::getline(input, line)) {
-        ++line_number;
-        if (!line.empty() && line.back() == '\r')
-            line.pop_back();
+    while (reader.next(line)) {
         std::string text = lower(strip_inline_comment(line));
         std::size_t start = text.find_first_not_of(" \t");
         if (start == std::string::npos || text[start] == '*')
             continue;
-        std::string where = path + ":" + std::to_string(line_number) + ": ";
+        std::string where = reader.where();
         if (text[start] == '+') {
             if (lines.empty())
                 throw bad_input(where + "continuation line with nothing before it");
@@ -137,10 +136,11 @@ void read_netlist(const std::string& path, Library& library)
         }
         lines.push_back({where, text.substr(start)});
     }
-    if (input.bad())
+    if (reader.broken())
         throw bad_input(path + ": read error");
 
     // subcircuit definitions
+    Subcircuit spare;
     Subcircuit* open = nullptr;
     std::string open_name;
     for (const auto& logical : lines) {
@@ -162,9 +162,15 @@ void read_netlist(const std::string& path, Library& library)
             }
             open_name = card.fields[1];
             auto placed = library.emplace(open_name, definition);
-            if (!placed.second)
+            if (placed.second) {
+                open = &placed.first->second;
+            } else if (is_kit_cell(open_name)) {
+                // Sign-off netlists can carry a kit cell more than once; its area comes from the LEF.
+                open = &spare;
+                spare = definition;
+            } else {
                 throw bad_input(card.where + open_name + " is already defined at " + placed.first->second.where);
-            open = &placed.first->second;
+            }
         } else if (head == ".ends") {
             if (!open)
                 throw bad_input(card.where + ".ends without .subckt");
@@ -372,7 +378,7 @@ private:
         } else if (model == "cparasitic" || model == "rparasitic") {
             expect_nodes(instance, 2);
             ideal_elements_ += count;
-        } else if (model.rfind("sg13g2_", 0) == 0) {
+        } else if (is_kit_cell(model)) {
             cell_area_ += count * cell_size(instance);
         } else {
             auto definition = library_.find(model);

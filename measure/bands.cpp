@@ -18,27 +18,20 @@ struct Row {
 
 std::vector<Row> read_rows(const std::string& path, std::size_t width, const std::string& layout)
 {
-    std::ifstream input(path);
-    if (!input)
-        throw bad_input(path + ": cannot open");
-
+    LineReader reader(path);
     std::vector<Row> rows;
     std::string line;
-    long line_number = 0;
-    while (std::getline(input, line)) {
-        ++line_number;
-        if (!line.empty() && line.back() == '\r')
-            line.pop_back();
+    while (reader.next(line)) {
         if (is_comment_or_blank(line))
             continue;
         Row row;
-        row.where = path + ":" + std::to_string(line_number) + ": ";
+        row.where = reader.where();
         row.fields = split_fields(line);
         if (row.fields.size() != width)
             throw bad_input(row.where + std::to_string(row.fields.size()) + " fields, expected '" + layout + "'");
         rows.push_back(row);
     }
-    if (input.bad())
+    if (reader.broken())
         throw bad_input(path + ": read error");
     if (rows.empty())
         throw bad_input(path + ": no data rows");

@@ -101,4 +101,25 @@ std::string format_number(double value)
     return buffer;
 }
 
+LineReader::LineReader(const std::string& path) : path_(path), input_(path)
+{
+    if (!input_)
+        throw bad_input(path + ": cannot open");
+}
+
+bool LineReader::next(std::string& line)
+{
+    if (!std::getline(input_, line))
+        return false;
+    ++number_;
+    if (!line.empty() && line.back() == '\r')
+        line.pop_back();
+    return true;
+}
+
+std::string LineReader::where() const
+{
+    return path_ + ":" + std::to_string(number_) + ": ";
+}
+
 }  // namespace pllmeas

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <fstream>
 #include <string>
 #include <vector>
 
@@ -18,5 +19,19 @@ long parse_option_count(const std::string& option, const std::string& token);
 bool is_comment_or_blank(const std::string& line);
 
 std::string format_number(double value);
+
+// Lines of a text file, carriage returns dropped, each with a "path:line: " prefix for messages.
+class LineReader {
+public:
+    explicit LineReader(const std::string& path);
+    bool next(std::string& line);
+    std::string where() const;
+    bool broken() const { return input_.bad(); }
+
+private:
+    std::string path_;
+    std::ifstream input_;
+    long number_ = 0;
+};
 
 }  // namespace pllmeas

@@ -48,23 +48,16 @@ const std::vector<double>& Waveform::column(const std::string& name) const
 
 Waveform read_wrdata(const std::string& path)
 {
-    std::ifstream input(path);
-    if (!input)
-        throw bad_input(path + ": cannot open");
-
+    LineReader reader(path);
     Waveform waveform;
     waveform.path = path;
     std::string line;
-    long line_number = 0;
     bool have_header = false;
 
-    while (std::getline(input, line)) {
-        ++line_number;
-        if (!line.empty() && line.back() == '\r')
-            line.pop_back();
+    while (reader.next(line)) {
         if (is_comment_or_blank(line))
             continue;
-        std::string where = path + ":" + std::to_string(line_number) + ": ";
+        std::string where = reader.where();
         std::vector<std::string> fields = split_fields(line);
 
         // header
@@ -89,19 +82,25 @@ Waveform read_wrdata(const std::string& path)
         if (fields.size() != waveform.names.size())
             throw bad_input(where + std::to_string(fields.size()) + " fields, header has " +
                             std::to_string(waveform.names.size()));
+        std::vector<double> values(fields.size());
         for (std::size_t i = 0; i < fields.size(); ++i) {
-            double value = 0.0;
-            if (!parse_number(fields[i], value))
+            if (!parse_number(fields[i], values[i]))
                 throw bad_input(where + "'" + fields[i] + "' in column " + waveform.names[i] +
                                 " is not a finite number");
-            waveform.columns[i].push_back(value);
         }
+
+        // ngspice prints time with nine digits, so the tiny steps before a breakpoint can repeat
+        // a time stamp. The first row of a repeated time is kept.
         const std::vector<double>& time = waveform.columns.front();
-        if (time.size() > 1 && !(time.back() > time[time.size() - 2]))
-            throw bad_input(where + "time does not increase");
+        if (!time.empty() && values.front() < time.back())
+            throw bad_input(where + "time goes backwards");
+        if (!time.empty() && values.front() == time.back())
+            continue;
+        for (std::size_t i = 0; i < values.size(); ++i)
+            waveform.columns[i].push_back(values[i]);
     }
 
-    if (input.bad())
+    if (reader.broken())
         throw bad_input(path + ": read error");
     if (!have_header)
         throw bad_input(path + ": empty file");

@@ -7,8 +7,8 @@ set grid
 set xlabel "time (us)"
 set ylabel "feedback - reference (ps)"
 set yrange [-250:250]
-set arrow from graph 0, first 20 to graph 1, first 20 nohead dashtype 2 linecolor rgb "gray40"
-set arrow from graph 0, first -20 to graph 1, first -20 nohead dashtype 2 linecolor rgb "gray40"
+set arrow from graph 0, first 50 to graph 1, first 50 nohead dashtype 2 linecolor rgb "gray40"
+set arrow from graph 0, first -50 to graph 1, first -50 nohead dashtype 2 linecolor rgb "gray40"
 plot errors using ($1*1e6):2 with linespoints pointsize 0.4 notitle
 unset arrow
 set autoscale y

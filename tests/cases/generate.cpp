@@ -310,7 +310,8 @@ void garbled_cases(std::map<std::string, std::string>& files)
     files["good_short.txt"] = start + good;
     files["bad_letters.txt"] = start + " 0  0  1.2 \n 1e-11  0.3  0.9 \n 2e-11  high  0.6 \n 3e-11  0.9  0.3 \n";
     files["bad_short_row.txt"] = start + " 0  0  1.2 \n 1e-11  0.3  0.9 \n 2e-11  0.6 \n 3e-11  0.9  0.3 \n";
-    files["bad_time.txt"] = start + " 0  0  1.2 \n 2e-11  0.3  0.9 \n 2e-11  0.6  0.6 \n 3e-11  0.9  0.3 \n";
+    files["bad_time.txt"] = start + " 0  0  1.2 \n 2e-11  0.3  0.9 \n 1e-11  0.6  0.6 \n 3e-11  0.9  0.3 \n";
+    files["repeated_time.txt"] = start + " 0  1  0 \n 1e-9  1  0 \n 1e-9  5  0 \n 2e-9  3  0 \n";
     files["bad_nan.txt"] = start + " 0  0  1.2 \n 1e-11  -nan  0.9 \n 2e-11  0.6  0.6 \n";
     files["bad_inf.txt"] = start + " 0  0  1.2 \n 1e-11  0.3  inf \n 2e-11  0.6  0.6 \n";
     files["bad_header_only.txt"] = start;

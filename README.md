@@ -55,8 +55,8 @@ make test
 `.ci/run` installs the Debian packages that the build uses and then calls `make test`.
 
 Other targets: `make loop-behavioural` runs the loop on behavioural blocks with the plan's values,
-and `make plots` redraws the figures in `doc/plots/` from the last `signoff sim` runs of `vco` and
-`loop` at tt.
+and `make plots` redraws the figures in `doc/plots/` from the `vco` and `loop` runs at tt of the
+last `signoff run` (it needs gnuplot).
 
 ## Layout of the repository
 

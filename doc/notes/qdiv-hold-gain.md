@@ -11,3 +11,11 @@ The kit's lv NMOS at l = 0.13 um has a high threshold from its halo implant, and
 ## Fix
 
 The loads went to 425 Ohm (0.5 V at 1.2 mA), the hold pair to 16 um and the track pair to 8 um, which gives a hold gain near 2 and keeps the track pair weaker than the hold pair. The mirrors use l = 0.5 um and a ratio of 28, so the tails carry about 1.2 mA at tt. The clock common mode went from 0.72 to 0.79 of vdd to give the tails more drain voltage.
+
+## Margin on the tail current
+
+The divider has little room below its design current. With both latch tails at half their width
+(w=56u), the divider bench found no frequency from 4 to 12 GHz at tt, ss or ff at which I and Q ran
+at half the input, because the hold pair's loop gain falls near one. The bias block moves its
+output by +16% at ss and -4% at ff, which stays clear of this, but a bias at the cold slow crossing
+(31.5 µA) would not. That case belongs to the crossing runs before the corners are closed.
