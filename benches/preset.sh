@@ -39,14 +39,16 @@ EOF
     figure freq_hz "$name.freq"
 }
 
+# vtune_p rests at vcm, half the supply, in the loop, so the preset is found there.
 choose_preset() {
     target=$(calc "32 * $SIGNOFF_FREF")
+    vcm=$(calc "$SIGNOFF_VDD / 2")
 
     # band whose mid-range frequency lies nearest the target
     preset_band=-1
     best=1e30
     for band in 0 1 2 3 4 5 6 7; do
-        f=$(vco_point "$band" 0.6 0.6)
+        f=$(vco_point "$band" 0.6 "$vcm")
         distance=$(calc "($f > $target) ? $f - $target : $target - $f")
         if [ "$(calc "$distance < $best")" = 1 ]; then
             best=$distance
@@ -56,9 +58,9 @@ choose_preset() {
 
     # secant search on vtune_i inside that band
     v0=0.5
-    f0=$(vco_point "$preset_band" $v0 0.6)
+    f0=$(vco_point "$preset_band" $v0 "$vcm")
     v1=0.7
-    f1=$(vco_point "$preset_band" $v1 0.6)
+    f1=$(vco_point "$preset_band" $v1 "$vcm")
     step=0
     while [ $step -lt 6 ]; do
         error=$(calc "($f1 - $target) / $target")
@@ -70,7 +72,7 @@ choose_preset() {
         v0=$v1
         f0=$f1
         v1=$(printf '%.5f' "$v2")
-        f1=$(vco_point "$preset_band" "$v1" 0.6)
+        f1=$(vco_point "$preset_band" "$v1" "$vcm")
         step=$((step + 1))
     done
     preset_vi=$v1

@@ -12,8 +12,10 @@ xn4 out n3 vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ; 100 fF sampler at 3.6 GHz
 xp4 out n3 vdd vdd sg13_lv_pmos w=22u l=0.13u ng=8
 
 * tap inverter
-xn_tap tap n2 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; full swing into TSPC clock at ss
-xp_tap tap n2 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2
+* The tap hangs off the third stage. Off the second, its swing at ss fell to 0.2 to 1.18 V and
+* tspc16 dropped counts with the tank at 7.4 GHz.
+xn_tap tap n3 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; full swing into TSPC clock at ss
+xp_tap tap n3 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2
 
 * wire estimate
 xc_n1 n1 vss cparasitic c=1f

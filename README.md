@@ -29,7 +29,21 @@ at preset values.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole `signoff run signoff/akaquadclock.toml` on this tree, at the
+specification's corners (tt: 1.2 V, 27 C, fref 225 MHz; ss: 1.14 V, 125 C, fref 230 MHz; ff: 1.26 V,
+-40 C, fref 220 MHz). All of them are simulated on the schematic with estimated wire loads, none on an
+extracted layout, because no block is drawn yet. Rows marked "model" need the loop model, which is not
+built yet.
+
+| Row | Limit | tt | ss | ff | Bench | Status |
+|---|---|---|---|---|---|---|
+ROWS
+
+The quadrature rows are worst over ten fixed-seed mismatch samples at tt, as the specification asks.
+The divider's limit is held at the slow corner on the extracted layout in the specification, so the
+schematic figures here are the starting point for the qdiv layout.
+
+LOOPTEXT
 
 ## Running it
 

@@ -21,3 +21,10 @@ The preset runs now last 24 ns and measure from 14 ns, and the tank route estima
 oscillator's own wire loads, so the preset deck and the whole loop see the same tank. The loop bench
 prints the open-loop error of the whole PLL (`open_loop_error_pct`) so that a preset outside 0.1%
 shows in every run.
+
+## At ss and ff
+
+In the first whole signoff run the open-loop error was -0.11% at ss and +0.20% at ff while it was
+0.06% at tt. The preset runs held vtune_p at 0.6 V, but in the loop vtune_p rests at vcm, which is
+half the supply (0.57 V at ss, 0.63 V at ff). With Kvp near 300 MHz/V the 30 mV difference moves
+the oscillator by about 0.13%. The preset runs now hold vtune_p at half the corner's supply.
