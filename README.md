@@ -37,13 +37,81 @@ built yet.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-ROWS
+| vco_fmin, lowest frequency over all bands | at most 7.04 GHz | 6.505 | 6.449 | 6.544 | vco | met |
+| vco_fmax, highest frequency over all bands | at least 7.36 GHz | 8.041 | 8.117 | 7.938 | vco | met |
+| vco_overlap, least overlap of adjacent bands | at least 30% of a step | 101.8 | 70.8 | 141.3 | vco | met |
+| divider_fmax, 300 mV peak differential drive | at least 8.1 GHz | 10.40 | 8.70 | 11.20 | divider | met |
+| quadrature_spacing, worst of 10 mismatch samples | at most 3 ps | 2.86 | | | quadrature | met |
+| duty_cycle, I and Q over 10 mismatch samples | 48 to 52% | 49.03 to 50.89 | | | quadrature | met |
+| reference_spur, with the measured VCO gain | at most -40 dBc | -52.0 | -49.3 | -48.3 | pfdcp | met |
+| power, four phases into 100 fF each | at most 36 mW | 25.5 | | | top | met |
+| lock_typical, closed transistor loop | locked = 1 | 1 | | | loop | met |
+| lock_corners, closed transistor loop | locked = 1 | 1 | 1 | 1 | loop | met |
+| bandwidth_low, bandwidth_high, peaking | 3.75 to 6.25 MHz, 1.5 dB | | | | model | pending, the model is not built |
+| jitter, 10 kHz to 100 MHz at ss | at most 1.5 ps | | | | model | pending, the model is not built |
+| lock_time from band search | at most 10 µs | | | | model | pending, the model is not built |
+| model_agreement on a phase step | at most 20% | | | | loop | pending, the model is not built |
+| logic_bench, logic_reset | 0 failures, 0 unknowns | | | | logic | pending, the logic is not built |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, slack at least 0 ns | | | | flow | pending, the flow is not built |
+| static_phase (stretch), worst of 10 mismatch samples | at most 15 ps | 61.95 | | | pfdcp | missed |
+| jitter_stretch (stretch) | at most 1.2 ps | | | | model | not measured |
+| area (stretch), reported | none | 104,248 µm² | | | top | estimate |
+
+![Tuning curves at tt](doc/plots/vco_tuning.png)
 
 The quadrature rows are worst over ten fixed-seed mismatch samples at tt, as the specification asks.
 The divider's limit is held at the slow corner on the extracted layout in the specification, so the
 schematic figures here are the starting point for the qdiv layout.
 
-LOOPTEXT
+The area is an estimate from the netlist (`pllmeas area`): the summed area of every transistor,
+resistor, capacitor and kit cell, doubled for spacing, wells and routing, plus 40,000 µm² for the coil,
+which is not drawn. The capacitors of the loop filter and the oscillator make up most of it.
+
+## The transistor loop
+
+The `loop` bench runs the whole PLL of `circuits/akaquadclock.sp` with every analog block as
+transistors, in one ngspice run at each corner. It starts from the state the logic would leave
+after band search:
+
+1. Short runs of the oscillator loaded by its divider (the `vco` bench's circuit) pick the band whose
+   frequency at vtune_i = 0.6 V lies nearest 32·fref, then find by secant search the vtune_i at
+   which that band meets 32·fref to 0.01%, with vtune_p at vcm.
+2. A 12-cycle open-loop run of the whole PLL gives the feedback edge times and the open-loop
+   frequency error of the preset.
+3. The closed run repeats that start with the reference delayed so that its edge reaches the
+   detector 200 ps ahead of the feedback edge. cp_en closes the loop half a reference period
+   before that edge. Band and ip_code (19, which gives 1.49 mA at tt) are held at preset values,
+   and the run lasts 0.6 µs after cp_en.
+
+`locked = 1` is printed only if the last 20 feedback edges each lie within 50 ps of their reference
+edge and no reference cycle over the whole run held other than exactly one feedback edge. The window
+takes in the settled static phase error of this first cut and is a quarter of the detector's
+lock-window flag, which is what the logic will use to declare lock.
+
+| Loop bench figure | tt | ss | ff |
+|---|---|---|---|
+| preset band, vtune_i | 3, 0.480 V | 3, 0.719 V | 4, 0.505 V |
+| open-loop frequency error of the preset | 0.096% | -0.002% | 0.099% |
+| locked, slips | 1, 0 | 1, 0 | 1, 0 |
+| settled phase error, feedback minus reference | -23.8 ps | 19.7 ps | -29.0 ps |
+| last reference edge outside the 50 ps window | 0.153 µs | 0.095 µs | 0.075 µs |
+| CPU time per simulated µs (one ngspice thread) | 1144 s | 1142 s | 1094 s |
+
+At tt the closed run of 0.63 µs takes about 12 minutes of CPU and the whole bench, with its preset
+and open-loop runs, about 17 minutes, so the single-run form serves at every corner and the two-run
+form is not needed. The three corners run in parallel in CI.
+
+The settled phase error comes from the integral pump. Its UP and DN currents were matched at 0.6 V,
+and at the lock point (0.48 V at tt) they differ by 2.4%, which over the 0.45 ns on-time of the
+reset path and with the charge injection of the switches is worth about 24 ps. The `pfdcp` bench
+holds the pump at the same lock point and reads a static phase error of 45 ps at tt, so the
+static-phase stretch row is missed (see `doc/notes/cpi-lock-point-mismatch.md`).
+
+![Lock transient at tt](doc/plots/lock_transient.png)
+
+`make loop-behavioural` closes the same loop on behavioural blocks (XSPICE flip-flops and a
+controlled oscillator) with the plan's values. It was the first step of the loop and locks within
+the same window.
 
 ## Running it
 
@@ -72,6 +140,32 @@ Other targets: `make loop-behavioural` runs the loop on behavioural blocks with 
 and `make plots` redraws the figures in `doc/plots/` from the `vco` and `loop` runs at tt of the
 last `signoff run` (it needs gnuplot).
 
+`benches/blocks_*.sp` are the block checks of bias, phasebuf, tspc16, presc4 and refbuf, run by hand
+(for example `signoff sim signoff/akaquadclock.toml blocks_tspc16 --corner ss`). No row reads them,
+so `signoff run` skips them.
+
+## Blocks
+
+| Block | Circuit |
+|---|---|
+| bias | Beta multiplier with an rppd resistor and a start-up branch that turns off once running; five 50 µA PMOS outputs, each into a diode of the block it feeds |
+| coil | Pi model of the tank coil: 1.0 nH with 4.11 Ω in series (Q of 11 at 7.2 GHz) and 15 fF to ground at each end. Its L, R and C are the only ideal elements of the design |
+| vco | Complementary cross-coupled LC with an NMOS tail mirrored 1:60. The NMOS gates are AC-coupled so that the oscillator starts at ss and -40 C. A 3-bit bank of cap_cmim (56, 112 and 224 fF a side) with NMOS switches, where a set bit lowers the frequency. The main and proportional varactors are arrays of lv NMOS cells (rfmode=1) whose gates are AC-coupled and biased at 1.0 V, which centres their C-V step in the 0.3 to 0.9 V tuning range |
+| qdiv | Two CML latches with 425 Ω rppd loads in a toggle loop, the clock AC-coupled through 490 fF with its common mode at 0.79 of the supply, and a two-stage CML amplifier on each of I and Q |
+| cml2cmos | A coupling capacitor into a self-biased inverter, then a second inverter, one for I and one for Q |
+| phasebuf | Four-stage inverter taper into the 100 fF sampler load, and a tap inverter off the third stage, one a phase so that all four see the same load |
+| tspc16 | Four TSPC divide-by-two stages clocked from the phase-0 tap, with copies of the first stage on the other three taps |
+| presc4 | Two kit flip-flops in ripple toggle |
+| refbuf | Kit delay gate and buffer to the detector, and a kit flip-flop toggling at half the reference for ctrl_clk |
+| pfd | Two kit flip-flops with a NAND reset path. The lock-window flag samples UP xor DN with a copy delayed by a kit delay gate and two inverters, so the window tracks the corner, and holds until lockwin_clr |
+| cpp | Current-steering pump with a dummy branch. ip_code sets Ip from about 0.5 to 3.0 mA through five cascaded switched-ratio mirrors, each multiplying by 6^(2^k/31) when bit k is set, so the steps are geometric. cal_up and cal_dn add Ip/8 slices, and itrim feeds Ip/50 to cpi |
+| cpi | The same structure at Ip/50, mirrored from itrim |
+| cpfilter | Rp of 1.5 kΩ rppd from vtune_p to vcm with Cp of 5.0 pF, Ci of 12.2 pF on vtune_i, vcm from a decoupled 3k/3k divider, and a transmission gate that ties vtune_i to vmid when vi_hold is set |
+
+Sizes and the reason for each are given beside every device in its file. `doc/notes/` keeps each
+design failure met on the way, with its cause and fix, and `doc/design_review.rst` keeps the review
+of the plan.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -81,4 +175,5 @@ last `signoff run` (it needs gnuplot).
 | `measure/` | `pllmeas`, the C++ measurement tool (edges, frequency, quadrature spacing, duty, lock decision, spur, band tables, area) |
 | `tests/` | ctest cases for `pllmeas`, on synthetic waveforms in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes, plots |
+| `doc/` | design review, design notes, plots (drawn by `make plots` with `scripts/`) |
+| `scripts/` | plot scripts for gnuplot |
