@@ -21,7 +21,7 @@ cases: tools
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test signoff loop loop-behavioural plots
+.PHONY: test signoff loop loop-long loop-behavioural plots
 
 test: test-measure signoff
 
@@ -34,6 +34,9 @@ signoff: tools
 loop: tools
 	signoff sim signoff/akaquadclock.toml loop --corner tt
 
+loop-long: tools
+	signoff sim signoff/akaquadclock.toml loop_long --corner tt
+
 loop-behavioural: tools
 	mkdir -p build/loop_behavioural
 	cp benches/loop_behavioural.sp build/loop_behavioural/
@@ -41,9 +44,11 @@ loop-behavioural: tools
 	$(BIN_DIR)/pllmeas lock build/loop_behavioural/loop_behavioural.txt "v(refo)" "v(fbo)" --window-ps 50 --last 20
 
 VCO_RUN ?= build/signoff/akaquadclock/spec/vco/tt
-LOOP_RUN ?= build/signoff/akaquadclock/spec/loop/tt
+LOOP_RUN ?= build/signoff/akaquadclock.sim.loop_long/spec/loop_long/tt
 
 plots: tools
+	@test -s $(VCO_RUN)/vco_table.txt || { echo "error: no $(VCO_RUN)/vco_table.txt (run signoff first)" >&2; exit 1; }
+	@test -s $(LOOP_RUN)/closed.txt || { echo "error: no $(LOOP_RUN)/closed.txt (run make loop-long first)" >&2; exit 1; }
 	gnuplot -e "table='$(VCO_RUN)/vco_table.txt'; output='doc/plots/vco_tuning.png'" scripts/plot_vco.gp
 	sh scripts/lock_errors.sh $(LOOP_RUN)/closed.txt build/lock_errors.txt
 	awk 'NR > 1 { print $$1, $$4, $$5 }' $(LOOP_RUN)/closed.txt > build/lock_tuning.txt

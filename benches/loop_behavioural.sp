@@ -1,4 +1,4 @@
-* akaquadclock loop on behavioural blocks, plan values at tt
+* akaquadclock loop on behavioural blocks, first-cut budget values at tt
 .param fref=225e6 kvi=600e6 kvp=300e6 ip=1.5m ii={ip/50} rp=1.5k cp=5p ci=12p
 .param vcm=0.6 vi0=0.6 fvco0=7.2e9 ndiv=32 delay=4.21n
 

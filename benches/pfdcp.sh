@@ -293,12 +293,9 @@ flag=$(pll_figure mean mean pfdcp_offset.txt 'v(lockwin)' --from "$(calc "$start
 echo "lockwin_offset = $(calc "$flag > $vdd / 2 ? 1 : 0")"
 
 # oscillator gain at the lock point
-fi_low=$(vco_point "$preset_band" "$(calc "$preset_vi - 0.1")" "$vcm")
-fi_high=$(vco_point "$preset_band" "$(calc "$preset_vi + 0.1")" "$vcm")
-fp_low=$(vco_point "$preset_band" "$preset_vi" "$(calc "$vcm - 0.1")")
 fp_high=$(vco_point "$preset_band" "$preset_vi" "$(calc "$vcm + 0.1")")
-kvi=$(calc "($fi_high - $fi_low) / 0.2")
-kvp=$(calc "($fp_high - $fp_low) / 0.2")
+kvi=$preset_kvi
+kvp=$(calc "($fp_high - $preset_f) / 0.1")
 echo "kv_band = $preset_band"
 echo "kv_vtune_i = $preset_vi"
 echo "kvp_mhz_per_v = $(calc "$kvp / 1e6")"

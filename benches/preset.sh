@@ -25,7 +25,7 @@ vvp vp 0 $5
 .ic v(tankp)={vdd/2+0.01} v(tankn)={vdd/2-0.01} v(xqdiv.mp)={vdd} v(xqdiv.mn)={vdd-0.4}
 + v(xqdiv.sp)={vdd} v(xqdiv.sn)={vdd-0.4}
 .options method=trap rshunt=1e10
-.tran 2.5p 24n 0 2.75p
+.tran 2.5p 40n 0 2.75p
 .control
 set wr_singlescale
 set wr_vecnames
@@ -35,32 +35,47 @@ wrdata $name.txt v(tankp) v(tankn)
 .end
 EOF
     run_deck "$name"
-    "$meas" freq "$name.txt" "v(tankp):v(tankn)" --from 14e-9 > "$name.freq" || fail "no oscillation in $name"
+    "$meas" freq "$name.txt" "v(tankp):v(tankn)" --from 30e-9 > "$name.freq" || fail "no oscillation in $name"
     figure freq_hz "$name.freq"
 }
 
-# vtune_p rests at vcm, half the supply, in the loop, so the preset is found there.
+# vtune_p rests at vcm, half the supply, in the loop, so the preset is found there. The band comes
+# from a binary search at vtune_i = 0.6 V, as the logic's band search does (a set band bit lowers
+# the frequency), and ends on the nearer of the two bands around the target.
 choose_preset() {
     target=$(calc "32 * $SIGNOFF_FREF")
     vcm=$(calc "$SIGNOFF_VDD / 2")
 
-    # band whose mid-range frequency lies nearest the target
-    preset_band=-1
-    best=1e30
-    for band in 0 1 2 3 4 5 6 7; do
-        f=$(vco_point "$band" 0.6 "$vcm")
-        distance=$(calc "($f > $target) ? $f - $target : $target - $f")
-        if [ "$(calc "$distance < $best")" = 1 ]; then
-            best=$distance
-            preset_band=$band
+    # binary band search
+    low=0
+    high=7
+    f_low=""
+    f_high=""
+    while [ $((high - low)) -gt 1 ]; do
+        middle=$(((low + high) / 2))
+        f=$(vco_point "$middle" 0.6 "$vcm")
+        if [ "$(calc "$f > $target")" = 1 ]; then
+            low=$middle
+            f_low=$f
+        else
+            high=$middle
+            f_high=$f
         fi
     done
+    [ -n "$f_low" ] || f_low=$(vco_point "$low" 0.6 "$vcm")
+    [ -n "$f_high" ] || f_high=$(vco_point "$high" 0.6 "$vcm")
+    if [ "$(calc "$f_low - $target < $target - $f_high")" = 1 ]; then
+        preset_band=$low
+        f1=$f_low
+    else
+        preset_band=$high
+        f1=$f_high
+    fi
 
-    # secant search on vtune_i inside that band
-    v0=0.5
-    f0=$(vco_point "$preset_band" $v0 "$vcm")
-    v1=0.7
-    f1=$(vco_point "$preset_band" $v1 "$vcm")
+    # secant search on vtune_i inside that band, from the point at 0.6 V
+    v1=0.6
+    v0=$(calc "($f1 > $target) ? 0.5 : 0.7")
+    f0=$(vco_point "$preset_band" "$v0" "$vcm")
     step=0
     while [ $step -lt 6 ]; do
         error=$(calc "($f1 - $target) / $target")
@@ -76,5 +91,9 @@ choose_preset() {
         step=$((step + 1))
     done
     preset_vi=$v1
+    preset_f=$f1
     preset_error_pct=$(calc "100 * ($f1 - $target) / $target")
+
+    # integral gain at the lock point, from the last two points of the search
+    preset_kvi=$(calc "($f1 - $f0) / ($v1 - $v0)")
 }

@@ -14,7 +14,7 @@ echo "preset_vtune_i = $preset_vi"
 
 # aligned reference, loop closed, power over the last eight reference cycles
 align_reference 0 "$probes"
-stop=$(calc "$enable + 24 * $period")
+stop=$(calc "$enable + 16 * $period")
 write_top locked "$delay" "$enable" "$stop" "$probes"
 run_deck locked
 "$meas" mean locked.txt "i(vdd)" --from "$(calc "$stop - 8 * $period")" --to "$stop" > locked.mean || fail "no supply current"

@@ -69,7 +69,9 @@ yet. Parts that are not built are listed in ``signoff/pending``.
      - medium
      - vtune_i is preset from the oscillator at the corner to 0.1%, the run starts within 200 ps,
        one corner is timed, and the two-run form stands in where a corner passes 30 minutes.
-     - ``loop`` at every corner. Its CPU time per simulated µs is given in the README.
+     - ``loop`` in the two-run form at every corner, because one run takes about an hour a
+       corner on the ngspice build that CI uses, and ``loop_long`` as one run at tt outside CI.
+       The CPU time per simulated µs is given in the README.
    * - 8
      - The static-phase budget assumed a 150 ps on-time. With the real 0.3 to 0.9 ns, a 3% pump
        mismatch gives 12 to 27 ps against the 15 ps stretch row.

@@ -1,7 +1,7 @@
 #!/bin/sh
 # Pairs each reference edge with the nearest feedback edge: prints time and error in ps
 set -eu
-meas=build/bin/pllmeas
+meas=$(cd "$(dirname "$0")/.." && pwd)/build/bin/pllmeas
 "$meas" edges "$1" "v(xpll.refo)" | sed -n 's/^edge = //p' > "$2.ref"
 "$meas" edges "$1" "v(xpll.fb)" | sed -n 's/^edge = //p' > "$2.fb"
 awk 'NR == FNR { fb[n++] = $1; next }

@@ -43,17 +43,17 @@ built yet.
 | divider_fmax, 300 mV peak differential drive | at least 8.1 GHz | 10.40 | 8.70 | 11.20 | divider | met |
 | quadrature_spacing, worst of 10 mismatch samples | at most 3 ps | 2.86 | | | quadrature | met |
 | duty_cycle, I and Q over 10 mismatch samples | 48 to 52% | 49.03 to 50.89 | | | quadrature | met |
-| reference_spur, with the measured VCO gain | at most -40 dBc | -52.0 | -49.3 | -48.3 | pfdcp | met |
+| reference_spur, with the measured VCO gain | at most -40 dBc | -51.4 | -50.3 | -57.7 | pfdcp | met |
 | power, four phases into 100 fF each | at most 36 mW | 25.5 | | | top | met |
-| lock_typical, closed transistor loop | locked = 1 | 1 | | | loop | met |
-| lock_corners, closed transistor loop | locked = 1 | 1 | 1 | 1 | loop | met |
+| lock_typical, closed loop in the two-run form | locked = 1 | 1 | | | loop | met |
+| lock_corners, closed loop in the two-run form | locked = 1 | 1 | 1 | 1 | loop | met |
 | bandwidth_low, bandwidth_high, peaking | 3.75 to 6.25 MHz, 1.5 dB | | | | model | pending, the model is not built |
 | jitter, 10 kHz to 100 MHz at ss | at most 1.5 ps | | | | model | pending, the model is not built |
 | lock_time from band search | at most 10 µs | | | | model | pending, the model is not built |
 | model_agreement on a phase step | at most 20% | | | | loop | pending, the model is not built |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | | | | logic | pending, the logic is not built |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, slack at least 0 ns | | | | flow | pending, the flow is not built |
-| static_phase (stretch), worst of 10 mismatch samples | at most 15 ps | 61.95 | | | pfdcp | missed |
+| static_phase (stretch), worst of 10 mismatch samples | at most 15 ps | 58.9 | | | pfdcp | missed |
 | jitter_stretch (stretch) | at most 1.2 ps | | | | model | not measured |
 | area (stretch), reported | none | 104,248 µm² | | | top | estimate |
 
@@ -69,49 +69,76 @@ which is not drawn. The capacitors of the loop filter and the oscillator make up
 
 ## The transistor loop
 
-The `loop` bench runs the whole PLL of `circuits/akaquadclock.sp` with every analog block as
-transistors, in one ngspice run at each corner. It starts from the state the logic would leave
-after band search:
+CI signs off the loop in the two-run form that the specification allows where one run would pass
+30 minutes a corner. The stock ngspice 45 build that CI uses needs about 5,900 CPU seconds per
+simulated µs for the whole transistor PLL at tt (314 s for the 53 ns open-loop run of the first CI
+attempt), so a single run of 0.63 µs would take about an hour a corner
+(`doc/notes/loop-ci-runtime.md`). The `loop` bench does this at each corner:
 
-1. Short runs of the oscillator loaded by its divider (the `vco` bench's circuit) pick the band whose
-   frequency at vtune_i = 0.6 V lies nearest 32·fref, then find by secant search the vtune_i at
-   which that band meets 32·fref to 0.01%, with vtune_p at vcm.
-2. A 12-cycle open-loop run of the whole PLL gives the feedback edge times and the open-loop
-   frequency error of the preset.
-3. The closed run repeats that start with the reference delayed so that its edge reaches the
-   detector 200 ps ahead of the feedback edge. cp_en closes the loop half a reference period
-   before that edge. Band and ip_code (19, which gives 1.49 mA at tt) are held at preset values,
-   and the run lasts 0.6 µs after cp_en.
+1. Preset. A binary search over band at vtune_i = 0.6 V, as the logic's band search does, ends on
+   the band whose frequency lies nearest 32·fref, and a secant search finds the vtune_i that meets
+   32·fref in that band to 0.01%. Both run the oscillator loaded by its divider (the `vco` bench's
+   circuit) with vtune_p at vcm, half the supply.
+2. Fit. Kvi comes from the last two points of that search and Kvp from one more point at
+   vcm + 0.1 V. Ip and Ii come from a DC run of the bias and both pumps at the preset code, with
+   the outputs held at vcm and at the preset vtune_i.
+3. Settling run (figures `behavioural_*`). `benches/loop_behavioural.sp` with those values
+   (behavioural oscillator, dividers, detector and pumps, and the filter's nominal values) starts
+   200 ps off and runs 0.6 µs. The feedback edge must stay within 50 ps of the reference edge over
+   the last 20 cycles with no slipped cycle.
+4. Transistor run (figures `check_*`). The whole PLL of `circuits/akaquadclock.sp`, every analog
+   block as transistors, starts in lock from the preset, with the reference 100 ps ahead at the
+   detector, and runs ten reference cycles after cp_en. It must give exactly one feedback edge for
+   each reference edge and pull the error in by at least 5 ps.
 
-`locked = 1` is printed only if the last 20 feedback edges each lie within 50 ps of their reference
-edge and no reference cycle over the whole run held other than exactly one feedback edge. The window
-takes in the settled static phase error of this first cut and is a quarter of the detector's
-lock-window flag, which is what the logic will use to declare lock.
+`locked = 1` is printed only when both runs pass. The 50 ps window takes in the settled static
+phase error of this first cut (below) and is a quarter of the detector's lock-window flag, which
+the logic will use to declare lock. Band and ip_code (19, which gives 1.49 mA at tt) are held at
+preset values.
 
 | Loop bench figure | tt | ss | ff |
 |---|---|---|---|
-| preset band, vtune_i | 3, 0.480 V | 3, 0.719 V | 4, 0.505 V |
-| open-loop frequency error of the preset | 0.096% | -0.002% | 0.099% |
-| locked, slips | 1, 0 | 1, 0 | 1, 0 |
-| settled phase error, feedback minus reference | -23.8 ps | 19.7 ps | -29.0 ps |
-| last reference edge outside the 50 ps window | 0.153 µs | 0.095 µs | 0.075 µs |
-| CPU time per simulated µs (one ngspice thread) | 1144 s | 1142 s | 1094 s |
+| preset band, vtune_i | 4, 0.746 V | 3, 0.713 V | 5, 0.711 V |
+| fitted Kvi, Kvp (MHz/V) | 496, 284 | 499, 301 | 606, 273 |
+| fitted Ip, Ii | 1.49 mA, 30.0 µA | 1.41 mA, 27.8 µA | 1.64 mA, 33.7 µA |
+| settling run: locked, slips | 1, 0 | 1, 0 | 1, 0 |
+| settling run: error over the last 20 cycles | -7.9 ps | -8.0 ps | -7.2 ps |
+| settling run: last edge outside the window | 0.066 µs | 0.065 µs | 0.059 µs |
+| open-loop frequency error of the preset (transistors) | -0.028% | -0.037% | -0.014% |
+| transistor run: reference and feedback edges, slips | 11, 11, 0 | 11, 11, 0 | 11, 11, 0 |
+| transistor run: error at the first and last edge | 105.6, 71.7 ps | 101.9, 94.9 ps | 106.6, 54.4 ps |
+| transistor run: pull-in, less the preset's own drift | 46.3 ps | 23.2 ps | 58.8 ps |
+| transistor run: CPU time per simulated µs (working session's build) | 1485 s | 1204 s | 1284 s |
 
-At tt the closed run of 0.63 µs takes about 12 minutes of CPU and the whole bench, with its preset
-and open-loop runs, about 17 minutes, so the single-run form serves at every corner and the two-run
-form is not needed. The three corners run in parallel in CI.
+The pull-in is the fall of the error over the run less the drift that the preset's own frequency
+error gives (the open-loop error times the reference period, a cycle). The small settled error of
+the settling run is the time step of its digital events, not a pump offset.
 
-The settled phase error comes from the integral pump. Its UP and DN currents were matched at 0.6 V,
-and at the lock point (0.48 V at tt) they differ by 2.4%, which over the 0.45 ns on-time of the
-reset path and with the charge injection of the switches is worth about 24 ps. The `pfdcp` bench
-holds the pump at the same lock point and reads a static phase error of 45 ps at tt, so the
-static-phase stretch row is missed (see `doc/notes/cpi-lock-point-mismatch.md`).
+The single-run form is kept as the `loop_long` bench (`make loop-long`). It runs the same preset
+and alignment, starts the whole transistor PLL 200 ps off and closes it for 0.6 µs, with the same
+lock decision on the last 20 cycles. Its run at tt in the working session (with a faster build of
+ngspice 45 that gives the same time points) printed:
+
+| loop_long figure at tt | value |
+|---|---|
+| preset band, vtune_i | 4, 0.746 V |
+| open-loop frequency error of the preset | -0.028% |
+| locked, slips (135 reference cycles) | 1, 0 |
+| phase error over the last 20 cycles, feedback minus reference | +28.7 ps |
+| last reference edge outside the 50 ps window | 0.095 µs |
+| CPU time per simulated µs (working session's build) | 1205 s |
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-`make loop-behavioural` closes the same loop on behavioural blocks (XSPICE flip-flops and a
-controlled oscillator) with the plan's values. It was the first step of the loop and locks within
-the same window.
+The settled phase error comes from the integral pump. Its UP and DN currents were matched at
+0.6 V, and away from that point they differ by about 2% at DC, which over the 0.45 ns on-time of
+the reset path, together with the charge that the pump's source nodes share each cycle, is worth
+20 to 30 ps. The `pfdcp` bench holds the pump at the same lock point and reads a static phase
+error of 49 ps at tt (59 ps worst over the mismatch run), so the static-phase stretch row is missed
+(`doc/notes/cpi-lock-point-mismatch.md`).
+
+`make loop-behavioural` runs the behavioural deck alone with the first-cut values of the loop
+budget (akaquadclock architecture, section Loop budget). It was the first step of the loop.
 
 ## Running it
 
@@ -134,9 +161,12 @@ Run the tests (the measurement code's ctest cases, then `signoff run` on every c
 make test
 ```
 
-`.ci/run` installs the Debian packages that the build uses and then calls `make test`.
+`.ci/run` installs the Debian packages that the build uses and then calls `make test`. With the
+faster ngspice build of the working session, the whole `signoff run` took about 9 minutes for the
+benches and 3 for the fault on 8 cores. CI runs the stock build, about five times slower on these
+decks, so CI takes close to an hour, over the 30 minutes that the project aims at.
 
-Other targets: `make loop-behavioural` runs the loop on behavioural blocks with the plan's values,
+Other targets: `make loop-behavioural` runs the loop on behavioural blocks with the first-cut budget values,
 and `make plots` redraws the figures in `doc/plots/` from the `vco` and `loop` runs at tt of the
 last `signoff run` (it needs gnuplot).
 
@@ -151,7 +181,7 @@ so `signoff run` skips them.
 | bias | Beta multiplier with an rppd resistor and a start-up branch that turns off once running; five 50 µA PMOS outputs, each into a diode of the block it feeds |
 | coil | Pi model of the tank coil: 1.0 nH with 4.11 Ω in series (Q of 11 at 7.2 GHz) and 15 fF to ground at each end. Its L, R and C are the only ideal elements of the design |
 | vco | Complementary cross-coupled LC with an NMOS tail mirrored 1:60. The NMOS gates are AC-coupled so that the oscillator starts at ss and -40 C. A 3-bit bank of cap_cmim (56, 112 and 224 fF a side) with NMOS switches, where a set bit lowers the frequency. The main and proportional varactors are arrays of lv NMOS cells (rfmode=1) whose gates are AC-coupled and biased at 1.0 V, which centres their C-V step in the 0.3 to 0.9 V tuning range |
-| qdiv | Two CML latches with 425 Ω rppd loads in a toggle loop, the clock AC-coupled through 490 fF with its common mode at 0.79 of the supply, and a two-stage CML amplifier on each of I and Q |
+| qdiv | The static divider with quadrature outputs of C. Kromer et al., "A 40-GHz Static Frequency Divider With Quadrature Outputs in 80-nm CMOS" (Sections II and III), without inductors: two CML latches with 425 Ω rppd loads in a toggle loop, the clock AC-coupled through 490 fF with its common mode at 0.79 of the supply, and a two-stage CML amplifier on each of I and Q |
 | cml2cmos | A coupling capacitor into a self-biased inverter, then a second inverter, one for I and one for Q |
 | phasebuf | Four-stage inverter taper into the 100 fF sampler load, and a tap inverter off the third stage, one a phase so that all four see the same load |
 | tspc16 | Four TSPC divide-by-two stages clocked from the phase-0 tap, with copies of the first stage on the other three taps |

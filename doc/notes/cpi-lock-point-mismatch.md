@@ -20,6 +20,12 @@ Scaling the reference, the UP source and the DN source to 2 um length with four 
 made it worse (9% at 0.487 V), because the trim between UP and DN was lost and the DN side still
 sloped by 12% over the range. The change was not kept.
 
+A second attempt cut the four steering switches of cpi from 2 um to 0.5 um to reduce their charge
+injection. The pfdcp bench at tt still read 44 ps (net charge of -1.26 fC a cycle into the held
+output, with UP and DN within 0.3% at DC), so the switches' gate charge is not the main term. The
+source nodes of the UP and DN sources swing between the dump diodes and the output each cycle, and
+their charge sharing is the next suspect. The change was not kept.
+
 ## Fix so far
 
 The pfdcp bench now holds vtune_i at the lock point of the corner, so its static phase figure and
