@@ -70,9 +70,9 @@ which is not drawn. The capacitors of the loop filter and the oscillator make up
 ## The transistor loop
 
 CI signs off the loop in the two-run form that the specification allows where one run would pass
-30 minutes a corner. The stock ngspice 45 build that CI uses needs about 5,900 CPU seconds per
-simulated µs for the whole transistor PLL at tt (314 s for the 53 ns open-loop run of the first CI
-attempt), so a single run of 0.63 µs would take about an hour a corner
+30 minutes a corner. The stock ngspice 45 build that CI uses needs 5,631 CPU seconds per
+simulated µs for the whole transistor PLL at tt (the transistor run of the clean-clone CI run), so
+a single run of 0.63 µs would take about an hour a corner
 (`doc/notes/loop-ci-runtime.md`). The `loop` bench does this at each corner:
 
 1. Preset. A binary search over band at vtune_i = 0.6 V, as the logic's band search does, ends on
@@ -108,7 +108,7 @@ preset values.
 | transistor run: reference and feedback edges, slips | 11, 11, 0 | 11, 11, 0 | 11, 11, 0 |
 | transistor run: error at the first and last edge | 105.6, 71.7 ps | 101.9, 94.9 ps | 106.6, 54.4 ps |
 | transistor run: pull-in, less the preset's own drift | 46.3 ps | 23.2 ps | 58.8 ps |
-| transistor run: CPU time per simulated µs (working session's build) | 1485 s | 1204 s | 1284 s |
+| transistor run: CPU time per simulated µs, stock build in CI | 5631 s | 5359 s | 5534 s |
 
 The pull-in is the fall of the error over the run less the drift that the preset's own frequency
 error gives (the open-loop error times the reference period, a cycle). The small settled error of
@@ -161,10 +161,11 @@ Run the tests (the measurement code's ctest cases, then `signoff run` on every c
 make test
 ```
 
-`.ci/run` installs the Debian packages that the build uses and then calls `make test`. With the
-faster ngspice build of the working session, the whole `signoff run` took about 9 minutes for the
-benches and 3 for the fault on 8 cores. CI runs the stock build, about five times slower on these
-decks, so CI takes close to an hour, over the 30 minutes that the project aims at.
+`.ci/run` installs the Debian packages that the build uses and then calls `make test`. CI runs the
+stock ngspice 45 build, about five times slower on these decks than the working session's build.
+A clean-clone run of `.ci/run` on 8 cores took 36.5 minutes (27 for the benches, 9 for the fault),
+over the 30 minutes that the project aims at. With the session's build the same `signoff run` took
+11 minutes.
 
 Other targets: `make loop-behavioural` runs the loop on behavioural blocks with the first-cut budget values,
 and `make plots` redraws the figures in `doc/plots/` from the `vco` and `loop` runs at tt of the
