@@ -10,24 +10,30 @@ tools:
 	mkdir -p $(BIN_DIR)
 	cp $(BUILD_DIR)/measure/pllmeas $(BIN_DIR)/pllmeas.new
 	mv -f $(BIN_DIR)/pllmeas.new $(BIN_DIR)/pllmeas
+	cp $(BUILD_DIR)/model/pllmodel $(BIN_DIR)/pllmodel.new
+	mv -f $(BIN_DIR)/pllmodel.new $(BIN_DIR)/pllmodel
 
 test-measure: tools
 	cd $(BUILD_DIR) && ctest --output-on-failure
 
 cases: tools
+	sh tests/cases/model_cases.sh tests/cases
 	$(BUILD_DIR)/tests/generate_cases tests/cases
 
 # sign-off and benches
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test signoff loop loop-long loop-behavioural plots
+.PHONY: test signoff loop loop-long loop-behavioural plots plot-jitter plot-step plot-tuning plot-lock
 
 test: test-measure signoff
 
+# CPU time counts every simulator that signoff starts, because CI must stay under 200 CPU-minutes.
 signoff: tools
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
-	    signoff run $$config || status=1; \
+	    name=$$(basename $$config .toml); \
+	    /usr/bin/time -f "%e %U %S" -o build/signoff-$$name.time signoff run $$config || status=1; \
+	    awk -v n=$$name 'NF == 3 { printf "CPU time of signoff run %s: %.1f CPU-minutes, %.1f minutes wall\n", n, ($$2 + $$3) / 60, $$1 / 60 }' build/signoff-$$name.time; \
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
@@ -43,13 +49,92 @@ loop-behavioural: tools
 	cd build/loop_behavioural && ngspice -b loop_behavioural.sp > loop_behavioural.log 2>&1
 	$(BIN_DIR)/pllmeas lock build/loop_behavioural/loop_behavioural.txt "v(refo)" "v(fbo)" --window-ps 50 --last 20
 
-VCO_RUN ?= build/signoff/akaquadclock/spec/vco/tt
 LOOP_RUN ?= build/signoff/akaquadclock.sim.loop_long/spec/loop_long/tt
 
-plots: tools
-	@test -s $(VCO_RUN)/vco_table.txt || { echo "error: no $(VCO_RUN)/vco_table.txt (run signoff first)" >&2; exit 1; }
+JITTER_PARAMS ?= tests/cases/model_ss.params
+
+plot-jitter: tools
+	@test -s $(JITTER_PARAMS) || { echo "error: no $(JITTER_PARAMS)" >&2; exit 1; }
+	$(BIN_DIR)/pllmodel run $(JITTER_PARAMS) --seeds 1 > build/phase_noise_run.txt
+	$(BIN_DIR)/pllmodel jitter $(JITTER_PARAMS) --out build/phase_noise.txt \
+	    $$(awk '$$1 == "band" || $$1 == "vtune_i" || $$1 == "ip_code" { printf "--%s %s ", $$1, $$3 }' build/phase_noise_run.txt | sed 's/--vtune_i/--vtune-i/; s/--ip_code/--ip-code/')
+	gnuplot -e "table='build/phase_noise.txt'; columns=$$(awk '/^offset_hz/ { print NF; exit }' build/phase_noise.txt); \
+	    title='Phase noise at 3.6 GHz by source, $(notdir $(JITTER_PARAMS)) after trim (model estimate, reference clean)'; \
+	    output='doc/plots/phase_noise.png'" scripts/plot_jitter.gp
+
+STEP_RUN ?= build/signoff/akaquadclock.sim.loop/spec/loop/tt
+
+plot-step:
+	@test -s $(STEP_RUN)/step.trajectory || { echo "error: no $(STEP_RUN)/step.trajectory (run make loop first)" >&2; exit 1; }
+	gnuplot -e "transistor='$(STEP_RUN)/step.trajectory'; model='$(STEP_RUN)/model.trajectory'; \
+	    title='100 ps reference step at $(notdir $(STEP_RUN)), loop bench (schematic and model)'; \
+	    output='doc/plots/phase_step.png'" scripts/plot_step.gp
+
+# tuning curves from the model bench's oscillator grid at tt, the mean of its two vtune_p points
+plot-tuning:
+	@test -s tests/cases/model_tt.params || { echo "error: no tests/cases/model_tt.params (make model-params)" >&2; exit 1; }
+	mkdir -p build
+	awk '$$1 == "vco" { f[$$2 " " $$3] += $$5 / 2 } END { for (k in f) print k, f[k] }' tests/cases/model_tt.params | \
+	    sort -n -k1,1 -k2,2 > build/tuning_tt.txt
+	gnuplot -e "table='build/tuning_tt.txt'; output='doc/plots/vco_tuning.png'; \
+	    title='Oscillator tuning curves, tt, vtune_p = vdd/2 (schematic, model bench)'" scripts/plot_vco.gp
+
+plots: tools plot-jitter plot-tuning
+
+# lock transient of the single-run loop
+plot-lock:
 	@test -s $(LOOP_RUN)/closed.txt || { echo "error: no $(LOOP_RUN)/closed.txt (run make loop-long first)" >&2; exit 1; }
-	gnuplot -e "table='$(VCO_RUN)/vco_table.txt'; output='doc/plots/vco_tuning.png'" scripts/plot_vco.gp
 	sh scripts/lock_errors.sh $(LOOP_RUN)/closed.txt build/lock_errors.txt
 	awk 'NR > 1 { print $$1, $$4, $$5 }' $(LOOP_RUN)/closed.txt > build/lock_tuning.txt
 	gnuplot -e "errors='build/lock_errors.txt'; tuning='build/lock_tuning.txt'; output='doc/plots/lock_transient.png'" scripts/plot_lock.gp
+
+# logic checks
+RTL := $(wildcard rtl/*.sv)
+RTL_MODULES := $(basename $(notdir $(RTL)))
+LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+.PHONY: logic-lint logic-synth logic-reset
+
+logic-lint:
+	@mkdir -p build
+	@for module in $(RTL_MODULES); do \
+	    verilator --lint-only -Wall --quiet --top-module $$module $(RTL) 2> build/lint_$$module.log \
+	        || { cat build/lint_$$module.log >&2; exit 1; }; \
+	    if grep -q . build/lint_$$module.log; then cat build/lint_$$module.log >&2; exit 1; fi; \
+	    echo "lint clean: $$module"; \
+	done
+	@verilator --lint-only -Wall --quiet rtl/lock_detect.sv
+	@echo "lint clean: lock_detect alone"
+
+logic-synth:
+	@test -f $(LIBERTY) || { echo "error: no liberty at $(LIBERTY)" >&2; exit 1; }
+	mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -p "read_slang $(RTL); synth -top pll_logic; \
+	    dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; \
+	    tee -o build/logic/cells.txt stat -liberty $(LIBERTY); \
+	    write_verilog -noattr build/logic/pll_logic_synth.v" > /dev/null
+	@if grep -q '\$$_' build/logic/pll_logic_synth.v; then echo "error: unmapped cells" >&2; exit 1; fi
+	@awk '/cells$$/ && !done { print "cells = " $$1; done = 1 } END { exit !done }' build/logic/cells.txt
+
+logic-reset:
+	sh benches/logic_reset.sh
+
+# model parameter files of tt, ss and ff for the logic bench, written by the model bench
+MODEL_CORNERS := tt ss ff
+
+.PHONY: model-params
+
+model-params: tools
+	@for corner in $(MODEL_CORNERS); do \
+	    MODEL_OTHER_TEMP=1 MODEL_NOISE=1 signoff sim signoff/akaquadclock.toml model --corner $$corner --out build/model-params/$$corner; \
+	    params=build/model-params/$$corner/spec/model/$$corner/model.params; \
+	    test -s $$params || { echo "error: the model bench wrote no $$params" >&2; exit 1; }; \
+	    { echo "# generated by make model-params from the model bench (benches/model.sh) at corner $$corner"; \
+	      cat $$params; } > tests/cases/model_$$corner.params; \
+	done
+
+# crossing corners, outside CI
+.PHONY: crossings
+
+crossings: tools
+	sh crossings/run.sh $(CROSSING_BLOCKS)

@@ -1,5 +1,5 @@
 #!/bin/sh
-# divider fmax from the sweep files that divider.sp leaves in $SIGNOFF_DIR
+# divider fmax from the points that divider.sp leaves in $SIGNOFF_DIR
 meas=build/bin/pllmeas
 table="$SIGNOFF_DIR/divider_table.txt"
 : > "$table"
@@ -26,10 +26,27 @@ done
 sort -g "$table" -o "$table"
 awk '{printf "divider point %.3f GHz ok %d\n", $1 / 1e9, $2}' "$table" >&2
 
+# The deck bisects for the edges of the pass band, so the points judged here
+# must show one band, and each edge must be one grid step wide (0.25 GHz below
+# 7 GHz, 0.1 GHz above). Otherwise the deck and this script disagree.
+awk '
+  function step(f) { return f < 6.99e9 ? 0.25e9 : 0.1e9 }
+  $2 == 1 { if (ended) split_band = 1; if (low == "") low = $1; high = $1; if ($1 > 7.19e9 && $1 < 7.21e9) anchor = 1 }
+  $2 == 0 { if (high == "") below = $1; else if (above == "") { above = $1; ended = 1 } }
+  END {
+    if (split_band) { print "divider_post: the passing points are not one band" > "/dev/stderr"; exit 1 }
+    if (high == "") exit 0
+    if (above == "" ? high < 11.99e9 : above - high > 1.02 * step(high)) {
+      printf "divider_post: the upper edge is not resolved above %.4f GHz\n", high / 1e9 > "/dev/stderr"; exit 1 }
+    if (anchor && (below == "" ? low > 4.01e9 : low - below > 1.02 * step(below))) {
+      printf "divider_post: the lower edge is not resolved below %.4f GHz\n", low / 1e9 > "/dev/stderr"; exit 1 }
+  }' "$table" || exit 1
+
 # The sine drive slews too slowly below about 5 GHz at the slow corner and the
 # latches race, so fmax is taken from 6 GHz up, below the lowest VCO band at
-# every corner. The lowest frequency of the working span is printed beside it.
+# every corner. The lowest frequency of the working span that reaches 7.2 GHz
+# is printed beside it.
 awk '$1 >= 5.99e9' "$table" > "$table.vco"
 $meas fmax "$table.vco"
-awk '$1 <= 7.2e9 {if ($2 == 0) fmin = ""; else if (fmin == "") fmin = $1}
+awk '$1 <= 7.21e9 {if ($2 == 0) fmin = ""; else if (fmin == "") fmin = $1}
   END {if (fmin != "") printf "fmin_ghz = %.4f\n", fmin / 1e9}' "$table"

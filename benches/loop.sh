@@ -1,133 +1,208 @@
 #!/bin/sh
-# Closed loop in the two-run form: a behavioural settling run fitted to this corner, then ten
-# reference cycles of the whole transistor PLL started in lock
+# Closed loop in the two-run form, after the model bench's own measurements and model run
 set -u
 . benches/lib.sh
-. benches/preset.sh
+. benches/model_lib.sh
 . benches/toplevel.sh
+. benches/settle.sh
 enter_run_folder
+build_lock_detector
+model="$root/build/bin/pllmodel"
 
-# The settling run starts 200 ps off and must hold the feedback edge within window_ps of the
-# reference edge for its last 20 cycles. The window holds the settled static phase error of the
-# transistors and is a quarter of the detector's 200 ps lock-window flag, which the logic will use.
-window_ps=50
-phase_error=200e-12
-settle_time=0.6e-6
+# The settling run starts with the feedback edge 200 ps behind the reference and runs a fixed
+# count of reference cycles, long enough for the settling and the 64 clean ctrl_clk cycles that
+# the lock detector needs. The settled error is read over the last 20 cycles.
+settle_error=200e-12
+settle_cycles=170
 
-# The transistor run starts 100 ps off, beyond the settled static error of either sign, so the
-# direction of the correction shows plainly within ten cycles.
-check_error=100e-12
-check_cycles=10
-check_probes="v(xpll.refo) v(xpll.fb) v(xpll.vtune_i) v(xpll.vtune_p) v(lockwin)"
+# The transistor run is closed in lock and steps the reference 100 ps later two cycles after
+# cp_en. It lasts until two cycles past the model's zero crossing, within 28 to 32 cycles, and
+# takes the upper bound where the model does not cross within 60 cycles.
+step_ps=100
+step_settle_cycles=2
+step_probes="v(xpll.refo) v(xpll.fb) v(lockwin)"
 
-# oscillator at this corner
-choose_preset
-fp_high=$(vco_point "$preset_band" "$preset_vi" "$(calc "$vcm + 0.1")")
-kvp=$(calc "($fp_high - $preset_f) / 0.1")
+# model parameters at the corner and the model's trim
+measure_loop_params model.params > model.measured
+sed 's/^\([a-z]\)/model_\1/' model.measured
+run_model model.params --seeds 1 > model.figures
+sed 's/^\([a-z]\)/model_\1/' model.figures
+model_cpu_seconds > model_cpu.txt
+echo "model_cpu_s = $(cat model_cpu.txt)"
+preset_band=$(figure preset_band model.measured)
+preset_vi=$(figure preset_vtune_i model.measured)
+preset_ip_code=$(figure ip_code model.figures)
+div_delay=$(awk '$1 == "div_delay_s" { print $2 }' model.params)
+[ -n "$div_delay" ] || fail "no div_delay_s in model.params"
+period=$(calc "1 / $SIGNOFF_FREF")
+half=$(calc "$SIGNOFF_VDD / 2")
 echo "preset_band = $preset_band"
 echo "preset_vtune_i = $preset_vi"
-echo "preset_error_pct = $preset_error_pct"
-echo "fit_kvi_mhz_per_v = $(calc "$preset_kvi / 1e6")"
-echo "fit_kvp_mhz_per_v = $(calc "$kvp / 1e6")"
+echo "preset_ip_code = $preset_ip_code"
 
-# pump currents at this corner, outputs held where the loop settles
-set -- $(bits "$preset_ip_code" 5)
-cat > pumps.sp <<EOF
-* loop pump currents
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-vdd vdd 0 {vdd}
-xbias ib_vco ib_qdiv ib_cmli ib_cmlq ib_cp vdd 0 bias
-xdvco ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-xdqdiv ib_qdiv ib_qdiv 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-xdcmli ib_cmli ib_cmli 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-xdcmlq ib_cmlq ib_cmlq 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-vip0 ip0 0 {$1*vdd}
-vip1 ip1 0 {$2*vdd}
-vip2 ip2 0 {$3*vdd}
-vip3 ip3 0 {$4*vdd}
-vip4 ip4 0 {$5*vdd}
-ven cp_en 0 {vdd}
-vcalup cal_up 0 0
-vcaldn cal_dn 0 0
-.param upon=1
-vup up 0 {vdd*upon}
-vupb upb 0 {vdd*(1-upon)}
-vdn dn 0 {vdd*(1-upon)}
-vdnb dnb 0 {vdd*upon}
-vholdp vtune_p 0 $vcm
-vholdi vtune_i 0 $preset_vi
-xcpp up upb dn dnb ip0 ip1 ip2 ip3 ip4 cp_en cal_up cal_dn vtune_p itrim ib_cp vdd 0 cpp
-xcpi up upb dn dnb cp_en itrim vtune_i vdd 0 cpi
-.control
-op
-let p = i(vholdp)
-let q = i(vholdi)
-echo "up_p = \$&p"
-echo "up_i = \$&q"
-alterparam upon = 0
-reset
-op
-let p = -i(vholdp)
-let q = -i(vholdi)
-echo "dn_p = \$&p"
-echo "dn_i = \$&q"
-.endc
-.end
-EOF
-run_deck pumps
-ip=$(calc "($(figure up_p pumps.log) + $(figure dn_p pumps.log)) / 2")
-ii=$(calc "($(figure up_i pumps.log) + $(figure dn_i pumps.log)) / 2")
-echo "fit_ip_ma = $(calc "$ip * 1e3")"
-echo "fit_ii_ua = $(calc "$ii * 1e6")"
+# settling run: a short open run aligns the reference, then the run itself
+write_settle settle_align 0 1 "$(calc "4 * $period")" "$preset_band" model.params "$preset_vi" 0
+run_deck settle_align
+"$meas" edges settle_align.txt "v(fb)" --from "$(calc "2 * $period")" > settle_align.fb || fail "no feedback edges in the alignment run"
+"$meas" edges settle_align.txt "v(refo)" --from "$(calc "2 * $period")" > settle_align.ref || fail "no reference edges in the alignment run"
+"$meas" edges settle_align.txt "v(fbsource)" --from "$(calc "2 * $period")" > settle_align.source || fail "no behavioural feedback edges in the alignment run"
+fb_edge=$(sed -n 's/^edge = //p' settle_align.fb | sed -n 1p)
+ref_edge=$(sed -n 's/^edge = //p' settle_align.ref | sed -n 1p)
+source_edge=$(sed -n 's/^edge = //p' settle_align.source | sed -n 1p)
+[ -n "$fb_edge" ] && [ -n "$ref_edge" ] && [ -n "$source_edge" ] || fail "too few edges in the alignment run"
 
-# settling run on behavioural blocks with the fitted gains
-period=$(calc "1 / $SIGNOFF_FREF")
-sed -e "s/^\.param fref=.*/.param fref=$SIGNOFF_FREF kvi=$preset_kvi kvp=$kvp ip=$ip ii=$ii rp=1.5k cp=5p ci=12p/" \
-    -e "s/^\.param vcm=.*/.param vcm=$vcm vi0=$preset_vi fvco0=$preset_f ndiv=32 delay=$(calc "$period - $phase_error - 25e-12")/" \
-    -e "s/^\.tran .*/.tran 10p $(calc "$settle_time + 2 * $period") uic/" \
-    "$root/benches/loop_behavioural.sp" > settle.sp
+# The behavioural chain's delay is the measured divider delay less that of the real driver.
+driver_delay=$(calc "$fb_edge - $source_edge")
+chain_delay=$(calc "($div_delay > $driver_delay) ? $div_delay - $driver_delay : 0")
+echo "behavioural_driver_delay_ps = $(calc "$driver_delay * 1e12")"
+echo "behavioural_chain_delay_ps = $(calc "$chain_delay * 1e12")"
+fb_edge=$(calc "$fb_edge + $chain_delay")
+delay=$(calc "$fb_edge - $settle_error - $ref_edge")
+delay=$(calc "$delay - $period * int($delay / $period)")
+delay=$(calc "($delay < 0) ? $delay + $period : $delay")
+settle_enable=$(calc "$fb_edge + 1.5 * $period")
+settle_stop=$(calc "$settle_enable + $settle_cycles * $period")
+
+write_settle settle "$delay" "$settle_enable" "$settle_stop" "$preset_band" model.params "$preset_vi" "$chain_delay"
 run_deck settle
-"$meas" lock loop_behavioural.txt "v(refo)" "v(fbo)" --window-ps "$window_ps" --last 20 > settle.lock \
+"$meas" lock settle.txt "v(refo)" "v(fb)" --from "$settle_enable" --window-ps 50 --last 20 > settle.lock \
     || fail "lock measurement of the settling run failed"
-sed 's/^/behavioural_/' settle.lock
-settle_locked=$(figure locked settle.lock)
+"$meas" mean settle.txt "v(lock)" --from "$(calc "$settle_stop - 20 * $period")" > settle.held \
+    || fail "no lock output in the settling run"
+lock_time=$("$meas" edges settle.txt "v(lock)" --level "$half" 2> /dev/null | sed -n 's/^edge = //p' | head -n 1)
+lost_count=$("$meas" edges settle.txt "v(lost)" --level "$half" 2> /dev/null | grep -c '^edge = ')
+lock_end=$(calc "$(figure mean settle.held) > 0.99 * $SIGNOFF_VDD")
+settle_slips=$(figure slips settle.lock)
+settle_cpu=$(cpu_seconds settle)
+[ -n "$settle_cpu" ] || fail "no CPU time in settle.log"
 
-# ten reference cycles of the whole transistor PLL, started in lock
-align_reference "$check_error" "$check_probes"
-fb_freq=$(figure freq_hz open.freq)
-echo "open_loop_error_pct = $(calc "100 * ($fb_freq - $SIGNOFF_FREF) / $SIGNOFF_FREF")"
-stop=$(calc "$enable + ($check_cycles + 0.6) * $period")
-write_top closed "$delay" "$enable" "$stop" "$check_probes"
-run_deck closed
-"$meas" lock closed.txt "v(xpll.refo)" "v(xpll.fb)" --from "$enable" --window-ps "$window_ps" --last 1 > check.lock \
-    || fail "lock measurement of the transistor run failed"
-sh "$root/scripts/lock_errors.sh" closed.txt check.errors
-first=$(awk -v t="$enable" '$1 > t { print $2; exit }' check.errors)
-last=$(tail -n 1 check.errors | awk '{ print $2 }')
-steps=$(awk -v t="$enable" '$1 > t { n++ } END { print n - 1 }' check.errors)
-[ -n "$first" ] && [ -n "$last" ] && [ "$steps" -ge 1 ] || fail "no edge pairs in the transistor run"
-check_ref=$(figure ref_edges check.lock)
-check_fb=$(figure fb_edges check.lock)
-check_slips=$(figure slips check.lock)
+# The settling run passes when the logic's detector declares lock and holds it to the end, and
+# the feedback never slips a cycle.
+settle_locked=0
+if [ -n "$lock_time" ]; then
+    echo "behavioural_lock_us = $(calc "($lock_time - $settle_enable) * 1e6")"
+    settle_locked=$(calc "$lock_end == 1 && $lost_count == 0 && $settle_slips == 0")
+fi
+echo "behavioural_locked = $settle_locked"
+echo "behavioural_slips = $settle_slips"
+echo "behavioural_error_ps = $(figure final_error_ps settle.lock)"
+echo "behavioural_max_error_ps = $(figure max_error_ps settle.lock)"
+echo "behavioural_lost = $lost_count"
+echo "behavioural_cpu_s = $settle_cpu"
 
-# The preset's own frequency error moves the feedback edge by fb_error * period a cycle, so the
-# loop's pull is the change of the error less that drift.
-fb_error=$(calc "($fb_freq - $SIGNOFF_FREF) / $SIGNOFF_FREF")
-pull=$(calc "($first - $last) - $fb_error * $period * 1e12 * $steps")
+# The proportional pump's UP and DN mismatch moves vtune_p once the loop closes, and the integral
+# path takes that back over hundreds of cycles. Both step runs therefore start from the loop's own
+# rest point, which the model finds in a closed run of 2000 cycles from the preset.
+"$model" step model.params --band "$preset_band" --vtune-i "$preset_vi" --ip-code "$preset_ip_code" \
+    --step-ps 0 --cycles 1 --settle 2000 > model_rest.txt || fail "pllmodel step failed (see $SIGNOFF_DIR/model_rest.txt)"
+rest_vi=$(figure start_vtune_i model_rest.txt)
+echo "rest_vtune_i = $rest_vi"
+
+# model trajectory of the same step, which also sets the length of the transistor run
+"$model" step model.params --band "$preset_band" --vtune-i "$rest_vi" --ip-code "$preset_ip_code" \
+    --step-ps "$step_ps" --cycles 60 --before "$step_settle_cycles" > model_step_long.txt \
+    || fail "pllmodel step failed (see $SIGNOFF_DIR/model_step_long.txt)"
+model_zero=$(sed -n 's/^zero_crossing_cycle = //p' model_step_long.txt)
+step_cycles=32
+[ -n "$model_zero" ] && step_cycles=$(calc "($model_zero + 2 < 28) ? 28 : (($model_zero + 2 > 32) ? 32 : $model_zero + 2)")
+"$model" step model.params --band "$preset_band" --vtune-i "$rest_vi" --ip-code "$preset_ip_code" \
+    --step-ps "$step_ps" --cycles "$step_cycles" --before "$step_settle_cycles" > model_step.txt \
+    || fail "pllmodel step failed (see $SIGNOFF_DIR/model_step.txt)"
+sed -n 's/^error_ps = //p' model_step.txt > model.trajectory
+model_before=$(figure before_ps model_step.txt)
+echo "model_step_before_ps = $model_before"
+echo "model_step_peak_error_ps = $(figure peak_error_ps model_step.txt)"
+echo "model_step_peak_cycle = $(figure peak_cycle model_step.txt)"
+sed -n 's/^zero_crossing_cycle = /model_step_zero_crossing_cycle = /p' model_step.txt
+
+# transistor run: the whole PLL, aligned in lock at the rest point, takes the reference step
+preset_vi=$rest_vi
+write_step step 3.2 0 "$step_settle_cycles" "${step_ps}e-12" "$step_cycles" "$step_probes"
+run_deck step
+step_time=$(sed -n 's/^step_time_s = //p' step.log | tail -n 1)
+[ -n "$step_time" ] || fail "the transistor run never reached its step"
+"$meas" lock step.txt "v(xpll.refo)" "v(xpll.fb)" --from "$enable" --window-ps 50 --last "$step_cycles" > step.lock \
+    || fail "edge count of the transistor run failed"
+sh "$root/scripts/lock_errors.sh" step.txt step.errors || fail "no edge pairs in the transistor run"
+
+# error per reference cycle from the step, as the model prints it
+awk -v t="$step_time" '$1 <= t { before = $2 } $1 > t { print $2 } END { print before > "step.before" }' step.errors |
+    head -n "$step_cycles" > step.trajectory
+[ "$(wc -l < step.trajectory)" -eq "$step_cycles" ] || fail "the transistor run gave fewer than $step_cycles cycles after the step"
+check_before=$(cat step.before)
+[ -n "$check_before" ] || fail "no reference edge before the step"
+awk -v s="$step_ps" '
+    function magnitude(x) { return x < 0 ? -x : x }
+    { error[NR - 1] = $1 }
+    END {
+        for (k = 0; k < NR; k++) {
+            if (k == 0 || magnitude(error[k]) > magnitude(peak)) { peak = error[k]; at = k }
+            if (zero == "" && k > 0 && (error[k - 1] < 0) != (error[k] < 0)) zero = k
+        }
+        print "peak_error_ps = " peak
+        print "peak_cycle = " at
+        if (zero != "") print "zero_crossing_cycle = " zero
+        for (k = at; k < NR; k++) if (magnitude(error[k]) < s / 2) { print "settled_cycle = " k; break }
+    }' step.trajectory > step.figures
+check_peak=$(figure peak_error_ps step.figures)
+check_peak_cycle=$(figure peak_cycle step.figures)
+check_zero=$(sed -n 's/^zero_crossing_cycle = //p' step.figures)
+check_settled=$(sed -n 's/^settled_cycle = //p' step.figures)
+
+# The flag is cleared every other cycle, so one raised after the error has settled shows as a
+# rising edge of lockwin.
+flags_after=0
+if [ -n "$check_settled" ]; then
+    settled_time=$(awk -v t="$step_time" -v k="$check_settled" '$1 > t { if (n++ == k) { print $1; exit } }' step.errors)
+    flags_after=$("$meas" edges step.txt "v(lockwin)" --level "$half" --from "$settled_time" 2> /dev/null | grep -c '^edge = ')
+fi
+"$meas" mean step.txt "v(lockwin)" --from "$(calc "$stop - 2 * $period")" > step.flag || fail "no lockwin in the transistor run"
+flag_end=$(calc "$(figure mean step.flag) > $half")
+
+check_ref=$(figure ref_edges step.lock)
+check_fb=$(figure fb_edges step.lock)
+check_slips=$(figure slips step.lock)
 echo "check_ref_edges = $check_ref"
 echo "check_fb_edges = $check_fb"
 echo "check_slips = $check_slips"
-echo "check_first_error_ps = $first"
-echo "check_last_error_ps = $last"
-echo "check_pull_ps = $pull"
+echo "check_before_ps = $check_before"
+echo "check_peak_error_ps = $check_peak"
+echo "check_peak_cycle = $check_peak_cycle"
+if [ -n "$check_zero" ]; then
+    echo "check_zero_crossing_cycle = $check_zero"
+    echo "check_zero_crossing_ns = $(calc "$check_zero * $period * 1e9")"
+fi
+[ -n "$check_settled" ] && echo "check_settled_cycle = $check_settled"
+echo "check_flags_after_settling = $flags_after"
+echo "check_flag_at_end = $flag_end"
 
-# Lock needs the settling run locked, and the transistors to give one feedback edge a reference
-# edge and to pull a leading reference in by at least 5 ps over the ten cycles.
-count_right=$(calc "$check_ref == $check_fb && $check_slips == 0 && $check_ref >= $check_cycles")
-sign_right=$(calc "$pull >= 5")
-echo "locked = $(calc "$settle_locked == 1 && $count_right == 1 && $sign_right == 1")"
-echo "window_ps = $window_ps"
-cpu=$(cpu_seconds closed)
-[ -n "$cpu" ] || fail "no CPU time in closed.log"
-echo "cpu_s_per_us = $(calc "$cpu / ($stop * 1e6)")"
+# The transistor run passes with one feedback edge for each reference edge, a first peak of the
+# step's sign at the step, a zero crossing inside the run, and no flag once the error is inside
+# half the step.
+count_right=$(calc "$check_ref == $check_fb && $check_slips == 0 && $check_ref >= $step_settle_cycles + $step_cycles")
+sign_right=$(calc "$check_peak < 0 && $check_peak_cycle < 3")
+shape_right=0
+if [ -n "$check_zero" ] && [ -n "$check_settled" ]; then
+    shape_right=$(calc "$flags_after == 0 && $flag_end == 0")
+fi
+check_locked=$(calc "$count_right == 1 && $sign_right == 1 && $shape_right == 1")
+echo "check_locked = $check_locked"
+echo "locked = $(calc "$settle_locked == 1 && $check_locked == 1")"
+step_cpu=$(cpu_seconds step)
+[ -n "$step_cpu" ] || fail "no CPU time in step.log"
+echo "check_cpu_s = $step_cpu"
+echo "check_cpu_s_per_us = $(calc "$step_cpu / ($stop * 1e6)")"
+
+# Model agreement: the largest difference of the two responses over the run, as a share of the
+# step. Each response is the error less the run's own error before the step, because the static
+# phase error is held by its own row and the model's DC pump tables do not carry the transistors'
+# charge injection. Both start lined up, so the transistors' drift after the alignment still
+# counts against them.
+paste step.trajectory model.trajectory | awk -v s="$step_ps" -v tb="$check_before" -v mb="$model_before" '
+    NF != 2 { bad = 1 }
+    { d = ($1 - tb) - ($2 - mb); d = d < 0 ? -d : d; if (d > worst) { worst = d; at = NR - 1 } }
+    END {
+        if (bad || NR == 0) exit 1
+        print "model_error_pct = " 100 * worst / s
+        print "model_error_cycle = " at
+    }' || fail "the model and transistor trajectories do not pair up"

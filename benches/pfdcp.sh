@@ -3,16 +3,22 @@
 
 set -u
 . benches/lib.sh
-. benches/preset.sh
 enter_run_folder
 
 vdd=$SIGNOFF_VDD
 fref=$SIGNOFF_FREF
 period=$(awk -v f="$fref" 'BEGIN { printf "%.6e", 1 / f }')
+target=$(calc "32 * $fref")
 
-# preset code near 1.5 mA, and the edge of the first reference pulse
+# preset code near 1.5 mA, the edge of the first reference pulse, and the crossover
 preset=19
 start=1e-9
+crossover=3.5e6
+
+# A mismatch sample is read only for static_phase_ps, so it runs just the lock point, Ii, the
+# alignment and the lock run. The other rows are judged at the corners.
+sampled=false
+[ -n "${SIGNOFF_SEED:-}" ] && sampled=true
 
 # pllmeas FIGURE COMMAND ARGS: prints the value of one figure
 pll_figure() {
@@ -48,15 +54,15 @@ xdqdiv ib_qdiv ib_qdiv 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 xdcmli ib_cmli ib_cmli 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 xdcmlq ib_cmlq ib_cmlq 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 
-* pump codes
-.param code=$preset
+* pump codes and calibration mode
+.param code=$preset calup=0 caldn=0
 vip0 ip0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 vip1 ip1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vip2 ip2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vip3 ip3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vip4 ip4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vcalup cal_up 0 0
-vcaldn cal_dn 0 0
+vcalup cal_up 0 {vdd*calup}
+vcaldn cal_dn 0 {vdd*caldn}
 EOF
 }
 
@@ -79,21 +85,46 @@ xfbwire fb 0 cparasitic c=10f
 
 * detector, flag cleared at the start
 vclr lockwin_clr 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
-xpfd refo fb up upb dn dnb lockwin lockwin_clr vdd 0 pfd
+ven cp_en 0 {vdd}
+xpfd refo fb up upb dn dnb lockwin lockwin_clr cp_en vdd 0 pfd
 xflagload flag_load lockwin vdd 0 sg13g2_inv_1
 EOF
 }
 
-# pumps with outputs held at vcm, or driving the loop filter
+# The detector alone, for the clock path delays and the flag's window. Its outputs
+# see the gates of the steering switches of cpp and cpi (sizes copied from them).
+deck_detector() {
+    cat <<EOF
+$1
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+vdd vdd 0 {vdd}
+EOF
+    deck_clocks "$2"
+    cat <<'EOF'
+
+* steering gates of both pumps
+vgate gate_channel 0 {vdd/2}
+xlupp gate_channel up gate_channel vdd sg13_lv_pmos w=120u l=0.13u ng=24
+xlupi gate_channel up gate_channel vdd sg13_lv_pmos w=5u l=0.13u ng=1
+xlupbp gate_channel upb gate_channel vdd sg13_lv_pmos w=120u l=0.13u ng=24
+xlupbi gate_channel upb gate_channel vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xldnp gate_channel dn gate_channel 0 sg13_lv_nmos w=60u l=0.13u ng=12
+xldni gate_channel dn gate_channel 0 sg13_lv_nmos w=4u l=0.13u ng=1
+xldnbp gate_channel dnb gate_channel 0 sg13_lv_nmos w=60u l=0.13u ng=12
+xldnbi gate_channel dnb gate_channel 0 sg13_lv_nmos w=5u l=0.13u ng=1
+EOF
+}
+
+# pumps with outputs held at the lock point, or driving the loop filter
 deck_pumps_held() {
     cat <<EOF
 
-* pumps, outputs held at vcm
-ven cp_en 0 {vdd}
-vholdp vtune_p 0 {vdd/2}
+* pumps, outputs held at the lock point
+vholdp vtune_p 0 $rest
 vholdi vtune_i 0 $preset_vi
-xcpp up upb dn dnb ip0 ip1 ip2 ip3 ip4 cp_en cal_up cal_dn vtune_p itrim ib_cp vddcp 0 cpp
-xcpi up upb dn dnb cp_en itrim vtune_i vddcp 0 cpi
+xcpp up upb dn dnb ip0 ip1 ip2 ip3 ip4 cal_up cal_dn vtune_p itrim ib_cp vddcp 0 cpp
+xcpi up upb dn dnb itrim vtune_i vddcp 0 cpi
 EOF
 }
 
@@ -101,16 +132,16 @@ deck_pumps_filter() {
     cat <<EOF
 
 * pumps into the loop filter
-ven cp_en 0 {vdd}
 vhold vi_hold 0 0
-xcpp up upb dn dnb ip0 ip1 ip2 ip3 ip4 cp_en cal_up cal_dn vtune_p itrim ib_cp vddcp 0 cpp
-xcpi up upb dn dnb cp_en itrim vtune_i vddcp 0 cpi
+xcpp up upb dn dnb ip0 ip1 ip2 ip3 ip4 cal_up cal_dn vtune_p itrim ib_cp vddcp 0 cpp
+xcpi up upb dn dnb itrim vtune_i vddcp 0 cpi
 xfilter vtune_p vtune_i vi_hold vdd 0 cpfilter
-.ic v(vtune_p)={vdd/2} v(vtune_i)={vdd/2} v(xfilter.vcm)={vdd/2} v(xfilter.vmid)={vdd/2}
+.ic v(vtune_p)=$rest v(vtune_i)=$preset_vi v(xfilter.vmid)={vdd/2}
 EOF
 }
 
 # transient with wrdata of the listed vectors: deck_tran CYCLES FILE VECTORS
+# A 10 ps step limit gives the same zero-charge offset as 5 ps to 0.1 ps at tt, in a third of the time.
 deck_tran() {
     stop=$(calc "$start + $1 * $period")
     cat <<EOF
@@ -119,110 +150,291 @@ deck_tran() {
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p $stop 0 5p
+tran 2p $stop 0 10p
 wrdata $2 $3
 .endc
 .end
 EOF
 }
 
-# Lock point of the band nearest 32 fref. The integral pump is held at this vtune_i, because
-# its mismatch, and so the static phase error, depends on where the loop settles.
-choose_preset
+# Oscillator loaded by its divider, stepped through levels in one run. Each argument after the
+# name is BAND:VTUNE_I:VTUNE_P:NANOSECONDS. Prints the frequency of each level, one a line,
+# taken over its last 2.5 ns.
+vco_staircase() {
+    deck=$1
+    shift
+    echo "$@" | tr ' ' '\n' | awk -F: -v vdd="$vdd" '
+        {
+            t1 = t0 + $4 * 1e-9
+            for (k = 0; k < 3; k++) {
+                bit = int($1 / 2 ^ k) % 2
+                band[k] = band[k] sprintf(" %.4g %g %.4g %g", t0 + (NR > 1) * 0.1e-9, bit * vdd, t1, bit * vdd)
+            }
+            vi = vi sprintf(" %.4g %s %.4g %s", t0 + (NR > 1) * 0.1e-9, $2, t1, $2)
+            vp = vp sprintf(" %.4g %s %.4g %s", t0 + (NR > 1) * 0.1e-9, $3, t1, $3)
+            window = window sprintf("%.4g %.4g\n", t1 - 2.5e-9, t1)
+            t0 = t1
+        }
+        END {
+            for (k = 0; k < 3; k++) printf "vband%d band%d 0 pwl(%s)\n", k, k, band[k]
+            printf "vvi vi 0 pwl(%s)\nvvp vp 0 pwl(%s)\n", vi, vp
+            printf ".tran 2.5p %.4g 0 2.75p\n", t0
+            printf "%s", window > "'"$deck"'.windows"
+        }' > "$deck.levels" || fail "bad levels for $deck"
+    cat > "$deck.sp" <<EOF
+* oscillator staircase
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+vdd vdd 0 {vdd}
+xbias ib_vco ib_qdiv ib_cmli ib_cmlq ib_cp vdd 0 bias
+xcoil tankp tankn 0 coil
+xvco tankp tankn vi vp band0 band1 band2 ib_vco vdd 0 vco
+xqdiv tankp tankn ip in qp qn ib_qdiv vdd 0 qdiv
+xcmli ip in ci0 ci180 ib_cmli vdd 0 cml2cmos
+xcmlq qp qn cq90 cq270 ib_cmlq vdd 0 cml2cmos
+xcpload ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u
+$(cat "$deck.levels")
+.ic v(tankp)={vdd/2+0.01} v(tankn)={vdd/2-0.01} v(xqdiv.mp)={vdd} v(xqdiv.mn)={vdd-0.4}
++ v(xqdiv.sp)={vdd} v(xqdiv.sn)={vdd-0.4}
+.options method=trap rshunt=1e10
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata $deck.txt v(tankp) v(tankn)
+.endc
+.end
+EOF
+    run_deck "$deck"
+    while read -r from to; do
+        pll_figure freq_hz freq "$deck.txt" "v(tankp):v(tankn)" --from "$from" --to "$to" || exit 1
+    done < "$deck.windows"
+}
 
-# pump currents, range, ratio, mismatch, compliance and supply
-# Each operating point is echoed on its own because vectors do not survive
-# the next plot, so the shell does the arithmetic.
+
+# filter rest and DC resistance, pumps off
 {
-    deck_head "pfdcp pump currents"
+    deck_head "pfdcp filter at rest"
     cat <<'EOF'
 
+* pumps off, a test current into vtune_p
+.param itest=0
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vhold vi_hold 0 0
+vholdi vtune_i 0 {vdd/2}
+itest 0 vtune_p {itest}
+xcpp up upb dn dnb ip0 ip1 ip2 ip3 ip4 cal_up cal_dn vtune_p itrim ib_cp vddcp 0 cpp
+xcpi up upb dn dnb itrim vtune_i vddcp 0 cpi
+xfilter vtune_p vtune_i vi_hold vdd 0 cpfilter
+
+.control
+op
+let v0 = v(vtune_p)
+echo "rest = $&v0"
+alterparam itest = 10u
+reset
+op
+let v1 = v(vtune_p)
+echo "loaded = $&v1"
+.endc
+.end
+EOF
+} > pfdcp_rest.sp
+run_deck pfdcp_rest
+rest=$(value_of rest pfdcp_rest.log) || exit 1
+loaded=$(value_of loaded pfdcp_rest.log) || exit 1
+rdc=$(calc "($loaded - $rest) / 10e-6")
+echo "filter_vrest_v = $rest"
+echo "filter_rdc_ohm = $rdc"
+
+# Lock point of the band nearest 32 fref, with vtune_p at the filter's rest. The band comes from
+# one staircase over every band at vtune_i = 0.6 V, and the lock point from a second staircase in
+# that band (0.6 V and two points 0.15 and 0.3 V towards the target, then vtune_p 0.1 V up).
+# The integral pump is held at this vtune_i, because its mismatch depends on where the loop settles.
+# The band levels only pick the band, which the second staircase measures again, so 4 ns levels
+# after a 15 ns start will do. At tt, ss, ff and in ten samples they read 6 MHz below to 0.4 MHz
+# above 5 ns levels after 20 ns, and picked the same band on the same side of the target.
+levels=""
+band=0
+while [ $band -lt 8 ]; do
+    levels="$levels $band:0.6:$rest:$([ $band = 0 ] && echo 15 || echo 4)"
+    band=$((band + 1))
+done
+vco_staircase pfdcp_bands $levels > pfdcp_bands.freq || exit 1
+[ "$(wc -l < pfdcp_bands.freq)" -eq 8 ] || fail "band staircase gave $(wc -l < pfdcp_bands.freq) of 8 frequencies"
+nearest=$(awk -v t="$target" '{ d = $1 - t; if (d < 0) d = -d; if (NR == 1 || d < best) { best = d; band = NR - 1; f = $1 } }
+    END { print band, f }' pfdcp_bands.freq) || exit 1
+set -- $nearest
+preset_band=$1
+direction=$(calc "$2 > $target ? -1 : 1")
+v1=$(calc "0.6 + 0.15 * $direction")
+v2=$(calc "0.6 + 0.3 * $direction")
+if $sampled; then
+    # A sample needs only its lock point. The chord from 0.6 V to the first point puts it within
+    # 1.4 mV of the quadratic's, which moved static_phase_ps by 0.26 ps at most in ten samples.
+    vco_staircase pfdcp_lockpoint "$preset_band:0.6:$rest:25" "$preset_band:$v1:$rest:15" > pfdcp_lockpoint.freq || exit 1
+    set -- $(cat pfdcp_lockpoint.freq)
+    [ $# -eq 2 ] || fail "lock-point staircase gave $# of 2 frequencies"
+    preset_vi=$(awk -v x1="$v1" -v y0="$1" -v y1="$2" -v t="$target" 'BEGIN {
+        x = 0.6 + (t - y0) * (x1 - 0.6) / (y1 - y0)
+        if (x < 0.1) x = 0.1
+        if (x > 1.1) x = 1.1
+        printf "%.5f", x }') || exit 1
+    echo "kv_band = $preset_band"
+    echo "kv_vtune_i = $preset_vi"
+else
+    vco_staircase pfdcp_lockpoint "$preset_band:0.6:$rest:25" "$preset_band:$v2:$rest:15" \
+        "$preset_band:$v1:$rest:15" "$preset_band:$v1:$(calc "$rest + 0.1"):8" > pfdcp_lockpoint.freq || exit 1
+    set -- $(cat pfdcp_lockpoint.freq)
+    [ $# -eq 4 ] || fail "lock-point staircase gave $# of 4 frequencies"
+    f0=$1 f2=$2 f1=$3 fp=$4
+
+    # Quadratic through the three points, solved for the target by Newton steps from the chord.
+    solution=$(awk -v x0=0.6 -v x1="$v1" -v x2="$v2" -v y0="$f0" -v y1="$f1" -v y2="$f2" -v t="$target" 'BEGIN {
+        a = ((y2 - y0) / (x2 - x0) - (y1 - y0) / (x1 - x0)) / (x2 - x1)
+        b = (y1 - y0) / (x1 - x0) - a * (x1 + x0)
+        c = y0 - a * x0 * x0 - b * x0
+        x = x0 + (t - y0) * (x2 - x0) / (y2 - y0)
+        for (k = 0; k < 20; k++) x -= (a * x * x + b * x + c - t) / (2 * a * x + b)
+        if (x < 0.1) x = 0.1
+        if (x > 1.1) x = 1.1
+        printf "%.5f %.6e\n", x, 2 * a * x + b }') || exit 1
+    set -- $solution
+    preset_vi=$1
+    kvi=$2
+    kvp=$(calc "($fp - $f1) / 0.1")
+    echo "kv_band = $preset_band"
+    echo "kv_vtune_i = $preset_vi"
+    echo "kvp_mhz_per_v = $(calc "$kvp / 1e6")"
+    echo "kvi_mhz_per_v = $(calc "$kvi / 1e6")"
+fi
+
+# pump currents, range, ratio, mismatch, compliance and supply
+# Codes, output levels and steering are set with alter, which needs no new parse of the deck.
+# Each operating point is echoed on its own because vectors do not survive
+# the next plot, so the shell does the arithmetic.
+cal_code() {
+    for bit in 0 1 2 3 4; do
+        echo "  alter vip$bit dc = $(calc "$vdd * $((($1 >> bit) & 1))")"
+    done
+}
+cal_mode() {
+    echo "  alter vcalup dc = $(calc "$vdd * $1")"
+    echo "  alter vcaldn dc = $(calc "$vdd * $2")"
+}
+steer() {
+    echo "  alter vup dc = $(calc "$vdd * $1")"
+    echo "  alter vupb dc = $(calc "$vdd * (1 - $1)")"
+    echo "  alter vdn dc = $(calc "$vdd * $2")"
+    echo "  alter vdnb dc = $(calc "$vdd * (1 - $2)")"
+}
+pump_point() {
+    cal_code $1
+    echo "  alter vholdp dc = $2"
+    steer 1 0
+    echo "  op"
+    echo "  let p = i(vholdp)"
+    echo "  let q = i(vholdi)"
+    echo "  echo \"up $1 $2 = \$&p\""
+    echo "  echo \"upi $1 $2 = \$&q\""
+    steer 0 1
+    echo "  op"
+    echo "  let p = -i(vholdp)"
+    echo "  let q = -i(vholdi)"
+    echo "  echo \"dn $1 $2 = \$&p\""
+    echo "  echo \"dni $1 $2 = \$&q\""
+}
+{
+    deck_head "pfdcp pump currents"
+    cat <<EOF
+
 * steering inputs and held outputs
-.param upon=1 dnon=0 vout={vdd/2}
+.param upon=1 dnon=0 vout=$rest
 vup up 0 {vdd*upon}
 vupb upb 0 {vdd*(1-upon)}
 vdn dn 0 {vdd*dnon}
 vdnb dnb 0 {vdd*(1-dnon)}
-ven cp_en 0 {vdd}
 vholdp vtune_p 0 {vout}
-vholdi vtune_i 0 LOCKVI
-xcpp up upb dn dnb ip0 ip1 ip2 ip3 ip4 cp_en cal_up cal_dn vtune_p itrim ib_cp vddcp 0 cpp
-xcpi up upb dn dnb cp_en itrim vtune_i vddcp 0 cpi
+vholdi vtune_i 0 $preset_vi
+xcpp up upb dn dnb ip0 ip1 ip2 ip3 ip4 cal_up cal_dn vtune_p itrim ib_cp vddcp 0 cpp
+xcpi up upb dn dnb itrim vtune_i vddcp 0 cpi
 
 .control
-foreach c 0 PRESET 31
-  foreach v MID LOW HIGH
-    alterparam code = $c
-    alterparam vout = $v
-    alterparam upon = 1
-    alterparam dnon = 0
-    reset
-    op
-    let p = i(vholdp)
-    let q = i(vholdi)
-    echo "up $c $v = $&p"
-    echo "upi $c $v = $&q"
-    alterparam upon = 0
-    alterparam dnon = 1
-    reset
-    op
-    let p = -i(vholdp)
-    let q = -i(vholdi)
-    echo "dn $c $v = $&p"
-    echo "dni $c $v = $&q"
-  end
-end
-alterparam code = PRESET
-alterparam vout = MID
-alterparam upon = 0
-alterparam dnon = 0
-reset
-op
-let s = -i(vddcp)
-echo "supply = $&s"
-.endc
-.end
 EOF
-} | sed "s/PRESET/$preset/g; s/LOCKVI/$preset_vi/g; s/MID/$(calc "$vdd / 2")/g; s/LOW/0.35/g; s/HIGH/0.85/g" > pfdcp_dc.sp
+    if $sampled; then
+        pump_point $preset $rest
+    else
+        for c in 0 $preset 31; do
+            for v in $rest 0.35 0.85; do
+                pump_point $c $v
+            done
+        done
+
+        # integral pump over the usable range of vtune_i
+        cal_code $preset
+        echo "  alter vholdp dc = $rest"
+        steer 1 0
+        echo "  dc vholdi 0.3 0.9 0.01"
+        echo "  let current = i(vholdi)"
+        echo "  wrdata pfdcp_cpi_up.txt current"
+        steer 0 1
+        echo "  dc vholdi 0.3 0.9 0.01"
+        echo "  let current = -i(vholdi)"
+        echo "  wrdata pfdcp_cpi_dn.txt current"
+
+        steer 0 0
+        echo "  op"
+        echo "  let s = -i(vddcp)"
+        echo "  echo \"supply = \$&s\""
+    fi
+    echo ".endc"
+    echo ".end"
+} > pfdcp_dc.sp
 run_deck pfdcp_dc
 
-mid=$(calc "$vdd / 2")
 current() {
     awk -v n="$1" -v c="$2" -v v="$3" '$1 == n && $2 == c && $3 + 0 == v + 0 && $4 == "=" { x = $5 }
         END { if (x == "") exit 1; print x }' pfdcp_dc.log || fail "no $1 current at code $2, $3 V in pfdcp_dc.log"
 }
-up0=$(current up 0 "$mid") || exit 1
-dn0=$(current dn 0 "$mid") || exit 1
-upp=$(current up $preset "$mid") || exit 1
-dnp=$(current dn $preset "$mid") || exit 1
-up31=$(current up 31 "$mid") || exit 1
-dn31=$(current dn 31 "$mid") || exit 1
-upi=$(current upi $preset "$mid") || exit 1
-dni=$(current dni $preset "$mid") || exit 1
-uphigh=$(current up 31 0.85) || exit 1
-dnlow=$(current dn 31 0.35) || exit 1
-supply=$(value_of supply pfdcp_dc.log) || exit 1
-
+upp=$(current up $preset "$rest") || exit 1
+dnp=$(current dn $preset "$rest") || exit 1
+upi=$(current upi $preset "$rest") || exit 1
+dni=$(current dni $preset "$rest") || exit 1
 ip=$(calc "($upp + $dnp) / 2")
 ii=$(calc "($upi + $dni) / 2")
-echo "ip_min_ma = $(calc "($up0 + $dn0) / 2 * 1e3")"
 echo "ip_ma = $(calc "$ip * 1e3")"
-echo "ip_max_ma = $(calc "($up31 + $dn31) / 2 * 1e3")"
 echo "ip_code = $preset"
 echo "ii_ua = $(calc "$ii * 1e6")"
 echo "ii_ip_ratio = $(calc "$ii / $ip")"
 echo "mismatch_p_pct = $(calc "100 * ($upp - $dnp) / $ip")"
 echo "mismatch_i_pct = $(calc "100 * ($upi - $dni) / $ii")"
-echo "comply_up_pct = $(calc "100 * $uphigh / $up31")"
-echo "comply_dn_pct = $(calc "100 * $dnlow / $dn31")"
-echo "pump_supply_ma = $(calc "$supply * 1e3")"
+if ! $sampled; then
+    up0=$(current up 0 "$rest") || exit 1
+    dn0=$(current dn 0 "$rest") || exit 1
+    up31=$(current up 31 "$rest") || exit 1
+    dn31=$(current dn 31 "$rest") || exit 1
+    uphigh=$(current up 31 0.85) || exit 1
+    dnlow=$(current dn 31 0.35) || exit 1
+    supply=$(value_of supply pfdcp_dc.log) || exit 1
+    echo "ip_min_ma = $(calc "($up0 + $dn0) / 2 * 1e3")"
+    echo "ip_max_ma = $(calc "($up31 + $dn31) / 2 * 1e3")"
+    range=$(paste pfdcp_cpi_up.txt pfdcp_cpi_dn.txt | awk '$1 ~ /^[-+]?[0-9]/ && NF >= 4 {
+            m = 200 * ($2 - $4) / ($2 + $4); if (m < 0) m = -m; if (m > worst) worst = m; n++ }
+        END { if (n < 61) exit 1; print worst }') || fail "short integral pump sweep in pfdcp_cpi_up.txt"
+    echo "mismatch_i_range_pct = $range"
+    echo "comply_up_pct = $(calc "100 * $uphigh / $up31")"
+    echo "comply_dn_pct = $(calc "100 * $dnlow / $dn31")"
+    echo "pump_supply_ma = $(calc "$supply * 1e3")"
+fi
 
-# alignment: delay of each clock path to the detector
+# Alignment: delay of each clock path to the detector. The run stops half a cycle after the
+# edges of the second cycle, which are the ones measured.
 {
-    deck_head "pfdcp clock path delays"
-    deck_clocks 0
-    deck_pumps_held
-    deck_tran 3 pfdcp_align.txt "v(refsrc) v(refo) v(fbsrc) v(fb)"
+    deck_detector "pfdcp clock path delays" 0
+    deck_tran 1.5 pfdcp_align.txt "v(refsrc) v(refo) v(fbsrc) v(fb)"
 } > pfdcp_align.sp
 run_deck pfdcp_align
 
@@ -243,7 +455,7 @@ shift_s=$(calc "($tref_pin - $tref_src) - ($tfb_pin - $tfb_src)")
 echo "ref_path_ps = $(calc "($tref_pin - $tref_src) * 1e12")"
 echo "fb_path_ps = $(calc "($tfb_pin - $tfb_src) * 1e12")"
 
-# in lock, pump outputs held at vcm
+# in lock, pump outputs held at the lock point
 lock_cycles=8
 measured=4
 window_from=$(calc "$start + ($lock_cycles - $measured) * $period - 0.5e-9")
@@ -280,29 +492,193 @@ echo "charge_i_fc = $(calc "$charge_i / $measured * 1e15")"
 echo "charge_p_fc = $(calc "$charge_p / $measured * 1e15")"
 echo "static_phase_p_ps = $(calc "$zero_p_ps < 0 ? -($zero_p_ps) : $zero_p_ps")"
 echo "static_phase_ps = $(calc "$zero_i_ps < 0 ? -($zero_i_ps) : $zero_i_ps")"
+# The rest is read at the corners only.
+$sampled && exit 0
 
-# flag with the reference 400 ps ahead
+# calibration mode: DC sweeps of vtune_p at three codes, and the current at rest for every code
 {
-    deck_head "pfdcp 400 ps offset"
-    deck_clocks "$(calc "$shift_s + 400e-12")"
-    deck_pumps_held
-    deck_tran 5 pfdcp_offset.txt "v(refo) v(fb) v(lockwin)"
-} > pfdcp_offset.sp
-run_deck pfdcp_offset
-flag=$(pll_figure mean mean pfdcp_offset.txt 'v(lockwin)' --from "$(calc "$start + 4 * $period")" --to "$(calc "$start + 5 * $period")") || exit 1
-echo "lockwin_offset = $(calc "$flag > $vdd / 2 ? 1 : 0")"
+    deck_head "pfdcp calibration mode"
+    cat <<EOF
 
-# oscillator gain at the lock point
-fp_high=$(vco_point "$preset_band" "$preset_vi" "$(calc "$vcm + 0.1")")
-kvi=$preset_kvi
-kvp=$(calc "($fp_high - $preset_f) / 0.1")
-echo "kv_band = $preset_band"
-echo "kv_vtune_i = $preset_vi"
-echo "kvp_mhz_per_v = $(calc "$kvp / 1e6")"
-echo "kvi_mhz_per_v = $(calc "$kvi / 1e6")"
+* loop open, calibration sources into a held vtune_p
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vholdp vtune_p 0 $rest
+vholdi vtune_i 0 $preset_vi
+xcpp up upb dn dnb ip0 ip1 ip2 ip3 ip4 cal_up cal_dn vtune_p itrim ib_cp vddcp 0 cpp
+xcpi up upb dn dnb itrim vtune_i vddcp 0 cpi
 
-# ripple on the filter at the zero-charge offset
-ripple_cycles=24
+.control
+EOF
+    for c in 0 $preset 31; do
+        cal_code $c
+        cal_mode 1 0
+        echo "  dc vholdp 0.2 1.0 0.01"
+        echo "  let current = i(vholdp)"
+        echo "  wrdata pfdcp_cal_up_$c current"
+        cal_mode 0 1
+        echo "  dc vholdp 0.2 1.0 0.01"
+        echo "  let current = -i(vholdp)"
+        echo "  wrdata pfdcp_cal_dn_$c current"
+    done
+    c=0
+    while [ $c -lt 32 ]; do
+        cal_code $c
+        cal_mode 1 0
+        echo "  op"
+        echo "  let p = i(vholdp)"
+        echo "  echo \"calup $c = \$&p\""
+        cal_mode 0 1
+        echo "  op"
+        echo "  let p = -i(vholdp)"
+        echo "  echo \"caldn $c = \$&p\""
+        c=$((c + 1))
+    done
+    echo ".endc"
+    echo ".end"
+} > pfdcp_cal.sp
+run_deck pfdcp_cal
+
+# Range of vtune_p over which a calibration current stays within 2% of its value at rest,
+# from the sweep in file $1, printed as "LOW HIGH". An edge that the sweep does not reach is
+# given as the end of the sweep.
+cal_range() {
+    awk -v r="$rest" '$1 ~ /^[-+]?[0-9]/ && NF >= 2 { n++; v[n] = $1; i[n] = $2 }
+        END {
+            if (n < 60) exit 1
+            for (k = 1; k < n && v[k + 1] <= r; k++) ;
+            mid = i[k] + (i[k + 1] - i[k]) * (r - v[k]) / (v[k + 1] - v[k])
+            low = v[1]
+            for (j = k; j >= 1; j--) {
+                e = i[j] / mid - 1; if (e < 0) e = -e
+                if (e > 0.02) { p = i[j + 1] / mid - 1; if (p < 0) p = -p
+                    low = v[j + 1] - (v[j + 1] - v[j]) * (0.02 - p) / (e - p); break }
+            }
+            high = v[n]
+            for (j = k + 1; j <= n; j++) {
+                e = i[j] / mid - 1; if (e < 0) e = -e
+                if (e > 0.02) { p = i[j - 1] / mid - 1; if (p < 0) p = -p
+                    high = v[j - 1] + (v[j] - v[j - 1]) * (0.02 - p) / (e - p); break }
+            }
+            print low, high
+        }' "$1" || fail "short calibration sweep in $1"
+}
+low=0
+high=2
+for c in 0 $preset 31; do
+    for side in up dn; do
+        edges=$(cal_range pfdcp_cal_${side}_$c) || exit 1
+        set -- $edges
+        low=$(calc "$1 > $low ? $1 : $low")
+        high=$(calc "$2 < $high ? $2 : $high")
+    done
+done
+largest=$(awk '$1 == "calup" && $3 == "=" { u[$2] = $4 } $1 == "caldn" && $3 == "=" { d[$2] = $4 }
+    END { for (c = 0; c < 32; c++) { if (!(c in u) || !(c in d)) exit 1
+            if (u[c] > up) up = u[c]; if (d[c] > dn) dn = d[c] }
+          print up, dn }' pfdcp_cal.log) || fail "calibration currents missing in pfdcp_cal.log"
+set -- $largest
+swing_up=$(calc "$1 * $rdc")
+swing_dn=$(calc "$2 * $rdc")
+calup=$(awk -v c="$preset" '$1 == "calup" && $2 == c && $3 == "=" { print $4 }' pfdcp_cal.log)
+caldn=$(awk -v c="$preset" '$1 == "caldn" && $2 == c && $3 == "=" { print $4 }' pfdcp_cal.log)
+echo "cal_fraction = $(calc "($calup + $caldn) / 2 / $ip")"
+echo "cal_range_low_v = $low"
+echo "cal_range_high_v = $high"
+echo "cal_swing_v = $(calc "$swing_up > $swing_dn ? $swing_up : $swing_dn")"
+margin_up=$(calc "$high - $rest - $swing_up")
+margin_dn=$(calc "$rest - $swing_dn - $low")
+echo "cal_margin_v = $(calc "$margin_up < $margin_dn ? $margin_up : $margin_dn")"
+
+# Impedance that the proportional pump sees at the crossover, both pumps on, then both idle
+# (steered to their dumps), as they are for most of a cycle in lock. Ideal 1 H chokes
+# hold both outputs at the lock point without loading them at the crossover (22 MOhm).
+{
+    deck_head "pfdcp filter impedance"
+    cat <<EOF
+
+* both pumps on, outputs held at the lock point through chokes
+vup up 0 {vdd}
+vupb upb 0 0
+vdn dn 0 {vdd}
+vdnb dnb 0 0
+vhold vi_hold 0 0
+lchokep vtune_p restp 1
+vrestp restp 0 $rest
+lchokei vtune_i resti 1
+vresti resti 0 $preset_vi
+iprobe 0 vtune_p dc 0 ac 1
+xcpp up upb dn dnb ip0 ip1 ip2 ip3 ip4 cal_up cal_dn vtune_p itrim ib_cp vddcp 0 cpp
+xcpi up upb dn dnb itrim vtune_i vddcp 0 cpi
+xfilter vtune_p vtune_i vi_hold vdd 0 cpfilter
+
+.control
+ac lin 1 $crossover $crossover
+let z = mag(v(vtune_p))
+let angle = 180 / pi * cph(v(vtune_p))
+echo "zmag = \$&z"
+echo "zphase = \$&angle"
+alter vup dc = 0
+alter vupb dc = $vdd
+alter vdn dc = 0
+alter vdnb dc = $vdd
+ac lin 1 $crossover $crossover
+let z = mag(v(vtune_p))
+echo "zidle = \$&z"
+.endc
+.end
+EOF
+} > pfdcp_filter.sp
+run_deck pfdcp_filter
+zmag=$(value_of zmag pfdcp_filter.log) || exit 1
+zphase=$(value_of zphase pfdcp_filter.log) || exit 1
+zidle=$(value_of zidle pfdcp_filter.log) || exit 1
+echo "zp_fc_ohm = $zmag"
+echo "zp_fc_deg = $zphase"
+echo "zp_fc_idle_ohm = $zidle"
+
+# Flag with the reference $1 seconds ahead, from the detector alone over one cycle after the
+# clear: sets flag to 1 when the flag is set at its end. The flag is sticky, and a second cycle
+# gave the same flag at every offset of the bisections at tt, ss and ff.
+flag_at() {
+    name=pfdcp_flag_$(calc "$1 * 1e12" | tr '.' 'p')
+    {
+        deck_detector "pfdcp flag at an offset" "$(calc "$shift_s + $1")"
+        deck_tran 1 $name.txt "v(lockwin)"
+    } > $name.sp
+    run_deck $name
+    mean=$(pll_figure mean mean $name.txt 'v(lockwin)' --from "$(calc "$start + 0.5 * $period")" --to "$(calc "$start + $period")") || exit 1
+    flag=$(calc "$mean > $vdd / 2 ? 1 : 0")
+}
+
+# flag at 400 ps, then the least offset that sets it, by bisection to 12.5 ps
+flag_at 400e-12
+echo "lockwin_offset = $flag"
+if [ "$flag" = 1 ]; then
+    clear_ps=0
+    set_ps=400
+else
+    flag_at 800e-12
+    [ "$flag" = 1 ] || fail "the lock-window flag is not set even with the reference 800 ps ahead"
+    clear_ps=400
+    set_ps=800
+fi
+while [ "$(calc "$set_ps - $clear_ps > 13")" = 1 ]; do
+    middle_ps=$(calc "($set_ps + $clear_ps) / 2")
+    flag_at "$(calc "$middle_ps * 1e-12")"
+    if [ "$flag" = 1 ]; then
+        set_ps=$middle_ps
+    else
+        clear_ps=$middle_ps
+    fi
+done
+echo "lockwin_window_ps = $set_ps"
+
+# Ripple on the filter at the zero-charge offset. The filter settles in a few Rp Cp (7.5 ns), so
+# six cycles lead up to the four that are measured.
+ripple_cycles=10
 {
     deck_head "pfdcp ripple in lock"
     deck_clocks "$(calc "$shift_s + ($zero_i_ps - $skew) * 1e-12")"

@@ -12,16 +12,20 @@ choose_preset
 echo "preset_band = $preset_band"
 echo "preset_vtune_i = $preset_vi"
 
-# aligned reference, loop closed, power over the last eight reference cycles
-align_reference 0 "$probes"
-stop=$(calc "$enable + 16 * $period")
-write_top locked "$delay" "$enable" "$stop" "$probes"
+# one run, aligned after 3.2 open cycles
+# The pump sources stay biased while the loop is open, so the window starts two cycles after
+# cp_en. The supply current repeats every four reference cycles in lock (fb4 runs at fref/4), so
+# the window is four cycles long.
+settle=2
+window=4
+write_locked locked 3.2 "$((settle + window))" "$probes"
 run_deck locked
-"$meas" mean locked.txt "i(vdd)" --from "$(calc "$stop - 8 * $period")" --to "$stop" > locked.mean || fail "no supply current"
+from=$(calc "$stop - $window * $period")
+"$meas" mean locked.txt "i(vdd)" --from "$from" --to "$stop" > locked.mean || fail "no supply current"
 current=$(figure mean locked.mean)
 echo "supply_ma = $(calc "-1000 * $current")"
 echo "power_mw = $(calc "-1000 * $current * $SIGNOFF_VDD")"
-"$meas" lock locked.txt "v(xpll.refo)" "v(xpll.fb)" --from "$enable" --window-ps 20 --last 8 > locked.lock || fail "lock measurement failed"
+"$meas" lock locked.txt "v(xpll.refo)" "v(xpll.fb)" --from "$enable" --window-ps 20 --last "$window" > locked.lock || fail "lock measurement failed"
 echo "slips_at_power = $(figure slips locked.lock)"
 echo "phase_error_at_power_ps = $(figure final_error_ps locked.lock)"
 

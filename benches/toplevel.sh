@@ -3,20 +3,56 @@
 # ip_code held in the deck until the logic's calibration sets it
 preset_ip_code=${preset_ip_code:-19}
 
-# Writes $1.sp: reference edges delayed by $2, cp_en asserted at $3, run to $4,
-# with the vectors in $5 written to $1.txt.
-write_top() {
-    set -- "$1" "$2" "$3" "$4" "$5" $(bits "$preset_band" 3) $(bits "$preset_ip_code" 5)
-    cat > "$1.sp" <<EOF
-* akaquadclock closed loop
+# Title line $1, the models, the cells and the supply of a whole-PLL deck
+top_deck_head() {
+    cat <<EOF
+* $1
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $root/circuits/akaquadclock.sp
 vdd vdd 0 {vdd}
+EOF
+}
+
+# Transient of a whole-PLL deck to $1, saving the vectors in $2
+top_tran_head() {
+    cat <<EOF
+.tran 2.5p $1 0 2.75p
+.control
+set wr_singlescale
+set wr_vecnames
+save $2
+EOF
+}
+
+# Writes $1.sp: reference edges delayed by $2, cp_en asserted at $3, run to $4,
+# with the vectors in $5 written to $1.txt.
+write_top() {
+    {
+        top_deck_head "akaquadclock closed loop"
+        cat <<EOF
 
 * reference through its source impedance
 vref refsource 0 pulse(0 {vdd} $2 60p 60p {0.5/fref-60p} {1/fref})
 rref refsource ref 50
+vclear lockwin_clr 0 0
+EOF
+        top_circuit "$3"
+        top_tran_head "$4" "$5"
+        cat <<EOF
+run
+wrdata $1.txt $5
+rusage everything
+.endc
+.end
+EOF
+    } > "$1.sp"
+}
+
+# The PLL with its loads and preset codes, cp_en asserted at $1
+top_circuit() {
+    set -- "$1" $(bits "$preset_band" 3) $(bits "$preset_ip_code" 5)
+    cat <<EOF
 
 xpll ref ck0 ck90 ck180 ck270 ctrl_clk fb4 lockwin lockwin_clr
 + band0 band1 band2 ip0 ip1 ip2 ip3 ip4 cp_en vi_hold cal_up cal_dn vdd 0 akaquadclock
@@ -31,37 +67,160 @@ xfb4 fb4_in fb4 vdd 0 sg13g2_inv_1
 xlockwin lockwin_in lockwin vdd 0 sg13g2_inv_1
 
 * preset codes, held until the logic drives them
-vband0 band0 0 {$6*vdd}
-vband1 band1 0 {$7*vdd}
-vband2 band2 0 {$8*vdd}
-vip0 ip0 0 {$9*vdd}
-vip1 ip1 0 {${10}*vdd}
-vip2 ip2 0 {${11}*vdd}
-vip3 ip3 0 {${12}*vdd}
-vip4 ip4 0 {${13}*vdd}
-vcpen cp_en 0 pwl(0 0 $3 0 {$3+100p} {vdd})
+vband0 band0 0 {$2*vdd}
+vband1 band1 0 {$3*vdd}
+vband2 band2 0 {$4*vdd}
+vip0 ip0 0 {$5*vdd}
+vip1 ip1 0 {$6*vdd}
+vip2 ip2 0 {$7*vdd}
+vip3 ip3 0 {$8*vdd}
+vip4 ip4 0 {$9*vdd}
+vcpen cp_en 0 pwl(0 0 $1 0 {$1+100p} {vdd})
 vhold vi_hold 0 0
 vcalup cal_up 0 0
 vcaldn cal_dn 0 0
-vclear lockwin_clr 0 0
 
-* A noiseless run would leave the divider's latches balanced, so they start from one state.
+* A noiseless run would leave the divider's latches balanced, so they start from one state. The
+* detector's flip-flops start cleared, so that the first cycle does not hang on the state that
+* the operating point happens to find.
 .ic v(xpll.vtune_i)=$preset_vi v(xpll.xqdiv.mp)={vdd} v(xpll.xqdiv.mn)={vdd-0.4}
-+ v(xpll.xqdiv.sp)={vdd} v(xpll.xqdiv.sn)={vdd-0.4}
++ v(xpll.xqdiv.sp)={vdd} v(xpll.xqdiv.sn)={vdd-0.4} v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0
 * The self-biased converters leave the phase path at mid-rail at DC. The operating point needs
 * a 1 GOhm shunt on every node and gmin stepping from the start (noopiter) to converge at ss.
 .options method=trap rshunt=1e9 noopiter
-.tran 2.5p $4 0 2.75p
-.control
-set wr_singlescale
-set wr_vecnames
-save $5
+EOF
+}
+
+# Times of a run that stays open for $1 reference cycles and closes the loop a cycle and a half
+# after the alignment, and the sharpness of a tanh reference with 10-90% edges of 60 ps
+aligned_times() {
+    period=$(calc "1 / $SIGNOFF_FREF")
+    half=$(calc "$SIGNOFF_VDD / 2")
+    align=$(calc "$1 * $period")
+    enable=$(calc "$align + 1.5 * $period")
+    sharpness=$(calc "2.2 / (2 * 3.14159265 * $SIGNOFF_FREF * 60e-12)")
+}
+
+# Reference through its source impedance. Its delay is the voltage of two sources, so that the
+# control block can align it and step it while the run is stopped. It starts low, because a
+# reference at mid-rail leaves refbuf with no operating point.
+aligned_reference() {
+    cat <<EOF
+vshift shift 0 0
+vstep delay shift 0
+bref refsource 0 v = {vdd/2}*(1 - tanh($sharpness*cos(2*pi*fref*(time - v(delay)))))
+rref refsource ref 50
+EOF
+}
+
+# Control lines that run the open loop to the alignment time, then move the reference so that
+# the feedback edge lags it by $1 at the detector
+align_commands() {
+    cat <<EOF
+stop when time > $align
 run
-wrdata $1.txt $5
+delete all
+meas tran fb_last when v(xpll.fb)=$half rise=last
+meas tran ref_last when v(xpll.refo)=$half rise=last
+meas tran source_last when v(refsource)=$half rise=last
+let shift = fb_last - ($1) - ref_last
+let shift = shift - $period * floor(shift / $period)
+alter vshift dc = \$&shift
+echo "align_shift_s = \$&shift"
+EOF
+}
+
+# Writes $1.sp, the phase-step run of the whole PLL, with the vectors in $7 written to $1.txt.
+# The loop stays open for $2 reference cycles. The run then stops, moves the reference so that
+# the feedback edge lags it by $3 at the detector, and closes the loop a cycle and a half later.
+# Within a cycle after $4 cycles of cp_en the reference steps later by $5, and the run goes on
+# for $6 more reference edges.
+write_step() {
+    aligned_times "$2"
+    stop=$(calc "$enable + ($4 + $6 + 1.5) * $period")
+    {
+        top_deck_head "akaquadclock phase step"
+        echo
+        aligned_reference
+        cat <<EOF
+
+* The logic's lock detector through d_cosim makes this deck 1.6 times slower, so a kit buffer
+* from ctrl_clk clears the flag instead. The flag is then live every other reference cycle, as
+* in the detector's two-cycle slots.
+xclear lockwin_clr ctrl_clk vdd 0 sg13g2_buf_2
+EOF
+        top_circuit "$enable"
+        top_tran_head "$stop" "$7 v(refsource)"
+        align_commands "$3"
+        cat <<EOF
+
+* The step lands a quarter period after a source edge, where the reference is flat. It must
+* come before the end of the run, because a resume after the end starts the run again.
+let step_time = source_last + shift + $period * (ceil(($enable + $4 * $period - source_last - shift) / $period) + 0.25)
+echo "step_time_s = \$&step_time"
+stop when time > \$&step_time
+resume
+delete all
+alter vstep dc = $5
+resume
+wrdata $1.txt $7
 rusage everything
 .endc
 .end
 EOF
+    } > "$1.sp"
+}
+
+# Writes $1.sp, one run of the whole PLL with the vectors in $4 written to $1.txt. The loop stays
+# open for $2 reference cycles. The run then stops, moves the reference so that its edge meets the
+# feedback edge at the detector, closes the loop a cycle and a half later and goes on for $3 cycles.
+write_locked() {
+    aligned_times "$2"
+    stop=$(calc "$enable + $3 * $period")
+    {
+        top_deck_head "akaquadclock in lock"
+        echo
+        aligned_reference
+        echo "vclear lockwin_clr 0 0"
+        top_circuit "$enable"
+        top_tran_head "$stop" "$4 v(refsource)"
+        align_commands 0
+        cat <<EOF
+resume
+wrdata $1.txt $4
+rusage everything
+.endc
+.end
+EOF
+    } > "$1.sp"
+}
+
+# Netlist lines of the logic's lock detector, run in Icarus through d_cosim. It is clocked by
+# ctrl_clk, reads lockwin and drives lockwin_clr through a kit buffer, and is enabled at $1.
+lock_detector() {
+    cat <<EOF
+
+* lock detector
+vrstn rst_n_in 0 pwl(0 0 1n 0 1.1n {vdd})
+vdetect detect_en 0 pwl(0 0 $1 0 {$1+100p} {vdd})
+adetin [ctrl_clk rst_n_in detect_en lockwin] [det_clk det_rst_n det_enable det_lockwin] detector_in
+.model detector_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+* Port vectors run from the most significant bit in d_cosim.
+adetect [det_clk det_rst_n det_enable det_lockwin] [det_clear det_lock det_lost] detector
+* The output delay stands for the logic's clock-to-output time.
+.model detector d_cosim simulation="ivlng" sim_args=["lock_detect_wrap.vvp"] delay=100e-12
+adetout [det_clear det_lock det_lost] [clear_logic lock lost] detector_out
+.model detector_out dac_bridge(out_low=0 out_high={vdd} t_rise=50e-12 t_fall=50e-12)
+xclrdrive lockwin_clr clear_logic vdd 0 sg13g2_buf_2
+EOF
+}
+
+# Compiles the lock detector and its wrapper for d_cosim into the run folder.
+build_lock_detector() {
+    command -v iverilog > /dev/null || fail "iverilog is not on PATH"
+    [ -f "$root/rtl/lock_detect.sv" ] || fail "no rtl/lock_detect.sv"
+    iverilog -g2012 -o lock_detect_wrap.vvp "$root/benches/lock_detect_wrap.sv" "$root/rtl/lock_detect.sv" \
+        > lock_detect_build.log 2>&1 || fail "iverilog failed on the lock detector (see $SIGNOFF_DIR/lock_detect_build.log)"
 }
 
 # Runs the PLL open for twelve reference cycles with the vectors in $2, then sets delay, the

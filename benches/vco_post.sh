@@ -1,62 +1,26 @@
 #!/bin/sh
-# vco bench figures from the wrdata files in $SIGNOFF_DIR
+# vco bench figures from the staircase runs in $SIGNOFF_DIR
 set -e
+. benches/vco_lib.sh
 
-meas=build/bin/pllmeas
-dir=${SIGNOFF_DIR:?}
-table=$dir/vco_table.txt
+measure_stairs
+corner_bands
+cat vco_bands.txt
 
-# skip the first 120 cycles at the slowest band (6.3 GHz) of the 160 that the deck runs
-settle=$(awk 'BEGIN { printf "%.4g", 120 / 6.3e9 }')
+# target band: supply pushing
+awk '$1 == "vco_run5.txt"' vco_points.txt > vco_target.txt
+[ "$(wc -l < vco_target.txt)" -eq 5 ] || fail "the target run has $(wc -l < vco_target.txt) stairs, 5 expected"
+awk '
+    { freq[NR] = $8; band = $3 }
+    END {
+        print "target_band = " band
+        printf "pushing_mhz_per_v = %.6g\n", (freq[3] - freq[2]) / 0.06 / 1e6
+        printf "pushing_vtp_follows_mhz_per_v = %.6g\n", (freq[4] - freq[5]) / 0.06 / 1e6
+    }' vco_target.txt
 
-frequency() {
-  value=$($meas freq "$1" 'v(outp):v(outn)' --from $settle | awk '$1 == "freq_hz" { print $3 }')
-  if [ -z "$value" ]; then
-    echo "vco_post: no frequency in $1" >&2
-    exit 1
-  fi
-  echo "$value"
-}
-
-swing() {
-  awk -v from=$settle 'NR > 1 && $1 >= from {
-      d = $2 - $3
-      if (n++ == 0 || d > hi) hi = d
-      if (n == 1 || d < lo) lo = d
-    }
-    END { print hi - lo }' "$1"
-}
-
-# tuning table
-echo "# band vtune_i freq_hz" > "$table"
-for band in 0 1 2 3 4 5 6 7; do
-  for vtune in 0.3 0.45 0.6 0.75 0.9; do
-    freq=$(frequency "$dir/vco_b${band}_v${vtune}.txt")
-    echo "$band $vtune $freq" >> "$table"
-  done
-done
-
-# band figures
-$meas bands "$table"
-
-# vtune_i at 7.2 GHz, for bands that reach it
-for band in 0 1 2 3 4 5 6 7; do
-  if vtune=$($meas interp "$table" --band $band --target 7.2e9 2>/dev/null); then
-    echo "$vtune" | awk -v band=$band '{ print "vtune_7200mhz_b" band " = " $3 }'
-  fi
-done
-
-# proportional gain in band 3
-low=$(frequency "$dir/vco_p0.4.txt")
-high=$(frequency "$dir/vco_p0.8.txt")
-awk -v low=$low -v high=$high 'BEGIN { printf "kvp_mhz_per_v = %.6g\n", (high - low) / 0.4 / 1e6 }'
-
-# swing and supply current in band 3 at vtune_i = 0.6 V
-reference=$dir/vco_b3_v0.6.txt
-swing "$reference" | awk '{ printf "swing_vpp = %.6g\n", $1 }'
-$meas mean "$reference" 'i(vddvco)' --from $settle | awk '$1 == "mean" { printf "ivco_ma = %.6g\n", -$3 * 1e3 }'
-
-# least swing over the sweep
-for file in "$dir"/vco_b*_v*.txt; do
-  swing "$file"
-done | sort -g | head -1 | awk '{ printf "swing_min_vpp = %.6g\n", $1 }'
+# swing and current in the target band at vmid
+first_end=$(awk 'NR == 1 { print $7 }' vco_target.txt)
+awk 'NR == 1 { printf "swing_vpp = %.6g\n", $9 }' vco_target.txt
+"$meas" mean vco_run5.txt 'i(vddvco)' --from "$(awk -v t="$first_end" -v w=$window 'BEGIN { print t - w }')" \
+    --to "$first_end" | awk '$1 == "mean" { printf "ivco_ma = %.6g\n", -$3 * 1e3 }'
+least_swing

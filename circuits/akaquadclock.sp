@@ -24,9 +24,9 @@ xpresc fb fb4 vdd vss presc4
 
 * detector, pumps and filter
 xrefbuf ref refo ctrl_clk vdd vss refbuf
-xpfd refo fb up upb dn dnb lockwin lockwin_clr vdd vss pfd
-xcpp up upb dn dnb ip0 ip1 ip2 ip3 ip4 cp_en cal_up cal_dn vtune_p itrim ib_cp vdd vss cpp
-xcpi up upb dn dnb cp_en itrim vtune_i vdd vss cpi
+xpfd refo fb up upb dn dnb lockwin lockwin_clr cp_en vdd vss pfd
+xcpp up upb dn dnb ip0 ip1 ip2 ip3 ip4 cal_up cal_dn vtune_p itrim ib_cp vdd vss cpp
+xcpi up upb dn dnb itrim vtune_i vdd vss cpi
 xfilter vtune_p vtune_i vi_hold vdd vss cpfilter
 
 * routes between blocks

@@ -2,7 +2,10 @@
 .subckt cpfilter vtune_p vtune_i vi_hold vdd vss
 
 * proportional branch
-xrp vtune_p vcm vss rppd w=2u l=11.27u ; 1.5 kOhm
+* The two halves of Rp return to the rails, so vtune_p sees 1.5 kOhm to a
+* true AC ground at vdd/2 and its rest follows the supply.
+xrpt vdd vtune_p vss rppd w=1u l=11.27u ; 3 kOhm
+xrpb vtune_p vss vss rppd w=1u l=11.27u ; 3 kOhm
 xcp1 vtune_p vss cap_cmim w=29u l=29u ; four of 1.26 pF make Cp
 xcp2 vtune_p vss cap_cmim w=29u l=29u
 xcp3 vtune_p vss cap_cmim w=29u l=29u
@@ -19,20 +22,6 @@ xci7 vtune_i vss cap_cmim w=30u l=30u
 xci8 vtune_i vss cap_cmim w=30u l=30u
 xci9 vtune_i vss cap_cmim w=30u l=30u
 
-* common-mode divider
-* vcm returns every pulse of proportional charge, so it gets 11 pF split
-* between the rails and a 1.5 kOhm source, which keeps it at vdd/2.
-xrvcmt vdd vcm vss rppd w=1u l=11.27u ; 3 kOhm
-xrvcmb vcm vss vss rppd w=1u l=11.27u ; 3 kOhm
-xcvcm1 vcm vss cap_cmim w=30u l=30u
-xcvcm2 vcm vss cap_cmim w=30u l=30u
-xcvcm3 vcm vss cap_cmim w=30u l=30u
-xcvcm4 vcm vss cap_cmim w=30u l=30u
-xcvcm5 vdd vcm cap_cmim w=30u l=30u
-xcvcm6 vdd vcm cap_cmim w=30u l=30u
-xcvcm7 vdd vcm cap_cmim w=30u l=30u
-xcvcm8 vdd vcm cap_cmim w=30u l=30u
-
 * hold level
 xrvmidt vdd vmid vss rppd w=0.5u l=38.2u ; 20 kOhm
 xrvmidb vmid vss vss rppd w=0.5u l=38.2u ; 20 kOhm
@@ -48,5 +37,4 @@ xholdp vtune_i holdb vmid vdd sg13_lv_pmos w=8u l=0.13u ng=2
 * wire loads
 xcwvp vtune_p vss cparasitic c=20f
 xcwvi vtune_i vss cparasitic c=20f
-xcwvcm vcm vss cparasitic c=10f
 .ends cpfilter

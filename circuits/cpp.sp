@@ -1,5 +1,5 @@
 * proportional charge pump, 0.5 to 3 mA in 32 geometric steps
-.subckt cpp up upb dn dnb ip0 ip1 ip2 ip3 ip4 cp_en cal_up cal_dn out itrim ib vdd vss
+.subckt cpp up upb dn dnb ip0 ip1 ip2 ip3 ip4 cal_up cal_dn out itrim ib vdd vss
 
 * Ip = 10 x 50 uA x r^code with r = 6^(1/31), so every code step is 5.9%.
 * Five cascaded mirrors each gain r^(2^k) when bit k is set. The extra
@@ -41,19 +41,19 @@ xs4sw g5 ip4 s4 vss sg13_lv_nmos w=16u l=0.13u ng=4
 
 * output reference, Ip/10
 xd5 g5 g5 vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 ; 50 to 300 uA, same density as the up source
-xtrim itrim g5 vdd vdd sg13_lv_pmos w=5.75u l=0.5u ng=1 ; Ip/50 to the integral pump
+xtrim itrim g5 vdd vdd sg13_lv_pmos w=2.77u l=0.5u ng=1 ; Ip/100 to the integral pump
 xdnref g6 g5 vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
 xd6 g6 g6 vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ; same density as the down source
 
-* enable
-xeninvn enb cp_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xeninvp enb cp_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xentgpn gup cp_en g5 vss sg13_lv_nmos w=2u l=0.13u ng=1
-xentgpp gup enb g5 vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xenoffp gup cp_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xentgnn gdn cp_en g6 vss sg13_lv_nmos w=2u l=0.13u ng=1
-xentgnp gdn enb g6 vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xenoffn gdn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* gate isolation
+* The sources stay biased while the loop is open and their current goes to the
+* dumps, so closing the loop does not kick vtune_p while their gates settle.
+* Always-on transmission gates keep the switching kick of the source drains off
+* the mirror nodes, which also feed the down source and the integral pump.
+xisopn gup vdd g5 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xisopp gup vss g5 vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xisonn gdn vdd g6 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xisonp gdn vss g6 vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * up source and steering
 xupsrc psrc gup vdd vdd sg13_lv_pmos w=300u l=0.5u ng=60 ; 3 mA at 0.2 V overdrive
@@ -67,13 +67,37 @@ xdnon out dn nsrc vss sg13_lv_nmos w=60u l=0.13u ng=12
 xdnoff dndump dnb nsrc vss sg13_lv_nmos w=60u l=0.13u ng=12
 xdndump dndump dndump vdd vdd sg13_lv_pmos w=160u l=0.3u ng=32 ; sits near 0.6 V at 3 mA, like out
 
-* calibration sources, Ip/8
+* calibration sources, Ip/24
+* Each source is a stack of six unit-length devices, so it copies the
+* reference at 1/6 of a finger per finger and keeps its current within 2%
+* while vtune_p moves about 0.2 V either way from its rest.
 xcalinvn calupb cal_up vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xcalinvp calupb cal_up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xcalupsrc pcal g5 vdd vdd sg13_lv_pmos w=37.5u l=0.5u ng=6 ; up source / 8
+xcalup1 pcal1 g5 vdd vdd sg13_lv_pmos w=75u l=0.5u ng=15 ; 15 fingers / 6 in series / 60 fingers of the up source
+xcalup2 pcal2 g5 pcal1 vdd sg13_lv_pmos w=75u l=0.5u ng=15
+xcalup3 pcal3 g5 pcal2 vdd sg13_lv_pmos w=75u l=0.5u ng=15
+xcalup4 pcal4 g5 pcal3 vdd sg13_lv_pmos w=75u l=0.5u ng=15
+xcalup5 pcal5 g5 pcal4 vdd sg13_lv_pmos w=75u l=0.5u ng=15
+xcalup6 pcal g5 pcal5 vdd sg13_lv_pmos w=75u l=0.5u ng=15
 xcalupsw out calupb pcal vdd sg13_lv_pmos w=15u l=0.13u ng=3
-xcaldnsrc ncal g6 vss vss sg13_lv_nmos w=12.5u l=0.5u ng=2 ; down source / 8
-xcaldnsw out cal_dn ncal vss sg13_lv_nmos w=8u l=0.13u ng=2
+xcaldn1 ncal1 g6 vss vss sg13_lv_nmos w=25u l=0.5u ng=5 ; 5 fingers / 6 in series / 20 fingers of the down source
+xcaldn2 ncal2 g6 ncal1 vss sg13_lv_nmos w=25u l=0.5u ng=5
+xcaldn3 ncal3 g6 ncal2 vss sg13_lv_nmos w=25u l=0.5u ng=5
+xcaldn4 ncal4 g6 ncal3 vss sg13_lv_nmos w=25u l=0.5u ng=5
+xcaldn5 ncal5 g6 ncal4 vss sg13_lv_nmos w=25u l=0.5u ng=5
+xcaldn6 ncal g6 ncal5 vss sg13_lv_nmos w=25u l=0.5u ng=5
+
+* down calibration cascode
+* The down switch is driven to vcasn instead of vdd, so it works as a cascode
+* and holds the stack at 0.2 to 0.45 V (code 0 to 31) for any vtune_p above 0.35 V.
+xcaldnsw out caldngate ncal vss sg13_lv_nmos w=80u l=0.13u ng=16
+xcalbiasp vcasn g5 vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ; Ip/60
+xcalbiasn vcasn vcasn vss vss sg13_lv_nmos w=1u l=2u ng=1 ; tracks the cascode's Vgs plus the stack's Vdsat over the code range
+xcaldninvn caldnb cal_dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xcaldninvp caldnb cal_dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xcaldntgn caldngate cal_dn vcasn vss sg13_lv_nmos w=1u l=0.13u ng=1
+xcaldntgp caldngate caldnb vcasn vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xcaldnoff caldngate caldnb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * wire loads
 xcwout out vss cparasitic c=20f

@@ -1,13 +1,17 @@
 * tri-state phase-frequency detector with lock-window flag
-.subckt pfd ref fb up upb dn dnb lockwin lockwin_clr vdd vss
+.subckt pfd ref fb up upb dn dnb lockwin lockwin_clr cp_en vdd vss
 
 * phase flip-flops
 xffup qup qupn ref vdd rstb vdd vss sg13g2_dfrbp_1
 xffdn qdn qdnn fb vdd rstb vdd vss sg13g2_dfrbp_1
 
 * reset path
+* A low cp_en holds both flip-flops in reset, so the pumps stay on their dumps
+* from power-up until the loop is closed, whatever state the flip-flops wake in.
+* cp_en drives the upper NMOS of the NAND. On the lower one it left the node
+* between them so stiff that a run at ff stopped on a too-small time step.
 xresand bothn qup qdn vdd vss sg13g2_nand2_1
-xresd1 resd bothn vdd vss sg13g2_inv_1
+xresd1 resd cp_en bothn vdd vss sg13g2_nand2_1
 xresd2 rstb resd vdd vss sg13g2_inv_2
 
 * up drivers

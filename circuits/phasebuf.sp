@@ -7,7 +7,7 @@ xp1 n1 in vdd vdd sg13_lv_pmos w=2u l=0.13u
 xn2 n2 n1 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=2
 xp2 n2 n1 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
 xn3 n3 n2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-xp3 n3 n2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xp3 n3 n2 vdd vdd sg13_lv_pmos w=13u l=0.13u ng=4 ; balances the rise and fall delays of the chain
 xn4 out n3 vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ; 100 fF sampler at 3.6 GHz
 xp4 out n3 vdd vdd sg13_lv_pmos w=22u l=0.13u ng=8
 

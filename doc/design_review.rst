@@ -80,3 +80,158 @@ yet. Parts that are not built are listed in ``signoff/pending``.
      - The ``static_phase`` stretch row of ``pfdcp`` over ten mismatch samples.
 
 The power, area, spur and jitter budgets were recomputed during the review and closed.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop, with every analog block as transistors and locked at tt in the two-run form, was
+read as a netlist is read: circuits, benches, printed figures, the lock transient and the tuning
+curves. A second reading of the plan found findings 9 to 11 on its own, and its three cases are
+listed after the table. Figures in the last column are schematic, with estimated wire loads, from
+the bench that is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - Rp returned to vcm, a 3k/3k divider with about 11 pF, so the proportional pump saw about
+       2.8 kΩ at the 3.5 MHz crossover. The crossover moved near 5.4 MHz with about 48° of phase
+       margin, and a calibration that reads the DC value would halve Ip instead.
+     - high
+     - Rp is two 3 kΩ rppd from vtune_p to vdd and to vss, a Thevenin 1.5 kΩ at vdd/2 with no
+       pole behind it, and the divider is removed. The model takes the filter as measured.
+     - ``pfdcp`` prints ``filter_rdc_ohm`` and ``zp_fc_ohm`` at every corner (1483 Ω DC and
+       1461 Ω at fc with the pumps idle at tt). The model's bandwidth and peaking rows.
+   * - 10
+     - Calibration forced Ip/8 through Rp, ±0.56 V on vtune_p at code 19. The calibration
+       currents stayed within 2% only from 0.46 to 0.74 V at the top code, so the count
+       difference was compressed and ip_code ended 20% or more too high.
+     - high
+     - Ip/24 (0.040·Ip measured) from stacked sources with a cascoded down switch. The logic
+       searches ip_code and measures again at each step, with windows of 2^14 cycles. The model
+       takes the calibration-mode currents and their clipping from the pump tables.
+     - Row ``cal_margin`` at every corner (0.085, 0.079 and 0.143 V at tt, ss and ff). The logic
+       bench's calibration cases. The bandwidth rows after the model's own calibration.
+   * - 11
+     - The integral reach left no room for drift. A part that locks cold near a band edge at ss
+       runs out of vtune_i as it warms, loses lock and searches again, which stops every lane.
+     - high
+     - The main varactor grew to 48 cells a side with 2.0 pF coupling (Kvi 1.15 to 1.31 GHz/V at
+       the target), the band step fell to 1.0 to 1.5%, the varactor bias rose to 1.16 V, and Ii
+       fell to Ip/100 to keep the zero.
+     - Row ``hold_margin`` (vco_hold) at every corner: 9.0, 9.3 and 8.4%. The logic bench locks cold
+       and holds while the model's oscillator moves to 125 °C.
+   * - 12
+     - The settling run of the two-run form replaced the detector, both pumps and the filter with
+       ideal parts, so the 50 ps window was met by matched pumps and nominal filter values.
+     - high
+     - The settling run keeps refbuf, pfd, cpp, cpi, cpfilter and bias as transistors. The
+       oscillator is the corner's measured table of the preset band and the divider chain has the
+       measured delay, both from the model bench's measurements in the same run, and the feedback
+       edge reaches the detector through a real driver. The logic's lock detector (Icarus through
+       d_cosim), clocked by the transistor ctrl_clk, decides lock from the detector's own flag.
+     - ``loop`` at every corner: ``behavioural_locked``, ``behavioural_lock_us``,
+       ``behavioural_error_ps`` and ``behavioural_slips``, inside ``loop.locked`` (rows
+       lock_typical and lock_corners).
+   * - 13
+     - The transistor run never entered the 50 ps window, most of its pull at ss was a drift
+       estimate from another run, and the lock-window flag was probed but never read.
+     - medium
+     - The transistor run starts in lock, lined up by the run itself, and takes a 100 ps reference
+       step two cycles after cp_en. It lasts until two cycles past the model's zero crossing and
+       must show one feedback edge for each reference edge, a first peak of the step's sign, the
+       zero crossing, and no lock-window flag once the error is inside half the step. The model
+       takes the same step from the same state.
+     - ``loop.model_error_pct`` (row model_agreement) and ``loop.locked`` at every corner, with
+       ``check_peak_error_ps``, ``check_zero_crossing_cycle`` and ``check_flags_after_settling``.
+       The transistors at tt and ss show no zero crossing within the run, so lock_typical and
+       lock_corners are pending (``doc/notes/loop-rest-point.md``).
+   * - 14
+     - The divider had 7.4% of fmax margin at ss with 3 fF of wire on each latch output.
+     - medium
+     - Realistic wire estimates and resizing come with the drawn divider.
+     - ``divider`` on the extracted qdiv at ss, with the layout (pending).
+   * - 15
+     - The varactor and NMOS gate biases are fractions of vdd, so the supply pushes the
+       oscillator. The redesign for finding 11 made it worse: -1.3 to -1.7 GHz/V with vtune_p
+       following vdd/2.
+     - medium
+     - Ground-referenced, filtered and buffered gate biases come with the four-phase drive. Until
+       then the figure is printed and given in the README.
+     - ``vco`` prints ``pushing_mhz_per_v`` and ``pushing_vtp_follows_mhz_per_v`` at every
+       corner (pending, no row yet).
+   * - 16
+     - The integral pump's UP and DN differed by 2% at the lock point: 49 ps of static phase at
+       tt and 59 ps over mismatch against the 15 ps stretch row.
+     - low
+     - Third attempt: Ip/100 with every source cascoded and the dump node held at vtune_i by two
+       followers. UP and DN stay within 1.3% over 0.3 to 0.9 V at tt.
+     - ``static_phase`` (stretch): 7.3 ps at tt, 25.8 ps worst of ten samples, still missed.
+   * - 17
+     - The README gave the lock-window flag as 200 ps, the detector measured 100 to 300 ps over
+       corners, and no row held the flag.
+     - low
+     - Rows on the flag, and the window measured by bisection and given in the README.
+     - Rows ``lockwin_in_lock`` and ``lockwin_at_400ps`` at every corner, and
+       ``lockwin_window_ps`` (150, 212.5 and 112.5 ps at tt, ss and ff).
+
+Three faults were found while these fixes were built or first run in CI, and are kept here with the others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - At ss the switched-ratio mirrors of cpp run out of headroom: codes 8 to 15 give 0.73 to
+       0.82 mA and code 16 jumps by 55%. The calibration, which kept the last code below its
+       window, ended on code 15 with 69% of the product and 3.2 MHz of bandwidth.
+     - high
+     - The logic keeps the measured code nearest the target when no code lands inside the window,
+       which trims ss to code 16 (107%). A gate-switched chain that is geometric at every corner
+       was built and held back, because its full top code moves vtune_p out of the calibration
+       stacks' 2% range at ss (``doc/notes/cpp-code-compression.md``).
+     - The model's bandwidth rows at ss. The compressed steps stand in ``signoff/pending``.
+   * - 19
+     - The lock-window flag is a level clear, so a lock detector that clears it after every sample
+       would hold it clear for good and never see a fault.
+     - medium
+     - The detector clears the flag for one ctrl_clk cycle and judges the next, in slots of two
+       cycles: 32 clean slots declare lock, flagged slots over 4 of 16 cycles lose it.
+     - The logic bench's relock case, and the settling run of ``loop``, where the detector runs
+       against the transistor flag.
+   * - 20
+     - Closing the loop kicked vtune_p by 40 mV at ss. cp_en switched the pump sources on at
+       their gates, which took about a reference cycle to settle while the detector already
+       pulsed. The kick ran alongside the phase step of the transistor run, and model_agreement
+       at ss read 20.02% in CI.
+     - medium
+     - The pump sources stay biased, always-on transmission gates keep their gates apart from the
+       mirrors, and a low cp_en holds the detector in reset, so both pumps steer into their dumps
+       until the loop closes (``doc/notes/cp-enable-kick.md``).
+     - ``loop.model_error_pct`` (row model_agreement) at every corner. The pfdcp rows held, with
+       the spur within 1 dB of its old figures. With the kick gone, the runs at tt and ss no longer
+       crossed zero, which led to starting both step runs at the loop's rest point
+       (``doc/notes/loop-rest-point.md``).
+
+The second reading of the plan gave three cases:
+
+1. The vcm divider is no ground for Rp, so calibration rails the pump. It held, and finding 9
+   fixed it.
+2. The chosen band can leave only 0.3% of tuning range for drift after lock. It held, and finding
+   11 fixed it. The vco_hold bench now checks a band chosen at one temperature extreme against
+   the other.
+3. A one-shot bandwidth measurement clips at high pump current, and the model cannot see it. It
+   held. The calibration current is small enough to stay linear (finding 10), the logic measures
+   again at each step of its ip_code search, and the model takes the calibration mode's currents
+   and clipping from the pump tables.

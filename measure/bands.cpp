@@ -157,6 +157,156 @@ Results measure_bands(const BandTable& table)
     return results;
 }
 
+double band_step_percent(const BandTable& table, double target)
+{
+    if (!(target > 0.0))
+        throw bad_input("the target frequency must be positive");
+    std::vector<BandSummary> bands;
+    for (const auto& entry : table) {
+        BandSummary summary;
+        summary.band = entry.first;
+        summary.low = entry.second.front().freq;
+        summary.high = entry.second.back().freq;
+        summary.middle = 0.5 * (summary.low + summary.high);
+        bands.push_back(summary);
+    }
+    std::sort(bands.begin(), bands.end(),
+              [](const BandSummary& a, const BandSummary& b) { return a.middle < b.middle; });
+    for (std::size_t i = 0; i + 1 < bands.size(); ++i) {
+        if (bands[i].middle > target || target > bands[i + 1].middle)
+            continue;
+        double difference = 0.0;
+        long common = 0;
+        for (const auto& a : table.at(bands[i].band))
+            for (const auto& b : table.at(bands[i + 1].band))
+                if (same_vtune(a.vtune, b.vtune)) {
+                    difference += b.freq - a.freq;
+                    ++common;
+                }
+        if (common == 0)
+            throw unmeasurable("bands " + std::to_string(bands[i].band) + " and " + std::to_string(bands[i + 1].band) +
+                               " share no vtune point, so the step is unknown");
+        return 100.0 * difference / double(common) / target;
+    }
+    throw unmeasurable(format_number(target) + " Hz lies outside the middles of the bands");
+}
+
+namespace {
+
+double frequency_at(const std::vector<TuningPoint>& points, double vtune, const std::string& what)
+{
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        if (same_vtune(points[i].vtune, vtune))
+            return points[i].freq;
+        if (i > 0 && points[i - 1].vtune < vtune && vtune < points[i].vtune) {
+            const TuningPoint& a = points[i - 1];
+            const TuningPoint& b = points[i];
+            return a.freq + (vtune - a.vtune) / (b.vtune - a.vtune) * (b.freq - a.freq);
+        }
+    }
+    throw bad_input(what + " has no point at or around vtune " + format_number(vtune));
+}
+
+struct Reach {
+    double low = 0.0;
+    double middle = 0.0;
+    double high = 0.0;
+};
+
+Reach reach_of(const BandTable& table, long band, const HoldSettings& settings, const std::string& name)
+{
+    auto found = table.find(band);
+    std::string what = "band " + std::to_string(band) + " of the " + name + " table";
+    if (found == table.end())
+        throw bad_input(what + " is missing");
+    Reach reach;
+    reach.low = frequency_at(found->second, settings.vlow, what);
+    reach.middle = frequency_at(found->second, settings.vmid, what);
+    reach.high = frequency_at(found->second, settings.vhigh, what);
+    if (!(reach.low < reach.middle && reach.middle < reach.high))
+        throw unmeasurable(what + " does not rise through vlow, vmid and vhigh");
+    return reach;
+}
+
+// Share of the reach on the side of vmid that the target lies on, left beyond the target
+double margin_percent(const Reach& reach, double target)
+{
+    if (target >= reach.middle)
+        return 100.0 * (reach.high - target) / (reach.high - reach.middle);
+    return 100.0 * (target - reach.low) / (reach.middle - reach.low);
+}
+
+struct Worst {
+    double margin = HUGE_VAL;
+    long band = 0;
+    double target = 0.0;
+};
+
+// Locked at the temperature of table lock, then moved to that of table other
+Worst worst_hold(const BandTable& lock, const BandTable& other, const std::string& lock_name,
+                 const std::string& other_name, const HoldSettings& settings)
+{
+    double offset = 0.5 * settings.step_pct / 100.0 + settings.count_error;
+    Worst worst;
+    std::vector<std::pair<double, double>> covered;
+    for (const auto& entry : lock) {
+        Reach at_lock = reach_of(lock, entry.first, settings, lock_name);
+        double low = std::max(settings.target_low, at_lock.middle / (1.0 + offset));
+        double high = std::min(settings.target_high, at_lock.middle / (1.0 - offset));
+        if (low > high)
+            continue;
+        Reach at_other = reach_of(other, entry.first, settings, other_name);
+        covered.push_back({low, high});
+
+        // The margin is concave in the target, so its least value lies at an end of the range.
+        for (double target : {low, high}) {
+            double margin = std::min(margin_percent(at_lock, target), margin_percent(at_other, target));
+            if (margin < worst.margin) {
+                worst.margin = margin;
+                worst.band = entry.first;
+                worst.target = target;
+            }
+        }
+    }
+
+    // every target must have a band that the search can end on
+    std::sort(covered.begin(), covered.end());
+    double reached = settings.target_low;
+    for (const auto& range : covered) {
+        if (range.first > reached)
+            break;
+        reached = std::max(reached, range.second);
+    }
+    if (covered.empty() || reached < settings.target_high)
+        throw unmeasurable("no band of the " + lock_name + " table lies within the search's offset of " +
+                           format_number(reached) + " Hz");
+    return worst;
+}
+
+}  // namespace
+
+Results measure_hold(const BandTable& cold, const BandTable& hot, const HoldSettings& settings)
+{
+    if (!(settings.vlow < settings.vmid && settings.vmid < settings.vhigh))
+        throw bad_input("vlow, vmid and vhigh must rise");
+    if (!(settings.target_low > 0.0 && settings.target_low <= settings.target_high))
+        throw bad_input("the target range must be positive and in order");
+    if (!(settings.step_pct > 0.0) || settings.count_error < 0.0)
+        throw bad_input("the band step must be positive and the count error not negative");
+    if (!(0.5 * settings.step_pct / 100.0 + settings.count_error < 1.0))
+        throw bad_input("the search's offset must stay under 100%");
+
+    Worst cold_lock = worst_hold(cold, hot, "cold", "hot", settings);
+    Worst hot_lock = worst_hold(hot, cold, "hot", "cold", settings);
+    const Worst& worst = cold_lock.margin <= hot_lock.margin ? cold_lock : hot_lock;
+    return {{"hold_margin_pct", worst.margin},
+            {"hold_cold_lock_pct", cold_lock.margin},
+            {"hold_hot_lock_pct", hot_lock.margin},
+            {"hold_band", double(worst.band)},
+            {"hold_target_ghz", worst.target * 1e-9},
+            {"hold_locked_cold", cold_lock.margin <= hot_lock.margin ? 1.0 : 0.0}};
+}
+
 double interpolate_vtune(const BandTable& table, long band, double target)
 {
     auto found = table.find(band);

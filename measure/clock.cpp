@@ -34,6 +34,40 @@ Results measure_frequency(const Trace& trace, double level)
     return {{"freq_hz", measured.hz}, {"period_s", measured.period}, {"cycles", double(measured.cycles)}};
 }
 
+// The cycle frequencies are fitted by least squares to f + b exp(-(t - t0) / tau), with tau given,
+// so the frequency that an exponential tail is still settling to can be read from a short window.
+Results measure_settled_frequency(const Trace& trace, double level, double tau)
+{
+    if (!(tau > 0.0))
+        throw bad_input("--tau must be a positive time");
+    std::vector<double> rising = crossings(trace, level, Edge::rising);
+    require_edges(rising, 5, "rising edges of " + trace.name);
+    Frequency measured = frequency(rising, trace.name);
+
+    double start = rising.front();
+    double n = 0.0, sum_e = 0.0, sum_ee = 0.0, sum_f = 0.0, sum_ef = 0.0;
+    for (std::size_t i = 0; i + 1 < rising.size(); ++i) {
+        double middle = 0.5 * (rising[i] + rising[i + 1]);
+        double cycle = 1.0 / (rising[i + 1] - rising[i]);
+        double e = std::exp(-(middle - start) / tau);
+        n += 1.0;
+        sum_e += e;
+        sum_ee += e * e;
+        sum_f += cycle;
+        sum_ef += e * cycle;
+    }
+    double determinant = n * sum_ee - sum_e * sum_e;
+    if (!(determinant > 1e-12 * n * n))
+        throw unmeasurable("the window of " + trace.name + " is too short against --tau to fit a tail");
+    double settled = (sum_ee * sum_f - sum_e * sum_ef) / determinant;
+    double tail = (n * sum_ef - sum_e * sum_f) / determinant;
+    double last = std::exp(-(rising.back() - start) / tau);
+    return {{"freq_hz", settled},
+            {"window_hz", measured.hz},
+            {"tail_end_hz", tail * last},
+            {"cycles", double(measured.cycles)}};
+}
+
 double duty_percent(const std::vector<double>& rising, const std::vector<double>& falling,
                     const std::string& name)
 {

@@ -16,6 +16,7 @@ struct Frequency {
 Frequency frequency(const std::vector<double>& rising, const std::string& name);
 
 Results measure_frequency(const Trace& trace, double level);
+Results measure_settled_frequency(const Trace& trace, double level, double tau);
 Results measure_quadrature(const Trace& in_phase, const Trace& quadrature);
 Results measure_pulse(const Trace& trace, double level);
 Results measure_ratio(const Trace& input, const Trace& output);

@@ -2,7 +2,10 @@
 #include "bands.hpp"
 #include "clock.hpp"
 #include "failure.hpp"
+#include "isf.hpp"
 #include "lock.hpp"
+#include "settle.hpp"
+#include "phasenoise.hpp"
 #include "spur.hpp"
 #include "text.hpp"
 #include "trace.hpp"
@@ -22,6 +25,7 @@ namespace {
 const char* usage_text =
     "usage: pllmeas COMMAND ARGS [OPTIONS]\n"
     "  freq FILE SIG [--from T] [--to T] [--level V]\n"
+    "  settle FILE SIG --tau T [--from T] [--to T] [--level V] [--windows FILE]\n"
     "  edges FILE SIG [--falling] [--from T] [--to T] [--level V]\n"
     "  quad FILE IPOS:INEG QPOS:QNEG [--from T] [--to T]\n"
     "  lock FILE REF FB [--window-ps W] [--last N] [--from T] [--to T] [--level V]\n"
@@ -30,7 +34,12 @@ const char* usage_text =
     "  mean FILE SIG [--from T] [--to T]\n"
     "  integral FILE SIG [--from T] [--to T]\n"
     "  ratio FILE IN OUT [--from T] [--to T]\n"
-    "  bands TABLE\n"
+    "  stair FILE SIG --to T --window W\n"
+    "  bands TABLE [--target HZ]\n"
+    "  hold COLD_TABLE HOT_TABLE --vlow V --vmid V --vhigh V --target-low HZ --target-high HZ\n"
+    "       --step-pct P --count-error E\n"
+    "  isf FILE SIG --first T --spacing T --kicks N --charge Q [--guard T] [--alternate]\n"
+    "  phasenoise TABLE\n"
     "  interp TABLE --band B --target HZ\n"
     "  fmax TABLE\n"
     "  area NETLIST [NETLIST ...] --top NAME [--lef FILE]\n"
@@ -66,6 +75,7 @@ const std::map<std::string, Command>& commands()
 {
     static const std::map<std::string, Command> table = {
         {"freq", {2, {"from", "to", "level"}, {}, {}}},
+        {"settle", {2, {"from", "to", "level", "tau", "windows"}, {}, {"tau"}}},
         {"edges", {2, {"from", "to", "level"}, {"falling"}, {}}},
         {"quad", {3, {"from", "to"}, {}, {}}},
         {"lock", {3, {"from", "to", "level", "window-ps", "last"}, {}, {}}},
@@ -74,7 +84,12 @@ const std::map<std::string, Command>& commands()
         {"mean", {2, {"from", "to"}, {}, {}}},
         {"integral", {2, {"from", "to"}, {}, {}}},
         {"ratio", {3, {"from", "to"}, {}, {}}},
-        {"bands", {1, {}, {}, {}}},
+        {"stair", {2, {"to", "window"}, {}, {"to", "window"}}},
+        {"bands", {1, {"target"}, {}, {}}},
+        {"hold", {2, {"vlow", "vmid", "vhigh", "target-low", "target-high", "step-pct", "count-error"}, {},
+                  {"vlow", "vmid", "vhigh", "target-low", "target-high", "step-pct", "count-error"}}},
+        {"isf", {2, {"first", "spacing", "kicks", "charge", "guard"}, {"alternate"}, {"first", "spacing", "kicks", "charge"}}},
+        {"phasenoise", {1, {}, {}, {}}},
         {"interp", {1, {"band", "target"}, {}, {"band", "target"}}},
         {"fmax", {1, {}, {}, {}}},
         {"area", {1, {"top", "lef"}, {}, {"top"}, true}},
@@ -156,8 +171,26 @@ Results run(const std::string& name, const Arguments& arguments)
 {
     const auto& p = arguments.positional;
 
-    if (name == "bands")
-        return measure_bands(read_band_table(p[0]));
+    if (name == "bands") {
+        BandTable table = read_band_table(p[0]);
+        Results results = measure_bands(table);
+        if (arguments.has("target"))
+            results.push_back({"band_step_pct", band_step_percent(table, arguments.number("target", 0.0))});
+        return results;
+    }
+    if (name == "hold") {
+        HoldSettings settings;
+        settings.vlow = arguments.number("vlow", 0.0);
+        settings.vmid = arguments.number("vmid", 0.0);
+        settings.vhigh = arguments.number("vhigh", 0.0);
+        settings.target_low = arguments.number("target-low", 0.0);
+        settings.target_high = arguments.number("target-high", 0.0);
+        settings.step_pct = arguments.number("step-pct", 0.0);
+        settings.count_error = arguments.number("count-error", 0.0);
+        return measure_hold(read_band_table(p[0]), read_band_table(p[1]), settings);
+    }
+    if (name == "phasenoise")
+        return measure_phase_noise(read_noise_table(p[0]));
     if (name == "interp") {
         double band = arguments.number("band", 0.0);
         if (band < 0.0 || band != static_cast<double>(static_cast<long>(band)))
@@ -180,6 +213,37 @@ Results run(const std::string& name, const Arguments& arguments)
     if (name == "freq") {
         Trace trace = windowed_trace(waveform, p[1], arguments);
         return measure_frequency(trace, level_of(trace, arguments));
+    }
+    if (name == "settle") {
+        double tau = arguments.number("tau", 0.0);
+        if (!arguments.has("windows")) {
+            Trace trace = windowed_trace(waveform, p[1], arguments);
+            return measure_settled_frequency(trace, level_of(trace, arguments), tau);
+        }
+        if (arguments.has("from") || arguments.has("to"))
+            throw bad_input("settle: --windows takes the place of --from and --to");
+
+        // one settled frequency for each line FROM TO of the windows file, in its order
+        Trace whole = select_trace(waveform, p[1]);
+        LineReader reader(arguments.options.at("windows"));
+        std::string line;
+        Results results;
+        while (reader.next(line)) {
+            if (is_comment_or_blank(line))
+                continue;
+            std::vector<std::string> fields = split_fields(line);
+            Window window;
+            if (fields.size() != 2 || !parse_number(fields[0], window.from) || !parse_number(fields[1], window.to))
+                throw bad_input(reader.where() + "expected 'from to' in seconds");
+            Trace trace = clip(whole, window);
+            Results one = measure_settled_frequency(trace, level_of(trace, arguments), tau);
+            results.push_back(one.front());
+        }
+        if (reader.broken())
+            throw bad_input(arguments.options.at("windows") + ": read error");
+        if (results.empty())
+            throw bad_input(arguments.options.at("windows") + ": no window");
+        return results;
     }
     if (name == "edges") {
         Trace trace = windowed_trace(waveform, p[1], arguments);
@@ -220,6 +284,12 @@ Results run(const std::string& name, const Arguments& arguments)
             throw bad_input("--kvp and --kvi are both zero");
         return measure_spur(select_trace(waveform, p[1]), select_trace(waveform, p[2]), settings);
     }
+    if (name == "stair") {
+        StairSettings settings;
+        settings.end = arguments.number("to", 0.0);
+        settings.window = arguments.number("window", 0.0);
+        return measure_stair(select_trace(waveform, p[1]), settings);
+    }
     if (name == "pulse") {
         Trace trace = windowed_trace(waveform, p[1], arguments);
         return measure_pulse(trace, level_of(trace, arguments));
@@ -232,6 +302,16 @@ Results run(const std::string& name, const Arguments& arguments)
         return {{"integral", integral(windowed_trace(waveform, p[1], arguments))}};
     if (name == "ratio")
         return measure_ratio(windowed_trace(waveform, p[1], arguments), windowed_trace(waveform, p[2], arguments));
+    if (name == "isf") {
+        IsfSettings settings;
+        settings.first = arguments.number("first", settings.first);
+        settings.spacing = arguments.number("spacing", settings.spacing);
+        settings.kicks = arguments.count("kicks", settings.kicks);
+        settings.charge = arguments.number("charge", settings.charge);
+        settings.guard = arguments.number("guard", settings.guard);
+        settings.alternate = arguments.flags.count("alternate") != 0;
+        return measure_isf(select_trace(waveform, p[1]), settings);
+    }
 
     throw bad_input("unknown command " + name);
 }

@@ -1,10 +1,10 @@
-# VCO tuning curves from the vco bench's table (band, vtune_i, frequency)
-# gnuplot -e "table='...'; output='...'" scripts/plot_vco.gp
+# VCO tuning curves from a table of band, vtune_i and frequency
+# gnuplot -e "table='...'; output='...'; title='...'" scripts/plot_vco.gp
 set terminal pngcairo size 720,480 font ",10" noenhanced
 set output output
 set xlabel "vtune_i (V)"
 set ylabel "frequency (GHz)"
-set title "Oscillator tuning curves, tt, vtune_p = 0.6 V (schematic, vco bench)"
+set title title
 set key outside right
 set grid
 set arrow from 0.3, 7.04 to 0.9, 7.04 nohead dashtype 2 linecolor rgb "gray40"

@@ -135,6 +135,17 @@ void frequency_cases(std::map<std::string, std::string>& files)
                                            {[=](double t) { return 0.9 + 0.3 * sine(t); },
                                             [=](double t) { return 0.9 - 0.3 * sine(t); }});
 
+    // frequency settling as 7.2 GHz + 40 MHz exp(-t / 6 ns), like the oscillator after a vtune step
+    double settled = 7.2e9;
+    double tail = 40e6;
+    double tau = 6 * ns;
+    Signal settling = [=](double t) {
+        return std::sin(2 * pi * (settled * t + tail * tau * (1 - std::exp(-t / tau))) - 0.3);
+    };
+    files["settle_sine.txt"] = waveform_file(uniform_grid(0.0, 3.5 * ns, 1260, true), {"v(outp)", "v(outn)"},
+                                             {[=](double t) { return 0.6 + 0.3 * settling(t); },
+                                              [=](double t) { return 0.6 - 0.3 * settling(t); }});
+
     Clock square = square_clock(period, 0.25 * period, 0.5, 12, 10 * ps);
     files["freq_square.txt"] = waveform_file(uniform_grid(0.0, 12 * period, 600, true), {"v(clk)"}, {square});
 
@@ -294,6 +305,56 @@ void table_cases(std::map<std::string, std::string>& files)
     files["fmax_low.txt"] = std::string(banner) + "7.5e9 1\n7.0e9 0\n8.0e9 1\n";
 }
 
+// oscillator stairs: a differential tank whose frequency settles exponentially after a step
+
+std::string stair_file(double settled, double step, double tau, double ringing)
+{
+    // phase of f(t) = settled - step * exp(-t / tau) * cos(2 pi t / ringing), integrated in closed form
+    auto phase = [=](double t) {
+        if (ringing <= 0.0)
+            return 2 * pi * (settled * t + step * tau * (std::exp(-t / tau) - 1.0));
+        double w = 2 * pi / ringing;
+        double a = -1.0 / tau;
+        double integral = (std::exp(a * t) * (a * std::cos(w * t) + w * std::sin(w * t)) - a) / (a * a + w * w);
+        return 2 * pi * (settled * t - step * integral);
+    };
+    return waveform_file(uniform_grid(0.0, 9 * ns, 4000, false), {"v(outp)", "v(outn)"},
+                         {[=](double t) { return 0.6 + 0.5 * std::sin(phase(t)); },
+                          [=](double t) { return 0.6 - 0.5 * std::sin(phase(t)); }});
+}
+
+std::string hold_table(const std::vector<double>& middles, double shift)
+{
+    std::ostringstream out;
+    out << banner << "# band vtune freq_hz\n";
+    for (std::size_t band = 0; band < middles.size(); ++band)
+        for (double vtune : {0.3, 0.6, 0.9})
+            out << band << ' ' << format("%.3f", vtune) << ' '
+                << format("%.10g", middles[band] + shift + 1e9 * (vtune - 0.6)) << '\n';
+    return out.str();
+}
+
+void oscillator_cases(std::map<std::string, std::string>& files)
+{
+    files["stair_rising.txt"] = stair_file(7.2e9, 40e6, 6 * ns, 0.0);
+    files["stair_falling.txt"] = stair_file(7.0e9, -30e6, 4 * ns, 0.0);
+    files["stair_flat.txt"] = stair_file(6.9e9, 0.0, 6 * ns, 0.0);
+    files["stair_ringing.txt"] = stair_file(7.2e9, 40e6, 6 * ns, 4 * ns);
+
+    // 1 GHz/V bands 150 MHz apart, 100 MHz slower when hot
+    std::vector<double> middles = {7.40e9, 7.25e9, 7.10e9, 6.95e9};
+    files["hold_cold.txt"] = hold_table(middles, 0.0);
+    files["hold_hot.txt"] = hold_table(middles, -100e6);
+    std::string hot = hold_table(middles, -100e6);
+    std::istringstream lines(hot);
+    std::string line;
+    std::string without;
+    while (std::getline(lines, line))
+        if (line.rfind("2 ", 0) != 0)
+            without += line + "\n";
+    files["hold_hot_no_band2.txt"] = without;
+}
+
 // garbled inputs
 
 void garbled_cases(std::map<std::string, std::string>& files)
@@ -320,6 +381,67 @@ void garbled_cases(std::map<std::string, std::string>& files)
     files["bad_table.txt"] = std::string(banner) + "2 0.2 7.0e9\n2 0.4 seven\n";
 }
 
+void isf_cases(std::map<std::string, std::string>& files)
+{
+    // Six kicks 4.25 periods apart advance the phase by known, unequal steps, over a slow drift
+    // of the frequency, as a kicked oscillator whose bias still settles.
+    double period = 1.0 / 7.2e9;
+    double first = 1 * ns;
+    double spacing = 4.25 * period;
+    std::vector<double> steps = {0.02, -0.015, 0.01, -0.025, 0.005, -0.01};
+    double stop = first + 6 * spacing + 0.5 * ns;
+    auto phase = [=](double t) {
+        double theta = 2 * pi * t / period + 0.05 * (t / stop) * (t / stop);
+        for (std::size_t k = 0; k < steps.size(); ++k) {
+            double x = (t - first - k * spacing) / (5 * ps);
+            theta += steps[k] * (x <= 0 ? 0.0 : x >= 1 ? 1.0 : x * x * (3 - 2 * x));
+        }
+        return theta;
+    };
+    files["isf_kicks.txt"] = waveform_file(uniform_grid(0.0, stop, 3000, true), {"v(tankp)", "v(tankn)"},
+                                           {[=](double t) { return 0.6 + 0.4 * std::sin(phase(t)); },
+                                            [=](double t) { return 0.6 - 0.4 * std::sin(phase(t)); }});
+}
+
+// Kick and frozen-point tables for the phase-noise estimate. Sensitivity a + b sin(2 pi x) at
+// twelve phases, four frozen points with a white density w and low-offset densities by offset.
+// With an even part c the kicks alternate in sign and carry +-c (1 + cos(2 pi x)) as well.
+std::string noise_table(double a, double b, int kicks, int points, double white,
+                        const std::map<double, double>& low, bool ragged, double even = 0.0)
+{
+    std::ostringstream out;
+    out << banner;
+    for (int k = 0; k < kicks; ++k) {
+        double x = k / 12.0;
+        double sign = even != 0.0 && k % 2 ? -1.0 : 1.0;
+        double g = a + b * std::sin(2 * pi * x) + sign * even * (1 + std::cos(2 * pi * x));
+        out << "kick " << format("%.10g", x) << ' ' << format("%.10g", g) << ' ' << format("%.10g", sign * 1e-14)
+            << '\n';
+    }
+    for (int p = 0; p < points; ++p) {
+        out << "white " << p << ' ' << format("%.10g", white) << '\n';
+        for (const auto& entry : low)
+            if (!(ragged && p == points - 1 && entry.first == low.rbegin()->first))
+                out << "low " << p << ' ' << format("%.10g", entry.first) << ' ' << format("%.10g", entry.second) << '\n';
+    }
+    return out.str();
+}
+
+void phase_noise_cases(std::map<std::string, std::string>& files)
+{
+    std::map<double, double> flat = {{1e5, 5e-21}, {1e6, 5e-21}};
+    std::map<double, double> falling = {{1e5, 4e-20}, {1e6, 1e-21}};
+    files["phasenoise_sine.txt"] = noise_table(0.0, 2e12, 12, 4, 1e-22, flat, false);
+    files["phasenoise_offset.txt"] = noise_table(5e11, 2e12, 12, 4, 1e-22, falling, false);
+    files["phasenoise_even.txt"] = noise_table(5e11, 2e12, 24, 4, 1e-22, falling, false, 3e11);
+    files["phasenoise_few.txt"] = noise_table(0.0, 2e12, 5, 4, 1e-22, flat, false);
+    files["phasenoise_ragged.txt"] = noise_table(0.0, 2e12, 12, 4, 1e-22, flat, true);
+    std::string missing = noise_table(0.0, 2e12, 12, 4, 1e-22, flat, false);
+    std::size_t white_one = missing.find("white 1");
+    files["phasenoise_missing.txt"] = missing.substr(0, white_one) + missing.substr(missing.find('\n', white_one) + 1);
+    files["phasenoise_letters.txt"] = missing + "low 0 1e7 high\n";
+}
+
 std::map<std::string, std::string> all_cases()
 {
     std::map<std::string, std::string> files;
@@ -329,7 +451,10 @@ std::map<std::string, std::string> all_cases()
     spur_cases(files);
     pulse_and_level_cases(files);
     table_cases(files);
+    oscillator_cases(files);
     garbled_cases(files);
+    isf_cases(files);
+    phase_noise_cases(files);
     return files;
 }
 

@@ -6,6 +6,7 @@ edge samplers of the lanes. A 220 to 230 MHz reference is multiplied by 32 in an
 loop with separate proportional and integral paths. The oscillator is a complementary cross-coupled LC
 with a 3-bit capacitor bank, and the quadrature phases come from an inductorless static CML
 divide-by-two, two latches with rppd loads in a toggle loop, each buffered by a two-stage CML amplifier.
+A small digital block calibrates the loop gain, searches the band and watches lock.
 
 ```
             +--------+      +-----+ UP,DN +-----+     +----------+
@@ -13,8 +14,8 @@ divide-by-two, two latches with rppd loads in a toggle loop, each buffered by a 
             +--------+      +-----+       | cpi |---->| Ci       |--- vtune_i ---+
                 | /2           ^ fb       +-----+     +----------+               |
                 v              |                                                 v
-  ctrl_clk  +-------+  fb4  +--------+  +--------+  +-----+               +------------+
-  <---------| logic |<------| presc4 |<-| tspc16 |<-| tap |<--+           | vco + bank |<-- coil
+  regs <--> +-------+  fb4  +--------+  +--------+  +-----+               +------------+
+  lock <----| logic |<------| presc4 |<-| tspc16 |<-| tap |<--+           | vco + bank |<-- coil
             +-------+       +--------+  +--------+  +-----+   |           +------------+
      band, ip_code, cp_en, vi_hold, cal_up, cal_dn            |                 |
                                                               |                 v
@@ -23,157 +24,345 @@ divide-by-two, two latches with rppd loads in a toggle loop, each buffered by a 
 ```
 
 Every analog block is a hand-written ngspice subcircuit in `circuits/`, one block a file, and
-`circuits/akaquadclock.sp` wires them together. The logic (start-up sequencer, band search, bandwidth
-calibration, lock detector) is not built yet, so the benches hold band, ip_code and the control bits
-at preset values.
+`circuits/akaquadclock.sp` wires them together. The logic is SystemVerilog in `rtl/`, and
+`model/` holds the event-driven loop model that runs the Verilated logic against the analog blocks
+as measured at each corner.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/akaquadclock.toml` on this tree, at the
-specification's corners (tt: 1.2 V, 27 C, fref 225 MHz; ss: 1.14 V, 125 C, fref 230 MHz; ff: 1.26 V,
--40 C, fref 220 MHz). All of them are simulated on the schematic with estimated wire loads, none on an
-extracted layout, because no block is drawn yet. Rows marked "model" need the loop model, which is not
-built yet.
+The figures below come from the `.ci/run` of a clean clone at commit b214dc6 (`signoff run
+signoff/akaquadclock.toml`) at the specification's corners (tt: 1.2 V, 27 °C, fref 225 MHz; ss:
+1.14 V, 125 °C, fref 230 MHz; ff: 1.26 V, -40 °C, fref 220 MHz). Every transistor figure is
+simulated on the schematic with estimated wire loads, none on an extracted layout, because no
+block is drawn yet. Model figures come from the loop model on the parameters that the `model`
+bench measured on the schematic at the same corner. Rows marked "project" are the project's own.
 
-| Row | Limit | tt | ss | ff | Bench | Status |
-|---|---|---|---|---|---|---|
-| vco_fmin, lowest frequency over all bands | at most 7.04 GHz | 6.505 | 6.449 | 6.544 | vco | met |
-| vco_fmax, highest frequency over all bands | at least 7.36 GHz | 8.041 | 8.117 | 7.938 | vco | met |
-| vco_overlap, least overlap of adjacent bands | at least 30% of a step | 101.8 | 70.8 | 141.3 | vco | met |
-| divider_fmax, 300 mV peak differential drive | at least 8.1 GHz | 10.40 | 8.70 | 11.20 | divider | met |
-| quadrature_spacing, worst of 10 mismatch samples | at most 3 ps | 2.86 | | | quadrature | met |
-| duty_cycle, I and Q over 10 mismatch samples | 48 to 52% | 49.03 to 50.89 | | | quadrature | met |
-| reference_spur, with the measured VCO gain | at most -40 dBc | -51.4 | -50.3 | -57.7 | pfdcp | met |
-| power, four phases into 100 fF each | at most 36 mW | 25.5 | | | top | met |
-| lock_typical, closed loop in the two-run form | locked = 1 | 1 | | | loop | met |
-| lock_corners, closed loop in the two-run form | locked = 1 | 1 | 1 | 1 | loop | met |
-| bandwidth_low, bandwidth_high, peaking | 3.75 to 6.25 MHz, 1.5 dB | | | | model | pending, the model is not built |
-| jitter, 10 kHz to 100 MHz at ss | at most 1.5 ps | | | | model | pending, the model is not built |
-| lock_time from band search | at most 10 µs | | | | model | pending, the model is not built |
-| model_agreement on a phase step | at most 20% | | | | loop | pending, the model is not built |
-| logic_bench, logic_reset | 0 failures, 0 unknowns | | | | logic | pending, the logic is not built |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, slack at least 0 ns | | | | flow | pending, the flow is not built |
-| static_phase (stretch), worst of 10 mismatch samples | at most 15 ps | 58.9 | | | pfdcp | missed |
-| jitter_stretch (stretch) | at most 1.2 ps | | | | model | not measured |
-| area (stretch), reported | none | 104,248 µm² | | | top | estimate |
-
-![Tuning curves at tt](doc/plots/vco_tuning.png)
+| Row | Limit | tt | ss | ff | Bench | Source | Status |
+|---|---|---|---|---|---|---|---|
+| vco_fmin, lowest frequency over all bands | at most 7.04 GHz | 6.678 | 6.698 | 6.661 | vco | schematic | met |
+| vco_fmax, highest frequency over all bands | at least 7.36 GHz | 7.954 | 8.112 | 7.770 | vco | schematic | met |
+| vco_overlap, least overlap of adjacent bands | at least 30% of a step | 544 | 498 | 595 | vco | schematic | met |
+| hold_margin (project), reach left after a move between -40 and 125 °C | at least 0% | 9.0 | 9.3 | 8.4 | vco_hold | schematic | met |
+| divider_fmax, 300 mV peak differential drive | at least 8.1 GHz | 10.40 | 8.70 | 11.20 | divider | schematic | met |
+| quadrature_spacing, worst of 10 mismatch samples | at most 3 ps | 2.86 | | | quadrature | schematic | met |
+| duty_cycle, I and Q over 10 mismatch samples | 48 to 52% | 49.03 to 50.89 | | | quadrature | schematic | met |
+| reference_spur, with the measured VCO gain | at most -40 dBc | -60.6 | -56.4 | -62.3 | pfdcp | schematic | met |
+| cal_margin (project), calibration swing inside the pump's 2% range | at least 0 V | 0.085 | 0.079 | 0.143 | pfdcp | schematic | met |
+| lockwin_in_lock (project), flag in lock | 0 | 0 | 0 | 0 | pfdcp | schematic | met |
+| lockwin_at_400ps (project), flag with the reference 400 ps ahead | 1 | 1 | 1 | 1 | pfdcp | schematic | met |
+| bandwidth_low, least over every band that holds 32·fref, after trim | at least 3.75 MHz | 4.50 | 5.28 | 4.46 | model | model | met |
+| bandwidth_high, greatest over those bands, after trim | at most 6.25 MHz | 4.99 | 5.60 | 5.36 | model | model | met |
+| peaking, greatest over those bands, after trim | at most 1.5 dB | 0.62 | 0.50 | 0.77 | model | model | met |
+| jitter, 10 kHz to 100 MHz at 3.6 GHz (estimate, reference clean) | at most 1.5 ps at ss | | 0.77 | | model | model | met |
+| lock_time from the start of band search, worst of 8 start phases | at most 10 µs | 7.10 | 6.93 | 7.15 | model | model | met |
+| power, four phases into 100 fF each, in lock | at most 36 mW at tt | 25.6 | | | top | schematic | met |
+| lock_typical, closed loop in the two-run form | locked = 1 | 0 | | | loop | schematic | pending, no zero crossing in 30 cycles |
+| lock_corners, closed loop in the two-run form | locked = 1 | 0 | 0 | 1 | loop | schematic | pending, as lock_typical |
+| model_agreement, response to a 100 ps reference step | at most 20% | 14.0 | 15.0 | 4.3 | loop | schematic and model | met |
+| logic_bench, failed checks of the 16 cases | 0 | 0 | | | logic | model | met |
+| logic_reset, outputs X or Z after reset in Icarus | 0 | 0 | | | logic | RTL | met |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, slack at least 0 ns | | | | flow | | pending, the flow is not built |
+| static_phase (stretch), worst of 10 mismatch samples | at most 15 ps | 31.8 | | | pfdcp | schematic | missed |
+| jitter_stretch (stretch) | at most 1.2 ps at ss | | 0.77 | | model | model | met |
+| area (stretch), reported | none | 93,930 µm² | | | top | estimate | reported |
 
 The quadrature rows are worst over ten fixed-seed mismatch samples at tt, as the specification asks.
 The divider's limit is held at the slow corner on the extracted layout in the specification, so the
-schematic figures here are the starting point for the qdiv layout.
+schematic figures here are the starting point for the qdiv layout. The static-phase row took three
+recorded attempts at the integral pump, and its third (cascoded sources, a dump node held at
+vtune_i by followers) gives 6.4 ps at tt without mismatch and 31.8 ps in the worst of the ten
+samples (`doc/notes/cpi-lock-point-mismatch.md`).
 
 The area is an estimate from the netlist (`pllmeas area`): the summed area of every transistor,
-resistor, capacitor and kit cell, doubled for spacing, wells and routing, plus 40,000 µm² for the coil,
-which is not drawn. The capacitors of the loop filter and the oscillator make up most of it.
+resistor, capacitor and kit cell, doubled for spacing, wells and routing, plus 40,000 µm² for the
+coil, which is not drawn. The capacitors of the loop filter and the oscillator make up most of it.
+It leaves out the logic, whose mapped cells take 32,509 µm² before placement.
+
+Other figures of the same run:
+
+| Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| band step at 32·fref | 1.21% | 1.51% | 1.04% | vco |
+| Kvi, Kvp at the preset (MHz/V) | 1214, 335 | 1313, 346 | 1098, 307 | model |
+| supply pushing, vtune_p held / following vdd/2 (MHz/V) | -1516 / -1306 | -1742 / -1555 | -1350 / -1174 | vco |
+| filter: DC resistance at vtune_p, impedance at 3.5 MHz with the pumps idle | 1483, 1461 Ω | 1657, 1621 Ω | 1328, 1315 Ω | pfdcp |
+| lock-window flag's window, least offset that sets it | 150 ps | 212.5 ps | 112.5 ps | pfdcp |
+| integral pump UP/DN difference, at the lock point and worst over 0.3 to 0.9 V | 0.43%, 1.26% | 0.34%, 1.88% | 0.83%, 1.50% | pfdcp |
+| detector reset time, divider delay | 452, 567 ps | 646, 617 ps | 325, 337 ps | model |
+| trimmed ip_code, product against 0.70 GHz (untrimmed at code 19) | 18, 98.7% (104.2%) | 16, 107.1% (119.1%) | 20, 99.0% (93.1%) | model |
+| jitter by source: cpp, cpi, ref, div, out, vco, filter (ps), at ss only in CI | | 0.48, 0.41, 0.38, 0.19, 0.09, 0.07, 0.03 | | model |
+
+The supply pushing is printed only. The varactor gate bias is a fraction of vdd, and the redesign
+for the hold over temperature raised it to 0.97 of vdd and roughly doubled Kvi, so the pushing grew
+from about -0.5 GHz/V to -1.3 to -1.7 GHz/V. Ground-referenced, filtered and buffered gate biases
+come with the four-phase drive (`doc/notes/vco-supply-pushing.md`).
+
+![Tuning curves at tt](doc/plots/vco_tuning.png)
+
+## Start-up and calibration
+
+After reset the logic waits 1024 ctrl_clk cycles for the bias and then calibrates the loop gain at
+the preset band with vtune_i held at vmid. The proportional pump is forced up and then down at
+Ip/24 (0.040·Ip measured) for 2^14 ctrl_clk cycles each, and the fb4 counts give the difference D
+and the sum S. Because Kvp of a fixed varactor goes as f³, we scale D by (2W/S)³ before comparing it
+with the target register. ip_code is set by successive approximation from code 16, measuring
+again at each step, until the scaled difference is within 7% of the target. If no code lands
+inside that window, the search keeps the measured code nearest the target. The calibration current
+keeps vtune_p inside the range where the pump's calibration currents stay within 2%, which the
+`cal_margin` row holds at every corner.
+
+The band search is then a binary search over band[2:0] with vi_hold set, 180-cycle windows after
+23 cycles of settling, each compared with 180 counts less half a band step (the band_offset
+register), so it ends on the band whose held frequency is nearest 32·fref. cp_en then closes the
+loop, and lock is declared after 64 clean ctrl_clk cycles of the lock-window flag. Loss of lock
+(the flag in 4 of 16 cycles) starts the band search again, not the calibration. Every wait has an
+exit that sets cal_fail, and the loop is then left closed at the nearest setting with lock low.
+
+The model gives the start-up time from reset to lock as 1187 µs at tt, 1447 µs at ss and
+914 µs at ff (model bench, model). Almost all of it is calibration, about 292 µs a trial of the
+ip_code search. The lock-time row counts from the start of band search, which takes three or four
+windows of 203 cycles, and lock follows 0.6 µs after cp_en.
+
+## The logic
+
+The fb4 counter counts both edges of fb4 in its own clock domain. Its gate goes in and its result
+comes back through synchronisers and a handshake, so a window of M ctrl_clk cycles gives M counts
+at 32·fref within two counts. The lock detector judges the sticky lock-window flag in slots of two
+cycles, because lockwin_clr is a level clear on the flag's flip-flop.
+
+| Module | Contents |
+|---|---|
+| pll_logic | top, reset synchroniser, manual overrides |
+| pll_sequencer | start-up sequence, calibration search, band search, timeouts |
+| bw_scale | serial divider for the (2W/S)³ scaling |
+| fb4_counter | both-edge counter in the fb4 domain with its handshake |
+| lock_detect | lock and loss-of-lock detector, also run alone in ngspice by the loop bench |
+| pll_regs | register block |
+
+Registers are written synchronously to ctrl_clk and read combinationally from reg_addr. The reset
+values start and lock the PLL with no register write.
+
+| Address | Register | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0x0 | control | read, write | [0] restart (write 1, reads 0), [1] manual band, [2] manual code | 0x00 |
+| 0x1 | status | read | [0] lock, [1] cal_fail, [7:4] state (0 bias, 1 cal up, 2 cal down, 3 cal scale, 4 band search, 5 closed, 6 locked, 7 failed) | 0x00 |
+| 0x2 | fail_cause | read | [0] ip_code at 0 or 31, [1] target outside every band, [2] no lock after a second search, [3] no fb4 | 0x00 |
+| 0x3 | band | read | [2:0] band in use | 0x04 |
+| 0x4 | ip_code | read | [4:0] code in use | 0x10 |
+| 0x5 | manual_band | read, write | [2:0] | 0x04 |
+| 0x6 | manual_code | read, write | [4:0] | 0x13 |
+| 0x7 | preset_band | read, write | [2:0] band for calibration | 0x04 |
+| 0x8 | cal_target | read, write | [7:0] target difference in counts, 2·2^14·(0.70 GHz·0.0399)/7.2 GHz | 0x7F |
+| 0x9 | cal_window | read, write | [3:0] e, W = 2^e cycles, clamped to 8..14 | 0x0E |
+| 0xA | band_offset | read, write | [7:0] half a band step, in counts out of 180 | 0x01 |
+| 0xB | count_low | read | last count [7:0] | 0x00 |
+| 0xC | count_high | read | last count [15:8] | 0x00 |
+| 0xD | cal_scaled | read | integer part of the last scaled difference, saturating at 255 | 0x00 |
+| 0xE, 0xF | none | read | reads 0 | 0x00 |
+
+`make logic-lint` runs Verilator's lint with every warning enabled on every module. `make
+logic-synth` maps the logic to the kit's sg13g2 standard cells with Yosys (read_slang) and prints
+the cell count: 2092 cells, 32,509 µm² of cell area at the typical corner. The logic has not been
+through the stock OpenROAD flow yet.
+
+The `logic` bench closes the logic around the loop model on the three corners' parameter files
+(`tests/cases/model_{tt,ss,ff}.params`, written by `make model-params` from the `model` bench) and
+runs the Icarus reset test (`benches/logic_reset.sh`), which counts every output bit that is X or Z
+after reset, reg_rdata at all 16 addresses included. Its 16 cases are lock at tt, ss and ff at fref
+220 and 230 MHz, a calibration that cannot succeed (target above the top band), no fb4, a band one
+step off (by the offset register and by the forced band), a forced band that cannot hold, loss of
+lock after a reference phase jump and relock, lock when cold then hold while the oscillator table
+moves to 125 °C (at ff and ss), register writes and reads, and a reset in the middle of
+calibration.
+
+## The loop model
+
+`build/bin/pllmodel` (`model/README.md` gives its equations) runs the Verilated logic against the
+analog part measured at each corner by the `model` bench. The analog part is the reference and
+divider edges, a tri-state detector with its reset time and lock-window flag, both pumps from their
+tables with mismatch and compliance clipping, the calibration mode's currents and clipping, and the
+filter solved in closed form between events. It starts the PLL from reset, calibrates, searches the
+band and locks, and reports the lock time from the start of band search (worst of eight
+fixed-seed start phases) and the start-up time from reset. It then linearises the loop at every
+band that can hold 32·fref to give bandwidth and peaking, with half a reference period of detector
+delay.
+
+The `model` bench measures at the corner, through the corner's models and the project's netlist:
+the filter from an .ac of cpfilter with the pumps on its nodes (Rp and Cp fitted at 3.5 MHz, and the
+impedance itself), the pump tables from DC sweeps of every code, the detector's reset time and the
+skew of its two inputs from one transient through 50 Ω, the oscillator table from two staircase
+transients of the oscillator loaded by its divider (each flat read by fitting its settling tail),
+the divider delay from one run of the phase-0 path, and the noise records. `make model-params`
+also measures the bands that hold 32·fref at the other temperature extreme and writes the three
+corners' files to `tests/cases/` for the logic bench.
+
+### Jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter row
+is an estimate from simulated sensitivities and device noise, with the reference taken as clean.
+`benches/noise.sh` writes the noise records at each corner, and the model shapes each source by its
+transfer function and integrates it from 10 kHz to 100 MHz at 3.6 GHz.
+
+| Source | Simulation |
+|---|---|
+| oscillator | 24 kicks of ±10 fC in one transient of the oscillator loaded by its divider give the impulse sensitivity function (A. Hajimiri and T. H. Lee, "A General Theory of Phase Noise in Electrical Oscillators"), and .noise at eight frozen points of the cycle gives the noise current into the tank |
+| pumps | .noise of both pumps held on at the lock point, times the on-time duty of the reset path |
+| filter | .noise at vtune_p from the filter's own resistors |
+| reference path and detector, tspc16, output path | each stage frozen at its own crossing; the noise on its output over its transition time, divided by the slew, gives its variance per edge |
+
+Each edge stage counts only the devices on its own output. Near DC all tank noise is taken as
+modulated alike over the cycle, so the 1/f³ region is uncertain by several dB, well inside the loop
+bandwidth where it matters little. The output path ahead of the divider tap is inside the loop but
+is taken unfiltered (`doc/notes/noise-estimate.md`).
+
+![Phase noise by source at ss](doc/plots/phase_noise.png)
 
 ## The transistor loop
 
 CI signs off the loop in the two-run form that the specification allows where one run would pass
-30 minutes a corner. The stock ngspice 45 build that CI uses needs 5,631 CPU seconds per
-simulated µs for the whole transistor PLL at tt (the transistor run of the clean-clone CI run), so
-a single run of 0.63 µs would take about an hour a corner
-(`doc/notes/loop-ci-runtime.md`). The `loop` bench does this at each corner:
+30 minutes a corner. The whole transistor PLL costs about 5,600 to 6,400 CPU seconds per simulated
+µs on the stock ngspice 45 build, and lock needs 0.57 to 0.65 µs after cp_en, so a single run would
+take over an hour a corner. The `loop` bench runs four steps at each corner and prints
+`locked = 1` only when both runs pass.
 
-1. Preset. A binary search over band at vtune_i = 0.6 V, as the logic's band search does, ends on
-   the band whose frequency lies nearest 32·fref, and a secant search finds the vtune_i that meets
-   32·fref in that band to 0.01%. Both run the oscillator loaded by its divider (the `vco` bench's
-   circuit) with vtune_p at vcm, half the supply.
-2. Fit. Kvi comes from the last two points of that search and Kvp from one more point at
-   vcm + 0.1 V. Ip and Ii come from a DC run of the bias and both pumps at the preset code, with
-   the outputs held at vcm and at the preset vtune_i.
-3. Settling run (figures `behavioural_*`). `benches/loop_behavioural.sp` with those values
-   (behavioural oscillator, dividers, detector and pumps, and the filter's nominal values) starts
-   200 ps off and runs 0.6 µs. The feedback edge must stay within 50 ps of the reference edge over
-   the last 20 cycles with no slipped cycle.
-4. Transistor run (figures `check_*`). The whole PLL of `circuits/akaquadclock.sp`, every analog
-   block as transistors, starts in lock from the preset, with the reference 100 ps ahead at the
-   detector, and runs ten reference cycles after cp_en. It must give exactly one feedback edge for
-   each reference edge and pull the error in by at least 5 ps.
+1. Model. The bench first runs the model bench's own measurements and the loop model
+   (`benches/model_lib.sh`) and prints their figures with the prefix `model_`. The model's band
+   search on the measured oscillator table gives the preset band and the vtune_i of 32·fref in it,
+   and its calibration gives ip_code. Both runs below start from that state.
+2. Settling run (figures `behavioural_*`). refbuf, pfd, cpp, cpi, cpfilter and bias are the
+   transistor subcircuits of the netlist, and only the oscillator and the dividers are behavioural.
+   The oscillator is the measured table f(vtune_i, vtune_p) of the preset band, interpolated
+   bilinearly and integrated into the feedback phase. The feedback edge leaves the behavioural chain
+   the measured divider delay after the tank phase, less the delay of its real driver (a kit
+   inverter and the output stage of tspc16), and reaches the detector through that driver with
+   presc4 as its load. The reference comes through 50 Ω and refbuf. The run starts 200 ps off and
+   lasts 170 reference cycles. The logic's lock detector (`rtl/lock_detect.sv` in Icarus through
+   d_cosim, behind `benches/lock_detect_wrap.sv`) is clocked by refbuf's ctrl_clk, reads the
+   detector's lockwin and drives its lockwin_clr. The run passes when the detector declares lock
+   and holds it to the end with no slipped cycle.
+3. Transistor run (figures `check_*`). The whole PLL of `circuits/akaquadclock.sp`, every analog
+   block as transistors, runs open for 3.2 reference cycles. The run then stops itself, lines the
+   reference up with the feedback edge at the detector, and closes the loop 1.5 cycles later. Two
+   cycles after cp_en the reference steps 100 ps later, and the run goes on until two cycles past
+   the model's zero crossing (28 to 32 cycles). A kit buffer from ctrl_clk clears the lock-window
+   flag every other cycle. The run passes with exactly one feedback edge for each reference edge,
+   a first peak of the step's sign, a zero crossing inside the run, and no flag raised once the
+   error is inside half the step.
+4. Comparison. Both step runs start at the loop's rest point, the vtune_i at which the model
+   rests after 2000 closed cycles from the preset (`rest_vtune_i`). The proportional pump's UP and
+   DN mismatch moves vtune_p once the loop closes, and the integral path takes that back only over
+   hundreds of cycles, so the table's lock point is not where the loop rests
+   (`doc/notes/loop-rest-point.md`). `pllmodel step` then takes the same step after the same two
+   cycles. `model_error_pct` is the largest difference of the two responses over the transistor
+   run, as a share of the step, where each response is the phase error less that run's own error
+   just before the step. The static phase error is held by its own row.
 
-`locked = 1` is printed only when both runs pass. The 50 ps window takes in the settled static
-phase error of this first cut (below) and is a quarter of the detector's lock-window flag, which
-the logic will use to declare lock. Band and ip_code (19, which gives 1.49 mA at tt) are held at
-preset values.
+The pumps keep their sources biased while the loop is open, and the detector is held in reset
+until cp_en, so closing the loop does not disturb vtune_p (`doc/notes/cp-enable-kick.md`).
+
+The phase error is the feedback edge less the reference edge at the detector's inputs, so a
+positive step first reads -100 ps.
+
+The figures of the loop bench from `signoff sim signoff/akaquadclock.toml loop --corner X` at
+commit b214dc6, which the clean-clone CI run of the same commit repeated to the printed digit
+(schematic, and model where named; CPU seconds are those of the single runs):
 
 | Loop bench figure | tt | ss | ff |
 |---|---|---|---|
-| preset band, vtune_i | 4, 0.746 V | 3, 0.713 V | 5, 0.711 V |
-| fitted Kvi, Kvp (MHz/V) | 496, 284 | 499, 301 | 606, 273 |
-| fitted Ip, Ii | 1.49 mA, 30.0 µA | 1.41 mA, 27.8 µA | 1.64 mA, 33.7 µA |
-| settling run: locked, slips | 1, 0 | 1, 0 | 1, 0 |
-| settling run: error over the last 20 cycles | -7.9 ps | -8.0 ps | -7.2 ps |
-| settling run: last edge outside the window | 0.066 µs | 0.065 µs | 0.059 µs |
-| open-loop frequency error of the preset (transistors) | -0.028% | -0.037% | -0.014% |
-| transistor run: reference and feedback edges, slips | 11, 11, 0 | 11, 11, 0 | 11, 11, 0 |
-| transistor run: error at the first and last edge | 105.6, 71.7 ps | 101.9, 94.9 ps | 106.6, 54.4 ps |
-| transistor run: pull-in, less the preset's own drift | 46.3 ps | 23.2 ps | 58.8 ps |
-| transistor run: CPU time per simulated µs, stock build in CI | 5631 s | 5359 s | 5534 s |
+| model: preset band, vtune_i, trimmed ip_code | 4, 0.612 V, 18 | 3, 0.577 V, 16 | 5, 0.638 V, 20 |
+| model: rest point vtune_i | 0.6119 V | 0.5756 V | 0.6391 V |
+| settling run: locked, slips, losses of lock | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 |
+| settling run: lock declared after cp_en | 0.598 µs | 0.568 µs | 0.630 µs |
+| settling run: settled error (static phase of the transistor detector and pumps) | +26.1 ps | +33.2 ps | +15.1 ps |
+| transistor run: reference and feedback edges after cp_en, slips | 33, 33, 0 | 34, 34, 0 | 31, 31, 0 |
+| transistor run: error before the step, first peak | -6.2 ps, -108.5 ps | +6.1 ps, -95.5 ps | -4.1 ps, -104.7 ps |
+| transistor run: zero crossing, model's zero crossing (cycles after the step) | none in 30 (28) | none in 30 (28) | 25 (26) |
+| transistor run: cycle inside 50 ps, flags after it | 12, 0 | 10, 0 | 9, 0 |
+| model_error_pct, at cycle | 14.0%, 11 | 15.0%, 11 | 4.3%, 27 |
+| locked | 0 | 0 | 1 |
+| CPU s: model part, settling run, transistor run | 202, 495, 1327 | 204, 473, 1198 | 203, 493, 1216 |
 
-The pull-in is the fall of the error over the run less the drift that the preset's own frequency
-error gives (the open-loop error times the reference period, a cycle). The small settled error of
-the settling run is the time step of its digital events, not a pump offset.
+At tt and ss the transistors follow the model for five cycles and then run 10 to 15 ps behind it
+to the end of the run, so they have not crossed zero 30 cycles after the step and `locked` is 0
+there. They lock in the settling run, count one feedback edge for each reference edge, correct in
+the right direction and settle inside half the step. The rows lock_typical and lock_corners stand
+in `signoff/pending` for this, with the analysis in `doc/notes/loop-rest-point.md`.
 
-The single-run form is kept as the `loop_long` bench (`make loop-long`). It runs the same preset
-and alignment, starts the whole transistor PLL 200 ps off and closes it for 0.6 µs, with the same
-lock decision on the last 20 cycles. Its run at tt in the working session (with a faster build of
-ngspice 45 that gives the same time points) printed:
+![Phase step at tt](doc/plots/phase_step.png)
 
-| loop_long figure at tt | value |
-|---|---|
-| preset band, vtune_i | 4, 0.746 V |
-| open-loop frequency error of the preset | -0.028% |
-| locked, slips (135 reference cycles) | 1, 0 |
-| phase error over the last 20 cycles, feedback minus reference | +28.7 ps |
-| last reference edge outside the 50 ps window | 0.095 µs |
-| CPU time per simulated µs (working session's build) | 1205 s |
+The plot above was drawn at commit 8b970ca, before the enable fix and the rest point, and
+has not been redrawn, because gnuplot is not installed on this machine (`make plot-step`).
 
-![Lock transient at tt](doc/plots/lock_transient.png)
+The settled error of the settling run is the static phase error of the transistor detector and
+pumps, because the behavioural oscillator and dividers carry no offset of their own. It lies well
+inside the lock-window flag, so lock is declared.
 
-The settled phase error comes from the integral pump. Its UP and DN currents were matched at
-0.6 V, and away from that point they differ by about 2% at DC, which over the 0.45 ns on-time of
-the reset path, together with the charge that the pump's source nodes share each cycle, is worth
-20 to 30 ps. The `pfdcp` bench holds the pump at the same lock point and reads a static phase
-error of 49 ps at tt (59 ps worst over the mismatch run), so the static-phase stretch row is missed
-(`doc/notes/cpi-lock-point-mismatch.md`).
+The single-run form is kept as the `loop_long` bench (`make loop-long`), outside CI. It takes the
+preset of `benches/preset.sh`, starts the whole transistor PLL 200 ps off and closes it for 1.2 µs
+with the logic's lock detector in the run. It has not been run on the present circuits, so the lock
+transient of the first loop is no longer shown here.
 
-`make loop-behavioural` runs the behavioural deck alone with the first-cut values of the loop
-budget (akaquadclock architecture, section Loop budget). It was the first step of the loop.
+
+## Corner crossings
+
+Before the corners count as closed, `make crossings` runs each block's shortest testbench at four
+crossings that the specification's ranges allow (`crossings/akaquadclock.toml`, outside CI): ss at
+-40 °C, ff at 125 °C and 1.14 V, and ss and ff with the resistors and capacitors at the opposite
+extreme. bias, refbuf, presc4, phasebuf and tspc16 work at all four, after a duty fix of phasebuf.
+pfdcp works at three and misses the calibration margin at ff, 125 °C and 1.14 V by 7 mV. The
+divider's amplifier swing at the slow crossings, the converters at ss and -40 °C, and the hold
+margin of the oscillator at the two passive crossings miss, and each stands in `signoff/pending`.
+The results, the pass criteria and the CPU time are in `doc/crossings.md`.
 
 ## Running it
 
-The machine needs ngspice 45, CMake, a C++17 compiler, the IHP SG13G2 PDK under `$PDK_ROOT`, and
-`signoff`, the project's sign-off tool. `signoff run` judges every row of the specification, and its
-last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-stands in `signoff/pending` with its reason.
+The machine needs ngspice 45, CMake, a C++17 compiler, Verilator, Icarus Verilog, Yosys with
+read_slang, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool.
+`signoff run` judges every row of the specification, and its last line decides: only `SIGNOFF
+PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`
+with its reason.
 
-Set up (builds the measurement tool) and run the main job, the closed transistor loop at typical:
+Set up (builds the measurement tool and the loop model) and run the main job, the closed loop at
+typical:
 
 ```
 make tools
 make loop
 ```
 
-Run the tests (the measurement code's ctest cases, then `signoff run` on every configuration in
-`signoff/`, then the list of open items):
+Run the tests (the ctest cases of the measurement tool and the model, then `signoff run` on every
+configuration in `signoff/` with its CPU time, then the list of open items):
 
 ```
 make test
 ```
 
-`.ci/run` installs the Debian packages that the build uses and then calls `make test`. CI runs the
-stock ngspice 45 build, about five times slower on these decks than the working session's build.
-A clean-clone run of `.ci/run` on 8 cores took 36.5 minutes (27 for the benches, 9 for the fault),
-over the 30 minutes that the project aims at. With the session's build the same `signoff run` took
-11 minutes.
+`.ci/run` installs the Debian packages that the build uses and then calls `make test`.
 
-Other targets: `make loop-behavioural` runs the loop on behavioural blocks with the first-cut budget values,
-and `make plots` redraws the figures in `doc/plots/` from the `vco` and `loop` runs at tt of the
-last `signoff run` (it needs gnuplot).
+The clean-clone run of `.ci/run` at commit b214dc6 on this machine's 8 cores took 50.1 minutes of
+wall time and 258.0 CPU-minutes for `signoff run` (SIGNOFF OPEN, exit 0), against the 30 minutes
+that the project aims at and the 200 CPU-minutes that it must stay under, so CI would not finish
+within its 120 minutes on a 2-core machine. The loop bench takes about 35 CPU-minutes a corner
+(model part 4, settling run 9 to 10, transistor run 19 to 22), pfdcp about 5 a run over its three
+corners and ten mismatch samples, `vco` 3 to 4 a corner and again under its fault, and `vco_hold`
+7 to 10 a corner. This stands in `signoff/pending`.
 
-`benches/blocks_*.sp` are the block checks of bias, phasebuf, tspc16, presc4 and refbuf, run by hand
-(for example `signoff sim signoff/akaquadclock.toml blocks_tspc16 --corner ss`). No row reads them,
-so `signoff run` skips them.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make logic-lint`, `make logic-synth`, `make logic-reset` | Verilator lint, Yosys mapping with the cell count, the Icarus reset test |
+| `make model-params` | the model bench at tt, ss and ff, with the other temperature, into `tests/cases/model_*.params` |
+| `make crossings` | each block's shortest testbench at the four crossings (about 125 CPU minutes) |
+| `make loop-long` | the single-run loop at tt |
+| `make loop-behavioural` | the first all-behavioural loop with the first-cut budget values |
+| `make plots` | the tuning curves and the phase noise by source from `tests/cases/model_*.params`; `make plot-step` draws the phase step of the last `make loop`, `make plot-lock` the lock transient of `make loop-long` (gnuplot) |
+
+`benches/blocks_*.sp` are the block checks of bias, phasebuf, tspc16, presc4 and refbuf, and
+`noise_check` runs the noise records alone. No row reads them, so `signoff run` skips them, and
+they are run with `signoff sim` (for example `signoff sim signoff/akaquadclock.toml blocks_tspc16
+--corner ss`).
+
 
 ## Blocks
 
@@ -181,7 +370,7 @@ so `signoff run` skips them.
 |---|---|
 | bias | Beta multiplier with an rppd resistor and a start-up branch that turns off once running; five 50 µA PMOS outputs, each into a diode of the block it feeds |
 | coil | Pi model of the tank coil: 1.0 nH with 4.11 Ω in series (Q of 11 at 7.2 GHz) and 15 fF to ground at each end. Its L, R and C are the only ideal elements of the design |
-| vco | Complementary cross-coupled LC with an NMOS tail mirrored 1:60. The NMOS gates are AC-coupled so that the oscillator starts at ss and -40 C. A 3-bit bank of cap_cmim (56, 112 and 224 fF a side) with NMOS switches, where a set bit lowers the frequency. The main and proportional varactors are arrays of lv NMOS cells (rfmode=1) whose gates are AC-coupled and biased at 1.0 V, which centres their C-V step in the 0.3 to 0.9 V tuning range |
+| vco | Complementary cross-coupled LC with an NMOS tail mirrored 1:60, the NMOS gates AC-coupled for the cold start. A 3-bit bank of cap_cmim (30, 60 and 120 fF a side, a step of 1.0 to 1.5%) with NMOS switches, where a set bit lowers the frequency. The main (48 cells a side) and proportional (13 cells) varactors are arrays of lv NMOS cells (rfmode=1), AC-coupled through 2.0 pF and biased at 1.16 V, for Kvi near 1.2 GHz/V and Kvp near 330 MHz/V at the target |
 | qdiv | The static divider with quadrature outputs of C. Kromer et al., "A 40-GHz Static Frequency Divider With Quadrature Outputs in 80-nm CMOS" (Sections II and III), without inductors: two CML latches with 425 Ω rppd loads in a toggle loop, the clock AC-coupled through 490 fF with its common mode at 0.79 of the supply, and a two-stage CML amplifier on each of I and Q |
 | cml2cmos | A coupling capacitor into a self-biased inverter, then a second inverter, one for I and one for Q |
 | phasebuf | Four-stage inverter taper into the 100 fF sampler load, and a tap inverter off the third stage, one a phase so that all four see the same load |
@@ -189,22 +378,25 @@ so `signoff run` skips them.
 | presc4 | Two kit flip-flops in ripple toggle |
 | refbuf | Kit delay gate and buffer to the detector, and a kit flip-flop toggling at half the reference for ctrl_clk |
 | pfd | Two kit flip-flops with a NAND reset path. The lock-window flag samples UP xor DN with a copy delayed by a kit delay gate and two inverters, so the window tracks the corner, and holds until lockwin_clr |
-| cpp | Current-steering pump with a dummy branch. ip_code sets Ip from about 0.5 to 3.0 mA through five cascaded switched-ratio mirrors, each multiplying by 6^(2^k/31) when bit k is set, so the steps are geometric. cal_up and cal_dn add Ip/8 slices, and itrim feeds Ip/50 to cpi |
-| cpi | The same structure at Ip/50, mirrored from itrim |
-| cpfilter | Rp of 1.5 kΩ rppd from vtune_p to vcm with Cp of 5.0 pF, Ci of 12.2 pF on vtune_i, vcm from a decoupled 3k/3k divider, and a transmission gate that ties vtune_i to vmid when vi_hold is set |
+| cpp | Current-steering pump with a dummy branch. ip_code sets Ip from about 0.5 to 3.0 mA through five cascaded switched-ratio mirrors, each multiplying by 6^(2^k/31) when bit k is set. cal_up and cal_dn force Ip/24 from stacks of six unit devices (the DN switch works as a cascode), and itrim feeds Ip/100 to cpi |
+| cpi | Ip/100 from itrim, every source cascoded with the reference at the outputs' drain voltages, and a dump node held at vtune_i by two five-transistor followers |
+| cpfilter | Rp as two 3 kΩ rppd from vtune_p to vdd and to vss (1.5 kΩ to vdd/2, 0.24 mW) with Cp of 5.0 pF, Ci of 12.2 pF on vtune_i, and a transmission gate that ties vtune_i to vmid when vi_hold is set |
 
 Sizes and the reason for each are given beside every device in its file. `doc/notes/` keeps each
-design failure met on the way, with its cause and fix, and `doc/design_review.rst` keeps the review
-of the plan.
+design failure met on the way, with its cause and fix, and `doc/design_review.rst` keeps the reviews
+of the plan and of the first transistor loop.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a block, and the top level |
-| `benches/` | ngspice decks and the command benches that run them |
-| `measure/` | `pllmeas`, the C++ measurement tool (edges, frequency, quadrature spacing, duty, lock decision, spur, band tables, area) |
-| `tests/` | ctest cases for `pllmeas`, on synthetic waveforms in `tests/cases/` |
+| `rtl/` | the logic, one SystemVerilog module a file |
+| `model/` | `pllmodel`, the event-driven loop model around the Verilated logic |
+| `benches/` | ngspice decks, the command benches that run them, and the logic's testbenches |
+| `measure/` | `pllmeas`, the C++ measurement tool (edges, frequency, quadrature spacing, duty, lock decision, spur, band tables, hold margin, staircases, ISF and phase noise, area) |
+| `tests/` | ctest cases for `pllmeas` and `pllmodel` on synthetic inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes, plots (drawn by `make plots` with `scripts/`) |
+| `crossings/` | the configuration and scripts of the corner crossings, outside CI |
+| `doc/` | design review, crossings, design notes, plots (drawn by `make plots` with `scripts/`) |
 | `scripts/` | plot scripts for gnuplot |

@@ -9,6 +9,7 @@ A signal is a column name exactly as ngspice wrote it in the header (`v(outp)`),
 | command | arguments and options | figures |
 |---|---|---|
 | `freq` | `FILE SIG [--from --to --level]` | `freq_hz`, `period_s`, `cycles` |
+| `settle` | `FILE SIG --tau T [--from --to --level] [--windows FILE]` | `freq_hz`, `window_hz`, `tail_end_hz`, `cycles`, or one `freq_hz` for each window |
 | `edges` | `FILE SIG [--falling] [--from --to --level]` | `edge`, once for each crossing |
 | `quad` | `FILE IPOS:INEG QPOS:QNEG [--from --to]` | `period_ps`, `spacing_error_ps`, `duty_i_pct`, `duty_q_pct`, `duty_pct` (twice, I then Q) |
 | `lock` | `FILE REF FB [--window-ps W] [--last N] [--from --to --level]` | `locked`, `slips`, `ref_edges`, `fb_edges`, `final_error_ps`, `max_error_ps`, `settle_us` |
@@ -17,7 +18,11 @@ A signal is a column name exactly as ngspice wrote it in the header (`v(outp)`),
 | `mean` | `FILE SIG [--from --to]` | `mean` |
 | `integral` | `FILE SIG [--from --to]` | `integral` (signal times seconds) |
 | `ratio` | `FILE IN OUT [--from --to]` | `fin_hz`, `fout_hz`, `ratio` (fin/fout), `swing_v` (peak-to-peak of OUT) |
-| `bands` | `TABLE` | `fmin_ghz`, `fmax_ghz`, `overlap_pct`, `step_pct`, `kv_b<band>_mhz_per_v` for each band |
+| `stair` | `FILE SIG --to T --window W` | `freq_hz` (settled), `last_hz`, `ratio`, `correction_hz` |
+| `bands` | `TABLE [--target HZ]` | `fmin_ghz`, `fmax_ghz`, `overlap_pct`, `step_pct`, `kv_b<band>_mhz_per_v` for each band, and `band_step_pct` with a target |
+| `hold` | `COLD HOT --vlow V --vmid V --vhigh V --target-low HZ --target-high HZ --step-pct P --count-error E` | `hold_margin_pct`, `hold_cold_lock_pct`, `hold_hot_lock_pct`, `hold_band`, `hold_target_ghz`, `hold_locked_cold` |
+| `isf` | `FILE SIG --first T --spacing T --kicks N --charge Q [--guard T] [--alternate]` | `period_s`, `fit_residual_ps`, then `kick_phase`, `kick_sensitivity` and `kick_charge` for each kick |
+| `phasenoise` | `TABLE` | `harmonic_residual_pct`, `dc_share`, `even_share`, then `offset_hz` and `phase_noise` (rad²/Hz) for each offset |
 | `interp` | `TABLE --band B --target HZ` | `vtune` |
 | `fmax` | `TABLE` | `fmax_ghz` |
 | `area` | `NETLIST [NETLIST ...] --top NAME [--lef FILE]` | `device_area_um2`, `area_um2`, `mos_count`, `mos_area_um2`, `cap_area_um2`, `res_area_um2`, `cell_area_um2`, `ideal_elements` |
@@ -38,6 +43,8 @@ On a non-zero exit the reason goes to stderr and nothing is printed on stdout, s
 
 Frequency is (n - 1)/(t_last - t_first) over the n rising crossings in the window.
 
+`settle` is for an oscillator that is still settling after a step of its tuning. Each cycle between two rising crossings gives a frequency 1/T at its midpoint t, and these are fitted by least squares to f + b·exp(-(t - t0)/tau), where t0 is the first crossing and tau is given. `freq_hz` is f, the frequency that the tail settles to, `window_hz` is the plain frequency of the window, and `tail_end_hz` is what is left of the tail at the last crossing. It needs at least four cycles. With `--windows` it reads lines of `from to` in seconds from FILE and prints one `freq_hz` for each, in order.
+
 For `quad` we walk the edges in the order I rise, Q rise, I fall, Q fall and back to I rise, always taking the first edge of the expected kind after the previous one. The spacing error is the largest |interval - T/4| over every interval in the window, where T is the mean period of I. Because the walk follows edge kinds, a Q of the wrong sense gives intervals near 3T/4 and a large error rather than a clean result. Duty is the time high divided by the period, summed over the whole cycles of each signal.
 
 For `lock` each rising REF edge is paired with the nearest rising FB edge, and the error is t_fb - t_ref, so a positive error means FB lags. Each REF edge owns the span between the midpoints to its neighbouring REF edges, and a slip is a span holding other than exactly one FB edge. Spans that start before the first FB edge or end after the window are not counted. The loop is locked when there are at least N + 1 REF edges, no slips, and each of the last N errors is within ±W (defaults N = 20, W = 20 ps). `final_error_ps` is the mean of the last N errors, `max_error_ps` the largest of their magnitudes, and `settle_us` the time of the last REF edge whose error exceeded W (the first REF edge if none did). `locked = 0` is a normal result with exit 0.
@@ -50,7 +57,29 @@ which is the narrowband FM sideband for a modulation index of A/fref. The DC par
 
 For `bands` the bands are ordered by their mid-range frequency. For each adjacent pair the step is the mean of f_upper - f_lower over the vtune points the two bands share, and the overlap is 100·(top of the lower band - bottom of the upper band)/step. `overlap_pct` is the least overlap over all pairs, and `step_pct` is the mean step as a percentage of the centre of the whole range. The gain of a band is the frequency change between its lowest and highest vtune points divided by their voltage difference. `interp` interpolates linearly between the two points that bracket the target.
 
+With `--target`, `band_step_pct` is the step of the adjacent pair whose mid-range frequencies lie either side of the target, as a percentage of the target.
+
+`stair` reads an oscillator that settles after a step of its tuning. It measures the frequency f1, f2, f3 in three windows of length W that end at T, and extrapolates an exponential approach from them (Aitken's method):
+
+    freq_hz = f3 + (f3 - f2)·r/(1 - r),   r = (f3 - f2)/(f2 - f1)
+
+A change f3 - f2 below 100 ppm of f3 counts as settled and gives f3. Otherwise r must lie in (0, 0.9], and a stair that rings or drifts more slowly than that cannot be measured.
+
+For `hold` the two tables hold the bands at the two temperature extremes. The search's offset is half the band step plus the count error, o = P/200 + E, and it can end on a band whose frequency at vmid at the lock temperature lies within o of the target, which gives each band a range of targets [f_mid/(1 + o), f_mid/(1 - o)], clipped to the target range. For a target f the margin at one temperature is the share of the reach on the side of vmid where f lies that is left beyond f, 100·(f(vhigh) - f)/(f(vhigh) - f(vmid)) above f(vmid) and 100·(f - f(vlow))/(f(vmid) - f(vlow)) below it. The margin of a lock is the smaller of its values at the lock temperature and at the other one, and because it is concave in f its least value over a band's range lies at an end of it. `hold_cold_lock_pct` is the least over every band locked in the cold table, `hold_hot_lock_pct` the same for the hot table, and `hold_margin_pct` the smaller of the two, with the band, the target and the lock temperature where it lies. vmid may fall between table points and is then interpolated. A band that the search can end on but that is missing from the other table, a vlow, vmid or vhigh that a band does not span, and bad settings are bad input. A band whose frequency does not rise through vlow, vmid and vhigh, or a target that no band covers, cannot be measured.
+
 `fmax` is the highest listed frequency at or below which every listed point passes.
+
+For `isf` the oscillator in SIG was kicked N times, at `--first` and every `--spacing` after it, each time with the charge Q. The rising crossings from one spacing before the first kick are fitted by least squares as a drift (a fifth-order polynomial in time, for a bias that still settles) plus a step in crossing time after each kick. Crossings closer than `--guard` (default 0.2 ns) after a kick are left out, so the step is read once the amplitude has recovered. A step dt in a cycle of length T gives
+
+    kick_sensitivity = -2·pi·dt / (T·Q)
+
+in rad/C, positive when the kick advances the phase, where Q changes sign on every second kick with `--alternate`, and `kick_phase` is the kick's time after the last rising crossing before it, as a fraction of that cycle. `fit_residual_ps` is the rms misfit of the crossing times.
+
+A `phasenoise` table holds `kick PHASE SENSITIVITY CHARGE` lines from `isf`, and for frozen points 0 to M-1, equally spaced over the cycle, a `white POINT VALUE` line (noise current near the carrier, A²/Hz) and `low POINT FREQ VALUE` lines (noise current at low offsets). Every point must have the same offsets. The sensitivity g(x) is fitted with three harmonics, the densities are interpolated linearly around the cycle, and with averages over the cycle
+
+    phase_noise(f) = (<g²·S_white> - <g·√S_white>² + <g·√S_low(f)>²) / (2·pi·f)²
+
+which is the free-running phase noise, single-sided. The first two terms are the white noise near the carrier and its harmonics less its share near DC, and the last is the real low-offset spectrum (flicker) through the mean of g, as if every source there were modulated alike over the cycle. When the kicks carry both signs, a term Q·e(x) with two harmonics is fitted beside g and left out, because it is the part of each step that goes with the square of the charge. `dc_share` is the mean of g over its rms, `even_share` the rms of Q·e over the rms of g (0 with one sign), and `harmonic_residual_pct` the rms misfit of the kicks to the whole fit.
 
 For `area` we read the `.subckt` definitions of every netlist given, expand the hierarchy from the `--top` subcircuit and add up a drawn-area estimate for each device instance reached, with w and l in um:
 
@@ -66,4 +95,4 @@ ng and m default to 1. An m on any other instance scales its area and counts in 
 
 ## Tests
 
-`make test-measure` builds everything and runs ctest. Every case runs the built tool on a synthetic waveform in tests/cases whose answer is known in closed form, and checks the exit code and each figure against a tolerance. The case files are written by tests/cases/generate.cpp, and `make cases` rewrites them. The `cases_match_generator` test fails when the committed files and the generator disagree. The `area` cases are the exception, as they read the hand-written netlists area_pll.sp and area_bad.sp and the LEF fixture area_cells.lef, which the generator leaves alone. Their expected figures follow by hand from the formulas above.
+`make test-measure` builds everything and runs ctest. Every case runs the built tool on a synthetic waveform in tests/cases whose answer is known in closed form, and checks the exit code and each figure against a tolerance. The case files are written by tests/cases/generate.cpp, and `make cases` rewrites them. The `cases_match_generator` test fails when the committed files and the generator disagree. The `area` cases are the exception, as they read the hand-written netlists area_pll.sp and area_bad.sp and the LEF fixture area_cells.lef, which the generator leaves alone. Their expected figures follow from the formulas above.

@@ -6,7 +6,7 @@ The first clean-clone CI attempt ran the single-run loop bench at all three corn
 open-loop deck that took 62 s of CPU in the working session (tt, 53 ns, 22,204 accepted time
 points) took 314 s in CI, and the closed runs advanced by about 5.5 ns a minute. At that rate the
 0.6 µs closed run alone takes about an hour a corner, past the bench's 60-minute limit, and CI
-was stopped by hand before the loop finished.
+was stopped before the loop finished.
 
 ## Cause
 

@@ -10,4 +10,4 @@ The 300 mV peak differential sine slews slowly at 4 GHz, so both latches are par
 
 ## Handling
 
-The VCO never runs below about 6.3 GHz at any corner, so the testbench takes fmax over the points from 6 GHz up. It still sweeps from 4 GHz and prints the lowest frequency of the working span as fmin_ghz, so the limit stays visible. A square clock or a larger drive removes the racing.
+The VCO never runs below about 6.3 GHz at any corner, so the testbench takes fmax over the points from 6 GHz up. It still searches down to 4 GHz and prints the lowest frequency of the working span that reaches 7.2 GHz as fmin_ghz, so the limit stays visible. A square clock or a larger drive removes the racing.

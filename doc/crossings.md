@@ -1,0 +1,132 @@
+# Crossing corners
+
+The locked corners move supply, temperature and passives together with the transistors: ss runs
+slow and hot at low supply with res and cap at wcs, ff runs fast and cold at high supply with res
+and cap at bcs. The specification's ranges also allow the crossings between them, so each block's
+shortest testbench is run once at four more corners before the corners count as closed. These runs
+are outside CI, because `crossings/akaquadclock.toml` is not in `signoff/`.
+
+| Crossing | Transistors | Supply | Temperature | res, cap | fref |
+|---|---|---|---|---|---|
+| ss_cold | ss | 1.14 V | -40 C | wcs | 230 MHz |
+| ff_hot_low | ff | 1.14 V | 125 C | bcs | 220 MHz |
+| ss_passive_bcs | ss | 1.14 V | 125 C | bcs | 230 MHz |
+| ff_passive_wcs | ff | 1.26 V | -40 C | wcs | 220 MHz |
+
+hbt follows the transistors and has no device in the design. fref takes the end that the locked
+corner of the same transistors takes, because only pfdcp reads it and its preset is hardest where
+the oscillator must reach the higher target with slow transistors. Every other testbench sweeps
+its own clock over and beyond the range.
+
+## Running them
+
+`crossings/akaquadclock.toml` includes `signoff/akaquadclock.toml`, so it has every cell and
+bench of the project, and adds the four corners. One bench at one crossing runs as
+
+```
+signoff sim crossings/akaquadclock.toml blocks_bias --corner ss_cold --out build/crossings/bias/ss_cold
+```
+
+`make crossings` runs every block at every crossing, two runs at a time, judges each run with
+`crossings/case.sh` and writes `build/crossings/table.md`. It exits non-zero when a run fails or a
+block does not work at a crossing. `CROSSING_BLOCKS` and `CROSSING_CORNERS` narrow it, and
+`CROSSING_JUDGE=1` reads the last runs again without simulating.
+
+| Block | Testbench | Works when |
+|---|---|---|
+| bias | blocks_bias | the same output current after every supply ramp, start-up node under a tenth of the supply, output current within 5% from 0.3 to 0.8 V |
+| refbuf | blocks_refbuf | ctrl_clk at exactly half of refo at 220 and 230 MHz |
+| presc4 | blocks_presc4 | fb4 at a quarter of fb from 225 up to at least 500 MHz |
+| phasebuf | blocks_phasebuf | output within a tenth of each rail, duty cycle 48 to 52% at 3.6 GHz |
+| tspc16 | blocks_tspc16 at 3.6, 3.9 and 4.3 GHz | fb at a sixteenth of the tap up to at least 3.9 GHz |
+| qdiv | divider | fmax_ghz of the bench at least 8.1 GHz and fmin_ghz at most 7.04 GHz |
+| cml2cmos | quadrature, nominal sample | outputs within a tenth of each rail, CMOS duty 48 to 52%, CMOS spacing error at most 3 ps |
+| pfdcp | pfdcp, nominal sample | spur at most -40 dBc, lock-window flag low in lock and set at 400 ps |
+| vco | vco and vco_hold | the specification's coverage and overlap rows and the hold margin row |
+
+A row of the configuration that the bench misses at a crossing also counts against the block. The
+full sweep of blocks_tspc16 takes about 25 CPU minutes a crossing with the stock ngspice, so
+`crossings/run.sh` writes a copy that keeps the three points around the operating range. The
+quadrature and pfdcp testbenches run their nominal sample only (`--samples 0`). The vco block runs
+its two testbenches in one `signoff sim` on one core, so they run one after the other, and its
+least swing is the lesser of the two that they print.
+
+## Results
+
+Every figure below is simulated on the schematic with estimated wire loads. The runs are those of
+`crossings/case.sh`, which `make crossings` calls, and the table is `build/crossings/table.md` as
+`CROSSING_JUDGE=1 make crossings` read them last. The oscillator, pumps and filter are those of the
+redesign that raised the integral gain to about 1 GHz/V and cascoded the integral pump. The other
+blocks were run before that redesign was merged, and none of their testbenches contains the
+oscillator or the pumps. The vco rows were run before the oscillator's testbench was split in two,
+with the tuning and hold stairs in the one `vco` testbench. The run folders under
+`build/crossings/` keep every other figure.
+
+| Block | Bench | Crossing | Figures | Works | CPU s |
+|---|---|---|---|---|---|
+| bias | blocks_bias | ss_cold | ib_vco 31.5 uA, start-up node 0.010 V, 0.3 to 0.8 V compliance 4.52% | yes | 51 |
+| bias | blocks_bias | ff_hot_low | ib_vco 80.9 uA, start-up node 0.004 V, 0.3 to 0.8 V compliance 4.53% | yes | 54 |
+| bias | blocks_bias | ss_passive_bcs | ib_vco 75.7 uA, start-up node 0.003 V, 0.3 to 0.8 V compliance 4.58% | yes | 57 |
+| bias | blocks_bias | ff_passive_wcs | ib_vco 36.6 uA, start-up node 0.012 V, 0.3 to 0.8 V compliance 3.47% | yes | 61 |
+| refbuf | blocks_refbuf | ss_cold | ctrl_clk ratio 2.000, 2.000 at 220, 230 MHz, ref to refo 281, 281 ps, 0.031 mW | yes | 17 |
+| refbuf | blocks_refbuf | ff_hot_low | ctrl_clk ratio 2.000, 2.000 at 220, 230 MHz, ref to refo 191, 191 ps, 0.032 mW | yes | 16 |
+| refbuf | blocks_refbuf | ss_passive_bcs | ctrl_clk ratio 2.000, 2.000 at 220, 230 MHz, ref to refo 286, 286 ps, 0.029 mW | yes | 17 |
+| refbuf | blocks_refbuf | ff_passive_wcs | ctrl_clk ratio 2.000, 2.000 at 220, 230 MHz, ref to refo 153, 153 ps, 0.040 mW | yes | 17 |
+| presc4 | blocks_presc4 | ss_cold | divides by 4 up to 1500 MHz of the swept 225 to 1500 MHz, fb to fb4 709 ps at 225 MHz | yes | 73 |
+| presc4 | blocks_presc4 | ff_hot_low | divides by 4 up to 1500 MHz of the swept 225 to 1500 MHz, fb to fb4 456 ps at 225 MHz | yes | 73 |
+| presc4 | blocks_presc4 | ss_passive_bcs | divides by 4 up to 1500 MHz of the swept 225 to 1500 MHz, fb to fb4 700 ps at 225 MHz | yes | 69 |
+| presc4 | blocks_presc4 | ff_passive_wcs | divides by 4 up to 1500 MHz of the swept 225 to 1500 MHz, fb to fb4 371 ps at 225 MHz | yes | 73 |
+| phasebuf | blocks_phasebuf | ss_cold | duty 51.5%, swing -0.046 to 1.195 V, edges 43, 32 ps, delay 190 ps | yes | 3 |
+| phasebuf | blocks_phasebuf | ff_hot_low | duty 48.8%, swing -0.028 to 1.177 V, edges 28, 24 ps, delay 138 ps | yes | 3 |
+| phasebuf | blocks_phasebuf | ss_passive_bcs | duty 51.0%, swing -0.032 to 1.180 V, edges 42, 33 ps, delay 190 ps | yes | 3 |
+| phasebuf | blocks_phasebuf | ff_passive_wcs | duty 49.4%, swing -0.036 to 1.310 V, edges 24, 19 ps, delay 115 ps | yes | 3 |
+| tspc16 | tspc16_points | ss_cold | divides by 16 up to 3.90 GHz of 3.6, 3.9, 4.3 GHz, 0.324 mW at the first | yes | 320 |
+| tspc16 | tspc16_points | ff_hot_low | divides by 16 up to 4.30 GHz of 3.6, 3.9, 4.3 GHz, 0.340 mW at the first | yes | 328 |
+| tspc16 | tspc16_points | ss_passive_bcs | divides by 16 up to 3.90 GHz of 3.6, 3.9, 4.3 GHz, 0.322 mW at the first | yes | 323 |
+| tspc16 | tspc16_points | ff_passive_wcs | divides by 16 up to 4.30 GHz of 3.6, 3.9, 4.3 GHz, 0.416 mW at the first | yes | 358 |
+| qdiv | divider | ss_cold | ratio 2 from 4.0 to 10.0 GHz, swing 0.34 V at 7.2 GHz, fmax_ghz none, fmin_ghz none, 4.70 mA, rows missed in signoff sim: divider_fmax | no | 426 |
+| qdiv | divider | ff_hot_low | ratio 2 from 7.0 to 9.6 GHz, swing 0.56 V at 7.2 GHz, fmax_ghz none, fmin_ghz 7.00, 10.66 mA, rows missed in signoff sim: divider_fmax | no | 416 |
+| qdiv | divider | ss_passive_bcs | ratio 2 from 6.2 to 10.0 GHz, swing 0.38 V at 7.2 GHz, fmax_ghz none, fmin_ghz none, 8.75 mA, rows missed in signoff sim: divider_fmax | no | 441 |
+| qdiv | divider | ff_passive_wcs | ratio 2 from 4.0 to 10.2 GHz, swing 0.50 V at 7.2 GHz, fmax_ghz 9.90, fmin_ghz 4.00, 6.22 mA | yes | 457 |
+| cml2cmos | quadrature | ss_cold | CMOS duty 48.1 to 50.4%, CMOS spacing error 10.66 ps, divider spacing error 0.04 ps, swing 0.42 to 0.75 V | no | 42 |
+| cml2cmos | quadrature | ff_hot_low | CMOS duty 49.6 to 49.6%, CMOS spacing error 0.09 ps, divider spacing error 0.07 ps, swing -0.02 to 1.16 V | yes | 48 |
+| cml2cmos | quadrature | ss_passive_bcs | CMOS duty 49.0 to 49.0%, CMOS spacing error 0.07 ps, divider spacing error 0.06 ps, swing 0.09 to 1.03 V | yes | 31 |
+| cml2cmos | quadrature | ff_passive_wcs | CMOS duty 49.3 to 49.3%, CMOS spacing error 0.09 ps, divider spacing error 0.04 ps, swing -0.01 to 1.29 V | yes | 35 |
+| pfdcp | pfdcp | ss_cold | spur -55.5 dBc, flag 0 in lock and 1 at 400 ps, static phase 2.4 ps, Ip 0.90 mA (0.32 to 1.56), preset band 5 at 0.596 V | yes | 343 |
+| pfdcp | pfdcp | ff_hot_low | spur -58.1 dBc, flag 0 in lock and 1 at 400 ps, static phase 1.0 ps, Ip 2.09 mA (0.77 to 3.06), preset band 5 at 0.621 V, rows missed in signoff sim: cal_margin | no | 329 |
+| pfdcp | pfdcp | ss_passive_bcs | spur -54.9 dBc, flag 0 in lock and 1 at 400 ps, static phase 9.3 ps, Ip 1.55 mA (0.61 to 2.00), preset band 5 at 0.589 V | yes | 339 |
+| pfdcp | pfdcp | ff_passive_wcs | spur -60.0 dBc, flag 0 in lock and 1 at 400 ps, static phase 4.2 ps, Ip 1.33 mA (0.48 to 2.48), preset band 3 at 0.618 V | yes | 340 |
+| vco | vco | ss_cold | 6.734 to 8.322 GHz, overlap 552.5%, least swing 1.19 Vpp, hold margin 10.1% | yes | 574 |
+| vco | vco | ff_hot_low | 6.658 to 7.790 GHz, overlap 567.6%, least swing 1.75 Vpp, hold margin 14.8% | yes | 595 |
+| vco | vco | ss_passive_bcs | 6.912 to 8.213 GHz, overlap 585.7%, least swing 1.58 Vpp, hold margin not measured, rows missed in signoff sim: hold_margin | no | 619 |
+| vco | vco | ff_passive_wcs | 6.487 to 7.748 GHz, overlap 517.2%, least swing 1.60 Vpp, hold margin not measured, rows missed in signoff sim: hold_margin | no | 572 |
+
+## What broke
+
+Five blocks did not work at every crossing. Each has a note in `doc/notes/`.
+
+| Block | Crossing | What was seen | Status |
+|---|---|---|---|
+| phasebuf | ss_cold, ss_passive_bcs | duty cycle 53.5% and 53.1%, because the third stage's slow rising edge delays the falling output | mended, the third PMOS went from 12 to 13 um (`phasebuf-crossing-duty.md`) |
+| qdiv | ss_cold, ss_passive_bcs | divides by two over the VCO range, but the amplifier swing is 0.34 V and 0.38 V, under the bench's 0.4 V, so fmax_ghz is not measured | open (`qdiv-crossing-swing.md`) |
+| qdiv | ff_hot_low | the 300 mV sine drive races through both latches up to 6.75 GHz, so fmax_ghz is not measured | open, concerns the bench's drive (`qdiv-crossing-swing.md`) |
+| cml2cmos | ss_cold | outputs swing only 0.42 to 0.75 V and the CMOS spacing error is 10.7 ps in the nominal sample | open, the sizing that mends it breaks the 3 ps quadrature row at tt (`cml2cmos-cold-swing.md`) |
+| vco | ss_passive_bcs, ff_passive_wcs | hold_margin_pct is not measured, because at the other temperature extreme no band's vmid frequency lies near one end of the range | open, for the oscillator's owner (`vco-crossing-hold.md`) |
+| cpp | ff_hot_low | cal_margin_v is -7 mV, because the calibration swing at the top code grows to 0.18 V while the linear range ends at 0.75 V | open, for the pumps' owner (`cpp-crossing-cal-margin.md`) |
+
+The phasebuf mend keeps its own testbench within 48 to 52% at tt, ss and ff (50.1, 50.5 and
+49.6%), and it leaves the first stage, and so the load on cml2cmos, as it was. qdiv and cml2cmos
+share one cause at ss_cold. The constant-gm bias gives 31.5 uA there against 49.8 uA at tt, and
+both the divider amplifiers and the self-biased converter lose gain with it.
+
+Outside the one nominal sample that the crossings ask for, the quadrature testbench was also run
+with its ten mismatch samples at ss_cold (`signoff sim crossings/akaquadclock.toml quadrature
+--corner ss_cold`). The divider's spacing error reached 4.68 ps, over 3 ps in 4 of the 10
+samples, and the CMOS spacing error of the converters was 7.8 to 52.8 ps.
+
+## CPU time
+
+The 36 runs took 7,526 CPU seconds (125 minutes) with the stock ngspice 45, so a whole pass of
+`make crossings` at two runs at a time needs about an hour. By block it was vco 2,360 s, qdiv
+1,740 s, pfdcp 1,351 s, tspc16 1,329 s, presc4 288 s, bias 223 s, cml2cmos 156 s, refbuf 67 s
+and phasebuf 12 s, for all four crossings together.

@@ -1,0 +1,69 @@
+# loop: step runs start at the loop's rest point
+
+## What was seen
+
+With the enable kick removed (`cp-enable-kick.md`), the transistor run of the loop bench at ss
+started flat (+0.7 ps before the step) and followed the model to 12.5% (model_agreement met),
+but its error was still -17.9 ps 31 cycles after the 100 ps step, with no zero crossing. The
+bench's own check wants the zero crossing inside the run, so `check_locked` and `locked` were 0
+and lock_corners missed at ss (`signoff sim ... loop --corner ss` at commit 8909dfd, schematic).
+The earlier runs crossed zero at ss only because the kick pushed the error positive.
+
+The model shows the same tail (pllmodel step on the parameter file of that run, band 3,
+vtune_i 0.5773 V, 100 ps step after two cycles):
+
+| ip_code | cycle 12 | cycle 24 | cycle 36 | cycle 60 | cycle 108 |
+|---|---|---|---|---|---|
+| 12 | -45.1 ps | -11.8 ps | +2.9 ps | +10.7 ps | +7.9 ps |
+| 16 (the trim at ss) | -40.3 ps | -15.4 ps | -9.1 ps | -6.6 ps | -5.2 ps |
+| 20 | -39.1 ps | -19.1 ps | -15.1 ps | -12.4 ps | -8.9 ps |
+| 24 | -38.6 ps | -21.5 ps | -18.4 ps | -15.2 ps | -10.5 ps |
+
+At tt (code 18) the model crosses at cycle 25 and peaks at +7 ps near cycle 48, as a loop with
+fz about fc/12 should. At ss it still reads -3.8 ps after 200 cycles.
+
+## Cause
+
+The floor of the tail grows with ip_code, which points at the proportional pump. Its UP and DN
+currents differ by 3.2% at ss (pfdcp mismatch_p_pct, against 0.3% at tt), so over the 631 ps reset
+pulse it leaves about 28 fC a cycle in the filter. That shifts vtune_p by about 11 mV through Rp
+once the loop closes, and moves the oscillator by about 3.8 MHz. The integral path must take that
+back by moving vtune_i about 3 mV, which is about 39 fC on Ci, and it gets that charge only from a
+standing phase error. With Ii near 13 uA that is a few picoseconds of error held for hundreds of
+cycles. Both runs start at the table's preset vtune_i, which is not the loop's equilibrium at ss,
+so the step response rides on this slow settling.
+
+## Fix
+
+Both step runs start at the loop's own rest point. Before the step, `pllmodel step --settle 2000`
+runs the model closed for 2000 reference cycles from the preset and prints the vtune_i it rests
+at (`rest_vtune_i`). The model's step and the transistor run both start from it, the transistor
+run through its initial condition on vtune_i. The rest point lies 1.76 mV below the preset at ss,
+0.28 mV above it at tt and 1.35 mV above it at ff. From the rest point the model at ss crosses
+zero at cycle 28 and peaks at +3.5 ps (band 3, code 16), where from the preset it read -3.8 ps
+after 200 cycles. 1000 and 6000 settling cycles gave the same vtune_i to 0.4 uV.
+
+## Result
+
+`signoff sim signoff/akaquadclock.toml loop --corner X` at each corner at commit b214dc6, which the
+clean-clone CI run of that commit repeated to the printed digit (schematic and model):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| transistor run: error before the step | -6.2 ps | +6.1 ps | -4.1 ps |
+| transistor run: first peak | -108.5 ps | -95.5 ps | -104.7 ps |
+| transistor run: error at cycle 29 | -14.6 ps | -7.8 ps | crossed at 25 |
+| model: zero crossing | 28 | 28 | 26 |
+| model_error_pct, at cycle | 14.0%, 11 | 15.0%, 11 | 4.3%, 27 |
+| locked | 0 | 0 | 1 |
+
+The model now shows the response that the plan expects at every corner. The transistors at tt
+and ss follow it for the first five cycles and then run 10 to 15 ps behind it, a difference that
+stays nearly constant to the end of the run, so they have not crossed zero 30 cycles after the
+step and `locked` is 0 there. They count one feedback edge for each reference edge, correct in
+the right direction, come inside half the step by cycle 12 and raise no flag. The constant
+difference points at a rest point of the transistors that differs from the model's after the
+step, which the DC pump tables cannot show (charge injection and the detector's reset pulse). Not
+yet understood, and lock_typical and lock_corners stand in signoff/pending for it. A longer run
+would show whether and when the transistors cross, but at about 45 CPU-seconds a cycle it does
+not fit the CI budget.

@@ -1,0 +1,36 @@
+# qdiv: amplifier swing and low-end racing at the crossings
+
+## What was seen
+
+The divider testbench (300 mV peak differential sine through 50 Ohm and pad capacitance, each
+output loaded by cml2cmos and the phase buffers) gave these results at the crossings in its full
+sweep from 4 to 12 GHz (schematic, `make crossings`):
+
+| Crossing | Divides by two | Amplifier swing at 7.2 GHz | fmax_ghz |
+|---|---|---|---|
+| ss, 1.14 V, -40 C, res and cap wcs | 4.0 to 10.0 GHz | 0.34 V | not measured, no point passes |
+| ff, 1.14 V, 125 C, res and cap bcs | 7.0 to 9.6 GHz | 0.56 V | not measured, 6.0 to 6.75 GHz fail |
+| ss, 1.14 V, 125 C, res and cap bcs | 6.2 to 10.0 GHz | 0.38 V | not measured, no point passes |
+| ff, 1.26 V, -40 C, res and cap wcs | 4.0 to 10.2 GHz | 0.50 V | 9.90 |
+
+The bench counts a point as toggling only with at least 0.4 V peak-to-peak differential at both
+amplifier outputs, so at the two slow crossings the divider divides correctly but the row's
+figure cannot be measured. At the locked ss corner the same bench passes up to 8.70 GHz.
+
+## Cause
+
+At ss and -40 C the constant-gm bias gives 31.5 uA (49.8 uA at tt, 57.8 uA at ss), and every
+tail of the latches and amplifiers is mirrored from it, so the swing on the rppd loads falls with
+it. At ss with bcs passives the cause is not pinned down yet. The bias rises to 75.7 uA there,
+but in the quadrature testbench the divider draws only 17% more than at ss (8.88 against
+7.62 mA), so the tails seem to run short of headroom at 1.14 V, and the loads are 10% low.
+At ff, 125 C and 1.14 V the latches are fast and the slow edges of the 300 mV sine let the loop
+race through both latches, as described in `qdiv-low-frequency.md`, now up to 6.75 GHz instead
+of below 5 GHz.
+
+## Status
+
+Open. The swing at the slow crossings needs a tail bias that holds the swing (a current that
+tracks 1/R of the loads) or larger loads, and every change to the divider must keep the 3 ps
+quadrature row at tt, where the mismatch run is at 2.86 ps. The racing at the low end concerns
+the 300 mV drive of the bench only, because the tank drives the divider with about 0.8 V a side.
