@@ -15,12 +15,13 @@ model="$root/build/bin/pllmodel"
 settle_error=200e-12
 settle_cycles=170
 
-# The transistor run is closed in lock and steps the reference 100 ps later two cycles after
-# cp_en. It lasts until two cycles past the model's zero crossing, within 28 to 32 cycles, and
-# takes the upper bound where the model does not cross within 60 cycles.
+# The transistor run holds vtune_i while the oscillator starts and settles, trims the held level
+# until the feedback runs at fref, closes the loop in lock and steps the reference 100 ps later
+# two cycles after cp_en. It lasts until two cycles past the model's zero crossing, within 28
+# to 32 cycles, and takes the upper bound where the model does not cross within 60 cycles.
 step_ps=100
 step_settle_cycles=2
-step_probes="v(xpll.refo) v(xpll.fb) v(lockwin)"
+step_probes="v(xpll.refo) v(xpll.fb) v(lockwin) v(xpll.vtune_i) v(xpll.vtune_p)"
 
 # model parameters at the corner and the model's trim
 measure_loop_params model.params > model.measured
@@ -115,12 +116,24 @@ echo "model_step_peak_error_ps = $(figure peak_error_ps model_step.txt)"
 echo "model_step_peak_cycle = $(figure peak_cycle model_step.txt)"
 sed -n 's/^zero_crossing_cycle = /model_step_zero_crossing_cycle = /p' model_step.txt
 
-# transistor run: the whole PLL, aligned in lock at the rest point, takes the reference step
+# transistor run: the whole PLL, held at the rest point and trimmed to fref in ten open cycles,
+# then aligned in lock, takes the reference step
 preset_vi=$rest_vi
-write_step step 3.2 0 "$step_settle_cycles" "${step_ps}e-12" "$step_cycles" "$step_probes"
+write_step step 10.2 0 "$step_settle_cycles" "${step_ps}e-12" "$step_cycles" "$step_probes" "$model_kvi"
 run_deck step
 step_time=$(sed -n 's/^step_time_s = //p' step.log | tail -n 1)
 [ -n "$step_time" ] || fail "the transistor run never reached its step"
+for name in first_error second_error slope; do
+    value=$(sed -n "s/^trim_${name}_hz[a-z_]* = //p" step.log | tail -n 1)
+    [ -n "$value" ] || fail "no trim_$name in step.log"
+    eval "trim_$name=$value"
+done
+hold_level=$(sed -n 's/^hold_level_v = //p' step.log | tail -n 1)
+[ -n "$hold_level" ] || fail "no hold level in step.log"
+echo "check_trim_first_error_mhz = $(calc "$trim_first_error / 1e6")"
+echo "check_trim_second_error_mhz = $(calc "$trim_second_error / 1e6")"
+echo "check_trim_slope_mhz_per_v = $(calc "$trim_slope / 1e6")"
+echo "check_hold_level_v = $hold_level"
 "$meas" lock step.txt "v(xpll.refo)" "v(xpll.fb)" --from "$enable" --window-ps 50 --last "$step_cycles" > step.lock \
     || fail "edge count of the transistor run failed"
 sh "$root/scripts/lock_errors.sh" step.txt step.errors || fail "no edge pairs in the transistor run"

@@ -114,11 +114,11 @@ EOF
 }
 
 # Control lines that run the open loop to the alignment time, then move the reference so that
-# the feedback edge lags it by $1 at the detector
+# the feedback edge lags it by $1 at the detector. $2 is resume where the run has already begun.
 align_commands() {
     cat <<EOF
 stop when time > $align
-run
+${2:-run}
 delete all
 meas tran fb_last when v(xpll.fb)=$half rise=last
 meas tran ref_last when v(xpll.refo)=$half rise=last
@@ -130,13 +130,56 @@ echo "align_shift_s = \$&shift"
 EOF
 }
 
+# Control lines that trim the held vtune_i so that the oscillator runs at 32 fref. Each trim
+# reads the last whole feedback cycle before its stop and moves the hold level by the frequency
+# error over a gain, the oscillator's gain $1 for the first and the slope between the first two
+# readings for the second. The second stop comes two feedback cycles after the first, so that the
+# cycle it reads starts after the first move.
+trim_commands() {
+    cat <<EOF
+stop when time > $trim_time
+run
+meas tran trim_fb_b when v(xpll.fb)=$half rise=last
+let trim_from = trim_fb_b - 1.5 * $period
+meas tran trim_fb_a when v(xpll.fb)=$half rise=1 from=\$&trim_from
+let first_error = 32 / (trim_fb_b - trim_fb_a) - 32 * $SIGNOFF_FREF
+let first_level = $preset_vi
+let hold_level = first_level - first_error / $1
+alter vholdlevel dc = \$&hold_level
+echo "trim_first_error_hz = \$&first_error"
+let trim_time = trim_fb_b + 2.05 * $period
+delete all
+stop when time > \$&trim_time
+resume
+meas tran trim_fb_b when v(xpll.fb)=$half rise=last
+let trim_from = trim_fb_b - 1.5 * $period
+meas tran trim_fb_a when v(xpll.fb)=$half rise=1 from=\$&trim_from
+let second_error = 32 / (trim_fb_b - trim_fb_a) - 32 * $SIGNOFF_FREF
+let slope = (first_error - second_error) / (first_level - hold_level)
+if slope < 0.3 * $1
+  let slope = $1
+end
+if slope > 3 * $1
+  let slope = $1
+end
+let hold_level = hold_level - second_error / slope
+alter vholdlevel dc = \$&hold_level
+echo "trim_second_error_hz = \$&second_error"
+echo "trim_slope_hz_per_v = \$&slope"
+echo "hold_level_v = \$&hold_level"
+delete all
+EOF
+}
+
 # Writes $1.sp, the phase-step run of the whole PLL, with the vectors in $7 written to $1.txt.
-# The loop stays open for $2 reference cycles. The run then stops, moves the reference so that
-# the feedback edge lags it by $3 at the detector, and closes the loop a cycle and a half later.
-# Within a cycle after $4 cycles of cp_en the reference steps later by $5, and the run goes on
-# for $6 more reference edges.
+# The loop stays open for $2 reference cycles. vtune_i is held meanwhile, from $preset_vi, and
+# trimmed twice with the oscillator gain $8. The run then stops, moves the reference so that the
+# feedback edge lags it by $3 at the detector, and closes the loop and releases the hold a cycle
+# and a half later. Within a cycle after $4 cycles of cp_en the reference steps later by $5, and
+# the run goes on for $6 more reference edges.
 write_step() {
     aligned_times "$2"
+    trim_time=$(calc "$align - 2.2 * $period")
     stop=$(calc "$enable + ($4 + $6 + 1.5) * $period")
     {
         top_deck_head "akaquadclock phase step"
@@ -148,10 +191,18 @@ write_step() {
 * from ctrl_clk clears the flag instead. The flag is then live every other reference cycle, as
 * in the detector's two-cycle slots.
 xclear lockwin_clr ctrl_clk vdd 0 sg13g2_buf_2
+
+* The swing of the starting oscillator pumps charge into vtune_i through the varactors, about
+* 6 mV at tt, so vtune_i is held at its trimmed rest level until the loop closes.
+vholdlevel hold_level 0 $preset_vi
+vholdgate hold_gate 0 pwl(0 1 $enable 1 {$enable+10p} 0)
+shold xpll.vtune_i hold_level hold_gate 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 EOF
         top_circuit "$enable"
         top_tran_head "$stop" "$7 v(refsource)"
-        align_commands "$3"
+        trim_commands "$8"
+        align_commands "$3" resume
         cat <<EOF
 
 * The step lands a quarter period after a source edge, where the reference is flat. It must
