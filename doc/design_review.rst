@@ -150,8 +150,8 @@ the bench that is named.
        takes the same step from the same state.
      - ``loop.model_error_pct`` (row model_agreement) and ``loop.locked`` at every corner, with
        ``check_peak_error_ps``, ``check_zero_crossing_cycle`` and ``check_flags_after_settling``.
-       The transistors at tt and ss show no zero crossing within the run, so lock_typical and
-       lock_corners are pending (``doc/notes/loop-rest-point.md``).
+       The transistor run holds vtune_i through the oscillator's start-up and trims it to fref
+       before the loop closes (finding 21), and it then crosses zero at every corner.
    * - 14
      - The divider had 7.4% of fmax margin at ss with 3 fF of wire on each latch output.
      - medium
@@ -223,6 +223,17 @@ Three faults were found while these fixes were built or first run in CI, and are
        the spur within 1 dB of its old figures. With the kick gone, the runs at tt and ss no longer
        crossed zero, which led to starting both step runs at the loop's rest point
        (``doc/notes/loop-rest-point.md``).
+   * - 21
+     - The transistor run of the loop started 7 MHz fast. The swing of the starting oscillator
+       pumps about 6 mV into vtune_i through the AC-coupled main varactor, and vtune_i has only
+       Ci to hold it. The run trailed the model by 10 to 15 ps and missed its zero crossing at tt
+       and ss.
+     - medium
+     - The run holds vtune_i with a bench switch for ten open cycles, while the varactor gate bias
+       settles, trims the held level twice from the measured feedback period, and releases it as
+       the loop closes (``doc/notes/loop-rest-point.md``).
+     - ``loop.locked`` (rows lock_typical and lock_corners) and ``loop.model_error_pct`` at every
+       corner, with ``check_hold_level_v`` and the two trim readings.
 
 The second reading of the plan gave three cases:
 

@@ -56,9 +56,9 @@ bench measured on the schematic at the same corner. Rows marked "project" are th
 | jitter, 10 kHz to 100 MHz at 3.6 GHz (estimate, reference clean) | at most 1.5 ps at ss | | 0.77 | | model | model | met |
 | lock_time from the start of band search, worst of 8 start phases | at most 10 µs | 7.10 | 6.93 | 7.15 | model | model | met |
 | power, four phases into 100 fF each, in lock | at most 36 mW at tt | 25.6 | | | top | schematic | met |
-| lock_typical, closed loop in the two-run form | locked = 1 | 0 | | | loop | schematic | pending, no zero crossing in 30 cycles |
-| lock_corners, closed loop in the two-run form | locked = 1 | 0 | 0 | 1 | loop | schematic | pending, as lock_typical |
-| model_agreement, response to a 100 ps reference step | at most 20% | 14.0 | 15.0 | 4.3 | loop | schematic and model | met |
+| lock_typical, closed loop in the two-run form | locked = 1 | 1 | | | loop | schematic | met |
+| lock_corners, closed loop in the two-run form | locked = 1 | 1 | 1 | 1 | loop | schematic | met |
+| model_agreement, response to a 100 ps reference step | at most 20% | 15.5 | 10.0 | 16.0 | loop | schematic and model | met |
 | logic_bench, failed checks of the 16 cases | 0 | 0 | | | logic | model | met |
 | logic_reset, outputs X or Z after reset in Icarus | 0 | 0 | | | logic | RTL | met |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, slack at least 0 ns | | | | flow | | pending, the flow is not built |
@@ -241,18 +241,24 @@ take over an hour a corner. The `loop` bench runs four steps at each corner and 
    detector's lockwin and drives its lockwin_clr. The run passes when the detector declares lock
    and holds it to the end with no slipped cycle.
 3. Transistor run (figures `check_*`). The whole PLL of `circuits/akaquadclock.sp`, every analog
-   block as transistors, runs open for 3.2 reference cycles. The run then stops itself, lines the
-   reference up with the feedback edge at the detector, and closes the loop 1.5 cycles later. Two
+   block as transistors, runs open for 10.2 reference cycles with vtune_i held by a bench switch.
+   The swing of the starting oscillator would otherwise pump about 6 mV into vtune_i through the
+   varactors, and its gate bias network takes about eight cycles to settle. The run stops twice
+   to read the feedback period and moves the held level until the oscillator runs at 32·fref
+   (`check_trim_*`, `check_hold_level_v`). It then lines the reference up with the feedback edge
+   at the detector, and closes the loop and releases the hold 1.5 cycles later. Two
    cycles after cp_en the reference steps 100 ps later, and the run goes on until two cycles past
    the model's zero crossing (28 to 32 cycles). A kit buffer from ctrl_clk clears the lock-window
    flag every other cycle. The run passes with exactly one feedback edge for each reference edge,
    a first peak of the step's sign, a zero crossing inside the run, and no flag raised once the
    error is inside half the step.
-4. Comparison. Both step runs start at the loop's rest point, the vtune_i at which the model
-   rests after 2000 closed cycles from the preset (`rest_vtune_i`). The proportional pump's UP and
-   DN mismatch moves vtune_p once the loop closes, and the integral path takes that back only over
-   hundreds of cycles, so the table's lock point is not where the loop rests
-   (`doc/notes/loop-rest-point.md`). `pllmodel step` then takes the same step after the same two
+4. Comparison. Both step runs start at the loop's rest point. The model starts at the vtune_i at
+   which it rests after 2000 closed cycles from the preset (`rest_vtune_i`), because the
+   proportional pump's UP and DN mismatch moves vtune_p once the loop closes, and the integral path
+   takes that back only over hundreds of cycles. The transistor run starts from the same level
+   and trims it as above, because the two-point oscillator table near vmid is only good to a few
+   MHz, which is a standing error of several picoseconds (`doc/notes/loop-rest-point.md`).
+   `pllmodel step` then takes the same step after the same two
    cycles. `model_error_pct` is the largest difference of the two responses over the transistor
    run, as a share of the step, where each response is the phase error less that run's own error
    just before the step. The static phase error is held by its own row.
@@ -263,9 +269,9 @@ until cp_en, so closing the loop does not disturb vtune_p (`doc/notes/cp-enable-
 The phase error is the feedback edge less the reference edge at the detector's inputs, so a
 positive step first reads -100 ps.
 
-The figures of the loop bench from `signoff sim signoff/akaquadclock.toml loop --corner X` at
-commit b214dc6, which the clean-clone CI run of the same commit repeated to the printed digit
-(schematic, and model where named; CPU seconds are those of the single runs):
+The figures of the loop bench from `signoff sim signoff/akaquadclock.toml loop --corner X --samples 0
+-j 1` at commit a503d74, run side by side with other simulations on this machine (schematic, and
+model where named; CPU seconds are those of the single runs):
 
 | Loop bench figure | tt | ss | ff |
 |---|---|---|---|
@@ -274,19 +280,20 @@ commit b214dc6, which the clean-clone CI run of the same commit repeated to the 
 | settling run: locked, slips, losses of lock | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 |
 | settling run: lock declared after cp_en | 0.598 µs | 0.568 µs | 0.630 µs |
 | settling run: settled error (static phase of the transistor detector and pumps) | +26.1 ps | +33.2 ps | +15.1 ps |
+| transistor run: trimmed hold level | 0.6113 V | 0.5766 V | 0.6408 V |
 | transistor run: reference and feedback edges after cp_en, slips | 33, 33, 0 | 34, 34, 0 | 31, 31, 0 |
-| transistor run: error before the step, first peak | -6.2 ps, -108.5 ps | +6.1 ps, -95.5 ps | -4.1 ps, -104.7 ps |
-| transistor run: zero crossing, model's zero crossing (cycles after the step) | none in 30 (28) | none in 30 (28) | 25 (26) |
-| transistor run: cycle inside 50 ps, flags after it | 12, 0 | 10, 0 | 9, 0 |
-| model_error_pct, at cycle | 14.0%, 11 | 15.0%, 11 | 4.3%, 27 |
-| locked | 0 | 0 | 1 |
-| CPU s: model part, settling run, transistor run | 202, 495, 1327 | 204, 473, 1198 | 203, 493, 1216 |
+| transistor run: error before the step, first peak | +0.6 ps, -98.9 ps | -0.6 ps, -100.7 ps | +0.9 ps, -98.2 ps |
+| transistor run: zero crossing, model's zero crossing (cycles after the step) | 18 (28) | 20 (28) | 16 (26) |
+| transistor run: cycle inside 50 ps, flags after it | 7, 0 | 8, 0 | 7, 0 |
+| model_error_pct, at cycle | 15.5%, 29 | 10.0%, 29 | 16.0%, 27 |
+| locked | 1 | 1 | 1 |
+| CPU s: model part, settling run, transistor run | 111, 239, 946 | 106, 239, 855 | 113, 245, 867 |
 
-At tt and ss the transistors follow the model for five cycles and then run 10 to 15 ps behind it
-to the end of the run, so they have not crossed zero 30 cycles after the step and `locked` is 0
-there. They lock in the settling run, count one feedback edge for each reference edge, correct in
-the right direction and settle inside half the step. The rows lock_typical and lock_corners stand
-in `signoff/pending` for this, with the analysis in `doc/notes/loop-rest-point.md`.
+The transistors cross zero earlier than the model at every corner. With the transistor pumps the
+loop rests at the settling run's error of +15 to +33 ps, the static phase error of the integral
+pump's switching, while the model's DC pump tables rest within a picosecond of zero. After the
+step the transistors drift toward their own rest phase, so the largest difference to the model
+falls at the end of the run. The static_phase stretch row holds that offset.
 
 ![Phase step at tt](doc/plots/phase_step.png)
 

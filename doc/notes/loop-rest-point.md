@@ -67,3 +67,67 @@ step, which the DC pump tables cannot show (charge injection and the detector's 
 yet understood, and lock_typical and lock_corners stand in signoff/pending for it. A longer run
 would show whether and when the transistors cross, but at about 45 CPU-seconds a cycle it does
 not fit the CI budget.
+
+## Third attempt: hold vtune_i through the oscillator's start-up
+
+### What was seen
+
+The step deck of the tt run above, run again alone with vtune_i and vtune_p saved, showed
+vtune_i leave its initial condition of 0.6119 V within the first nanosecond and settle near
+0.6177 V while the loop was still open. The swing of the starting oscillator pumps charge into
+vtune_i through the main varactor, whose gates are AC-coupled to the tank, and vtune_i has
+nothing but Ci to hold it. 6 mV at a Kvi of about 1.2 GHz/V is some 7 MHz, so the transistor
+oscillator ran fast from the start, and the loop carried a standing error of about -10 ps through
+the whole step response. That is the near-constant 10 to 15 ps by which the transistors trailed
+the model.
+
+An open deck of the whole PLL with vtune_i held at 0.6144 V by an ideal bench switch (tt, 20
+reference cycles, cp_en low) gave the feedback period less the reference period in each cycle:
+
+| Cycle | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 10 | 12 | 15 | 19 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| period error (ps) | 22.45 | 11.29 | 3.96 | 0.59 | -0.98 | -1.70 | -2.05 | -2.23 | -2.36 | -2.40 | -2.42 | -2.42 |
+
+The oscillator's varactor gate bias settles with about 7 ns (`circuits/vco.sp`), so the
+frequency needs eight cycles to come within 0.1 ps a cycle of its final value. A first version
+that trimmed after 3.5 and 5.5 cycles read the start-up instead of the oscillator and set the
+hold 8 mV too high at tt. One that trimmed after 6 and 8 cycles still left it about 1.2 mV high
+at tt and ss, where the step response crossed zero at cycles 21 and 27 with the error still
+falling by 1 ps a cycle before the step.
+
+### Change
+
+The transistor run holds vtune_i with a bench switch (10 Ω on, opened at cp_en) from the model's
+rest level. It stays open for 10.2 reference cycles instead of 3.2. At 8.0 cycles and again two
+feedback cycles later it reads the last whole feedback period and moves the held level by the
+frequency error, first over the model's Kvi and then over the slope between the two readings
+(the model's Kvi where that slope lies outside a third to three times it). The bench prints both
+readings, the slope and the final level. The rest of the run is unchanged.
+
+### Result
+
+`signoff sim signoff/akaquadclock.toml loop --corner X --samples 0 -j 1` at commit a503d74
+(schematic and model), the three corners side by side with other simulations on the machine:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| trim: first and second frequency error | +0.27, +0.40 MHz | -1.85, +0.74 MHz | -1.93, +0.08 MHz |
+| held level at release, model's rest point | 0.6113, 0.6119 V | 0.5766, 0.5756 V | 0.6408, 0.6391 V |
+| transistor run: error before the step, first peak | +0.6, -98.9 ps | -0.6, -100.7 ps | +0.9, -98.2 ps |
+| transistor run: zero crossing (model's) | 18 (28) | 20 (28) | 16 (26) |
+| transistor run: cycle inside 50 ps, flags after it | 7, 0 | 8, 0 | 7, 0 |
+| model_error_pct, at cycle | 15.5%, 29 | 10.0%, 29 | 16.0%, 27 |
+| locked | 1 | 1 | 1 |
+| CPU s of the transistor run | 946 | 855 | 867 |
+
+The transistor runs now start flat, within 1 ps of zero, and cross zero at every corner, so
+lock_typical and lock_corners are met. They cross earlier than the model. The settling run shows
+why: with the transistor pumps the loop rests at +26, +33 and +15 ps (`behavioural_error_ps`),
+the static phase error of the integral pump's switching, and the model's DC pump tables rest
+within a picosecond of zero. After the step the transistors drift toward their own rest phase,
+which adds a slow rise of about 0.5 ps a cycle to the response. The largest difference to the
+model falls at the end of the run for that reason. It stays inside the 20% of model_agreement,
+and the static_phase stretch row holds the offset itself.
+
+The longer open phase costs seven reference cycles, about 180 CPU seconds a corner on this
+machine.
