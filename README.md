@@ -279,7 +279,7 @@ model where named; CPU seconds are those of the single runs):
 | model: rest point vtune_i | 0.6119 V | 0.5756 V | 0.6391 V |
 | settling run: locked, slips, losses of lock | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 |
 | settling run: lock declared after cp_en | 0.598 µs | 0.568 µs | 0.630 µs |
-| settling run: settled error (static phase of the transistor detector and pumps) | +26.1 ps | +33.2 ps | +15.1 ps |
+| settling run: error over its last 20 cycles | +26.1 ps | +33.2 ps | +15.1 ps |
 | transistor run: trimmed hold level | 0.6113 V | 0.5766 V | 0.6408 V |
 | transistor run: reference and feedback edges after cp_en, slips | 33, 33, 0 | 34, 34, 0 | 31, 31, 0 |
 | transistor run: error before the step, first peak | +0.6 ps, -98.9 ps | -0.6 ps, -100.7 ps | +0.9 ps, -98.2 ps |
@@ -289,11 +289,12 @@ model where named; CPU seconds are those of the single runs):
 | locked | 1 | 1 | 1 |
 | CPU s: model part, settling run, transistor run | 111, 239, 946 | 106, 239, 855 | 113, 245, 867 |
 
-The transistors cross zero earlier than the model at every corner. With the transistor pumps the
-loop rests at the settling run's error of +15 to +33 ps, the static phase error of the integral
-pump's switching, while the model's DC pump tables rest within a picosecond of zero. After the
-step the transistors drift toward their own rest phase, so the largest difference to the model
-falls at the end of the run. The static_phase stretch row holds that offset.
+The transistors cross zero earlier than the model at every corner. The settling run, with the
+transistor detector and pumps, ends at +15 to +33 ps and is still rising by about 0.1 ps a cycle,
+while the model's DC pump tables rest within a picosecond of zero. The transistors drift the same
+way after the step, so the largest difference to the model falls at the end of the run. pfdcp,
+with the pump outputs held at the lock point, reads a static phase of 6.4 ps at tt. Why the closed
+loop rests so much further out is not yet understood.
 
 ![Phase step at tt](doc/plots/phase_step.png)
 

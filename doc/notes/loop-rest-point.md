@@ -121,13 +121,14 @@ readings, the slope and the final level. The rest of the run is unchanged.
 | CPU s of the transistor run | 946 | 855 | 867 |
 
 The transistor runs now start flat, within 1 ps of zero, and cross zero at every corner, so
-lock_typical and lock_corners are met. They cross earlier than the model. The settling run shows
-why: with the transistor pumps the loop rests at +26, +33 and +15 ps (`behavioural_error_ps`),
-the static phase error of the integral pump's switching, and the model's DC pump tables rest
-within a picosecond of zero. After the step the transistors drift toward their own rest phase,
-which adds a slow rise of about 0.5 ps a cycle to the response. The largest difference to the
-model falls at the end of the run for that reason. It stays inside the 20% of model_agreement,
-and the static_phase stretch row holds the offset itself.
+lock_typical and lock_corners are met. They cross earlier than the model. The settling run, with
+the transistor detector and pumps, ends at +26, +33 and +15 ps (`behavioural_error_ps`) and is
+still rising by about 0.1 ps a cycle, while the model's DC pump tables rest within a picosecond
+of zero. After the step the transistors drift the same way, which adds a slow rise of up to
+0.5 ps a cycle to the response, and the largest difference to the model falls at the end of the
+run. It stays inside the 20% of model_agreement. pfdcp reads a static phase of 6.4 ps at tt with
+the pump outputs held at the lock point, so the closed loop rests further out than the held
+pumps suggest. That is not yet understood.
 
 The longer open phase costs seven reference cycles, about 180 CPU seconds a corner on this
 machine.
