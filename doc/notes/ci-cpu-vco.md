@@ -160,3 +160,41 @@ corner. No row reads it, and the crossings script takes the lesser of the two.
 
 Under vco_varactor_line at tt, `vco` printed overlap_pct = -99.431 and missed vco_overlap, as the
 joint bench did.
+
+## Band ends at every corner
+
+At ss and ff the `vco` bench ran the corner's full table (run 1, 24 stairs), only so that the band
+step it printed was the one that `vco_hold` uses there. It now runs the band ends (run 2, 16
+stairs) at every corner, as it already did at tt, and `vco_hold` keeps its own full table at the
+extremes. The hold figures do not move, because `vco_hold` is unchanged.
+
+The rows read fmin_ghz, fmax_ghz and overlap_pct. The end stairs now follow other stairs (0.3 V
+to 0.9 V in one step instead of two), so their settled frequencies move by up to 500 ppm, and the
+band step and the overlap lose the vmid points. `vco` then prints a band step at ss and ff that
+differs from the one that `vco_hold` uses inside its hold figure (1.5806 against 1.5052% at ss).
+
+| Figure | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|
+| fmin_ghz (row at most 7.04) | 6.698322 | 6.695636 | 6.660973 | 6.659828 |
+| fmax_ghz (row at least 7.36) | 8.111882 | 8.111078 | 7.769665 | 7.765810 |
+| overlap_pct (row at least 30) | 497.52 | 468.77 | 594.70 | 581.09 |
+| step_pct | 1.4297 | 1.4370 | 1.0756 | 1.0735 |
+| band_step_pct | 1.5052 | 1.5806 | 1.0433 | 1.0343 |
+| kv_b0 to kv_b7 (MHz/V) | 1260.4 to 972.42 | 1259.0 to 976.69 | 1038.0 to 846.03 | 1031.6 to 848.27 |
+| swing_min_vpp | 1.6751 | 1.6750 | 1.9237 | 1.9233 |
+
+target_band, both pushing figures, swing_vpp and ivco_ma are unchanged to the last digit, because
+the target run starts afresh. tt is unchanged. Under vco_varactor_line at ss the new bench printed
+overlap_pct = -99.590 and missed vco_overlap.
+
+Before is `signoff sim signoff/akaquadclock.toml vco --corner X --samples 0 -j 1` at commit
+a1c97ab, after is the same command on this change (schematic), both pairs side by side with two
+loop simulations of another session on the machine (load average about 6).
+
+| Corner | Simulated time (ns) | Transient points | ngspice CPU (s), before | after |
+|---|---|---|---|---|
+| ss | 280 to 205 | 107,455 to 79,419 | 133.1 | 101.2 |
+| ff | 280 to 205 | 106,801 to 78,885 | 139.5 | 105.9 |
+
+The saving recurs under the fault at ss and ff, so CI runs four fewer full tables, about 300 ns
+or 4 CPU-minutes at the CI run's rate.
