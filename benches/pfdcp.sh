@@ -3,6 +3,7 @@
 
 set -u
 . benches/lib.sh
+. benches/band_search.sh
 enter_run_folder
 
 vdd=$SIGNOFF_VDD
@@ -251,25 +252,14 @@ echo "filter_vrest_v = $rest"
 echo "filter_rdc_ohm = $rdc"
 
 # Lock point of the band nearest 32 fref, with vtune_p at the filter's rest. The band comes from
-# one staircase over every band at vtune_i = 0.6 V, and the lock point from a second staircase in
-# that band (0.6 V and two points 0.15 and 0.3 V towards the target, then vtune_p 0.1 V up).
-# The integral pump is held at this vtune_i, because its mismatch depends on where the loop settles.
-# The band levels only pick the band, which the second staircase measures again, so 4 ns levels
-# after a 15 ns start will do. At tt, ss, ff and in ten samples they read 6 MHz below to 0.4 MHz
-# above 5 ns levels after 20 ns, and picked the same band on the same side of the target.
-levels=""
-band=0
-while [ $band -lt 8 ]; do
-    levels="$levels $band:0.6:$rest:$([ $band = 0 ] && echo 15 || echo 4)"
-    band=$((band + 1))
-done
-vco_staircase pfdcp_bands $levels > pfdcp_bands.freq || exit 1
-[ "$(wc -l < pfdcp_bands.freq)" -eq 8 ] || fail "band staircase gave $(wc -l < pfdcp_bands.freq) of 8 frequencies"
-nearest=$(awk -v t="$target" '{ d = $1 - t; if (d < 0) d = -d; if (NR == 1 || d < best) { best = d; band = NR - 1; f = $1 } }
-    END { print band, f }' pfdcp_bands.freq) || exit 1
-set -- $nearest
-preset_band=$1
-direction=$(calc "$2 > $target ? -1 : 1")
+# a binary search at vtune_i = 0.6 V, and the lock point from a staircase in that band (0.6 V and
+# two points 0.15 and 0.3 V towards the target, then vtune_p 0.1 V up). The integral pump is held
+# at this vtune_i, because its mismatch depends on where the loop settles.
+# The search levels only pick the band and the side of the target, because the lock-point
+# staircase starts afresh in that band and measures it again.
+band_search pfdcp_bands 0.6 "$rest" "$target"
+preset_band=$search_band
+direction=$(calc "$search_freq > $target ? -1 : 1")
 v1=$(calc "0.6 + 0.15 * $direction")
 v2=$(calc "0.6 + 0.3 * $direction")
 if $sampled; then

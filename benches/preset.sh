@@ -1,6 +1,8 @@
 # Band and vtune_i preset at the corner, from short runs of the oscillator loaded by its divider
 # (sourced after lib.sh; sets preset_band and preset_vi)
 
+. benches/band_search.sh
+
 # Prints the tank frequency at band $1, vtune_i $2, vtune_p $3.
 vco_point() {
     name=vco_b$1_$(echo "$2_$3" | tr '.' 'p')
@@ -40,37 +42,16 @@ EOF
 }
 
 # vtune_p rests at vcm, half the supply, in the loop, so the preset is found there. The band comes
-# from a binary search at vtune_i = 0.6 V, as the logic's band search does (a set band bit lowers
-# the frequency), and ends on the nearer of the two bands around the target.
+# from a binary search at vtune_i = 0.6 V in one run, as the logic's band search does, and ends on
+# the nearer of the two bands around the target. Its short levels only pick the band, so the
+# search below starts from a run of its own at 0.6 V in that band.
 choose_preset() {
     target=$(calc "32 * $SIGNOFF_FREF")
     vcm=$(calc "$SIGNOFF_VDD / 2")
 
-    # binary band search
-    low=0
-    high=7
-    f_low=""
-    f_high=""
-    while [ $((high - low)) -gt 1 ]; do
-        middle=$(((low + high) / 2))
-        f=$(vco_point "$middle" 0.6 "$vcm")
-        if [ "$(calc "$f > $target")" = 1 ]; then
-            low=$middle
-            f_low=$f
-        else
-            high=$middle
-            f_high=$f
-        fi
-    done
-    [ -n "$f_low" ] || f_low=$(vco_point "$low" 0.6 "$vcm")
-    [ -n "$f_high" ] || f_high=$(vco_point "$high" 0.6 "$vcm")
-    if [ "$(calc "$f_low - $target < $target - $f_high")" = 1 ]; then
-        preset_band=$low
-        f1=$f_low
-    else
-        preset_band=$high
-        f1=$f_high
-    fi
+    band_search vco_bands 0.6 "$vcm" "$target"
+    preset_band=$search_band
+    f1=$(vco_point "$preset_band" 0.6 "$vcm")
 
     # secant search on vtune_i inside that band, from the point at 0.6 V
     v1=0.6

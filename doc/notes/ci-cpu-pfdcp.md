@@ -99,3 +99,75 @@ static_phase_ps of the mismatch samples at tt:
 
 The worst sample is still sample 10, 25.75 ps against 25.77 ps, and the same five samples are
 over 15 ps.
+
+## Band search in one run
+
+The band staircase stepped through all eight bands at vtune_i = 0.6 V (15 ns, then 4 ns a band,
+43 ns in all) and picked the band nearest 32 fref. The lock-point staircase then starts afresh in
+that band and measures it again, so the band levels only pick the band and the side of the target.
+They are now a binary search in one run, as the logic's band search does (`benches/band_search.sh`,
+shared with the top bench's preset). The deck starts in band 3, stops after each level, reads the
+level's frequency from the tank's zero crossings over its last 2.5 ns and moves the band bits
+while the run is stopped. Three levels (23 ns) settle every run of this work, four (27 ns) are
+the most. pllmeas reads every written level again, and the bench stops if those readings would
+have led the search to other bands.
+
+The lock-point staircase, the pumps and every later deck are unchanged, so a run prints the same
+figures whenever the search ends on the same band and side of the target as the staircase did.
+It did in all thirteen runs below, and every printed figure is the same to the last digit.
+
+| Run | Band levels (MHz from 32 fref) | Band, side |
+|---|---|---|
+| tt | 3: +73.96, 5: -111.80, 4: -18.49 | 4, below |
+| ss | 3: +24.86, 5: -190.06, 4: -88.28 | 3, above |
+| ff | 3: +99.45, 5: -56.55, 4: +24.03 | 4, above |
+
+## CPU time
+
+User and system time of ngspice, for each deck through a wrapper around the simulator, and of
+the whole `signoff sim` in brackets. Before is commit a1c97ab, after is this change, both run side
+by side (schematic) with two loop simulations of another session on the 8-core machine, a load
+average of 3 to 6. The band deck went from about 17,000 to about 9,000 transient points in
+every run.
+
+| Run | Band deck before (s) | after (s) | Whole run before (s) | after (s) |
+|---|---|---|---|---|
+| tt, `--samples 10` | 25.3 | 13.4 | 130.5 | 119.5 |
+| ten samples of that run | 29.8 each | 15.4 each | 815.2 | 697.2 |
+| ss | 29.4 | 15.7 | 131.9 (133.5) | 120.0 (121.5) |
+| ff | 33.2 | 15.9 | 133.7 (135.4) | 118.4 (119.9) |
+
+The whole `signoff sim signoff/akaquadclock.toml pfdcp --corner tt --samples 10 -j 1` took 956.8
+CPU seconds before and 825.7 after. At tt, ss and ff together with the ten samples that is 1226
+against 1067 seconds here, or about 4.5 CPU-minutes less at the CI run's rate (1.7 times this
+machine's rate at this load).
+
+## Figures
+
+Schematic, the runs above. Every figure that a corner or a sample prints is the same as before
+to the last digit. The rows read:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| spur_dbc | -60.59765 | -56.43208 | -62.26885 |
+| cal_margin_v | 0.08499246 | 0.07875207 | 0.14304117 |
+| lockwin, lockwin_offset | 0, 1 | 0, 1 | 0, 1 |
+| lockwin_window_ps | 150 | 212.5 | 112.5 |
+| static_phase_ps (no mismatch) | 6.35606 | 2.39475 | 1.72162 |
+
+static_phase_ps of the ten samples, before and after: 0.6234, 0.0889, 3.0033, 1.4645, 3.7154,
+2.3788, 31.8135, 7.4616, 12.2861 and 3.7375 ps (sample 7 is the worst and misses the stretch row).
+
+## Tried and dropped
+
+A run that went on from the search into the lock-point levels, without the fresh start, saves
+another 20 to 30 ns a run. Its 0.6 V level follows a band switch instead of the start, and reads
+1.7 to 1.9 MHz higher after 20 ns. That moves the lock point by 1.1 to 1.5 mV, and the static phase
+of sample 1 from 0.62 to 0.90 ps (charge_i from -0.285 to -0.262 fC), so it was not kept.
+
+A larger step limit in the lock run moves the static phase: 6.356 ps at 10 ps, 6.372 ps at 20 ps
+and 16.59 ps at 40 ps (tt), with the skew moving from -0.17 to -2.18 and -5.66 ps.
+
+The lock run is not settled after eight cycles. The integral charge per cycle at tt is -0.094,
+-0.095, -0.099, -0.097 and -0.100 fC over cycles 3 to 7, and -0.304 to -0.279 fC in sample 1, so
+a shorter run or window would move the figure too.

@@ -71,3 +71,35 @@ The old bench was run once at ff for the comparison, on this machine with eight 
 Its preset took 4.7 minutes and its open run 9.0 CPU-minutes, and the run was stopped at the
 bench's 30-minute limit in the closed run, at 100 ns of its 104 ns, so it gave no figures. At ff
 the old bench would not have fitted the CI limit on a loaded machine either.
+
+## Band search of the preset in one run
+
+The preset's binary band search ran a fresh 40 ns oscillator run for every band it tried (bands
+3, 5 and 4 at tt), and the secant on vtune_i then started from the chosen band's run. The search is
+now one run of 15 ns and 4 ns levels (`benches/band_search.sh`, as in the pfdcp bench), and the
+chosen band gets its fresh 40 ns run at 0.6 V, so the secant starts from the same frequency as
+before. The preset, and everything after it, is the same whenever the search ends on the same
+band. `loop_long` takes its preset from the same function.
+
+At tt the search read bands 3, 5 and 4 at +73.96, -111.80 and -18.49 MHz from 32 fref and chose
+band 4, as before. The preset runs then went on as before (band 4 at 0.6 V, at 0.7 V and at
+0.61200 V).
+
+| Run | Before (s) | After (s) |
+|---|---|---|
+| preset, oscillator runs | 131.4 (five of 40 ns) | 87.0 (23 ns search, three of 40 ns) |
+| locked run | 225.0 | 210.0 |
+| whole `signoff sim signoff/akaquadclock.toml top --corner tt --samples 0 -j 1` | 358.2 | 299.0 |
+
+User and system time of ngspice and of the whole run, before at commit a1c97ab and after with
+this change, both at a load average of 2 to 4 (two loop simulations of another session). The
+locked run is the same deck, so its 15 s difference is the load.
+
+| Figure | Before, tt | After, tt |
+|---|---|---|
+| preset_band, preset_vtune_i | 4, 0.612 | 4, 0.612 |
+| power_mw | 25.59717 | 25.59717 |
+| supply_ma | 21.331 | 21.331 |
+| slips_at_power | 0 | 0 |
+| phase_error_at_power_ps | -10.085 | -10.085 |
+| area_um2 | 93929.64 | 93929.64 |
