@@ -215,7 +215,6 @@ let q = -i(vholdi)
 wrdata model_pump_dn.txt v(code) p q
 alter vdn dc = 0
 alter vdnb dc = $vdd
-alter ven dc = 0
 alter vcalup dc = $vdd
 dc vholdp 0.1 $top 0.1 vcode 0 31 1
 let p = i(vholdp)

@@ -75,3 +75,43 @@ time step sets the frequency (trapezoidal warping is about 0.1% at 2.5 ps) and w
 all feed the bandwidth of some band. The pump sweeps need gmin stepping at every code. A sweep
 with the code inside (binary or Gray order), itl2 from 8 to 400, rshunt, source stepping and 32
 copies of the pumps in one deck all took as long or longer (45 to 185 CPU seconds against 39).
+
+## A stray alter in the pump deck
+
+`signoff sim signoff/akaquadclock.toml model --corner ff` at commit a1c97ab failed in
+model_pumps.sp with "Error: no such device or model name ven". The pump deck altered a source
+`ven` before the calibration sweeps, but the deck has no such source (cpp and cpi have no enable
+pin), so the alter never did anything. ngspice writes the message to the same log as the sweep's
+progress lines, and `run_deck` fails on a line that begins with "error". At tt and ss the message
+landed behind a "Reference value" line and passed, at ff it began a line of its own, so the model
+bench and the model part of the loop bench could fail at random.
+
+The line is gone. The deck is otherwise the same, so the model bench at tt wrote a model.params
+identical to the byte and printed the same figures as before. At ff it now runs through (bw_min
+4.4587 MHz, bw_max 5.3550 MHz, peaking 0.7662 dB, lock time 7.1455 us, schematic).
+
+## Pump sweeps
+
+Each of the four pump sweeps takes about 9,100 Newton iterations for its 352 points (tt, 5.1 s
+of 18 s). A single code swept over vtune_p takes about 30 iterations a point, gmin stepping at
+its start included, while 32 steps of the code alone at a fixed vtune_p take about 150 each. The
+code steps, where up to five bit sources jump at once, cost about half of each sweep. Nothing
+was changed, because a different path to each point would move the table's last digits that the
+loop bench's parameter file carries.
+
+## CPU per corner
+
+User and system time of ngspice at a load average of 3 to 5 (schematic):
+
+| Deck | tt (a1c97ab) | ss (a1c97ab) | ff (this change) |
+|---|---|---|---|
+| filter | 1.3 | 2.4 | 2.0 |
+| pumps | 18.1 | 18.2 | 22.9 |
+| detector | 3.8 | 4.9 | 4.3 |
+| oscillator grid, two decks | 106.4 | 114.4 | 104.4 |
+| divider | 16.7 | 17.8 | 15.4 |
+| noise records | | 32.8 | |
+| whole `signoff sim` | 155.1 | 203.5 | 157.5 |
+
+The bench runs six times in CI (three corners, and again under filter_ci_fingers), about
+1,030 s here or 29 CPU-minutes at the CI run's rate, two thirds of it in the oscillator grid.

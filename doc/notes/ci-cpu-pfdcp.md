@@ -171,3 +171,9 @@ and 16.59 ps at 40 ps (tt), with the skew moving from -0.17 to -2.18 and -5.66 p
 The lock run is not settled after eight cycles. The integral charge per cycle at tt is -0.094,
 -0.095, -0.099, -0.097 and -0.100 fC over cycles 3 to 7, and -0.304 to -0.279 fC in sample 1, so
 a shorter run or window would move the figure too.
+
+Two simulator settings were tried on the tt band staircase and lock decks, each pair started
+together. A `.save` of the written vectors gave the same files and took 25.2 against 25.7 s and
+14.9 against 15.1 s (a first pair, 38.1 against 33.6 s, went the other way with the load). KLU in
+place of Sparse 1.3 took 24.5 against 25.5 s and 14.9 against 15.6 s. Device evaluation takes
+most of the time, so neither was kept.
