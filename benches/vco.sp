@@ -2,7 +2,7 @@ akaquadclock vco tuning and supply pushing, loaded by the quadrature divider
 
 .control
 * runs at a corner of 125 C, of -40 C and of any other temperature
-* The figures read only the band ends, so every corner runs the end points and the target band.
+* Every corner runs the band ends and the target band. vco_hold keeps its own full tables.
 set runs_hot = ( 2 5 )
 set runs_cold = ( 2 5 )
 set runs_other = ( 2 5 )

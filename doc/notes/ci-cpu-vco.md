@@ -198,3 +198,11 @@ loop simulations of another session on the machine (load average about 6).
 
 The saving recurs under the fault at ss and ff, so CI runs four fewer full tables, about 300 ns
 or 4 CPU-minutes at the CI run's rate.
+
+### vco_hold, unchanged
+
+`signoff sim signoff/akaquadclock.toml vco_hold --corner X --samples 0 -j 1` at commit a1c97ab
+took 323.6 s at tt (610 ns), 232.1 s at ss and 242.2 s at ff (456 ns each), at a load average of
+3 to 5. Every stair of its tables feeds the hold figure (all eight bands are ones that the search
+can end on at one extreme or the other at tt), and the band ends at 27 C give the search's
+offset, so no stair was dropped.
