@@ -25,10 +25,11 @@ enter_run_folder() {
     } > .spiceinit
 }
 
-# Runs deck $1.sp and fails on any simulator error.
+# Runs deck $1.sp and fails on any simulator error. ngspice writes its progress without line
+# breaks, so an error message can start in the middle of a line.
 run_deck() {
     ngspice -b "$1.sp" > "$1.log" 2>&1 || fail "ngspice failed on $1.sp (see $SIGNOFF_DIR/$1.log)"
-    if grep -qiE '^(error|.*fatal)|no such vector|simulation\(s\) aborted|timestep too small' "$1.log"; then
+    if grep -qiE '^error|(^|[^a-z_])error:|fatal|no such vector|simulation\(s\) aborted|timestep too small' "$1.log"; then
         fail "ngspice reported an error in $1.sp (see $SIGNOFF_DIR/$1.log)"
     fi
 }

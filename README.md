@@ -30,18 +30,20 @@ as measured at each corner.
 
 ## Results
 
-The figures below come from the `.ci/run` of a clean clone at commit b214dc6 (`signoff run
+The figures below come from the `.ci/run` of a clean clone at commit f9b0014 (`signoff run
 signoff/akaquadclock.toml`) at the specification's corners (tt: 1.2 V, 27 °C, fref 225 MHz; ss:
-1.14 V, 125 °C, fref 230 MHz; ff: 1.26 V, -40 °C, fref 220 MHz). Every transistor figure is
+1.14 V, 125 °C, fref 230 MHz; ff: 1.26 V, -40 °C, fref 220 MHz). The `vco` figures at ss and ff
+come from `signoff sim signoff/akaquadclock.toml vco --corner X` at commit 63abd33, after the bench
+began to run only the band ends there. Every transistor figure is
 simulated on the schematic with estimated wire loads, none on an extracted layout, because no
 block is drawn yet. Model figures come from the loop model on the parameters that the `model`
 bench measured on the schematic at the same corner. Rows marked "project" are the project's own.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| vco_fmin, lowest frequency over all bands | at most 7.04 GHz | 6.678 | 6.698 | 6.661 | vco | schematic | met |
-| vco_fmax, highest frequency over all bands | at least 7.36 GHz | 7.954 | 8.112 | 7.770 | vco | schematic | met |
-| vco_overlap, least overlap of adjacent bands | at least 30% of a step | 544 | 498 | 595 | vco | schematic | met |
+| vco_fmin, lowest frequency over all bands | at most 7.04 GHz | 6.678 | 6.696 | 6.660 | vco | schematic | met |
+| vco_fmax, highest frequency over all bands | at least 7.36 GHz | 7.954 | 8.111 | 7.766 | vco | schematic | met |
+| vco_overlap, least overlap of adjacent bands | at least 30% of a step | 544 | 469 | 581 | vco | schematic | met |
 | hold_margin (project), reach left after a move between -40 and 125 °C | at least 0% | 9.0 | 9.3 | 8.4 | vco_hold | schematic | met |
 | divider_fmax, 300 mV peak differential drive | at least 8.1 GHz | 10.40 | 8.70 | 11.20 | divider | schematic | met |
 | quadrature_spacing, worst of 10 mismatch samples | at most 3 ps | 2.86 | | | quadrature | schematic | met |
@@ -347,13 +349,13 @@ make test
 
 `.ci/run` installs the Debian packages that the build uses and then calls `make test`.
 
-The clean-clone run of `.ci/run` at commit b214dc6 on this machine's 8 cores took 50.1 minutes of
-wall time and 258.0 CPU-minutes for `signoff run` (SIGNOFF OPEN, exit 0), against the 30 minutes
-that the project aims at and the 200 CPU-minutes that it must stay under, so CI would not finish
-within its 120 minutes on a 2-core machine. The loop bench takes about 35 CPU-minutes a corner
-(model part 4, settling run 9 to 10, transistor run 19 to 22), pfdcp about 5 a run over its three
-corners and ten mismatch samples, `vco` 3 to 4 a corner and again under its fault, and `vco_hold`
-7 to 10 a corner. This stands in `signoff/pending`.
+The clean-clone run of `.ci/run` at commit f9b0014 on this machine's 8 cores took 27.0 minutes of
+wall time and 131.9 CPU-minutes for `signoff run` (SIGNOFF OPEN, exit 0), against the 30 minutes
+that the project aims at and the 200 CPU-minutes that it must stay under. The loop bench takes
+about 20 CPU-minutes a corner (model part 1.7, settling run 3.7 to 3.9, transistor run 13.2 to
+14.5). The earlier run at commit b214dc6 took 258.0 CPU-minutes, with other simulations sharing
+the machine. Since f9b0014 the band search of pfdcp and of the top bench's preset runs in one
+deck, and `vco` runs only the band ends at ss and ff (`doc/notes/ci-cpu-*.md`).
 
 Other targets:
 
