@@ -407,18 +407,9 @@ write_vco_staircase() {
     }
     {
         echo "* model oscillator staircase"
-        echo ".include $SIGNOFF_HEADER"
+        loaded_oscillator
         [ -z "$temperature" ] || echo ".temp $temperature"
-        echo ".include $SIGNOFF_NETLIST"
         cat <<EOF
-vdd vdd 0 {vdd}
-xbias ib_vco ib_qdiv ib_cmli ib_cmlq ib_cp vdd 0 bias
-xcoil tankp tankn 0 coil
-xvco tankp tankn vi vp band0 band1 band2 ib_vco vdd 0 vco
-xqdiv tankp tankn ip in qp qn ib_qdiv vdd 0 qdiv
-xcmli ip in ci0 ci180 ib_cmli vdd 0 cml2cmos
-xcmlq qp qn cq90 cq270 ib_cmlq vdd 0 cml2cmos
-xcpload ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u
 vband0 band0 0 pwl($(pwl 0))
 vband1 band1 0 pwl($(pwl 1))
 vband2 band2 0 pwl($(pwl 2))
@@ -448,16 +439,7 @@ write_divider_chain() {
     set -- "$1" "$2" "$3" $(bits "$1" 3)
     cat > model_divider.sp <<EOF
 * model divider delay
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-vdd vdd 0 {vdd}
-xbias ib_vco ib_qdiv ib_cmli ib_cmlq ib_cp vdd 0 bias
-xcoil tankp tankn 0 coil
-xvco tankp tankn vi vp band0 band1 band2 ib_vco vdd 0 vco
-xqdiv tankp tankn ip in qp qn ib_qdiv vdd 0 qdiv
-xcmli ip in ci0 ci180 ib_cmli vdd 0 cml2cmos
-xcmlq qp qn cq90 cq270 ib_cmlq vdd 0 cml2cmos
-xcpload ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u
+$(loaded_oscillator)
 vband0 band0 0 {$4*vdd}
 vband1 band1 0 {$5*vdd}
 vband2 band2 0 {$6*vdd}

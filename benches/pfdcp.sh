@@ -184,16 +184,7 @@ vco_staircase() {
         }' > "$deck.levels" || fail "bad levels for $deck"
     cat > "$deck.sp" <<EOF
 * oscillator staircase
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-vdd vdd 0 {vdd}
-xbias ib_vco ib_qdiv ib_cmli ib_cmlq ib_cp vdd 0 bias
-xcoil tankp tankn 0 coil
-xvco tankp tankn vi vp band0 band1 band2 ib_vco vdd 0 vco
-xqdiv tankp tankn ip in qp qn ib_qdiv vdd 0 qdiv
-xcmli ip in ci0 ci180 ib_cmli vdd 0 cml2cmos
-xcmlq qp qn cq90 cq270 ib_cmlq vdd 0 cml2cmos
-xcpload ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u
+$(loaded_oscillator)
 $(cat "$deck.levels")
 .ic v(tankp)={vdd/2+0.01} v(tankn)={vdd/2-0.01} v(xqdiv.mp)={vdd} v(xqdiv.mn)={vdd-0.4}
 + v(xqdiv.sp)={vdd} v(xqdiv.sn)={vdd-0.4}
