@@ -30,11 +30,9 @@ as measured at each corner.
 
 ## Results
 
-The figures below come from the `.ci/run` of a clean clone at commit f9b0014 (`signoff run
+The figures below come from the `.ci/run` of a clean clone at commit 10ecfc4 (`signoff run
 signoff/akaquadclock.toml`) at the specification's corners (tt: 1.2 V, 27 °C, fref 225 MHz; ss:
-1.14 V, 125 °C, fref 230 MHz; ff: 1.26 V, -40 °C, fref 220 MHz). The `vco` figures at ss and ff
-come from `signoff sim signoff/akaquadclock.toml vco --corner X` at commit 63abd33, after the bench
-began to run only the band ends there. Every transistor figure is
+1.14 V, 125 °C, fref 230 MHz; ff: 1.26 V, -40 °C, fref 220 MHz). Every transistor figure is
 simulated on the schematic with estimated wire loads, none on an extracted layout, because no
 block is drawn yet. Model figures come from the loop model on the parameters that the `model`
 bench measured on the schematic at the same corner. Rows marked "project" are the project's own.
@@ -349,13 +347,15 @@ make test
 
 `.ci/run` installs the Debian packages that the build uses and then calls `make test`.
 
-The clean-clone run of `.ci/run` at commit f9b0014 on this machine's 8 cores took 27.0 minutes of
-wall time and 131.9 CPU-minutes for `signoff run` (SIGNOFF OPEN, exit 0), against the 30 minutes
-that the project aims at and the 200 CPU-minutes that it must stay under. The loop bench takes
-about 20 CPU-minutes a corner (model part 1.7, settling run 3.7 to 3.9, transistor run 13.2 to
-14.5). The earlier run at commit b214dc6 took 258.0 CPU-minutes, with other simulations sharing
-the machine. Since f9b0014 the band search of pfdcp and of the top bench's preset runs in one
-deck, and `vco` runs only the band ends at ss and ff (`doc/notes/ci-cpu-*.md`).
+The clean-clone run of `.ci/run` at commit 10ecfc4 on this machine's 8 cores took 29.7 minutes of
+wall time and 150.0 CPU-minutes for `signoff run` (SIGNOFF OPEN, exit 0), against the 30 minutes
+that the project aims at and the 200 CPU-minutes that it must stay under. The run at commit
+f9b0014, before the band search of pfdcp and of the top bench's preset moved into one deck and
+`vco` began to run only the band ends at ss and ff, took 131.9 CPU-minutes, so the CPU time of a
+whole run varies by more than those savings with the machine's load. In that run the loop bench
+took about 20 CPU-minutes a corner (model part 1.7, settling run 3.7 to 3.9, transistor run 13.2
+to 14.5). The run at commit b214dc6 took 258.0 CPU-minutes, with other simulations sharing the
+machine (`doc/notes/ci-cpu-*.md`).
 
 Other targets:
 
