@@ -34,6 +34,37 @@ run_deck() {
     fi
 }
 
+# bias with every output but the pump's into the diode of its consumer
+bias_lines() {
+    cat <<EOF
+xbias ib_vco ib_qdiv ib_cmli ib_cmlq ib_cp vdd 0 bias
+xdvco ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+xdqdiv ib_qdiv ib_qdiv 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+xdcmli ib_cmli ib_cmli 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+xdcmlq ib_cmlq ib_cmlq 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+EOF
+}
+
+# pump code sources from .param code
+code_lines() {
+    cat <<'EOF'
+vip0 ip0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vip1 ip1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vip2 ip2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vip3 ip3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vip4 ip4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+EOF
+}
+
+# pump code sources from bits $1 (ip0) to $5 (ip4)
+code_sources() {
+    k=0
+    for bit in "$@"; do
+        echo "vip$k ip$k 0 {$bit*vdd}"
+        k=$((k + 1))
+    done
+}
+
 # Deck lines of the models, the supply and the oscillator loaded by its divider and converters,
 # tuned by nodes vi and vp and switched by band0 to band2
 loaded_oscillator() {

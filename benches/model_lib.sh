@@ -43,29 +43,6 @@ model_wait() {
     [ $status -eq 0 ] || fail "a model deck failed (see the logs in $SIGNOFF_DIR)"
 }
 
-# bias with every output but the pump's into the diode of its consumer
-model_bias_lines() {
-    cat <<EOF
-xbias ib_vco ib_qdiv ib_cmli ib_cmlq ib_cp vdd 0 bias
-xdvco ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-xdqdiv ib_qdiv ib_qdiv 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-xdcmli ib_cmli ib_cmli 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-xdcmlq ib_cmlq ib_cmlq 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-EOF
-}
-
-# pump code sources from .param code
-model_code_lines() {
-    cat <<'EOF'
-vip0 ip0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vip1 ip1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vip2 ip2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vip3 ip3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vip4 ip4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-EOF
-}
-
-
 # Filter: impedances from .ac with both pumps enabled and idle on their nodes, the rest level from
 # .op, and the hold level and switch from two forced points with vi_hold set.
 measure_filter() {
@@ -76,9 +53,9 @@ measure_filter() {
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 vdd vdd 0 {vdd}
-$(model_bias_lines)
+$(bias_lines)
 .param code=$model_ip_code hold=0 acp=1 aci=0
-$(model_code_lines)
+$(code_lines)
 vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0
@@ -181,7 +158,7 @@ measure_pumps() {
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 vdd vdd 0 {vdd}
-$(model_bias_lines)
+$(bias_lines)
 vcode code 0 0
 $bit_sources
 vup up 0 0
@@ -292,9 +269,9 @@ measure_detector() {
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 vdd vdd 0 {vdd}
-$(model_bias_lines)
+$(bias_lines)
 .param code=$model_ip_code
-$(model_code_lines)
+$(code_lines)
 
 * reference and feedback
 vrefsrc refsrc 0 pulse(0 {vdd} $start 60p 60p {0.5/fref-60p} {1/fref})

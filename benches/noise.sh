@@ -245,11 +245,7 @@ noise_pumps() {
         cat <<EOF
 
 * pumps, both sources on, outputs held
-vip0 ip0 0 {$1*vdd}
-vip1 ip1 0 {$2*vdd}
-vip2 ip2 0 {$3*vdd}
-vip3 ip3 0 {$4*vdd}
-vip4 ip4 0 {$5*vdd}
+$(code_sources $1 $2 $3 $4 $5)
 vcalup cal_up 0 0
 vcaldn cal_dn 0 0
 vup up 0 {vdd}
@@ -576,11 +572,7 @@ xpfd refo fb up upb dn dnb lockwin lockwin_clr cp_en vdd 0 pfd
 xflagload flag_load lockwin vdd 0 sg13g2_inv_1
 
 * pumps as the load, outputs held where the loop settles
-vip0 ip0 0 {$1*vdd}
-vip1 ip1 0 {$2*vdd}
-vip2 ip2 0 {$3*vdd}
-vip3 ip3 0 {$4*vdd}
-vip4 ip4 0 {$5*vdd}
+$(code_sources $1 $2 $3 $4 $5)
 vcalup cal_up 0 0
 vcaldn cal_dn 0 0
 ven cp_en 0 {vdd}

@@ -49,19 +49,11 @@ vdd vdd 0 {vdd}
 vddcp vddcp 0 {vdd}
 
 * bias, other outputs into consumer diodes
-xbias ib_vco ib_qdiv ib_cmli ib_cmlq ib_cp vdd 0 bias
-xdvco ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-xdqdiv ib_qdiv ib_qdiv 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-xdcmli ib_cmli ib_cmli 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-xdcmlq ib_cmlq ib_cmlq 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+$(bias_lines)
 
 * pump codes and calibration mode
 .param code=$preset calup=0 caldn=0
-vip0 ip0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vip1 ip1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vip2 ip2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vip3 ip3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vip4 ip4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+$(code_lines)
 vcalup cal_up 0 {vdd*calup}
 vcaldn cal_dn 0 {vdd*caldn}
 EOF

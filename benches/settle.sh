@@ -36,7 +36,6 @@ settle_oscillator() {
 # oscillator of band $5 from parameter file $6 started at vtune_i = $7, and a divider delay of $8
 # from the tank to the feedback edge at the detector, less the driver's own delay.
 write_settle() {
-    set -- "$@" $(bits "$preset_ip_code" 5)
     ndiv=32
     fb_nominal=$(calc "$SIGNOFF_FREF")
     sharpness=$(calc "2.2 / (2 * 3.14159265 * $SIGNOFF_FREF * 60e-12)")
@@ -54,11 +53,7 @@ xrefbuf ref refo ctrl_clk vdd 0 refbuf
 xctrl ctrl_clk_in ctrl_clk vdd 0 sg13g2_inv_1
 
 * bias, with the oscillator and converter outputs into their consumers' diodes
-xbias ib_vco ib_qdiv ib_cmli ib_cmlq ib_cp vdd 0 bias
-xdvco ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-xdqdiv ib_qdiv ib_qdiv 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-xdcmli ib_cmli ib_cmli 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-xdcmlq ib_cmlq ib_cmlq 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+$(bias_lines)
 
 * detector, pumps and filter
 xpfd refo fb up upb dn dnb lockwin lockwin_clr cp_en vdd 0 pfd
@@ -66,11 +61,7 @@ xlockwin lockwin_in lockwin vdd 0 sg13g2_inv_1
 xcpp up upb dn dnb ip0 ip1 ip2 ip3 ip4 cal_up cal_dn vtune_p itrim ib_cp vdd 0 cpp
 xcpi up upb dn dnb itrim vtune_i vdd 0 cpi
 xfilter vtune_p vtune_i vi_hold vdd 0 cpfilter
-vip0 ip0 0 {$9*vdd}
-vip1 ip1 0 {${10}*vdd}
-vip2 ip2 0 {${11}*vdd}
-vip3 ip3 0 {${12}*vdd}
-vip4 ip4 0 {${13}*vdd}
+$(code_sources $(bits "$preset_ip_code" 5))
 vcpen cp_en 0 pwl(0 0 $3 0 {$3+100p} {vdd})
 vhold vi_hold 0 0
 vcalup cal_up 0 0

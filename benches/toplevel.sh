@@ -70,11 +70,7 @@ xlockwin lockwin_in lockwin vdd 0 sg13g2_inv_1
 vband0 band0 0 {$2*vdd}
 vband1 band1 0 {$3*vdd}
 vband2 band2 0 {$4*vdd}
-vip0 ip0 0 {$5*vdd}
-vip1 ip1 0 {$6*vdd}
-vip2 ip2 0 {$7*vdd}
-vip3 ip3 0 {$8*vdd}
-vip4 ip4 0 {$9*vdd}
+$(code_sources $5 $6 $7 $8 $9)
 vcpen cp_en 0 pwl(0 0 $1 0 {$1+100p} {vdd})
 vhold vi_hold 0 0
 vcalup cal_up 0 0
