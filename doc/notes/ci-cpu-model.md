@@ -86,6 +86,10 @@ progress lines, and `run_deck` fails on a line that begins with "error". At tt a
 landed behind a "Reference value" line and passed, at ff it began a line of its own, so the model
 bench and the model part of the loop bench could fail at random.
 
+The cause in the check was `run_deck` itself, which looked for errors only at the start of a
+line. It now fails on "error:" anywhere in a line as well. No log of a whole clean-clone run at
+commit f9b0014 matches that pattern, so no bench that passed before fails on it now.
+
 The line is gone. The deck is otherwise the same, so the model bench at tt wrote a model.params
 identical to the byte and printed the same figures as before. At ff it now runs through (bw_min
 4.4587 MHz, bw_max 5.3550 MHz, peaking 0.7662 dB, lock time 7.1455 us, schematic).

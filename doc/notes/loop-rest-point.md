@@ -72,28 +72,29 @@ not fit the CI budget.
 
 ### What was seen
 
-The step deck of the tt run above, run again alone with vtune_i and vtune_p saved, showed
-vtune_i leave its initial condition of 0.6119 V within the first nanosecond and settle near
-0.6177 V while the loop was still open. The swing of the starting oscillator pumps charge into
-vtune_i through the main varactor, whose gates are AC-coupled to the tank, and vtune_i has
-nothing but Ci to hold it. 6 mV at a Kvi of about 1.2 GHz/V is some 7 MHz, so the transistor
-oscillator ran fast from the start, and the loop carried a standing error of about -10 ps through
-the whole step response. That is the near-constant 10 to 15 ps by which the transistors trailed
-the model.
+The step deck of `signoff sim signoff/akaquadclock.toml loop --corner tt` at commit a1c97ab, run
+again alone in ngspice with vtune_i and vtune_p saved (schematic), showed vtune_i leave its initial
+condition of 0.6119 V within the first nanosecond and settle near 0.6177 V while the loop was still
+open. The swing of the starting oscillator pumps charge into vtune_i through the main varactor,
+whose gates are AC-coupled to the tank, and vtune_i has nothing but Ci to hold it. 6 mV at a Kvi of
+about 1.2 GHz/V is some 7 MHz, so the transistor oscillator ran fast from the start, and the loop
+carried a standing error of about -10 ps through the whole step response. That is the near-constant
+10 to 15 ps by which the transistors trailed the model.
 
-An open deck of the whole PLL with vtune_i held at 0.6144 V by an ideal bench switch (tt, 20
-reference cycles, cp_en low) gave the feedback period less the reference period in each cycle:
+An open deck of the whole PLL made from that step deck, with vtune_i held at 0.6144 V by an ideal
+bench switch (tt, 20 reference cycles, cp_en low, schematic, run alone in ngspice) gave the
+feedback period less the reference period in each cycle:
 
 | Cycle | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 10 | 12 | 15 | 19 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | period error (ps) | 22.45 | 11.29 | 3.96 | 0.59 | -0.98 | -1.70 | -2.05 | -2.23 | -2.36 | -2.40 | -2.42 | -2.42 |
 
-The oscillator's varactor gate bias settles with about 7 ns (`circuits/vco.sp`), so the
-frequency needs eight cycles to come within 0.1 ps a cycle of its final value. A first version
-that trimmed after 3.5 and 5.5 cycles read the start-up instead of the oscillator and set the
-hold 8 mV too high at tt. One that trimmed after 6 and 8 cycles still left it about 1.2 mV high
-at tt and ss, where the step response crossed zero at cycles 21 and 27 with the error still
-falling by 1 ps a cycle before the step.
+The oscillator's varactor gate bias settles with about 7 ns (`circuits/vco.sp`), so the frequency
+needs eight cycles to come within 0.1 ps a cycle of its final value. In the step decks of tt and ss
+run alone (schematic), a first version that trimmed after 3.5 and 5.5 cycles read the start-up
+instead of the oscillator and set the hold 8 mV too high at tt. One that trimmed after 6 and 8
+cycles still left it about 1.2 mV high at tt and ss, where the step response crossed zero at cycles
+21 and 27 with the error still falling by 1 ps a cycle before the step.
 
 ### Change
 
