@@ -30,7 +30,7 @@ as measured at each corner.
 
 ## Results
 
-The figures below come from the `.ci/run` of a clean clone at commit 10ecfc4 (`signoff run
+The figures below come from the `.ci/run` of a clean clone at commit f7586c6 (`signoff run
 signoff/akaquadclock.toml`) at the specification's corners (tt: 1.2 V, 27 °C, fref 225 MHz; ss:
 1.14 V, 125 °C, fref 230 MHz; ff: 1.26 V, -40 °C, fref 220 MHz). Every transistor figure is
 simulated on the schematic with estimated wire loads, none on an extracted layout, because no
@@ -347,10 +347,10 @@ make test
 
 `.ci/run` installs the Debian packages that the build uses and then calls `make test`.
 
-The clean-clone run of `.ci/run` at commit 10ecfc4 on this machine's 8 cores took 29.7 minutes of
-wall time and 150.0 CPU-minutes for `signoff run` (SIGNOFF OPEN, exit 0), against the 30 minutes
+The clean-clone run of `.ci/run` at commit f7586c6 on this machine's 8 cores took 29.5 minutes of
+wall time and 140.8 CPU-minutes for `signoff run` (SIGNOFF OPEN, exit 0), against the 30 minutes
 that the project aims at and the 200 CPU-minutes that it must stay under. The run at commit
-f9b0014, before the band search of pfdcp and of the top bench's preset moved into one deck and
+10ecfc4, with the same figures, took 150.0 CPU-minutes, and the run at commit f9b0014, before the band search of pfdcp and of the top bench's preset moved into one deck and
 `vco` began to run only the band ends at ss and ff, took 131.9 CPU-minutes, so the CPU time of a
 whole run varies by more than those savings with the machine's load. In that run the loop bench
 took about 20 CPU-minutes a corner (model part 1.7, settling run 3.7 to 3.9, transistor run 13.2
