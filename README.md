@@ -350,12 +350,13 @@ make test
 The clean-clone run of `.ci/run` at commit f7586c6 on this machine's 8 cores took 29.5 minutes of
 wall time and 140.8 CPU-minutes for `signoff run` (SIGNOFF OPEN, exit 0), against the 30 minutes
 that the project aims at and the 200 CPU-minutes that it must stay under. The run at commit
-10ecfc4, with the same figures, took 150.0 CPU-minutes, and the run at commit f9b0014, before the band search of pfdcp and of the top bench's preset moved into one deck and
-`vco` began to run only the band ends at ss and ff, took 131.9 CPU-minutes, so the CPU time of a
-whole run varies by more than those savings with the machine's load. In that run the loop bench
-took about 20 CPU-minutes a corner (model part 1.7, settling run 3.7 to 3.9, transistor run 13.2
-to 14.5). The run at commit b214dc6 took 258.0 CPU-minutes, with other simulations sharing the
-machine (`doc/notes/ci-cpu-*.md`).
+10ecfc4, with the same figures, took 150.0 CPU-minutes, and the run at commit f9b0014, before the
+band search of pfdcp and of the top bench's preset moved into one deck and `vco` began to run only
+the band ends at ss and ff, took 131.9 CPU-minutes, so the CPU time of a whole run varies by more
+than those savings with the machine's load. In that run the loop bench took about 20 CPU-minutes a
+corner (model part 1.7, settling run 3.7 to 3.9, transistor run 13.2 to 14.5). The run at commit
+b214dc6 took 258.0 CPU-minutes, with other simulations sharing the machine
+(`doc/notes/ci-cpu-*.md`).
 
 Other targets:
 
