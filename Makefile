@@ -20,6 +20,19 @@ cases: tools
 	sh tests/cases/model_cases.sh tests/cases
 	$(BUILD_DIR)/tests/generate_cases tests/cases
 
+# drawn blocks
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KLAYOUT := KLAYOUT_PATH=$(KLAYOUT_PATH) PYTHONDONTWRITEBYTECODE=1 klayout -zz
+
+.PHONY: layout plot-layout
+
+layout:
+	$(KLAYOUT) -r layout/qdiv.py
+
+# the picture is committed, so it is drawn only on request
+plot-layout:
+	$(KLAYOUT) -rd plot=1 -r layout/qdiv.py
+
 # sign-off and benches
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -29,7 +42,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 test: test-measure signoff
 
 # CPU time counts every simulator that signoff starts, because CI must stay under 200 CPU-minutes.
-signoff: tools
+signoff: tools layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    /usr/bin/time -f "%e %U %S" -o build/signoff-$$name.time signoff run $$config || status=1; \
