@@ -546,7 +546,8 @@ def build():
     x_second = RING + 1.0
     x_first = x_second + w_second + COLUMN_GAP
     x_latch = x_first + w_first + COLUMN_GAP
-    axis = x_latch + w_latch + COLUMN_GAP + CENTRE / 2
+    centre = max(CENTRE, mos_width(BIAS, BIAS["ng"]) + 1.4)
+    axis = x_latch + w_latch + COLUMN_GAP + centre / 2
     width = 2 * axis
 
     ib_y = RAIL + 0.6
@@ -563,7 +564,7 @@ def build():
         halves.append((side, pen, columns))
 
     # bias diode in the centre
-    bias = Row(plain, axis - CENTRE / 2, axis + CENTRE / 2, bottom, [(BIAS, BIAS["ng"], "ib", "ib", "vss")],
+    bias = Row(plain, axis - centre / 2, axis + centre / 2, bottom, [(BIAS, BIAS["ng"], "ib", "ib", "vss")],
                ["vss", "ib"], ["ib"])
 
     # heights above the rows
