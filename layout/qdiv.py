@@ -1,5 +1,4 @@
-# Layout of the quadrature divider of circuits/qdiv.sp. Run from the project root:
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz [-rd plot=1] -r layout/qdiv.py
+# Layout of the quadrature divider of circuits/qdiv.sp, drawn by make layout
 import math
 import os
 

@@ -404,6 +404,7 @@ of the plan and of the first transistor loop.
 | `circuits/` | one subcircuit a block, and the top level |
 | `rtl/` | the logic, one SystemVerilog module a file |
 | `model/` | `pllmodel`, the event-driven loop model around the Verilated logic |
+| `layout/` | the KLayout scripts of the drawn blocks, run by `make layout` |
 | `benches/` | ngspice decks, the command benches that run them, and the logic's testbenches |
 | `measure/` | `pllmeas`, the C++ measurement tool (edges, frequency, quadrature spacing, duty, lock decision, spur, band tables, hold margin, staircases, ISF and phase noise, area) |
 | `tests/` | ctest cases for `pllmeas` and `pllmodel` on synthetic inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
