@@ -68,28 +68,28 @@ xqa2tail qa2tail ib vss vss sg13_lv_nmos w=144u l=0.5u ng=72 ; 36 times the mirr
 * wire loads
 xwckp ckp vss cparasitic c=5f
 xwckn ckn vss cparasitic c=5f
-xwckgp ckgp vss cparasitic c=4f
-xwckgn ckgn vss cparasitic c=4f
+xwckgp ckgp vss cparasitic c=5f
+xwckgn ckgn vss cparasitic c=5f
 xwckbias ckbias vss cparasitic c=2f
 xwib ib vss cparasitic c=10f
-xwmp mp vss cparasitic c=3f
-xwmn mn vss cparasitic c=3f
-xwsp sp vss cparasitic c=3f
-xwsn sn vss cparasitic c=3f
-xwmtrack mtrack vss cparasitic c=1f
-xwmhold mhold vss cparasitic c=1f
-xwmtail mtail vss cparasitic c=2f
-xwstrack strack vss cparasitic c=1f
-xwshold shold vss cparasitic c=1f
-xwstail stail vss cparasitic c=2f
+xwmp mp vss cparasitic c=15f
+xwmn mn vss cparasitic c=15f
+xwsp sp vss cparasitic c=15f
+xwsn sn vss cparasitic c=15f
+xwmtrack mtrack vss cparasitic c=5f
+xwmhold mhold vss cparasitic c=5f
+xwmtail mtail vss cparasitic c=5f
+xwstrack strack vss cparasitic c=5f
+xwshold shold vss cparasitic c=5f
+xwstail stail vss cparasitic c=5f
 xwia1p ia1p vss cparasitic c=3f
 xwia1n ia1n vss cparasitic c=3f
-xwia1tail ia1tail vss cparasitic c=1f
-xwia2tail ia2tail vss cparasitic c=1f
+xwia1tail ia1tail vss cparasitic c=5f
+xwia2tail ia2tail vss cparasitic c=5f
 xwqa1p qa1p vss cparasitic c=3f
 xwqa1n qa1n vss cparasitic c=3f
-xwqa1tail qa1tail vss cparasitic c=1f
-xwqa2tail qa2tail vss cparasitic c=1f
+xwqa1tail qa1tail vss cparasitic c=5f
+xwqa2tail qa2tail vss cparasitic c=5f
 xwip ip vss cparasitic c=5f
 xwin in vss cparasitic c=5f
 xwqp qp vss cparasitic c=5f
