@@ -42,11 +42,10 @@ awk '
       printf "divider_post: the lower edge is not resolved below %.4f GHz\n", low / 1e9 > "/dev/stderr"; exit 1 }
   }' "$table" || exit 1
 
-# The sine drive slews too slowly below about 5 GHz at the slow corner and the
-# latches race, so fmax is taken from 6 GHz up, below the lowest VCO band at
-# every corner. The lowest frequency of the working span that reaches 7.2 GHz
-# is printed beside it.
+# With the 300 mV sine drive the latches race at low input frequency, so fmax is
+# taken from 6 GHz up, below the lowest VCO band at every corner. The low end of
+# the working span that reaches 7.2 GHz is printed as span_low_ghz.
 awk '$1 >= 5.99e9' "$table" > "$table.vco"
 $meas fmax "$table.vco"
-awk '$1 <= 7.21e9 {if ($2 == 0) fmin = ""; else if (fmin == "") fmin = $1}
-  END {if (fmin != "") printf "fmin_ghz = %.4f\n", fmin / 1e9}' "$table"
+awk '$1 <= 7.21e9 {if ($2 == 0) low = ""; else if (low == "") low = $1}
+  END {if (low != "") printf "span_low_ghz = %.4f\n", low / 1e9}' "$table"

@@ -1,69 +1,83 @@
 * static CML divide-by-two with quadrature outputs
 .subckt qdiv ckp ckn ip in qp qn ib vdd vss
 
-* bias mirror
+* replica bias
+* Every tail takes its gate from tb, which the OTA sets so that a one-ninth copy of an output
+* amplifier half drops 0.4 vdd across its own load. The swing then holds against the spread of
+* the rppd loads and against the fall of ib at the cold corners.
 xbias ib ib vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ; 50 uA at 0.1 V overdrive, long for low output conductance
+xrefup vdd vref vss rppd w=0.5u l=20u ; 10.5 kOhm, with the lower leg sets vref to 0.6 vdd
+xrefdn vref vss vss rppd w=0.5u l=30u ; 15.7 kOhm, 46 uA in the divider
+xrepr vdd rep vss rppd w=0.5u l=7.9u ; 4.25 kOhm, nine times the output load
+xrepi rep vdd reptail vss sg13_lv_nmos w=2.22u l=0.18u ng=1 ; one ninth of an output input device, fully on like the steered side
+xrept reptail tb vss vss sg13_lv_nmos w=8u l=0.3u ng=4 ; one ninth of an output tail, 115 uA at tt
+xotap1 otad otad vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ; long for a small systematic offset
+xotap2 tb otad vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ; matches xotap1
+xotan1 otad rep otas vss sg13_lv_nmos w=4u l=0.5u ng=2 ; a high rep pulls tb up
+xotan2 tb vref otas vss sg13_lv_nmos w=4u l=0.5u ng=2 ; matches xotan1
+xotat otas ib vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ; 50 uA, mirrors ib
+xtbdecap tb vss cap_cmim w=10u l=10u ; 150 fF beside the tail gates, holds tb against tail kickback
 
 * clock common mode
-xckup vdd ckbias vss rppd w=0.5u l=9.4u ; 5 kOhm, with the lower leg sets 0.79 vdd
-xckdown ckbias vss vss rppd w=0.5u l=36.3u ; 19 kOhm, 50 uA in the divider
+xckup vdd ckbias vss rppd w=0.5u l=15.4u ; 8.1 kOhm, with the lower leg sets 0.7 vdd
+xckdown ckbias vss vss rppd w=0.5u l=36.3u ; 19 kOhm, 44 uA in the divider
 xckdecap ckbias vss cap_cmim w=10u l=10u ; 150 fF holds the bias against clock feedthrough
 
 * clock coupling
-xcoupp ckp ckgp cap_cmim w=18u l=18u ; 490 fF, five times the gate load of one clock side
-xcoupn ckn ckgn cap_cmim w=18u l=18u ; 490 fF, matches xcoupp
-xckrp ckbias ckgp vss rppd w=0.5u l=19u ; 10 kOhm, corner 30 MHz with the coupling cap
+xcoupp ckp ckgp cap_cmim w=26u l=26u ; 1 pF, keeps 80% of the clock on the wider clock pairs
+xcoupn ckn ckgn cap_cmim w=26u l=26u ; matches xcoupp
+xckrp ckbias ckgp vss rppd w=0.5u l=19u ; 10 kOhm, corner 16 MHz with the coupling cap
 xckrn ckbias ckgn vss rppd w=0.5u l=19u ; 10 kOhm, matches xckrp
 
 * master latch, tracks while ckn is high
-xmrp vdd mp vss rppd w=2u l=3.0u ; 425 Ohm, the latch loop needs gain 2 to hold with a slow sine clock
-xmrn vdd mn vss rppd w=2u l=3.0u ; 425 Ohm, matches xmrp
-xmtp mn sn mtrack vss sg13_lv_nmos w=8u l=0.13u ng=4 ; half the hold pair, so the latch resists racing while the clock crosses
-xmtn mp sp mtrack vss sg13_lv_nmos w=8u l=0.13u ng=4 ; matches xmtp
-xmhp mn mp mhold vss sg13_lv_nmos w=16u l=0.13u ng=8 ; hold gain about 2 at 0.6 mA
-xmhn mp mn mhold vss sg13_lv_nmos w=16u l=0.13u ng=8 ; matches xmhp
-xmct mtrack ckgn mtail vss sg13_lv_nmos w=24u l=0.13u ng=12 ; steers the tail with 150 mV per side
-xmch mhold ckgp mtail vss sg13_lv_nmos w=24u l=0.13u ng=12 ; matches xmct
-xmtail mtail ib vss vss sg13_lv_nmos w=112u l=0.5u ng=56 ; 28 times the mirror, 1.2 mA after the loss at low drain voltage
+xmrp vdd mp vss rppd w=2u l=1.27u ; 200 Ohm, low against the 15 fF of wire on each output
+xmrn vdd mn vss rppd w=2u l=1.27u ; matches xmrp
+xmtp mn sn mtrack vss sg13_lv_nmos w=18u l=0.13u ng=9 ; half the hold pair, so the latch resists racing while the clock crosses
+xmtn mp sp mtrack vss sg13_lv_nmos w=18u l=0.13u ng=9 ; matches xmtp
+xmhp mn mp mhold vss sg13_lv_nmos w=36u l=0.13u ng=18 ; wide for hold gain and a low gate drop at ss, 1.14 V
+xmhn mp mn mhold vss sg13_lv_nmos w=36u l=0.13u ng=18 ; matches xmhp
+xmct mtrack ckgn mtail vss sg13_lv_nmos w=48u l=0.13u ng=24 ; steers the tail with the 300 mV drive
+xmch mhold ckgp mtail vss sg13_lv_nmos w=48u l=0.13u ng=24 ; matches xmct
+xmtail mtail tb vss vss sg13_lv_nmos w=220u l=0.3u ng=110 ; 2.5 mA at tt, short for headroom under the three-high stack
 
 * slave latch, tracks while ckp is high
-xsrp vdd sp vss rppd w=2u l=3.0u ; 425 Ohm, the latch loop needs gain 2 to hold with a slow sine clock
-xsrn vdd sn vss rppd w=2u l=3.0u ; 425 Ohm, matches xsrp
-xstp sn mp strack vss sg13_lv_nmos w=8u l=0.13u ng=4 ; half the hold pair, so the latch resists racing while the clock crosses
-xstn sp mn strack vss sg13_lv_nmos w=8u l=0.13u ng=4 ; matches xstp
-xshp sn sp shold vss sg13_lv_nmos w=16u l=0.13u ng=8 ; hold gain about 2 at 0.6 mA
-xshn sp sn shold vss sg13_lv_nmos w=16u l=0.13u ng=8 ; matches xshp
-xsct strack ckgp stail vss sg13_lv_nmos w=24u l=0.13u ng=12 ; steers the tail with 150 mV per side
-xsch shold ckgn stail vss sg13_lv_nmos w=24u l=0.13u ng=12 ; matches xsct
-xstail stail ib vss vss sg13_lv_nmos w=112u l=0.5u ng=56 ; 28 times the mirror, 1.2 mA after the loss at low drain voltage
+xsrp vdd sp vss rppd w=2u l=1.27u ; 200 Ohm, low against the 15 fF of wire on each output
+xsrn vdd sn vss rppd w=2u l=1.27u ; matches xsrp
+xstp sn mp strack vss sg13_lv_nmos w=18u l=0.13u ng=9 ; half the hold pair, so the latch resists racing while the clock crosses
+xstn sp mn strack vss sg13_lv_nmos w=18u l=0.13u ng=9 ; matches xstp
+xshp sn sp shold vss sg13_lv_nmos w=36u l=0.13u ng=18 ; wide for hold gain and a low gate drop at ss, 1.14 V
+xshn sp sn shold vss sg13_lv_nmos w=36u l=0.13u ng=18 ; matches xshp
+xsct strack ckgp stail vss sg13_lv_nmos w=48u l=0.13u ng=24 ; steers the tail with the 300 mV drive
+xsch shold ckgn stail vss sg13_lv_nmos w=48u l=0.13u ng=24 ; matches xsct
+xstail stail tb vss vss sg13_lv_nmos w=220u l=0.3u ng=110 ; 2.5 mA at tt, short for headroom under the three-high stack
 
 * I amplifier, first stage
-xia1rp vdd ia1p vss rppd w=4u l=5.1u ; 350 Ohm for fast edges, wide because its mismatch sets the duty cycle
-xia1rn vdd ia1n vss rppd w=4u l=5.1u ; matches xia1rp
-xia1p ia1n mp ia1tail vss sg13_lv_nmos w=6u l=0.13u ng=2 ; small input, keeps the latch fast
-xia1n ia1p mn ia1tail vss sg13_lv_nmos w=6u l=0.13u ng=2 ; matches xia1p
-xia1tail ia1tail ib vss vss sg13_lv_nmos w=92u l=0.5u ng=46 ; 23 times the mirror, 1.0 mA at tt
+xia1rp vdd ia1p vss rppd w=4u l=8.6u ; 576 Ohm, wide because its mismatch sets the duty cycle
+xia1rn vdd ia1n vss rppd w=4u l=8.6u ; matches xia1rp
+xia1p ia1n mp ia1tail vss sg13_lv_nmos w=10u l=0.13u ng=4 ; switches fully on the latch swing at ss, 1.14 V
+xia1n ia1p mn ia1tail vss sg13_lv_nmos w=10u l=0.13u ng=4 ; matches xia1p
+xia1tail ia1tail tb vss vss sg13_lv_nmos w=56u l=0.3u ng=28 ; 0.73 mA at tt
 
 * I amplifier, second stage
-xia2rp vdd ip vss rppd w=8u l=7u ; 236 Ohm for fast edges at the output, wide for matching
-xia2rn vdd in vss rppd w=8u l=7u ; matches xia2rp
-xia2p in ia1n ia2tail vss sg13_lv_nmos w=12u l=0.18u ng=6 ; l above minimum for lower offset
-xia2n ip ia1p ia2tail vss sg13_lv_nmos w=12u l=0.18u ng=6 ; matches xia2p
-xia2tail ia2tail ib vss vss sg13_lv_nmos w=144u l=0.5u ng=72 ; 36 times the mirror, 1.6 mA at tt
+xia2rp vdd ip vss rppd w=8u l=14.2u ; 470 Ohm, wide for matching
+xia2rn vdd in vss rppd w=8u l=14.2u ; matches xia2rp
+xia2p in ia1n ia2tail vss sg13_lv_nmos w=20u l=0.18u ng=10 ; l above minimum for lower offset
+xia2n ip ia1p ia2tail vss sg13_lv_nmos w=20u l=0.18u ng=10 ; matches xia2p
+xia2tail ia2tail tb vss vss sg13_lv_nmos w=72u l=0.3u ng=36 ; 1.0 mA at tt, the replica holds its drop at 0.4 vdd
 
 * Q amplifier, first stage
-xqa1rp vdd qa1p vss rppd w=4u l=5.1u ; 350 Ohm for fast edges, wide because its mismatch sets the duty cycle
-xqa1rn vdd qa1n vss rppd w=4u l=5.1u ; matches xqa1rp
-xqa1p qa1n sp qa1tail vss sg13_lv_nmos w=6u l=0.13u ng=2 ; small input, keeps the latch fast
-xqa1n qa1p sn qa1tail vss sg13_lv_nmos w=6u l=0.13u ng=2 ; matches xqa1p
-xqa1tail qa1tail ib vss vss sg13_lv_nmos w=92u l=0.5u ng=46 ; 23 times the mirror, 1.0 mA at tt
+xqa1rp vdd qa1p vss rppd w=4u l=8.6u ; 576 Ohm, wide because its mismatch sets the duty cycle
+xqa1rn vdd qa1n vss rppd w=4u l=8.6u ; matches xqa1rp
+xqa1p qa1n sp qa1tail vss sg13_lv_nmos w=10u l=0.13u ng=4 ; switches fully on the latch swing at ss, 1.14 V
+xqa1n qa1p sn qa1tail vss sg13_lv_nmos w=10u l=0.13u ng=4 ; matches xqa1p
+xqa1tail qa1tail tb vss vss sg13_lv_nmos w=56u l=0.3u ng=28 ; 0.73 mA at tt
 
 * Q amplifier, second stage
-xqa2rp vdd qp vss rppd w=8u l=7u ; 236 Ohm for fast edges at the output, wide for matching
-xqa2rn vdd qn vss rppd w=8u l=7u ; matches xqa2rp
-xqa2p qn qa1n qa2tail vss sg13_lv_nmos w=12u l=0.18u ng=6 ; l above minimum for lower offset
-xqa2n qp qa1p qa2tail vss sg13_lv_nmos w=12u l=0.18u ng=6 ; matches xqa2p
-xqa2tail qa2tail ib vss vss sg13_lv_nmos w=144u l=0.5u ng=72 ; 36 times the mirror, 1.6 mA at tt
+xqa2rp vdd qp vss rppd w=8u l=14.2u ; 470 Ohm, wide for matching
+xqa2rn vdd qn vss rppd w=8u l=14.2u ; matches xqa2rp
+xqa2p qn qa1n qa2tail vss sg13_lv_nmos w=20u l=0.18u ng=10 ; l above minimum for lower offset
+xqa2n qp qa1p qa2tail vss sg13_lv_nmos w=20u l=0.18u ng=10 ; matches xqa2p
+xqa2tail qa2tail tb vss vss sg13_lv_nmos w=72u l=0.3u ng=36 ; 1.0 mA at tt, the replica holds its drop at 0.4 vdd
 
 * wire loads
 xwckp ckp vss cparasitic c=5f
@@ -72,6 +86,9 @@ xwckgp ckgp vss cparasitic c=5f
 xwckgn ckgn vss cparasitic c=5f
 xwckbias ckbias vss cparasitic c=2f
 xwib ib vss cparasitic c=10f
+xwtb tb vss cparasitic c=10f
+xwvref vref vss cparasitic c=2f
+xwrep rep vss cparasitic c=2f
 xwmp mp vss cparasitic c=15f
 xwmn mn vss cparasitic c=15f
 xwsp sp vss cparasitic c=15f

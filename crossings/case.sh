@@ -141,7 +141,7 @@ qdiv)
     # The bench's own verdict (ratio 2 and 0.4 V differential swing from 6 GHz up) sets fmax_ghz,
     # and the ratio and swing of every point say what failed.
     fmax=$(awk '$1 == "fmax_ghz" { printf "%.2f\n", $2 }' "$out.figures")
-    fmin=$(awk '$1 == "fmin_ghz" { printf "%.2f\n", $2 }' "$out.figures")
+    low=$(awk '$1 == "span_low_ghz" { printf "%.2f\n", $2 }' "$out.figures")
     current=$(summary iqdiv_ma) || fail "no iqdiv_ma in $out.sim"
     : > "$out.table"
     for file in "$dir"/divider_*e9.txt; do
@@ -159,8 +159,8 @@ qdiv)
         END { for (f in seen) if (!(f in bad)) { if (lo == "" || f + 0 < lo) lo = f + 0; if (f + 0 > hi) hi = f + 0 }
               if (lo == "") print "at no point"; else printf "from %.1f to %.1f GHz", lo / 1e9, hi / 1e9 }' "$out.table")
     swing=$(awk '$1 + 0 == 7.2e9 { if (w == "" || $3 < w) w = $3 } END { printf "%.2f", w }' "$out.table")
-    figures="ratio 2 $divides, swing $swing V at 7.2 GHz, fmax_ghz ${fmax:-none}, fmin_ghz ${fmin:-none}, $(awk -v a="$current" 'BEGIN { printf "%.2f", a }') mA"
-    works=$(awk -v h="${fmax:-0}" -v l="${fmin:-99}" 'BEGIN { print ((h >= 8.1 && l <= 7.04) ? "yes" : "no") }')
+    figures="ratio 2 $divides, swing $swing V at 7.2 GHz, fmax_ghz ${fmax:-none}, span_low_ghz ${low:-none}, $(awk -v a="$current" 'BEGIN { printf "%.2f", a }') mA"
+    works=$(awk -v h="${fmax:-0}" -v l="${low:-99}" 'BEGIN { print ((h >= 8.1 && l <= 6.4) ? "yes" : "no") }')
     ;;
 cml2cmos)
     spacing=$(summary spacing_error_ps) || fail "no spacing_error_ps in $out.sim"
