@@ -3,14 +3,14 @@
 
 * replica bias
 * Every tail takes its gate from tb, which the OTA sets so that a one-ninth copy of an output
-* amplifier half drops 0.4 vdd across its own load. The swing then holds against the spread of
+* amplifier half drops 0.42 vdd across its own load. The swing then holds against the spread of
 * the rppd loads and against the fall of ib at the cold corners.
 xbias ib ib vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ; 50 uA at 0.1 V overdrive, long for low output conductance
-xrefup vdd vref vss rppd w=0.5u l=20u ; 10.5 kOhm, with the lower leg sets vref to 0.6 vdd
-xrefdn vref vss vss rppd w=0.5u l=30u ; 15.7 kOhm, 46 uA in the divider
+xrefup vdd vref vss rppd w=0.5u l=21.5u ; 11.3 kOhm, with the lower leg sets vref to 0.58 vdd
+xrefdn vref vss vss rppd w=0.5u l=30u ; 15.7 kOhm, 44 uA in the divider
 xrepr vdd rep vss rppd w=0.5u l=7.9u ; 4.25 kOhm, nine times the output load
 xrepi rep vdd reptail vss sg13_lv_nmos w=2.22u l=0.18u ng=1 ; one ninth of an output input device, fully on like the steered side
-xrept reptail tb vss vss sg13_lv_nmos w=8u l=0.3u ng=4 ; one ninth of an output tail, 115 uA at tt
+xrept reptail tb vss vss sg13_lv_nmos w=8u l=0.3u ng=4 ; one ninth of an output tail, 120 uA at tt
 xotap1 otad otad vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ; long for a small systematic offset
 xotap2 tb otad vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ; matches xotap1
 xotan1 otad rep otas vss sg13_lv_nmos w=4u l=0.5u ng=2 ; a high rep pulls tb up
@@ -19,15 +19,15 @@ xotat otas ib vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ; 50 uA, mirrors ib
 xtbdecap tb vss cap_cmim w=10u l=10u ; 150 fF beside the tail gates, holds tb against tail kickback
 
 * clock common mode
-xckup vdd ckbias vss rppd w=0.5u l=15.4u ; 8.1 kOhm, with the lower leg sets 0.7 vdd
-xckdown ckbias vss vss rppd w=0.5u l=36.3u ; 19 kOhm, 44 uA in the divider
+xckup vdd ckbias vss rppd w=0.5u l=11u ; 5.9 kOhm, with the lower leg sets 0.76 vdd
+xckdown ckbias vss vss rppd w=0.5u l=36.3u ; 19 kOhm, 48 uA in the divider
 xckdecap ckbias vss cap_cmim w=10u l=10u ; 150 fF holds the bias against clock feedthrough
 
 * clock coupling
-xcoupp ckp ckgp cap_cmim w=26u l=26u ; 1 pF, keeps 80% of the clock on the wider clock pairs
-xcoupn ckn ckgn cap_cmim w=26u l=26u ; matches xcoupp
-xckrp ckbias ckgp vss rppd w=0.5u l=19u ; 10 kOhm, corner 16 MHz with the coupling cap
-xckrn ckbias ckgn vss rppd w=0.5u l=19u ; 10 kOhm, matches xckrp
+xcoupp ckp ckgp cap_cmim w=18u l=18u ; 490 fF, four times the gate load of one clock side
+xcoupn ckn ckgn cap_cmim w=18u l=18u ; 490 fF, matches xcoupp
+xckrp ckbias ckgp vss rppd w=0.5u l=9.4u ; 5 kOhm, so the gate bias settles in 2.5 ns after the tank swing changes
+xckrn ckbias ckgn vss rppd w=0.5u l=9.4u ; 5 kOhm, matches xckrp
 
 * master latch, tracks while ckn is high
 xmrp vdd mp vss rppd w=2u l=1.27u ; 200 Ohm, low against the 15 fF of wire on each output
@@ -36,9 +36,9 @@ xmtp mn sn mtrack vss sg13_lv_nmos w=18u l=0.13u ng=9 ; half the hold pair, so t
 xmtn mp sp mtrack vss sg13_lv_nmos w=18u l=0.13u ng=9 ; matches xmtp
 xmhp mn mp mhold vss sg13_lv_nmos w=36u l=0.13u ng=18 ; wide for hold gain and a low gate drop at ss, 1.14 V
 xmhn mp mn mhold vss sg13_lv_nmos w=36u l=0.13u ng=18 ; matches xmhp
-xmct mtrack ckgn mtail vss sg13_lv_nmos w=48u l=0.13u ng=24 ; steers the tail with the 300 mV drive
-xmch mhold ckgp mtail vss sg13_lv_nmos w=48u l=0.13u ng=24 ; matches xmct
-xmtail mtail tb vss vss sg13_lv_nmos w=220u l=0.3u ng=110 ; 2.5 mA at tt, short for headroom under the three-high stack
+xmct mtrack ckgn mtail vss sg13_lv_nmos w=32u l=0.13u ng=16 ; wide for a low gate drop, the tank loads 18 fF more than with 24 um
+xmch mhold ckgp mtail vss sg13_lv_nmos w=32u l=0.13u ng=16 ; matches xmct
+xmtail mtail tb vss vss sg13_lv_nmos w=220u l=0.3u ng=110 ; 2.7 mA at tt, short for headroom under the three-high stack
 
 * slave latch, tracks while ckp is high
 xsrp vdd sp vss rppd w=2u l=1.27u ; 200 Ohm, low against the 15 fF of wire on each output
@@ -47,37 +47,37 @@ xstp sn mp strack vss sg13_lv_nmos w=18u l=0.13u ng=9 ; half the hold pair, so t
 xstn sp mn strack vss sg13_lv_nmos w=18u l=0.13u ng=9 ; matches xstp
 xshp sn sp shold vss sg13_lv_nmos w=36u l=0.13u ng=18 ; wide for hold gain and a low gate drop at ss, 1.14 V
 xshn sp sn shold vss sg13_lv_nmos w=36u l=0.13u ng=18 ; matches xshp
-xsct strack ckgp stail vss sg13_lv_nmos w=48u l=0.13u ng=24 ; steers the tail with the 300 mV drive
-xsch shold ckgn stail vss sg13_lv_nmos w=48u l=0.13u ng=24 ; matches xsct
-xstail stail tb vss vss sg13_lv_nmos w=220u l=0.3u ng=110 ; 2.5 mA at tt, short for headroom under the three-high stack
+xsct strack ckgp stail vss sg13_lv_nmos w=32u l=0.13u ng=16 ; wide for a low gate drop, the tank loads 18 fF more than with 24 um
+xsch shold ckgn stail vss sg13_lv_nmos w=32u l=0.13u ng=16 ; matches xsct
+xstail stail tb vss vss sg13_lv_nmos w=220u l=0.3u ng=110 ; 2.7 mA at tt, short for headroom under the three-high stack
 
 * I amplifier, first stage
 xia1rp vdd ia1p vss rppd w=4u l=8.6u ; 576 Ohm, wide because its mismatch sets the duty cycle
 xia1rn vdd ia1n vss rppd w=4u l=8.6u ; matches xia1rp
 xia1p ia1n mp ia1tail vss sg13_lv_nmos w=10u l=0.13u ng=4 ; switches fully on the latch swing at ss, 1.14 V
 xia1n ia1p mn ia1tail vss sg13_lv_nmos w=10u l=0.13u ng=4 ; matches xia1p
-xia1tail ia1tail tb vss vss sg13_lv_nmos w=56u l=0.3u ng=28 ; 0.73 mA at tt
+xia1tail ia1tail tb vss vss sg13_lv_nmos w=56u l=0.3u ng=28 ; 0.76 mA at tt
 
 * I amplifier, second stage
 xia2rp vdd ip vss rppd w=8u l=14.2u ; 470 Ohm, wide for matching
 xia2rn vdd in vss rppd w=8u l=14.2u ; matches xia2rp
 xia2p in ia1n ia2tail vss sg13_lv_nmos w=20u l=0.18u ng=10 ; l above minimum for lower offset
 xia2n ip ia1p ia2tail vss sg13_lv_nmos w=20u l=0.18u ng=10 ; matches xia2p
-xia2tail ia2tail tb vss vss sg13_lv_nmos w=72u l=0.3u ng=36 ; 1.0 mA at tt, the replica holds its drop at 0.4 vdd
+xia2tail ia2tail tb vss vss sg13_lv_nmos w=72u l=0.3u ng=36 ; 1.05 mA at tt, the replica holds its drop at 0.42 vdd
 
 * Q amplifier, first stage
 xqa1rp vdd qa1p vss rppd w=4u l=8.6u ; 576 Ohm, wide because its mismatch sets the duty cycle
 xqa1rn vdd qa1n vss rppd w=4u l=8.6u ; matches xqa1rp
 xqa1p qa1n sp qa1tail vss sg13_lv_nmos w=10u l=0.13u ng=4 ; switches fully on the latch swing at ss, 1.14 V
 xqa1n qa1p sn qa1tail vss sg13_lv_nmos w=10u l=0.13u ng=4 ; matches xqa1p
-xqa1tail qa1tail tb vss vss sg13_lv_nmos w=56u l=0.3u ng=28 ; 0.73 mA at tt
+xqa1tail qa1tail tb vss vss sg13_lv_nmos w=56u l=0.3u ng=28 ; 0.76 mA at tt
 
 * Q amplifier, second stage
 xqa2rp vdd qp vss rppd w=8u l=14.2u ; 470 Ohm, wide for matching
 xqa2rn vdd qn vss rppd w=8u l=14.2u ; matches xqa2rp
 xqa2p qn qa1n qa2tail vss sg13_lv_nmos w=20u l=0.18u ng=10 ; l above minimum for lower offset
 xqa2n qp qa1p qa2tail vss sg13_lv_nmos w=20u l=0.18u ng=10 ; matches xqa2p
-xqa2tail qa2tail tb vss vss sg13_lv_nmos w=72u l=0.3u ng=36 ; 1.0 mA at tt, the replica holds its drop at 0.4 vdd
+xqa2tail qa2tail tb vss vss sg13_lv_nmos w=72u l=0.3u ng=36 ; 1.05 mA at tt, the replica holds its drop at 0.42 vdd
 
 * wire loads
 xwckp ckp vss cparasitic c=5f

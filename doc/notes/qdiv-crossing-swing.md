@@ -30,7 +30,15 @@ of below 5 GHz.
 
 ## Status
 
-Open. The swing at the slow crossings needs a tail bias that holds the swing (a current that
-tracks 1/R of the loads) or larger loads, and every change to the divider must keep the 3 ps
-quadrature row at tt, where the mismatch run is at 2.86 ps. The racing at the low end concerns
-the 300 mV drive of the bench only, because the tank drives the divider with about 0.8 V a side.
+Closed on the schematic by the replica tail bias and the resize in `qdiv-wire-loads.md`. The tails
+now hold 0.4 vdd across a copy of the output load, and the clock common mode at 0.7 vdd keeps the
+clock pairs out of triode. With 15 fF of wire on each latch output the crossings gave (commit
+bfc059c, `CROSSING_CORNERS="ss_cold ff_hot_low ss_passive_bcs ff_passive_wcs" CROSSING_JOBS=3 sh
+crossings/run.sh qdiv`, schematic):
+
+| Crossing | Divides by two | Amplifier swing at 7.2 GHz | fmax_ghz | span_low_ghz |
+|---|---|---|---|---|
+| ss, 1.14 V, -40 C, res and cap wcs | 4.0 to 11.1 GHz | 0.83 V | 11.10 | 4.00 |
+| ff, 1.14 V, 125 C, res and cap bcs | 4.8 to 10.8 GHz | 0.70 V | 10.60 | 4.75 |
+| ss, 1.14 V, 125 C, res and cap bcs | 4.2 to 9.6 GHz | 0.60 V | 9.40 | 4.25 |
+| ff, 1.26 V, -40 C, res and cap wcs | 4.0 to 11.5 GHz | 0.89 V | 11.50 | 4.00 |
