@@ -318,8 +318,9 @@ crossings that the specification's ranges allow (`crossings/akaquadclock.toml`, 
 -40 °C, ff at 125 °C and 1.14 V, and ss and ff with the resistors and capacitors at the opposite
 extreme. bias, refbuf, presc4, phasebuf and tspc16 work at all four, after a duty fix of phasebuf.
 pfdcp works at three and misses the calibration margin at ff, 125 °C and 1.14 V by 7 mV. The
-divider's amplifier swing at the slow crossings, the converters at ss and -40 °C, and the hold
-margin of the oscillator at the two passive crossings miss, and each stands in `signoff/pending`.
+converters' duty cycle at ss and -40 °C and the hold margin of the oscillator at the two passive
+crossings miss, and each stands in `signoff/pending`. The divider works at all four since its
+resize for drawn wire loads.
 The results, the pass criteria and the CPU time are in `doc/crossings.md`.
 
 ## Running it
@@ -382,7 +383,7 @@ they are run with `signoff sim` (for example `signoff sim signoff/akaquadclock.t
 | bias | Beta multiplier with an rppd resistor and a start-up branch that turns off once running; five 50 µA PMOS outputs, each into a diode of the block it feeds |
 | coil | Pi model of the tank coil: 1.0 nH with 4.11 Ω in series (Q of 11 at 7.2 GHz) and 15 fF to ground at each end. Its L, R and C are the only ideal elements of the design |
 | vco | Complementary cross-coupled LC with an NMOS tail mirrored 1:60, the NMOS gates AC-coupled for the cold start. A 3-bit bank of cap_cmim (30, 60 and 120 fF a side, a step of 1.0 to 1.5%) with NMOS switches, where a set bit lowers the frequency. The main (48 cells a side) and proportional (13 cells) varactors are arrays of lv NMOS cells (rfmode=1), AC-coupled through 2.0 pF and biased at 1.16 V, for Kvi near 1.2 GHz/V and Kvp near 330 MHz/V at the target |
-| qdiv | The static divider with quadrature outputs of C. Kromer et al., "A 40-GHz Static Frequency Divider With Quadrature Outputs in 80-nm CMOS" (Sections II and III), without inductors: two CML latches with 425 Ω rppd loads in a toggle loop, the clock AC-coupled through 490 fF with its common mode at 0.79 of the supply, and a two-stage CML amplifier on each of I and Q |
+| qdiv | The static divider with quadrature outputs of C. Kromer et al., "A 40-GHz Static Frequency Divider With Quadrature Outputs in 80-nm CMOS" (Sections II and III), without inductors: two CML latches with 200 Ω rppd loads in a toggle loop, the clock AC-coupled through 490 fF with its common mode at 0.76 of the supply, and a two-stage CML amplifier on each of I and Q, every tail biased from a replica of the output stage that holds 0.42 of the supply across its load (`doc/notes/qdiv-wire-loads.md`) |
 | cml2cmos | A coupling capacitor into a self-biased inverter, then a second inverter, one for I and one for Q |
 | phasebuf | Four-stage inverter taper into the 100 fF sampler load, and a tap inverter off the third stage, one a phase so that all four see the same load |
 | tspc16 | Four TSPC divide-by-two stages clocked from the phase-0 tap, with copies of the first stage on the other three taps |

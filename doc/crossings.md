@@ -39,7 +39,7 @@ block does not work at a crossing. `CROSSING_BLOCKS` and `CROSSING_CORNERS` narr
 | presc4 | blocks_presc4 | fb4 at a quarter of fb from 225 up to at least 500 MHz |
 | phasebuf | blocks_phasebuf | output within a tenth of each rail, duty cycle 48 to 52% at 3.6 GHz |
 | tspc16 | blocks_tspc16 at 3.6, 3.9 and 4.3 GHz | fb at a sixteenth of the tap up to at least 3.9 GHz |
-| qdiv | divider | fmax_ghz of the bench at least 8.1 GHz and fmin_ghz at most 7.04 GHz |
+| qdiv | divider | fmax_ghz of the bench at least 8.1 GHz and span_low_ghz at most 6.4 GHz |
 | cml2cmos | quadrature, nominal sample | outputs within a tenth of each rail, CMOS duty 48 to 52%, CMOS spacing error at most 3 ps |
 | pfdcp | pfdcp, nominal sample | spur at most -40 dBc, lock-window flag low in lock and set at 400 ps |
 | vco | vco and vco_hold | the specification's coverage and overlap rows and the hold margin row |
@@ -60,7 +60,8 @@ redesign that raised the integral gain to about 1 GHz/V and cascoded the integra
 blocks were run before that redesign was merged, and none of their testbenches contains the
 oscillator or the pumps. The vco rows were run before the oscillator's testbench was split in two,
 with the tuning and hold stairs in the one `vco` testbench. The run folders under
-`build/crossings/` keep every other figure.
+`build/crossings/` keep every other figure. The qdiv and cml2cmos rows were run again at commit
+e1b50f2, after the divider's resize for wire loads (`qdiv-wire-loads.md`).
 
 | Block | Bench | Crossing | Figures | Works | CPU s |
 |---|---|---|---|---|---|
@@ -84,14 +85,14 @@ with the tuning and hold stairs in the one `vco` testbench. The run folders unde
 | tspc16 | tspc16_points | ff_hot_low | divides by 16 up to 4.30 GHz of 3.6, 3.9, 4.3 GHz, 0.340 mW at the first | yes | 328 |
 | tspc16 | tspc16_points | ss_passive_bcs | divides by 16 up to 3.90 GHz of 3.6, 3.9, 4.3 GHz, 0.322 mW at the first | yes | 323 |
 | tspc16 | tspc16_points | ff_passive_wcs | divides by 16 up to 4.30 GHz of 3.6, 3.9, 4.3 GHz, 0.416 mW at the first | yes | 358 |
-| qdiv | divider | ss_cold | ratio 2 from 4.0 to 10.0 GHz, swing 0.34 V at 7.2 GHz, fmax_ghz none, fmin_ghz none, 4.70 mA, rows missed in signoff sim: divider_fmax | no | 426 |
-| qdiv | divider | ff_hot_low | ratio 2 from 7.0 to 9.6 GHz, swing 0.56 V at 7.2 GHz, fmax_ghz none, fmin_ghz 7.00, 10.66 mA, rows missed in signoff sim: divider_fmax | no | 416 |
-| qdiv | divider | ss_passive_bcs | ratio 2 from 6.2 to 10.0 GHz, swing 0.38 V at 7.2 GHz, fmax_ghz none, fmin_ghz none, 8.75 mA, rows missed in signoff sim: divider_fmax | no | 441 |
-| qdiv | divider | ff_passive_wcs | ratio 2 from 4.0 to 10.2 GHz, swing 0.50 V at 7.2 GHz, fmax_ghz 9.90, fmin_ghz 4.00, 6.22 mA | yes | 457 |
-| cml2cmos | quadrature | ss_cold | CMOS duty 48.1 to 50.4%, CMOS spacing error 10.66 ps, divider spacing error 0.04 ps, swing 0.42 to 0.75 V | no | 42 |
-| cml2cmos | quadrature | ff_hot_low | CMOS duty 49.6 to 49.6%, CMOS spacing error 0.09 ps, divider spacing error 0.07 ps, swing -0.02 to 1.16 V | yes | 48 |
-| cml2cmos | quadrature | ss_passive_bcs | CMOS duty 49.0 to 49.0%, CMOS spacing error 0.07 ps, divider spacing error 0.06 ps, swing 0.09 to 1.03 V | yes | 31 |
-| cml2cmos | quadrature | ff_passive_wcs | CMOS duty 49.3 to 49.3%, CMOS spacing error 0.09 ps, divider spacing error 0.04 ps, swing -0.01 to 1.29 V | yes | 35 |
+| qdiv | divider | ss_cold | ratio 2 from 4.0 to 10.7 GHz, swing 0.86 V at 7.2 GHz, fmax_ghz 10.70, span_low_ghz 4.00, 7.54 mA | yes | 33 |
+| qdiv | divider | ff_hot_low | ratio 2 from 6.0 to 10.4 GHz, swing 0.70 V at 7.2 GHz, fmax_ghz 10.30, span_low_ghz 6.00, 9.97 mA | yes | 49 |
+| qdiv | divider | ss_passive_bcs | ratio 2 from 5.8 to 9.6 GHz, swing 0.59 V at 7.2 GHz, fmax_ghz 9.40, span_low_ghz 5.75, 8.69 mA | yes | 52 |
+| qdiv | divider | ff_passive_wcs | ratio 2 from 4.0 to 10.7 GHz, swing 0.92 V at 7.2 GHz, fmax_ghz 10.70, span_low_ghz 4.00, 9.34 mA | yes | 37 |
+| cml2cmos | quadrature | ss_cold | CMOS duty 47.5 to 47.5%, CMOS spacing error 0.14 ps, divider spacing error 0.08 ps, swing 0.02 to 1.10 V | no | 22 |
+| cml2cmos | quadrature | ff_hot_low | CMOS duty 49.4 to 49.4%, CMOS spacing error 0.21 ps, divider spacing error 0.08 ps, swing -0.02 to 1.17 V | yes | 23 |
+| cml2cmos | quadrature | ss_passive_bcs | CMOS duty 49.1 to 49.1%, CMOS spacing error 0.06 ps, divider spacing error 0.06 ps, swing 0.00 to 1.14 V | yes | 24 |
+| cml2cmos | quadrature | ff_passive_wcs | CMOS duty 49.0 to 49.2%, CMOS spacing error 1.57 ps, divider spacing error 0.20 ps, swing -0.03 to 1.31 V | yes | 22 |
 | pfdcp | pfdcp | ss_cold | spur -55.5 dBc, flag 0 in lock and 1 at 400 ps, static phase 2.4 ps, Ip 0.90 mA (0.32 to 1.56), preset band 5 at 0.596 V | yes | 343 |
 | pfdcp | pfdcp | ff_hot_low | spur -58.1 dBc, flag 0 in lock and 1 at 400 ps, static phase 1.0 ps, Ip 2.09 mA (0.77 to 3.06), preset band 5 at 0.621 V, rows missed in signoff sim: cal_margin | no | 329 |
 | pfdcp | pfdcp | ss_passive_bcs | spur -54.9 dBc, flag 0 in lock and 1 at 400 ps, static phase 9.3 ps, Ip 1.55 mA (0.61 to 2.00), preset band 5 at 0.589 V | yes | 339 |
@@ -108,21 +109,24 @@ Five blocks did not work at every crossing. Each has a note in `doc/notes/`.
 | Block | Crossing | What was seen | Status |
 |---|---|---|---|
 | phasebuf | ss_cold, ss_passive_bcs | duty cycle 53.5% and 53.1%, because the third stage's slow rising edge delays the falling output | mended, the third PMOS went from 12 to 13 um (`phasebuf-crossing-duty.md`) |
-| qdiv | ss_cold, ss_passive_bcs | divides by two over the VCO range, but the amplifier swing is 0.34 V and 0.38 V, under the bench's 0.4 V, so fmax_ghz is not measured | open (`qdiv-crossing-swing.md`) |
-| qdiv | ff_hot_low | the 300 mV sine drive races through both latches up to 6.75 GHz, so fmax_ghz is not measured | open, concerns the bench's drive (`qdiv-crossing-swing.md`) |
-| cml2cmos | ss_cold | outputs swing only 0.42 to 0.75 V and the CMOS spacing error is 10.7 ps in the nominal sample | open, the sizing that mends it breaks the 3 ps quadrature row at tt (`cml2cmos-cold-swing.md`) |
+| qdiv | ss_cold, ss_passive_bcs | divides by two over the VCO range, but the amplifier swing is 0.34 V and 0.38 V, under the bench's 0.4 V, so fmax_ghz is not measured | mended, the tails follow a replica of the output stage (`qdiv-crossing-swing.md`, `qdiv-wire-loads.md`) |
+| qdiv | ff_hot_low | the 300 mV sine drive races through both latches up to 6.75 GHz, so fmax_ghz is not measured | mended, racing now starts below 6.0 GHz (`qdiv-wire-loads.md`) |
+| cml2cmos | ss_cold | outputs swing only 0.42 to 0.75 V and the CMOS spacing error is 10.7 ps in the nominal sample | with the divider's replica bias the outputs swing rail to rail and the CMOS spacing error is 0.14 ps, but the CMOS duty cycle is 47.5%, open (`cml2cmos-cold-swing.md`) |
 | vco | ss_passive_bcs, ff_passive_wcs | hold_margin_pct is not measured, because at the other temperature extreme no band's vmid frequency lies near one end of the range | open, for the oscillator's owner (`vco-crossing-hold.md`) |
 | cpp | ff_hot_low | cal_margin_v is -7 mV, because the calibration swing at the top code grows to 0.18 V while the linear range ends at 0.75 V | open, for the pumps' owner (`cpp-crossing-cal-margin.md`) |
 
 The phasebuf mend keeps its own testbench within 48 to 52% at tt, ss and ff (50.1, 50.5 and
 49.6%), and it leaves the first stage, and so the load on cml2cmos, as it was. qdiv and cml2cmos
-share one cause at ss_cold. The constant-gm bias gives 31.5 uA there against 49.8 uA at tt, and
-both the divider amplifiers and the self-biased converter lose gain with it.
+shared one cause at ss_cold. The constant-gm bias gives 31.5 uA there against 49.8 uA at tt, and
+both the divider amplifiers and the self-biased converter lost gain with it. The divider's tails now
+follow a replica of its output stage instead, which holds the divider's swing there (0.86 V at 7.2 GHz in the divider bench).
 
 Outside the one nominal sample that the crossings ask for, the quadrature testbench was also run
 with its ten mismatch samples at ss_cold (`signoff sim crossings/akaquadclock.toml quadrature
 --corner ss_cold`). The divider's spacing error reached 4.68 ps, over 3 ps in 4 of the 10
-samples, and the CMOS spacing error of the converters was 7.8 to 52.8 ps.
+samples, and the CMOS spacing error of the converters was 7.8 to 52.8 ps. After the divider's
+resize (commit e1b50f2, `--out /work/runs/qsize/final/quad_ss_cold`) the divider's spacing error is
+1.00 to 3.07 ps, over 3 ps in sample 8 alone, and the CMOS spacing error is 1.2 to 7.8 ps.
 
 ## CPU time
 

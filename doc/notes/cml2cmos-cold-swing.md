@@ -42,6 +42,8 @@ the divider amplifiers through the coupling capacitor. The change was taken back
 
 ## Status
 
-Open. The converter needs more gain at slow and cold without more load on the divider, for
-example a converter bias that does not depend on the inverter thresholds or a larger divider
-amplifier swing at cold. The crossing stays a listed miss in `doc/crossings.md`.
+Open. The divider's tails now follow a replica of its output stage (`qdiv-wire-loads.md`), so its
+amplifier swing no longer falls at cold. With the converter unchanged, the nominal sample at
+ss_cold then swings 0.02 to 1.10 V with a CMOS spacing error of 0.14 ps (commit e1b50f2, `sh
+crossings/case.sh cml2cmos ss_cold`, schematic), but every phase has a CMOS duty cycle of 47.5%,
+under the 48% of the crossing's criterion. The crossing stays a listed miss in `doc/crossings.md`.

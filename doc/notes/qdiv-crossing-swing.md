@@ -31,14 +31,15 @@ of below 5 GHz.
 ## Status
 
 Closed on the schematic by the replica tail bias and the resize in `qdiv-wire-loads.md`. The tails
-now hold 0.4 vdd across a copy of the output load, and the clock common mode at 0.7 vdd keeps the
-clock pairs out of triode. With 15 fF of wire on each latch output the crossings gave (commit
-bfc059c, `CROSSING_CORNERS="ss_cold ff_hot_low ss_passive_bcs ff_passive_wcs" CROSSING_JOBS=3 sh
-crossings/run.sh qdiv`, schematic):
+now hold 0.42 vdd across a copy of the output load. With 15 fF of wire on each latch output the
+crossings gave (commit e1b50f2, `sh crossings/case.sh qdiv X`, schematic):
 
 | Crossing | Divides by two | Amplifier swing at 7.2 GHz | fmax_ghz | span_low_ghz |
 |---|---|---|---|---|
-| ss, 1.14 V, -40 C, res and cap wcs | 4.0 to 11.1 GHz | 0.83 V | 11.10 | 4.00 |
-| ff, 1.14 V, 125 C, res and cap bcs | 4.8 to 10.8 GHz | 0.70 V | 10.60 | 4.75 |
-| ss, 1.14 V, 125 C, res and cap bcs | 4.2 to 9.6 GHz | 0.60 V | 9.40 | 4.25 |
-| ff, 1.26 V, -40 C, res and cap wcs | 4.0 to 11.5 GHz | 0.89 V | 11.50 | 4.00 |
+| ss, 1.14 V, -40 C, res and cap wcs | 4.0 to 10.7 GHz | 0.86 V | 10.70 | 4.00 |
+| ff, 1.14 V, 125 C, res and cap bcs | 6.0 to 10.4 GHz | 0.70 V | 10.30 | 6.00 |
+| ss, 1.14 V, 125 C, res and cap bcs | 5.8 to 9.6 GHz | 0.59 V | 9.40 | 5.75 |
+| ff, 1.26 V, -40 C, res and cap wcs | 4.0 to 10.7 GHz | 0.92 V | 10.70 | 4.00 |
+
+The racing at ff, 125 C and 1.14 V now starts below 6.0 GHz, under the 6.4 GHz of the
+divider_span_low row and the lowest oscillator band.

@@ -10,4 +10,4 @@ The 300 mV peak differential sine slews slowly at 4 GHz, so both latches are par
 
 ## Handling
 
-The VCO never runs below about 6.3 GHz at any corner, so the testbench takes fmax over the points from 6 GHz up. It still searches down to 4 GHz and prints the lowest frequency of the working span that reaches 7.2 GHz as span_low_ghz, and the project row divider_span_low holds it at 6.4 GHz or below. A square clock or a larger drive removes the racing. With the clock common mode at 0.7 vdd and the sizes of `qdiv-wire-loads.md` the span reaches down to 4.75 GHz or lower at every corner and crossing.
+The VCO never runs below about 6.3 GHz at any corner, so the testbench takes fmax over the points from 6 GHz up. It still searches down to 4 GHz and prints the lowest frequency of the working span that reaches 7.2 GHz as span_low_ghz, and the project row divider_span_low holds it at 6.4 GHz or below. A square clock or a larger drive removes the racing. With the sizes of `qdiv-wire-loads.md` the span reaches down to 6.0 GHz at ff, 125 C and 1.14 V and to 5.75 GHz or lower at every other corner and crossing.
