@@ -30,7 +30,16 @@ of below 5 GHz.
 
 ## Status
 
-Open. The swing at the slow crossings needs a tail bias that holds the swing (a current that
-tracks 1/R of the loads) or larger loads, and every change to the divider must keep the 3 ps
-quadrature row at tt, where the mismatch run is at 2.86 ps. The racing at the low end concerns
-the 300 mV drive of the bench only, because the tank drives the divider with about 0.8 V a side.
+Closed on the schematic by the replica tail bias and the resize in `qdiv-wire-loads.md`. The tails
+now hold 0.42 vdd across a copy of the output load. With 15 fF of wire on each latch output the
+crossings gave (commit e1b50f2, `sh crossings/case.sh qdiv X`, schematic):
+
+| Crossing | Divides by two | Amplifier swing at 7.2 GHz | fmax_ghz | span_low_ghz |
+|---|---|---|---|---|
+| ss, 1.14 V, -40 C, res and cap wcs | 4.0 to 10.7 GHz | 0.86 V | 10.70 | 4.00 |
+| ff, 1.14 V, 125 C, res and cap bcs | 6.0 to 10.4 GHz | 0.70 V | 10.30 | 6.00 |
+| ss, 1.14 V, 125 C, res and cap bcs | 5.8 to 9.6 GHz | 0.59 V | 9.40 | 5.75 |
+| ff, 1.26 V, -40 C, res and cap wcs | 4.0 to 10.7 GHz | 0.92 V | 10.70 | 4.00 |
+
+The racing at ff, 125 C and 1.14 V now starts below 6.0 GHz, under the 6.4 GHz of the
+divider_span_low row and the lowest oscillator band.
