@@ -24,10 +24,15 @@ cases: tools
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT := KLAYOUT_PATH=$(KLAYOUT_PATH) PYTHONDONTWRITEBYTECODE=1 klayout -zz
 
-.PHONY: layout plot-layout
+.PHONY: layout extracted plot-layout
 
 layout:
 	$(KLAYOUT) -r layout/qdiv.py
+
+# Magic's netlist with its parallel fingers merged, which the benches simulate
+extracted: layout
+	signoff extract signoff/qdiv.toml qdiv -D extracted=
+	python3 layout/merge_fingers.py qdiv build/extracted/qdiv.spice build/extracted/qdiv_merged.spice
 
 # the picture is committed, so it is drawn only on request
 plot-layout:
@@ -42,7 +47,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 test: test-measure signoff
 
 # CPU time counts every simulator that signoff starts, because CI must stay under 200 CPU-minutes.
-signoff: tools layout
+signoff: tools extracted
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    /usr/bin/time -f "%e %U %S" -o build/signoff-$$name.time signoff run $$config || status=1; \
