@@ -34,8 +34,8 @@ xmrp vdd mp vss rppd w=2u l=1.27u ; 200 Ohm, low against the 15 fF of wire on ea
 xmrn vdd mn vss rppd w=2u l=1.27u ; matches xmrp
 xmtp mn sn mtrack vss sg13_lv_nmos w=18u l=0.13u ng=9 ; half the hold pair, so the latch resists racing while the clock crosses
 xmtn mp sp mtrack vss sg13_lv_nmos w=18u l=0.13u ng=9 ; matches xmtp
-xmhp mn mp mhold vss sg13_lv_nmos w=36u l=0.13u ng=18 ; wide for hold gain and a low gate drop at ss, 1.14 V
-xmhn mp mn mhold vss sg13_lv_nmos w=36u l=0.13u ng=18 ; matches xmhp
+xmhp mn mp mhold vss sg13_lv_nmos w=36u l=0.13u ng=9 ; wide for hold gain and a low gate drop at ss, 1.14 V
+xmhn mp mn mhold vss sg13_lv_nmos w=36u l=0.13u ng=9 ; matches xmhp
 xmct mtrack ckgn mtail vss sg13_lv_nmos w=32u l=0.13u ng=16 ; wide for a low gate drop, the tank loads 18 fF more than with 24 um
 xmch mhold ckgp mtail vss sg13_lv_nmos w=32u l=0.13u ng=16 ; matches xmct
 xmtail mtail tb vss vss sg13_lv_nmos w=220u l=0.3u ng=110 ; 2.7 mA at tt, short for headroom under the three-high stack
@@ -45,8 +45,8 @@ xsrp vdd sp vss rppd w=2u l=1.27u ; 200 Ohm, low against the 15 fF of wire on ea
 xsrn vdd sn vss rppd w=2u l=1.27u ; matches xsrp
 xstp sn mp strack vss sg13_lv_nmos w=18u l=0.13u ng=9 ; half the hold pair, so the latch resists racing while the clock crosses
 xstn sp mn strack vss sg13_lv_nmos w=18u l=0.13u ng=9 ; matches xstp
-xshp sn sp shold vss sg13_lv_nmos w=36u l=0.13u ng=18 ; wide for hold gain and a low gate drop at ss, 1.14 V
-xshn sp sn shold vss sg13_lv_nmos w=36u l=0.13u ng=18 ; matches xshp
+xshp sn sp shold vss sg13_lv_nmos w=36u l=0.13u ng=9 ; wide for hold gain and a low gate drop at ss, 1.14 V
+xshn sp sn shold vss sg13_lv_nmos w=36u l=0.13u ng=9 ; matches xshp
 xsct strack ckgp stail vss sg13_lv_nmos w=32u l=0.13u ng=16 ; wide for a low gate drop, the tank loads 18 fF more than with 24 um
 xsch shold ckgn stail vss sg13_lv_nmos w=32u l=0.13u ng=16 ; matches xsct
 xstail stail tb vss vss sg13_lv_nmos w=220u l=0.3u ng=110 ; 2.7 mA at tt, short for headroom under the three-high stack

@@ -6,41 +6,50 @@ import pya
 
 # device sizes of circuits/qdiv.sp, w and l in um
 BIAS = dict(w=4, l=0.5, ng=2)
-LATCH_LOAD = dict(w=2, l=3.0)
-TRACK = dict(w=8, l=0.13, ng=4)
-HOLD = dict(w=16, l=0.13, ng=8)
-CLOCK = dict(w=24, l=0.13, ng=12)
-LATCH_TAIL = dict(w=112, l=0.5, ng=56)
-AMP1_LOAD = dict(w=4, l=5.1)
-AMP1_PAIR = dict(w=6, l=0.13, ng=2)
-AMP1_TAIL = dict(w=92, l=0.5, ng=46)
-AMP2_LOAD = dict(w=8, l=7)
-AMP2_PAIR = dict(w=12, l=0.18, ng=6)
-AMP2_TAIL = dict(w=144, l=0.5, ng=72)
-CK_UP = dict(w=0.5, l=9.4)
+LATCH_LOAD = dict(w=2, l=1.27)
+TRACK = dict(w=18, l=0.13, ng=9)
+HOLD = dict(w=36, l=0.13, ng=9)
+CLOCK = dict(w=32, l=0.13, ng=16)
+LATCH_TAIL = dict(w=220, l=0.3, ng=110)
+AMP1_LOAD = dict(w=4, l=8.6)
+AMP1_PAIR = dict(w=10, l=0.13, ng=4)
+AMP1_TAIL = dict(w=56, l=0.3, ng=28)
+AMP2_LOAD = dict(w=8, l=14.2)
+AMP2_PAIR = dict(w=20, l=0.18, ng=10)
+AMP2_TAIL = dict(w=72, l=0.3, ng=36)
+CK_UP = dict(w=0.5, l=11)
 CK_DOWN = dict(w=0.5, l=36.3)
-CK_FEED = dict(w=0.5, l=19)
+CK_FEED = dict(w=0.5, l=9.4)
 CK_DECAP = dict(w=10, l=10)
 COUPLING = dict(w=18, l=18)
+REF_UP = dict(w=0.5, l=21.5)
+REF_DOWN = dict(w=0.5, l=30)
+REPLICA_LOAD = dict(w=0.5, l=7.9)
+REPLICA_INPUT = dict(w=2.22, l=0.18, ng=1)
+REPLICA_TAIL = dict(w=8, l=0.3, ng=4)
+OTA_LOAD = dict(w=4, l=0.5, ng=2, kind="pmos")
+OTA_PAIR = dict(w=4, l=0.5, ng=2)
+OTA_TAIL = dict(w=4, l=0.5, ng=2)
+TB_DECAP = dict(w=10, l=10)
 
 # fingers of one drawn unit in the interleaved pairs
-TRACK_UNIT = 2
-HOLD_UNIT = 2
-CLOCK_UNIT = 4
-AMP1_UNIT = 1
-AMP2_UNIT = 2
+TRACK_UNIT = 3
+HOLD_UNIT = 3
+CLOCK_UNIT = 8
+AMP1_UNIT = 2
+AMP2_UNIT = 5
 
 # drawing, um
 RAIL = 4.0
 RING = 2.0
 WIDE = 0.8
-SIGNAL = 0.3
+SIGNAL = 0.2
 UNIT_GAP = 0.6
 ROW_GAP = 0.5
 GATE_LIFT = 0.3
 GATE_PITCH = 1.2
 CHANNEL_PITCH = 1.5
-TOP_PITCH = 1.2
+TOP_PITCH = 2.4
 COLUMN_GAP = 1.2
 CENTRE = 3.4
 GRID = 0.005
@@ -49,7 +58,7 @@ OUTPUT = "build/gds/qdiv.gds"
 PICTURE = "doc/plots/qdiv_layout.png"
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+    "Activ": (1, 0), "NWell": (31, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
     "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
     "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
@@ -143,7 +152,7 @@ def boxes(cell, name):
 
 
 def mos_cell(spec, fingers):
-    return kit_cell("nmos", w=spec["w"] / spec["ng"] * fingers, l=spec["l"], ng=fingers)
+    return kit_cell(spec.get("kind", "nmos"), w=spec["w"] / spec["ng"] * fingers, l=spec["l"], ng=fingers)
 
 
 def mos_width(spec, fingers):
@@ -161,22 +170,30 @@ def cap_cell(spec):
 # transistor rows
 
 class Row:
-    """A row of nmos units on one active height. Source and drain nets run on Metal2
-    buses over the active, gate nets on Metal2 buses above it. A bus is drawn once its
-    trunks are known, and ends at its last via, to keep the coupling between buses low."""
+    """A row of transistor units on one active height. Source and drain nets run on Metal2
+    buses over the active, gate nets on Metal2 buses above it, or below it for the nets in
+    below. A bus is drawn once its trunks are known, and ends at its last via, to keep the
+    coupling between buses low."""
 
-    def __init__(self, pen, x0, x1, bottom, units, sd_nets, gate_nets, inner=False):
+    def __init__(self, pen, x0, x1, bottom, units, sd_nets, gate_nets, inner=False, below=(), tied=False):
         self.pen, self.x0, self.x1 = pen, x0, x1
-        self.y0 = y0 = bottom + 0.2
+        self.y0 = y0 = bottom + Row.margin(below, tied)
+        self.tied = tied
         self.finger = finger = units[0][0]["w"] / units[0][0]["ng"]
         # narrow buses, spread over the active
         count = len(sd_nets)
-        width = 0.5 if count == 2 else SIGNAL
+        width = 0.5 if count == 2 else 0.2
         gap = (finger - 0.1 - count * width) / (count - 1)
         assert gap >= 0.25, "active too short for its buses"
         self.bus = {net: (y0 + 0.05 + width / 2 + index * (width + gap), width) for index, net in enumerate(sd_nets)}
-        self.gate = {net: y0 + finger + 0.33 + GATE_LIFT + index * GATE_PITCH for index, net in enumerate(gate_nets)}
-        self.top = y0 + finger + 0.33 + GATE_LIFT + (len(gate_nets) - 1) * GATE_PITCH + 0.2
+        above = [net for net in gate_nets if net not in below]
+        self.gate = {net: y0 + finger + 0.33 + GATE_LIFT + index * GATE_PITCH for index, net in enumerate(above)}
+        self.gate.update({net: y0 - 0.33 - GATE_LIFT - index * GATE_PITCH for index, net in enumerate(below)})
+        self.below = below
+        self.top = y0 + finger + 0.33 + GATE_LIFT + (len(above) - 1) * GATE_PITCH + 0.2
+        if tied:
+            self.gate = {}
+            self.top = y0 + finger + 0.74
         self.reach = {}
 
         # an inner row sits against the side towards the centre line, where its gates come from
@@ -192,10 +209,27 @@ class Row:
             ends = [(x, 0.2) for x in self.reach.get(net, [])] + [(x, width / 2 + 0.1) for x, width in trunks.get(net, [])]
             x1 = min(x - half for x, half in ends)
             x2 = max(x + half for x, half in ends)
+            # a short bus gets the Metal2 minimum area
+            if x2 - x1 < 0.8:
+                x1, x2 = (x1 + x2) / 2 - 0.4, (x1 + x2) / 2 + 0.4
             if net in self.bus:
                 self.pen.hwire("Metal2", x1, x2, self.bus[net][0], self.bus[net][1])
             if net in self.gate:
                 self.pen.hwire("Metal2", x1, x2, self.gate[net], SIGNAL)
+
+    @staticmethod
+    def margin(below, tied):
+        if not below:
+            return 0.2
+        return 0.2 + (0.58 if tied else 1.03)
+
+    @staticmethod
+    def height(units, gate_nets, below=(), tied=False):
+        finger = units[0][0]["w"] / units[0][0]["ng"]
+        if tied:
+            return Row.margin(below, tied) + finger + 0.74
+        above = len([net for net in gate_nets if net not in below])
+        return Row.margin(below, tied) + finger + 0.33 + GATE_LIFT + (above - 1) * GATE_PITCH + 0.2
 
     @staticmethod
     def width(units):
@@ -204,7 +238,8 @@ class Row:
     def unit(self, x, spec, fingers, drain, gate, source):
         pen, y0, finger = self.pen, self.y0, self.finger
         cell = mos_cell(spec, fingers)
-        ox, oy = pen.place(cell, x, y0 - 0.18)
+        active = boxes(cell, "Activ")[0]
+        ox, oy = pen.place(cell, x, y0 - (active.bottom - cell.dbbox().bottom))
 
         # source and drain strips down to their buses
         for index, strip in enumerate(boxes(cell, "Metal1")):
@@ -219,19 +254,30 @@ class Row:
                 cy = y - span / 2 + cut * 0.48
                 pen.box("Via1", centre - 0.095, cy - 0.095, centre + 0.095, cy + 0.095)
 
-        # gate bar, contacts and the stub up to the gate bus
+        # gate bar, contacts and the stub to the gate bus
         polys = boxes(cell, "GatPoly")
         gates = [ox + poly.center().x for poly in polys]
-        bar = y0 + finger + 0.18
+        bar = y0 - 0.48 if gate in self.below else y0 + finger + 0.18
         pen.box("GatPoly", min(ox + polys[0].left, gates[0] - 0.15), bar,
                 max(ox + polys[-1].right, gates[-1] + 0.15), bar + 0.30)
         for centre in gates:
             pen.box("Cont", centre - 0.08, bar + 0.07, centre + 0.08, bar + 0.23)
         pen.box("Metal1", gates[0] - 0.145, bar + 0.02, gates[-1] + 0.145, bar + 0.28)
         middle = (gates[0] + gates[-1]) / 2
-        y = self.gate[gate]
         self.reach.setdefault(gate, []).append(middle)
-        pen.box("Metal1", middle - 0.145, bar + 0.02, middle + 0.145, max(bar + 0.36, y + 0.145))
+        if self.tied:
+            # the gate joins the drain bus of its own net next to the bar, with no gate bus
+            via = bar + 0.10 if gate in self.below else bar + 0.19
+            pen.box("Metal1", middle - 0.145, via - 0.18, middle + 0.145, via + 0.18)
+            pen.box("Via1", middle - 0.095, via - 0.095, middle + 0.095, via + 0.095)
+            y = self.bus[gate][0]
+            pen.box("Metal2", middle - 0.145, min(y, via - 0.145), middle + 0.145, max(y, via + 0.145))
+            return
+        y = self.gate[gate]
+        if gate in self.below:
+            pen.box("Metal1", middle - 0.145, min(bar - 0.08, y - 0.145), middle + 0.145, bar + 0.28)
+        else:
+            pen.box("Metal1", middle - 0.145, bar + 0.02, middle + 0.145, max(bar + 0.36, y + 0.145))
         pen.box("Via1", middle - 0.095, y - 0.095, middle + 0.095, y + 0.095)
 
 
@@ -341,15 +387,22 @@ def load_width(spec):
 # columns
 
 class Column:
-    """A CML stage: its tail at the bottom, the pair rows over it and the loads under the supply rail."""
+    """A CML stage: its tail at the bottom, the pair rows over it and the loads under the supply rail.
+    With a top given, the pair rows end there, close to the channel, and only the tail trunks are long."""
 
-    def __init__(self, pen, x0, x1, bottom, load, tail, rows, nets):
+    def __init__(self, pen, x0, x1, bottom, load, tail, rows, nets, top=None, split=False):
         self.pen, self.x0, self.x1, self.load, self.nets = pen, x0, x1, load, nets
-        self.tails = tail_rows(pen, x0, x1, bottom, tail, nets["tail"], "ib")
+        self.tails = tail_rows(pen, x0, x1, bottom, tail, nets["tail"], "tb")
         bottom = self.tails[-1].top + ROW_GAP
+        if top is not None:
+            height = sum(Row.height(units, gate_nets, gate_nets[1:] if split else (), set(gate_nets) <= set(sd_nets))
+                         + ROW_GAP for units, sd_nets, gate_nets, _ in rows) - ROW_GAP
+            bottom = max(bottom, top - height)
         self.rows = []
         for units, sd_nets, gate_nets, inner in rows:
-            row = Row(pen, x0, x1, bottom, units, sd_nets, gate_nets, inner)
+            tied = set(gate_nets) <= set(sd_nets)
+            row = Row(pen, x0, x1, bottom, units, sd_nets, gate_nets, inner, below=gate_nets[1:] if split else (),
+                      tied=tied)
             self.rows.append(row)
             bottom = row.top + ROW_GAP
         self.top = self.rows[-1].top
@@ -363,7 +416,7 @@ class Column:
         rows = self.rows + self.tails
         return [row.bus[net][0] for row in rows if net in row.bus] + [row.gate[net] for row in rows if net in row.gate]
 
-    def wire(self, load_bottom, load_top, channel, top_channel, ib_y, rail_y):
+    def wire(self, load_bottom, load_top, channel, top_channel, tb_y, rail_y):
         """Draws the loads, every trunk and the buses. channel and top_channel map a net
         to the height of its Metal4 line."""
         pen, nets, tracks = self.pen, self.nets, self.tracks
@@ -388,7 +441,7 @@ class Column:
         for index in range(wide):
             run(nets["tail"], tracks.near(self.x0 + (self.x1 - self.x0) * (index + 0.5) / wide, WIDE), WIDE)
             run("vss", tracks.near(self.x0 + (self.x1 - self.x0) * (index + 0.75) / wide, WIDE), WIDE, vias2=[rail_y])
-        run("ib", tracks.near(self.x0 + 0.6), vias3=[ib_y])
+        run("tb", tracks.near(self.x0 + 0.6), vias3=[tb_y])
 
         for row in self.rows + self.tails:
             row.draw(trunks)
@@ -400,13 +453,15 @@ def latch(pen, x0, x1, bottom, nets):
     track = pair_units(TRACK, TRACK_UNIT, (n["out_n"], n["track_a"]), (n["out_p"], n["track_b"]), n["track"])
     hold = pair_units(HOLD, HOLD_UNIT, (n["out_n"], n["out_p"]), (n["out_p"], n["out_n"]), n["hold"])
     clock = pair_units(CLOCK, CLOCK_UNIT, (n["track"], n["clock_a"]), (n["hold"], n["clock_b"]), n["tail"])
+    # The second gate net of each pair row runs under its row, so the gate buses of a
+    # differential pair lie a row apart. The hold gates join their own drain buses directly.
     rows = [
         (clock, [n["track"], n["tail"], n["hold"]], [n["clock_a"], n["clock_b"]], False),
         (hold, [n["out_n"], n["hold"], n["out_p"]], [n["out_p"], n["out_n"]], False),
         (track, [n["out_n"], n["track"], n["out_p"]], [n["track_a"], n["track_b"]], True),
     ]
     nets = dict(nets, gates=[n["track_a"], n["track_b"], n["clock_a"], n["clock_b"]], inner=[n["track"], n["hold"]])
-    return Column(pen, x0, x1, bottom, LATCH_LOAD, LATCH_TAIL, rows, nets)
+    return Column(pen, x0, x1, bottom, LATCH_LOAD, LATCH_TAIL, rows, nets, split=True)
 
 
 def latch_width():
@@ -415,12 +470,12 @@ def latch_width():
     return max([load_width(LATCH_LOAD)] + [Row.width(units) for units in rows]) + 0.6
 
 
-def amplifier(pen, x0, x1, bottom, load, pair, fingers, tail, nets):
+def amplifier(pen, x0, x1, bottom, load, pair, fingers, tail, nets, top):
     n = nets
     units = pair_units(pair, fingers, (n["out_n"], n["in_a"]), (n["out_p"], n["in_b"]), n["tail"])
     rows = [(units, [n["out_n"], n["tail"], n["out_p"]], [n["in_a"], n["in_b"]], True)]
     nets = dict(nets, gates=[n["in_a"], n["in_b"]], inner=[])
-    return Column(pen, x0, x1, bottom, load, tail, rows, nets)
+    return Column(pen, x0, x1, bottom, load, tail, rows, nets, top, split=True)
 
 
 def amplifier_width(load, pair, fingers):
@@ -454,7 +509,7 @@ def rotated(cell):
 
 def clock_strip_height():
     feed = resistor_cell(CK_FEED).dbbox().height()
-    return max(feed, cap_cell(COUPLING).dbbox().height()) + 1.0 + rotated(resistor_cell(CK_DOWN)).height() + 0.8
+    return max(feed, cap_cell(COUPLING).dbbox().height()) + 1.0 + rotated(resistor_cell(CK_DOWN)).height() + 2.0
 
 
 def clock_strip(axis, width, vdd_top, strip, top_channel, points, ring_top):
@@ -518,6 +573,140 @@ def clock_strip(axis, width, vdd_top, strip, top_channel, points, ring_top):
     plain.box("Metal1", heads[1].left, heads[1].bottom, heads[1].right, ring_top + 0.5)
 
     plain.hwire("Metal4", high.center().x - 0.4, max(reach) + 0.4, bias_y, 0.4)
+    return dict(bias_y=bias_y, cap_edge=2 * axis - x_cap, down_edge=axis + box.width() / 2)
+
+
+# replica bias, right of the clock strip
+
+def nwell_row(x0, x1, bottom, units, sd_nets, gate_nets):
+    """A pmos row in its own NWell with an ntap strip above; returns the row and the tap's Metal1 centre."""
+    row = Row(plain, x0, x1, bottom + 0.4, units, sd_nets, gate_nets)
+    tap_y = row.top + 0.5
+    cell = kit_cell("ntap1", w=snap(x1 - x0 - 1.0), l=1.0)
+    plain.place(cell, x0 + 0.5, tap_y)
+    plain.box("NWell", x0, bottom, x1, tap_y + 1.0 + 0.5)
+    return row, (x0 + x1) / 2, tap_y + 0.5
+
+
+def replica_bias(strip_marks, width, strip, top_channel, vdd_y, tb_y, vref_y):
+    bias_y = strip_marks["bias_y"]
+    x0 = strip_marks["cap_edge"] + 1.2
+    x1 = width - RING - 0.5
+    trunks = {}
+
+    # OTA and bias diode, pmos loads on top
+    ota_x1 = x0 + 7.0
+    low = Row(plain, x0, ota_x1, strip, [(BIAS, 2, "ib", "ib", "vss"), (OTA_TAIL, 2, "otas", "ib", "vss")],
+              ["ib", "vss", "otas"], ["ib"])
+    pair = Row(plain, x0, ota_x1, low.top + ROW_GAP,
+               [(OTA_PAIR, 2, "otad", "rep", "otas"), (OTA_PAIR, 2, "tb", "vref", "otas")],
+               ["otad", "otas", "tb"], ["rep", "vref"])
+    loads, tap_x, tap_y = nwell_row(x0, ota_x1, pair.top + 0.6,
+                                    [(OTA_LOAD, 2, "otad", "otad", "vdd"), (OTA_LOAD, 2, "tb", "otad", "vdd")],
+                                    ["otad", "vdd", "tb"], ["otad"])
+    ota_rows = [low, pair, loads]
+
+    # replica half amplifier
+    rep_x0 = ota_x1 + COLUMN_GAP
+    rep_x1 = rep_x0 + 4.6
+    tail = Row(plain, rep_x0, rep_x1, strip, [(REPLICA_TAIL, 4, "reptail", "tb", "vss")], ["vss", "reptail"], ["tb"])
+    device = Row(plain, rep_x0, rep_x1, tail.top + ROW_GAP, [(REPLICA_INPUT, 1, "rep", "vdd", "reptail")],
+                 ["reptail", "rep"], ["vdd"])
+    load_width = resistor_cell(REPLICA_LOAD).dbbox().width()
+    load_low, load_high = resistor(plain, REPLICA_LOAD, (rep_x0 + rep_x1 - load_width) / 2, device.top + 0.8)
+    head_pad(plain, load_low)
+    head_pad(plain, load_high)
+    replica_rows = [tail, device]
+
+    # tb decoupling cap in the corner, bottom plate down to the vss line
+    decap = cap_cell(TB_DECAP)
+    decap_x = x1 - decap.dbbox().width()
+    plain.place(decap, decap_x, strip)
+    middle = decap_x + decap.dbbox().width() / 2
+    plain.box("Metal5", middle - 1.0, top_channel["vss"] - 0.3, middle + 1.0, strip + 0.6)
+    plain.cuts(4, middle, top_channel["vss"], count_x=3)
+    plate = boxes(decap, "TopMetal1")[0]
+    line_y = strip + decap.dbbox().height() + 0.8
+    plain.box("TopMetal1", middle - 1.0, strip + 0.6 + plate.top - 1.0, middle + 1.0, line_y + 0.8)
+    plain.box("TopVia1", middle - 0.21, line_y - 0.21, middle + 0.21, line_y + 0.21)
+    plain.box("Metal5", middle - 0.5, line_y - 0.5, middle + 1.6, line_y + 0.5)
+    plain.cuts(4, middle + 1.3, line_y)
+
+    # ties for the nmos under the vss line
+    plain_tap_y = top_channel["vss"]
+    ptap(x0, plain_tap_y - 0.39, x1, plain_tap_y + 0.39)
+    for x in (middle - 3.0, middle + 3.0):
+        plain.stack(1, 4, x, plain_tap_y)
+
+    # trunks of the OTA column
+    def taps(rows, net):
+        return [row.bus[net][0] for row in rows if net in row.bus] + [row.gate[net] for row in rows if net in row.gate]
+
+    def run(tracks, rows, net, x, vias2=(), vias3=()):
+        x = tracks.near(x)
+        trunk(plain, x, vias2=taps(rows, net) + list(vias2), vias3=vias3)
+        trunks.setdefault(net, []).append((x, SIGNAL))
+        return x
+
+    rep_y = load_low.center().y
+    tracks = Tracks(x0, ota_x1)
+    ib_x = run(tracks, ota_rows, "ib", x0 + 0.5)
+    run(tracks, ota_rows, "otas", x0 + 3.5)
+    run(tracks, ota_rows, "otad", x0 + 2.0)
+    ota_tb = run(tracks, ota_rows, "tb", x0 + 5.0, vias3=[line_y])
+    ota_rep = run(tracks, ota_rows, "rep", x0 + 2.5, vias3=[rep_y])
+    ota_vref = run(tracks, ota_rows, "vref", x0 + 4.0, vias3=[vref_y])
+    run(tracks, ota_rows, "vss", x0 + 6.5, vias3=[top_channel["vss"]])
+    run(tracks, ota_rows, "vdd", x0 + 6.0, vias2=[tap_y, vdd_y])
+    plain.cuts(1, tap_x, tap_y, count_x=3)
+    plain.hwire("Metal2", tap_x - 0.5, max(x for x, _ in trunks["vdd"]) + 0.2, tap_y, 0.4)
+    for row in ota_rows:
+        row.draw(trunks)
+
+    # trunks of the replica column
+    trunks.clear()
+    tracks = Tracks(rep_x0, rep_x1)
+    run(tracks, replica_rows, "vss", rep_x0 + 0.5, vias3=[top_channel["vss"]])
+    run(tracks, replica_rows, "reptail", rep_x0 + 2.3)
+    replica_tb = run(tracks, replica_rows, "tb", rep_x0 + 4.0, vias3=[line_y])
+    replica_rep = run(tracks, replica_rows, "rep", load_low.center().x, vias2=[rep_y], vias3=[rep_y])
+    replica_vdd = run(tracks, replica_rows, "vdd", load_high.center().x + 1.0, vias2=[load_high.center().y, vdd_y])
+    for head, x in ((load_low, replica_rep), (load_high, replica_vdd)):
+        plain.hwire("Metal2", min(x, head.center().x) - 0.25, max(x, head.center().x) + 0.25, head.center().y, 0.3)
+    for row in replica_rows:
+        row.draw(trunks)
+
+    plain.hwire("Metal4", ota_rep - 0.2, replica_rep + 0.2, rep_y, SIGNAL)
+
+    # tb to the decap and down the right ring on Metal5 to the tail line
+    down_x = width - RING / 2
+    plain.hwire("Metal4", ota_tb - 0.2, down_x + 0.2, line_y, SIGNAL)
+    plain.vwire("Metal5", down_x, tb_y - 0.3, line_y + 0.3, 0.6)
+    plain.cuts(4, down_x, line_y)
+    plain.cuts(4, down_x, tb_y)
+
+    # lower leg of the vref divider lies across the top, right of the clock divider
+    ref_down = resistor_cell(REF_DOWN)
+    box = rotated(ref_down)
+    y_down = bias_y + 0.5
+    trans = pya.DTrans(pya.DTrans.R90, snap(strip_marks["down_edge"] + 1.5 - box.left), snap(y_down - box.bottom))
+    top.insert(pya.DCellInstArray(ref_down.cell_index(), trans))
+    heads = sorted((head.transformed(trans) for head in boxes(ref_down, "Metal1")), key=lambda b: b.left)
+    head_pad(plain, heads[0])
+    trunk(plain, heads[0].center().x, vias2=[heads[0].center().y], vias3=[vref_y])
+    plain.box("Metal1", heads[1].left, heads[1].bottom, heads[1].right, vref_y + 2.0)
+
+    plain.label("Metal3", "ib", ib_x, strip + 0.3)
+    return ota_vref
+
+
+def reference_up(vdd_top, vref_y, vref_x):
+    """Upper leg of the vref divider, standing on the supply rail at the left edge."""
+    low, high = resistor(plain, REF_UP, RING + 1.5, vdd_top + 0.6)
+    plain.box("Metal1", low.left, vdd_top - 0.5, low.right, low.top)
+    head_pad(plain, high)
+    trunk(plain, high.center().x, vias2=[high.center().y], vias3=[vref_y])
+    plain.hwire("Metal4", high.center().x - 0.2, vref_x + 0.2, vref_y, SIGNAL)
 
 
 # the block
@@ -545,30 +734,28 @@ def build():
     x_second = RING + 1.0
     x_first = x_second + w_second + COLUMN_GAP
     x_latch = x_first + w_first + COLUMN_GAP
-    centre = max(CENTRE, mos_width(BIAS, BIAS["ng"]) + 1.4)
+    centre = CENTRE
     axis = x_latch + w_latch + COLUMN_GAP + centre / 2
     width = 2 * axis
 
-    ib_y = RAIL + 0.6
+    tb_y = RAIL + 0.6
     bottom = RAIL + 1.2
     halves = []
     for side, pen in (("I", Pen()), ("Q", Pen(axis))):
         latch_nets, first_nets, second_nets = half_nets(side)
+        core = latch(pen, x_latch, x_latch + w_latch, bottom, latch_nets)
         columns = [
-            latch(pen, x_latch, x_latch + w_latch, bottom, latch_nets),
-            amplifier(pen, x_first, x_first + w_first, bottom, AMP1_LOAD, AMP1_PAIR, AMP1_UNIT, AMP1_TAIL, first_nets),
+            core,
+            amplifier(pen, x_first, x_first + w_first, bottom, AMP1_LOAD, AMP1_PAIR, AMP1_UNIT, AMP1_TAIL, first_nets,
+                      core.top),
             amplifier(pen, x_second, x_second + w_second, bottom, AMP2_LOAD, AMP2_PAIR, AMP2_UNIT, AMP2_TAIL,
-                      second_nets),
+                      second_nets, core.top),
         ]
         halves.append((side, pen, columns))
 
-    # bias diode in the centre
-    bias = Row(plain, axis - centre / 2, axis + centre / 2, bottom, [(BIAS, BIAS["ng"], "ib", "ib", "vss")],
-               ["vss", "ib"], ["ib"])
-
     # heights above the rows
     rows_top = max(column.top for _, _, columns in halves for column in columns)
-    channel_order = ["mp", "mn", "sp", "sn", "a1p", "a1n"]
+    channel_order = ["mp", "sp", "mn", "sn", "a1p", "a1n"]
     channel_y = {net: rows_top + 1.0 + index * CHANNEL_PITCH for index, net in enumerate(channel_order)}
     channel = dict(channel_y, ia1p=channel_y["a1p"], ia1n=channel_y["a1n"], qa1p=channel_y["a1p"], qa1n=channel_y["a1n"])
     load_bottom = rows_top + 1.9
@@ -582,18 +769,13 @@ def build():
     points = {}
     for side, pen, columns in halves:
         for column in columns:
-            reached = column.wire(load_bottom, load_top, channel, top_channel, ib_y, RAIL / 2)
+            reached = column.wire(load_bottom, load_top, channel, top_channel, tb_y, RAIL / 2)
             for net, x in reached.items():
                 points.setdefault(net, []).append(pen.x(x))
     for net, xs in points.items():
         if net in channel:
             plain.hwire("Metal4", min(xs) - 0.2, max(xs) + 0.2, channel[net], SIGNAL)
-    plain.hwire("Metal4", min(points["ib"]) - 0.2, max(points["ib"]) + 0.2, ib_y, SIGNAL)
-
-    # bias diode trunks
-    trunk(plain, axis - 0.7, vias2=[bias.bus["ib"][0], bias.gate["ib"]], vias3=[ib_y])
-    trunk(plain, axis + 0.6, vias2=[bias.bus["vss"][0], RAIL / 2], width=WIDE)
-    bias.draw({"ib": [(axis - 0.7, SIGNAL)], "vss": [(axis + 0.6, WIDE)]})
+    plain.hwire("Metal4", min(points["tb"]) - 0.2, width - RING / 2 + 0.2, tb_y, SIGNAL)
 
     # supply rails, ring and the ties under the channel
     ring_top = strip + clock_strip_height()
@@ -609,14 +791,16 @@ def build():
     ptap(RING + 0.5, tie_y, width - RING - 0.5, tie_y + 0.78)
     plain.box("Metal1", 0, tie_y + 0.09, width, tie_y + 0.69)
 
-    clock_strip(axis, width, vdd_top, strip, top_channel, points, ring_top)
+    marks = clock_strip(axis, width, vdd_top, strip, top_channel, points, ring_top)
+    vref_y = ring_top - 0.9
+    vref_x = replica_bias(marks, width, strip, top_channel, (load_top + vdd_top) / 2, tb_y, vref_y)
+    reference_up(vdd_top, vref_y, vref_x)
 
     # labels
     for net in ("ip", "in", "qp", "qn"):
         plain.label("Metal3", net, points[net][0], rows_top + 0.5)
     plain.label("Metal2", "vss", width / 2, RAIL / 2)
     plain.label("Metal2", "vdd", width / 2, (load_top + vdd_top) / 2)
-    plain.label("Metal4", "ib", axis, ib_y)
     return width, ring_top + RING
 
 
