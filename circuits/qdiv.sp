@@ -36,8 +36,8 @@ xmtp mn sn mtrack vss sg13_lv_nmos w=18u l=0.13u ng=9 ; half the hold pair, so t
 xmtn mp sp mtrack vss sg13_lv_nmos w=18u l=0.13u ng=9 ; matches xmtp
 xmhp mn mp mhold vss sg13_lv_nmos w=36u l=0.13u ng=9 ; wide for hold gain and a low gate drop at ss, 1.14 V
 xmhn mp mn mhold vss sg13_lv_nmos w=36u l=0.13u ng=9 ; matches xmhp
-xmct mtrack ckgn mtail vss sg13_lv_nmos w=32u l=0.13u ng=16 ; wide for a low gate drop, the tank loads 18 fF more than with 24 um
-xmch mhold ckgp mtail vss sg13_lv_nmos w=32u l=0.13u ng=16 ; matches xmct
+xmct mtrack ckgn mtail vss sg13_lv_nmos w=32u l=0.13u ng=8 ; wide for a low gate drop, the tank loads 18 fF more than with 24 um
+xmch mhold ckgp mtail vss sg13_lv_nmos w=32u l=0.13u ng=8 ; matches xmct
 xmtail mtail tb vss vss sg13_lv_nmos w=220u l=0.3u ng=110 ; 2.7 mA at tt, short for headroom under the three-high stack
 
 * slave latch, tracks while ckp is high
@@ -47,8 +47,8 @@ xstp sn mp strack vss sg13_lv_nmos w=18u l=0.13u ng=9 ; half the hold pair, so t
 xstn sp mn strack vss sg13_lv_nmos w=18u l=0.13u ng=9 ; matches xstp
 xshp sn sp shold vss sg13_lv_nmos w=36u l=0.13u ng=9 ; wide for hold gain and a low gate drop at ss, 1.14 V
 xshn sp sn shold vss sg13_lv_nmos w=36u l=0.13u ng=9 ; matches xshp
-xsct strack ckgp stail vss sg13_lv_nmos w=32u l=0.13u ng=16 ; wide for a low gate drop, the tank loads 18 fF more than with 24 um
-xsch shold ckgn stail vss sg13_lv_nmos w=32u l=0.13u ng=16 ; matches xsct
+xsct strack ckgp stail vss sg13_lv_nmos w=32u l=0.13u ng=8 ; wide for a low gate drop, the tank loads 18 fF more than with 24 um
+xsch shold ckgn stail vss sg13_lv_nmos w=32u l=0.13u ng=8 ; matches xsct
 xstail stail tb vss vss sg13_lv_nmos w=220u l=0.3u ng=110 ; 2.7 mA at tt, short for headroom under the three-high stack
 
 * I amplifier, first stage

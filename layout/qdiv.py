@@ -9,7 +9,7 @@ BIAS = dict(w=4, l=0.5, ng=2)
 LATCH_LOAD = dict(w=2, l=1.27)
 TRACK = dict(w=18, l=0.13, ng=9)
 HOLD = dict(w=36, l=0.13, ng=9)
-CLOCK = dict(w=32, l=0.13, ng=16)
+CLOCK = dict(w=32, l=0.13, ng=8)
 LATCH_TAIL = dict(w=220, l=0.3, ng=110)
 AMP1_LOAD = dict(w=4, l=8.6)
 AMP1_PAIR = dict(w=10, l=0.13, ng=4)
@@ -35,7 +35,7 @@ TB_DECAP = dict(w=10, l=10)
 # fingers of one drawn unit in the interleaved pairs
 TRACK_UNIT = 3
 HOLD_UNIT = 3
-CLOCK_UNIT = 8
+CLOCK_UNIT = 4
 AMP1_UNIT = 2
 AMP2_UNIT = 5
 
@@ -48,7 +48,7 @@ UNIT_GAP = 0.6
 ROW_GAP = 0.5
 GATE_LIFT = 0.3
 GATE_PITCH = 1.2
-CHANNEL_PITCH = 1.5
+CHANNEL_PITCH = 2.5
 TOP_PITCH = 2.4
 COLUMN_GAP = 1.2
 CENTRE = 3.4
@@ -588,6 +588,16 @@ def nwell_row(x0, x1, bottom, units, sd_nets, gate_nets):
     return row, (x0 + x1) / 2, tap_y + 0.5
 
 
+def clock_strip_half():
+    """From the centre line to the outer edge of a coupling cap."""
+    return cap_cell(CK_DECAP).dbbox().width() / 2 + 2.0 + resistor_cell(CK_FEED).dbbox().width() \
+        + cap_cell(COUPLING).dbbox().width()
+
+
+def bias_width():
+    return 1.2 + 7.0 + COLUMN_GAP + 4.6 + 1.0 + cap_cell(TB_DECAP).dbbox().width()
+
+
 def replica_bias(strip_marks, width, strip, top_channel, vdd_y, tb_y, vref_y):
     bias_y = strip_marks["bias_y"]
     x0 = strip_marks["cap_edge"] + 1.2
@@ -731,10 +741,12 @@ def build():
     w_second = snap(amplifier_width(AMP2_LOAD, AMP2_PAIR, AMP2_UNIT))
 
     # columns of the left half from the ring inwards; the right half mirrors it
-    x_second = RING + 1.0
+    centre = CENTRE
+    half = RING + 1.0 + w_second + COLUMN_GAP + w_first + COLUMN_GAP + w_latch + COLUMN_GAP + centre / 2
+    # the outer margins grow when the replica bias needs more room beside the clock strip
+    x_second = RING + 1.0 + max(0.0, clock_strip_half() + bias_width() + RING + 0.5 - half)
     x_first = x_second + w_second + COLUMN_GAP
     x_latch = x_first + w_first + COLUMN_GAP
-    centre = CENTRE
     axis = x_latch + w_latch + COLUMN_GAP + centre / 2
     width = 2 * axis
 
