@@ -6,16 +6,16 @@ import pya
 
 # device sizes of circuits/qdiv.sp, w and l in um
 BIAS = dict(w=4, l=0.5, ng=2)
-LATCH_LOAD = dict(w=2, l=1.27)
+LATCH_LOAD = dict(w=4, l=2.54)
 TRACK = dict(w=18, l=0.13, ng=9)
 HOLD = dict(w=36, l=0.13, ng=9)
 CLOCK = dict(w=32, l=0.13, ng=8)
-LATCH_TAIL = dict(w=220, l=0.3, ng=110)
+LATCH_TAIL = dict(w=320, l=0.3, ng=160)
 AMP1_LOAD = dict(w=4, l=8.6)
-AMP1_PAIR = dict(w=10, l=0.13, ng=4)
+AMP1_PAIR = dict(w=10, l=0.18, ng=4)
 AMP1_TAIL = dict(w=56, l=0.3, ng=28)
 AMP2_LOAD = dict(w=8, l=14.2)
-AMP2_PAIR = dict(w=20, l=0.18, ng=10)
+AMP2_PAIR = dict(w=20, l=0.13, ng=10)
 AMP2_TAIL = dict(w=72, l=0.3, ng=36)
 CK_UP = dict(w=0.5, l=11)
 CK_DOWN = dict(w=0.5, l=36.3)
@@ -25,7 +25,7 @@ COUPLING = dict(w=18, l=18)
 REF_UP = dict(w=0.5, l=21.5)
 REF_DOWN = dict(w=0.5, l=30)
 REPLICA_LOAD = dict(w=0.5, l=7.9)
-REPLICA_INPUT = dict(w=2.22, l=0.18, ng=1)
+REPLICA_INPUT = dict(w=2.22, l=0.13, ng=1)
 REPLICA_TAIL = dict(w=8, l=0.3, ng=4)
 OTA_LOAD = dict(w=4, l=0.5, ng=2, kind="pmos")
 OTA_PAIR = dict(w=4, l=0.5, ng=2)
@@ -800,6 +800,10 @@ def build():
     rail(0, width, ring_top, ring_top + RING)
     ptap(RING + 0.5, ring_top + RING / 2 - 0.39, width - RING - 0.5, ring_top + RING / 2 + 0.39)
     tie_y = rows_top + 0.7
+
+    # The latch tails stack nine rows high, so the pair rows in the middle are more than
+    # 20 um from the ring (LU.b). A tie runs up the centre line between the two latches.
+    ptap(axis - 0.39, RAIL - 0.5, axis + 0.39, rows_top)
     ptap(RING + 0.5, tie_y, width - RING - 0.5, tie_y + 0.78)
     plain.box("Metal1", 0, tie_y + 0.09, width, tie_y + 0.69)
 
