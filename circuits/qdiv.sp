@@ -38,7 +38,7 @@ xmhp mn mp mhold vss sg13_lv_nmos w=36u l=0.13u ng=9 ; wide for hold gain and a 
 xmhn mp mn mhold vss sg13_lv_nmos w=36u l=0.13u ng=9 ; matches xmhp
 xmct mtrack ckgn mtail vss sg13_lv_nmos w=32u l=0.13u ng=8 ; wide for a low gate drop, the tank loads 18 fF more than with 24 um
 xmch mhold ckgp mtail vss sg13_lv_nmos w=32u l=0.13u ng=8 ; matches xmct
-xmtail mtail tb vss vss sg13_lv_nmos w=320u l=0.3u ng=160 ; 3.9 mA at tt for steeper output edges, short for headroom under the three-high stack
+xmtail mtail tb vss vss sg13_lv_nmos w=320u l=0.3u ng=160 ; 3.7 mA at tt for steeper output edges, short for headroom under the three-high stack
 
 * slave latch, tracks while ckp is high
 xsrp vdd sp vss rppd w=4u l=2.54u ; 182 Ohm, wide because its mismatch moves the output crossing
@@ -49,7 +49,7 @@ xshp sn sp shold vss sg13_lv_nmos w=36u l=0.13u ng=9 ; wide for hold gain and a 
 xshn sp sn shold vss sg13_lv_nmos w=36u l=0.13u ng=9 ; matches xshp
 xsct strack ckgp stail vss sg13_lv_nmos w=32u l=0.13u ng=8 ; wide for a low gate drop, the tank loads 18 fF more than with 24 um
 xsch shold ckgn stail vss sg13_lv_nmos w=32u l=0.13u ng=8 ; matches xsct
-xstail stail tb vss vss sg13_lv_nmos w=320u l=0.3u ng=160 ; 3.9 mA at tt for steeper output edges, short for headroom under the three-high stack
+xstail stail tb vss vss sg13_lv_nmos w=320u l=0.3u ng=160 ; 3.7 mA at tt for steeper output edges, short for headroom under the three-high stack
 
 * I amplifier, first stage
 xia1rp vdd ia1p vss rppd w=4u l=8.6u ; 576 Ohm, wide because its mismatch sets the duty cycle

@@ -801,7 +801,7 @@ def build():
     ptap(RING + 0.5, ring_top + RING / 2 - 0.39, width - RING - 0.5, ring_top + RING / 2 + 0.39)
     tie_y = rows_top + 0.7
 
-    # The latch tails stack nine rows high, so the pair rows in the middle are more than
+    # The latch tails stack eight rows high, so the pair rows in the middle are more than
     # 20 um from the ring (LU.b). A tie runs up the centre line between the two latches.
     ptap(axis - 0.39, RAIL - 0.5, axis + 0.39, rows_top)
     ptap(RING + 0.5, tie_y, width - RING - 0.5, tie_y + 0.78)

@@ -16,7 +16,7 @@ The block is two mirror-image halves about a vertical centre line. From the left
 centre the left half holds the I output amplifier (second stage), the I first stage and the
 master latch. The right half holds the Q amplifiers and the slave latch in the same places. Every
 stage is a column with its tail rows at the bottom, its pair rows over the tail and its two loads
-under the vdd rail. The latch column has, from the bottom, six tail rows, the clock pair, the
+under the vdd rail. The latch column has, from the bottom, eight tail rows, the clock pair, the
 hold pair and the track pair. The amplifier pair rows are raised to the height of the track pair,
 so the latch outputs and the first-stage outputs reach them with short trunks, and only the tail
 trunks of the amplifiers are long.
@@ -76,11 +76,11 @@ Metal4 line under the tails.
 
 ## Supplies and substrate ties
 
-vdd and vss are 4 um rails on Metal1 and Metal2, joined by Via1 arrays. The block draws 9.4 mA at
+vdd and vss are 4 um rails on Metal1 and Metal2, joined by Via1 arrays. The block draws 11.1 mA at
 tt. Every tail reaches the vss rail and its pair through two or three 0.8 um Metal3 trunks, with
 two Via2 cuts at each bus. A ring of `ptap1` strips under Metal1 and Metal2 surrounds the block
-and is vss, and one more strip crosses the block between the rows and the loads, so every nmos is
-within the kit's 20 um of a tie (LU.b).
+and is vss, one more strip crosses the block between the rows and the loads, and a third runs up
+the centre line between the two latches, so every nmos is within the kit's 20 um of a tie (LU.b).
 
 ## Ports
 
@@ -94,28 +94,28 @@ within the kit's 20 um of a tie (LU.b).
 
 ## Area and capacitance
 
-The block is 112.8 by 95.6 um (qdiv.area_um2 = 10779). The figures below come from
-`signoff run signoff/qdiv.toml -j 3` on commit 51eedd9, from the extracted layout
+The block is 112.8 by 102.6 um (qdiv.area_um2 = 11576). The figures below come from
+`signoff run signoff/qdiv.toml -j 3` on commit 2200ad6, from the extracted layout
 (build/signoff/qdiv/netlists/qdiv.spice, which `signoff extract signoff/qdiv.toml qdiv` also
 writes to build/extracted/qdiv.spice). The wiring capacitance of the block is
-qdiv.wiring_fF = 622.1 fF. A net's figure is the sum of every extracted capacitor on it, to vss
+qdiv.wiring_fF = 681.3 fF. A net's figure is the sum of every extracted capacitor on it, to vss
 and to other nets, and the estimate is the wire load that doc/notes/qdiv-wire-loads.md put on the
 schematic.
 
 | Nets | Extracted (fF) | Estimate (fF) |
 |---|---|---|
-| mp, mn (master outputs) | 22.1, 23.8 | 15 |
-| sp, sn (slave outputs) | 23.2, 24.4 | 15 |
-| mtrack, mhold | 14.1, 16.3 | 5 |
-| mtail, stail (latch tails) | 49.4, 49.4 | 5 |
-| ckgp, ckgn (clock gates) | 23.4, 22.6 | 5 |
-| ia1tail, ia2tail (I tails) | 18.4, 25.3 | 5 |
-| ia1p, ia1n | 9.9, 11.7 | |
-| ip, in | 6.7, 7.3 | |
-| tb | 151.4 | 10 (and the 150 fF cap) |
+| mp, mn (master outputs) | 22.5, 24.2 | 15 |
+| sp, sn (slave outputs) | 23.4, 25.0 | 15 |
+| mtrack, mhold | 13.8, 16.2 | 5 |
+| mtail, stail (latch tails) | 63.9, 63.9 | 5 |
+| ckgp, ckgn (clock gates) | 23.6, 22.8 | 5 |
+| ia1tail, ia2tail (I tails) | 18.9, 26.8 | 5 |
+| ia1p, ia1n | 9.4, 11.4 | |
+| ip, in | 7.0, 7.4 | |
+| tb | 177.2 | 10 (and the 150 fF cap) |
 | vref, rep | 9.5, 2.9 | 2, 2 |
 
-Most of the latch output capacitance sits inside the pair rows. Of the 22.1 fF on mp, 5.1 fF
+Most of the latch output capacitance sits inside the pair rows. On commit 51eedd9, of the 22.1 fF on mp, 5.1 fF
 goes to mhold and 3.6 fF to mtrack, mostly between the drain and source strips of the PCells,
 6.3 fF goes to vss and 1.9 fF to mn. A hold row of 18 fingers of 2 um drawn alone, with its
 buses and no other wiring, carried 6.1 and 6.4 fF from mp and mn to mhold, so this part grows with
@@ -123,7 +123,7 @@ the device width more than with the wiring. The latch tails carry 7.8 fF to mtra
 the clock row, and tb includes the tb cap's plates. The clock gates include the coupling
 caps' Metal5 bottom plates over the substrate (11.6 fF of the 23.4 fF on ckgp).
 
-mn and sn carry 1.2 to 1.7 fF more than mp and sp. Their gate buses lie under the rows in the
+mn and sn carry 1.6 to 1.7 fF more than mp and sp. Their gate buses lie under the rows in the
 slave's track pair and the first-stage pair, so their trunks are longer, and the bottom drain bus
 of the hold pair lies next to the clock pair's gate bus.
 
@@ -131,16 +131,19 @@ of the hold pair lies next to the clock pair's gate bus.
 
 The bench is the PLL's divider deck (benches/divider.sp) run unchanged. signoff/qdiv.toml lists
 only qdiv, so the bias, cml2cmos and phasebuf schematics come in through [spice] include. The
-figures come from the run on commit 51eedd9 named above.
+figures come from the run on commit 2200ad6 named above.
 
 | Corner | fmax_ghz | span_low_ghz | iqdiv_ma |
 |---|---|---|---|
-| tt | 9.80 | 4.00 | 9.37 |
-| ss | 8.20 | 4.00 | 7.55 |
-| ff | 10.69 | 4.00 | 11.30 |
+| tt | 9.99 | 4.75 | 11.11 |
+| ss | 8.49 | 4.50 | 8.62 |
+| ff | 10.79 | 5.50 | 13.70 |
 
-The row qdiv_fmax asks for 8.1 GHz. At ss the last passing point is 8.2 GHz with 0.405 V of I
-swing against the bench's 0.4 V, and 8.3 GHz divides by 2.09, so the margin is one grid step.
+The row qdiv_fmax asks for 8.1 GHz. At ss the last passing point is 8.5 GHz and 8.6 GHz fails.
+Before the sizes of doc/notes/qdiv-layout-quadrature.md (commit 51eedd9) the divider reached
+8.2 GHz at ss with 0.405 V of I swing against the bench's 0.4 V, one grid step above the row, and
+worked down to 4 GHz at every corner. With the new sizes the loop races below 4.5 to
+5.5 GHz (doc/notes/qdiv-low-frequency.md), still inside the 6.4 GHz of divider_span_low.
 
 ## Hold and clock fingers
 
@@ -170,6 +173,9 @@ tests/faults/qdiv_clock_finger.patch, which puts the outermost unit of each cloc
 other clock phase, and LVS refuses it. The same run on commit 2481996, where signoff/pending
 still listed qdiv:spec:qdiv_fmax, gave the same figures and failed only because nothing failed
 under that row any more, so the row was removed.
+
+The same run on commit 2200ad6, with the sizes of doc/notes/qdiv-layout-quadrature.md, ended
+SIGNOFF PASS with the figures above.
 
 ## Failures met
 
