@@ -61,6 +61,10 @@ let window = 2n
 let stair = ramp + 3n + 3*window
 let first = 5n
 
+* A band change leaves the off switches of the bank charging through their weak pull-ups, which
+* at ss and 125 C still moves the frequency when the windows start, so that stair settles longer.
+let band_settle = 10n
+
 echo "# file temp band vtune_i vtune_p vdd end_s" > vco_stairs.txt
 
 * Each stair code is band*1000 + vtune_i*100 + vtune_p*10 + supply: vtune_i 0, 1, 2 for 0.3 V,
@@ -128,6 +132,9 @@ foreach job $runs
   let vtp_points = vector(4*count)
   let vdd_points = vector(4*count)
   let previous = vector(6)
+  let stair_ends = vector(count)
+  let last_end = first
+  let last_band = -1
   let n = 0
   foreach code $plan
     let c = $code + offset
@@ -146,12 +153,15 @@ foreach job $runs
     let value[3] = vti
     let value[4] = vtp
     let value[5] = supply
-    let start = first + n*stair
+    let start = last_end
     if n eq 0
       let previous = value
       let start = 0
     end
-    let end_time = first + (n + 1)*stair
+    let end_time = last_end + stair + band_settle*(last_band ge 0)*(band ne last_band)
+    let stair_ends[n] = end_time
+    let last_end = end_time
+    let last_band = band
     let i = 4*n
     let band0_points[i] = start
     let band0_points[i + 1] = previous[0]
@@ -204,7 +214,7 @@ foreach job $runs
         let c = $code
         let band = floor(c/1000)
         let vti_code = floor((c - 1000*band)/100)
-        let window_start = first + (n + 1)*stair - window
+        let window_start = stair_ends[n] - window
         unlet edge_first edge_last
         meas tran edge_first when v(outp)=v(outn) rise=1 td=$&window_start
         meas tran edge_last when v(outp)=v(outn) rise=11 td=$&window_start

@@ -311,6 +311,31 @@ with the logic's lock detector in the run. It has not been run on the present ci
 transient of the first loop is no longer shown here.
 
 
+## The drawn divider
+
+The quadrature divider is the one drawn block. `layout/qdiv.py` places the kit's PCells and draws
+every wire and via itself. The latches sit in the middle, the I path to the left and the Q path to
+the right as its mirror image, each pair interleaved about a common centroid (`doc/notes/qdiv-layout.md`).
+`make layout` writes build/gds/qdiv.gds. `make extracted` takes Magic's netlist of it through
+`signoff extract` and merges the parallel fingers of each device into one kit device with m set
+(`doc/notes/qdiv-extraction-fingers.md`), which is the same circuit and simulates about five
+times faster. Every bench of the PLL that holds qdiv (vco, vco_hold, divider, quadrature, pfdcp,
+top, model, loop) simulates that netlist, and every other block is still its schematic.
+signoff/qdiv.toml signs the block off alone: DRC, LVS, and qdiv_fmax on the extracted netlist,
+with a planted layout fault (one clock finger on the wrong phase) that LVS must refuse.
+
+![qdiv layout](doc/plots/qdiv_layout.png)
+
+The block is 112.8 by 102.6 µm (QDIV_AREA µm² drawn). Before drawing, the divider was resized for
+wire estimates of 15 fF on each latch output and 5 fF on tails and clock gates, and its tails were
+moved to a replica bias so that the swing holds at the cold and low-resistance crossings
+(`doc/notes/qdiv-wire-loads.md`). The drawn latch outputs came out at 22 to 24 fF and the tails
+and clock gates at 23 to 49 fF, so the first extracted divider reached only 8.2 GHz at ss and
+lost the quadrature row (3.87 ps in one sample). Faster latch edges (3.7 mA tails, 182 Ω loads)
+and longer first-stage input pairs mended both (`doc/notes/qdiv-layout-quadrature.md`).
+
+QDIV_TABLE
+
 ## Corner crossings
 
 Before the corners count as closed, `make crossings` runs each block's shortest testbench at four
@@ -326,7 +351,8 @@ The results, the pass criteria and the CPU time are in `doc/crossings.md`.
 ## Running it
 
 The machine needs ngspice 45, CMake, a C++17 compiler, Verilator, Icarus Verilog, Yosys with
-read_slang, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool.
+read_slang, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
+tool, which runs Magic and Netgen for the extraction and LVS of the drawn divider.
 `signoff run` judges every row of the specification, and its last line decides: only `SIGNOFF
 PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`
 with its reason.
@@ -339,8 +365,9 @@ make tools
 make loop
 ```
 
-Run the tests (the ctest cases of the measurement tool and the model, then `signoff run` on every
-configuration in `signoff/` with its CPU time, then the list of open items):
+Run the tests (the ctest cases of the measurement tool and the model, the layout of qdiv and its
+extracted netlist, then `signoff run` on every configuration in `signoff/` with its CPU time, then
+the list of open items):
 
 ```
 make test
@@ -363,6 +390,7 @@ Other targets:
 
 | Target | What it does |
 |---|---|
+| `make layout`, `make extracted`, `make plot-layout` | the GDS of qdiv into build/gds, its extracted netlist with merged fingers into build/extracted, the layout picture |
 | `make logic-lint`, `make logic-synth`, `make logic-reset` | Verilator lint, Yosys mapping with the cell count, the Icarus reset test |
 | `make model-params` | the model bench at tt, ss and ff, with the other temperature, into `tests/cases/model_*.params` |
 | `make crossings` | each block's shortest testbench at the four crossings (about 125 CPU minutes) |
@@ -381,9 +409,9 @@ they are run with `signoff sim` (for example `signoff sim signoff/akaquadclock.t
 | Block | Circuit |
 |---|---|
 | bias | Beta multiplier with an rppd resistor and a start-up branch that turns off once running; five 50 µA PMOS outputs, each into a diode of the block it feeds |
-| coil | Pi model of the tank coil: 1.0 nH with 4.11 Ω in series (Q of 11 at 7.2 GHz) and 15 fF to ground at each end. Its L, R and C are the only ideal elements of the design |
+| coil | Pi model of the tank coil: 0.98 nH with 4.03 Ω in series (Q of 11 at 7.2 GHz) and 15 fF to ground at each end. Its L, R and C are the only ideal elements of the design |
 | vco | Complementary cross-coupled LC with an NMOS tail mirrored 1:60, the NMOS gates AC-coupled for the cold start. A 3-bit bank of cap_cmim (30, 60 and 120 fF a side, a step of 1.0 to 1.5%) with NMOS switches, where a set bit lowers the frequency. The main (48 cells a side) and proportional (13 cells) varactors are arrays of lv NMOS cells (rfmode=1), AC-coupled through 2.0 pF and biased at 1.16 V, for Kvi near 1.2 GHz/V and Kvp near 330 MHz/V at the target |
-| qdiv | The static divider with quadrature outputs of C. Kromer et al., "A 40-GHz Static Frequency Divider With Quadrature Outputs in 80-nm CMOS" (Sections II and III), without inductors: two CML latches with 200 Ω rppd loads in a toggle loop, the clock AC-coupled through 490 fF with its common mode at 0.76 of the supply, and a two-stage CML amplifier on each of I and Q, every tail biased from a replica of the output stage that holds 0.42 of the supply across its load (`doc/notes/qdiv-wire-loads.md`) |
+| qdiv | The static divider with quadrature outputs of C. Kromer et al., "A 40-GHz Static Frequency Divider With Quadrature Outputs in 80-nm CMOS" (Sections II and III), without inductors: two CML latches with 182 Ω rppd loads in a toggle loop, the clock AC-coupled through 490 fF with its common mode at 0.76 of the supply, and a two-stage CML amplifier on each of I and Q, every tail biased from a replica of the output stage that holds 0.42 of the supply across its load (`doc/notes/qdiv-wire-loads.md`). It is the one drawn block (`layout/qdiv.py`) |
 | cml2cmos | A coupling capacitor into a self-biased inverter, then a second inverter, one for I and one for Q |
 | phasebuf | Four-stage inverter taper into the 100 fF sampler load, and a tap inverter off the third stage, one a phase so that all four see the same load |
 | tspc16 | Four TSPC divide-by-two stages clocked from the phase-0 tap, with copies of the first stage on the other three taps |
