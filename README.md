@@ -315,18 +315,18 @@ transient of the first loop is no longer shown here.
 
 The quadrature divider is the one drawn block. `layout/qdiv.py` places the kit's PCells and draws
 every wire and via itself. The latches sit in the middle, the I path to the left and the Q path to
-the right as its mirror image, each pair interleaved about a common centroid (`doc/notes/qdiv-layout.md`).
-`make layout` writes build/gds/qdiv.gds. `make extracted` takes Magic's netlist of it through
-`signoff extract` and merges the parallel fingers of each device into one kit device with m set
-(`doc/notes/qdiv-extraction-fingers.md`), which is the same circuit and simulates about five
-times faster. Every bench of the PLL that holds qdiv (vco, vco_hold, divider, quadrature, pfdcp,
-top, model, loop) simulates that netlist, and every other block is still its schematic.
-signoff/qdiv.toml signs the block off alone: DRC, LVS, and qdiv_fmax on the extracted netlist,
-with a planted layout fault (one clock finger on the wrong phase) that LVS must refuse.
+the right as its mirror image, each pair interleaved about a common centroid
+(`doc/notes/qdiv-layout.md`). `make layout` writes build/gds/qdiv.gds. `make extracted` takes
+Magic's netlist of it through `signoff extract` and merges the parallel fingers of each device
+into one kit device with m set (`doc/notes/qdiv-extraction-fingers.md`), which is the same
+circuit and simulates about five times faster. Every bench of the PLL that holds qdiv (vco,
+vco_hold, divider, quadrature, pfdcp, top, model, loop) simulates that netlist, and every other
+block is still its schematic. signoff/qdiv.toml signs the block off alone: DRC, LVS, and
+qdiv_fmax on the extracted netlist, with a planted layout fault (one clock finger on the wrong phase) that LVS must refuse.
 
 ![qdiv layout](doc/plots/qdiv_layout.png)
 
-The block is 112.8 by 102.6 µm (QDIV_AREA µm² drawn). Before drawing, the divider was resized for
+The block is 112.8 by 102.6 µm (11,576 µm²). Before drawing, the divider was resized for
 wire estimates of 15 fF on each latch output and 5 fF on tails and clock gates, and its tails were
 moved to a replica bias so that the swing holds at the cold and low-resistance crossings
 (`doc/notes/qdiv-wire-loads.md`). The drawn latch outputs came out at 22 to 24 fF and the tails
@@ -334,7 +334,24 @@ and clock gates at 23 to 49 fF, so the first extracted divider reached only 8.2 
 lost the quadrature row (3.87 ps in one sample). Faster latch edges (3.7 mA tails, 182 Ω loads)
 and longer first-stage input pairs mended both (`doc/notes/qdiv-layout-quadrature.md`).
 
-QDIV_TABLE
+The divider on its own testbench, before and after drawing. The first column is the resize for
+wire estimates (runs of `signoff sim` at commit e1b50f2, `doc/notes/qdiv-wire-loads.md`), the
+second the drawn sizes on the bare schematic, which has no wire loads once the block is drawn
+(`signoff sim signoff/qdiv.toml divider --schematic` and the quadrature bench with `--schematic`
+at commit 64a15e8), and the third the extracted layout (`signoff run signoff/qdiv.toml` and the
+quadrature bench of the PLL at commit 70a9e89).
+
+| Figure | Schematic, wire estimates | Schematic, drawn sizes | Extracted layout |
+|---|---|---|---|
+| divider fmax at tt / ss / ff (GHz) | 11.00 / 9.10 / 12.00 | 11.90 / 10.30 / not measured | 9.99 / 8.49 / 10.79 |
+| low end of the divide-by-two span at tt / ss / ff (GHz) | 4.00 / 4.50 / 4.25 | 5.50 / 5.25 / 6.50 | 4.75 / 4.50 / 5.50 |
+| quadrature spacing, worst of 10 samples at tt (ps) | 2.47 | 1.54 | 1.30 |
+| duty cycle over those samples (%) | 48.66 to 50.59 | 49.20 to 50.31 | 49.38 to 50.33 |
+| supply current at tt (mA) | 9.34 | 11.14 | 11.1 |
+
+The bare schematic is faster than the drawn block, and at ff it races under the 300 mV drive up to
+6.25 GHz, so the bench, which reads fmax from 6.0 GHz up, prints none there. The drawn block
+divides from 5.5 GHz at ff.
 
 ## Corner crossings
 
@@ -344,8 +361,9 @@ crossings that the specification's ranges allow (`crossings/akaquadclock.toml`, 
 extreme. bias, refbuf, presc4, phasebuf and tspc16 work at all four, after a duty fix of phasebuf.
 pfdcp works at three and misses the calibration margin at ff, 125 °C and 1.14 V by 7 mV. The
 converters' duty cycle at ss and -40 °C and the hold margin of the oscillator at the two passive
-crossings miss, and each stands in `signoff/pending`. The divider works at all four since its
-resize for drawn wire loads.
+crossings miss, and each stands in `signoff/pending`. The drawn divider, run on its extracted
+layout, works at three. At ff, 125 °C and 1.14 V it races under the 300 mV drive up to 6.0 GHz, so
+it divides by two from 6.25 GHz, under the lowest band, but its fmax is not measured there.
 The results, the pass criteria and the CPU time are in `doc/crossings.md`.
 
 ## Running it
