@@ -155,8 +155,12 @@ the bench that is named.
    * - 14
      - The divider had 7.4% of fmax margin at ss with 3 fF of wire on each latch output.
      - medium
-     - Realistic wire estimates and resizing come with the drawn divider.
-     - ``divider`` on the extracted qdiv at ss, with the layout (pending).
+     - Resized for 15 fF on each latch output and 5 fF on tails and clock gates (9.10 GHz at ss),
+       tails biased from a replica of the output stage, then drawn. The extraction gave 22 to
+       24 fF on the latch outputs, and faster latches (3.7 mA, 182 Ω) mended fmax and the
+       quadrature row that the drawing lost.
+     - ``divider`` and ``quadrature`` on the extracted qdiv in every bench, and qdiv_fmax in
+       signoff/qdiv.toml: 8.49 GHz at ss, 1.30 ps worst spacing (extracted, commit 70a9e89).
    * - 15
      - The varactor and NMOS gate biases are fractions of vdd, so the supply pushes the
        oscillator. The redesign for finding 11 made it worse: -1.3 to -1.7 GHz/V with vtune_p

@@ -30,45 +30,48 @@ as measured at each corner.
 
 ## Results
 
-The figures below come from the `.ci/run` of a clean clone at commit f7586c6 (`signoff run
+The figures below come from the `.ci/run` of a clean clone at commit 1c61672 (`signoff run
 signoff/akaquadclock.toml`) at the specification's corners (tt: 1.2 V, 27 °C, fref 225 MHz; ss:
-1.14 V, 125 °C, fref 230 MHz; ff: 1.26 V, -40 °C, fref 220 MHz). Every transistor figure is
-simulated on the schematic with estimated wire loads, none on an extracted layout, because no
-block is drawn yet. Model figures come from the loop model on the parameters that the `model`
-bench measured on the schematic at the same corner. Rows marked "project" are the project's own.
+1.14 V, 125 °C, fref 230 MHz; ff: 1.26 V, -40 °C, fref 220 MHz). The divider qdiv is drawn, and
+every bench that holds it simulates its extracted layout. Every other block is its schematic with
+estimated wire loads. "extracted qdiv" in the source column marks the rows whose bench holds the
+drawn divider. Model figures come from the loop model on the parameters that the `model` bench
+measured at the same corner. Rows marked "project" are the project's own.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| vco_fmin, lowest frequency over all bands | at most 7.04 GHz | 6.678 | 6.696 | 6.660 | vco | schematic | met |
-| vco_fmax, highest frequency over all bands | at least 7.36 GHz | 7.954 | 8.111 | 7.766 | vco | schematic | met |
-| vco_overlap, least overlap of adjacent bands | at least 30% of a step | 544 | 469 | 581 | vco | schematic | met |
-| hold_margin (project), reach left after a move between -40 and 125 °C | at least 0% | 9.0 | 9.3 | 8.4 | vco_hold | schematic | met |
-| divider_fmax, 300 mV peak differential drive | at least 8.1 GHz | 10.40 | 8.70 | 11.20 | divider | schematic | met |
-| quadrature_spacing, worst of 10 mismatch samples | at most 3 ps | 2.86 | | | quadrature | schematic | met |
-| duty_cycle, I and Q over 10 mismatch samples | 48 to 52% | 49.03 to 50.89 | | | quadrature | schematic | met |
-| reference_spur, with the measured VCO gain | at most -40 dBc | -60.6 | -56.4 | -62.3 | pfdcp | schematic | met |
-| cal_margin (project), calibration swing inside the pump's 2% range | at least 0 V | 0.085 | 0.079 | 0.143 | pfdcp | schematic | met |
-| lockwin_in_lock (project), flag in lock | 0 | 0 | 0 | 0 | pfdcp | schematic | met |
-| lockwin_at_400ps (project), flag with the reference 400 ps ahead | 1 | 1 | 1 | 1 | pfdcp | schematic | met |
-| bandwidth_low, least over every band that holds 32·fref, after trim | at least 3.75 MHz | 4.50 | 5.28 | 4.46 | model | model | met |
-| bandwidth_high, greatest over those bands, after trim | at most 6.25 MHz | 4.99 | 5.60 | 5.36 | model | model | met |
-| peaking, greatest over those bands, after trim | at most 1.5 dB | 0.62 | 0.50 | 0.77 | model | model | met |
+| vco_fmin, lowest frequency over all bands | at most 7.04 GHz | 6.665 | 6.683 | 6.649 | vco | schematic, extracted qdiv | met |
+| vco_fmax, highest frequency over all bands | at least 7.36 GHz | 7.899 | 8.051 | 7.720 | vco | schematic, extracted qdiv | met |
+| vco_overlap, least overlap of adjacent bands | at least 30% of a step | 545 | 487 | 576 | vco | schematic, extracted qdiv | met |
+| hold_margin (project), reach left after a move between -40 and 125 °C | at least 0% | 11.2 | 12.5 | 13.5 | vco_hold | schematic, extracted qdiv | met |
+| divider_fmax, 300 mV peak differential drive | at least 8.1 GHz | 9.99 | 8.49 | 10.79 | divider | extracted qdiv | met |
+| divider_span_low (project), low end of the divide-by-two span | at most 6.4 GHz | 4.75 | 4.50 | 5.50 | divider | extracted qdiv | met |
+| quadrature_spacing, worst of 10 mismatch samples | at most 3 ps | 1.30 | | | quadrature | extracted qdiv | met |
+| duty_cycle, I and Q over 10 mismatch samples | 48 to 52% | 49.38 to 50.33 | | | quadrature | extracted qdiv | met |
+| reference_spur, with the measured VCO gain | at most -40 dBc | -60.4 | -56.9 | -61.9 | pfdcp | schematic, extracted qdiv | met |
+| cal_margin (project), calibration swing inside the pump's 2% range | at least 0 V | 0.085 | 0.079 | 0.143 | pfdcp | schematic, extracted qdiv | met |
+| lockwin_in_lock (project), flag in lock | 0 | 0 | 0 | 0 | pfdcp | schematic, extracted qdiv | met |
+| lockwin_at_400ps (project), flag with the reference 400 ps ahead | 1 | 1 | 1 | 1 | pfdcp | schematic, extracted qdiv | met |
+| bandwidth_low, least over every band that holds 32·fref, after trim | at least 3.75 MHz | 4.48 | 5.22 | 4.44 | model | model | met |
+| bandwidth_high, greatest over those bands, after trim | at most 6.25 MHz | 4.86 | 5.50 | 5.20 | model | model | met |
+| peaking, greatest over those bands, after trim | at most 1.5 dB | 0.63 | 0.51 | 0.78 | model | model | met |
 | jitter, 10 kHz to 100 MHz at 3.6 GHz (estimate, reference clean) | at most 1.5 ps at ss | | 0.77 | | model | model | met |
-| lock_time from the start of band search, worst of 8 start phases | at most 10 µs | 7.10 | 6.93 | 7.15 | model | model | met |
-| power, four phases into 100 fF each, in lock | at most 36 mW at tt | 25.6 | | | top | schematic | met |
-| lock_typical, closed loop in the two-run form | locked = 1 | 1 | | | loop | schematic | met |
-| lock_corners, closed loop in the two-run form | locked = 1 | 1 | 1 | 1 | loop | schematic | met |
-| model_agreement, response to a 100 ps reference step | at most 20% | 15.5 | 10.0 | 16.0 | loop | schematic and model | met |
+| lock_time from the start of band search, worst of 8 start phases | at most 10 µs | 7.02 | 6.92 | 7.10 | model | model | met |
+| power, four phases into 100 fF each, in lock | at most 36 mW at tt | 29.9 | | | top | schematic, extracted qdiv | met |
+| lock_typical, closed loop in the two-run form | locked = 1 | 1 | | | loop | schematic, extracted qdiv | met |
+| lock_corners, closed loop in the two-run form | locked = 1 | 1 | 1 | 1 | loop | schematic, extracted qdiv | met |
+| model_agreement, response to a 100 ps reference step | at most 20% | 13.9 | 9.0 | 16.8 | loop | transistors and model | met |
 | logic_bench, failed checks of the 16 cases | 0 | 0 | | | logic | model | met |
 | logic_reset, outputs X or Z after reset in Icarus | 0 | 0 | | | logic | RTL | met |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, slack at least 0 ns | | | | flow | | pending, the flow is not built |
-| static_phase (stretch), worst of 10 mismatch samples | at most 15 ps | 31.8 | | | pfdcp | schematic | missed |
+| static_phase (stretch), worst of 10 mismatch samples | at most 15 ps | 31.9 | | | pfdcp | schematic, extracted qdiv | missed |
 | jitter_stretch (stretch) | at most 1.2 ps at ss | | 0.77 | | model | model | met |
-| area (stretch), reported | none | 93,930 µm² | | | top | estimate | reported |
+| area (stretch), reported | none | 97,227 µm² | | | top | estimate | reported |
 
 The quadrature rows are worst over ten fixed-seed mismatch samples at tt, as the specification asks.
-The divider's limit is held at the slow corner on the extracted layout in the specification, so the
-schematic figures here are the starting point for the qdiv layout. The static-phase row took three
+signoff/qdiv.toml, which signs the drawn divider off alone, ended SIGNOFF PASS in the same CI run
+(zero DRC errors, an LVS match, qdiv_fmax 9.99 / 8.49 / 10.79 GHz on the extracted layout). The
+static-phase row took three
 recorded attempts at the integral pump, and its third (cascoded sources, a dump node held at
 vtune_i by followers) gives 6.4 ps at tt without mismatch and 31.8 ps in the worst of the ten
 samples (`doc/notes/cpi-lock-point-mismatch.md`).
@@ -76,21 +79,26 @@ samples (`doc/notes/cpi-lock-point-mismatch.md`).
 The area is an estimate from the netlist (`pllmeas area`): the summed area of every transistor,
 resistor, capacitor and kit cell, doubled for spacing, wells and routing, plus 40,000 µm² for the
 coil, which is not drawn. The capacitors of the loop filter and the oscillator make up most of it.
-It leaves out the logic, whose mapped cells take 32,509 µm² before placement.
+It leaves out the logic, whose mapped cells take 32,509 µm² before placement. The drawn
+divider itself measures 11,576 µm².
 
 Other figures of the same run:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| band step at 32·fref | 1.21% | 1.51% | 1.04% | vco |
-| Kvi, Kvp at the preset (MHz/V) | 1214, 335 | 1313, 346 | 1098, 307 | model |
-| supply pushing, vtune_p held / following vdd/2 (MHz/V) | -1516 / -1306 | -1742 / -1555 | -1350 / -1174 | vco |
+| band step at 32·fref | 1.22% | 1.39% | 1.04% | vco |
+| Kvi, Kvp at the preset (MHz/V) | 1181, 324 | 1278, 364 | 1070, 297 | model |
+| supply pushing, vtune_p held / following vdd/2 (MHz/V) | -1486 / -1294 | -1734 / -1521 | -1306 / -1148 | vco |
 | filter: DC resistance at vtune_p, impedance at 3.5 MHz with the pumps idle | 1483, 1461 Ω | 1657, 1621 Ω | 1328, 1315 Ω | pfdcp |
 | lock-window flag's window, least offset that sets it | 150 ps | 212.5 ps | 112.5 ps | pfdcp |
-| integral pump UP/DN difference, at the lock point and worst over 0.3 to 0.9 V | 0.43%, 1.26% | 0.34%, 1.88% | 0.83%, 1.50% | pfdcp |
-| detector reset time, divider delay | 452, 567 ps | 646, 617 ps | 325, 337 ps | model |
-| trimmed ip_code, product against 0.70 GHz (untrimmed at code 19) | 18, 98.7% (104.2%) | 16, 107.1% (119.1%) | 20, 99.0% (93.1%) | model |
-| jitter by source: cpp, cpi, ref, div, out, vco, filter (ps), at ss only in CI | | 0.48, 0.41, 0.38, 0.19, 0.09, 0.07, 0.03 | | model |
+| integral pump UP/DN difference, at the lock point and worst over 0.3 to 0.9 V | 0.55%, 1.26% | 0.29%, 1.88% | 0.77%, 1.50% | pfdcp |
+| detector reset time, divider delay | 452, 568 ps | 646, 619 ps | 325, 329 ps | model |
+| trimmed ip_code, product against 0.70 GHz (untrimmed at code 19) | 18, 99.2% (104.8%) | 16, 105.7% (117.6%) | 20, 107.3% (100.8%) | model |
+| jitter by source: cpp, cpi, ref, div, out, vco, filter (ps), at ss only in CI | | 0.48, 0.41, 0.38, 0.19, 0.07, 0.07, 0.03 | | model |
+
+At ff the calibration moved ip_code from 19 to 20 although the product at code 19 was already
+100.8% of its target, so the trim took it further away (107.3%). The bandwidth and peaking rows
+still hold there, and the cause is not yet understood.
 
 The supply pushing is printed only. The varactor gate bias is a fraction of vdd, and the redesign
 for the hold over temperature raised it to 0.97 of vdd and roughly doubled Kvi, so the pushing grew
@@ -322,7 +330,8 @@ into one kit device with m set (`doc/notes/qdiv-extraction-fingers.md`), which i
 circuit and simulates about five times faster. Every bench of the PLL that holds qdiv (vco,
 vco_hold, divider, quadrature, pfdcp, top, model, loop) simulates that netlist, and every other
 block is still its schematic. signoff/qdiv.toml signs the block off alone: DRC, LVS, and
-qdiv_fmax on the extracted netlist, with a planted layout fault (one clock finger on the wrong phase) that LVS must refuse.
+qdiv_fmax on the extracted netlist, with a planted layout fault (one clock finger on the wrong
+phase) that LVS must refuse.
 
 ![qdiv layout](doc/plots/qdiv_layout.png)
 
@@ -393,16 +402,16 @@ make test
 
 `.ci/run` installs the Debian packages that the build uses and then calls `make test`.
 
-The clean-clone run of `.ci/run` at commit f7586c6 on this machine's 8 cores took 29.5 minutes of
-wall time and 140.8 CPU-minutes for `signoff run` (SIGNOFF OPEN, exit 0), against the 30 minutes
-that the project aims at and the 200 CPU-minutes that it must stay under. The run at commit
-10ecfc4, with the same figures, took 150.0 CPU-minutes, and the run at commit f9b0014, before the
-band search of pfdcp and of the top bench's preset moved into one deck and `vco` began to run only
-the band ends at ss and ff, took 131.9 CPU-minutes, so the CPU time of a whole run varies by more
-than those savings with the machine's load. In that run the loop bench took about 20 CPU-minutes a
-corner (model part 1.7, settling run 3.7 to 3.9, transistor run 13.2 to 14.5). The run at commit
-b214dc6 took 258.0 CPU-minutes, with other simulations sharing the machine
-(`doc/notes/ci-cpu-*.md`).
+The clean-clone run of `.ci/run` at commit 1c61672 on this machine's 8 cores took 32.4 minutes of
+wall time in all. `signoff run signoff/akaquadclock.toml` took 153.0 CPU-minutes and 30.5 minutes
+(SIGNOFF OPEN, exit 0), and `signoff run signoff/qdiv.toml` 2.8 CPU-minutes and 1.0 minute
+(SIGNOFF PASS). That is within the 200 CPU-minutes that the project must stay under and about two
+minutes over the 30 minutes that it aims at. The run at commit f7586c6, before the divider was
+drawn, took 140.8 CPU-minutes and 29.5 minutes. The extracted divider costs little more than its
+schematic only because its fingers are merged (`doc/notes/qdiv-extraction-fingers.md`), and the
+oscillator's staircases grew by about 30% when the stair after a band change was given 10 ns more
+(`doc/notes/vco-drawn-divider-centre.md`). Earlier runs varied by 10% and more with the machine's
+load (`doc/notes/ci-cpu-*.md`).
 
 Other targets:
 

@@ -128,7 +128,9 @@ with its ten mismatch samples at ss_cold (`signoff sim crossings/akaquadclock.to
 --corner ss_cold`). The divider's spacing error reached 4.68 ps, over 3 ps in 4 of the 10
 samples, and the CMOS spacing error of the converters was 7.8 to 52.8 ps. After the divider's
 resize (commit e1b50f2, `--out /work/runs/qsize/final/quad_ss_cold`) the divider's spacing error is
-1.00 to 3.07 ps, over 3 ps in sample 8 alone, and the CMOS spacing error is 1.2 to 7.8 ps.
+1.00 to 3.07 ps, over 3 ps in sample 8 alone, and the CMOS spacing error is 1.2 to 7.8 ps. On the
+extracted layout of the drawn divider (commit 1c61672, `--samples 10 -j 8`) the divider's spacing
+error is 0.71 to 1.81 ps and its duty cycle 49.18 to 50.32%, so the row holds at ss_cold.
 
 ## CPU time
 
