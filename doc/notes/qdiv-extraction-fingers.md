@@ -39,3 +39,11 @@ capacitor of the extraction is kept. `make extracted` writes it to
 build/extracted/qdiv_merged.spice, and both configurations name it as the project's own
 extraction (`extracted`), which signoff matches against the schematic and compares with Magic's
 capacitance.
+
+## Layout fault
+
+`signoff extract` exits non-zero when the layout does not match the schematic, so `make
+extracted` fails on the planted layout fault. The fault's build is therefore `make layout`. The
+lvs check of `signoff run signoff/qdiv.toml` extracts the patched GDS itself and refuses it
+(seen on a copy with tests/faults/qdiv_clock_finger.patch applied), so the merged netlist left
+from the clean build is never what catches it.
