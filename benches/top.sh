@@ -6,7 +6,20 @@ set -u
 . benches/toplevel.sh
 enter_run_folder
 
+# A copy of the top level with a 0 V source in the supply pin of every block gives the power
+# breakdown. The sources only measure; the copy is the same circuit.
+awk '/^x/ { for (i = 2; i <= NF; i++) if ($i == "vdd") { $i = "vdd_" $1; found = 1 } }
+     { print }
+     found { print "vsupply_" $1 " vdd vdd_" $1 " 0"; found = 0 }' \
+    "$root/circuits/akaquadclock.sp" > supplies.sp
+top_netlist=$PWD/supplies.sp
+blocks=$(awk '/^vsupply_/ { sub(/^vsupply_/, "", $1); print $1 }' supplies.sp)
+[ -n "$blocks" ] || fail "no block supplies in the top level"
+
 probes="v(xpll.refo) v(xpll.fb) i(vdd)"
+for block in $blocks; do
+    probes="$probes i(v.xpll.vsupply_$block)"
+done
 
 choose_preset
 echo "preset_band = $preset_band"
@@ -25,6 +38,11 @@ from=$(calc "$stop - $window * $period")
 current=$(figure mean locked.mean)
 echo "supply_ma = $(calc "-1000 * $current")"
 echo "power_mw = $(calc "-1000 * $current * $SIGNOFF_VDD")"
+for block in $blocks; do
+    "$meas" mean locked.txt "i(v.xpll.vsupply_$block)" --from "$from" --to "$stop" > "supply_$block.mean" ||
+        fail "no supply current of $block"
+    echo "power_${block#x}_mw = $(calc "1000 * $(figure mean "supply_$block.mean") * $SIGNOFF_VDD")"
+done
 "$meas" lock locked.txt "v(xpll.refo)" "v(xpll.fb)" --from "$enable" --window-ps 20 --last "$window" > locked.lock || fail "lock measurement failed"
 echo "slips_at_power = $(figure slips locked.lock)"
 echo "phase_error_at_power_ps = $(figure final_error_ps locked.lock)"

@@ -9,7 +9,7 @@ top_deck_head() {
 * $1
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $root/circuits/akaquadclock.sp
+.include ${top_netlist:-$root/circuits/akaquadclock.sp}
 vdd vdd 0 {vdd}
 EOF
 }
