@@ -137,6 +137,13 @@ logic-synth:
 logic-reset:
 	sh benches/logic_reset.sh
 
+# the logic through the stock OpenROAD flow, into build/flow
+.PHONY: flow
+
+flow:
+	sh flow/run.sh
+	@grep -h ' = ' build/flow/timing_slow.log build/flow/timing_fast.log
+
 # model parameter files of tt, ss and ff for the logic bench, written by the model bench
 MODEL_CORNERS := tt ss ff
 

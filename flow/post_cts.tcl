@@ -1,0 +1,7 @@
+# Port budgets follow the built tree, so the SDC is read again before timing is repaired.
+set ::clock_tree_built 1
+source $::env(LOGIC_SDC)
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
