@@ -142,7 +142,7 @@ logic-reset:
 
 flow:
 	sh flow/run.sh
-	@grep -h ' = ' build/flow/timing_slow.log build/flow/timing_fast.log
+	@grep ' = ' build/flow/timing_slow.log build/flow/timing_fast.log
 
 # model parameter files of tt, ss and ff for the logic bench, written by the model bench
 MODEL_CORNERS := tt ss ff

@@ -9,6 +9,7 @@ for tool in openroad yosys klayout; do
     command -v "$tool" > /dev/null || { echo "error: $tool is not on PATH" >&2; exit 1; }
 done
 
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 work="$root/build/flow"
 results="$work/results/ihp-sg13g2/pll_logic/base"
 lib="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"

@@ -13,7 +13,10 @@ read_spef $results/6_final.spef
 
 report_checks -path_delay max -group_path_count 5 -fields {slew cap fanout} -digits 3
 report_checks -path_delay min -group_path_count 5 -fields {slew cap fanout} -digits 3
-check_setup -verbose
+if {![check_setup -verbose]} {
+    puts stderr "error: the constraints leave paths unconstrained or unclocked"
+    exit 1
+}
 
 set setup [sta::worst_slack_cmd max]
 set hold [sta::worst_slack_cmd min]
