@@ -16,12 +16,17 @@ antenna=$(sed -n 's/.*ANT-0002\] Found \([0-9]*\) net violations.*/\1/p' "$logs/
 grep -q '^Number of DRC errors: [0-9]' "$work/drc.log" || fail "KLayout DRC gave no count (see $work/drc.log)"
 klayout=$(grep -c '<item>' "$work/drc.lyrdb") || true
 echo "# route DRC $route, antenna $antenna, KLayout $klayout" >&2
-echo "violations = $((route + antenna + klayout))"
 
-# worst of setup and hold at each corner
-for corner in slow fast; do
-    setup=$(figure setup_slack_ns "$work/timing_$corner.log") || exit 1
-    hold=$(figure hold_slack_ns "$work/timing_$corner.log") || exit 1
-    echo "# $corner setup $setup ns, hold $hold ns" >&2
-    echo "slack_${corner}_ns = $(calc "$setup < $hold ? $setup : $hold")"
-done
+# worst of setup and hold at each corner, every figure read before any is printed
+worst() {
+    setup=$(figure setup_slack_ns "$work/timing_$1.log") || exit 1
+    hold=$(figure hold_slack_ns "$work/timing_$1.log") || exit 1
+    echo "# $1 setup $setup ns, hold $hold ns" >&2
+    calc "$setup < $hold ? $setup : $hold"
+}
+slow=$(worst slow) || exit 1
+fast=$(worst fast) || exit 1
+
+echo "violations = $((route + antenna + klayout))"
+echo "slack_slow_ns = $slow"
+echo "slack_fast_ns = $fast"
