@@ -170,8 +170,7 @@ values start and lock the PLL with no register write.
 
 `make logic-lint` runs Verilator's lint with every warning enabled on every module. `make
 logic-synth` maps the logic to the kit's sg13g2 standard cells with Yosys (read_slang) and prints
-the cell count: 2092 cells, 32,509 µm² of cell area at the typical corner. The logic has not been
-through the stock OpenROAD flow yet.
+the cell count: 2092 cells, 32,509 µm² of cell area at the typical corner.
 
 The `logic` bench closes the logic around the loop model on the three corners' parameter files
 (`tests/cases/model_{tt,ss,ff}.params`, written by `make model-params` from the `model` bench) and
@@ -182,6 +181,65 @@ step off (by the offset register and by the forced band), a forced band that can
 lock after a reference phase jump and relock, lock when cold then hold while the oscillator table
 moves to 125 °C (at ff and ss), register writes and reads, and a reset in the middle of
 calibration.
+
+## The routed logic
+
+`make flow` takes the logic through the stock OpenROAD flow (ORFS in `$FLOW_HOME`) for ihp-sg13g2
+with `flow/run.sh`. Yosys reads `rtl/` with read_slang, and ORFS places, builds the clock trees,
+routes and extracts the block into `build/flow`, from `flow/config.mk` and `flow/constraint.sdc`.
+The script then runs the platform's KLayout DRC deck on the GDS, and times the routed block with
+its extracted parasitics in two OpenROAD sessions, each with one corner loaded (`flow/timing.tcl`).
+
+| Corner | Liberty |
+|---|---|
+| slow | sg13g2_stdcell_slow_1p08V_125C |
+| fast | sg13g2_stdcell_fast_1p32V_m40C |
+
+The flow repairs setup and hold at both corners in one session (CORNERS = slow fast, with a
+margin of 0.1 ns on each). Every cell and net delay is derated by 5%, late paths up and early
+paths down, and the clock uncertainty is 0.2 ns for setup and 0.05 ns for hold.
+
+| Clock | Period | Reason |
+|---|---|---|
+| clk (ctrl_clk) | 8.696 ns | fref/2 at the highest fref, 230 MHz |
+| fb4 | 15.61 ns | fvco/128 at 8.2 GHz, above the 8.051 GHz top of the highest band at ff in the last CI run, so a re-centred oscillator stays inside it |
+
+The register ports have 2.0 ns of budget outside the block against the mean clock arrival. Paths
+between the two clocks end on synchronisers, or carry the counts that the handshake holds steady,
+so they are bounded with `set_max_delay -ignore_clock_latency` (4 ns into fb4, 8 ns back into clk)
+and have no hold check. lockwin and rst_n are asynchronous and are bounded to 4 ns the same way.
+
+A few settings differ from the platform's defaults. The clock trees have leaf clusters of 8 and
+buffers every 100 µm, because the Liberty's fanout limit of 8 binds the clock nets too. The
+routing tracks are laid on the cells' grid (0.48 µm by 0.42 µm on Metal1 to Metal5), the global
+router keeps 30% of every layer free, and the fill holds no decap cells. Timing is repaired only
+after the SDC has been read again against the built tree (`flow/post_cts.tcl`). ABC maps for area,
+every cell gets a site of room on each side, and the pins are placed on the top and bottom edges
+only (`doc/notes/flow-pin-spacing.md`, `doc/notes/flow-cpu.md`).
+
+The `flow` bench runs `flow/run.sh` and counts the detailed router's markers, the antenna
+violations after routing and the KLayout markers together as violations. The deck's global
+density rules are left out, because the block has no fill of its own and is filled with the chip
+(`doc/notes/flow-density-rules.md`). Each slack is the worst of setup and hold at that corner.
+From `signoff sim signoff/akaquadclock.toml flow` at commit 53f68f7 (routed layout with its
+extracted parasitics):
+
+| Figure | Value |
+|---|---|
+| violations (router, antenna, KLayout) | 0 (0, 0, 0) |
+| slack_slow_ns (setup 1.921, hold 0.317) | 0.317 |
+| slack_fast_ns (setup 3.611, hold 0.102) | 0.102 |
+| cells after synthesis | 2600 |
+| cells placed, without fill | 2761 (326 flip-flops, 143 clock buffers and inverters, 167 repair buffers) |
+| cell area | 39,006 µm², 51% of the core |
+| core | 278.9 µm × 275.9 µm, 76,954 µm² |
+| die | 314.3 µm × 314.3 µm, 98,791 µm² |
+| CPU time of the bench | 5.6 CPU-minutes (3.8 minutes wall) |
+
+An earlier run of the same configuration, with the same slacks, took 6.9 CPU-minutes, so the time
+moves with the machine's load. The flow's own `make lvs` fails as installed: the platform names no
+LVS deck, so it compares nothing and only writes "LVS not supported on this platform". Sign-off does
+not need it, and the flow leaves it out.
 
 ## The loop model
 
@@ -378,8 +436,9 @@ The results, the pass criteria and the CPU time are in `doc/crossings.md`.
 ## Running it
 
 The machine needs ngspice 45, CMake, a C++17 compiler, Verilator, Icarus Verilog, Yosys with
-read_slang, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
-tool, which runs Magic and Netgen for the extraction and LVS of the drawn divider.
+read_slang, KLayout, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, the IHP SG13G2 PDK
+under `$PDK_ROOT`, and `signoff`, the project's sign-off tool, which runs Magic and Netgen for the
+extraction and LVS of the drawn divider.
 `signoff run` judges every row of the specification, and its last line decides: only `SIGNOFF
 PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`
 with its reason.
@@ -411,7 +470,8 @@ drawn, took 140.8 CPU-minutes and 29.5 minutes. The extracted divider costs litt
 schematic only because its fingers are merged (`doc/notes/qdiv-extraction-fingers.md`), and the
 oscillator's staircases grew by about 30% when the stair after a band change was given 10 ns more
 (`doc/notes/vco-drawn-divider-centre.md`). Earlier runs varied by 10% and more with the machine's
-load (`doc/notes/ci-cpu-*.md`).
+load (`doc/notes/ci-cpu-*.md`). The flow bench came after that run and adds 5 to 7 CPU-minutes
+(`doc/notes/flow-cpu.md`).
 
 Other targets:
 
@@ -419,6 +479,7 @@ Other targets:
 |---|---|
 | `make layout`, `make extracted`, `make plot-layout` | the GDS of qdiv into build/gds, its extracted netlist with merged fingers into build/extracted, the layout picture |
 | `make logic-lint`, `make logic-synth`, `make logic-reset` | Verilator lint, Yosys mapping with the cell count, the Icarus reset test |
+| `make flow` | the logic through the stock OpenROAD flow into build/flow, with the slacks at each corner |
 | `make model-params` | the model bench at tt, ss and ff, with the other temperature, into `tests/cases/model_*.params` |
 | `make crossings` | each block's shortest testbench at the four crossings (about 125 CPU minutes) |
 | `make loop-long` | the single-run loop at tt |

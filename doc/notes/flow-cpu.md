@@ -16,4 +16,5 @@ Run 2 was stopped in the router (`flow-pin-spacing.md`). The area mapping drops 
 275 buf_1 that the speed script puts in, and the clock still leaves more than 1.5 ns of setup
 slack at the slow corner. The padding halves the markers of the router's second iteration
 (125 against 273), so it needs one iteration less. The utilisation moves the time by less than the
-spread between runs, so it stays at 45%, and the bench takes about 7 CPU-minutes.
+spread between runs, so it stays at 45%. The bench itself then took 5.1 CPU-minutes at commit
+000491e, with the same slacks as run 4, so the time moves with the machine's load.
