@@ -66,12 +66,13 @@ code_sources() {
 }
 
 # Deck lines of the models, the supply and the oscillator loaded by its divider and converters,
-# tuned by nodes vi and vp and switched by band0 to band2
+# tuned by nodes vi and vp and switched by band0 to band2. $1 replaces the supply's value.
 loaded_oscillator() {
+    supply=${1:-'{vdd}'}
     cat <<EOF
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-vdd vdd 0 {vdd}
+vdd vdd 0 $supply
 xbias ib_vco ib_qdiv ib_cmli ib_cmlq ib_cp vdd 0 bias
 xcoil tankp tankn 0 coil
 xvco tankp tankn vi vp band0 band1 band2 ib_vco vdd 0 vco

@@ -663,3 +663,81 @@ spur_from=$(calc "$start + ($ripple_cycles - 4.5) * $period")
 "$meas" spur pfdcp_ripple.txt 'v(vtune_p)' 'v(vtune_i)' --kvp "$kvp" --kvi "$kvi" --fref "$fref" \
     --from "$spur_from" --cycles 4 > pfdcp_spur.txt || fail "pllmeas spur failed"
 cat pfdcp_spur.txt
+
+# supply ripple
+# 10 mV peak at fref on vdd, in the band and at the lock point found above. vtune_i sits on Ci
+# and vtune_p on Rp and Cp of the real filter, with both pumps idle, so each path filters the
+# ripple as it does in the loop. The frequency is read cycle by cycle from the tank's zero
+# crossings over the last four ripple periods, and a sine at fref plus a line is fitted to it.
+# The sideband is that of the 3.6 GHz outputs, half the deviation at the tank, as narrowband
+# FM. The amplitude modulation that the ripple also makes is not in it.
+if ! $sampled; then
+    ripple_stop=$(calc "15e-9 + 4.2 * $period")
+    set -- $(bits "$preset_band" 3)
+    cat > pfdcp_supply.sp <<EOF
+* oscillator with supply ripple, tuned through the loop filter
+$(loaded_oscillator "sin({vdd} 10m $fref)")
+vband0 band0 0 {$1*vdd}
+vband1 band1 0 {$2*vdd}
+vband2 band2 0 {$3*vdd}
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vhold vi_hold 0 0
+.param code=$preset calup=0 caldn=0
+$(code_lines)
+vcalup cal_up 0 0
+vcaldn cal_dn 0 0
+xcpp up upb dn dnb ip0 ip1 ip2 ip3 ip4 cal_up cal_dn vp itrim ib_cp vdd 0 cpp
+xcpi up upb dn dnb itrim vi vdd 0 cpi
+xfilter vp vi vi_hold vdd 0 cpfilter
+.ic v(tankp)={vdd/2+0.01} v(tankn)={vdd/2-0.01} v(xqdiv.mp)={vdd} v(xqdiv.mn)={vdd-0.4}
++ v(xqdiv.sp)={vdd} v(xqdiv.sn)={vdd-0.4} v(vi)=$preset_vi v(vp)=$rest
+.options method=trap rshunt=1e10
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2.5p $ripple_stop 0 2.75p
+wrdata pfdcp_supply.txt v(tankp) v(tankn)
+.endc
+.end
+EOF
+    run_deck pfdcp_supply
+    "$meas" edges pfdcp_supply.txt 'v(tankp):v(tankn)' --from "$(calc "$ripple_stop - 4 * $period")" \
+        --to "$ripple_stop" > pfdcp_supply.edges || fail "pllmeas edges failed on pfdcp_supply.txt"
+    awk -v fref="$fref" '
+        function solve(n,    i, j, k, factor) {
+            for (i = 1; i <= n; i++)
+                for (j = i + 1; j <= n; j++) {
+                    factor = m[j, i] / m[i, i]
+                    for (k = i; k <= n + 1; k++) m[j, k] -= factor * m[i, k]
+                }
+            for (i = n; i >= 1; i--) {
+                x[i] = m[i, n + 1]
+                for (j = i + 1; j <= n; j++) x[i] -= m[i, j] * x[j]
+                x[i] /= m[i, i]
+            }
+        }
+        $1 == "edge" { count++; edge[count] = $3 }
+        END {
+            if (count < 100) exit 1
+            pi = atan2(0, -1)
+            for (e = 2; e <= count; e++) {
+                t = 0.5 * (edge[e] + edge[e - 1]) - edge[1]
+                f = 1 / (edge[e] - edge[e - 1])
+                basis[1] = 1
+                basis[2] = t * fref
+                basis[3] = sin(2 * pi * fref * t)
+                basis[4] = cos(2 * pi * fref * t)
+                for (i = 1; i <= 4; i++) {
+                    for (j = 1; j <= 4; j++) m[i, j] += basis[i] * basis[j]
+                    m[i, 5] += basis[i] * f
+                }
+            }
+            solve(4)
+            deviation = sqrt(x[3] ^ 2 + x[4] ^ 2)
+            printf "ripple_fm_tank_mhz = %.6g\n", deviation / 1e6
+            printf "ripple_spur_dbc = %.6g\n", 20 * log(0.5 * deviation / (2 * fref)) / log(10)
+        }' pfdcp_supply.edges || fail "too few tank cycles in pfdcp_supply.txt"
+fi

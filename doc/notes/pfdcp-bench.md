@@ -28,6 +28,10 @@ temperature and reference frequency of the corner. The runs below are made in th
    flag (lockwin_window_ps). That is six runs in all.
 9. Ripple. Ten cycles of both pumps on cpfilter at the zero-charge offset, and pllmeas takes the
    spur from the last four cycles of vtune_p and vtune_i with Kvp and Kvi.
+10. Supply ripple. The oscillator of step 2 in its band, with 10 mV peak at fref on vdd, vtune_i
+   on Ci from the lock point and vtune_p on Rp and Cp, both pumps idle. A sine at fref fitted to
+   the cycle-by-cycle frequency of the last four ripple periods gives the deviation at the tank
+   (ripple_fm_tank_mhz) and the sideband on the 3.6 GHz outputs (ripple_spur_dbc).
 
 A mismatch sample feeds only the static_phase row, so it stops after step 5. Its lock-point
 staircase leaves out the 0.3 V point and the vtune_p step, so its lock point is taken on the chord
@@ -62,6 +66,8 @@ the same zero-charge offset as 5 ps to within 0.1 ps at tt (held-output lock run
 | now, ff | 311 s |
 
 These were measured with /usr/bin/time on the shared 8-core machine while other simulations ran.
+The supply-ripple run (step 10) came later. It is 33.7 ns of the loaded oscillator at tt and took
+43 s of CPU there on its own.
 The later cut for CI, with the samples that run only the lock point, is in
 `doc/notes/ci-cpu-pfdcp.md`.
 
