@@ -41,8 +41,9 @@ oscillator moves by about 3.5% for 60 mV of supply, and the swing follows it. A 
 a supply rejection of the bias better than about 20 to 1, and a tail current that does not
 follow the supply.
 
-The bias must also stay stiff up to about 100 MHz. A vtune_i step of 0.3 V moves about 0.18 pC
-into each varactor gate, which the old divider returned to vdd through 130 Ohm. The bench reads
+The bias must also stay stiff up to about 100 MHz. A vtune_i step of 0.3 V moves up to about
+0.15 pC into each varactor gate (0.5 pF of array times the step), which the old divider returns
+to vdd through 130 Ohm. The bench reads
 each stair in three 2 ns windows from 3 ns after the step and stops when a stair does not settle
 exponentially, so any slow tail of the bias shows up as a bench failure rather than as a figure.
 
@@ -63,23 +64,24 @@ corner.
 
 The static supply rejection of the block was good enough in every attempt (dV(vbias)/dV(vdd) of
 0.11 in attempt 1, 0.04 to 0.07 in attempts 2 and 3, from .op at the three corners). The failures
-are dynamic. With its pass device within 0.15 to 0.25 V of vdd at ss, a supply step changes the
-pass current at once, and the follower's loop takes 10 to 20 ns to pull vbias back. The 40 pF of
+are dynamic. With its pass device within 0.13 to 0.25 V of vdd at ss, a supply step changes the
+pass current at once, and the follower's loop takes 5 to 20 ns to pull vbias back. The 40 pF of
 attempt 3 damps the loop (its output impedance stays under 120 Ohm to 10 GHz in an AC run), but
 it also slows the recovery from the start-up and from each vtune step, and then no corner
 settles.
 
-The raw runs between the bench attempts showed that the row itself is within reach once the bias
-settles: with attempt 3's block and 15 ns stairs, pushing was +6 MHz/V at tt and -80 MHz/V at ff,
-while ss still drifted.
+Raw runs between the bench attempts, with 15 ns stairs, suggest that the row is within reach
+once the bias settles. A variant of attempt 3 with vbias at 0.96 V at tt and 20 pF behind 50 Ohm
+gave +6 MHz/V at tt and -80 MHz/V at ff, and at attempt 3's level -114 and -144 MHz/V, while the
+supply stairs at ss drifted in both.
 
 ## Fix
 
 None yet. The oscillator keeps its divider bias, and the `vco_pushing` row stays on the pending
 list. The next step is a gate-bias buffer whose output impedance is low without a slow loop,
 for example a wide follower with a few hundred uA into a small capacitor, with the tail mirror
-fed from the same ground-referenced level as in attempt 3, and then the coil re-centred for the
-new varactor level (about 1.04 nH for 0.9 V at tt).
+fed from the same ground-referenced level as in attempt 3. The bands then rise by 3 to 4% at
+vbias = 0.91 V (tt), which a coil near 1.05 nH takes back.
 
 ## Supply ripple
 
@@ -89,3 +91,16 @@ cycle by cycle from the tank's zero crossings over four ripple periods and fits 
 `ripple_fm_tank_mhz` is the peak deviation at the tank, and `ripple_spur_dbc` the sideband at
 fref offset on the 3.6 GHz outputs (half the deviation, narrowband FM, amplitude modulation
 left out). No row reads it.
+
+On the present oscillator, with its divider bias, `signoff sim signoff/akaquadclock.toml pfdcp
+--corner C --samples 0 -j 1` at commit 53ac16c (schematic, extracted qdiv) prints:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, vtune_i at the lock point | 3, 0.565 V | 3, 0.603 V | 4, 0.601 V |
+| ripple_fm_tank_mhz, peak deviation at 7.2 GHz | 8.36 | 9.99 | 7.72 |
+| ripple_spur_dbc, at 3.6 GHz | -40.6 | -39.3 | -41.1 |
+
+The deviation is about half of what the static pushing predicts (15 MHz for 10 mV at tt),
+because at fref the varactor gates follow vbias only through their 1.5 kOhm and 2.6 pF, a pole
+near 40 MHz. The run adds 43 s of CPU to pfdcp at tt.
