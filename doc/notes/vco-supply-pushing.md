@@ -43,9 +43,9 @@ follow the supply.
 
 The bias must also stay stiff up to about 100 MHz. A vtune_i step of 0.3 V moves up to about
 0.15 pC into each varactor gate (0.5 pF of array times the step), which the old divider returns
-to vdd through 130 Ohm. The bench reads
-each stair in three 2 ns windows from 3 ns after the step and stops when a stair does not settle
-exponentially, so any slow tail of the bias shows up as a bench failure rather than as a figure.
+to vdd through 130 Ohm. The bench reads each stair in three 2 ns windows from 3 ns after the
+step and stops when a stair does not settle exponentially, so any slow tail of the bias shows up
+as a bench failure rather than as a figure.
 
 ## Attempts
 
@@ -58,16 +58,16 @@ corner.
 
 | Attempt | Change | tt | ss | ff |
 |---|---|---|---|---|
-| 1 | Follower current mirrored from ib (2/1 um), follower 32/0.5 um, pass 16/0.13 um, ref at 0.52 of vbias, 2 pF on vbias. vbias 0.91 V at tt | pushing -307 MHz/V (vtune_p following -135), fmin 6.879, fmax 8.133 GHz, overlap 458%, target band 6 | no figure: the first stair of the target run reads 7.42814, 7.42684, 7.42551 GHz | no figure: the bands moved up by about 4%, band 7 sits at 7.17 GHz at vmid, above 7.04 GHz |
+| 1 | Follower current mirrored from ib (2/1 um), follower 32/0.5 um, pass 16/0.13 um, ref at 0.52 of vbias, 2 pF on vbias. vbias 0.91 V at tt | pushing -307 MHz/V (vtune_p following -135), fmin 6.879, fmax 8.133 GHz, overlap 458%, target band 6 | no figure: the -30 mV stair of the target run reads 7.42814, 7.42684, 7.42551 GHz | no figure: the bands moved up by about 4%, band 7 sits at 7.17 GHz at vmid, above 7.04 GHz |
 | 2 | Follower current set from vbias through 27 kOhm and mirrored by 4/2 um devices with an NMOS cascode on vbn, ib only starts it. Coil 1.02 nH. vbias 1.02 V at tt | no figure: band 2 at 0.9 V reads 7.60391, 7.61078, 7.61787 GHz | no figure: the first stair reads 7.25871, 7.26102, 7.26319 GHz | pushing -357 MHz/V (-183), fmin 6.670, fmax 7.821 GHz, overlap 583% |
-| 3 | As 2 with ref at 0.52 of vbias (vbias 0.91 V at tt), 40 pF behind 100 Ohm on vbias, the tail mirror fed from vbias through 14 um of rppd, coil 1.04 nH | no figure: target run, 7.22169, 7.22692, 7.23198 GHz | no figure: the first stair, 7.39260, 7.39835, 7.40375 GHz | no figure: target run, 7.12831, 7.12796, 7.12723 GHz |
+| 3 | As 2 with ref at 0.52 of vbias (vbias 0.91 V at tt), 40 pF behind 100 Ohm on vbias, the tail mirror fed from vbias through 14 um of rppd, coil 1.04 nH | no figure: the +30 mV stair, 7.22169, 7.22692, 7.23198 GHz | no figure: the first stair, 7.39260, 7.39835, 7.40375 GHz | no figure: the -30 mV stair, 7.12831, 7.12796, 7.12723 GHz |
 
 The static supply rejection of the block was good enough in every attempt (dV(vbias)/dV(vdd) of
 0.11 in attempt 1, 0.04 to 0.07 in attempts 2 and 3, from .op at the three corners). The failures
 are dynamic. With its pass device within 0.13 to 0.25 V of vdd at ss, a supply step changes the
 pass current at once, and the follower's loop takes 5 to 20 ns to pull vbias back. The 40 pF of
-attempt 3 damps the loop (its output impedance stays under 120 Ohm to 10 GHz in an AC run), but
-it also slows the recovery from the start-up and from each vtune step, and then no corner
+attempt 3 damps the loop (in an AC run its output impedance peaks near 125 Ohm, close to the
+old divider's), but it also slows the recovery from the start-up and from each vtune step, and then no corner
 settles.
 
 Raw runs between the bench attempts, with 15 ns stairs, suggest that the row is within reach
@@ -101,6 +101,7 @@ On the present oscillator, with its divider bias, `signoff sim signoff/akaquadcl
 | ripple_fm_tank_mhz, peak deviation at 7.2 GHz | 8.36 | 9.99 | 7.72 |
 | ripple_spur_dbc, at 3.6 GHz | -40.6 | -39.3 | -41.1 |
 
-The deviation is about half of what the static pushing predicts (15 MHz for 10 mV at tt),
-because at fref the varactor gates follow vbias only through their 1.5 kOhm and 2.6 pF, a pole
-near 40 MHz. The run adds 43 s of CPU to pfdcp at tt.
+The deviation is about half of what the static pushing predicts (15 MHz for 10 mV at tt).
+Above about 40 MHz (1.5 kOhm with about 2.6 pF) the varactor gates follow the tank's common mode
+through the coupling capacitors rather than vbias, and the two paths were not separated. The run
+adds 43 s of CPU to pfdcp at tt.
