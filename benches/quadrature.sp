@@ -46,9 +46,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* 80 input cycles at 100 steps a cycle, the last 50 measured after the
-* converters have settled
-tran 1.389p 11.111n
+* 90 input cycles at 100 steps a cycle. The spacing error still creeps for
+* about 60 cycles after the start, so the post script reads the last 5 cycles
+* of the 3.6 GHz phases and checks them against the 5 before.
+tran 1.389p 12.5n
 meas tran iq avg i(vqdiv) from=4.167n to=11.111n
 meas tran ic avg i(vcml) from=4.167n to=11.111n
 let iqdiv_ma = 1e3*iq

@@ -1,0 +1,92 @@
+#!/bin/sh
+# far-lane quadrature, duty, lane-to-lane skew and lane power from the waveform that lanes.sp leaves
+set -e
+meas=build/bin/pllmeas
+file=${SIGNOFF_DIR:?}/lanes.txt
+vdd=${SIGNOFF_VDD:?}
+
+# two adjacent 5-cycle windows at the end of the run
+early_from=9.722e-9
+from=11.111e-9
+to=12.5e-9
+
+# rising-edge spacing of the four far-lane phases: ck0, ck90, ck180, ck270 in turn, each
+# interval against a quarter of the period
+spacing() {
+  period=$($meas freq "$file" "v(l4_0)" --from $1 --to $2 | awk '$1 == "period_s" {print $3}')
+  for phase in 0 90 180 270; do
+    $meas edges "$file" "v(l4_$phase)" --from $1 --to $2 | awk -v p=$phase '{print $3, p}'
+  done | sort -g | awk -v period="$period" '
+    { time[NR] = $1; phase[NR] = $2 }
+    END {
+      i = 1
+      while (i <= NR && phase[i] != 0) i++
+      now = time[i]; want = 90; worst = 0; count = 0
+      for (j = i + 1; j <= NR; j++) {
+        if (phase[j] != want) continue
+        error = time[j] - now - period / 4
+        if (error < 0) error = -error
+        if (error > worst) worst = error
+        now = time[j]; want = (want + 90) % 360; count++
+      }
+      if (count < 8) exit 1
+      printf "%.6f\n", worst * 1e12
+    }'
+}
+
+duty() {
+  period=$($meas freq "$file" "v($1)" --from $2 --to $3 | awk '$1 == "period_s" {print $3}')
+  $meas pulse "$file" "v($1)" --from $2 --to $3 |
+    awk -v p="$period" '$1 == "width_ps" {printf "%.6f\n", 100 * $3 * 1e-12 / p}'
+}
+
+# far lane
+$meas freq "$file" "v(l4_0)" --from $from --to $to |
+  awk '$1 == "period_s" {printf "period_ps = %.3f\n", $3 * 1e12}'
+last=$(spacing $from $to)
+early=$(spacing $early_from $from)
+echo "spacing_error_ps = $last"
+echo "spacing_early_ps = $early"
+echo "$last $early" | awk '{d = $1 - $2; if (d < 0) d = -d; printf "spacing_drift_ps = %.6f\n", d}'
+$meas quad "$file" "v(l4_0):v(l4_180)" "v(l4_90):v(l4_270)" --from $from --to $to |
+  awk '$1 == "spacing_error_ps" {print "differential_" $0}'
+
+drift=0
+for phase in 0 90 180 270; do
+  value=$(duty l4_$phase $from $to)
+  before=$(duty l4_$phase $early_from $from)
+  echo "duty_ck${phase}_pct = $value"
+  echo "duty_pct = $value"
+  drift=$(echo "$value $before $drift" | awk '{d = $1 - $2; if (d < 0) d = -d; print (d > $3) ? d : $3}')
+done
+echo "duty_drift_pct = $drift"
+
+# lane-to-lane skew: each lane's rising edges against lane 1's, averaged over the window
+worst=0
+for phase in 0 90 180 270; do
+  $meas edges "$file" "v(l1_$phase)" --from $from --to $to | awk '{print $3}' > "$SIGNOFF_DIR/edges_ref.txt"
+  spread=$(for lane in 2 3 4; do
+    $meas edges "$file" "v(l${lane}_$phase)" --from $from --to $to | awk '{print $3}' |
+      awk -v ref="$SIGNOFF_DIR/edges_ref.txt" '
+        BEGIN { while ((getline t < ref) > 0) edge[++n] = t }
+        {
+          best = 1
+          for (i = 2; i <= n; i++) if ((edge[i] - $1)^2 < (edge[best] - $1)^2) best = i
+          sum += $1 - edge[best]; count++
+        }
+        END { printf "%.6f\n", sum / count * 1e12 }'
+  done | awk 'BEGIN { low = 0; high = 0 } { if ($1 < low) low = $1; if ($1 > high) high = $1 } END { printf "%.6f\n", high - low }')
+  echo "skew_ck${phase}_ps = $spread"
+  worst=$(echo "$spread $worst" | awk '{print ($1 > $2) ? $1 : $2}')
+done
+echo "skew_ps = $worst"
+
+# supply power of each lane's buffers with their samplers
+power=0
+for lane in 1 2 3 4; do
+  value=$($meas mean "$file" "i(vlane$lane)" --from $from --to $to |
+    awk -v v="$vdd" '$1 == "mean" {printf "%.6f\n", $3 * v * 1e3}')
+  echo "lane${lane}_power_mw = $value"
+  power=$(echo "$value $power" | awk '{print ($1 > $2) ? $1 : $2}')
+done
+echo "lane_power_mw = $power"
