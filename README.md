@@ -69,6 +69,8 @@ measured at the same corner. Rows marked "project" are the project's own.
 | area (stretch), reported | none | 97,227 µm² | | | top | estimate | reported |
 
 The quadrature rows are worst over ten fixed-seed mismatch samples at tt, as the specification asks.
+The quadrature bench now reads the last of two 5-cycle windows that must agree within 0.02 ps
+(`doc/notes/quadrature-settling.md`), and at commit 942588d it gives 1.2245 ps and 49.38 to 50.33%.
 signoff/qdiv.toml, which signs the drawn divider off alone, ended SIGNOFF PASS in the same CI run
 (zero DRC errors, an LVS match, qdiv_fmax 9.99 / 8.49 / 10.79 GHz on the extracted layout). The
 static-phase row took three
@@ -362,6 +364,48 @@ The bare schematic is faster than the drawn block, and at ff it races under the 
 6.25 GHz, so the bench, which reads fmax from 6.0 GHz up, prints none there. The drawn block
 divides from 5.5 GHz at ff.
 
+## The lane drive
+
+The four phases leave the phase buffers on a spine that runs past four receive lanes at 150 µm
+pitch (`circuits/lanedrive.sp`). Each phase has its own spine driver, a 24/33 µm inverter one lane
+pitch before lane 1, so the far lane sits 600 µm down a Metal4 line 1 µm wide between grounded
+shields (`circuits/spineseg.sp`, 4.4 Ω and 8.3 fF every 50 µm at typical, three pi sections a
+segment). The driver has the P to N ratio of the phase buffer's output stage and inverts, so the
+line fed from ck0 carries phase 180 and the rise-fall imbalance of the two stages cancels. In
+each lane a buffer pair (`circuits/lanebuf.sp`) takes each complementary pair of lines (0 and 180,
+90 and 270) into the lane's four 100 fF samplers. A cross-coupled pair between its middle nodes
+pulls each rising edge onto the opposite falling edge, which takes out most of what is left of
+the duty error at ss (`doc/notes/lanedrive-duty.md`). The wire capacitance is the kit's
+cparasitic, so it follows the corner's cap setting (0.9, 1.0 and 1.1 times typical at ff, tt and
+ss, printed as `wire_cap_scale`).
+
+The `lanes` bench feeds the drive as the quadrature bench feeds the divider: the same
+source into the extracted divider, the converters and the phase buffers, then the spine and the
+four lanes. The figures below come from `signoff sim signoff/akaquadclock.toml lanes --corner X
+--samples 0 -j 1` and `--corner tt --samples 10 -j 2` at commit 942588d, schematic lanes behind
+the extracted divider. The spacing error is read on the rising edges of the four far-lane phases
+in turn (what a sampler sees), and the differential figure on the crossings of the two
+complementary pairs, as the quadrature bench reads the divider.
+
+| Far lane | tt | ss | ff | tt, 10 mismatch samples | Row |
+|---|---|---|---|---|---|
+| spacing error, rising edges (ps) | 0.369 | 0.926 | 0.233 | 2.75 to 7.06 | at most 3 |
+| spacing error, differential (ps) | 0.218 | 0.819 | 0.099 | 2.11 to 7.22 | printed |
+| duty cycle over the four phases (%) | 49.72 to 49.86 | 49.94 to 50.66 | 49.58 to 49.64 | 45.93 to 52.36 | 48 to 52 |
+| lane-to-lane skew, worst phase (ps) | 3.41 | 4.16 | 2.64 | 4.22 to 6.36 | printed |
+| power per lane (mW) | 5.38 | 4.45 | 5.94 | 5.37 to 5.39 | printed |
+| spacing drift between the last two windows (ps) | 0.005 | 0.007 | 0.004 | 0.0004 to 0.0064 | at most 0.02 |
+
+The rows hold at tt, ss and ff and miss over mismatch, where they stand in `signoff/pending`.
+Every minimum-length stage after the divider adds its own delay spread, and the spine already
+carries up to 3.4 ps before the lane buffers (`doc/notes/lanedrive-mismatch.md`). The skew is
+the spread of each phase's mean rising edge over the four lanes, nearly all of it the spine's
+RC at the nominal corners. The power per lane is the supply of one lane's four buffers with
+their four samplers at 3.6 GHz. It leaves out the spine drivers and the spine, which hang on the
+PLL's supply. The power row of the specification still counts the PLL with its four phase
+buffers each into 100 fF, as the specification asks, and the lane power is given here beside it.
+A run takes 47 to 50 CPU seconds a corner or sample on this machine under load.
+
 ## Corner crossings
 
 Before the corners count as closed, `make crossings` runs each block's shortest testbench at four
@@ -448,6 +492,9 @@ they are run with `signoff sim` (for example `signoff sim signoff/akaquadclock.t
 | cpp | Current-steering pump with a dummy branch. ip_code sets Ip from about 0.5 to 3.0 mA through five cascaded switched-ratio mirrors, each multiplying by 6^(2^k/31) when bit k is set. cal_up and cal_dn force Ip/24 from stacks of six unit devices (the DN switch works as a cascode), and itrim feeds Ip/100 to cpi |
 | cpi | Ip/100 from itrim, every source cascoded with the reference at the outputs' drain voltages, and a dump node held at vtune_i by two five-transistor followers |
 | cpfilter | Rp as two 3 kΩ rppd from vtune_p to vdd and to vss (1.5 kΩ to vdd/2, 0.24 mW) with Cp of 5.0 pF, Ci of 12.2 pF on vtune_i, and a transmission gate that ties vtune_i to vmid when vi_hold is set |
+| lanedrive | Per phase a 24/33 µm spine driver and a 600 µm Metal4 line with a tap at each of four lanes, and in each lane two lanebuf pairs |
+| lanebuf | Two 4/8 µm inverters into 16/28 µm output stages for a complementary pair of phases, with a 2/4 µm cross-coupled pair between the middle nodes |
+| spineseg | 150 µm of shielded Metal4 line as three pi sections, cparasitic for the capacitance and plain resistors that copy the kit's Rparasitic |
 
 Sizes and the reason for each are given beside every device in its file. `doc/notes/` keeps each
 design failure met on the way, with its cause and fix, and `doc/design_review.rst` keeps the reviews

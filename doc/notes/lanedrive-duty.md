@@ -1,0 +1,47 @@
+# lanedrive: duty cycle at the far lane
+
+## What was seen
+
+The first draft of the lane drive had no spine driver. Each phase buffer drove its Metal4 line
+directly, and each lane buffer was a 3/5 um inverter into a 12/20 um output stage, with a
+cross-coupled pair of a third of the first stage between the middle nodes of the 0/180 and
+90/270 pairs. The lanes bench (a 22 ns run of the same feed, uncommitted) read the far lane
+between 12.5 and 15.3 ns:
+
+| Corner | tt | ss | ff |
+|---|---|---|---|
+| phase buffer output, duty of ck0 (%) | 46.97 | 43.71 | 48.16 |
+| far lane, duty over the four phases (%) | 48.89 to 48.92 | 37.1 to 38.9 | 49.64 to 49.69 |
+| far lane, spacing error (ps) | 0.245 | 0.248 | 0.288 |
+
+At ss the lane outputs swung only from 0 to 0.46 to 0.54 V, and the middle nodes only from
+0.3 to 1.09 V.
+
+## Cause
+
+The phase buffer's output stage is sized for one 100 fF sampler, and the line with four taps
+is about 160 fF. Its rising edge, already the slower one, got slow enough at ss that the
+phase buffer's output duty fell to 43.7%. At the lane, the weak first stage had to pull its
+middle node against the cross-coupled pair with that slow edge at its input, so it never
+reached the rails at ss.
+
+## Fix
+
+Each line now has its own driver, 24/33 um. It is 1.5 times the phase buffer's output stage
+for 1.5 times its load, with the same P to N ratio, and it inverts, so its rise-fall imbalance
+cancels that of the phase buffer at every corner. The lane buffer became 4/8 um into
+16/28 um, and the cross-coupled pair half the first stage. Short runs of the same deck (9.7 ns,
+read from 7.0 to 9.7 ns, directly in ngspice) compared the driver and the pair:
+
+| Driver (um) | Pair (um) | ss duty (%) | ss spacing (ps) | tt duty (%) | tt spacing (ps) |
+|---|---|---|---|---|---|
+| 24/40 | 0.8/1.6 | 55.7 to 56.1 | 0.94 | 51.50 to 51.58 | 0.44 |
+| 24/40 | 2/4 | 52.8 to 53.5 | 1.02 | | |
+| 24/40 | 3/6 | 51.9 to 53.1 | 1.92 | | |
+| 24/33 | 0.8/1.6 | 51.0 to 51.4 | 0.85 | 49.28 to 49.37 | 0.45 |
+| 24/33 | 2/4 | 50.1 to 50.8 | 0.96 | 49.75 to 49.87 | 0.38 |
+
+The pair trades duty for spacing. It moves the rising edge of one side onto the falling edge
+of the other, so the duty difference between ck0 and ck180 (or ck90 and ck270) turns into
+spacing error, and at three quarters of the first stage that cost 1.9 ps at ss. The kept
+design is the last row.

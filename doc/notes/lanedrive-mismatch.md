@@ -1,0 +1,51 @@
+# lanedrive: quadrature and duty over mismatch
+
+## What was seen
+
+With the design of `doc/notes/lanedrive-duty.md`, the far lane holds its rows at tt, ss and ff,
+but not over the ten mismatch samples (`signoff sim signoff/akaquadclock.toml lanes --corner tt
+--samples 10 -j 2` at commit 942588d):
+
+| Far lane, 10 samples at tt | Value | Row |
+|---|---|---|
+| spacing error, rising edges | 2.75 to 7.06 ps, 8 samples over | at most 3 ps |
+| spacing error, differential | 2.11 to 7.22 ps | printed |
+| duty cycle | 45.93 to 52.36%, 4 of 40 outside | 48 to 52% |
+| lane-to-lane skew, worst phase | 4.22 to 6.36 ps (3.41 ps without mismatch) | printed |
+
+The two worst samples were run again in ngspice with every stage written out, and the
+differential spacing error read at each point between 11.1 and 12.5 ns:
+
+| Sample | converter output (ck) | phase buffer output | far end of the spine | lane 1 | lane 4 |
+|---|---|---|---|---|---|
+| 10 | 1.97 ps | 2.45 | 1.98 | 4.31 | 4.24 |
+| 8 | 1.22 | 2.67 | 3.44 | 5.22 | 6.90 |
+
+## Cause
+
+Every stage after the divider is a minimum-length inverter (two in cml2cmos, four in the phase
+buffer, the spine driver, two in the lane buffer), and each adds its own spread of rise and fall
+delay. The converters already give up to 2 ps, the spine up to 3.4 ps, and the lane buffers 1 to
+3.5 ps more, different in each lane, so the lanes disagree by up to 3 ps beyond the spine's RC.
+Sample 8 run with the kit's length mismatch set to zero gave 2.81 ps at lane 4, and with its
+threshold mismatch set to zero 3.31 ps. The other random draws move as well, so this is only a
+rough split, but both terms count.
+
+## Attempts
+
+These were run on samples 8 and 10 only, in ngspice from the sample decks, with the upstream
+stages unchanged (their draws stayed the same):
+
+| Lane buffer | Sample 10, lane 4 | Sample 8, lane 4 | Note |
+|---|---|---|---|
+| as built, pair 2/4 um | 4.24 ps | 6.90 ps | |
+| pair 0.8/1.6 um | 3.74 | 6.26 | duty at ss 51.0 to 51.4% |
+| no pair | 1.90 | 4.79 | not run at ss |
+| no pair, every length 0.2 um, widths 1.5 times | | 11.53 | duty 57 to 66%, trip points off |
+| pair, every length 0.2 um | 13.98 | 20.89 | duty 60 to 67%, trip points off |
+
+Taking the pair out helps, but the spine alone carries 3.44 ps in sample 8, so the lane
+buffers cannot fix the row by themselves. What is left to try is fewer and longer-channel
+stages from the converters on (the phase buffer and the spine driver included), resized so that
+their trip points and rise-fall balance hold, or a quadrature correction in each lane. Until
+then the two mismatch rows stand in `signoff/pending`.
