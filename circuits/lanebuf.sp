@@ -4,8 +4,8 @@
 * first stage
 xp1n midp inp vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; about 15 fF on the spine at each tap
 xp1p midp inp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; trip point near vdd/2
-xn1n midn inn vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xn1p midn inn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xn1n midn inn vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matches xp1n
+xn1p midn inn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; matches xp1p
 
 * cross-coupled pair
 * The pair pulls the rising edge of one middle node onto the falling edge of the other, so a
@@ -13,15 +13,15 @@ xn1p midn inn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 * At half the first stage it takes out about three quarters of a 6% error at ss; stronger, it
 * slows the edges and turns the pair's duty difference into spacing error.
 xxpn midn midp vss vss sg13_lv_nmos w=2u l=0.13u ; half the first stage
-xxpp midn midp vdd vdd sg13_lv_pmos w=4u l=0.13u
-xxnn midp midn vss vss sg13_lv_nmos w=2u l=0.13u
-xxnp midp midn vdd vdd sg13_lv_pmos w=4u l=0.13u
+xxpp midn midp vdd vdd sg13_lv_pmos w=4u l=0.13u ; half of xp1p
+xxnn midp midn vss vss sg13_lv_nmos w=2u l=0.13u ; matches xxpn
+xxnp midp midn vdd vdd sg13_lv_pmos w=4u l=0.13u ; matches xxpp
 
 * output stage
 xp2n outp midp vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ; 100 fF sampler at 3.6 GHz
 xp2p outp midp vdd vdd sg13_lv_pmos w=28u l=0.13u ng=8 ; P to N of 1.75 against 2 in the first stage, so the two stages nearly cancel
-xn2n outn midn vss vss sg13_lv_nmos w=16u l=0.13u ng=8
-xn2p outn midn vdd vdd sg13_lv_pmos w=28u l=0.13u ng=8
+xn2n outn midn vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ; matches xp2n
+xn2p outn midn vdd vdd sg13_lv_pmos w=28u l=0.13u ng=8 ; matches xp2p
 
 * wire estimate
 xwmidp midp vss cparasitic c=2f

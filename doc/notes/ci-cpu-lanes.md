@@ -1,0 +1,20 @@
+# lanes: CPU time in CI
+
+The lanes bench runs at tt, ss and ff and over the ten mismatch samples at tt, 13 runs of a
+12.5 ns transient (90 input cycles at 100 steps a cycle). On this machine, shared with other
+simulations at a load of about 7, the runs took these CPU times (`/usr/bin/time` around `signoff
+sim signoff/akaquadclock.toml lanes`, commit 942588d):
+
+| Run | CPU time |
+|---|---|
+| ss | 47.4 s |
+| ff | 49.5 s |
+| tt and ten samples (-j 2) | 510.7 s, 46.4 s a run |
+
+So the bench adds about 10.5 CPU-minutes to the CI run. The longer quadrature run (12.5 instead
+of 11.1 ns) took 265 s for its ten samples against 256 s before, within the spread of a loaded
+machine. With the 157 CPU-minutes of the last clean-clone run, CI comes to about 168 of the 200
+CPU-minutes allowed.
+
+A first version of the bench ran 110 input cycles and took 77 s at tt, so the windows were
+shortened to 5 cycles each, which still agree within 0.007 ps.
