@@ -1,5 +1,5 @@
 four-phase lane drive at 3.6 GHz, each lane buffer into its 100 fF sampler
-.param fin=7.2e9 famp=0.8 fbias=0.6
+.param fin={32*fref} famp=0.8 fbias=0.6
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -11,7 +11,7 @@ xbias ib_vco ib_qdiv ib_cmli ib_cmlq ib_cp vdd 0 bias
 xdvco ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 xdcp ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 
-* large clock like the tank swing, as in the quadrature bench
+* large clock like the tank swing, as in the quadrature bench, at 32 fref of the corner
 vsrcp srcp 0 sin({fbias} {famp} {fin})
 vsrcn srcn 0 sin({fbias} {-famp} {fin})
 rsrcp srcp ckp 50
@@ -68,7 +68,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* 90 input cycles at 100 steps a cycle; the post script reads the last two
+* 90 input cycles at 100 steps a cycle at tt; the post script reads the last two
 * 5-cycle windows of the 3.6 GHz phases and checks that they agree
 tran 1.389p 12.5n
 wrdata lanes.txt v(l1_0) v(l1_90) v(l1_180) v(l1_270) v(l2_0) v(l2_90) v(l2_180) v(l2_270) v(l3_0) v(l3_90) v(l3_180) v(l3_270) v(l4_0) v(l4_90) v(l4_180) v(l4_270) i(vlane1) i(vlane2) i(vlane3) i(vlane4)

@@ -5,7 +5,7 @@ meas=build/bin/pllmeas
 file=${SIGNOFF_DIR:?}/lanes.txt
 vdd=${SIGNOFF_VDD:?}
 
-# two adjacent 5-cycle windows at the end of the run
+# two adjacent windows at the end of the run, 5 cycles at tt and 4.9 to 5.1 at the other corners
 early_from=9.722e-9
 from=11.111e-9
 to=12.5e-9
