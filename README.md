@@ -379,32 +379,37 @@ the duty error at ss (`doc/notes/lanedrive-duty.md`). The wire capacitance is th
 cparasitic, so it follows the corner's cap setting (0.9, 1.0 and 1.1 times typical at ff, tt and
 ss, printed as `wire_cap_scale`).
 
-The `lanes` bench feeds the drive as the quadrature bench feeds the divider: the same
+The `lanes` bench feeds the drive as the quadrature bench feeds the divider, with the same
 source into the extracted divider, the converters and the phase buffers, then the spine and the
-four lanes. The figures below come from `signoff sim signoff/akaquadclock.toml lanes --corner X
---samples 0 -j 1` and `--corner tt --samples 10 -j 2` at commit 942588d, schematic lanes behind
-the extracted divider. The spacing error is read on the rising edges of the four far-lane phases
-in turn (what a sampler sees), and the differential figure on the crossings of the two
+four lanes. It runs the source at 32 times the corner's fref (7.2 GHz at tt, 7.36 GHz at ss and
+7.04 GHz at ff). The figures below come from `signoff sim signoff/akaquadclock.toml lanes
+--corner X --samples 0 -j 1` at commit f26b63e for ss and ff, and from `--corner tt --samples 10
+-j 2` at commit 942588d for tt and the samples (that deck differs only in a fixed 7.2 GHz
+source, the same as 32 fref at tt). They come from the schematic lanes behind the extracted
+divider. The spacing error is read on the rising edges of the four far-lane phases in turn,
+which is what a sampler sees. The differential figure is read on the crossings of the two
 complementary pairs, as the quadrature bench reads the divider.
 
 | Far lane | tt | ss | ff | tt, 10 mismatch samples | Row |
 |---|---|---|---|---|---|
-| spacing error, rising edges (ps) | 0.369 | 0.926 | 0.233 | 2.75 to 7.06 | at most 3 |
-| spacing error, differential (ps) | 0.218 | 0.819 | 0.099 | 2.11 to 7.22 | printed |
-| duty cycle over the four phases (%) | 49.72 to 49.86 | 49.94 to 50.66 | 49.58 to 49.64 | 45.93 to 52.36 | 48 to 52 |
-| lane-to-lane skew, worst phase (ps) | 3.41 | 4.16 | 2.64 | 4.22 to 6.36 | printed |
-| power per lane (mW) | 5.38 | 4.45 | 5.94 | 5.37 to 5.39 | printed |
-| spacing drift between the last two windows (ps) | 0.005 | 0.007 | 0.004 | 0.0004 to 0.0064 | at most 0.02 |
+| spacing error, rising edges (ps) | 0.369 | 0.717 | 0.233 | 2.75 to 7.06 | at most 3 |
+| spacing error, differential (ps) | 0.218 | 0.791 | 0.099 | 2.11 to 7.22 | printed |
+| duty cycle over the four phases (%) | 49.72 to 49.86 | 50.48 to 51.22 | 49.58 to 49.63 | 45.93 to 52.36 | 48 to 52 |
+| lane-to-lane skew, worst phase (ps) | 3.41 | 4.12 | 2.64 | 4.22 to 6.36 | printed |
+| power per lane (mW) | 5.38 | 4.49 | 5.85 | 5.37 to 5.39 | printed |
+| spacing drift between the last two windows (ps) | 0.005 | 0.010 | 0.003 | 0.0004 to 0.0064 | at most 0.02 |
 
 The rows hold at tt, ss and ff and miss over mismatch, where they stand in `signoff/pending`.
 Every minimum-length stage after the divider adds its own delay spread, and the spine already
-carries up to 3.4 ps before the lane buffers (`doc/notes/lanedrive-mismatch.md`). The skew is
-the spread of each phase's mean rising edge over the four lanes, nearly all of it the spine's
-RC at the nominal corners. The power per lane is the supply of one lane's four buffers with
-their four samplers at 3.6 GHz. It leaves out the spine drivers and the spine, which hang on the
-PLL's supply. The power row of the specification still counts the PLL with its four phase
-buffers each into 100 fF, as the specification asks, and the lane power is given here beside it.
-A run takes 47 to 50 CPU seconds a corner or sample on this machine under load.
+carries up to 3.4 ps before the lane buffers (`doc/notes/lanedrive-mismatch.md`). At ss the duty
+cycle still moves by 0.08% between the two windows, against 0.01% or less elsewhere. The skew is
+the spread of each phase's mean rising edge over the four lanes, and at the nominal corners
+nearly all of it is the spine's RC. The power per lane is the supply of one lane's four buffers
+with their four samplers at 3.6 GHz. It leaves out the spine drivers and the spine, which hang
+on the PLL's supply. The power row of the specification still counts the PLL with its four
+phase buffers each into 100 fF, as the specification asks, and the lane power is given here
+beside it. A run takes 46 to 50 CPU seconds a corner or sample on this machine under load
+(`doc/notes/ci-cpu-lanes.md`).
 
 ## Corner crossings
 

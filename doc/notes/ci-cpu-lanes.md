@@ -3,13 +3,15 @@
 The lanes bench runs at tt, ss and ff and over the ten mismatch samples at tt, 13 runs of a
 12.5 ns transient (90 input cycles at 100 steps a cycle). On this machine, shared with other
 simulations at a load of about 7, the runs took these CPU times (`/usr/bin/time` around `signoff
-sim signoff/akaquadclock.toml lanes`, commit 942588d):
+sim signoff/akaquadclock.toml lanes`):
 
 | Run | CPU time |
 |---|---|
-| ss | 47.4 s |
-| ff | 49.5 s |
-| tt and ten samples (-j 2) | 510.7 s, 46.4 s a run |
+| ss, commit 942588d (7.2 GHz) | 47.4 s |
+| ff, commit 942588d (7.2 GHz) | 49.5 s |
+| ss, commit f26b63e (7.36 GHz) | 48.6 s |
+| ff, commit f26b63e (7.04 GHz) | 48.1 s |
+| tt and ten samples (-j 2), commit 942588d | 510.7 s, 46.4 s a run |
 
 So the bench adds about 10.5 CPU-minutes to the CI run. The longer quadrature run (12.5 instead
 of 11.1 ns) took 265 s for its ten samples against 256 s before, within the spread of a loaded

@@ -44,6 +44,13 @@ stages unchanged (their draws stayed the same):
 | no pair, every length 0.2 um, widths 1.5 times | | 11.53 | duty 57 to 66%, trip points off |
 | pair, every length 0.2 um | 13.98 | 20.89 | duty 60 to 67%, trip points off |
 
+A lane buffer that interpolates instead, each middle node driven by two half-size inverters
+from adjacent lines (0 and 90, 90 and 180, and so on), should halve the upstream error between
+I and Q. It gave 0.27 ps at tt without mismatch but 13 ps at ss, and 6.3 and 10.5 ps at lane 4
+in samples 8 and 10 (rising edges). The two inverters fight for the 69 ps between adjacent
+edges, and the plateau that leaves on the middle node sits near the output stage's trip point,
+so mismatch and the corner move the crossing a long way.
+
 Taking the pair out helps, but the spine alone carries 3.44 ps in sample 8, so the lane
 buffers cannot fix the row by themselves. What is left to try is fewer and longer-channel
 stages from the converters on (the phase buffer and the spine driver included), resized so that
