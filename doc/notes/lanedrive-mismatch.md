@@ -21,6 +21,11 @@ differential spacing error read at each point between 11.1 and 12.5 ns:
 | 10 | 1.97 ps | 2.45 | 1.98 | 4.31 | 4.24 |
 | 8 | 1.22 | 2.67 | 3.44 | 5.22 | 6.90 |
 
+The converters alone, before any stage of the lane drive, already give a rising-edge spacing
+error of 1.18 to 2.72 ps over the same ten samples (ck0 to ck270 of the quadrature bench,
+commit 942588d, read over its last window). That leaves 0.3 ps in the worst sample for the
+phase buffers, the spine drivers and the lane buffers together.
+
 ## Cause
 
 Every stage after the divider is a minimum-length inverter (two in cml2cmos, four in the phase
@@ -51,8 +56,16 @@ in samples 8 and 10 (rising edges). The two inverters fight for the 69 ps betwee
 edges, and the plateau that leaves on the middle node sits near the output stage's trip point,
 so mismatch and the corner move the crossing a long way.
 
-Taking the pair out helps, but the spine alone carries 3.44 ps in sample 8, so the lane
-buffers cannot fix the row by themselves. What is left to try is fewer and longer-channel
+A lane buffer with its first stage doubled to 8/16 um (the pair then a quarter of it) and
+32/44 um spine drivers for the heavier taps halved the lane buffers' share in samples 8 and 10
+(lane 4 at 4.70 and 2.82 ps differential). Over all ten samples (commit bfa6abc) it gave
+2.31 to 6.79 ps on the rising edges (9 samples over), 1.16 to 6.17 ps differential, and a duty
+cycle of 46.23 to 50.80% (8 of 40 outside), because the nominal duty at tt fell to 48.95 to
+49.04%. The skew grew to 5.49 ps at tt and 6.64 ps at ss, and the lane power to 5.58 mW. It was
+taken back, since it misses the same rows with less duty margin.
+
+Taking the pair out helps, but the spine alone carries 3.44 ps in sample 8 and the converters
+up to 2.72 ps, so the lane buffers cannot fix the row by themselves. What is left to try is fewer and longer-channel
 stages from the converters on (the phase buffer and the spine driver included), resized so that
 their trip points and rise-fall balance hold, or a quadrature correction in each lane. Until
 then the two mismatch rows stand in `signoff/pending`.
