@@ -385,8 +385,8 @@ four lanes. It runs the source at 32 times the corner's fref (7.2 GHz at tt, 7.3
 7.04 GHz at ff). The figures below come from `signoff sim signoff/akaquadclock.toml lanes
 --corner X --samples 0 -j 1` at commit f26b63e for ss and ff, and from `--corner tt --samples 10
 -j 2` at commit 942588d for tt and the samples (that deck differs only in a fixed 7.2 GHz
-source, the same as 32 fref at tt). They come from the schematic lanes behind the extracted
-divider. The spacing error is read on the rising edges of the four far-lane phases in turn,
+source, the same as 32 fref at tt, and `--corner tt` at commit 764b7fa reads the same tt
+figures). They come from the schematic lanes behind the extracted divider. The spacing error is read on the rising edges of the four far-lane phases in turn,
 which is what a sampler sees. The differential figure is read on the crossings of the two
 complementary pairs, as the quadrature bench reads the divider.
 

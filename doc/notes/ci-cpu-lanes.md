@@ -12,6 +12,7 @@ sim signoff/akaquadclock.toml lanes`):
 | ss, commit f26b63e (7.36 GHz) | 48.6 s |
 | ff, commit f26b63e (7.04 GHz) | 48.1 s |
 | tt and ten samples (-j 2), commit 942588d | 510.7 s, 46.4 s a run |
+| tt, commit 764b7fa, at a lighter load | 38.6 s |
 
 So the bench adds about 10.5 CPU-minutes to the CI run. The longer quadrature run (12.5 instead
 of 11.1 ns) took 265 s for its ten samples against 256 s before, within the spread of a loaded
