@@ -379,16 +379,16 @@ the duty error at ss (`doc/notes/lanedrive-duty.md`). The wire capacitance is th
 cparasitic, so it follows the corner's cap setting (0.9, 1.0 and 1.1 times typical at ff, tt and
 ss, printed as `wire_cap_scale`).
 
-The `lanes` bench feeds the drive as the quadrature bench feeds the divider, with the same
-source into the extracted divider, the converters and the phase buffers, then the spine and the
-four lanes. It runs the source at 32 times the corner's fref (7.2 GHz at tt, 7.36 GHz at ss and
-7.04 GHz at ff). The figures below come from `signoff sim signoff/akaquadclock.toml lanes
---corner X --samples 0 -j 1` at commit f26b63e for ss and ff, and from `--corner tt --samples 10
--j 2` at commit 942588d for tt and the samples (that deck differs only in a fixed 7.2 GHz
-source, the same as 32 fref at tt, and `--corner tt` at commit 764b7fa reads the same tt
-figures). They come from the schematic lanes behind the extracted divider. The spacing error is read on the rising edges of the four far-lane phases in turn,
-which is what a sampler sees. The differential figure is read on the crossings of the two
-complementary pairs, as the quadrature bench reads the divider.
+The `lanes` bench feeds the drive as the quadrature bench feeds the divider, with the same source
+into the extracted divider, the converters and the phase buffers, then the spine and the four
+lanes. It runs the source at 32 times the corner's fref (7.2 GHz at tt, 7.36 GHz at ss and 7.04 GHz
+at ff). The figures below come from `signoff sim signoff/akaquadclock.toml lanes --corner X
+--samples 0 -j 1` at commit f26b63e for ss and ff, and from `--corner tt --samples 10 -j 2` at
+commit 942588d for tt and the samples (that deck differs only in a fixed 7.2 GHz source, the same
+as 32 fref at tt, and `--corner tt` at commit 764b7fa reads the same tt figures). They come from
+the schematic lanes behind the extracted divider. The spacing error is read on the rising edges of
+the four far-lane phases in turn, which is what a sampler sees. The differential figure is read on
+the crossings of the two complementary pairs, as the quadrature bench reads the divider.
 
 | Far lane | tt | ss | ff | tt, 10 mismatch samples | Row |
 |---|---|---|---|---|---|
