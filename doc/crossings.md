@@ -60,10 +60,11 @@ redesign that raised the integral gain to about 1 GHz/V and cascoded the integra
 blocks were run before that redesign was merged, and none of their testbenches contains the
 oscillator or the pumps. The vco rows were run before the oscillator's testbench was split in two,
 with the tuning and hold stairs in the one `vco` testbench. The run folders under
-`build/crossings/` keep every other figure. The cml2cmos rows were run again at commit e1b50f2,
-after the divider's resize for wire loads (`qdiv-wire-loads.md`). The qdiv rows come from the
-extracted layout of commit 70a9e89, the drawn divider after its quadrature fix
-(`qdiv-layout-quadrature.md`), and are the only figures here that are not schematic.
+`build/crossings/` keep every other figure. The qdiv rows come from the extracted layout of
+commit 70a9e89, the drawn divider after its quadrature fix (`qdiv-layout-quadrature.md`). The
+cml2cmos rows were run on commit 5ef86a4 with the converter's second-stage PMOS at 5 um
+(`cml2cmos-cold-swing.md`), and their bench holds the same extracted divider. These two blocks'
+rows are the only figures here that are not purely schematic.
 
 | Block | Bench | Crossing | Figures | Works | CPU s |
 |---|---|---|---|---|---|
@@ -91,10 +92,10 @@ extracted layout of commit 70a9e89, the drawn divider after its quadrature fix
 | qdiv | divider | ff_hot_low | ratio 2 from 6.2 to 9.5 GHz, swing 0.76 V at 7.2 GHz, fmax_ghz none, span_low_ghz 6.25, 11.60 mA, rows missed in signoff sim: divider_fmax | no | 55 |
 | qdiv | divider | ss_passive_bcs | ratio 2 from 5.8 to 9.3 GHz, swing 0.67 V at 7.2 GHz, fmax_ghz 9.09, span_low_ghz 5.75, 9.87 mA | yes | 52 |
 | qdiv | divider | ff_passive_wcs | ratio 2 from 4.0 to 9.7 GHz, swing 0.94 V at 7.2 GHz, fmax_ghz 9.69, span_low_ghz 4.00, 11.42 mA | yes | 40 |
-| cml2cmos | quadrature | ss_cold | CMOS duty 47.5 to 47.5%, CMOS spacing error 0.14 ps, divider spacing error 0.08 ps, swing 0.02 to 1.10 V | no | 22 |
-| cml2cmos | quadrature | ff_hot_low | CMOS duty 49.4 to 49.4%, CMOS spacing error 0.21 ps, divider spacing error 0.08 ps, swing -0.02 to 1.17 V | yes | 23 |
-| cml2cmos | quadrature | ss_passive_bcs | CMOS duty 49.1 to 49.1%, CMOS spacing error 0.06 ps, divider spacing error 0.06 ps, swing 0.00 to 1.14 V | yes | 24 |
-| cml2cmos | quadrature | ff_passive_wcs | CMOS duty 49.0 to 49.2%, CMOS spacing error 1.57 ps, divider spacing error 0.20 ps, swing -0.03 to 1.31 V | yes | 22 |
+| cml2cmos | quadrature | ss_cold | CMOS duty 49.2 to 49.2%, CMOS spacing error 0.25 ps, divider spacing error 0.39 ps, swing 0.04 to 1.14 V | yes | 26 |
+| cml2cmos | quadrature | ff_hot_low | CMOS duty 50.9 to 51.0%, CMOS spacing error 0.21 ps, divider spacing error 0.32 ps, swing -0.02 to 1.17 V | yes | 30 |
+| cml2cmos | quadrature | ss_passive_bcs | CMOS duty 51.0 to 51.1%, CMOS spacing error 0.30 ps, divider spacing error 0.35 ps, swing 0.01 to 1.16 V | yes | 33 |
+| cml2cmos | quadrature | ff_passive_wcs | CMOS duty 50.3 to 50.5%, CMOS spacing error 1.40 ps, divider spacing error 0.36 ps, swing -0.03 to 1.31 V | yes | 35 |
 | pfdcp | pfdcp | ss_cold | spur -55.5 dBc, flag 0 in lock and 1 at 400 ps, static phase 2.4 ps, Ip 0.90 mA (0.32 to 1.56), preset band 5 at 0.596 V | yes | 343 |
 | pfdcp | pfdcp | ff_hot_low | spur -58.1 dBc, flag 0 in lock and 1 at 400 ps, static phase 1.0 ps, Ip 2.09 mA (0.77 to 3.06), preset band 5 at 0.621 V, rows missed in signoff sim: cal_margin | no | 329 |
 | pfdcp | pfdcp | ss_passive_bcs | spur -54.9 dBc, flag 0 in lock and 1 at 400 ps, static phase 9.3 ps, Ip 1.55 mA (0.61 to 2.00), preset band 5 at 0.589 V | yes | 339 |
@@ -113,7 +114,7 @@ Five blocks did not work at every crossing. Each has a note in `doc/notes/`.
 | phasebuf | ss_cold, ss_passive_bcs | duty cycle 53.5% and 53.1%, because the third stage's slow rising edge delays the falling output | mended, the third PMOS went from 12 to 13 um (`phasebuf-crossing-duty.md`) |
 | qdiv | ss_cold, ss_passive_bcs | divides by two over the VCO range, but the amplifier swing is 0.34 V and 0.38 V, under the bench's 0.4 V, so fmax_ghz is not measured | mended, the tails follow a replica of the output stage (`qdiv-crossing-swing.md`, `qdiv-wire-loads.md`) |
 | qdiv | ff_hot_low | the 300 mV sine drive races through both latches up to 6.75 GHz, so fmax_ghz is not measured | mended on the schematic, racing started below 6.0 GHz (`qdiv-wire-loads.md`). The drawn divider with its faster latches races again up to 6.0 GHz, so it divides by two from 6.25 GHz, under the lowest band, but fmax_ghz, which the bench reads from 6.0 GHz up, is not measured. Open |
-| cml2cmos | ss_cold | outputs swing only 0.42 to 0.75 V and the CMOS spacing error is 10.7 ps in the nominal sample | with the divider's replica bias the outputs swing rail to rail and the CMOS spacing error is 0.14 ps, but the CMOS duty cycle is 47.5%, open (`cml2cmos-cold-swing.md`) |
+| cml2cmos | ss_cold | outputs swing only 0.42 to 0.75 V and the CMOS spacing error is 10.7 ps in the nominal sample, and with rail-to-rail outputs the CMOS duty cycle is 47.5% | mended, the divider's replica bias restores the swing and the second inverter's PMOS went from 4 to 5 um (`cml2cmos-cold-swing.md`) |
 | vco | ss_passive_bcs, ff_passive_wcs | hold_margin_pct is not measured, because at the other temperature extreme no band's vmid frequency lies near one end of the range | open, for the oscillator's owner (`vco-crossing-hold.md`) |
 | cpp | ff_hot_low | cal_margin_v is -7 mV, because the calibration swing at the top code grows to 0.18 V while the linear range ends at 0.75 V | open, for the pumps' owner (`cpp-crossing-cal-margin.md`) |
 

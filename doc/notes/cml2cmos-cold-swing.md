@@ -1,4 +1,4 @@
-# cml2cmos: small output swing at ss and -40 C
+# cml2cmos: small output swing and short duty cycle at ss and -40 C
 
 ## What was seen
 
@@ -40,10 +40,40 @@ bench run at tt with its ten mismatch samples. The divider's spacing error then 
 in sample 6, over the specification's 3 ps (2.86 ps before), because the wider first stage loads
 the divider amplifiers through the coupling capacitor. The change was taken back out.
 
-## Status
+## Duty cycle at ss and -40 C
 
-Open. The divider's tails now follow a replica of its output stage (`qdiv-wire-loads.md`), so its
+The divider's tails now follow a replica of its output stage (`qdiv-wire-loads.md`), so its
 amplifier swing no longer falls at cold. With the converter unchanged, the nominal sample at
 ss_cold then swings 0.02 to 1.10 V with a CMOS spacing error of 0.14 ps (commit e1b50f2, `sh
 crossings/case.sh cml2cmos ss_cold`, schematic), but every phase has a CMOS duty cycle of 47.5%,
-under the 48% of the crossing's criterion. The crossing stays a listed miss in `doc/crossings.md`.
+under the 48% of the crossing's criterion. On the extracted divider of commit 5ef86a4 the same
+sample gives 46.7%.
+
+Every corner sits under 50% single-ended, not only ss_cold (48.9% at tt, 48.4% at ss and 49.6% at
+ff in the nominal quadrature sample). The second inverter has the same PMOS to NMOS ratio as the
+self-biased first one, so it trips at the first stage's mean, and its slower rising edge then
+shortens the high time at the mid-level that the bench measures. The PMOS is weakest against the
+NMOS at ss and -40 C, which is why that crossing is the worst.
+
+## Fix
+
+The second stage's PMOS went from 4 to 5 um (`xa2p`, `xb2p`). Its trip point now sits a little
+above the first stage's mean, which lengthens the high time and offsets the slow edge. The first
+stage, and with it the load on the divider through the coupling capacitors, is unchanged. A
+scratch sweep of the ss_cold deck gave 46.7, 49.2 and 51.2% for 4, 5 and 6 um.
+
+Figures on commit 5ef86a4 with the 5 um PMOS, extracted divider, everything else schematic:
+
+| Run | CMOS duty of the four phases | CMOS spacing error | Divider spacing error, duty |
+|---|---|---|---|
+| ss_cold, `sh crossings/case.sh cml2cmos ss_cold` | 49.2% | 0.25 ps | 0.39 ps |
+| ff_hot_low, same script | 50.9 to 51.0% | 0.21 ps | 0.32 ps |
+| ss_passive_bcs, same script | 51.0 to 51.1% | 0.30 ps | 0.35 ps |
+| ff_passive_wcs, same script | 50.3 to 50.5% | 1.40 ps | 0.36 ps |
+| tt, `signoff sim signoff/akaquadclock.toml quadrature --corner tt --samples 0 -j 1` | 50.6% | 0.36 ps | 0.33 ps, 49.93 to 50.07% |
+| ss, same with `--corner ss` | 50.7 to 50.8% | 0.18 ps | 0.57 ps, 49.74 to 49.94% |
+| ff, same with `--corner ff` | 50.7% | 0.32 ps | 0.28 ps, 49.99 to 50.10% |
+| tt, `--samples 10` | 49.5 to 51.4% | 0.40 to 1.86 ps | 0.33 to 1.30 ps, 49.38 to 50.33% |
+
+The quadrature rows at tt over the ten samples are the same as before the change (1.30 ps and
+49.38 to 50.33%). The converter draws 0.41 mA at tt instead of 0.39 mA.
