@@ -116,7 +116,7 @@ Five blocks did not work at every crossing. Each has a note in `doc/notes/`.
 | qdiv | ff_hot_low | the 300 mV sine drive races through both latches up to 6.75 GHz, so fmax_ghz is not measured | mended on the schematic, racing started below 6.0 GHz (`qdiv-wire-loads.md`). The drawn divider with its faster latches races again up to 6.0 GHz, so it divides by two from 6.25 GHz, under the lowest band, but fmax_ghz, which the bench reads from 6.0 GHz up, is not measured. Open |
 | cml2cmos | ss_cold | outputs swing only 0.42 to 0.75 V and the CMOS spacing error is 10.7 ps in the nominal sample, and with rail-to-rail outputs the CMOS duty cycle is 47.5% | mended, the divider's replica bias restores the swing and the second inverter's PMOS went from 4 to 5 um (`cml2cmos-cold-swing.md`) |
 | vco | ss_passive_bcs, ff_passive_wcs | hold_margin_pct is not measured, because at the other temperature extreme no band's vmid frequency lies near one end of the range | open, for the oscillator's owner (`vco-crossing-hold.md`) |
-| cpp | ff_hot_low | cal_margin_v is -7 mV, because the calibration swing at the top code grows to 0.18 V while the linear range ends at 0.75 V | open, for the pumps' owner (`cpp-crossing-cal-margin.md`) |
+| cpp | ff_hot_low | cal_margin_v is -7 mV, because the calibration swing at the top code grows to 0.18 V while the linear range ends at 0.75 V | open after three attempts, the wider up switch mends the up side, but no single cascode bias diode suits the down side at both ff_hot_low and ss_cold, best -3.6 mV (`cpp-crossing-cal-margin.md`) |
 
 The phasebuf mend keeps its own testbench within 48 to 52% at tt, ss and ff (50.1, 50.5 and
 49.6%), and it leaves the first stage, and so the load on cml2cmos, as it was. qdiv and cml2cmos
