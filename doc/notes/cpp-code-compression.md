@@ -129,3 +129,22 @@ the model trims ss to code 16 at 107% of the product, with 5.28 to 5.60 MHz of b
 chain comes back together with a calibration stack that keeps its 2% range up to about 0.8 V at
 1.14 V, or a smaller calibration fraction with the target register scaled to match, so that
 both rows hold at ss. Until then the compressed steps at ss stand in signoff/pending.
+
+## Attempts so far
+
+Three attempts at the chain are recorded above, each in the pump's DC testbench: gate switches with
+a 64/2 um base (carry step 13.4% at tt, code 31 30% under at ss), gate switches with 16/4 um and
+8/4 um bases (10.5% and 11.8%, 17% and 21% under), and the same 16/4 um chain with compensated
+segments, which is also the only one run through the pfdcp and model benches. That last chain is
+the best. It keeps every step at 3.8 to 7.1% at ss and holds the model's bandwidth rows, but the
+pfdcp bench prints cal_margin_v = -56 mV at ss.
+
+The calibration side was tried separately at ff, 125 C and 1.14 V (`cpp-crossing-cal-margin.md`).
+A 30 um up calibration switch in place of 15 um raises the top of the up stack's 2% range by
+12 mV at ss with the present chain, far short of the 56 mV that the geometric chain needs there,
+and the down side's cascode bias could not be set for both ff hot and ss cold. Any chain that
+holds its steps at ss reaches about 2.8 mA at code 31, so the calibration swing at ss grows to
+about 0.21 V whatever the mirrors look like. The row comes back only with a calibration stack of
+much more headroom at 1.14 V, which the attempts at ff_hot_low did not find, or with a smaller
+calibration fraction and the target register scaled to match, which reaches into the logic and
+the model. The chain stays held back.
