@@ -42,10 +42,13 @@ awk '
       printf "divider_post: the lower edge is not resolved below %.4f GHz\n", low / 1e9 > "/dev/stderr"; exit 1 }
   }' "$table" || exit 1
 
-# With the 300 mV sine drive the latches race at low input frequency, so fmax is
-# taken from 6 GHz up, below the lowest VCO band at every corner. The low end of
-# the working span that reaches 7.2 GHz is printed as span_low_ghz.
-awk '$1 >= 5.99e9' "$table" > "$table.vco"
+# With the 300 mV sine drive the latches race at low input frequency. The low end
+# of the working span that reaches 7.2 GHz is printed as span_low_ghz, and fmax is
+# read from there up, or from 6 GHz up when 7.2 GHz fails. A span that starts
+# below 6 GHz gives the same fmax as a start at 6 GHz, because the passing points
+# are one band.
+low=$(awk '$1 <= 7.21e9 {if ($2 == 0) low = ""; else if (low == "") low = $1}
+  END {if (low != "") print low}' "$table")
+awk -v low="${low:-5.99e9}" '$1 >= low - 1e6' "$table" > "$table.vco"
 $meas fmax "$table.vco"
-awk '$1 <= 7.21e9 {if ($2 == 0) low = ""; else if (low == "") low = $1}
-  END {if (low != "") printf "span_low_ghz = %.4f\n", low / 1e9}' "$table"
+[ -z "$low" ] || awk -v low="$low" 'BEGIN {printf "span_low_ghz = %.4f\n", low / 1e9}'

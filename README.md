@@ -359,7 +359,7 @@ quadrature bench of the PLL at commit 70a9e89).
 | supply current at tt (mA) | 9.34 | 11.14 | 11.1 |
 
 The bare schematic is faster than the drawn block, and at ff it races under the 300 mV drive up to
-6.25 GHz, so the bench, which reads fmax from 6.0 GHz up, prints none there. The drawn block
+6.25 GHz, so the bench, which then read fmax from 6.0 GHz up, printed none there. The drawn block
 divides from 5.5 GHz at ff.
 
 ## Corner crossings
@@ -368,11 +368,12 @@ Before the corners count as closed, `make crossings` runs each block's shortest 
 crossings that the specification's ranges allow (`crossings/akaquadclock.toml`, outside CI): ss at
 -40 °C, ff at 125 °C and 1.14 V, and ss and ff with the resistors and capacitors at the opposite
 extreme. bias, refbuf, presc4, phasebuf and tspc16 work at all four, after a duty fix of phasebuf.
-pfdcp works at three and misses the calibration margin at ff, 125 °C and 1.14 V by 7 mV. The
-converters' duty cycle at ss and -40 °C and the hold margin of the oscillator at the two passive
-crossings miss, and each stands in `signoff/pending`. The drawn divider, run on its extracted
-layout, works at three. At ff, 125 °C and 1.14 V it races under the 300 mV drive up to 6.0 GHz, so
-it divides by two from 6.25 GHz, under the lowest band, but its fmax is not measured there.
+The converters work at all four after their second inverters' PMOS went from 4 to 5 um, which
+brings the duty cycle at ss and -40 °C from 46.7% to 49.2%. pfdcp works at three and misses the
+calibration margin at ff, 125 °C and 1.14 V by 7 mV. That and the hold margin of the oscillator at
+the two passive crossings stand in `signoff/pending`. The drawn divider, run on its extracted
+layout, works at all four. At ff, 125 °C and 1.14 V it races under the 300 mV drive up to 6.0 GHz
+and divides by two from 6.25 GHz, under the lowest band, with an fmax of 9.49 GHz.
 The results, the pass criteria and the CPU time are in `doc/crossings.md`.
 
 ## Running it

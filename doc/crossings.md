@@ -61,7 +61,9 @@ blocks were run before that redesign was merged, and none of their testbenches c
 oscillator or the pumps. The vco rows were run before the oscillator's testbench was split in two,
 with the tuning and hold stairs in the one `vco` testbench. The run folders under
 `build/crossings/` keep every other figure. The qdiv rows come from the extracted layout of
-commit 70a9e89, the drawn divider after its quadrature fix (`qdiv-layout-quadrature.md`). The
+commit 70a9e89, the drawn divider after its quadrature fix (`qdiv-layout-quadrature.md`), and
+were run again after the divider bench began to read fmax from the low end of its span (on top
+of commit 784e813, `qdiv-low-frequency.md`). The
 cml2cmos rows were run on commit 5ef86a4 with the converter's second-stage PMOS at 5 um
 (`cml2cmos-cold-swing.md`), and their bench holds the same extracted divider. These two blocks'
 rows are the only figures here that are not purely schematic.
@@ -88,10 +90,10 @@ rows are the only figures here that are not purely schematic.
 | tspc16 | tspc16_points | ff_hot_low | divides by 16 up to 4.30 GHz of 3.6, 3.9, 4.3 GHz, 0.340 mW at the first | yes | 328 |
 | tspc16 | tspc16_points | ss_passive_bcs | divides by 16 up to 3.90 GHz of 3.6, 3.9, 4.3 GHz, 0.322 mW at the first | yes | 323 |
 | tspc16 | tspc16_points | ff_passive_wcs | divides by 16 up to 4.30 GHz of 3.6, 3.9, 4.3 GHz, 0.416 mW at the first | yes | 358 |
-| qdiv | divider | ss_cold | ratio 2 from 4.0 to 9.9 GHz, swing 0.88 V at 7.2 GHz, fmax_ghz 9.89, span_low_ghz 4.00, 8.75 mA | yes | 36 |
-| qdiv | divider | ff_hot_low | ratio 2 from 6.2 to 9.5 GHz, swing 0.76 V at 7.2 GHz, fmax_ghz none, span_low_ghz 6.25, 11.60 mA, rows missed in signoff sim: divider_fmax | no | 55 |
-| qdiv | divider | ss_passive_bcs | ratio 2 from 5.8 to 9.3 GHz, swing 0.67 V at 7.2 GHz, fmax_ghz 9.09, span_low_ghz 5.75, 9.87 mA | yes | 52 |
-| qdiv | divider | ff_passive_wcs | ratio 2 from 4.0 to 9.7 GHz, swing 0.94 V at 7.2 GHz, fmax_ghz 9.69, span_low_ghz 4.00, 11.42 mA | yes | 40 |
+| qdiv | divider | ss_cold | ratio 2 from 4.0 to 9.9 GHz, swing 0.88 V at 7.2 GHz, fmax_ghz 9.89, span_low_ghz 4.00, 8.75 mA | yes | 52 |
+| qdiv | divider | ff_hot_low | ratio 2 from 6.2 to 9.5 GHz, swing 0.76 V at 7.2 GHz, fmax_ghz 9.49, span_low_ghz 6.25, 11.60 mA | yes | 76 |
+| qdiv | divider | ss_passive_bcs | ratio 2 from 5.8 to 9.3 GHz, swing 0.67 V at 7.2 GHz, fmax_ghz 9.09, span_low_ghz 5.75, 9.87 mA | yes | 69 |
+| qdiv | divider | ff_passive_wcs | ratio 2 from 4.0 to 9.7 GHz, swing 0.94 V at 7.2 GHz, fmax_ghz 9.69, span_low_ghz 4.00, 11.42 mA | yes | 56 |
 | cml2cmos | quadrature | ss_cold | CMOS duty 49.2 to 49.2%, CMOS spacing error 0.25 ps, divider spacing error 0.39 ps, swing 0.04 to 1.14 V | yes | 26 |
 | cml2cmos | quadrature | ff_hot_low | CMOS duty 50.9 to 51.0%, CMOS spacing error 0.21 ps, divider spacing error 0.32 ps, swing -0.02 to 1.17 V | yes | 30 |
 | cml2cmos | quadrature | ss_passive_bcs | CMOS duty 51.0 to 51.1%, CMOS spacing error 0.30 ps, divider spacing error 0.35 ps, swing 0.01 to 1.16 V | yes | 33 |
@@ -113,7 +115,7 @@ Five blocks did not work at every crossing. Each has a note in `doc/notes/`.
 |---|---|---|---|
 | phasebuf | ss_cold, ss_passive_bcs | duty cycle 53.5% and 53.1%, because the third stage's slow rising edge delays the falling output | mended, the third PMOS went from 12 to 13 um (`phasebuf-crossing-duty.md`) |
 | qdiv | ss_cold, ss_passive_bcs | divides by two over the VCO range, but the amplifier swing is 0.34 V and 0.38 V, under the bench's 0.4 V, so fmax_ghz is not measured | mended, the tails follow a replica of the output stage (`qdiv-crossing-swing.md`, `qdiv-wire-loads.md`) |
-| qdiv | ff_hot_low | the 300 mV sine drive races through both latches up to 6.75 GHz, so fmax_ghz is not measured | mended on the schematic, racing started below 6.0 GHz (`qdiv-wire-loads.md`). The drawn divider with its faster latches races again up to 6.0 GHz, so it divides by two from 6.25 GHz, under the lowest band, but fmax_ghz, which the bench reads from 6.0 GHz up, is not measured. Open |
+| qdiv | ff_hot_low | the 300 mV sine drive races through both latches up to 6.75 GHz, so fmax_ghz is not measured | mended on the schematic, racing started below 6.0 GHz (`qdiv-wire-loads.md`). The drawn divider with its faster latches races again up to 6.0 GHz and divides by two from 6.25 GHz, under the lowest band. The bench now reads fmax from the low end of the span, and prints 9.49 GHz (`qdiv-low-frequency.md`) |
 | cml2cmos | ss_cold | outputs swing only 0.42 to 0.75 V and the CMOS spacing error is 10.7 ps in the nominal sample, and with rail-to-rail outputs the CMOS duty cycle is 47.5% | mended, the divider's replica bias restores the swing and the second inverter's PMOS went from 4 to 5 um (`cml2cmos-cold-swing.md`) |
 | vco | ss_passive_bcs, ff_passive_wcs | hold_margin_pct is not measured, because at the other temperature extreme no band's vmid frequency lies near one end of the range | open, for the oscillator's owner (`vco-crossing-hold.md`) |
 | cpp | ff_hot_low | cal_margin_v is -7 mV, because the calibration swing at the top code grows to 0.18 V while the linear range ends at 0.75 V | open after three attempts, the wider up switch mends the up side, but no single cascode bias diode suits the down side at both ff_hot_low and ss_cold, best -3.6 mV (`cpp-crossing-cal-margin.md`) |

@@ -10,4 +10,30 @@ The 300 mV peak differential sine slews slowly at 4 GHz, so both latches are par
 
 ## Handling
 
-The VCO never runs below about 6.3 GHz at any corner, so the testbench takes fmax over the points from 6 GHz up. It still searches down to 4 GHz and prints the lowest frequency of the working span that reaches 7.2 GHz as span_low_ghz, and the project row divider_span_low holds it at 6.4 GHz or below. A square clock or a larger drive removes the racing. With the sizes of `qdiv-wire-loads.md` the span reaches down to 6.0 GHz at ff, 125 C and 1.14 V and to 5.75 GHz or lower at every other corner and crossing.
+The VCO never runs below about 6.5 GHz at any corner or crossing. The testbench still searches down
+to 4 GHz and prints the lowest frequency of the working span that reaches 7.2 GHz as span_low_ghz,
+and the project row divider_span_low holds it at 6.4 GHz or below. fmax is read over the same span,
+from span_low_ghz up. When 7.2 GHz fails there is no span, and fmax is read from 6 GHz up. A square
+clock or a larger drive removes the racing. With the sizes of `qdiv-wire-loads.md` the schematic's
+span reaches down to 6.0 GHz at ff, 125 C and 1.14 V and to 5.75 GHz or lower at every other corner
+and crossing.
+
+Before, fmax was read from 6 GHz up in every case. The drawn divider's faster latches race up to
+6.0 GHz at ff, 125 C and 1.14 V, so it divides by two from 6.25 GHz there, and the 6 GHz start then
+gave no fmax at all. Wherever the span starts at or below 6 GHz the two rules give the same fmax,
+because the post script accepts only one band of passing points. The figures below come from the post script
+as changed, on top of commit 784e813, with the extracted divider (`signoff sim
+signoff/akaquadclock.toml divider --corner C --samples 0 -j 1` for tt, ss and ff, `sh
+crossings/case.sh qdiv C` for the crossings).
+
+| Corner | fmax_ghz | span_low_ghz | fmax_ghz before |
+|---|---|---|---|
+| tt | 9.987 | 4.747 | 9.99 |
+| ss | 8.491 | 4.500 | 8.49 |
+| ff | 10.785 | 5.496 | 10.79 |
+| ss_cold | 9.89 | 4.00 | 9.89 |
+| ff_hot_low | 9.49 | 6.25 | none |
+| ss_passive_bcs | 9.09 | 5.75 | 9.09 |
+| ff_passive_wcs | 9.69 | 4.00 | 9.69 |
+
+At ff_hot_low the oscillator's lowest frequency is 6.658 GHz, so the span from 6.25 GHz covers it.
