@@ -79,7 +79,7 @@ xcalup3 pcal3 g5 pcal2 vdd sg13_lv_pmos w=75u l=0.5u ng=15
 xcalup4 pcal4 g5 pcal3 vdd sg13_lv_pmos w=75u l=0.5u ng=15
 xcalup5 pcal5 g5 pcal4 vdd sg13_lv_pmos w=75u l=0.5u ng=15
 xcalup6 pcal g5 pcal5 vdd sg13_lv_pmos w=75u l=0.5u ng=15
-xcalupsw out calupb pcal vdd sg13_lv_pmos w=15u l=0.13u ng=3
+xcalupsw out calupb pcal vdd sg13_lv_pmos w=30u l=0.13u ng=6 ; drops 38 mV at the top code at ff, 125 C and 1.14 V
 xcaldn1 ncal1 g6 vss vss sg13_lv_nmos w=25u l=0.5u ng=5 ; 5 fingers / 6 in series / 20 fingers of the down source
 xcaldn2 ncal2 g6 ncal1 vss sg13_lv_nmos w=25u l=0.5u ng=5
 xcaldn3 ncal3 g6 ncal2 vss sg13_lv_nmos w=25u l=0.5u ng=5
@@ -89,10 +89,24 @@ xcaldn6 ncal g6 ncal5 vss sg13_lv_nmos w=25u l=0.5u ng=5
 
 * down calibration cascode
 * The down switch is driven to vcasn instead of vdd, so it works as a cascode
-* and holds the stack at 0.2 to 0.45 V (code 0 to 31) for any vtune_p above 0.35 V.
+* and holds the stack at 0.22 to 0.49 V at the top code over the corners.
+* vcasn is the Vgs of a diode-connected stack of the same unit devices as the
+* down stack at nearly four times its current density, so it follows the stack's
+* overdrive over code, process and temperature. A single long diode rose too
+* far at ff and 125 C and left the cascode in triode there.
 xcaldnsw out caldngate ncal vss sg13_lv_nmos w=80u l=0.13u ng=16
 xcalbiasp vcasn g5 vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ; Ip/60
-xcalbiasn vcasn vcasn vss vss sg13_lv_nmos w=1u l=2u ng=1 ; tracks the cascode's Vgs plus the stack's Vdsat over the code range
+xcalbiasn1 vcasn vcasn nb1 vss sg13_lv_nmos w=5u l=0.5u ng=1 ; eleven in series
+xcalbiasn2 nb1 vcasn nb2 vss sg13_lv_nmos w=5u l=0.5u ng=1
+xcalbiasn3 nb2 vcasn nb3 vss sg13_lv_nmos w=5u l=0.5u ng=1
+xcalbiasn4 nb3 vcasn nb4 vss sg13_lv_nmos w=5u l=0.5u ng=1
+xcalbiasn5 nb4 vcasn nb5 vss sg13_lv_nmos w=5u l=0.5u ng=1
+xcalbiasn6 nb5 vcasn nb6 vss sg13_lv_nmos w=5u l=0.5u ng=1
+xcalbiasn7 nb6 vcasn nb7 vss sg13_lv_nmos w=5u l=0.5u ng=1
+xcalbiasn8 nb7 vcasn nb8 vss sg13_lv_nmos w=5u l=0.5u ng=1
+xcalbiasn9 nb8 vcasn nb9 vss sg13_lv_nmos w=5u l=0.5u ng=1
+xcalbiasn10 nb9 vcasn nb10 vss sg13_lv_nmos w=5u l=0.5u ng=1
+xcalbiasn11 nb10 vcasn vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 xcaldninvn caldnb cal_dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xcaldninvp caldnb cal_dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xcaldntgn caldngate cal_dn vcasn vss sg13_lv_nmos w=1u l=0.13u ng=1

@@ -369,9 +369,10 @@ crossings that the specification's ranges allow (`crossings/akaquadclock.toml`, 
 -40 °C, ff at 125 °C and 1.14 V, and ss and ff with the resistors and capacitors at the opposite
 extreme. bias, refbuf, presc4, phasebuf and tspc16 work at all four, after a duty fix of phasebuf.
 The converters work at all four after their second inverters' PMOS went from 4 to 5 um, which
-brings the duty cycle at ss and -40 °C from 46.7% to 49.2%. pfdcp works at three and misses the
-calibration margin at ff, 125 °C and 1.14 V by 7 mV. That and the hold margin of the oscillator at
-the two passive crossings stand in `signoff/pending`. The drawn divider, run on its extracted
+brings the duty cycle at ss and -40 °C from 46.7% to 49.2%. pfdcp works at all four after a wider
+up calibration switch and a new cascode bias for the down calibration stack, which take the
+calibration margin at ff, 125 °C and 1.14 V from -7.0 to 9.3 mV. The hold margin of the oscillator
+at the two passive crossings stands in `signoff/pending`. The drawn divider, run on its extracted
 layout, works at all four. At ff, 125 °C and 1.14 V it races under the 300 mV drive up to 6.0 GHz
 and divides by two from 6.25 GHz, under the lowest band, with an fmax of 9.49 GHz.
 The results, the pass criteria and the CPU time are in `doc/crossings.md`.
@@ -446,7 +447,7 @@ they are run with `signoff sim` (for example `signoff sim signoff/akaquadclock.t
 | presc4 | Two kit flip-flops in ripple toggle |
 | refbuf | Kit delay gate and buffer to the detector, and a kit flip-flop toggling at half the reference for ctrl_clk |
 | pfd | Two kit flip-flops with a NAND reset path. The lock-window flag samples UP xor DN with a copy delayed by a kit delay gate and two inverters, so the window tracks the corner, and holds until lockwin_clr |
-| cpp | Current-steering pump with a dummy branch. ip_code sets Ip from about 0.5 to 3.0 mA through five cascaded switched-ratio mirrors, each multiplying by 6^(2^k/31) when bit k is set. cal_up and cal_dn force Ip/24 from stacks of six unit devices (the DN switch works as a cascode), and itrim feeds Ip/100 to cpi |
+| cpp | Current-steering pump with a dummy branch. ip_code sets Ip from about 0.5 to 3.0 mA through five cascaded switched-ratio mirrors, each multiplying by 6^(2^k/31) when bit k is set. cal_up and cal_dn force Ip/24 from stacks of six unit devices (the DN switch works as a cascode, biased by a diode-connected stack of the same unit devices), and itrim feeds Ip/100 to cpi |
 | cpi | Ip/100 from itrim, every source cascoded with the reference at the outputs' drain voltages, and a dump node held at vtune_i by two five-transistor followers |
 | cpfilter | Rp as two 3 kΩ rppd from vtune_p to vdd and to vss (1.5 kΩ to vdd/2, 0.24 mW) with Cp of 5.0 pF, Ci of 12.2 pF on vtune_i, and a transmission gate that ties vtune_i to vmid when vi_hold is set |
 

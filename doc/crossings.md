@@ -63,10 +63,11 @@ with the tuning and hold stairs in the one `vco` testbench. The run folders unde
 `build/crossings/` keep every other figure. The qdiv rows come from the extracted layout of
 commit 70a9e89, the drawn divider after its quadrature fix (`qdiv-layout-quadrature.md`), and
 were run again after the divider bench began to read fmax from the low end of its span (on top
-of commit 784e813, `qdiv-low-frequency.md`). The
-cml2cmos rows were run on commit 5ef86a4 with the converter's second-stage PMOS at 5 um
-(`cml2cmos-cold-swing.md`), and their bench holds the same extracted divider. These two blocks'
-rows are the only figures here that are not purely schematic.
+of commit 784e813, `qdiv-low-frequency.md`). The cml2cmos rows were run on commit 5ef86a4 with
+the converter's second-stage PMOS at 5 um (`cml2cmos-cold-swing.md`), and the pfdcp rows after
+the calibration stacks of cpp changed (on top of commit 910c727, `cpp-crossing-cal-margin.md`).
+Both benches hold the same extracted divider, so the qdiv, cml2cmos and pfdcp rows are the only
+figures here that are not purely schematic.
 
 | Block | Bench | Crossing | Figures | Works | CPU s |
 |---|---|---|---|---|---|
@@ -98,10 +99,10 @@ rows are the only figures here that are not purely schematic.
 | cml2cmos | quadrature | ff_hot_low | CMOS duty 50.9 to 51.0%, CMOS spacing error 0.21 ps, divider spacing error 0.32 ps, swing -0.02 to 1.17 V | yes | 30 |
 | cml2cmos | quadrature | ss_passive_bcs | CMOS duty 51.0 to 51.1%, CMOS spacing error 0.30 ps, divider spacing error 0.35 ps, swing 0.01 to 1.16 V | yes | 33 |
 | cml2cmos | quadrature | ff_passive_wcs | CMOS duty 50.3 to 50.5%, CMOS spacing error 1.40 ps, divider spacing error 0.36 ps, swing -0.03 to 1.31 V | yes | 35 |
-| pfdcp | pfdcp | ss_cold | spur -55.5 dBc, flag 0 in lock and 1 at 400 ps, static phase 2.4 ps, Ip 0.90 mA (0.32 to 1.56), preset band 5 at 0.596 V | yes | 343 |
-| pfdcp | pfdcp | ff_hot_low | spur -58.1 dBc, flag 0 in lock and 1 at 400 ps, static phase 1.0 ps, Ip 2.09 mA (0.77 to 3.06), preset band 5 at 0.621 V, rows missed in signoff sim: cal_margin | no | 329 |
-| pfdcp | pfdcp | ss_passive_bcs | spur -54.9 dBc, flag 0 in lock and 1 at 400 ps, static phase 9.3 ps, Ip 1.55 mA (0.61 to 2.00), preset band 5 at 0.589 V | yes | 339 |
-| pfdcp | pfdcp | ff_passive_wcs | spur -60.0 dBc, flag 0 in lock and 1 at 400 ps, static phase 4.2 ps, Ip 1.33 mA (0.48 to 2.48), preset band 3 at 0.618 V | yes | 340 |
+| pfdcp | pfdcp | ss_cold | spur -57.4 dBc, flag 0 in lock and 1 at 400 ps, static phase 4.7 ps, Ip 0.90 mA (0.32 to 1.56), preset band 5 at 0.624 V | yes | 153 |
+| pfdcp | pfdcp | ff_hot_low | spur -57.3 dBc, flag 0 in lock and 1 at 400 ps, static phase 5.7 ps, Ip 2.09 mA (0.77 to 3.06), preset band 4 at 0.573 V | yes | 138 |
+| pfdcp | pfdcp | ss_passive_bcs | spur -55.1 dBc, flag 0 in lock and 1 at 400 ps, static phase 6.1 ps, Ip 1.55 mA (0.61 to 2.00), preset band 5 at 0.613 V | yes | 148 |
+| pfdcp | pfdcp | ff_passive_wcs | spur -60.1 dBc, flag 0 in lock and 1 at 400 ps, static phase 3.8 ps, Ip 1.33 mA (0.48 to 2.48), preset band 2 at 0.575 V | yes | 146 |
 | vco | vco | ss_cold | 6.734 to 8.322 GHz, overlap 552.5%, least swing 1.19 Vpp, hold margin 10.1% | yes | 574 |
 | vco | vco | ff_hot_low | 6.658 to 7.790 GHz, overlap 567.6%, least swing 1.75 Vpp, hold margin 14.8% | yes | 595 |
 | vco | vco | ss_passive_bcs | 6.912 to 8.213 GHz, overlap 585.7%, least swing 1.58 Vpp, hold margin not measured, rows missed in signoff sim: hold_margin | no | 619 |
@@ -118,7 +119,7 @@ Five blocks did not work at every crossing. Each has a note in `doc/notes/`.
 | qdiv | ff_hot_low | the 300 mV sine drive races through both latches up to 6.75 GHz, so fmax_ghz is not measured | mended on the schematic, racing started below 6.0 GHz (`qdiv-wire-loads.md`). The drawn divider with its faster latches races again up to 6.0 GHz and divides by two from 6.25 GHz, under the lowest band. The bench now reads fmax from the low end of the span, and prints 9.49 GHz (`qdiv-low-frequency.md`) |
 | cml2cmos | ss_cold | outputs swing only 0.42 to 0.75 V and the CMOS spacing error is 10.7 ps in the nominal sample, and with rail-to-rail outputs the CMOS duty cycle is 47.5% | mended, the divider's replica bias restores the swing and the second inverter's PMOS went from 4 to 5 um (`cml2cmos-cold-swing.md`) |
 | vco | ss_passive_bcs, ff_passive_wcs | hold_margin_pct is not measured, because at the other temperature extreme no band's vmid frequency lies near one end of the range | open, for the oscillator's owner (`vco-crossing-hold.md`) |
-| cpp | ff_hot_low | cal_margin_v is -7 mV, because the calibration swing at the top code grows to 0.18 V while the linear range ends at 0.75 V | open after three attempts, the wider up switch mends the up side, but no single cascode bias diode suits the down side at both ff_hot_low and ss_cold, best -3.6 mV (`cpp-crossing-cal-margin.md`) |
+| cpp | ff_hot_low | cal_margin_v is -7 mV, because the calibration swing at the top code grows to 0.18 V while the linear range ends at 0.75 V | mended, a 30 um up calibration switch and a down cascode bias from a stack of the down stack's unit devices give 9.3 mV (`cpp-crossing-cal-margin.md`) |
 
 The phasebuf mend keeps its own testbench within 48 to 52% at tt, ss and ff (50.1, 50.5 and
 49.6%), and it leaves the first stage, and so the load on cml2cmos, as it was. qdiv and cml2cmos

@@ -139,12 +139,11 @@ segments, which is also the only one run through the pfdcp and model benches. Th
 the best. It keeps every step at 3.8 to 7.1% at ss and holds the model's bandwidth rows, but the
 pfdcp bench prints cal_margin_v = -56 mV at ss.
 
-The calibration side was tried separately at ff, 125 C and 1.14 V (`cpp-crossing-cal-margin.md`).
-A 30 um up calibration switch in place of 15 um raises the top of the up stack's 2% range by
-12 mV at ss with the present chain, far short of the 56 mV that the geometric chain needs there,
-and the down side's cascode bias could not be set for both ff hot and ss cold. Any chain that
+The calibration stacks were since changed for the crossing at ff, 125 C and 1.14 V
+(`cpp-crossing-cal-margin.md`). With the present chain the 30 um up calibration switch raises the
+top of the 2% range at ss by 12 mV, to 0.807 V in the pfdcp bench, far short of the 56 mV that
+the geometric chain needs there. Any chain that
 holds its steps at ss reaches about 2.8 mA at code 31, so the calibration swing at ss grows to
-about 0.21 V whatever the mirrors look like. The row comes back only with a calibration stack of
-much more headroom at 1.14 V, which the attempts at ff_hot_low did not find, or with a smaller
-calibration fraction and the target register scaled to match, which reaches into the logic and
-the model. The chain stays held back.
+about 0.21 V whatever the mirrors look like. The row comes back only with an up calibration stack of
+much more headroom at 1.14 V, or with a smaller calibration fraction and the target register
+scaled to match, which reaches into the logic and the model. The chain stays held back.

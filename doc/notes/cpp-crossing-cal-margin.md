@@ -62,8 +62,37 @@ output conductance is worse than with it in triode. The best pump that keeps eve
 at or above zero is the last but one row, -3.6 mV at ff_hot_low with 7.4 mV left at ss_cold, and
 it was not put into circuits/cpp.sp.
 
-## Status
+## Fix
 
-Open after three attempts. The down side needs a cascode bias that tracks the stack, for example
-a replica of the stack and the cascode on the Ip/60 branch, or less calibration current into the
-filter at the top codes (a smaller calibration fraction with the target register scaled to match).
+A fourth attempt replaced the cascode bias diode by a diode-connected stack of eleven of the down
+stack's unit devices (5/0.5 um each) on the same Ip/60 branch, which runs at nearly four times
+the down stack's current density. Its Vgs then follows the stack's own overdrive with code,
+process and temperature, where the long 1/2 um diode followed its own large overdrive. Together
+with the 30 um up switch of the first attempt this holds both sides at every corner in the scratch
+form. Nine, ten, eleven, twelve and fifteen devices gave 19.4, 14.5, 9.5, 5.4 and -3.0 mV on the
+down side at ff_hot_low and 11.6, 33.2, 57.9, 85.7 and 181.9 mV at ss_cold, so eleven sits where
+the two crossings are about equally far from their limits. The up side is 10.7 mV at ff_hot_low.
+
+The pfdcp bench with the new stacks (schematic, extracted divider, on top of commit 910c727):
+
+| Corner | Command | cal_margin_v | Range | Swing | Spur | Static phase |
+|---|---|---|---|---|---|---|
+| ff_hot_low | `signoff sim crossings/akaquadclock.toml pfdcp --corner ff_hot_low --samples 0 -j 1` | 9.3 mV (-7.05) | 0.385 to 0.760 V | 0.180 V | -57.3 dBc | 5.7 ps |
+| tt | `signoff sim signoff/akaquadclock.toml pfdcp --corner tt --samples 0 -j 1` | 94.7 mV (85.0) | 0.289 to 0.869 V | 0.174 V | -60.4 dBc | 7.1 ps |
+| ss | same with `--corner ss` | 97.5 mV (79) | 0.327 to 0.807 V | 0.139 V | -56.9 dBc | 0.1 ps |
+| ff | same with `--corner ff` | 147.7 mV (143) | 0.296 to 0.944 V | 0.166 V | -61.9 dBc | 1.0 ps |
+| ss_cold | `sh crossings/case.sh pfdcp ss_cold` | 60.5 mV | 0.412 to 0.855 V | 0.106 V | -57.4 dBc | 4.7 ps |
+| ss_passive_bcs | same with `ss_passive_bcs` | 113.6 mV | 0.331 to 0.802 V | 0.119 V | -55.1 dBc | 6.1 ps |
+| ff_passive_wcs | same with `ff_passive_wcs` | 140.4 mV | 0.332 to 0.962 V | 0.162 V | -60.1 dBc | 3.8 ps |
+
+The figures in parentheses are those before the change, at ff_hot_low from the run at the top of
+this note, at tt from the same bench on the unchanged pump (`--out /work/runs/cross/pfdcp_tt_base`)
+and at ss and ff from the README's CI run. At tt the unchanged pump gives the same spur and static
+phase (-60.39 dBc, 7.08 ps). The lock-window flag is 0 in lock and 1 at
+400 ps at every corner. The pump's normal currents, its mismatch and compliance do not move (at
+ff_hot_low mismatch_p_pct 1.147 against 1.141, comply_up_pct 85.04 against 85.04). The down
+calibration current at code 19 falls by about 1% because its stack now runs at less Vds, so the
+calibration fraction at tt goes from 0.0399 to 0.0396 of Ip (cal_fraction of the bench).
+
+The model and loop benches read the same pump, so their calibration tables move with the
+calibration fraction, and they were not run again here.
