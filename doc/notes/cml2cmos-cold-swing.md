@@ -47,13 +47,14 @@ amplifier swing no longer falls at cold. With the converter unchanged, the nomin
 ss_cold then swings 0.02 to 1.10 V with a CMOS spacing error of 0.14 ps (commit e1b50f2, `sh
 crossings/case.sh cml2cmos ss_cold`, schematic), but every phase has a CMOS duty cycle of 47.5%,
 under the 48% of the crossing's criterion. On the extracted divider of commit 5ef86a4 the same
-sample gives 46.7%.
+sample gives 46.7% (`signoff sim crossings/akaquadclock.toml quadrature --corner ss_cold --samples
+0 -j 1`).
 
 Every corner sits under 50% single-ended, not only ss_cold (48.9% at tt, 48.4% at ss and 49.6% at
 ff in the nominal quadrature sample). The second inverter has the same PMOS to NMOS ratio as the
-self-biased first one, so it trips at the first stage's mean, and its slower rising edge then
-shortens the high time at the mid-level that the bench measures. The PMOS is weakest against the
-NMOS at ss and -40 C, which is why that crossing is the worst.
+self-biased first one, so it trips near the first stage's mean, and its slower rising edge then
+shortens the high time at the mid-level that the bench measures. The shortfall is largest at ss
+and -40 C.
 
 ## Fix
 

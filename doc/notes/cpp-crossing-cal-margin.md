@@ -30,8 +30,8 @@ At code 31 and rest the up switch (`xcalupsw`, 15/0.13 um) drops 69 mV, so the u
 of Vds early. On the down side the cascode bias `vcasn` is 0.976 V, because the 1/2 um diode runs
 at a large overdrive and its Vgs rises with temperature. The down stack sits at 0.540 V, only
 29 mV under vtune_p, so the cascode is in triode at rest and the stack's own output conductance
-uses up the 2% as vtune_p falls. At ss_cold the same diode gives 0.792 V and the stack sits at
-0.268 V, which is where the down side is tight at code 0.
+uses up the 2% as vtune_p falls. At ss_cold the same diode gives 0.792 V at code 31 and the stack
+sits at 0.268 V. There the down side is tightest at code 0, whose 2% range starts at 0.407 V.
 
 ## Attempts
 
@@ -94,5 +94,15 @@ ff_hot_low mismatch_p_pct 1.147 against 1.141, comply_up_pct 85.04 against 85.04
 calibration current at code 19 falls by about 1% because its stack now runs at less Vds, so the
 calibration fraction at tt goes from 0.0399 to 0.0396 of Ip (cal_fraction of the bench).
 
-The model and loop benches read the same pump, so their calibration tables move with the
-calibration fraction, and they were not run again here.
+The model bench reads the same pump, so its calibration tables move with the calibration
+fraction. Run on commit d0d5cfd (`signoff sim signoff/akaquadclock.toml model --corner C
+--samples 0 -j 1 --out /work/runs/cross/model_C_rep`, model on the schematic tables) it gives the
+following, with the README's CI figures in parentheses. The jitter rows are printed at ss only.
+
+| Corner | ip_code, trimmed product | bandwidth_low | bandwidth_high | peaking | lock_time | jitter |
+|---|---|---|---|---|---|---|
+| tt | 18, 99.8% (18, 99.2%) | 4.48 (4.48) MHz | 4.89 (4.86) MHz | 0.63 (0.63) dB | 7.07 (7.02) us | |
+| ss | 16, 105.9% (16, 105.7%) | 5.21 (5.22) MHz | 5.48 (5.50) MHz | 0.51 (0.51) dB | 6.99 (6.92) us | 0.77 (0.77) ps |
+| ff | 20, 106.9% (20, 107.3%) | 4.46 (4.44) MHz | 5.19 (5.20) MHz | 0.78 (0.78) dB | 7.15 (7.10) us | |
+
+The loop bench was not run again.
