@@ -139,6 +139,11 @@ segments, which is also the only one run through the pfdcp and model benches. Th
 the best. It keeps every step at 3.8 to 7.1% at ss and holds the model's bandwidth rows, but the
 pfdcp bench prints cal_margin_v = -56 mV at ss.
 
+A fourth, smaller attempt kept the drain switches and made those of bits 1 and 3 four times wider
+(40 and 160 um). The Ip/24 copies of the pfdcp bench's calibration deck at ss (all 32 codes at
+rest, mean of up and down) then step 45% into code 16 instead of 60%, but codes 9 to 15 still step
+only 1.4 to 3.4%, because the chain's own headroom is the larger cause. It was not kept.
+
 The calibration stacks were since changed for the crossing at ff, 125 C and 1.14 V
 (`cpp-crossing-cal-margin.md`). With the present chain the 30 um up calibration switch raises the
 top of the 2% range at ss by 12 mV, to 0.807 V in the pfdcp bench, far short of the 56 mV that
