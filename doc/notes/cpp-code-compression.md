@@ -129,3 +129,26 @@ the model trims ss to code 16 at 107% of the product, with 5.28 to 5.60 MHz of b
 chain comes back together with a calibration stack that keeps its 2% range up to about 0.8 V at
 1.14 V, or a smaller calibration fraction with the target register scaled to match, so that
 both rows hold at ss. Until then the compressed steps at ss stand in signoff/pending.
+
+## Attempts so far
+
+Three attempts at the chain are recorded above, each in the pump's DC testbench: gate switches with
+a 64/2 um base (carry step 13.4% at tt, code 31 30% under at ss), gate switches with 16/4 um and
+8/4 um bases (10.5% and 11.8%, 17% and 21% under), and the same 16/4 um chain with compensated
+segments, which is also the only one run through the pfdcp and model benches. That last chain is
+the best. It keeps every step at 3.8 to 7.1% at ss and holds the model's bandwidth rows, but the
+pfdcp bench prints cal_margin_v = -56 mV at ss.
+
+A fourth, smaller attempt kept the drain switches and made those of bits 1 and 3 four times wider
+(40 and 160 um). The Ip/24 copies of the pfdcp bench's calibration deck at ss (all 32 codes at
+rest, mean of up and down) then step 45% into code 16 instead of 60%, but codes 9 to 15 still step
+only 1.4 to 3.4%, because the chain's own headroom is the larger cause. It was not kept.
+
+The calibration stacks were since changed for the crossing at ff, 125 C and 1.14 V
+(`cpp-crossing-cal-margin.md`). With the present chain the 30 um up calibration switch raises the
+top of the 2% range at ss by 12 mV, to 0.807 V in the pfdcp bench, far short of the 56 mV that
+the geometric chain needs there. Any chain that
+holds its steps at ss reaches about 2.8 mA at code 31, so the calibration swing at ss grows to
+about 0.21 V whatever the mirrors look like. The row comes back only with an up calibration stack of
+much more headroom at 1.14 V, or with a smaller calibration fraction and the target register
+scaled to match, which reaches into the logic and the model. The chain stays held back.

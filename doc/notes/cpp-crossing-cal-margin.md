@@ -14,6 +14,95 @@ At fast and hot transistors the bias gives 80.9 uA instead of 49.8 uA, so the to
 larger current into Rp, and the low supply of 1.14 V takes the top of the range down to 0.75 V.
 Both the swing and the range move against the margin at this crossing.
 
-## Status
+## Where the margin goes
 
-Open, for the pumps' owner. The cpp circuit is not changed here.
+The pfdcp bench at ff_hot_low on commit a299937 (`signoff sim crossings/akaquadclock.toml pfdcp
+--corner ff_hot_low --samples 0 -j 1 --out /work/runs/cross/pfdcp_ffhl_base`, schematic with the
+extracted divider) prints cal_margin_v = -7.05 mV, with vtune_p at rest at 0.5695 V and 1360 Ohm
+of DC resistance. Both sides are short.
+
+| Side | Edge of the 2% range | Set by | Swing | Margin |
+|---|---|---|---|---|
+| up | 0.747 V | code 31 | 0.180 V | -1.8 mV |
+| down | 0.400 V | code 31 | 0.177 V | -7.0 mV |
+
+At code 31 and rest the up switch (`xcalupsw`, 15/0.13 um) drops 69 mV, so the up stack runs out
+of Vds early. On the down side the cascode bias `vcasn` is 0.976 V, because the 1/2 um diode runs
+at a large overdrive and its Vgs rises with temperature. The down stack sits at 0.540 V, only
+29 mV under vtune_p, so the cascode is in triode at rest and the stack's own output conductance
+uses up the 2% as vtune_p falls. At ss_cold the same diode gives 0.792 V at code 31 and the stack
+sits at 0.268 V. There the down side is tightest at code 0, whose 2% range starts at 0.407 V.
+
+## Attempts
+
+Each attempt ran the bench's own calibration deck (`pfdcp_cal.sp` of the run above, codes 0, 19
+and 31 in both directions) with the changed cpp, and took the ranges and margins with the bench's
+awk. For the other corners the deck's corner header was swapped, vtune_p at rest was taken as
+vdd/2 and the DC resistance from the bench's figures (1483, 1657 and 1328 Ohm at tt, ss and ff).
+With the unchanged pump this scratch form gives -6.7 mV at ff_hot_low against the bench's
+-7.05 mV, and 84.9, 78.7 and 142.9 mV at tt, ss and ff against the README's 85, 79 and 143 mV. The table gives the lesser margin.
+
+| Change | ff_hot_low | ss_cold | tt | ss | ff |
+|---|---|---|---|---|---|
+| none | -6.7 mV | 61.7 mV | 84.9 mV | 78.7 mV | 142.9 mV |
+| 1. up switch 30 um (45 um) | -7.6 mV (-8.0 mV), up side 11.0 (14.9) mV | | | | |
+| 2. up switch 30 um, cascode bias diode 2/2 um | 11.0 mV | -64.5 mV | -33.5 mV | 45.7 mV | -50.9 mV |
+| 2. same with the diode 1.5/2 um | 5.8 mV | -33.4 mV | 64.1 mV | 97.5 mV | 28.9 mV |
+| 2. same with the diode 1.25/2 um | -1.8 mV | -5.0 mV | 94.6 mV | 94.9 mV | 117.2 mV |
+| 3. up switch 30 um, cascode 40 um (160 um) | -3.7 (-10.3) mV | 5.6 (141.2) mV | 94.6 (93.3) mV | 87.9 (68.0) mV | 136.8 (147.6) mV |
+| 3. up switch 30 um, no cascode (gate to vdd) | -25.7 mV | 50.2 mV | -11.1 mV | 13.6 mV | 5.6 mV |
+| 3. up switch 30 um, diode 1.1/2 um, cascode 60 um | -3.6 mV | 7.4 mV | 94.6 mV | 89.1 mV | 146.8 mV |
+| 3. up switch 30 um, diode 1.2/2 um, cascode 60 um | -1.2 mV | -11.7 mV | 94.6 mV | 95.1 mV | 95.0 mV |
+
+The wider up switch is enough for the up side at every corner. The down side is not. One diode
+cannot give a cascode bias that is low enough at ff and 125 C and still high enough at ss and
+-40 C, because its Vgs rises with temperature while the stack's need for Vds falls at cold. A
+wider cascode only moves it further into triode at ff_hot_low, and without the cascode the stack's
+output conductance is worse than with it in triode. The best pump that keeps every other corner
+at or above zero is the last but one row, -3.6 mV at ff_hot_low with 7.4 mV left at ss_cold, and
+it was not put into circuits/cpp.sp.
+
+## Fix
+
+A fourth attempt replaced the cascode bias diode by a diode-connected stack of eleven of the down
+stack's unit devices (5/0.5 um each) on the same Ip/60 branch, which runs at nearly four times
+the down stack's current density. Its Vgs then follows the stack's own overdrive with code,
+process and temperature, where the long 1/2 um diode followed its own large overdrive. Together
+with the 30 um up switch of the first attempt this holds both sides at every corner in the scratch
+form. Nine, ten, eleven, twelve and fifteen devices gave 19.4, 14.5, 9.5, 5.4 and -3.0 mV on the
+down side at ff_hot_low and 11.6, 33.2, 57.9, 85.7 and 181.9 mV at ss_cold, so eleven sits where
+the two crossings are about equally far from their limits. The up side is 10.7 mV at ff_hot_low.
+
+The pfdcp bench with the new stacks (schematic, extracted divider, on top of commit 910c727):
+
+| Corner | Command | cal_margin_v | Range | Swing | Spur | Static phase |
+|---|---|---|---|---|---|---|
+| ff_hot_low | `signoff sim crossings/akaquadclock.toml pfdcp --corner ff_hot_low --samples 0 -j 1` | 9.3 mV (-7.05) | 0.385 to 0.760 V | 0.180 V | -57.3 dBc | 5.7 ps |
+| tt | `signoff sim signoff/akaquadclock.toml pfdcp --corner tt --samples 0 -j 1` | 94.7 mV (85.0) | 0.289 to 0.869 V | 0.174 V | -60.4 dBc | 7.1 ps |
+| ss | same with `--corner ss` | 97.5 mV (79) | 0.327 to 0.807 V | 0.139 V | -56.9 dBc | 0.1 ps |
+| ff | same with `--corner ff` | 147.7 mV (143) | 0.296 to 0.944 V | 0.166 V | -61.9 dBc | 1.0 ps |
+| ss_cold | `sh crossings/case.sh pfdcp ss_cold` | 60.5 mV | 0.412 to 0.855 V | 0.106 V | -57.4 dBc | 4.7 ps |
+| ss_passive_bcs | same with `ss_passive_bcs` | 113.6 mV | 0.331 to 0.802 V | 0.119 V | -55.1 dBc | 6.1 ps |
+| ff_passive_wcs | same with `ff_passive_wcs` | 140.4 mV | 0.332 to 0.962 V | 0.162 V | -60.1 dBc | 3.8 ps |
+
+The figures in parentheses are those before the change, at ff_hot_low from the run at the top of
+this note, at tt from the same bench on the unchanged pump (`--out /work/runs/cross/pfdcp_tt_base`)
+and at ss and ff from the README's CI run. At tt the unchanged pump gives the same spur and static
+phase (-60.39 dBc, 7.08 ps). The lock-window flag is 0 in lock and 1 at
+400 ps at every corner. The pump's normal currents, its mismatch and compliance do not move (at
+ff_hot_low mismatch_p_pct 1.147 against 1.141, comply_up_pct 85.04 against 85.04). The down
+calibration current at code 19 falls by about 1% because its stack now runs at less Vds, so the
+calibration fraction at tt goes from 0.0399 to 0.0396 of Ip (cal_fraction of the bench).
+
+The model bench reads the same pump, so its calibration tables move with the calibration
+fraction. Run on commit d0d5cfd (`signoff sim signoff/akaquadclock.toml model --corner C
+--samples 0 -j 1 --out /work/runs/cross/model_C_rep`, model on the schematic tables) it gives the
+following, with the README's CI figures in parentheses. The jitter rows are printed at ss only.
+
+| Corner | ip_code, trimmed product | bandwidth_low | bandwidth_high | peaking | lock_time | jitter |
+|---|---|---|---|---|---|---|
+| tt | 18, 99.8% (18, 99.2%) | 4.48 (4.48) MHz | 4.89 (4.86) MHz | 0.63 (0.63) dB | 7.07 (7.02) us | |
+| ss | 16, 105.9% (16, 105.7%) | 5.21 (5.22) MHz | 5.48 (5.50) MHz | 0.51 (0.51) dB | 6.99 (6.92) us | 0.77 (0.77) ps |
+| ff | 20, 106.9% (20, 107.3%) | 4.46 (4.44) MHz | 5.19 (5.20) MHz | 0.78 (0.78) dB | 7.15 (7.10) us | |
+
+The loop bench was not run again.
