@@ -116,10 +116,10 @@ echo "model_step_peak_error_ps = $(figure peak_error_ps model_step.txt)"
 echo "model_step_peak_cycle = $(figure peak_cycle model_step.txt)"
 sed -n 's/^zero_crossing_cycle = /model_step_zero_crossing_cycle = /p' model_step.txt
 
-# transistor run: the whole PLL, held at the rest point and trimmed to fref in ten open cycles,
+# transistor run: the whole PLL, held at the rest point and trimmed to fref in fourteen open cycles,
 # then aligned in lock, takes the reference step
 preset_vi=$rest_vi
-write_step step 10.2 0 "$step_settle_cycles" "${step_ps}e-12" "$step_cycles" "$step_probes" "$model_kvi"
+write_step step 14.2 0 "$step_settle_cycles" "${step_ps}e-12" "$step_cycles" "$step_probes" "$model_kvi"
 run_deck step
 step_time=$(sed -n 's/^step_time_s = //p' step.log | tail -n 1)
 [ -n "$step_time" ] || fail "the transistor run never reached its step"

@@ -129,8 +129,8 @@ EOF
 # Control lines that trim the held vtune_i so that the oscillator runs at 32 fref. Each trim
 # reads the last whole feedback cycle before its stop and moves the hold level by the frequency
 # error over a gain, the oscillator's gain $1 for the first and the slope between the first two
-# readings for the second. The second stop comes two feedback cycles after the first, so that the
-# cycle it reads starts after the first move.
+# readings for the second. The second stop comes three feedback cycles after the first, because
+# the oscillator takes about two cycles to follow a move of the hold.
 trim_commands() {
     cat <<EOF
 stop when time > $trim_time
@@ -143,7 +143,7 @@ let first_level = $preset_vi
 let hold_level = first_level - first_error / $1
 alter vholdlevel dc = \$&hold_level
 echo "trim_first_error_hz = \$&first_error"
-let trim_time = trim_fb_b + 2.05 * $period
+let trim_time = trim_fb_b + 3.05 * $period
 delete all
 stop when time > \$&trim_time
 resume
@@ -175,7 +175,7 @@ EOF
 # the run goes on for $6 more reference edges.
 write_step() {
     aligned_times "$2"
-    trim_time=$(calc "$align - 2.2 * $period")
+    trim_time=$(calc "$align - 3.2 * $period")
     stop=$(calc "$enable + ($4 + $6 + 1.5) * $period")
     {
         top_deck_head "akaquadclock phase step"

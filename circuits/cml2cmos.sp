@@ -20,13 +20,13 @@ xfbb bout1 bgate vss rppd w=0.5u l=19u ; matches xfba
 xa1n aout1 agate vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; gain about 5 at the trip point for a 0.3 V input
 xa1p aout1 agate vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; trip point near mid-rail
 xa2n outp aout1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; drives the phase buffer input
-xa2p outp aout1 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 ; trips above the first stage, which centres the duty at ss and -40 C
+xa2p outp aout1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; balanced rise and fall
 
 * complement path, follows inn
 xb1n bout1 bgate vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matches xa1n
 xb1p bout1 bgate vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; matches xa1p
 xb2n outn bout1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; matches xa2n
-xb2p outn bout1 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 ; matches xa2p
+xb2p outn bout1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; matches xa2p
 
 * wire loads
 xwinp inp vss cparasitic c=3f

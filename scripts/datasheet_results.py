@@ -16,13 +16,18 @@ SOURCE = {
     "vco_fmax": "schematic, extracted qdiv",
     "vco_overlap": "schematic, extracted qdiv",
     "hold_margin": "schematic, extracted qdiv",
-    "pushing": "schematic, extracted qdiv",
+    "vco_pushing": "schematic, extracted qdiv",
     "divider_fmax": "extracted qdiv",
     "divider_span_low": "extracted qdiv",
     "quadrature_spacing": "extracted qdiv",
     "duty_cycle": "extracted qdiv",
     "lanes_spacing": "schematic, extracted qdiv",
     "lanes_duty": "schematic, extracted qdiv",
+    "lanes_settling": "schematic, extracted qdiv",
+    "lanes_spacing_mismatch": "schematic, extracted qdiv",
+    "lanes_duty_mismatch": "schematic, extracted qdiv",
+    "lanes_settling_mismatch": "schematic, extracted qdiv",
+    "quadrature_settling": "extracted qdiv",
     "reference_spur": "schematic, extracted qdiv",
     "cal_margin": "schematic, extracted qdiv",
     "lockwin_in_lock": "schematic, extracted qdiv",
@@ -34,8 +39,8 @@ SOURCE = {
     "jitter_stretch": "model (estimate)",
     "lock_time": "model",
     "power": "schematic, extracted qdiv",
-    "lock_typical": "schematic and behavioural oscillator",
-    "lock_corners": "schematic and behavioural oscillator",
+    "lock_typical": "two-run form, schematic, extracted qdiv",
+    "lock_corners": "two-run form, schematic, extracted qdiv",
     "model_agreement": "schematic against model",
     "logic_bench": "RTL against model",
     "logic_reset": "RTL",
@@ -44,6 +49,15 @@ SOURCE = {
     "flow_slack_fast": "routed logic",
     "static_phase": "schematic, extracted qdiv",
     "area": "estimate",
+}
+
+# rows of benches that simulate no corner, where the report's corner means nothing
+AT = {
+    "logic_bench": "one run",
+    "logic_reset": "one run",
+    "flow_violations": "one run",
+    "flow_slack_slow": "slow corner",
+    "flow_slack_fast": "fast corner",
 }
 
 BEGIN = "<!-- results table: written by scripts/datasheet_results.py -->"
@@ -65,6 +79,11 @@ def margin(value, low, high):
     if high is not None:
         gaps.append(high - value)
     return min(gaps) if gaps else None
+
+
+def limit_text(limit, unit):
+    unit = {"um2": "µm²"}.get(unit, unit)
+    return f"{limit} {unit}" if unit else limit
 
 
 def number(value):
@@ -97,8 +116,9 @@ def stretch_rows(report, limits, run):
         corners = ", ".join(spec.get("corners", []))
         if spec.get("samples"):
             corners = f"worst of {spec['samples']} samples"
-        lines.append("| {} (stretch) | {} {} | {} | {} | {} | {} | {} | {} |".format(
-            name, ", ".join(parts) or "none", spec.get("unit", ""), number(value), corners,
+        limit = limit_text(", ".join(parts), spec.get("unit", "")) if parts else "no limit"
+        lines.append("| {} (stretch) | {} | {} | {} | {} | {} | {} | {} |".format(
+            name, limit, number(value), corners,
             number(gap) if gap is not None else "", status, SOURCE.get(name, ""), run))
     return lines
 
@@ -115,17 +135,17 @@ def rows(report, run):
         value = float(match.group(1))
         unit = match.group(2)
         limit = match.group(3)
-        corner = match.group(4) or ""
+        corner = AT.get(name, match.group(4) or "")
         spread = re.search(r"(\d+) values from (\S+) to (\S+?)(?:,|$)", item["text"])
-        if spread and spread.group(2) == spread.group(3):
+        if spread and spread.group(2) == spread.group(3) and name not in AT:
             corner = f"all {spread.group(1)}"
         low, high = bounds(limit)
         gap = margin(value, low, high)
         status = item["status"]
         if item.get("pending"):
             status += ", pending"
-        lines.append("| {} | {} {} | {} | {} | {} | {} | {} | {} |".format(
-            name, limit, unit, number(value), corner,
+        lines.append("| {} | {} | {} | {} | {} | {} | {} | {} |".format(
+            name, limit_text(limit, unit), number(value), corner,
             number(gap) if gap is not None else "", status, SOURCE.get(name, ""), run))
     return lines
 

@@ -309,11 +309,11 @@ take over an hour a corner. The `loop` bench runs four steps at each corner and 
    detector's lockwin and drives its lockwin_clr. The run passes when the detector declares lock
    and holds it to the end with no slipped cycle.
 3. Transistor run (figures `check_*`). The whole PLL of `circuits/akaquadclock.sp`, every analog
-   block as transistors, runs open for 10.2 reference cycles with vtune_i held by a bench switch.
+   block as transistors, runs open for 14.2 reference cycles with vtune_i held by a bench switch.
    The swing of the starting oscillator would otherwise pump about 6 mV into vtune_i through the
-   varactors, and its gate bias network takes about eight cycles to settle. The run stops twice
-   to read the feedback period and moves the held level until the oscillator runs at 32·fref
-   (`check_trim_*`, `check_hold_level_v`). It then lines the reference up with the feedback edge
+   varactors, and its gate bias network takes eight to ten cycles to settle. The run stops after
+   11 cycles and again three cycles later to read the feedback period, and moves the held level
+   until the oscillator runs at 32·fref (`check_trim_*`, `check_hold_level_v`). It then lines the reference up with the feedback edge
    at the detector, and closes the loop and releases the hold 1.5 cycles later. Two
    cycles after cp_en the reference steps 100 ps later, and the run goes on until two cycles past
    the model's zero crossing (28 to 32 cycles). A kit buffer from ctrl_clk clears the lock-window
@@ -475,8 +475,12 @@ Before the corners count as closed, `make crossings` runs each block's shortest 
 crossings that the specification's ranges allow (`crossings/akaquadclock.toml`, outside CI): ss at
 -40 °C, ff at 125 °C and 1.14 V, and ss and ff with the resistors and capacitors at the opposite
 extreme. bias, refbuf, presc4, phasebuf and tspc16 work at all four, after a duty fix of phasebuf.
-The converters work at all four after their second inverters' PMOS went from 4 to 5 um, which
-brings the duty cycle at ss and -40 °C from 46.7% to 49.2%. pfdcp works at all four after a wider
+The converters swing rail to rail at all four, but at ss and -40 °C their duty cycle is 46.7%. A
+5 um PMOS in their second inverters brought it to 49.2%, but the phase buffers turned that small
+move into 17 points at ss and stalled the lane buffers, so it was taken back and the case stands in
+`signoff/pending` (`doc/notes/cml2cmos-cold-swing.md`). The lane drive works at three crossings
+and fails at ss and -40 °C, where the far lane's duty cycle is 23 to 26%, also in
+`signoff/pending`. pfdcp works at all four after a wider
 up calibration switch and a new cascode bias for the down calibration stack, which take the
 calibration margin at ff, 125 °C and 1.14 V from -7.0 to 9.3 mV. The hold margin of the oscillator
 at the two passive crossings stands in `signoff/pending`. The drawn divider, run on its extracted

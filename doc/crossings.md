@@ -64,7 +64,8 @@ with the tuning and hold stairs in the one `vco` testbench. The run folders unde
 commit 70a9e89, the drawn divider after its quadrature fix (`qdiv-layout-quadrature.md`), and
 were run again after the divider bench began to read fmax from the low end of its span (on top
 of commit 784e813, `qdiv-low-frequency.md`). The cml2cmos rows were run on commit 5ef86a4 with
-the converter's second-stage PMOS at 5 um (`cml2cmos-cold-swing.md`), and the pfdcp rows after
+the converter's second-stage PMOS at 5 um (`cml2cmos-cold-swing.md`), a change that was taken
+back because it broke the lane drive at ss, and the pfdcp rows after
 the calibration stacks of cpp changed (on top of commit 910c727, `cpp-crossing-cal-margin.md`).
 Both benches hold the same extracted divider, so the qdiv, cml2cmos and pfdcp rows are the only
 figures here that are not purely schematic.
@@ -103,6 +104,10 @@ figures here that are not purely schematic.
 | pfdcp | pfdcp | ff_hot_low | spur -57.3 dBc, flag 0 in lock and 1 at 400 ps, static phase 5.7 ps, Ip 2.09 mA (0.77 to 3.06), preset band 4 at 0.573 V | yes | 138 |
 | pfdcp | pfdcp | ss_passive_bcs | spur -55.1 dBc, flag 0 in lock and 1 at 400 ps, static phase 6.1 ps, Ip 1.55 mA (0.61 to 2.00), preset band 5 at 0.613 V | yes | 148 |
 | pfdcp | pfdcp | ff_passive_wcs | spur -60.1 dBc, flag 0 in lock and 1 at 400 ps, static phase 3.8 ps, Ip 1.33 mA (0.48 to 2.48), preset band 2 at 0.575 V | yes | 146 |
+| lanedrive | lanes | ss_cold | far-lane spacing error 4.33 ps, duty 23.1 to 25.6%, drift 2.21 ps, rows missed in signoff sim: lanes_spacing, lanes_duty, lanes_settling | no | not recorded |
+| lanedrive | lanes | ff_hot_low | far-lane spacing error 0.39 ps, duty 48.98 to 49.14%, drift 0.004 ps | yes | not recorded |
+| lanedrive | lanes | ss_passive_bcs | far-lane spacing error 2.57 ps, duty 49.56 to 51.36%, drift 0.009 ps | yes | not recorded |
+| lanedrive | lanes | ff_passive_wcs | far-lane spacing error 0.25 ps, duty 49.55 to 49.61%, drift 0.0006 ps | yes | not recorded |
 | vco | vco | ss_cold | 6.734 to 8.322 GHz, overlap 552.5%, least swing 1.19 Vpp, hold margin 10.1% | yes | 574 |
 | vco | vco | ff_hot_low | 6.658 to 7.790 GHz, overlap 567.6%, least swing 1.75 Vpp, hold margin 14.8% | yes | 595 |
 | vco | vco | ss_passive_bcs | 6.912 to 8.213 GHz, overlap 585.7%, least swing 1.58 Vpp, hold margin not measured, rows missed in signoff sim: hold_margin | no | 619 |
@@ -110,14 +115,15 @@ figures here that are not purely schematic.
 
 ## What broke
 
-Five blocks did not work at every crossing. Each has a note in `doc/notes/`.
+Six blocks did not work at every crossing. Each has a note in `doc/notes/`.
 
 | Block | Crossing | What was seen | Status |
 |---|---|---|---|
 | phasebuf | ss_cold, ss_passive_bcs | duty cycle 53.5% and 53.1%, because the third stage's slow rising edge delays the falling output | mended, the third PMOS went from 12 to 13 um (`phasebuf-crossing-duty.md`) |
 | qdiv | ss_cold, ss_passive_bcs | divides by two over the VCO range, but the amplifier swing is 0.34 V and 0.38 V, under the bench's 0.4 V, so fmax_ghz is not measured | mended, the tails follow a replica of the output stage (`qdiv-crossing-swing.md`, `qdiv-wire-loads.md`) |
 | qdiv | ff_hot_low | the 300 mV sine drive races through both latches up to 6.75 GHz, so fmax_ghz is not measured | mended on the schematic, racing started below 6.0 GHz (`qdiv-wire-loads.md`). The drawn divider with its faster latches races again up to 6.0 GHz and divides by two from 6.25 GHz, under the lowest band. The bench now reads fmax from the low end of the span, and prints 9.49 GHz (`qdiv-low-frequency.md`) |
-| cml2cmos | ss_cold | outputs swing only 0.42 to 0.75 V and the CMOS spacing error is 10.7 ps in the nominal sample, and with rail-to-rail outputs the CMOS duty cycle is 47.5% | mended, the divider's replica bias restores the swing and the second inverter's PMOS went from 4 to 5 um (`cml2cmos-cold-swing.md`) |
+| cml2cmos | ss_cold | outputs swing only 0.42 to 0.75 V and the CMOS spacing error is 10.7 ps in the nominal sample, and with rail-to-rail outputs the CMOS duty cycle is 46.7% on the extracted divider | the divider's replica bias restores the swing. A 5 um PMOS in the second inverter centred the duty at 49.2% but moved the phase buffer's duty at ss enough to break the lane drive, so it was taken back. Open (`cml2cmos-cold-swing.md`) |
+| lanedrive | ss_cold | the far-lane outputs have a duty cycle of 23 to 26% and a spacing error of 4.3 ps, with the 4 um converter and the lane buffer of commit e999d4f | open. The duty that reaches the lanes wanders with the phase buffer's edges at slow corners (`lanebuf-ss-swing.md`), and the lines at ss_cold were not probed |
 | vco | ss_passive_bcs, ff_passive_wcs | hold_margin_pct is not measured, because at the other temperature extreme no band's vmid frequency lies near one end of the range | open, for the oscillator's owner (`vco-crossing-hold.md`) |
 | cpp | ff_hot_low | cal_margin_v is -7 mV, because the calibration swing at the top code grows to 0.18 V while the linear range ends at 0.75 V | mended, a 30 um up calibration switch and a down cascode bias from a stack of the down stack's unit devices give 9.3 mV (`cpp-crossing-cal-margin.md`) |
 
@@ -142,3 +148,8 @@ The 36 runs took 7,526 CPU seconds (125 minutes) with the stock ngspice 45, so a
 `make crossings` at two runs at a time needs about an hour. By block it was vco 2,360 s, qdiv
 1,740 s, pfdcp 1,351 s, tspc16 1,329 s, presc4 288 s, bias 223 s, cml2cmos 156 s, refbuf 67 s
 and phasebuf 12 s, for all four crossings together.
+
+The lanedrive rows are not part of `make crossings`. They were run on their own with `signoff sim
+crossings/akaquadclock.toml lanes --corner X --samples 0 -j 1` on commit e999d4f with the converter
+back at its 4 um second-stage PMOS, which is the lane drive of the present design (schematic lanes
+behind the extracted divider), and their CPU time was not recorded.

@@ -56,7 +56,7 @@ self-biased first one, so it trips near the first stage's mean, and its slower r
 shortens the high time at the mid-level that the bench measures. The shortfall is largest at ss
 and -40 C.
 
-## Fix
+## A wider second-stage PMOS, taken back
 
 The second stage's PMOS went from 4 to 5 um (`xa2p`, `xb2p`). Its trip point now sits a little
 above the first stage's mean, which lengthens the high time and offsets the slow edge. The first
@@ -78,3 +78,24 @@ Figures on commit 5ef86a4 with the 5 um PMOS, extracted divider, everything else
 
 The quadrature rows at tt over the ten samples are the same as before the change (1.30 ps and
 49.38 to 50.33%). The converter draws 0.41 mA at tt instead of 0.39 mA.
+
+The clean-clone CI run of commit e999d4f then missed two rows at ss that the 4 um converter meets.
+The phase buffer behind the converter turns the converter's small duty change into a large one at
+ss: its output at ck0 went from 43.8% to 60.4% while its input moved from 48.4% to 51.3%. The
+spine drivers of the lane drive invert that, so the lines reached the far lane at about 35% high
+time. With two complementary lines both low for 30% of the period, the lane buffer's first-stage
+PMOS and the cross-coupled pair stalled both middle nodes near mid-rail (0.36 to 1.15 V), and
+the lane outputs swung only 0 to 0.39 V. The lanes bench at ss printed a duty cycle of 35.6 to
+37.0% and a spacing drift of 0.103 ps (rows lanes_duty and lanes_settling), against 50.48 to
+51.22% and 0.010 ps with the 4 um converter (`signoff sim signoff/akaquadclock.toml lanes
+--corner ss --samples 0 -j 1`, commit e999d4f with and without the change, schematic lanes behind
+the extracted divider).
+
+A three-stage lane buffer with a latch that holds a low middle node while both lines are low met
+the lanes rows at tt, ss and ff with the 5 um converter (duty 48.73 to 50.34% at ss), but it drew
+7.04 mW a lane at tt against 5.38 mW, held the duty row only for lines between about 33 and 38%
+at ss, and missed it at ss with bcs passives. It was not taken. The converter is back at 4 um,
+so the crossing ss_cold again gives 46.7%, and that case stands in `signoff/pending`. The real
+cure is a phase buffer whose output duty does not move with its input's edge rate at ss, which
+would let the converter centre its own duty without disturbing the lanes.
+

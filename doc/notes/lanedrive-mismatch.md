@@ -64,6 +64,21 @@ cycle of 46.23 to 50.80% (8 of 40 outside), because the nominal duty at tt fell 
 49.04%. The skew grew to 5.49 ps at tt and 6.64 ps at ss, and the lane power to 5.58 mW. It was
 taken back, since it misses the same rows with less duty margin.
 
+The lane buffer with a holding latch (note "lanebuf: middle nodes stall at ss", not taken, three stages with
+a 10/9 µm second stage and a 16/30 µm output stage) was run over the same ten samples with
+`signoff sim signoff/akaquadclock.toml lanes --corner tt --samples 10 -j 2` at commit acfe14a:
+
+| Far lane, 10 samples at tt | commit 942588d | commit acfe14a | Row |
+|---|---|---|---|
+| spacing error, rising edges | 2.75 to 7.06 ps, 8 over | 2.11 to 7.09 ps, 7 over | at most 3 ps |
+| spacing error, differential | 2.11 to 7.22 ps | 1.75 to 8.64 ps | printed |
+| duty cycle | 45.93 to 52.36%, 4 of 40 outside | 46.51 to 51.65%, 6 of 40 outside | 48 to 52% |
+| lane-to-lane skew, worst phase | 4.22 to 6.36 ps | 5.00 to 9.35 ps | printed |
+| power per lane | 5.37 to 5.39 mW | 7.04 to 7.06 mW | printed |
+
+It changes little. The extra stage and the latch's fight add their own spread, the skew between
+lanes grows, and the two rows stay in `signoff/pending`.
+
 Taking the pair out helps, but the spine alone carries 3.44 ps in sample 8 and the converters
 up to 2.72 ps, so the lane buffers cannot fix the row by themselves. What is left to try is fewer and longer-channel
 stages from the converters on (the phase buffer and the spine driver included), resized so that

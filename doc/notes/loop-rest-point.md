@@ -133,3 +133,49 @@ pumps suggest. That is not yet understood.
 
 The longer open phase costs seven reference cycles, about 180 CPU seconds a corner on this
 machine.
+
+## Trim read during the start-up at ss
+
+### What was seen
+
+The clean-clone CI run of commit e999d4f missed lock_corners at ss. Its transistor run trimmed
+the hold on readings of -2.58 and -0.57 MHz, closed the loop 6.8 ps behind the reference with the
+error still falling by about 1.5 ps a cycle, and after the step rose from -109.4 ps to -3.5 ps at
+the end of the run without crossing zero. tt and ff passed. The same run with the older converter
+(4 um second-stage PMOS) passed at ss, and one with the older cpp did not, so the cause sat in the
+trim and not in the pumps.
+
+The feedback frequency of that run, read cycle by cycle from the transistor run's own waveform
+(ss, schematic, extracted qdiv), shows it:
+
+| Cycle end (ns) | 9.1 | 13.5 | 17.8 | 22.2 | 26.5 | 30.9 | 35.2 | 39.6 | 43.9 | 48.3 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| error against 32·fref (MHz) | -17.2 | -28.9 | -16.2 | -8.8 | -4.9 | -2.6 | -1.3 | -0.6 | +1.9 | +3.0 |
+
+The first trim read the cycle that ended at 30.9 ns, while the start-up still halved each cycle,
+and moved the hold by the whole 2.6 MHz. The oscillator settled 3 MHz high, about 2.4 mV of
+vtune_i. The second trim read a cycle that began only two feedback cycles after the move, before
+the oscillator had followed it. At tt and ff the start-up happened to leave less behind at that
+cycle. The converter's 5 um PMOS only moved the first reading by about 1.5 MHz, which was enough.
+
+### Change
+
+The transistor run now stays open for 14.2 reference cycles instead of 10.2. It trims after 11.0
+cycles, where the start-up is below 0.1 MHz, and again three feedback cycles later, since the
+oscillator needs about two cycles to follow a move of the hold.
+
+### Result
+
+`signoff sim signoff/akaquadclock.toml loop --corner X --samples 0 -j 1` on commit e999d4f with the
+change (schematic, extracted qdiv, model where named), run side by side with other simulations:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| trim: first and second frequency error | +0.17, +0.04 MHz | -0.40, +0.35 MHz | -0.89, +0.02 MHz |
+| transistor run: error before the step | +0.96 ps | +0.08 ps | +1.60 ps |
+| transistor run: zero crossing | 18 | 19 | 16 |
+| model_error_pct | 14.7% | 12.3% | 16.9% |
+| locked | 1 | 1 | 1 |
+| CPU s of the transistor run | 1226 | 1124 | 1160 |
+
+The four extra cycles cost about 130 CPU seconds a corner.
