@@ -70,6 +70,9 @@ loop-behavioural: tools
 LOOP_RUN ?= build/signoff/akaquadclock.sim.loop_long/spec/loop_long/tt
 
 JITTER_PARAMS ?= tests/cases/model_ss.params
+JITTER_LABEL ?= $(notdir $(JITTER_PARAMS))
+TUNING_PARAMS ?= tests/cases/model_tt.params
+TUNING_LABEL ?= tt
 
 plot-jitter: tools
 	@test -s $(JITTER_PARAMS) || { echo "error: no $(JITTER_PARAMS)" >&2; exit 1; }
@@ -77,7 +80,7 @@ plot-jitter: tools
 	$(BIN_DIR)/pllmodel jitter $(JITTER_PARAMS) --out build/phase_noise.txt \
 	    $$(awk '$$1 == "band" || $$1 == "vtune_i" || $$1 == "ip_code" { printf "--%s %s ", $$1, $$3 }' build/phase_noise_run.txt | sed 's/--vtune_i/--vtune-i/; s/--ip_code/--ip-code/')
 	gnuplot -e "table='build/phase_noise.txt'; columns=$$(awk '/^offset_hz/ { print NF; exit }' build/phase_noise.txt); \
-	    title='Phase noise at 3.6 GHz by source, $(notdir $(JITTER_PARAMS)) after trim (model estimate, reference clean)'; \
+	    title='Phase noise at 3.6 GHz by source, $(JITTER_LABEL) (model estimate, clean reference)'; \
 	    output='doc/plots/phase_noise.png'" scripts/plot_jitter.gp
 
 STEP_RUN ?= build/signoff/akaquadclock.sim.loop/spec/loop/tt
@@ -85,17 +88,17 @@ STEP_RUN ?= build/signoff/akaquadclock.sim.loop/spec/loop/tt
 plot-step:
 	@test -s $(STEP_RUN)/step.trajectory || { echo "error: no $(STEP_RUN)/step.trajectory (run make loop first)" >&2; exit 1; }
 	gnuplot -e "transistor='$(STEP_RUN)/step.trajectory'; model='$(STEP_RUN)/model.trajectory'; \
-	    title='100 ps reference step at $(notdir $(STEP_RUN)), loop bench (schematic and model)'; \
+	    title='100 ps reference step at $(notdir $(STEP_RUN)), loop bench (transistors and model)'; \
 	    output='doc/plots/phase_step.png'" scripts/plot_step.gp
 
 # tuning curves from the model bench's oscillator grid at tt, the mean of its two vtune_p points
 plot-tuning:
-	@test -s tests/cases/model_tt.params || { echo "error: no tests/cases/model_tt.params (make model-params)" >&2; exit 1; }
+	@test -s $(TUNING_PARAMS) || { echo "error: no $(TUNING_PARAMS) (make model-params)" >&2; exit 1; }
 	mkdir -p build
-	awk '$$1 == "vco" { f[$$2 " " $$3] += $$5 / 2 } END { for (k in f) print k, f[k] }' tests/cases/model_tt.params | \
-	    sort -n -k1,1 -k2,2 > build/tuning_tt.txt
-	gnuplot -e "table='build/tuning_tt.txt'; output='doc/plots/vco_tuning.png'; \
-	    title='Oscillator tuning curves, tt, vtune_p = vdd/2 (schematic, model bench)'" scripts/plot_vco.gp
+	awk '$$1 == "vco" { f[$$2 " " $$3] += $$5 / 2 } END { for (k in f) print k, f[k] }' $(TUNING_PARAMS) | \
+	    sort -n -k1,1 -k2,2 > build/tuning.txt
+	gnuplot -e "table='build/tuning.txt'; output='doc/plots/vco_tuning.png'; \
+	    title='Tuning curves, $(TUNING_LABEL), vtune_p = vdd/2 (schematic, extracted qdiv)'" scripts/plot_vco.gp
 
 plots: tools plot-jitter plot-tuning
 

@@ -2,7 +2,7 @@
 # gnuplot -e "errors='...'; tuning='...'; output='...'" scripts/plot_lock.gp
 set terminal pngcairo size 720,600 font ",10" noenhanced
 set output output
-set multiplot layout 2,1 title "Closed transistor loop at tt from a 200 ps reference phase error (schematic, loop_long bench)"
+set multiplot layout 2,1 title "Closed transistor loop at tt from a 200 ps reference phase error (schematic, extracted qdiv, loop_long bench)"
 set grid
 set xlabel "time (us)"
 set ylabel "feedback - reference (ps)"

@@ -6,5 +6,5 @@ set title title
 set grid
 set xlabel "reference cycles after the step"
 set ylabel "feedback - reference (ps)"
-plot transistor using 0:1 with linespoints pointsize 0.5 title "transistors (schematic)", \
+plot transistor using 0:1 with linespoints pointsize 0.5 title "transistors (schematic, extracted qdiv)", \
      model using 0:1 with linespoints pointsize 0.5 title "model"

@@ -30,59 +30,77 @@ as measured at each corner.
 
 ## Results
 
-The figures below come from the `.ci/run` of a clean clone at commit 1c61672 (`signoff run
-signoff/akaquadclock.toml`) at the specification's corners (tt: 1.2 V, 27 °C, fref 225 MHz; ss:
-1.14 V, 125 °C, fref 230 MHz; ff: 1.26 V, -40 °C, fref 220 MHz). The divider qdiv is drawn, and
-every bench that holds it simulates its extracted layout. Every other block is its schematic with
-estimated wire loads. "extracted qdiv" in the source column marks the rows whose bench holds the
-drawn divider. Model figures come from the loop model on the parameters that the `model` bench
-measured at the same corner. Rows marked "project" are the project's own.
+The figures below come from the release run of commit a39248a (`signoff run
+signoff/akaquadclock.toml --release` in a clean clone) at the specification's corners (tt: 1.2 V,
+27 °C, fref 225 MHz; ss: 1.14 V, 125 °C, fref 230 MHz; ff: 1.26 V, -40 °C, fref 220 MHz). It runs
+the same benches as `.ci/run`. The divider qdiv is drawn, and every bench that holds it simulates
+its extracted layout. Every other block is its schematic with estimated wire loads. "extracted
+qdiv" in the source column marks the rows whose bench holds the drawn divider. Model figures come
+from the loop model on the parameters that the `model` bench measured at the same corner. Rows
+marked "project" are the project's own. The release run ends SIGNOFF FAIL, because a release
+allows no open item, and the three missed rows below stand in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
 | vco_fmin, lowest frequency over all bands | at most 7.04 GHz | 6.665 | 6.683 | 6.649 | vco | schematic, extracted qdiv | met |
 | vco_fmax, highest frequency over all bands | at least 7.36 GHz | 7.899 | 8.051 | 7.720 | vco | schematic, extracted qdiv | met |
 | vco_overlap, least overlap of adjacent bands | at least 30% of a step | 545 | 487 | 576 | vco | schematic, extracted qdiv | met |
+| vco_pushing (project), supply pushing with vtune_p held | -200 to 200 MHz/V | -1486 | -1734 | -1306 | vco | schematic, extracted qdiv | missed, pending |
 | hold_margin (project), reach left after a move between -40 and 125 °C | at least 0% | 11.2 | 12.5 | 13.5 | vco_hold | schematic, extracted qdiv | met |
 | divider_fmax, 300 mV peak differential drive | at least 8.1 GHz | 9.99 | 8.49 | 10.79 | divider | extracted qdiv | met |
 | divider_span_low (project), low end of the divide-by-two span | at most 6.4 GHz | 4.75 | 4.50 | 5.50 | divider | extracted qdiv | met |
-| quadrature_spacing, worst of 10 mismatch samples | at most 3 ps | 1.30 | | | quadrature | extracted qdiv | met |
+| quadrature_spacing, worst of 10 mismatch samples | at most 3 ps | 1.22 | | | quadrature | extracted qdiv | met |
 | duty_cycle, I and Q over 10 mismatch samples | 48 to 52% | 49.38 to 50.33 | | | quadrature | extracted qdiv | met |
+| quadrature_settling (project), spacing drift between the last two windows | at most 0.02 ps | 0.006 | | | quadrature | extracted qdiv | met |
+| lanes_spacing (project), far lane | at most 3 ps | 0.369 | 0.717 | 0.233 | lanes | schematic, extracted qdiv | met |
+| lanes_duty (project), far lane, four phases | 48 to 52% | 49.72 to 49.86 | 50.48 to 51.22 | 49.58 to 49.63 | lanes | schematic, extracted qdiv | met |
+| lanes_settling (project), far-lane drift between windows | at most 0.02 ps | 0.005 | 0.010 | 0.003 | lanes | schematic, extracted qdiv | met |
+| lanes_spacing_mismatch (project), worst of 10 samples | at most 3 ps | 7.06 | | | lanes | schematic, extracted qdiv | missed, pending |
+| lanes_duty_mismatch (project), 10 samples | 48 to 52% | 45.93 to 52.36 | | | lanes | schematic, extracted qdiv | missed, pending |
+| lanes_settling_mismatch (project), 10 samples | at most 0.02 ps | 0.006 | | | lanes | schematic, extracted qdiv | met |
 | reference_spur, with the measured VCO gain | at most -40 dBc | -60.4 | -56.9 | -61.9 | pfdcp | schematic, extracted qdiv | met |
-| cal_margin (project), calibration swing inside the pump's 2% range | at least 0 V | 0.085 | 0.079 | 0.143 | pfdcp | schematic, extracted qdiv | met |
+| cal_margin (project), calibration swing inside the pump's 2% range | at least 0 V | 0.095 | 0.098 | 0.148 | pfdcp | schematic, extracted qdiv | met |
 | lockwin_in_lock (project), flag in lock | 0 | 0 | 0 | 0 | pfdcp | schematic, extracted qdiv | met |
 | lockwin_at_400ps (project), flag with the reference 400 ps ahead | 1 | 1 | 1 | 1 | pfdcp | schematic, extracted qdiv | met |
-| bandwidth_low, least over every band that holds 32·fref, after trim | at least 3.75 MHz | 4.48 | 5.22 | 4.44 | model | model | met |
+| bandwidth_low, least over every band that holds 32·fref, after trim | at least 3.75 MHz | 4.49 | 5.22 | 4.44 | model | model | met |
 | bandwidth_high, greatest over those bands, after trim | at most 6.25 MHz | 4.86 | 5.50 | 5.20 | model | model | met |
 | peaking, greatest over those bands, after trim | at most 1.5 dB | 0.63 | 0.51 | 0.78 | model | model | met |
 | jitter, 10 kHz to 100 MHz at 3.6 GHz (estimate, reference clean) | at most 1.5 ps at ss | | 0.77 | | model | model | met |
-| lock_time from the start of band search, worst of 8 start phases | at most 10 µs | 7.02 | 6.92 | 7.10 | model | model | met |
+| lock_time from the start of band search, worst of 8 start phases | at most 10 µs | 7.05 | 6.99 | 7.13 | model | model | met |
 | power, four phases into 100 fF each, in lock | at most 36 mW at tt | 29.9 | | | top | schematic, extracted qdiv | met |
 | lock_typical, closed loop in the two-run form | locked = 1 | 1 | | | loop | schematic, extracted qdiv | met |
 | lock_corners, closed loop in the two-run form | locked = 1 | 1 | 1 | 1 | loop | schematic, extracted qdiv | met |
-| model_agreement, response to a 100 ps reference step | at most 20% | 13.9 | 9.0 | 16.8 | loop | transistors and model | met |
+| model_agreement, response to a 100 ps reference step | at most 20% | 14.6 | 10.7 | 16.9 | loop | transistors and model | met |
 | logic_bench, failed checks of the 16 cases | 0 | 0 | | | logic | model | met |
 | logic_reset, outputs X or Z after reset in Icarus | 0 | 0 | | | logic | RTL | met |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, slack at least 0 ns | | | | flow | | pending, the flow is not built |
-| static_phase (stretch), worst of 10 mismatch samples | at most 15 ps | 31.9 | | | pfdcp | schematic, extracted qdiv | missed |
+| flow_violations, routing and DRC of the routed logic | 0 | 0 | | | flow | routed logic | met |
+| flow_slack_slow, flow_slack_fast, worst of setup and hold | at least 0 ns | | 0.317 (slow) | 0.102 (fast) | flow | routed logic | met |
+| static_phase (stretch), worst of 10 mismatch samples | at most 15 ps | 33.7 | | | pfdcp | schematic, extracted qdiv | missed |
 | jitter_stretch (stretch) | at most 1.2 ps at ss | | 0.77 | | model | model | met |
-| area (stretch), reported | none | 97,227 µm² | | | top | estimate | reported |
+| area (stretch), reported | none | 97,418 µm² | | | top | estimate | reported |
 
-The quadrature rows are worst over ten fixed-seed mismatch samples at tt, as the specification asks.
-The quadrature bench now reads the last of two 5-cycle windows that must agree within 0.02 ps
-(`doc/notes/quadrature-settling.md`), and at commit 942588d it gives 1.2245 ps and 49.38 to 50.33%.
-signoff/qdiv.toml, which signs the drawn divider off alone, ended SIGNOFF PASS in the same CI run
-(zero DRC errors, an LVS match, qdiv_fmax 9.99 / 8.49 / 10.79 GHz on the extracted layout). The
-static-phase row took three
-recorded attempts at the integral pump, and its third (cascoded sources, a dump node held at
-vtune_i by followers) gives 6.4 ps at tt without mismatch and 31.8 ps in the worst of the ten
-samples (`doc/notes/cpi-lock-point-mismatch.md`).
+The quadrature rows are worst over ten fixed-seed mismatch samples at tt, as the specification
+asks. The quadrature bench reads the last of two 5-cycle windows that must agree within 0.02 ps
+(`doc/notes/quadrature-settling.md`). signoff/qdiv.toml, which signs the drawn divider off alone,
+ended SIGNOFF PASS in the CI run of commit e999d4f (zero DRC errors, an LVS match, qdiv_fmax 9.99
+/ 8.49 / 10.79 GHz on the extracted layout). The static-phase row took three recorded attempts at
+the integral pump, and its third (cascoded sources, a dump node held at vtune_i by followers)
+gives 7.1 ps at tt without mismatch and 33.7 ps in the worst of the ten samples
+(`doc/notes/cpi-lock-point-mismatch.md`).
+
+The supply pushing misses its row by a factor of seven to nine. The varactor gate biases are a
+divider of vdd at 0.97 of vdd, because the bands need their gates near 1.16 V to reach above
+mid-rail. Six ground-referenced, filtered and buffered gate biases were tried, and the best met
+the row at tt and ff (-89 and +22 MHz/V) but held vbias near 0.8 V, where the hold over
+temperature fails (`doc/notes/vco-supply-pushing.md`). 10 mV of supply ripple at fref gives a spur
+of -40.6, -39.3 and -41.1 dBc at tt, ss and ff on the 3.6 GHz phases (pfdcp `ripple_spur_dbc`,
+frequency modulation only).
 
 The area is an estimate from the netlist (`pllmeas area`): the summed area of every transistor,
 resistor, capacitor and kit cell, doubled for spacing, wells and routing, plus 40,000 µm² for the
 coil, which is not drawn. The capacitors of the loop filter and the oscillator make up most of it.
-It leaves out the logic, whose mapped cells take 32,509 µm² before placement. The drawn
-divider itself measures 11,576 µm².
+It leaves out the logic, whose routed block is 314.3 by 314.3 µm (see "The routed logic"). The
+drawn divider itself measures 11,576 µm².
 
 Other figures of the same run:
 
@@ -90,22 +108,15 @@ Other figures of the same run:
 |---|---|---|---|---|
 | band step at 32·fref | 1.22% | 1.39% | 1.04% | vco |
 | Kvi, Kvp at the preset (MHz/V) | 1181, 324 | 1278, 364 | 1070, 297 | model |
-| supply pushing, vtune_p held / following vdd/2 (MHz/V) | -1486 / -1294 | -1734 / -1521 | -1306 / -1148 | vco |
+| supply pushing with vtune_p following vdd/2 (MHz/V) | -1294 | -1521 | -1148 | vco |
 | filter: DC resistance at vtune_p, impedance at 3.5 MHz with the pumps idle | 1483, 1461 Ω | 1657, 1621 Ω | 1328, 1315 Ω | pfdcp |
 | lock-window flag's window, least offset that sets it | 150 ps | 212.5 ps | 112.5 ps | pfdcp |
 | integral pump UP/DN difference, at the lock point and worst over 0.3 to 0.9 V | 0.55%, 1.26% | 0.29%, 1.88% | 0.77%, 1.50% | pfdcp |
 | detector reset time, divider delay | 452, 568 ps | 646, 619 ps | 325, 329 ps | model |
-| trimmed ip_code, product against 0.70 GHz (untrimmed at code 19) | 18, 99.2% (104.8%) | 16, 105.7% (117.6%) | 20, 107.3% (100.8%) | model |
+| trimmed ip_code, product against 0.70 GHz (untrimmed at code 19) | 18, 99.2% (104.8%) | 16, 105.7% (117.6%) | 20, 96.8% (91.0%) | model |
 | jitter by source: cpp, cpi, ref, div, out, vco, filter (ps), at ss only in CI | | 0.48, 0.41, 0.38, 0.19, 0.07, 0.07, 0.03 | | model |
-
-At ff the calibration moved ip_code from 19 to 20 although the product at code 19 was already
-100.8% of its target, so the trim took it further away (107.3%). The bandwidth and peaking rows
-still hold there, and the cause is not yet understood.
-
-The supply pushing is printed only. The varactor gate bias is a fraction of vdd, and the redesign
-for the hold over temperature raised it to 0.97 of vdd and roughly doubled Kvi, so the pushing grew
-from about -0.5 GHz/V to -1.3 to -1.7 GHz/V. Ground-referenced, filtered and buffered gate biases
-come with the four-phase drive (`doc/notes/vco-supply-pushing.md`).
+| supply-ripple spur, 10 mV at fref, and the tank's peak deviation | -40.6 dBc, 8.4 MHz | -39.3 dBc, 10.0 MHz | -41.1 dBc, 7.7 MHz | pfdcp |
+| far lane: lane-to-lane skew, worst phase, and power per lane | 3.41 ps, 5.38 mW | 4.12 ps, 4.49 mW | 2.64 ps, 5.85 mW | lanes |
 
 ![Tuning curves at tt](doc/plots/vco_tuning.png)
 
@@ -337,37 +348,38 @@ until cp_en, so closing the loop does not disturb vtune_p (`doc/notes/cp-enable-
 The phase error is the feedback edge less the reference edge at the detector's inputs, so a
 positive step first reads -100 ps.
 
-The figures of the loop bench from `signoff sim signoff/akaquadclock.toml loop --corner X --samples 0
--j 1` at commit a503d74, run side by side with other simulations on this machine (schematic, and
-model where named; CPU seconds are those of the single runs):
+The figures of the loop bench in the release run of commit a39248a (schematic with the extracted
+divider, and model where named; CPU seconds are those of the single runs, with eight runs at a
+time on this machine):
 
 | Loop bench figure | tt | ss | ff |
 |---|---|---|---|
-| model: preset band, vtune_i, trimmed ip_code | 4, 0.612 V, 18 | 3, 0.577 V, 16 | 5, 0.638 V, 20 |
-| model: rest point vtune_i | 0.6119 V | 0.5756 V | 0.6391 V |
+| model: preset band, vtune_i, trimmed ip_code | 4, 0.637 V, 18 | 3, 0.604 V, 16 | 5, 0.661 V, 20 |
+| model: rest point vtune_i | 0.6370 V | 0.6019 V | 0.6619 V |
 | settling run: locked, slips, losses of lock | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 |
 | settling run: lock declared after cp_en | 0.598 µs | 0.568 µs | 0.630 µs |
-| settling run: error over its last 20 cycles | +26.1 ps | +33.2 ps | +15.1 ps |
-| transistor run: trimmed hold level | 0.6113 V | 0.5766 V | 0.6408 V |
+| settling run: error over its last 20 cycles | +24.1 ps | +30.5 ps | +14.5 ps |
+| transistor run: trim readings, trimmed hold level | +0.10, +0.01 MHz, 0.6369 V | -0.13, +0.15 MHz, 0.6020 V | -0.91, +0.05 MHz, 0.6627 V |
 | transistor run: reference and feedback edges after cp_en, slips | 33, 33, 0 | 34, 34, 0 | 31, 31, 0 |
-| transistor run: error before the step, first peak | +0.6 ps, -98.9 ps | -0.6 ps, -100.7 ps | +0.9 ps, -98.2 ps |
-| transistor run: zero crossing, model's zero crossing (cycles after the step) | 18 (28) | 20 (28) | 16 (26) |
-| transistor run: cycle inside 50 ps, flags after it | 7, 0 | 8, 0 | 7, 0 |
-| model_error_pct, at cycle | 15.5%, 29 | 10.0%, 29 | 16.0%, 27 |
+| transistor run: error before the step, first peak | +0.8 ps, -98.6 ps | +0.6 ps, -99.2 ps | +1.7 ps, -97.3 ps |
+| transistor run: zero crossing, model's zero crossing (cycles after the step) | 18 (28) | 19 (28) | 16 (26) |
+| transistor run: cycle inside 50 ps, flags after it | 7, 0 | 8, 0 | 6, 0 |
+| model_error_pct, at cycle | 14.6%, 29 | 10.7%, 29 | 16.9%, 25 |
 | locked | 1 | 1 | 1 |
-| CPU s: model part, settling run, transistor run | 111, 239, 946 | 106, 239, 855 | 113, 245, 867 |
+| CPU s: model part, settling run, transistor run | 141, 478, 1061 | 136, 458, 942 | 143, 475, 1001 |
 
 The transistors cross zero earlier than the model at every corner. The settling run, with the
-transistor detector and pumps, ends at +15 to +33 ps and is still rising by about 0.1 ps a cycle,
+transistor detector and pumps, ends at +15 to +31 ps and is still rising by about 0.1 ps a cycle,
 while the model's DC pump tables rest within a picosecond of zero. The transistors drift the same
 way after the step, so the largest difference to the model falls at the end of the run. pfdcp,
-with the pump outputs held at the lock point, reads a static phase of 6.4 ps at tt. Why the closed
-loop rests so much further out is not yet understood.
+with the pump outputs held at the lock point, reads a static phase of 7.1 ps at tt. Why the closed
+loop rests so much further out is not yet understood. The trim after eleven open cycles came in
+after the CI run of commit e999d4f missed lock_corners at ss, where the first trim had read the
+oscillator's start-up (`doc/notes/loop-rest-point.md`).
 
 ![Phase step at tt](doc/plots/phase_step.png)
 
-The plot above was drawn at commit 8b970ca, before the enable fix and the rest point, and
-has not been redrawn, because gnuplot is not installed on this machine (`make plot-step`).
+The plot is the tt run above (`make plot-step` on its run folder).
 
 The settled error of the settling run is the static phase error of the transistor detector and
 pumps, because the behavioural oscillator and dividers carry no offset of their own. It lies well
@@ -440,10 +452,8 @@ ss, printed as `wire_cap_scale`).
 The `lanes` bench feeds the drive as the quadrature bench feeds the divider, with the same source
 into the extracted divider, the converters and the phase buffers, then the spine and the four
 lanes. It runs the source at 32 times the corner's fref (7.2 GHz at tt, 7.36 GHz at ss and 7.04 GHz
-at ff). The figures below come from `signoff sim signoff/akaquadclock.toml lanes --corner X
---samples 0 -j 1` at commit f26b63e for ss and ff, and from `--corner tt --samples 10 -j 2` at
-commit 942588d for tt and the samples (that deck differs only in a fixed 7.2 GHz source, the same
-as 32 fref at tt, and `--corner tt` at commit 764b7fa reads the same tt figures). They come from
+at ff). The figures below come from the release run of commit a39248a, which gave the same
+figures as the earlier runs of the bench at commits f26b63e and 942588d. They come from
 the schematic lanes behind the extracted divider. The spacing error is read on the rising edges of
 the four far-lane phases in turn, which is what a sampler sees. The differential figure is read on
 the crossings of the two complementary pairs, as the quadrature bench reads the divider.
@@ -516,17 +526,19 @@ make test
 
 `.ci/run` installs the Debian packages that the build uses and then calls `make test`.
 
-The clean-clone run of `.ci/run` at commit 1c61672 on this machine's 8 cores took 32.4 minutes of
-wall time in all. `signoff run signoff/akaquadclock.toml` took 153.0 CPU-minutes and 30.5 minutes
-(SIGNOFF OPEN, exit 0), and `signoff run signoff/qdiv.toml` 2.8 CPU-minutes and 1.0 minute
-(SIGNOFF PASS). That is within the 200 CPU-minutes that the project must stay under and about two
-minutes over the 30 minutes that it aims at. The run at commit f7586c6, before the divider was
-drawn, took 140.8 CPU-minutes and 29.5 minutes. The extracted divider costs little more than its
-schematic only because its fingers are merged (`doc/notes/qdiv-extraction-fingers.md`), and the
-oscillator's staircases grew by about 30% when the stair after a band change was given 10 ns more
-(`doc/notes/vco-drawn-divider-centre.md`). Earlier runs varied by 10% and more with the machine's
-load (`doc/notes/ci-cpu-*.md`). The flow bench came after that run and adds 5 to 7 CPU-minutes
-(`doc/notes/flow-cpu.md`).
+The clean-clone run of `.ci/run` at commit e999d4f on this machine's 8 cores took 38.4 minutes of
+wall time in all. It failed on lock_corners and the lanes rows at ss, which commit a39248a mended
+(`doc/notes/loop-rest-point.md`, `doc/notes/cml2cmos-cold-swing.md`). `signoff run signoff/akaquadclock.toml` took 181.5 CPU-minutes and 36.5 minutes,
+and `signoff run signoff/qdiv.toml` 3.4 CPU-minutes and 1.2 minutes (SIGNOFF PASS), with a
+long single-run simulation and two other benches on the machine at the same time. The release
+run of commit a39248a, which runs the same benches and gives the loop bench's transistor runs
+four more cycles, took 197.3 CPU-minutes and 38.5 minutes with two other simulations alongside
+for part of it. Both stay under the 200 CPU-minutes that the project must keep to, but only just,
+and both miss the 30 minutes that it aims at by 7 to 9 minutes. Since commit 1c61672 (153.0
+CPU-minutes, 30.5 minutes) the lanes bench added thirteen runs, the flow bench 5 to 7
+CPU-minutes (`doc/notes/flow-cpu.md`) and pfdcp its supply-ripple run. ngspice's CPU time grows
+with the machine's load: the loop bench's settling run at tt took 239 CPU seconds at commit
+a503d74 beside a few other runs and 478 in the release run (`doc/notes/ci-cpu-*.md`).
 
 Other targets:
 
@@ -539,7 +551,7 @@ Other targets:
 | `make crossings` | each block's shortest testbench at the four crossings (about 125 CPU minutes) |
 | `make loop-long` | the single-run loop at tt |
 | `make loop-behavioural` | the first all-behavioural loop with the first-cut budget values |
-| `make plots` | the tuning curves and the phase noise by source from `tests/cases/model_*.params`; `make plot-step` draws the phase step of the last `make loop`, `make plot-lock` the lock transient of `make loop-long` (gnuplot) |
+| `make plots` | the tuning curves and the phase noise by source from `tests/cases/model_*.params`, or from a run folder's `model.params` given as `TUNING_PARAMS` and `JITTER_PARAMS` (the committed plots come from the release run of commit a39248a); `make plot-step` draws the phase step of the last `make loop`, `make plot-lock` the lock transient of `make loop-long` (gnuplot) |
 
 `benches/blocks_*.sp` are the block checks of bias, phasebuf, tspc16, presc4 and refbuf, and
 `noise_check` runs the noise records alone. No row reads them, so `signoff run` skips them, and

@@ -1,0 +1,296 @@
+# akaquadclock datasheet
+
+akaquadclock is a 7.2 GHz integer-N LC PLL for IHP SG13G2 1.2 V devices that gives four 3.6 GHz
+phases, 90° apart, to the half-rate data and edge samplers of the receive lanes of a 7.2 Gb/s
+SerDes. A 220 to 230 MHz CMOS reference is multiplied by 32. The loop has a tri-state detector and
+two charge pumps. The proportional pump drives its own RC and a small varactor, and the integral
+pump drives a large capacitor and the main varactor, so the zero of the loop is set by the ratio of
+the two pumps and not by a resistor in series with a large capacitor. The oscillator is a
+complementary cross-coupled LC with a 3-bit capacitor bank and an external coil. The quadrature
+phases come from a static CML divide-by-two with rppd loads and no inductors, the one drawn block,
+followed by CML-to-CMOS converters and CMOS buffers.
+
+A small control block, clocked at half the reference, starts the PLL from reset with no register
+write. It calibrates the proportional pump current against the measured oscillator gain, so that
+the bandwidth holds at 5 MHz over process, supply and band, then searches the band by counting the
+feedback clock, closes the loop and watches lock.
+
+```
+            +--------+      +-----+ UP,DN +-----+     +----------+
+ ref ------>| refbuf |----->| pfd |------>| cpp |---->| Rp || Cp |--- vtune_p ---+
+            +--------+      +-----+       | cpi |---->| Ci       |--- vtune_i ---+
+                | /2           ^ fb       +-----+     +----------+               |
+                v              |                                                 v
+  regs <--> +-------+  fb4  +--------+  +--------+  +-----+               +------------+
+  lock <----| logic |<------| presc4 |<-| tspc16 |<-| tap |<--+           | vco + bank |<-- coil
+            +-------+       +--------+  +--------+  +-----+   |           +------------+
+                                                              |                 |
+  ck0, ck90, ck180, ck270 <------ phasebuf <------------------+-- cml2cmos <-- qdiv
+                                                   bias --> every block
+```
+
+| Parameter | Value |
+|---|---|
+| Output | four phases at 3.6 GHz (7.2 GHz oscillator divided by two), each into a 100 fF sampler |
+| Reference | 220 to 230 MHz, N = 32 |
+| Oscillator range | 7.04 to 7.36 GHz required, at least 6.68 to 7.72 GHz at every corner, in 8 overlapping bands |
+| Loop bandwidth | 5 MHz ±25% required, 4.44 to 5.50 MHz after trim over bands and corners, at most 0.78 dB of peaking |
+| Jitter | 0.77 ps rms at ss, 10 kHz to 100 MHz at 3.6 GHz, with a clean reference (model estimate) |
+| Power | 29.9 mW at tt in lock, four phases into 100 fF each |
+| Supply, temperature | 1.2 V ±5%, -40 to 125 °C |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.2 V ±5%, one supply for every block |
+| ref | in | 220 to 230 MHz CMOS reference |
+| rst_n | in | asynchronous reset of the logic, active low |
+| ck0, ck90, ck180, ck270 | out | 3.6 GHz CMOS phases, each sized for a 100 fF load |
+| ctrl_clk | out | the reference divided by two, the clock of the register port |
+| reg_addr[3:0], reg_wdata[7:0], reg_wr | in | register port, sampled on the rising edge of ctrl_clk |
+| reg_rdata[7:0] | out | register read data, combinational from reg_addr |
+| lock | out | lock status, also status[0] |
+
+Between the logic and the analog part run band[2:0], ip_code[4:0], cp_en, vi_hold, cal_up, cal_dn
+and lockwin_clr (logic to analog), and fb4 and lockwin (analog to logic). They are internal to the
+IP.
+
+## Registers
+
+Every register has a reset value that starts and locks the PLL, so the integrator only needs to
+release rst_n. Writes take effect on the rising edge of ctrl_clk.
+
+| Address | Register | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0x0 | control | read, write | [0] restart (write 1, reads 0), [1] manual band, [2] manual code | 0x00 |
+| 0x1 | status | read | [0] lock, [1] cal_fail, [7:4] state (0 bias, 1 cal up, 2 cal down, 3 cal scale, 4 band search, 5 closed, 6 locked, 7 failed) | 0x00 |
+| 0x2 | fail_cause | read | [0] ip_code at 0 or 31, [1] target outside every band, [2] no lock after a second search, [3] no fb4 | 0x00 |
+| 0x3 | band | read | [2:0] band in use | 0x04 |
+| 0x4 | ip_code | read | [4:0] proportional pump code in use | 0x10 |
+| 0x5 | manual_band | read, write | [2:0] band used when control[1] is set | 0x04 |
+| 0x6 | manual_code | read, write | [4:0] code used when control[2] is set | 0x13 |
+| 0x7 | preset_band | read, write | [2:0] band used for the calibration | 0x04 |
+| 0x8 | cal_target | read, write | [7:0] target count difference of the calibration | 0x7F |
+| 0x9 | cal_window | read, write | [3:0] e, a calibration window of 2^e ctrl_clk cycles, clamped to 8..14 | 0x0E |
+| 0xA | band_offset | read, write | [7:0] half a band step, in counts out of 180 | 0x01 |
+| 0xB | count_low | read | last feedback count [7:0] | 0x00 |
+| 0xC | count_high | read | last feedback count [15:8] | 0x00 |
+| 0xD | cal_scaled | read | integer part of the last scaled count difference, saturating at 255 | 0x00 |
+| 0xE, 0xF | reserved | read | reads 0 | 0x00 |
+
+The default cal_target is 2·2^14·(0.70 GHz·0.0399)/7.2 GHz, the count difference that gives a
+proportional gain Kvp·Ip·Rp of 0.70 GHz, which sets the 5 MHz bandwidth. Writing restart starts the
+whole sequence again. Setting manual band or manual code skips the band search or the calibration
+and uses the register value instead.
+
+## Operating conditions
+
+| Condition | Min | Typ | Max |
+|---|---|---|---|
+| Supply vdd | 1.14 V | 1.20 V | 1.26 V |
+| Junction temperature | -40 °C | 27 °C | 125 °C |
+| Reference frequency | 220 MHz | 225 MHz | 230 MHz |
+| Reference edges (10 to 90%) | | 60 ps | |
+| Load on each phase | | 100 fF | |
+
+The three sign-off corners combine these ends:
+
+| Corner | Devices | Resistors and capacitors | Supply | Temperature | Reference |
+|---|---|---|---|---|---|
+| tt | typical | typical | 1.20 V | 27 °C | 225 MHz |
+| ss | slow | worst case | 1.14 V | 125 °C | 230 MHz |
+| ff | fast | best case | 1.26 V | -40 °C | 220 MHz |
+
+Four crossings between them (slow and cold, fast and hot at 1.14 V, and the passives at the
+opposite extreme of the devices) were run once, outside CI. What fails there is described under
+"Not met".
+
+## Start-up
+
+After rst_n is released, the logic runs the steps below. The times are from the loop model at each
+corner (`model` bench).
+
+| Step | What happens | Time |
+|---|---|---|
+| bias | wait for the bias and the oscillator to settle | 1024 ctrl_clk cycles, 9 µs |
+| calibration | with vi_hold tying vtune_i to mid-rail, the proportional pump forces the oscillator up and then down at Ip/24, the feedback counts give the oscillator gain, and ip_code is set by successive approximation from code 16 | about 290 µs a trial, 3 to 5 trials |
+| band search | binary search over band[2:0] with vi_hold set, each window 23 ctrl_clk cycles of settling and 180 of counting | 3 or 4 windows, 5.4 to 7.2 µs |
+| lock | cp_en closes the loop, and lock is set after 64 clean ctrl_clk cycles of the lock-window flag | about 0.6 µs after cp_en |
+
+The loop model at each corner gives these times, counted from the release of rst_n (`model`
+bench of the release run named under "Results", model):
+
+| Corner | Band found | ip_code (untrimmed 19) | Reset to lock | Band search to lock, worst of 8 start phases |
+|---|---|---|---|---|
+| tt, 225 MHz | 3 | 18 | 1187 µs | 7.05 µs |
+| ss, 230 MHz | 2 | 16 | 1447 µs | 6.99 µs |
+| ff, 220 MHz | 5 | 20 | 914 µs | 7.13 µs |
+
+Almost all of the start-up is calibration. The lock_time row of the specification counts from
+the start of the band search.
+
+A loss of lock (the flag in 4 of 16 cycles) starts the band search again without a new
+calibration. Every wait has a timeout. When the calibration or the search cannot succeed, status[1]
+(cal_fail) is set, fail_cause names the reason, and the loop is left closed at the nearest setting
+with lock low.
+
+## Results
+
+The table holds every row of the specification and every row that the project added, from the
+sign-off run named in the last column. Model figures come from the loop model running the
+synthesised logic's RTL on the parameters that the `model` bench measured at the same corner.
+Schematic figures are transistor simulations in ngspice, and "extracted qdiv" marks the benches
+that hold the drawn divider as extracted from its layout. The margin is the distance to the limit
+in the row's unit.
+
+<!-- results table: written by scripts/datasheet_results.py -->
+| Row | Limit | Worst | At | Margin | Status | Source | Run |
+|---|---|---|---|---|---|---|---|
+| vco_fmin | at most 7.04 GHz | 6.683 | ss | 0.357 | pass | schematic, extracted qdiv | release a39248a |
+| vco_fmax | at least 7.36 GHz | 7.72 | ff | 0.36 | pass | schematic, extracted qdiv | release a39248a |
+| vco_overlap | at least 30 % | 487.4 | ss | 457.4 | pass | schematic, extracted qdiv | release a39248a |
+| divider_fmax | at least 8.1 GHz | 8.491 | ss | 0.391 | pass | extracted qdiv | release a39248a |
+| quadrature_spacing | at most 3 ps | 1.224 | tt sample 6 | 1.776 | pass | extracted qdiv | release a39248a |
+| duty_cycle | at least 48, at most 52 % | 49.38 | tt sample 7 | 1.384 | pass | extracted qdiv | release a39248a |
+| bandwidth_low | at least 3.75 MHz | 4.439 | ff | 0.689 | pass | model | release a39248a |
+| bandwidth_high | at most 6.25 MHz | 5.498 | ss | 0.752 | pass | model | release a39248a |
+| peaking | at most 1.5 dB | 0.776 | ff | 0.724 | pass | model | release a39248a |
+| jitter | at most 1.5 ps | 0.768 | ss | 0.732 | pass | model (estimate) | release a39248a |
+| reference_spur | at most -40 dBc | -56.89 | ss | 16.89 | pass | schematic, extracted qdiv | release a39248a |
+| lock_time | at most 10 us | 7.127 | ff | 2.873 | pass | model | release a39248a |
+| power | at most 36 mW | 29.92 | tt | 6.085 | pass | schematic, extracted qdiv | release a39248a |
+| lock_typical | at least 1 | 1 | tt | 0 | pass | two-run form, schematic, extracted qdiv | release a39248a |
+| lock_corners | at least 1 | 1 | all 3 | 0 | pass | two-run form, schematic, extracted qdiv | release a39248a |
+| model_agreement | at most 20 % | 16.89 | ff | 3.106 | pass | schematic against model | release a39248a |
+| logic_bench | at most 0 | 0 | one run | 0 | pass | RTL against model | release a39248a |
+| logic_reset | at most 0 | 0 | one run | 0 | pass | RTL | release a39248a |
+| flow_violations | at most 0 | 0 | one run | 0 | pass | routed logic | release a39248a |
+| flow_slack_slow | at least 0 ns | 0.317 | slow corner | 0.317 | pass | routed logic | release a39248a |
+| flow_slack_fast | at least 0 ns | 0.102 | fast corner | 0.102 | pass | routed logic | release a39248a |
+| lockwin_in_lock | at most 0 | 0 | all 3 | 0 | pass | schematic, extracted qdiv | release a39248a |
+| lockwin_at_400ps | at least 1 | 1 | all 3 | 0 | pass | schematic, extracted qdiv | release a39248a |
+| cal_margin | at least 0 V | 0.0947 | tt | 0.0947 | pass | schematic, extracted qdiv | release a39248a |
+| hold_margin | at least 0 % | 11.24 | tt | 11.24 | pass | schematic, extracted qdiv | release a39248a |
+| vco_pushing | at least -200, at most 200 MHz/V | -1,734 | ss | -1,534 | fail, pending | schematic, extracted qdiv | release a39248a |
+| divider_span_low | at most 6.4 GHz | 5.496 | ff | 0.904 | pass | extracted qdiv | release a39248a |
+| lanes_spacing | at most 3 ps | 0.717 | ss | 2.283 | pass | schematic, extracted qdiv | release a39248a |
+| lanes_spacing_mismatch | at most 3 ps | 7.058 | tt sample 10 | -4.058 | fail, pending | schematic, extracted qdiv | release a39248a |
+| lanes_duty | at least 48, at most 52 % | 51.22 | ss | 0.778 | pass | schematic, extracted qdiv | release a39248a |
+| lanes_duty_mismatch | at least 48, at most 52 % | 45.93 | tt sample 8 | -2.072 | fail, pending | schematic, extracted qdiv | release a39248a |
+| lanes_settling | at most 0.02 ps | 0.00998 | ss | 0.01 | pass | schematic, extracted qdiv | release a39248a |
+| lanes_settling_mismatch | at most 0.02 ps | 0.0064 | tt sample 2 | 0.0136 | pass | schematic, extracted qdiv | release a39248a |
+| quadrature_settling | at most 0.02 ps | 0.00593 | tt sample 9 | 0.0141 | pass | extracted qdiv | release a39248a |
+| static_phase (stretch) | at most 15 ps | 33.74 | worst of 10 samples | -18.74 | missed | schematic, extracted qdiv | release a39248a |
+| jitter_stretch (stretch) | at most 1.2 ps | 0.768 | ss | 0.432 | met | model (estimate) | release a39248a |
+| area (stretch) | no limit | 97,418 | tt |  | reported | estimate | release a39248a |
+<!-- end of results table -->
+
+"release a39248a" is `signoff run signoff/akaquadclock.toml --release` on a clean clone of commit
+a39248a. Where a row holds over mismatch, the worst of its ten fixed-seed samples at tt is given.
+The flow rows come from one run of the stock OpenROAD flow, which times its own slow and fast
+corners. The power row counts the PLL with its four phase buffers, each into a 100 fF sampler.
+The lane drive's power is given under "Power and area". The release run ends SIGNOFF FAIL,
+because a release allows no open item. Its three failed rows are the ones marked pending, and
+they are described under "Not met".
+
+## Power and area
+
+The PLL draws 29.9 mW at tt in lock from its one 1.2 V supply, with each phase into 100 fF
+(`top` bench of the release run, schematic with the extracted divider). The top bench feeds each
+block's vdd pin through its own 0 V source:
+
+| Block | Power at tt (mW) |
+|---|---|
+| quadrature divider qdiv with its CML amplifiers | 13.74 |
+| four phase buffers into 100 fF each | 6.70 |
+| proportional pump cpp | 4.08 |
+| oscillator vco | 3.06 |
+| two CML-to-CMOS converters | 0.93 |
+| feedback divider tspc16 and prescaler presc4 | 0.39 |
+| bias | 0.36 |
+| loop filter cpfilter | 0.28 |
+| detector pfd | 0.22 |
+| integral pump cpi | 0.12 |
+| reference buffer refbuf | 0.03 |
+| total | 29.92 |
+
+The lane drive is outside this figure. Each lane's four buffers with their four 100 fF samplers
+draw 5.38 mW at tt, 4.49 mW at ss and 5.85 mW at ff (`lanes` bench, far lane). The spine drivers
+hang on the PLL's supply and are not counted here either. The logic was not simulated for power.
+
+| Area | Value | Source |
+|---|---|---|
+| analog part, estimate | 97,418 µm² | the summed device area of the netlist, doubled for spacing, wells and routing, plus 40,000 µm² for the coil (`pllmeas area`) |
+| quadrature divider, drawn | 112.8 × 102.6 µm, 11,576 µm² | the layout built by `layout/qdiv.py` |
+| logic, routed | 314.3 × 314.3 µm die, 278.9 × 275.9 µm core, 39,006 µm² of cells | the stock OpenROAD flow (`flow` bench) |
+
+The coil and the rest of the analog part are not drawn.
+
+## Plots
+
+Tuning curves of the eight bands at tt, the oscillator loaded by the extracted divider (model
+bench of the release run):
+
+![Tuning curves at tt](plots/vco_tuning.png)
+
+Response of the transistor loop to a 100 ps reference step at tt, against the model (loop bench
+of the release run):
+
+![Phase step at tt](plots/phase_step.png)
+
+The lock transient of the single-run transistor loop (`loop_long` bench) is not shown, because
+that bench has not been run on the present circuits.
+
+Phase noise at 3.6 GHz by source at ss, an estimate from .noise and the impulse sensitivity
+function, with a clean reference (model, on the parameters of the release run's model bench):
+
+![Phase noise by source at ss](plots/phase_noise.png)
+
+The drawn quadrature divider, 112.8 by 102.6 µm:
+
+![qdiv layout](plots/qdiv_layout.png)
+
+## Not met
+
+The items below are open in the release run and stand in `signoff/pending` with their reasons.
+
+**Supply pushing.** The oscillator moves by -1.31 to -1.73 GHz/V with the supply (row
+vco_pushing, at most ±200 MHz/V). The varactor gate biases are a divider of vdd, because the bands
+need their gates near 1.16 V to reach above mid-rail, and no ground-referenced bias fits that
+level under the 1.11 V that the supply can fall to at ss. Six ground-referenced gate biases were
+tried and recorded. The best held the row at tt and ff but lost the hold over temperature. A
+varactor whose C-V step sits higher is the next step. For the integrator it means that 10 mV of
+ripple at fref on vdd gives a spur of -39.3 dBc at ss (-40.6 dBc at tt) on the 3.6 GHz phases,
+and the spur falls by 20 dB for every tenfold less ripple, so the PLL's supply should carry less
+than about 1 mV of ripple at fref for a -60 dBc spur.
+
+**Lane drive over mismatch.** At the far lane and over ten mismatch samples at tt, the spacing
+error reaches 7.06 ps against 3 ps, and the duty cycle spans 45.9 to 52.4% against 48 to 52%.
+Without mismatch both rows hold at tt, ss and ff. Every minimum-length stage after the divider
+adds its own delay spread, and the spine already carries up to 3.4 ps before the lane buffers.
+Four changes of the lane buffer and a three-stage buffer with a holding latch were tried and
+recorded. Larger, longer-channel stages from the converters on are the next step.
+
+**Static phase offset (stretch goal).** The worst of ten mismatch samples of the pumps rests
+33.7 ps from the reference edge, against the 15 ps goal. The nominal offset is 7.1 ps at tt.
+Three changes of the integral pump were tried and recorded.
+
+**Crossings.** Two blocks miss at ss, -40 °C and 1.14 V: the converters' duty cycle is 46.7%, and
+the far lane's duty cycle is 23 to 26%, because the duty that reaches the lanes wanders with the
+phase buffers' edges at slow corners. The oscillator's hold margin is not measured with the
+passives at the opposite extreme, because the band set then moves past one end of 7.04 to
+7.36 GHz at the other temperature. The three sign-off corners are not affected.
+
+**Pump code steps.** At ss the codes 8 to 15 of the proportional pump are compressed into 0.73 to
+0.82 mA, and code 16 steps by 55%. The calibration still finds a code within the bandwidth rows at
+every corner, but its step is coarse there. A gate-switched chain fixes the steps but costs the
+calibration margin at ss, so it is held back.
+
+**Spine resistance (tool).** The sign-off tool refuses the kit's Rparasitic device in a schematic,
+so the spine's metal resistance is a plain resistor with the same value, corner factor and
+temperature coefficient.
+
+**Single-run loop.** The whole transistor PLL closed from a 200 ps phase error in one run
+(`loop_long` bench, about two CPU-hours a corner) has not been run on the present circuits. The
+sign-off holds the loop in its two-run form instead.
