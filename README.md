@@ -387,8 +387,16 @@ inside the lock-window flag, so lock is declared.
 
 The single-run form is kept as the `loop_long` bench (`make loop-long`), outside CI. It takes the
 preset of `benches/preset.sh`, starts the whole transistor PLL 200 ps off and closes it for 1.2 µs
-with the logic's lock detector in the run. It has not been run on the present circuits, so the lock
-transient of the first loop is no longer shown here.
+with the logic's lock detector in the run. `signoff sim signoff/akaquadclock.toml loop_long --corner
+tt --samples 0 -j 1` ran it on commit e999d4f, whose circuits differ from the present ones only in
+the converters' second-stage PMOS (5 um there, 4 um now), beside other simulations on the machine
+(schematic, extracted qdiv). It took 200 CPU-minutes (9,740 CPU seconds per simulated µs). The loop
+started in band 3 at vtune_i = 0.560 V, came within 50 ps of the reference 0.069 µs after cp_en and
+stayed there, and the logic's lock detector declared lock 0.602 µs after cp_en and never lost it.
+Both sides gave 270 edges with no slip, and the run ended at +18.3 ps, the same standing offset that
+the settling run of the loop bench shows.
+
+![Lock transient at tt](doc/plots/lock_transient.png)
 
 
 ## The drawn divider
@@ -526,19 +534,20 @@ make test
 
 `.ci/run` installs the Debian packages that the build uses and then calls `make test`.
 
-The clean-clone run of `.ci/run` at commit e999d4f on this machine's 8 cores took 38.4 minutes of
-wall time in all. It failed on lock_corners and the lanes rows at ss, which commit a39248a mended
-(`doc/notes/loop-rest-point.md`, `doc/notes/cml2cmos-cold-swing.md`). `signoff run signoff/akaquadclock.toml` took 181.5 CPU-minutes and 36.5 minutes,
-and `signoff run signoff/qdiv.toml` 3.4 CPU-minutes and 1.2 minutes (SIGNOFF PASS), with a
-long single-run simulation and two other benches on the machine at the same time. The release
-run of commit a39248a, which runs the same benches and gives the loop bench's transistor runs
-four more cycles, took 197.3 CPU-minutes and 38.5 minutes with two other simulations alongside
-for part of it. Both stay under the 200 CPU-minutes that the project must keep to, but only just,
-and both miss the 30 minutes that it aims at by 7 to 9 minutes. Since commit 1c61672 (153.0
-CPU-minutes, 30.5 minutes) the lanes bench added thirteen runs, the flow bench 5 to 7
-CPU-minutes (`doc/notes/flow-cpu.md`) and pfdcp its supply-ripple run. ngspice's CPU time grows
-with the machine's load: the loop bench's settling run at tt took 239 CPU seconds at commit
-a503d74 beside a few other runs and 478 in the release run (`doc/notes/ci-cpu-*.md`).
+The clean-clone run of `.ci/run` at commit 164f430 on this machine's 8 cores took 32.7 minutes of
+wall time in all and passed. `signoff run signoff/akaquadclock.toml` took 161.2 CPU-minutes and
+31.0 minutes (SIGNOFF OPEN, exit 0), and `signoff run signoff/qdiv.toml` 2.9 CPU-minutes and 1.0
+minute (SIGNOFF PASS), with the single-run loop bench on one core of the machine at the same time.
+Every figure of that run equals the release run's. That is within the 200 CPU-minutes that the
+project must stay under and one minute over the 30 minutes that it aims at. The release run of
+commit a39248a took 197.3 CPU-minutes and 38.5 minutes with two more simulations beside it for
+part of the time. The CI run of commit e999d4f took 181.5 CPU-minutes and 36.5 minutes beside
+three, and failed on lock_corners and the lanes rows at ss, which commit a39248a mended
+(`doc/notes/loop-rest-point.md`, `doc/notes/cml2cmos-cold-swing.md`). ngspice's CPU time grows with the machine's load: the loop bench's settling run at tt took
+239 CPU seconds at commit a503d74, 478 in the release run and 284 in the CI run of commit 164f430
+(`doc/notes/ci-cpu-*.md`). Since commit 1c61672 (153.0 CPU-minutes) the lanes bench added thirteen
+runs, the flow bench 5 to 7 CPU-minutes (`doc/notes/flow-cpu.md`), pfdcp its supply-ripple run and
+the loop bench four open cycles a corner.
 
 Other targets:
 
