@@ -20,7 +20,7 @@ xfbb bout1 bgate vss rppd w=0.5u l=19u ; matches xfba
 xa1n aout1 agate vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; gain about 5 at the trip point for a 0.3 V input
 xa1p aout1 agate vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; trip point near mid-rail
 xa2n outp aout1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; drives the phase buffer input
-xa2p outp aout1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; balanced rise and fall
+xa2p outp aout1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; same ratio as the first stage, since a wider PMOS moves the phase buffers' duty at ss
 
 * complement path, follows inn
 xb1n bout1 bgate vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matches xa1n

@@ -140,7 +140,7 @@ loop, and lock is declared after 64 clean ctrl_clk cycles of the lock-window fla
 exit that sets cal_fail, and the loop is then left closed at the nearest setting with lock low.
 
 The model gives the start-up time from reset to lock as 1187 µs at tt, 1447 µs at ss and
-914 µs at ff (model bench, model). Almost all of it is calibration, about 292 µs a trial of the
+914 µs at ff (model bench of the release run of commit a39248a, model). Almost all of it is calibration, about 292 µs a trial of the
 ip_code search. The lock-time row counts from the start of band search, which takes three or four
 windows of 203 cycles, and lock follows 0.6 µs after cp_en.
 

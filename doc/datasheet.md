@@ -29,6 +29,9 @@ feedback clock, closes the loop and watches lock.
                                                    bias --> every block
 ```
 
+The measured values below come from the release run named under "Results" (schematic with the
+extracted divider, and model for the bandwidth and jitter).
+
 | Parameter | Value |
 |---|---|
 | Output | four phases at 3.6 GHz (7.2 GHz oscillator divided by two), each into a 100 fF sampler |
@@ -266,7 +269,8 @@ need their gates near 1.16 V to reach above mid-rail, and no ground-referenced b
 level under the 1.11 V that the supply can fall to at ss. Six ground-referenced gate biases were
 tried and recorded. The best held the row at tt and ff but lost the hold over temperature. A
 varactor whose C-V step sits higher is the next step. For the integrator it means that 10 mV of
-ripple at fref on vdd gives a spur of -39.3 dBc at ss (-40.6 dBc at tt) on the 3.6 GHz phases,
+ripple at fref on vdd gives a spur of -39.3 dBc at ss (-40.6 dBc at tt) on the 3.6 GHz phases
+(pfdcp bench of the release run, schematic with the extracted divider),
 and the spur falls by 20 dB for every tenfold less ripple, so the PLL's supply should carry less
 than about 1 mV of ripple at fref for a -60 dBc spur.
 
@@ -285,12 +289,14 @@ Three changes of the integral pump were tried and recorded.
 the far lane's duty cycle is 23 to 26%, because the duty that reaches the lanes wanders with the
 phase buffers' edges at slow corners. The oscillator's hold margin is not measured with the
 passives at the opposite extreme, because the band set then moves past one end of 7.04 to
-7.36 GHz at the other temperature. The three sign-off corners are not affected.
+7.36 GHz at the other temperature. The three sign-off corners are not affected. The crossing runs, on the schematic with the
+extracted divider, are named in the project's crossing document.
 
 **Pump code steps.** At ss the codes 8 to 15 of the proportional pump are compressed into 0.73 to
 0.82 mA, and code 16 steps by 55%. The calibration still finds a code within the bandwidth rows at
 every corner, but its step is coarse there. A gate-switched chain fixes the steps but costs the
-calibration margin at ss, so it is held back.
+calibration margin at ss, so it is held back. These currents come from a DC testbench of the pump
+at ss (schematic), recorded with its run in the design notes on the pump's code steps.
 
 **Spine resistance (tool).** The sign-off tool refuses the kit's Rparasitic device in a schematic,
 so the spine's metal resistance is a plain resistor with the same value, corner factor and

@@ -146,7 +146,9 @@ move of the converter, and that is where it should be taken out.
 At ss_cold the old buffer fails as well. Its deck, run in ngspice with the old lanebuf put back,
 gives a far-lane period of 131.5 ps, duty of 73.9 to 84.7% and spacing of 39.4 ps. The new buffer
 there reads 271.7 ps with no differential crossings in the window, so the lanes at ss_cold were not
-working before this change either. The cause upstream was not looked into. At ss_passive_bcs two
+working before this change either. With the converter back at 4 um and the lane buffer of commit
+e999d4f, which is the present design, the same command gives a duty cycle of 23.1 to 25.6%, a
+spacing error of 4.33 ps and a drift of 2.21 ps at ss_cold, so the case stays open. The cause upstream was not looked into. At ss_passive_bcs two
 phases fall up to 0.24% under the row. The lines were not probed there.
 
 ## Attempts
