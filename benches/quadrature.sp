@@ -55,7 +55,7 @@ meas tran ic avg i(vcml) from=4.167n to=11.111n
 let iqdiv_ma = 1e3*iq
 let icml_ma = 0.5e3*ic
 print iqdiv_ma icml_ma
-wrdata quadrature.txt v(ip) v(in) v(qp) v(qn) v(ck0) v(ck180) v(ck90) v(ck270)
+wrdata quadrature.txt v(ip) v(in) v(qp) v(qn) v(ck0) v(ck180) v(ck90) v(ck270) v(ph0) v(ph90) v(ph180) v(ph270) v(tap0) v(fb)
 .endc
 
 .end
