@@ -30,6 +30,7 @@ Frequency frequency(const std::vector<double>& rising, const std::string& name)
 
 Results measure_frequency(const Trace& trace, double level)
 {
+    require_switching(trace, level);
     Frequency measured = frequency(crossings(trace, level, Edge::rising), trace.name);
     return {{"freq_hz", measured.hz}, {"period_s", measured.period}, {"cycles", double(measured.cycles)}};
 }
@@ -40,6 +41,7 @@ Results measure_settled_frequency(const Trace& trace, double level, double tau)
 {
     if (!(tau > 0.0))
         throw bad_input("--tau must be a positive time");
+    require_switching(trace, level);
     std::vector<double> rising = crossings(trace, level, Edge::rising);
     require_edges(rising, 5, "rising edges of " + trace.name);
     Frequency measured = frequency(rising, trace.name);
@@ -85,10 +87,10 @@ double duty_percent(const std::vector<double>& rising, const std::vector<double>
     return 100.0 * high / total;
 }
 
-Results measure_quadrature(const Trace& in_phase, const Trace& quadrature)
+Results measure_quadrature(const Trace& in_phase, double i_level, const Trace& quadrature, double q_level)
 {
-    double i_level = default_level(in_phase);
-    double q_level = default_level(quadrature);
+    require_switching(in_phase, i_level);
+    require_switching(quadrature, q_level);
     std::vector<double> i_rise = crossings(in_phase, i_level, Edge::rising);
     std::vector<double> i_fall = crossings(in_phase, i_level, Edge::falling);
     std::vector<double> q_rise = crossings(quadrature, q_level, Edge::rising);
@@ -129,6 +131,7 @@ Results measure_quadrature(const Trace& in_phase, const Trace& quadrature)
 
 Results measure_pulse(const Trace& trace, double level)
 {
+    require_switching(trace, level);
     std::vector<double> rise = crossings(trace, level, Edge::rising);
     std::vector<double> fall = crossings(trace, level, Edge::falling);
 
@@ -143,17 +146,75 @@ Results measure_pulse(const Trace& trace, double level)
     }
     if (count == 0)
         throw unmeasurable("too few edges: no whole pulse of " + trace.name + " in the window");
-    return {{"width_ps", width / double(count) * 1e12}, {"count", double(count)}};
+    return {{"width_ps", width / double(count) * 1e12},
+            {"count", double(count)},
+            {"duty_pct", duty_percent(rise, fall, trace.name)}};
 }
 
-Results measure_ratio(const Trace& input, const Trace& output)
+Results measure_ratio(const Trace& input, double in_level, const Trace& output, double out_level)
 {
-    Frequency in = frequency(crossings(input, default_level(input), Edge::rising), input.name);
-    Frequency out = frequency(crossings(output, default_level(output), Edge::rising), output.name);
+    require_switching(input, in_level);
+    require_switching(output, out_level);
+    Frequency in = frequency(crossings(input, in_level, Edge::rising), input.name);
+    Frequency out = frequency(crossings(output, out_level, Edge::rising), output.name);
     return {{"fin_hz", in.hz},
             {"fout_hz", out.hz},
             {"ratio", in.hz / out.hz},
             {"swing_v", maximum(output) - minimum(output)}};
+}
+
+// The walk takes the first rising edge of each phase in turn after the previous one, as quad
+// does, so a swapped pair reads as intervals near 3T/4.
+Results measure_spacing(const std::vector<Trace>& phases, const std::vector<double>& levels)
+{
+    std::vector<std::vector<double>> rising;
+    for (std::size_t k = 0; k < phases.size(); ++k) {
+        require_switching(phases[k], levels[k]);
+        rising.push_back(crossings(phases[k], levels[k], Edge::rising));
+    }
+    Frequency measured = frequency(rising.front(), phases.front().name);
+    double quarter = measured.period / double(phases.size());
+
+    double now = rising.front().front();
+    long intervals = 0;
+    double worst = 0.0;
+    for (std::size_t step = 1;; ++step) {
+        const std::vector<double>& edges = rising[step % rising.size()];
+        auto next = std::upper_bound(edges.begin(), edges.end(), now);
+        if (next == edges.end())
+            break;
+        worst = std::max(worst, std::fabs(*next - now - quarter));
+        now = *next;
+        ++intervals;
+    }
+    long needed = 2 * static_cast<long>(phases.size());
+    if (intervals < needed)
+        throw unmeasurable("too few edges: " + std::to_string(intervals) + " intervals in the window, " +
+                           std::to_string(needed) + " needed");
+    return {{"period_ps", measured.period * 1e12}, {"spacing_error_ps", worst * 1e12}};
+}
+
+// whole rising edges of FAST from each rising edge of SLOW up to the next one
+Results measure_cycles(const Trace& fast, double fast_level, const Trace& slow, double slow_level)
+{
+    require_switching(fast, fast_level);
+    require_switching(slow, slow_level);
+    std::vector<double> fast_rise = crossings(fast, fast_level, Edge::rising);
+    std::vector<double> slow_rise = crossings(slow, slow_level, Edge::rising);
+    Results results;
+    for (std::size_t k = 0; k + 1 < slow_rise.size(); ++k) {
+        auto first = std::lower_bound(fast_rise.begin(), fast_rise.end(), slow_rise[k]);
+        auto last = std::lower_bound(fast_rise.begin(), fast_rise.end(), slow_rise[k + 1]);
+        results.push_back({"cycles", double(last - first)});
+    }
+    return results;
+}
+
+Results measure_swing(const Trace& trace, double vdd)
+{
+    if (!(vdd > 0.0))
+        throw bad_input("--vdd must be positive");
+    return {{"swing_pct", 100.0 * (maximum(trace) - minimum(trace)) / vdd}};
 }
 
 }  // namespace pllmeas

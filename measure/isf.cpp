@@ -47,7 +47,11 @@ Results measure_isf(const Trace& trace, const IsfSettings& settings)
 {
     if (settings.kicks < 1 || !(settings.spacing > 0.0) || settings.charge == 0.0)
         throw bad_input("isf needs --kicks, a positive --spacing and a nonzero --charge");
-    std::vector<double> times = crossings(trace, default_level(trace), Edge::rising);
+    // switching is judged from one spacing before the first kick, where the fit starts
+    Window fitted;
+    fitted.from = settings.first - settings.spacing;
+    require_switching(clip(trace, fitted), settings.level);
+    std::vector<double> times = crossings(trace, settings.level, Edge::rising);
     double last_kick = settings.first + (settings.kicks - 1) * settings.spacing;
     if (times.size() < 3 || times.back() < last_kick + settings.guard)
         throw unmeasurable("too few crossings of " + trace.name + " after the last kick");

@@ -12,6 +12,7 @@ struct IsfSettings {
     double charge = 0.0;   // charge of each kick, C
     double guard = 0.2e-9; // crossings this soon after a kick are left out
     bool alternate = false; // every second kick has the opposite charge
+    double level = 0.0;
 };
 
 // Impulse sensitivity from one run of an oscillator kicked at many phases. Prints period_s,

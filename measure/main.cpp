@@ -27,22 +27,27 @@ const char* usage_text =
     "  freq FILE SIG [--from T] [--to T] [--level V]\n"
     "  settle FILE SIG --tau T [--from T] [--to T] [--level V] [--windows FILE]\n"
     "  edges FILE SIG [--falling] [--from T] [--to T] [--level V]\n"
-    "  quad FILE IPOS:INEG QPOS:QNEG [--from T] [--to T]\n"
+    "  events FILE SIG [--falling] [--from T] [--to T] [--level V]\n"
+    "  quad FILE IPOS:INEG QPOS:QNEG [--from T] [--to T] [--level V]\n"
+    "  spacing FILE SIG0 SIG90 SIG180 SIG270 [--from T] [--to T] [--level V]\n"
+    "  cycles FILE FAST SLOW [--from T] [--to T] [--level V]\n"
+    "  swing FILE SIG --vdd V [--from T] [--to T]\n"
     "  lock FILE REF FB [--window-ps W] [--last N] [--from T] [--to T] [--level V]\n"
     "  spur FILE VP VI --kvp HZ_PER_V --kvi HZ_PER_V --fref HZ [--from T] [--cycles N]\n"
     "  pulse FILE SIG [--from T] [--to T] [--level V]\n"
     "  mean FILE SIG [--from T] [--to T]\n"
     "  integral FILE SIG [--from T] [--to T]\n"
-    "  ratio FILE IN OUT [--from T] [--to T]\n"
-    "  stair FILE SIG --to T --window W\n"
+    "  ratio FILE IN OUT [--from T] [--to T] [--level V]\n"
+    "  stair FILE SIG --to T --window W [--level V]\n"
     "  bands TABLE [--target HZ]\n"
     "  hold COLD_TABLE HOT_TABLE --vlow V --vmid V --vhigh V --target-low HZ --target-high HZ\n"
     "       --step-pct P --count-error E\n"
-    "  isf FILE SIG --first T --spacing T --kicks N --charge Q [--guard T] [--alternate]\n"
+    "  isf FILE SIG --first T --spacing T --kicks N --charge Q [--guard T] [--alternate] [--level V]\n"
     "  phasenoise TABLE\n"
     "  interp TABLE --band B --target HZ\n"
     "  fmax TABLE\n"
     "  area NETLIST [NETLIST ...] --top NAME [--lef FILE]\n"
+    "A POS:NEG signal is read at 0 V, and a single-ended one at the level that --level gives.\n"
     "Figures are printed as 'name = value'. Exit 1 when a figure cannot be measured, 2 on bad input.\n";
 
 struct Command {
@@ -77,18 +82,23 @@ const std::map<std::string, Command>& commands()
         {"freq", {2, {"from", "to", "level"}, {}, {}}},
         {"settle", {2, {"from", "to", "level", "tau", "windows"}, {}, {"tau"}}},
         {"edges", {2, {"from", "to", "level"}, {"falling"}, {}}},
-        {"quad", {3, {"from", "to"}, {}, {}}},
+        {"events", {2, {"from", "to", "level"}, {"falling"}, {}}},
+        {"quad", {3, {"from", "to", "level"}, {}, {}}},
+        {"spacing", {5, {"from", "to", "level"}, {}, {}}},
+        {"cycles", {3, {"from", "to", "level"}, {}, {}}},
+        {"swing", {2, {"from", "to", "vdd"}, {}, {"vdd"}}},
         {"lock", {3, {"from", "to", "level", "window-ps", "last"}, {}, {}}},
         {"spur", {3, {"from", "kvp", "kvi", "fref", "cycles"}, {}, {"kvp", "kvi", "fref"}}},
         {"pulse", {2, {"from", "to", "level"}, {}, {}}},
         {"mean", {2, {"from", "to"}, {}, {}}},
         {"integral", {2, {"from", "to"}, {}, {}}},
-        {"ratio", {3, {"from", "to"}, {}, {}}},
-        {"stair", {2, {"to", "window"}, {}, {"to", "window"}}},
+        {"ratio", {3, {"from", "to", "level"}, {}, {}}},
+        {"stair", {2, {"to", "window", "level"}, {}, {"to", "window"}}},
         {"bands", {1, {"target"}, {}, {}}},
         {"hold", {2, {"vlow", "vmid", "vhigh", "target-low", "target-high", "step-pct", "count-error"}, {},
                   {"vlow", "vmid", "vhigh", "target-low", "target-high", "step-pct", "count-error"}}},
-        {"isf", {2, {"first", "spacing", "kicks", "charge", "guard"}, {"alternate"}, {"first", "spacing", "kicks", "charge"}}},
+        {"isf", {2, {"first", "spacing", "kicks", "charge", "guard", "level"}, {"alternate"},
+                 {"first", "spacing", "kicks", "charge"}}},
         {"phasenoise", {1, {}, {}, {}}},
         {"interp", {1, {"band", "target"}, {}, {"band", "target"}}},
         {"fmax", {1, {}, {}, {}}},
@@ -156,9 +166,15 @@ Trace windowed_trace(const Waveform& waveform, const std::string& signal, const 
     return clip(select_trace(waveform, signal), window_of(arguments));
 }
 
+// A pair is read at 0 V and --level sets the level of single-ended signals, so one command can
+// mix the two. A level is never guessed from the trace, because ripple would then read as a clock.
 double level_of(const Trace& trace, const Arguments& arguments)
 {
-    return arguments.number("level", default_level(trace));
+    if (trace.differential)
+        return 0.0;
+    if (!arguments.has("level"))
+        throw bad_input(trace.name + " is single-ended, so its crossing level must be given with --level");
+    return arguments.number("level", 0.0);
 }
 
 void print(const Results& results)
@@ -245,10 +261,13 @@ Results run(const std::string& name, const Arguments& arguments)
             throw bad_input(arguments.options.at("windows") + ": no window");
         return results;
     }
-    if (name == "edges") {
+    if (name == "edges" || name == "events") {
         Trace trace = windowed_trace(waveform, p[1], arguments);
+        double level = level_of(trace, arguments);
+        if (name == "edges")
+            require_switching(trace, level);
         Edge edge = arguments.flags.count("falling") ? Edge::falling : Edge::rising;
-        std::vector<double> edges = crossings(trace, level_of(trace, arguments), edge);
+        std::vector<double> edges = crossings(trace, level, edge);
         if (edges.empty())
             throw unmeasurable("too few edges: no edge of " + trace.name + " in the window");
         Results results;
@@ -256,19 +275,45 @@ Results run(const std::string& name, const Arguments& arguments)
             results.push_back({"edge", time});
         return results;
     }
-    if (name == "quad")
-        return measure_quadrature(windowed_trace(waveform, p[1], arguments),
-                                  windowed_trace(waveform, p[2], arguments));
+    if (name == "quad") {
+        Trace in_phase = windowed_trace(waveform, p[1], arguments);
+        Trace quadrature = windowed_trace(waveform, p[2], arguments);
+        return measure_quadrature(in_phase, level_of(in_phase, arguments), quadrature,
+                                  level_of(quadrature, arguments));
+    }
+    if (name == "spacing") {
+        std::vector<Trace> phases;
+        for (std::size_t k = 1; k < p.size(); ++k)
+            phases.push_back(windowed_trace(waveform, p[k], arguments));
+        std::vector<double> levels;
+        for (const Trace& phase : phases)
+            levels.push_back(level_of(phase, arguments));
+        return measure_spacing(phases, levels);
+    }
+    if (name == "cycles") {
+        Trace fast = windowed_trace(waveform, p[1], arguments);
+        Trace slow = windowed_trace(waveform, p[2], arguments);
+        return measure_cycles(fast, level_of(fast, arguments), slow, level_of(slow, arguments));
+    }
+    if (name == "swing")
+        return measure_swing(windowed_trace(waveform, p[1], arguments), arguments.number("vdd", 0.0));
     if (name == "lock") {
         Trace reference = windowed_trace(waveform, p[1], arguments);
         Trace feedback = windowed_trace(waveform, p[2], arguments);
+        double reference_level = level_of(reference, arguments);
+        double feedback_level = level_of(feedback, arguments);
+        // A slipped cycle leaves one gap near 1.5 periods, which is for the slip count to judge.
+        Switching sparse;
+        sparse.periods = 2.0;
+        require_switching(reference, reference_level, sparse);
+        require_switching(feedback, feedback_level, sparse);
         LockSettings settings;
         settings.window_ps = arguments.number("window-ps", settings.window_ps);
         settings.last = arguments.count("last", settings.last);
         if (!(settings.window_ps > 0.0))
             throw bad_input("--window-ps must be positive");
-        return measure_lock(crossings(reference, level_of(reference, arguments), Edge::rising),
-                            crossings(feedback, level_of(feedback, arguments), Edge::rising),
+        return measure_lock(crossings(reference, reference_level, Edge::rising),
+                            crossings(feedback, feedback_level, Edge::rising),
                             reference.time.back(), settings);
     }
     if (name == "spur") {
@@ -288,7 +333,9 @@ Results run(const std::string& name, const Arguments& arguments)
         StairSettings settings;
         settings.end = arguments.number("to", 0.0);
         settings.window = arguments.number("window", 0.0);
-        return measure_stair(select_trace(waveform, p[1]), settings);
+        Trace trace = select_trace(waveform, p[1]);
+        settings.level = level_of(trace, arguments);
+        return measure_stair(trace, settings);
     }
     if (name == "pulse") {
         Trace trace = windowed_trace(waveform, p[1], arguments);
@@ -300,8 +347,11 @@ Results run(const std::string& name, const Arguments& arguments)
     }
     if (name == "integral")
         return {{"integral", integral(windowed_trace(waveform, p[1], arguments))}};
-    if (name == "ratio")
-        return measure_ratio(windowed_trace(waveform, p[1], arguments), windowed_trace(waveform, p[2], arguments));
+    if (name == "ratio") {
+        Trace input = windowed_trace(waveform, p[1], arguments);
+        Trace output = windowed_trace(waveform, p[2], arguments);
+        return measure_ratio(input, level_of(input, arguments), output, level_of(output, arguments));
+    }
     if (name == "isf") {
         IsfSettings settings;
         settings.first = arguments.number("first", settings.first);
@@ -310,7 +360,9 @@ Results run(const std::string& name, const Arguments& arguments)
         settings.charge = arguments.number("charge", settings.charge);
         settings.guard = arguments.number("guard", settings.guard);
         settings.alternate = arguments.flags.count("alternate") != 0;
-        return measure_isf(select_trace(waveform, p[1]), settings);
+        Trace trace = select_trace(waveform, p[1]);
+        settings.level = level_of(trace, arguments);
+        return measure_isf(trace, settings);
     }
 
     throw bad_input("unknown command " + name);

@@ -25,7 +25,8 @@ Results measure_stair(const Trace& trace, const StairSettings& settings)
             throw unmeasurable("stair window " + format_number(window.from) + " to " + format_number(window.to) +
                                " s lies outside the trace");
         Trace part = clip(trace, window);
-        hz[k] = frequency(crossings(part, default_level(part), Edge::rising), trace.name).hz;
+        require_switching(part, settings.level);
+        hz[k] = frequency(crossings(part, settings.level, Edge::rising), trace.name).hz;
     }
 
     // Aitken extrapolation of an exponential approach

@@ -88,13 +88,6 @@ double integral(const Trace& trace)
     return sum;
 }
 
-double default_level(const Trace& trace)
-{
-    if (trace.differential)
-        return 0.0;
-    return 0.5 * (minimum(trace) + maximum(trace));
-}
-
 std::vector<double> crossings(const Trace& trace, double level, Edge edge)
 {
     std::vector<double> found;
@@ -110,6 +103,43 @@ std::vector<double> crossings(const Trace& trace, double level, Edge edge)
         found.push_back(t0 + (level - v0) / (v1 - v0) * (t1 - t0));
     }
     return found;
+}
+
+}  // namespace pllmeas
+
+namespace pllmeas {
+
+void require_switching(const Trace& trace, double level, const Switching& switching)
+{
+    std::string where = trace.name + " does not switch at " + format_number(level) + " V in the window from " +
+                        format_number(trace.time.front()) + " to " + format_number(trace.time.back()) + " s";
+    std::vector<double> rising = crossings(trace, level, Edge::rising);
+    if (rising.size() < 2)
+        throw unmeasurable(where + ": " + std::to_string(rising.size()) + " rising crossings, 2 needed");
+
+    std::vector<double> intervals;
+    for (std::size_t i = 1; i < rising.size(); ++i)
+        intervals.push_back(rising[i] - rising[i - 1]);
+    std::nth_element(intervals.begin(), intervals.begin() + intervals.size() / 2, intervals.end());
+    double period = intervals[intervals.size() / 2];
+    if (intervals.size() % 2 == 0) {
+        double lower = *std::max_element(intervals.begin(), intervals.begin() + intervals.size() / 2);
+        period = 0.5 * (period + lower);
+    }
+
+    // every gap between crossings, and from the window's bounds to the nearest crossing
+    std::vector<double> both = crossings(trace, level, Edge::rising);
+    std::vector<double> falling = crossings(trace, level, Edge::falling);
+    both.insert(both.end(), falling.begin(), falling.end());
+    std::sort(both.begin(), both.end());
+    both.insert(both.begin(), trace.time.front());
+    both.push_back(trace.time.back());
+    double longest = switching.periods * period;
+    for (std::size_t i = 1; i < both.size(); ++i)
+        if (!(both[i] - both[i - 1] < longest))
+            throw unmeasurable(where + ": no crossing from " + format_number(both[i - 1]) + " to " +
+                               format_number(both[i]) + " s, against " + format_number(switching.periods) +
+                               " of its periods of " + format_number(period) + " s");
 }
 
 }  // namespace pllmeas

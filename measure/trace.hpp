@@ -33,9 +33,16 @@ double minimum(const Trace& trace);
 double maximum(const Trace& trace);
 double integral(const Trace& trace);
 
-// Zero for a differential trace, the midpoint of its range otherwise.
-double default_level(const Trace& trace);
-
 std::vector<double> crossings(const Trace& trace, double level, Edge edge);
+
+// Longest gap without a crossing, in periods
+struct Switching {
+    double periods = 1.0;
+};
+
+// Fails unless the trace crosses the level at least twice in every period of the window, with
+// the period taken as the median interval between its rising crossings. The window's bounds
+// count as crossings' neighbours, so a clock that stops before the end fails.
+void require_switching(const Trace& trace, double level, const Switching& switching = {});
 
 }  // namespace pllmeas

@@ -187,7 +187,7 @@ void quadrature_cases(std::map<std::string, std::string>& files)
 }
 
 void lock_case(std::map<std::string, std::string>& files, const std::string& name,
-               const std::function<double(int)>& error, int missing)
+               const std::function<double(int)>& error, int missing, int last = 40)
 {
     double period = 1.0 / 225e6;
     int cycles = 40;
@@ -195,7 +195,7 @@ void lock_case(std::map<std::string, std::string>& files, const std::string& nam
     Clock feedback;
     feedback.ramp = 60 * ps;
     for (int k = 0; k < cycles; ++k) {
-        if (k == missing)
+        if (k == missing || k >= last)
             continue;
         double rise = 1 * ns + k * period + error(k);
         feedback.edges.push_back(rise);
@@ -215,6 +215,41 @@ void lock_cases(std::map<std::string, std::string>& files)
     lock_case(files, "lock_late.txt", [](int k) { return (2 + 200 * std::exp(-k / 12.0)) * ps; }, -1);
     lock_case(files, "lock_slip.txt", [](int k) { return (2 + 200 * std::exp(-k / 4.0)) * ps; }, 15);
     lock_case(files, "lock_lead.txt", [](int k) { return -(3 + 150 * std::exp(-k / 3.0)) * ps; }, -1);
+    lock_case(files, "lock_stop.txt", [](int k) { return (2 + 200 * std::exp(-k / 4.0)) * ps; }, -1, 30);
+}
+
+// Traces that must not be read as clocks, and a clipped clock whose duty depends on the level
+void switching_cases(std::map<std::string, std::string>& files)
+{
+    double period = 1.0 / 3.6e9;
+    double w = 2 * pi / period;
+
+    // 14 mV of ripple at the clock's rate, well away from vdd/2 and from a zero difference
+    Signal ripple = [=](double t) { return 0.007 * std::sin(w * t) + 0.002 * std::sin(2 * w * t + 0.4); };
+    files["ripple.txt"] = waveform_file(uniform_grid(0.0, 10 * period, 1000, true), {"v(ck)", "v(ckp)", "v(ckn)"},
+                                        {[=](double t) { return 0.45 + ripple(t); },
+                                         [=](double t) { return 0.62 + ripple(t); },
+                                         [=](double t) { return 0.58 - ripple(t); }});
+
+    // ten cycles, then held high for the second half of the file
+    Clock stopping = square_clock(period, 0.25 * period, 0.5, 10, 20 * ps);
+    stopping.edges.pop_back();
+    files["stopping.txt"] = waveform_file(uniform_grid(0.0, 20 * period, 2000, true), {"v(ck)"}, {stopping});
+
+    // A sine of 0.8 V about 0.7 V clipped to 0.2 and 1.2 V: its midpoint is 0.7 V, where the duty
+    // is 50%, and at 0.6 V it is 50 + 100 asin(1/8) / pi = 53.9893%.
+    Signal clipped = [=](double t) { return std::min(1.2, std::max(0.2, 0.7 + 0.8 * std::sin(w * t))); };
+    files["clipped.txt"] = waveform_file(uniform_grid(0.0, 6 * period, 3000, true), {"v(ck)"}, {clipped});
+
+    // four CMOS phases with ph90 3 ps late
+    std::vector<Clock> phases;
+    for (int k = 0; k < 4; ++k)
+        phases.push_back(square_clock(period, (0.1 + 0.25 * k) * period + (k == 1 ? 3 * ps : 0.0), 0.5, 7, 20 * ps));
+    std::vector<double> times = uniform_grid(0.0, 6 * period, 1200, false);
+    for (const auto& phase : phases)
+        phase.add_breakpoints(times);
+    files["phases.txt"] = waveform_file(merged_grid(times), {"v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)"},
+                                        {phases[0], phases[1], phases[2], phases[3]});
 }
 
 void spur_cases(std::map<std::string, std::string>& files)
@@ -448,6 +483,7 @@ std::map<std::string, std::string> all_cases()
     frequency_cases(files);
     quadrature_cases(files);
     lock_cases(files);
+    switching_cases(files);
     spur_cases(files);
     pulse_and_level_cases(files);
     table_cases(files);
