@@ -2,7 +2,17 @@
 
 pllmeas turns the waveforms that our benches write into the figures that the benches print. It reads an ngspice `wrdata` file (written after `set wr_singlescale` and `set wr_vecnames`), finds crossings by linear interpolation between samples, and prints one `name = value` line for each figure. Post scripts call it as `build/bin/pllmeas` from the project root, and `make tools` builds it there.
 
-A signal is a column name exactly as ngspice wrote it in the header (`v(outp)`), or two names joined by a colon (`v(ip):v(in)`) for the difference of the two columns. Crossings are taken at 0 V for a differential signal and at the midpoint of the signal's minimum and maximum inside the window otherwise, unless `--level` is given. `--from` and `--to` bound the window in seconds. Option values may carry a SPICE scale suffix, so `--from 20n` and `--fref 225meg` both work.
+A signal is a column name exactly as ngspice wrote it in the header (`v(outp)`), or two names joined by a colon (`v(ip):v(in)`) for the difference of the two columns. `--from` and `--to` bound the window in seconds. Option values may carry a SPICE scale suffix, so `--from 20n` and `--fref 225meg` both work.
+
+## Crossing levels
+
+Clock figures are read at a fixed level. A differential signal is always read at 0 V, and a single-ended one at the level given with `--level`, which is vdd/2 for a CMOS node. A single-ended signal without `--level` is bad usage (exit 2). We used to take the midpoint of the trace's own extremes, and with that rule 14 mV of ripple on a dead lane read as a 3.6 GHz clock with 23% duty. One `--level` serves every single-ended signal of a command, so `ratio v(ckp):v(ckn) v(fb4) --level 0.6` reads the pair at 0 V and fb4 at 0.6 V.
+
+Every command that reads a clock (`freq`, `settle`, `edges`, `quad`, `spacing`, `cycles`, `lock`, `pulse`, `ratio`, `stair`, `isf`) first checks that the signal switches at its level. With T the median interval between its rising crossings in the window, there must be at least two rising crossings, and every gap between successive crossings of either direction, as well as the gaps from the start of the window to the first crossing and from the last crossing to the end of the window, must be shorter than T. So each stretch of one period holds at least two crossings, and a clock that stops inside the window fails. A signal that fails exits 1 with an error naming it and saying that it does not switch at that level.
+
+`lock` allows gaps up to 2T, because a slipped cycle leaves one gap near 1.5T, and counting that is the job of its slip rule. A clock that stops for two periods or more still fails. `stair` checks each of its three windows, `settle --windows` each window, and `isf` the part from one spacing before the first kick to the end, where its fit starts.
+
+`events` lists crossings like `edges` but without the switching check. It is for signals that are not clocks (a lock flag that rises once) and for single edges in a window shorter than a period.
 
 ## Commands
 
@@ -11,17 +21,21 @@ A signal is a column name exactly as ngspice wrote it in the header (`v(outp)`),
 | `freq` | `FILE SIG [--from --to --level]` | `freq_hz`, `period_s`, `cycles` |
 | `settle` | `FILE SIG --tau T [--from --to --level] [--windows FILE]` | `freq_hz`, `window_hz`, `tail_end_hz`, `cycles`, or one `freq_hz` for each window |
 | `edges` | `FILE SIG [--falling] [--from --to --level]` | `edge`, once for each crossing |
-| `quad` | `FILE IPOS:INEG QPOS:QNEG [--from --to]` | `period_ps`, `spacing_error_ps`, `duty_i_pct`, `duty_q_pct`, `duty_pct` (twice, I then Q) |
+| `events` | `FILE SIG [--falling] [--from --to --level]` | `edge`, once for each crossing, with no switching check |
+| `quad` | `FILE IPOS:INEG QPOS:QNEG [--from --to --level]` | `period_ps`, `spacing_error_ps`, `duty_i_pct`, `duty_q_pct`, `duty_pct` (twice, I then Q) |
+| `spacing` | `FILE SIG0 SIG90 SIG180 SIG270 [--from --to --level]` | `period_ps`, `spacing_error_ps` |
+| `cycles` | `FILE FAST SLOW [--from --to --level]` | `cycles`, once for each cycle of SLOW |
+| `swing` | `FILE SIG --vdd V [--from --to]` | `swing_pct` |
 | `lock` | `FILE REF FB [--window-ps W] [--last N] [--from --to --level]` | `locked`, `slips`, `ref_edges`, `fb_edges`, `final_error_ps`, `max_error_ps`, `settle_us` |
 | `spur` | `FILE VP VI --kvp HZ_PER_V --kvi HZ_PER_V --fref HZ [--from T] [--cycles N]` | `spur_dbc`, `ripple_p_mv`, `ripple_i_mv` |
-| `pulse` | `FILE SIG [--from --to --level]` | `width_ps`, `count` |
+| `pulse` | `FILE SIG [--from --to --level]` | `width_ps`, `count`, `duty_pct` |
 | `mean` | `FILE SIG [--from --to]` | `mean` |
 | `integral` | `FILE SIG [--from --to]` | `integral` (signal times seconds) |
-| `ratio` | `FILE IN OUT [--from --to]` | `fin_hz`, `fout_hz`, `ratio` (fin/fout), `swing_v` (peak-to-peak of OUT) |
-| `stair` | `FILE SIG --to T --window W` | `freq_hz` (settled), `last_hz`, `ratio`, `correction_hz` |
+| `ratio` | `FILE IN OUT [--from --to --level]` | `fin_hz`, `fout_hz`, `ratio` (fin/fout), `swing_v` (peak-to-peak of OUT) |
+| `stair` | `FILE SIG --to T --window W [--level]` | `freq_hz` (settled), `last_hz`, `ratio`, `correction_hz` |
 | `bands` | `TABLE [--target HZ]` | `fmin_ghz`, `fmax_ghz`, `overlap_pct`, `step_pct`, `kv_b<band>_mhz_per_v` for each band, and `band_step_pct` with a target |
 | `hold` | `COLD HOT --vlow V --vmid V --vhigh V --target-low HZ --target-high HZ --step-pct P --count-error E` | `hold_margin_pct`, `hold_cold_lock_pct`, `hold_hot_lock_pct`, `hold_band`, `hold_target_ghz`, `hold_locked_cold` |
-| `isf` | `FILE SIG --first T --spacing T --kicks N --charge Q [--guard T] [--alternate]` | `period_s`, `fit_residual_ps`, then `kick_phase`, `kick_sensitivity` and `kick_charge` for each kick |
+| `isf` | `FILE SIG --first T --spacing T --kicks N --charge Q [--guard T] [--alternate] [--level]` | `period_s`, `fit_residual_ps`, then `kick_phase`, `kick_sensitivity` and `kick_charge` for each kick |
 | `phasenoise` | `TABLE` | `harmonic_residual_pct`, `dc_share`, `even_share`, then `offset_hz` and `phase_noise` (rad²/Hz) for each offset |
 | `interp` | `TABLE --band B --target HZ` | `vtune` |
 | `fmax` | `TABLE` | `fmax_ghz` |
@@ -34,7 +48,7 @@ A band table holds lines of `band vtune freq_hz`, and an fmax table holds lines 
 | code | meaning |
 |---|---|
 | 0 | every figure was measured |
-| 1 | the figure cannot be measured (too few edges, empty window, a target outside its band, the lowest fmax point failing) |
+| 1 | the figure cannot be measured (too few edges, a clock that does not switch at its level, empty window, a target outside its band, the lowest fmax point failing) |
 | 2 | bad usage or bad input (missing or unreadable file, missing column or band, a field that is not a finite number, a short row, time that does not increase) |
 
 On a non-zero exit the reason goes to stderr and nothing is printed on stdout, so a post script never picks up a figure from a failed run. ngspice writes `nan` and `inf` for a failed node, and these count as garbled fields.
@@ -46,6 +60,12 @@ Frequency is (n - 1)/(t_last - t_first) over the n rising crossings in the windo
 `settle` is for an oscillator that is still settling after a step of its tuning. Each cycle between two rising crossings gives a frequency 1/T at its midpoint t, and these are fitted by least squares to f + b·exp(-(t - t0)/tau), where t0 is the first crossing and tau is given. `freq_hz` is f, the frequency that the tail settles to, `window_hz` is the plain frequency of the window, and `tail_end_hz` is what is left of the tail at the last crossing. It needs at least four cycles. With `--windows` it reads lines of `from to` in seconds from FILE and prints one `freq_hz` for each, in order.
 
 For `quad` we walk the edges in the order I rise, Q rise, I fall, Q fall and back to I rise, always taking the first edge of the expected kind after the previous one. The spacing error is the largest |interval - T/4| over every interval in the window, where T is the mean period of I. Because the walk follows edge kinds, a Q of the wrong sense gives intervals near 3T/4 and a large error rather than a clean result. Duty is the time high divided by the period, summed over the whole cycles of each signal.
+
+`spacing` walks the rising edges of the four phases in turn, from the first rising edge of SIG0, always taking the first rising edge of the next phase after the previous edge. The spacing error is the largest |interval - T/4|, where T is the mean period of SIG0, and at least two whole turns (eight intervals) are needed. A swapped pair then reads as intervals near 3T/4, as in `quad`.
+
+`cycles` counts the rising edges of FAST from each rising edge of SLOW up to the next one, so a divider by 16 prints `cycles = 16` once for each whole cycle of SLOW in the window. It needs two rising edges of SLOW.
+
+`swing` is 100·(max - min)/vdd over the window. `pulse` also gives `duty_pct`, the time high over the period summed over the whole cycles in the window, as in `quad`.
 
 For `lock` each rising REF edge is paired with the nearest rising FB edge, and the error is t_fb - t_ref, so a positive error means FB lags. Each REF edge owns the span between the midpoints to its neighbouring REF edges, and a slip is a span holding other than exactly one FB edge. Spans that start before the first FB edge or end after the window are not counted. The loop is locked when there are at least N + 1 REF edges, no slips, and each of the last N errors is within ±W (defaults N = 20, W = 20 ps). `final_error_ps` is the mean of the last N errors, `max_error_ps` the largest of their magnitudes, and `settle_us` the time of the last REF edge whose error exceeded W (the first REF edge if none did). `locked = 0` is a normal result with exit 0.
 
@@ -96,3 +116,5 @@ ng and m default to 1. An m on any other instance scales its area and counts in 
 ## Tests
 
 `make test-measure` builds everything and runs ctest. Every case runs the built tool on a synthetic waveform in tests/cases whose answer is known in closed form, and checks the exit code and each figure against a tolerance. The case files are written by tests/cases/generate.cpp, and `make cases` rewrites them. The `cases_match_generator` test fails when the committed files and the generator disagree. The `area` cases are the exception, as they read the hand-written netlists area_pll.sp and area_bad.sp and the LEF fixture area_cells.lef, which the generator leaves alone. Their expected figures follow from the formulas above.
+
+The level cases hold 14 mV of ripple that never reaches vdd/2 or a zero difference, a clock that stops halfway through the file, and a sine of 0.8 V about 0.7 V clipped to 0.2 and 1.2 V. The ripple and the stopped clock must fail every clock command. The clipped sine has 53.99% duty at 0.6 V and 50% at its midpoint of 0.7 V, which is what the old midpoint rule read, so its cases show that the level is the one given.
