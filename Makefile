@@ -61,11 +61,12 @@ loop: tools
 loop-long: tools
 	signoff sim signoff/akaquadclock.toml loop_long --corner tt
 
+# the deck's bridges drive refo and fbo from 0 to 1 V
 loop-behavioural: tools
 	mkdir -p build/loop_behavioural
 	cp benches/loop_behavioural.sp build/loop_behavioural/
 	cd build/loop_behavioural && ngspice -b loop_behavioural.sp > loop_behavioural.log 2>&1
-	$(BIN_DIR)/pllmeas lock build/loop_behavioural/loop_behavioural.txt "v(refo)" "v(fbo)" --window-ps 50 --last 20
+	$(BIN_DIR)/pllmeas lock build/loop_behavioural/loop_behavioural.txt "v(refo)" "v(fbo)" --window-ps 50 --last 20 --level 0.5
 
 LOOP_RUN ?= build/signoff/akaquadclock.sim.loop_long/spec/loop_long/tt
 

@@ -4,6 +4,7 @@ set -e
 meas=build/bin/pllmeas
 file=${SIGNOFF_DIR:?}/lanes.txt
 vdd=${SIGNOFF_VDD:?}
+half=$(awk -v v="$vdd" 'BEGIN {print v / 2}')
 
 # two adjacent windows at the end of the run, 5 cycles at tt and 4.9 to 5.1 at the other corners
 early_from=9.722e-9
@@ -13,35 +14,18 @@ to=12.5e-9
 # rising-edge spacing of the four far-lane phases: ck0, ck90, ck180, ck270 in turn, each
 # interval against a quarter of the period
 spacing() {
-  period=$($meas freq "$file" "v(l4_0)" --from $1 --to $2 | awk '$1 == "period_s" {print $3}')
-  for phase in 0 90 180 270; do
-    $meas edges "$file" "v(l4_$phase)" --from $1 --to $2 | awk -v p=$phase '{print $3, p}'
-  done | sort -g | awk -v period="$period" '
-    { time[NR] = $1; phase[NR] = $2 }
-    END {
-      i = 1
-      while (i <= NR && phase[i] != 0) i++
-      now = time[i]; want = 90; worst = 0; count = 0
-      for (j = i + 1; j <= NR; j++) {
-        if (phase[j] != want) continue
-        error = time[j] - now - period / 4
-        if (error < 0) error = -error
-        if (error > worst) worst = error
-        now = time[j]; want = (want + 90) % 360; count++
-      }
-      if (count < 8) exit 1
-      printf "%.6f\n", worst * 1e12
-    }'
+  $meas spacing "$file" "v(l4_0)" "v(l4_90)" "v(l4_180)" "v(l4_270)" --from $1 --to $2 --level $half |
+    awk '$1 == "spacing_error_ps" {printf "%.6f\n", $3}'
 }
 
 duty() {
-  period=$($meas freq "$file" "v($1)" --from $2 --to $3 | awk '$1 == "period_s" {print $3}')
-  $meas pulse "$file" "v($1)" --from $2 --to $3 |
+  period=$($meas freq "$file" "v($1)" --from $2 --to $3 --level $half | awk '$1 == "period_s" {print $3}')
+  $meas pulse "$file" "v($1)" --from $2 --to $3 --level $half |
     awk -v p="$period" '$1 == "width_ps" {printf "%.6f\n", 100 * $3 * 1e-12 / p}'
 }
 
 # far lane
-$meas freq "$file" "v(l4_0)" --from $from --to $to |
+$meas freq "$file" "v(l4_0)" --from $from --to $to --level $half |
   awk '$1 == "period_s" {printf "period_ps = %.3f\n", $3 * 1e12}'
 last=$(spacing $from $to)
 early=$(spacing $early_from $from)
@@ -60,13 +44,16 @@ for phase in 0 90 180 270; do
   drift=$(echo "$value $before $drift" | awk '{d = $1 - $2; if (d < 0) d = -d; print (d > $3) ? d : $3}')
 done
 echo "duty_drift_pct = $drift"
+for phase in 0 90 180 270; do
+  $meas swing "$file" "v(l4_$phase)" --from $from --to $to --vdd "$vdd" | awk '{print $3}'
+done | sort -g | awk 'NR == 1 {print "swing_pct = " $1}'
 
 # lane-to-lane skew: each lane's rising edges against lane 1's, averaged over the window
 worst=0
 for phase in 0 90 180 270; do
-  $meas edges "$file" "v(l1_$phase)" --from $from --to $to | awk '{print $3}' > "$SIGNOFF_DIR/edges_ref.txt"
+  $meas edges "$file" "v(l1_$phase)" --from $from --to $to --level $half | awk '{print $3}' > "$SIGNOFF_DIR/edges_ref.txt"
   spread=$(for lane in 2 3 4; do
-    $meas edges "$file" "v(l${lane}_$phase)" --from $from --to $to | awk '{print $3}' |
+    $meas edges "$file" "v(l${lane}_$phase)" --from $from --to $to --level $half | awk '{print $3}' |
       awk -v ref="$SIGNOFF_DIR/edges_ref.txt" '
         BEGIN { while ((getline t < ref) > 0) edge[++n] = t }
         {

@@ -44,9 +44,14 @@ echo "preset_ip_code = $preset_ip_code"
 # settling run: a short open run aligns the reference, then the run itself
 write_settle settle_align 0 1 "$(calc "4 * $period")" "$preset_band" model.params "$preset_vi" 0
 run_deck settle_align
-"$meas" edges settle_align.txt "v(fb)" --from "$(calc "2 * $period")" > settle_align.fb || fail "no feedback edges in the alignment run"
-"$meas" edges settle_align.txt "v(refo)" --from "$(calc "2 * $period")" > settle_align.ref || fail "no reference edges in the alignment run"
-"$meas" edges settle_align.txt "v(fbsource)" --from "$(calc "2 * $period")" > settle_align.source || fail "no behavioural feedback edges in the alignment run"
+# The alignment takes the first edge of each clock, so they are read as single events.
+align_from=$(calc "2 * $period")
+"$meas" events settle_align.txt "v(fb)" --from "$align_from" --level "$half" > settle_align.fb ||
+    fail "no feedback edges in the alignment run"
+"$meas" events settle_align.txt "v(refo)" --from "$align_from" --level "$half" > settle_align.ref ||
+    fail "no reference edges in the alignment run"
+"$meas" events settle_align.txt "v(fbsource)" --from "$align_from" --level "$half" > settle_align.source ||
+    fail "no behavioural feedback edges in the alignment run"
 fb_edge=$(sed -n 's/^edge = //p' settle_align.fb | sed -n 1p)
 ref_edge=$(sed -n 's/^edge = //p' settle_align.ref | sed -n 1p)
 source_edge=$(sed -n 's/^edge = //p' settle_align.source | sed -n 1p)
@@ -66,12 +71,12 @@ settle_stop=$(calc "$settle_enable + $settle_cycles * $period")
 
 write_settle settle "$delay" "$settle_enable" "$settle_stop" "$preset_band" model.params "$preset_vi" "$chain_delay"
 run_deck settle
-"$meas" lock settle.txt "v(refo)" "v(fb)" --from "$settle_enable" --window-ps 50 --last 20 > settle.lock \
+"$meas" lock settle.txt "v(refo)" "v(fb)" --from "$settle_enable" --window-ps 50 --last 20 --level "$half" > settle.lock \
     || fail "lock measurement of the settling run failed"
 "$meas" mean settle.txt "v(lock)" --from "$(calc "$settle_stop - 20 * $period")" > settle.held \
     || fail "no lock output in the settling run"
-lock_time=$("$meas" edges settle.txt "v(lock)" --level "$half" 2> /dev/null | sed -n 's/^edge = //p' | head -n 1)
-lost_count=$("$meas" edges settle.txt "v(lost)" --level "$half" 2> /dev/null | grep -c '^edge = ')
+lock_time=$("$meas" events settle.txt "v(lock)" --level "$half" 2> /dev/null | sed -n 's/^edge = //p' | head -n 1)
+lost_count=$("$meas" events settle.txt "v(lost)" --level "$half" 2> /dev/null | grep -c '^edge = ')
 lock_end=$(calc "$(figure mean settle.held) > 0.99 * $SIGNOFF_VDD")
 settle_slips=$(figure slips settle.lock)
 settle_cpu=$(cpu_seconds settle)
@@ -134,9 +139,9 @@ echo "check_trim_first_error_mhz = $(calc "$trim_first_error / 1e6")"
 echo "check_trim_second_error_mhz = $(calc "$trim_second_error / 1e6")"
 echo "check_trim_slope_mhz_per_v = $(calc "$trim_slope / 1e6")"
 echo "check_hold_level_v = $hold_level"
-"$meas" lock step.txt "v(xpll.refo)" "v(xpll.fb)" --from "$enable" --window-ps 50 --last "$step_cycles" > step.lock \
-    || fail "edge count of the transistor run failed"
-sh "$root/scripts/lock_errors.sh" step.txt step.errors || fail "no edge pairs in the transistor run"
+"$meas" lock step.txt "v(xpll.refo)" "v(xpll.fb)" --from "$enable" --window-ps 50 --last "$step_cycles" --level "$half" \
+    > step.lock || fail "edge count of the transistor run failed"
+sh "$root/scripts/lock_errors.sh" step.txt step.errors "$enable" || fail "no edge pairs in the transistor run"
 
 # error per reference cycle from the step, as the model prints it
 awk -v t="$step_time" '$1 <= t { before = $2 } $1 > t { print $2 } END { print before > "step.before" }' step.errors |
@@ -167,7 +172,7 @@ check_settled=$(sed -n 's/^settled_cycle = //p' step.figures)
 flags_after=0
 if [ -n "$check_settled" ]; then
     settled_time=$(awk -v t="$step_time" -v k="$check_settled" '$1 > t { if (n++ == k) { print $1; exit } }' step.errors)
-    flags_after=$("$meas" edges step.txt "v(lockwin)" --level "$half" --from "$settled_time" 2> /dev/null | grep -c '^edge = ')
+    flags_after=$("$meas" events step.txt "v(lockwin)" --level "$half" --from "$settled_time" 2> /dev/null | grep -c '^edge = ')
 fi
 "$meas" mean step.txt "v(lockwin)" --from "$(calc "$stop - 2 * $period")" > step.flag || fail "no lockwin in the transistor run"
 flag_end=$(calc "$(figure mean step.flag) > $half")

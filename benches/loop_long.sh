@@ -51,11 +51,11 @@ EOF
 run_deck closed
 
 # lock decision on the detector's inputs and the logic's lock output
-"$meas" lock closed.txt "v(xpll.refo)" "v(xpll.fb)" --from "$enable" --window-ps "$window_ps" --last 20 > closed.lock \
+"$meas" lock closed.txt "v(xpll.refo)" "v(xpll.fb)" --from "$enable" --window-ps "$window_ps" --last 20 --level "$half" > closed.lock \
     || fail "lock measurement failed"
 cat closed.lock
-lock_time=$("$meas" edges closed.txt "v(lock)" --level "$half" 2> /dev/null | sed -n 's/^edge = //p' | head -n 1)
-lost_count=$("$meas" edges closed.txt "v(lost)" --level "$half" 2> /dev/null | grep -c '^edge = ')
+lock_time=$("$meas" events closed.txt "v(lock)" --level "$half" 2> /dev/null | sed -n 's/^edge = //p' | head -n 1)
+lost_count=$("$meas" events closed.txt "v(lost)" --level "$half" 2> /dev/null | grep -c '^edge = ')
 "$meas" mean closed.txt "v(lock)" --from "$(calc "$stop - 20 / $SIGNOFF_FREF")" > closed.held || fail "no lock output"
 held=$(calc "$(figure mean closed.held) > 0.99 * $SIGNOFF_VDD")
 [ -n "$lock_time" ] && echo "detector_lock_us = $(calc "($lock_time - $enable) * 1e6")"

@@ -309,12 +309,12 @@ wrdata model_detector.txt v(refsrc) v(refo) v(fbsrc) v(fb) v(up) v(dn)
 EOF
     run_deck model_detector
 
-    # second cycle, after the first reset
+    # second cycle, after the first reset, which holds a single edge of each clock
     level=$(calc "$SIGNOFF_VDD / 2")
     from=$(calc "$start + $period - 0.3e-9")
     to=$stop
     first_edge() {
-        "$meas" edges model_detector.txt "$1" --from "$from" --to "$to" --level "$level" |
+        "$meas" events model_detector.txt "$1" --from "$from" --to "$to" --level "$level" |
             awk '$1 == "edge" { print $3; exit }'
     }
     ref_src=$(first_edge 'v(refsrc)')
@@ -323,10 +323,17 @@ EOF
     fb_pin=$(first_edge 'v(fb)')
     [ -n "$ref_src" ] && [ -n "$ref_pin" ] && [ -n "$fb_src" ] && [ -n "$fb_pin" ] ||
         fail "missing clock edges in model_detector.txt"
-    "$meas" pulse model_detector.txt 'v(up)' --from "$from" --to "$to" --level "$level" > model_up.pulse ||
-        fail "no UP pulses in model_detector.txt"
-    "$meas" pulse model_detector.txt 'v(dn)' --from "$from" --to "$to" --level "$level" > model_dn.pulse ||
-        fail "no DN pulses in model_detector.txt"
+    # one pulse of each, from its rising edge to the next falling one
+    single_pulse() {
+        "$meas" events model_detector.txt "$1" --from "$from" --to "$to" --level "$level" > model_pulse.rise &&
+            "$meas" events model_detector.txt "$1" --from "$from" --to "$to" --level "$level" --falling \
+                > model_pulse.fall || return 1
+        awk 'FNR == NR { if ($1 == "edge" && rise == "") rise = $3; next }
+            $1 == "edge" && rise != "" && $3 > rise && !found { printf "width_ps = %.9g\n", ($3 - rise) * 1e12; found = 1 }
+            END { exit !found }' model_pulse.rise model_pulse.fall
+    }
+    single_pulse 'v(up)' > model_up.pulse || fail "no UP pulse in model_detector.txt"
+    single_pulse 'v(dn)' > model_dn.pulse || fail "no DN pulse in model_detector.txt"
     up_width=$(figure width_ps model_up.pulse)
     dn_width=$(figure width_ps model_dn.pulse)
     pfd_ref_path=$(calc "$ref_pin - $ref_src")
@@ -507,15 +514,17 @@ grid_schedule() {
 }
 
 # Divider delay of run $1: from the falling tank crossing that clocks the I latch to each feedback
-# edge. Each stage is walked back to the latest edge of its input that can have caused it.
+# edge. Each stage is walked back to the latest edge of its input that can have caused it. The
+# inputs are listed from the start of the run, before the divider has settled, so they are read
+# as single events at fixed levels rather than as clocks.
 measure_divider_delay() {
     from=$model_divider_settle
-    "$meas" edges "$1.txt" "v(fb)" --from "$from" --level "$(calc "$SIGNOFF_VDD / 2")" > model_fb.edges ||
+    "$meas" events "$1.txt" "v(fb)" --from "$from" --level "$(calc "$SIGNOFF_VDD / 2")" > model_fb.edges ||
         fail "no feedback edges in $1.txt"
-    "$meas" edges "$1.txt" "v(tap0)" --level "$(calc "$SIGNOFF_VDD / 2")" > model_tap.edges || fail "no tap0 edges in $1.txt"
-    "$meas" edges "$1.txt" "v(ci0)" --level "$(calc "$SIGNOFF_VDD / 2")" > model_ci.edges || fail "no ci0 edges in $1.txt"
-    "$meas" edges "$1.txt" "v(ip):v(in)" --level 0 > model_ip.edges || fail "no ip edges in $1.txt"
-    "$meas" edges "$1.txt" "v(tankp):v(tankn)" --level 0 --falling > model_tank.edges || fail "no tank edges in $1.txt"
+    "$meas" events "$1.txt" "v(tap0)" --level "$(calc "$SIGNOFF_VDD / 2")" > model_tap.edges || fail "no tap0 edges in $1.txt"
+    "$meas" events "$1.txt" "v(ci0)" --level "$(calc "$SIGNOFF_VDD / 2")" > model_ci.edges || fail "no ci0 edges in $1.txt"
+    "$meas" events "$1.txt" "v(ip):v(in)" > model_ip.edges || fail "no ip edges in $1.txt"
+    "$meas" events "$1.txt" "v(tankp):v(tankn)" --falling > model_tank.edges || fail "no tank edges in $1.txt"
     div_delay=$(awk '
         function latest(list, count, time,    k) {
             for (k = count; k >= 1; k--) if (list[k] < time) return list[k]

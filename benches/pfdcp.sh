@@ -411,11 +411,12 @@ fi
 } > pfdcp_align.sp
 run_deck pfdcp_align
 
-# Edge times are taken in the second cycle, after the first reset settles.
+# Edge times are taken in the second cycle, after the first reset settles. The window holds one
+# edge of each clock, so they are read as single events rather than as clocks.
 edge_in_cycle() {
     from=$(calc "$start + $period - 0.3e-9")
     to=$(calc "$start + 2 * $period - 0.3e-9")
-    "$meas" edges pfdcp_align.txt "$1" --from "$from" --to "$to" --level "$(calc "$vdd / 2")" |
+    "$meas" events pfdcp_align.txt "$1" --from "$from" --to "$to" --level "$(calc "$vdd / 2")" |
         awk '$1 == "edge" { print $3; exit }'
 }
 tref_src=$(edge_in_cycle 'v(refsrc)') || exit 1

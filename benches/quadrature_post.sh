@@ -3,6 +3,7 @@
 set -e
 meas=build/bin/pllmeas
 file=${SIGNOFF_DIR:?}/quadrature.txt
+half=$(awk -v v="${SIGNOFF_VDD:?}" 'BEGIN {print v / 2}')
 
 # two adjacent 5-cycle windows at the end of the run
 early_from=9.722e-9
@@ -23,8 +24,24 @@ $meas quad "$file" "v(ck0):v(ck180)" "v(ck90):v(ck270)" --from $from --to $to |
   awk '$1 != "duty_pct" {print "cmos_" $0}'
 
 # single-ended duty of each CMOS phase
-period=$($meas freq "$file" "v(ck0)" --from $from --to $to | awk '$1 == "period_s" {print $3}')
+period=$($meas freq "$file" "v(ck0)" --from $from --to $to --level $half | awk '$1 == "period_s" {print $3}')
 for phase in 0 90 180 270; do
-  $meas pulse "$file" "v(ck$phase)" --from $from --to $to |
+  $meas pulse "$file" "v(ck$phase)" --from $from --to $to --level $half |
     awk -v p="$period" -v n="$phase" '$1 == "width_ps" {printf "cmos_duty_ck%s_pct = %.4f\n", n, 100 * $3 * 1e-12 / p}'
 done
+
+# phase-buffer outputs at vdd/2
+for phase in 0 90 180 270; do
+  $meas pulse "$file" "v(ph$phase)" --from $from --to $to --level $half |
+    awk -v n="$phase" '$1 == "duty_pct" {print "out_duty_ph" n "_pct = " $3; print "out_duty_pct = " $3}'
+done
+$meas spacing "$file" "v(ph0)" "v(ph90)" "v(ph180)" "v(ph270)" --from $from --to $to --level $half |
+  awk '$1 == "spacing_error_ps" {print "out_spacing_error_ps = " $3}'
+for phase in 0 90 180 270; do
+  $meas swing "$file" "v(ph$phase)" --from $from --to $to --vdd "$SIGNOFF_VDD" | awk '{print $3}'
+done | sort -g | awk 'NR == 1 {print "out_swing_pct = " $1}'
+
+# Taps per feedback cycle. The last window is shorter than one feedback cycle, so this reads
+# the settled part from 4.167 ns, where the deck averages its currents.
+$meas cycles "$file" "v(tap0)" "v(fb)" --from 4.167e-9 --to $to --level $half |
+  awk '$1 == "cycles" {print "fb_ratio = " $3}'

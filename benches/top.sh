@@ -43,9 +43,18 @@ for block in $blocks; do
         fail "no supply current of $block"
     echo "power_${block#x}_mw = $(calc "1000 * $(figure mean "supply_$block.mean") * $SIGNOFF_VDD")"
 done
-"$meas" lock locked.txt "v(xpll.refo)" "v(xpll.fb)" --from "$enable" --window-ps 20 --last "$window" > locked.lock || fail "lock measurement failed"
+half=$(calc "$SIGNOFF_VDD / 2")
+"$meas" lock locked.txt "v(xpll.refo)" "v(xpll.fb)" --from "$enable" --window-ps 20 --last "$window" --level "$half" \
+    > locked.lock || fail "lock measurement failed"
 echo "slips_at_power = $(figure slips locked.lock)"
 echo "phase_error_at_power_ps = $(figure final_error_ps locked.lock)"
+
+# The power is read as in lock, so the loop must not slip inside the power window.
+"$meas" lock locked.txt "v(xpll.refo)" "v(xpll.fb)" --from "$from" --to "$stop" --last "$window" --level "$half" \
+    > power.lock || fail "lock measurement over the power window failed"
+slips=$(figure slips power.lock)
+echo "slips = $slips"
+[ "$slips" = 0 ] || fail "the loop slipped $slips times in the power window"
 
 # area estimate from the netlist, with the coil's footprint added because it is not drawn
 coil_um2=40000

@@ -279,9 +279,12 @@ align_reference() {
     write_top open 0 1 "$(calc "12 * $period")" "$2"
     run_deck open
     from=$(calc "6 * $period")
-    "$meas" edges open.txt "v(xpll.fb)" --from "$from" > open.fb || fail "no feedback edges in the open-loop run"
-    "$meas" edges open.txt "v(xpll.refo)" --from "$from" > open.ref || fail "no reference edges in the open-loop run"
-    "$meas" freq open.txt "v(xpll.fb)" --from "$from" > open.freq || fail "no feedback frequency in the open-loop run"
+    level=$(calc "$SIGNOFF_VDD / 2")
+    "$meas" edges open.txt "v(xpll.fb)" --from "$from" --level "$level" > open.fb || fail "no feedback edges in the open-loop run"
+    "$meas" edges open.txt "v(xpll.refo)" --from "$from" --level "$level" > open.ref ||
+        fail "no reference edges in the open-loop run"
+    "$meas" freq open.txt "v(xpll.fb)" --from "$from" --level "$level" > open.freq ||
+        fail "no feedback frequency in the open-loop run"
     fb_edge=$(sed -n 's/^edge = //p' open.fb | sed -n 2p)
     ref_edge=$(sed -n 's/^edge = //p' open.ref | sed -n 1p)
     [ -n "$fb_edge" ] && [ -n "$ref_edge" ] || fail "too few edges in the open-loop run"

@@ -114,7 +114,8 @@ tspc16)
     for file in "$dir"/tspc_*; do
         f=${file##*/tspc_}
         from=$(awk -v f="$f" 'BEGIN { printf "%.4e", 100 / f }')
-        ratio=$("$meas" ratio "$file" "v(tap0)" "v(fb)" --from "$from" 2>/dev/null | awk '$1 == "ratio" { print $3 }')
+        ratio=$("$meas" ratio "$file" "v(tap0)" "v(fb)" --from "$from" --level "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" 2>/dev/null |
+            awk '$1 == "ratio" { print $3 }')
         echo "$f ${ratio:-0}" >> "$out.table"
     done
     [ -s "$out.table" ] || fail "no tspc_* waveforms in $dir"
