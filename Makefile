@@ -164,5 +164,5 @@ model-params: tools
 # crossing corners, outside CI
 .PHONY: crossings
 
-crossings: tools
+crossings: tools extracted
 	sh crossings/run.sh $(CROSSING_BLOCKS)

@@ -1,6 +1,12 @@
 #!/bin/sh
-# One block's shortest bench at one crossing: sh crossings/case.sh BLOCK CORNER
+# One block's shortest bench at one crossing: sh crossings/case.sh BLOCK CORNER [--judge]
+# sh crossings/case.sh --list prints the blocks in the table's order.
 set -u
+blocks="bias refbuf presc4 phasebuf tspc16 qdiv cml2cmos quadrature lanes pfdcp vco top"
+if [ "${1:-}" = --list ]; then
+    echo "$blocks"
+    exit 0
+fi
 samples=""
 extra=""
 block=$1
@@ -12,7 +18,7 @@ result=$out.result
 
 fail() {
     echo "error: $block at $corner: $*" >&2
-    printf '%s\t%s\t%s\t%s\t%s\t%s\n' "$block" "$label" "$corner" "$*" "error" "${cpu:-0}" > "$result"
+    printf '%s\t%s\t%s\t%s\t%s\t%s\t%s\n' "$block" "$label" "$corner" "$*" "error" "${cpu:-0}" "${commit:-unknown}" > "$result"
     exit 1
 }
 
@@ -26,6 +32,9 @@ case $block in
     cml2cmos) bench=quadrature samples="--samples 0" ;;
     pfdcp) bench=pfdcp samples="--samples 0" ;;
     vco) bench=vco extra=vco_hold ;;
+    quadrature) bench=quadrature samples="--samples 0" ;;
+    lanes) bench=lanes samples="--samples 0" ;;
+    top) bench=top samples="--samples 0" ;;
     *) echo "error: unknown block $block" >&2; exit 2 ;;
 esac
 label=$bench${extra:+, $extra}
@@ -35,13 +44,19 @@ label=$bench${extra:+, $extra}
 # simulation at a time.
 mkdir -p "build/crossings/$block"
 rm -f "$result"
+# The commit is taken when the run starts and kept beside its figures, with "-dirty" when
+# tracked files differ from it, so that the table can name the one commit behind every case.
 if [ "${3:-}" != "--judge" ]; then
+    commit=$(git rev-parse --short=12 HEAD) || fail "no git commit"
+    [ -z "$(git status --porcelain --untracked-files=no)" ] || commit=$commit-dirty
+    echo "$commit" > "$out.commit"
     /usr/bin/time -f '%U %S' -o "$out.time" \
         signoff sim "$config" "$bench" $extra --corner "$corner" $samples -j 1 --out "$out" > "$out.sim" 2>&1
     status=$?
 else
     status=0
 fi
+commit=$(cat "$out.commit" 2>/dev/null) || commit=unknown
 cpu=$(awk 'END { printf "%.0f", $1 + $2 }' "$out.time")
 # A missed or unmeasured row ends signoff sim with 1 after it printed its figures, which are
 # still judged here.
@@ -210,6 +225,50 @@ vco)
     works=$(awk -v l="$fmin" -v h="$fmax" -v o="$overlap" -v m="$hold" 'BEGIN {
         print ((l <= 7.04 && h >= 7.36 && o >= 30 && m != "" && m >= 0) ? "yes" : "no") }')
     ;;
+quadrature)
+    # divider phases, the IP's output phases into 100 fF and the feedback tap
+    duties=$(awk '$1 == "duty_pct" { print $2 }' "$out.figures")
+    out_duties=$(awk '$1 == "out_duty_pct" { print $2 }' "$out.figures")
+    [ -n "$duties" ] || fail "no duty_pct in $out.sim"
+    [ -n "$out_duties" ] || fail "no out_duty_pct in $out.sim"
+    spacing=$(summary spacing_error_ps) || fail "no spacing_error_ps in $out.sim"
+    out_spacing=$(summary out_spacing_error_ps) || fail "no out_spacing_error_ps in $out.sim"
+    out_swing=$(summary out_swing_pct) || fail "no out_swing_pct in $out.sim"
+    ratio=$(summary fb_ratio) || fail "no fb_ratio in $out.sim"
+    duty_low=$(echo "$duties" | least)
+    duty_high=$(echo "$duties" | greatest)
+    out_low=$(echo "$out_duties" | least)
+    out_high=$(echo "$out_duties" | greatest)
+    figures=$(awk -v a="$duty_low" -v b="$duty_high" -v s="$spacing" -v c="$out_low" -v d="$out_high" \
+        -v t="$out_spacing" -v w="$out_swing" -v r="$ratio" 'BEGIN {
+        printf "divider duty %.1f to %.1f%%, spacing error %.2f ps, outputs duty %.1f to %.1f%%, spacing error %.2f ps, swing %.1f%%, fb ratio %.2f", a, b, s, c, d, t, w, r }')
+    works=$(awk -v a="$duty_low" -v b="$duty_high" -v s="$spacing" -v c="$out_low" -v d="$out_high" \
+        -v t="$out_spacing" -v w="$out_swing" -v r="$ratio" 'BEGIN {
+        print ((a >= 48 && b <= 52 && s <= 3 && c >= 48 && d <= 52 && t <= 3 && w >= 90 && r >= 15.99 && r <= 16.01) ? "yes" : "no") }')
+    ;;
+lanes)
+    duties=$(awk '$1 == "duty_pct" { print $2 }' "$out.figures")
+    [ -n "$duties" ] || fail "no duty_pct in $out.sim"
+    spacing=$(summary spacing_error_ps) || fail "no spacing_error_ps in $out.sim"
+    drift=$(summary spacing_drift_ps) || fail "no spacing_drift_ps in $out.sim"
+    swing=$(summary swing_pct) || fail "no swing_pct in $out.sim"
+    skew=$(summary skew_ps) || fail "no skew_ps in $out.sim"
+    duty_low=$(echo "$duties" | least)
+    duty_high=$(echo "$duties" | greatest)
+    figures=$(awk -v a="$duty_low" -v b="$duty_high" -v s="$spacing" -v d="$drift" -v w="$swing" -v k="$skew" 'BEGIN {
+        printf "far lane duty %.1f to %.1f%%, spacing error %.2f ps (drift %.3f ps), swing %.1f%%, lane skew %.2f ps", a, b, s, d, w, k }')
+    works=$(awk -v a="$duty_low" -v b="$duty_high" -v s="$spacing" -v d="$drift" -v w="$swing" 'BEGIN {
+        print ((a >= 48 && b <= 52 && s <= 3 && d <= 0.02 && w >= 90) ? "yes" : "no") }')
+    ;;
+top)
+    power=$(summary power_mw) || fail "no power_mw in $out.sim"
+    slips=$(summary slips_at_power) || fail "no slips_at_power in $out.sim"
+    error=$(summary phase_error_at_power_ps) || fail "no phase_error_at_power_ps in $out.sim"
+    band=$(summary preset_band) || fail "no preset_band in $out.sim"
+    figures=$(awk -v p="$power" -v s="$slips" -v e="$error" -v b="$band" 'BEGIN {
+        printf "%.2f mW in lock, %d slips, phase error %.1f ps, preset band %d", p, s, e, b }')
+    works=$(awk -v s="$slips" 'BEGIN { print ((s == 0) ? "yes" : "no") }')
+    ;;
 esac
 
 # A row that the bench misses at the crossing also counts against the block.
@@ -217,5 +276,5 @@ if [ -n "$missed" ]; then
     figures="$figures, rows missed in signoff sim: $missed"
     works=no
 fi
-printf '%s\t%s\t%s\t%s\t%s\t%s\n' "$block" "$label" "$corner" "$figures" "$works" "$cpu" > "$result"
+printf '%s\t%s\t%s\t%s\t%s\t%s\t%s\n' "$block" "$label" "$corner" "$figures" "$works" "$cpu" "$commit" > "$result"
 cat "$result"

@@ -1,11 +1,11 @@
 #!/bin/sh
-# Runs each block's shortest bench at every crossing and writes build/crossings/table.md.
+# Runs each block's shortest bench at every crossing, then crossings/table.sh.
 # sh crossings/run.sh [BLOCK ...], two runs at a time unless CROSSING_JOBS says otherwise.
 # CROSSING_CORNERS narrows the crossings, and CROSSING_JUDGE=1 reads the figures of the last
 # runs again without simulating.
 set -u
-blocks=${*:-"bias refbuf presc4 phasebuf tspc16 qdiv cml2cmos pfdcp vco"}
-corners=${CROSSING_CORNERS:-"ss_cold ff_hot_low ss_passive_bcs ff_passive_wcs"}
+blocks=${*:-$(sh crossings/case.sh --list)}
+corners=${CROSSING_CORNERS:-$(sh crossings/table.sh --corners)}
 jobs=${CROSSING_JOBS:-2}
 judge=${CROSSING_JUDGE:+--judge}
 

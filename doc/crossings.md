@@ -3,7 +3,7 @@
 The locked corners move supply, temperature and passives together with the transistors: ss runs
 slow and hot at low supply with res and cap at wcs, ff runs fast and cold at high supply with res
 and cap at bcs. The specification's ranges also allow the crossings between them, so each block's
-shortest testbench is run once at four more corners before the corners count as closed. These runs
+shortest testbench is run once at six more corners before the corners count as closed. These runs
 are outside CI, because `crossings/akaquadclock.toml` is not in `signoff/`.
 
 | Crossing | Transistors | Supply | Temperature | res, cap | fref |
@@ -12,16 +12,21 @@ are outside CI, because `crossings/akaquadclock.toml` is not in `signoff/`.
 | ff_hot_low | ff | 1.14 V | 125 C | bcs | 220 MHz |
 | ss_passive_bcs | ss | 1.14 V | 125 C | bcs | 230 MHz |
 | ff_passive_wcs | ff | 1.26 V | -40 C | wcs | 220 MHz |
+| tt_cold_low | tt | 1.14 V | -40 C | typical | 220 MHz |
+| ff_hot_high | ff | 1.26 V | 125 C | bcs | 230 MHz |
 
 hbt follows the transistors and has no device in the design. fref takes the end that the locked
-corner of the same transistors takes, because only pfdcp reads it and its preset is hardest where
-the oscillator must reach the higher target with slow transistors. Every other testbench sweeps
-its own clock over and beyond the range.
+corner of the same transistors takes, because its preset is hardest where the oscillator must
+reach the higher target with slow transistors. The two crossings at the typical supply's ends
+differ. The band set rises as the die cools, so at tt_cold_low the bands sit high (pfdcp picks
+band 7, the slowest, for 7.04 GHz) and 7.04 GHz is the end they can lose. At ff_hot_high the bands
+sit low, and 7.36 GHz lies above the middle of the fastest band. fref is read by pfdcp, vco,
+vco_hold, lanes and top, and every other testbench sweeps its own clock over and beyond the range.
 
 ## Running them
 
 `crossings/akaquadclock.toml` includes `signoff/akaquadclock.toml`, so it has every cell and
-bench of the project, and adds the four corners. One bench at one crossing runs as
+bench of the project, and adds the six corners. One bench at one crossing runs as
 
 ```
 signoff sim crossings/akaquadclock.toml blocks_bias --corner ss_cold --out build/crossings/bias/ss_cold
@@ -30,7 +35,10 @@ signoff sim crossings/akaquadclock.toml blocks_bias --corner ss_cold --out build
 `make crossings` runs every block at every crossing, two runs at a time, judges each run with
 `crossings/case.sh` and writes `build/crossings/table.md`. It exits non-zero when a run fails or a
 block does not work at a crossing. `CROSSING_BLOCKS` and `CROSSING_CORNERS` narrow it, and
-`CROSSING_JUDGE=1` reads the last runs again without simulating.
+`CROSSING_JUDGE=1` reads the last runs again without simulating. Each case keeps the commit it
+ran on, marked dirty when tracked files differed from it. `crossings/table.sh` writes the Results
+section below only when every block has a result at every crossing and all of them come from one
+clean commit, which the section names. Otherwise it fails and leaves the document as it was.
 
 | Block | Testbench | Works when |
 |---|---|---|
@@ -41,13 +49,18 @@ block does not work at a crossing. `CROSSING_BLOCKS` and `CROSSING_CORNERS` narr
 | tspc16 | blocks_tspc16 at 3.6, 3.9 and 4.3 GHz | fb at a sixteenth of the tap up to at least 3.9 GHz |
 | qdiv | divider | fmax_ghz of the bench at least 8.1 GHz and span_low_ghz at most 6.4 GHz |
 | cml2cmos | quadrature, nominal sample | outputs within a tenth of each rail, CMOS duty 48 to 52%, CMOS spacing error at most 3 ps |
+| quadrature | quadrature, nominal sample | divider and output phases at 48 to 52% duty with at most 3 ps spacing error, output swing at least 90% of the supply, 16 tap edges per feedback edge |
+| lanes | lanes, nominal sample | far-lane duty 48 to 52%, spacing error at most 3 ps, drift at most 0.02 ps, swing at least 90% of the supply |
 | pfdcp | pfdcp, nominal sample | spur at most -40 dBc, lock-window flag low in lock and set at 400 ps |
 | vco | vco and vco_hold | the specification's coverage and overlap rows and the hold margin row |
+| top | top, nominal sample | no cycle slip in the power window of the locked PLL |
 
 A row of the configuration that the bench misses at a crossing also counts against the block. The
 full sweep of blocks_tspc16 takes about 25 CPU minutes a crossing with the stock ngspice, so
 `crossings/run.sh` writes a copy that keeps the three points around the operating range. The
-quadrature and pfdcp testbenches run their nominal sample only (`--samples 0`). The vco block runs
+quadrature, lanes, pfdcp and top testbenches run their nominal sample only (`--samples 0`). The
+quadrature testbench runs twice at each crossing, once judged for the converters (cml2cmos) and
+once for the phases (quadrature), which costs about 30 CPU seconds a crossing. The vco block runs
 its two testbenches in one `signoff sim` on one core, so they run one after the other, and its
 least swing is the lesser of the two that they print.
 
