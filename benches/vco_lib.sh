@@ -103,9 +103,42 @@ table() {
 # Writes vco_table.txt and vco_bands.txt and sets step to the band step at 32 fref.
 corner_bands() {
     table "vco_run1.txt vco_run2.txt" "" > vco_table.txt
-    "$meas" bands vco_table.txt --target "$target" > vco_bands.txt || fail "pllmeas bands failed on vco_table.txt"
-    step=$(sed -n 's/^band_step_pct = //p' vco_bands.txt)
-    [ -n "$step" ] || fail "no band_step_pct in vco_bands.txt"
+    "$meas" bands vco_table.txt > vco_bands.txt || fail "pllmeas bands failed on vco_table.txt"
+
+    # band step at 32 fref
+    # pllmeas takes the step of the two bands whose middles hold 32 fref. Beyond the middle of
+    # an end band the search ends on that band, so while its tuning still reaches 32 fref the
+    # step to its one neighbour is taken there.
+    pair=$(awk -v target="$target" '
+        !/^#/ {
+            if (!($1 in low) || $3 < low[$1]) low[$1] = $3
+            if (!($1 in high) || $3 > high[$1]) high[$1] = $3
+        }
+        END {
+            for (b in low) { count++; band[count] = b; middle[count] = 0.5 * (low[b] + high[b]) }
+            for (i = 2; i <= count; i++)
+                for (j = i; j > 1 && middle[j] < middle[j - 1]; j--) {
+                    t = middle[j]; middle[j] = middle[j - 1]; middle[j - 1] = t
+                    t = band[j]; band[j] = band[j - 1]; band[j - 1] = t
+                }
+            if (count < 2) exit
+            if (target >= middle[1] && target <= middle[count]) print "all"
+            else if (target < middle[1] && target >= low[band[1]]) print band[1], band[2]
+            else if (target > middle[count] && target <= high[band[count]]) print band[count - 1], band[count]
+        }' vco_table.txt)
+    case $pair in
+    all)
+        step=$("$meas" bands vco_table.txt --target "$target" | sed -n 's/^band_step_pct = //p') ;;
+    "")
+        fail "32 fref ($target Hz) lies outside the tuning of the bands in vco_table.txt" ;;
+    *)
+        awk -v pair=" $pair " '!/^#/ && index(pair, " " $1 " ")' vco_table.txt > vco_pair.txt
+        step=$("$meas" bands vco_pair.txt | awk -v target="$target" '
+            { value[$1] = $3 }
+            END { if ("step_pct" in value) printf "%.9g", value["step_pct"] * 0.5e9 * (value["fmin_ghz"] + value["fmax_ghz"]) / target }') ;;
+    esac
+    [ -n "$step" ] || fail "no band step at 32 fref from vco_table.txt"
+    echo "band_step_pct = $step" >> vco_bands.txt
 }
 
 least_swing() {
