@@ -128,7 +128,7 @@ figures here that are not purely schematic.
 
 ## What broke
 
-Six blocks did not work at every crossing. Each has a note in `doc/notes/`.
+Seven blocks failed, or were reported to fail, at a crossing. Each has a note in `doc/notes/`.
 
 | Block | Crossing | What was seen | Status |
 |---|---|---|---|
@@ -137,7 +137,9 @@ Six blocks did not work at every crossing. Each has a note in `doc/notes/`.
 | qdiv | ff_hot_low | the 300 mV sine drive races through both latches up to 6.75 GHz, so fmax_ghz is not measured | mended on the schematic, racing started below 6.0 GHz (`qdiv-wire-loads.md`). The drawn divider with its faster latches races again up to 6.0 GHz and divides by two from 6.25 GHz, under the lowest band. The bench now reads fmax from the low end of the span, and prints 9.49 GHz (`qdiv-low-frequency.md`) |
 | cml2cmos | ss_cold | outputs swing only 0.42 to 0.75 V and the CMOS spacing error is 10.7 ps in the nominal sample, and with rail-to-rail outputs the CMOS duty cycle is 46.7% on the extracted divider | the divider's replica bias restores the swing. A 5 um PMOS in the second inverter centred the duty at 49.2% but moved the phase buffer's duty at ss enough to break the lane drive, so it was taken back. Open (`cml2cmos-cold-swing.md`) |
 | lanedrive | ss_cold | the far-lane outputs have a duty cycle of 23 to 26% and a spacing error of 4.3 ps, with the 4 um converter and the lane buffer of commit e999d4f | open. The duty that reaches the lanes wanders with the phase buffer's edges at slow corners (`lanebuf-ss-swing.md`), and the lines at ss_cold were not probed |
-| vco | ss_passive_bcs, ff_passive_wcs | hold_margin_pct is not measured, because at the other temperature extreme no band's vmid frequency lies near one end of the range | open, for the oscillator's owner (`vco-crossing-hold.md`) |
+| vco | ss_passive_bcs, ff_passive_wcs | hold_margin_pct is not measured, because at the other temperature extreme no band's vmid frequency lies near one end of the range | mended in the testbench, where the search ends on an end band its window now reaches the end of the range. 27.5% at ss_passive_bcs (`vco-crossing-hold.md`) |
+| vco | ff_hot_high | neither vco nor vco_hold prints a figure, because 7.36 GHz lies above the middle of band 0 although the bands cover 6.59 to 7.57 GHz | mended in the testbench, the band step is taken from the end pair there (`vco-band-step-end.md`) |
+| pfdcp | tt_cold_low | the detector deck was reported to abort on a time step too small | not reproduced at 220, 225 and 230 MHz nor over ten mismatch samples (`pfdcp-bench.md`) |
 | cpp | ff_hot_low | cal_margin_v is -7 mV, because the calibration swing at the top code grows to 0.18 V while the linear range ends at 0.75 V | mended, a 30 um up calibration switch and a down cascode bias from a stack of the down stack's unit devices give 9.3 mV (`cpp-crossing-cal-margin.md`) |
 
 The phasebuf mend keeps its own testbench within 48 to 52% at tt, ss and ff (50.1, 50.5 and
@@ -154,15 +156,3 @@ resize (commit e1b50f2, `--out /work/runs/qsize/final/quad_ss_cold`) the divider
 1.00 to 3.07 ps, over 3 ps in sample 8 alone, and the CMOS spacing error is 1.2 to 7.8 ps. On the
 extracted layout of the drawn divider (commit 1c61672, `--samples 10 -j 8`) the divider's spacing
 error is 0.71 to 1.81 ps and its duty cycle 49.18 to 50.32%, so the row holds at ss_cold.
-
-## CPU time
-
-The 36 runs took 7,526 CPU seconds (125 minutes) with the stock ngspice 45, so a whole pass of
-`make crossings` at two runs at a time needs about an hour. By block it was vco 2,360 s, qdiv
-1,740 s, pfdcp 1,351 s, tspc16 1,329 s, presc4 288 s, bias 223 s, cml2cmos 156 s, refbuf 67 s
-and phasebuf 12 s, for all four crossings together.
-
-The lanedrive rows are not part of `make crossings`. They were run on their own with `signoff sim
-crossings/akaquadclock.toml lanes --corner X --samples 0 -j 1` on commit e999d4f with the converter
-back at its 4 um second-stage PMOS, which is the lane drive of the present design (schematic lanes
-behind the extracted divider), and their CPU time was not recorded.

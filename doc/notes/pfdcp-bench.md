@@ -98,3 +98,24 @@ Schematic, signoff sim pfdcp at each corner with the circuits of this tree.
 The widths are taken at the detector's up and dn outputs. The up output drives the larger PMOS
 steering gates, so its edges are slower and it reads 40 to 100 ps wider than dn, although the
 charge the two pumps deliver balances.
+
+## Typical transistors at -40 C and 1.14 V
+
+The detector deck was reported to abort on a time step too small at this point. On the tree of
+commit df5615b it runs to its end every time it was tried (schematic, extracted divider, no
+change to the bench):
+
+| Command | Flag decks | lockwin_window_ps | cal_margin_v | CPU s |
+|---|---|---|---|---|
+| `signoff sim crossings/akaquadclock.toml pfdcp --corner tt_cold_low --samples 0 -j 1` (220 MHz) | 400 to 162.5 ps, six runs | 175 | 85.7 mV | 187 |
+| same with `--at fref=225e6` | six runs | 175 | 85.7 mV | 191 |
+| same with `--at fref=230e6` | six runs | 175 | 85.7 mV | 191 |
+| `signoff sim signoff/akaquadclock.toml pfdcp --corner tt --at temp=-40 --at vdd=1.14 --samples 0 -j 1` | six runs | 175 | 85.7 mV | 213 |
+| `signoff sim crossings/akaquadclock.toml pfdcp --corner tt_cold_low --samples 10 -j 2` | the nominal run and the alignment deck of each sample | 175 | 85.7 mV | 903 |
+
+No log of these runs holds "too small" or "aborted", so the bench was left as it is. The
+abort could not be traced, and its cause is still open. At 220 MHz the bench prints a spur of
+-56.9 dBc, a static phase of 10.3 ps and preset band 7 at 0.592 V. Its supply-ripple run gives
+-38.1 dBc against the -50 dBc row, which is the oscillator's supply pushing and not a bench matter.
+Over the ten mismatch samples static_phase_ps runs from 2.5 to 48.0 ps, over the 15 ps stretch row
+in eight of them.
