@@ -3,7 +3,7 @@
 The locked corners move supply, temperature and passives together with the transistors: ss runs
 slow and hot at low supply with res and cap at wcs, ff runs fast and cold at high supply with res
 and cap at bcs. The specification's ranges also allow the crossings between them, so each block's
-shortest testbench is run once at four more corners before the corners count as closed. These runs
+shortest testbench is run once at six more corners before the corners count as closed. These runs
 are outside CI, because `crossings/akaquadclock.toml` is not in `signoff/`.
 
 | Crossing | Transistors | Supply | Temperature | res, cap | fref |
@@ -12,16 +12,21 @@ are outside CI, because `crossings/akaquadclock.toml` is not in `signoff/`.
 | ff_hot_low | ff | 1.14 V | 125 C | bcs | 220 MHz |
 | ss_passive_bcs | ss | 1.14 V | 125 C | bcs | 230 MHz |
 | ff_passive_wcs | ff | 1.26 V | -40 C | wcs | 220 MHz |
+| tt_cold_low | tt | 1.14 V | -40 C | typical | 220 MHz |
+| ff_hot_high | ff | 1.26 V | 125 C | bcs | 230 MHz |
 
 hbt follows the transistors and has no device in the design. fref takes the end that the locked
-corner of the same transistors takes, because only pfdcp reads it and its preset is hardest where
-the oscillator must reach the higher target with slow transistors. Every other testbench sweeps
-its own clock over and beyond the range.
+corner of the same transistors takes, because its preset is hardest where the oscillator must
+reach the higher target with slow transistors. The two crossings at the typical supply's ends
+differ. The band set rises as the die cools, so at tt_cold_low the bands sit high (pfdcp picks
+band 7, the slowest, for 7.04 GHz) and 7.04 GHz is the end they can lose. At ff_hot_high the bands
+sit low, and 7.36 GHz lies above the middle of the fastest band. fref is read by pfdcp, vco,
+vco_hold, lanes and top, and every other testbench sweeps its own clock over and beyond the range.
 
 ## Running them
 
 `crossings/akaquadclock.toml` includes `signoff/akaquadclock.toml`, so it has every cell and
-bench of the project, and adds the four corners. One bench at one crossing runs as
+bench of the project, and adds the six corners. One bench at one crossing runs as
 
 ```
 signoff sim crossings/akaquadclock.toml blocks_bias --corner ss_cold --out build/crossings/bias/ss_cold
@@ -30,7 +35,10 @@ signoff sim crossings/akaquadclock.toml blocks_bias --corner ss_cold --out build
 `make crossings` runs every block at every crossing, two runs at a time, judges each run with
 `crossings/case.sh` and writes `build/crossings/table.md`. It exits non-zero when a run fails or a
 block does not work at a crossing. `CROSSING_BLOCKS` and `CROSSING_CORNERS` narrow it, and
-`CROSSING_JUDGE=1` reads the last runs again without simulating.
+`CROSSING_JUDGE=1` reads the last runs again without simulating. Each case keeps the commit it
+ran on, marked dirty when tracked files differed from it. `crossings/table.sh` writes the Results
+section below only when every block has a result at every crossing and all of them come from one
+clean commit, which the section names. Otherwise it fails and leaves the document as it was.
 
 | Block | Testbench | Works when |
 |---|---|---|
@@ -41,13 +49,18 @@ block does not work at a crossing. `CROSSING_BLOCKS` and `CROSSING_CORNERS` narr
 | tspc16 | blocks_tspc16 at 3.6, 3.9 and 4.3 GHz | fb at a sixteenth of the tap up to at least 3.9 GHz |
 | qdiv | divider | fmax_ghz of the bench at least 8.1 GHz and span_low_ghz at most 6.4 GHz |
 | cml2cmos | quadrature, nominal sample | outputs within a tenth of each rail, CMOS duty 48 to 52%, CMOS spacing error at most 3 ps |
+| quadrature | quadrature, nominal sample | divider and output phases at 48 to 52% duty with at most 3 ps spacing error, output swing at least 90% of the supply, 16 tap edges per feedback edge |
+| lanes | lanes, nominal sample | far-lane duty 48 to 52%, spacing error at most 3 ps, drift at most 0.02 ps, swing at least 90% of the supply |
 | pfdcp | pfdcp, nominal sample | spur at most -40 dBc, lock-window flag low in lock and set at 400 ps |
 | vco | vco and vco_hold | the specification's coverage and overlap rows and the hold margin row |
+| top | top, nominal sample | no cycle slip in the power window of the locked PLL |
 
 A row of the configuration that the bench misses at a crossing also counts against the block. The
 full sweep of blocks_tspc16 takes about 25 CPU minutes a crossing with the stock ngspice, so
 `crossings/run.sh` writes a copy that keeps the three points around the operating range. The
-quadrature and pfdcp testbenches run their nominal sample only (`--samples 0`). The vco block runs
+quadrature, lanes, pfdcp and top testbenches run their nominal sample only (`--samples 0`). The
+quadrature testbench runs twice at each crossing, once judged for the converters (cml2cmos) and
+once for the phases (quadrature), which costs about 30 CPU seconds a crossing. The vco block runs
 its two testbenches in one `signoff sim` on one core, so they run one after the other, and its
 least swing is the lesser of the two that they print.
 
@@ -115,7 +128,7 @@ figures here that are not purely schematic.
 
 ## What broke
 
-Six blocks did not work at every crossing. Each has a note in `doc/notes/`.
+Seven blocks failed, or were reported to fail, at a crossing. Each has a note in `doc/notes/`.
 
 | Block | Crossing | What was seen | Status |
 |---|---|---|---|
@@ -124,7 +137,9 @@ Six blocks did not work at every crossing. Each has a note in `doc/notes/`.
 | qdiv | ff_hot_low | the 300 mV sine drive races through both latches up to 6.75 GHz, so fmax_ghz is not measured | mended on the schematic, racing started below 6.0 GHz (`qdiv-wire-loads.md`). The drawn divider with its faster latches races again up to 6.0 GHz and divides by two from 6.25 GHz, under the lowest band. The bench now reads fmax from the low end of the span, and prints 9.49 GHz (`qdiv-low-frequency.md`) |
 | cml2cmos | ss_cold | outputs swing only 0.42 to 0.75 V and the CMOS spacing error is 10.7 ps in the nominal sample, and with rail-to-rail outputs the CMOS duty cycle is 46.7% on the extracted divider | the divider's replica bias restores the swing. A 5 um PMOS in the second inverter centred the duty at 49.2% but moved the phase buffer's duty at ss enough to break the lane drive, so it was taken back. Open (`cml2cmos-cold-swing.md`) |
 | lanedrive | ss_cold | the far-lane outputs have a duty cycle of 23 to 26% and a spacing error of 4.3 ps, with the 4 um converter and the lane buffer of commit e999d4f | open. The duty that reaches the lanes wanders with the phase buffer's edges at slow corners (`lanebuf-ss-swing.md`), and the lines at ss_cold were not probed |
-| vco | ss_passive_bcs, ff_passive_wcs | hold_margin_pct is not measured, because at the other temperature extreme no band's vmid frequency lies near one end of the range | open, for the oscillator's owner (`vco-crossing-hold.md`) |
+| vco | ss_passive_bcs, ff_passive_wcs | hold_margin_pct is not measured, because at the other temperature extreme no band's vmid frequency lies near one end of the range | mended in the testbench, where the search ends on an end band its window now reaches the end of the range. 27.5% at ss_passive_bcs (`vco-crossing-hold.md`) |
+| vco | ff_hot_high | neither vco nor vco_hold prints a figure, because 7.36 GHz lies above the middle of band 0 although the bands cover 6.59 to 7.57 GHz | mended in the testbench, the band step is taken from the end pair there (`vco-band-step-end.md`) |
+| pfdcp | tt_cold_low | the detector deck was reported to abort on a time step too small | not reproduced at 220, 225 and 230 MHz nor over ten mismatch samples (`pfdcp-bench.md`) |
 | cpp | ff_hot_low | cal_margin_v is -7 mV, because the calibration swing at the top code grows to 0.18 V while the linear range ends at 0.75 V | mended, a 30 um up calibration switch and a down cascode bias from a stack of the down stack's unit devices give 9.3 mV (`cpp-crossing-cal-margin.md`) |
 
 The phasebuf mend keeps its own testbench within 48 to 52% at tt, ss and ff (50.1, 50.5 and
@@ -141,15 +156,3 @@ resize (commit e1b50f2, `--out /work/runs/qsize/final/quad_ss_cold`) the divider
 1.00 to 3.07 ps, over 3 ps in sample 8 alone, and the CMOS spacing error is 1.2 to 7.8 ps. On the
 extracted layout of the drawn divider (commit 1c61672, `--samples 10 -j 8`) the divider's spacing
 error is 0.71 to 1.81 ps and its duty cycle 49.18 to 50.32%, so the row holds at ss_cold.
-
-## CPU time
-
-The 36 runs took 7,526 CPU seconds (125 minutes) with the stock ngspice 45, so a whole pass of
-`make crossings` at two runs at a time needs about an hour. By block it was vco 2,360 s, qdiv
-1,740 s, pfdcp 1,351 s, tspc16 1,329 s, presc4 288 s, bias 223 s, cml2cmos 156 s, refbuf 67 s
-and phasebuf 12 s, for all four crossings together.
-
-The lanedrive rows are not part of `make crossings`. They were run on their own with `signoff sim
-crossings/akaquadclock.toml lanes --corner X --samples 0 -j 1` on commit e999d4f with the converter
-back at its 4 um second-stage PMOS, which is the lane drive of the present design (schematic lanes
-behind the extracted divider), and their CPU time was not recorded.
