@@ -22,25 +22,27 @@ xra1 out avg vss rppd w=0.5u l=38u ; 20 kOhm, 15 uA off the output
 xra2 avg vss vss rppd w=0.5u l=38u
 xcf avg vss cap_cmim w=5u l=5u ; 0.4 ns with 10 kOhm
 
-* reference, a quarter of vdd from the same resistor
-xrr1 vdd r1 vss rppd w=0.5u l=38u
-xrr2 r1 r2 vss rppd w=0.5u l=38u
-xrr3 r2 ref vss rppd w=0.5u l=38u
-xrr4 ref vss vss rppd w=0.5u l=38u
+* reference, a quarter of vdd
+* The low 5 kOhm units keep the pair's gate coupling from moving ref while
+* the tail settles at start-up.
+xrr1 vdd r1 vss rppd w=1u l=19u ; 5 kOhm, wide for matching
+xrr2 r1 r2 vss rppd w=1u l=19u
+xrr3 r2 ref vss rppd w=1u l=19u
+xrr4 ref vss vss rppd w=1u l=19u
 xcr ref vss cap_cmim w=5u l=5u
 
 * error amplifier
 * A PMOS pair works at the 0.3 V common mode down to ss and -40 C. Its tail
 * is a resistor because the block has no bias input.
-xrt vdd tail vss rppd w=0.5u l=8u ; 4.2 kOhm, 60 to 130 uA over the corners
+xrt vdd tail vss rppd w=0.5u l=6u ; 3.1 kOhm, about 50 uA
 xpa da avg tail vdd sg13_lv_pmos w=8u l=1u ng=2 ; long and wide for offset
 xpb vc ref tail vdd sg13_lv_pmos w=8u l=1u ng=2
 xna da da vss vss sg13_lv_nmos w=2u l=1u
 xnb vc da vss vss sg13_lv_nmos w=2u l=1u
 
 * loop filter, integrator with a zero for damping
-xrz vc vz vss rppd w=0.5u l=19u ; 10 kOhm
-xci vz vss cap_cmim w=10u l=10u ; 150 fF
+xrz vc vz vss rppd w=0.5u l=28u ; 15 kOhm, zero near 100 MHz
+xci vz vss cap_cmim w=8.5u l=8.5u ; 110 fF, settles from the start in about 8 ns
 
 * tap inverter
 * The tap hangs off the third stage. Off the second, its swing at ss fell to 0.2 to 1.18 V and
