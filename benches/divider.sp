@@ -52,14 +52,16 @@ meas tran iq avg i(vqdiv) from=1.667n to=3.333n
 let iqdiv_ma = 1e3*iq
 print iqdiv_ma
 
-* The grid steps 0.25 GHz up to 7 GHz and 0.1 GHz above. We take the points
+* The grid steps 0.25 GHz up to 7 GHz and 0.1 GHz above, with one more point at
+* 6.4 GHz, the limit of the span_low row, so that the row is decided by a tested
+* point rather than by the grid's 6.25 and 6.5 GHz on either side. We take the points
 * that toggle to be one band and find its edges by bisection: 7.2 GHz first,
 * then the upper edge, then 4 GHz and the lower edge. When 7.2 GHz fails, the
 * upper edge is searched from 6 GHz. The post script judges every written
 * point again and stops on a band edge wider than one grid step.
 save v(ckp) v(ckn) v(ip) v(in) v(qp) v(qn)
 setplot const
-compose grid values 4.00e9 4.25e9 4.50e9 4.75e9 5.00e9 5.25e9 5.50e9 5.75e9 6.00e9 6.25e9 6.50e9 6.75e9 7.00e9 7.10e9 7.20e9 7.30e9 7.40e9 7.50e9 7.60e9 7.70e9 7.80e9 7.90e9 8.00e9 8.10e9 8.20e9 8.30e9 8.40e9 8.50e9 8.60e9 8.70e9 8.80e9 8.90e9 9.00e9 9.10e9 9.20e9 9.30e9 9.40e9 9.50e9 9.60e9 9.70e9 9.80e9 9.90e9 10.00e9 10.10e9 10.20e9 10.30e9 10.40e9 10.50e9 10.60e9 10.70e9 10.80e9 10.90e9 11.00e9 11.10e9 11.20e9 11.30e9 11.40e9 11.50e9 11.60e9 11.70e9 11.80e9 11.90e9 12.00e9
+compose grid values 4.00e9 4.25e9 4.50e9 4.75e9 5.00e9 5.25e9 5.50e9 5.75e9 6.00e9 6.25e9 6.40e9 6.50e9 6.75e9 7.00e9 7.10e9 7.20e9 7.30e9 7.40e9 7.50e9 7.60e9 7.70e9 7.80e9 7.90e9 8.00e9 8.10e9 8.20e9 8.30e9 8.40e9 8.50e9 8.60e9 8.70e9 8.80e9 8.90e9 9.00e9 9.10e9 9.20e9 9.30e9 9.40e9 9.50e9 9.60e9 9.70e9 9.80e9 9.90e9 10.00e9 10.10e9 10.20e9 10.30e9 10.40e9 10.50e9 10.60e9 10.70e9 10.80e9 10.90e9 11.00e9 11.10e9 11.20e9 11.30e9 11.40e9 11.50e9 11.60e9 11.70e9 11.80e9 11.90e9 12.00e9
 let points = length(grid)
 let index = vector(points)
 let anchor = vecmax(index * (grid le 7.21e9))

@@ -106,3 +106,22 @@ following, with the README's CI figures in parentheses. The jitter rows are prin
 | ff | 20, 106.9% (20, 107.3%) | 4.46 (4.44) MHz | 5.19 (5.20) MHz | 0.78 (0.78) dB | 7.15 (7.10) us | |
 
 The loop bench was not run again.
+
+## ff, 125 C and 1.26 V
+
+At the crossing with the highest current (ff_hot_high, res and cap bcs, fref 230 MHz) the pump of
+commit d0d5cfd misses the row on both sides (schematic, extracted divider,
+`signoff sim crossings/akaquadclock.toml pfdcp --corner ff_hot_high --samples 0 -j 1` on commit
+f50b1ca, 227 CPU seconds).
+
+| Side | Edge of the 2% range | Swing | Margin |
+|---|---|---|---|
+| up | 0.842 V | 0.228 V | -15.8 mV |
+| down | 0.427 V | 0.224 V | -21.2 mV |
+
+vtune_p rests at 0.630 V with 1360 Ohm of DC resistance, and Ip at code 19 is 2.43 mA against
+1.49 mA at tt. The higher supply widens the range against ff_hot_low (0.385 to 0.760 V), but the
+calibration current grows with the bias, so the swing at the top code rises from 0.180 to 0.228 V
+and outgrows it. The bench reads the range and the swing as it does at every corner, so this is
+the pump's, and it is open. Spur, flag and static phase hold there (-57.5 dBc, 0 in lock and 1 at
+400 ps, 3.6 ps), and the supply-ripple run gives -41.8 dBc against the -50 dBc row.

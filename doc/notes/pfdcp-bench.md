@@ -102,8 +102,8 @@ charge the two pumps deliver balances.
 ## Typical transistors at -40 C and 1.14 V
 
 The detector deck was reported to abort on a time step too small at this point. On the tree of
-commit df5615b it runs to its end every time it was tried (schematic, extracted divider, no
-change to the bench):
+commit df5615b, with the two new crossings added, it runs to its end every time it was tried
+(schematic, extracted divider, no change to the bench):
 
 | Command | Flag decks | lockwin_window_ps | cal_margin_v | CPU s |
 |---|---|---|---|---|

@@ -37,3 +37,19 @@ crossings/case.sh qdiv C` for the crossings).
 | ff_passive_wcs | 9.69 | 4.00 | 9.69 |
 
 At ff_hot_low the oscillator's lowest frequency is 6.658 GHz, so the span from 6.25 GHz covers it.
+
+## ff, 125 C and 1.26 V
+
+At the crossing with the highest current (ff_hot_high, res and cap bcs) the divider bench printed
+span_low_ghz 6.495, so the divider_span_low row (at most 6.4 GHz) was missed. The grid stepped
+from 6.25 to 6.5 GHz there, so a low end anywhere between the two read as 6.5 GHz, and the row's
+limit lay between two tested points. The grid now holds a point at 6.4 GHz as well. With it the
+bench (extracted divider, `signoff sim crossings/akaquadclock.toml divider --corner ff_hot_high
+-j 1`, 54 CPU seconds) finds 6.25 and 6.4 GHz racing and 6.5 GHz dividing by two, so the low end
+lies between 6.4 and 6.5 GHz and the miss is the divider's, not the grid's. fmax_ghz is 9.589.
+The oscillator's lowest band starts at 6.594 GHz there (vco bench), so the span still covers every
+band, 0.1 GHz above the span's low end. This is open for the divider's owner.
+
+At tt the new grid gives the same figures as before (`signoff sim signoff/akaquadclock.toml divider
+--corner tt -j 1`, fmax_ghz 9.987, span_low_ghz 4.747, 61 CPU seconds), because the bisection
+never reaches 6.4 GHz there.
