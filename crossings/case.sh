@@ -61,17 +61,23 @@ cpu=$(awk 'END { printf "%.0f", $1 + $2 }' "$out.time")
 # A missed or unmeasured row ends signoff sim with 1 after it printed its figures, which are
 # still judged here.
 missed=$(sed -n -E 's/^row ([a-z_0-9]+), (missed|not measured).*/\1/p' "$out.sim" | tr '\n' ' ' | sed 's/ $//')
+# A bench with rows at both ends of the temperature range runs there in place of the crossing's
+# own temperature, which is one of the two, in folders named CORNER_temp_T. Every run is judged.
 for name in $bench $extra; do
-    grep -q "^$name $corner:" "$out.sim" || fail "signoff sim exited with $status and no figures of $name (see $out.sim)"
+    grep -qE "^$name $corner( temp=[-0-9.]+)?:" "$out.sim" || fail "signoff sim exited with $status and no figures of $name (see $out.sim)"
 done
 [ $status -eq 0 ] || [ -n "$missed" ] || fail "signoff sim exited with $status (see $out.sim)"
-dir=$out/spec/$bench/$corner
+folders=$(for folder in "$out/spec/$bench/$corner" "$out/spec/$bench/${corner}_temp_"*; do
+    [ -d "$folder" ] && echo "$folder"; done)
+[ -n "$folders" ] || fail "no run folder of $bench in $out/spec"
+dir=$(echo "$folders" | head -n 1)
 log=$dir/run.log
 
 # every "name = value" line that the decks, their post scripts or the command printed
 for name in $bench $extra; do
-    folder=$out/spec/$name/$corner
-    cat "$folder/run.log" "$folder/post.log" "$folder/command.log" 2>/dev/null
+    for folder in "$out/spec/$name/$corner" "$out/spec/$name/${corner}_temp_"*; do
+        [ -d "$folder" ] && cat "$folder/run.log" "$folder/post.log" "$folder/command.log" 2>/dev/null
+    done
 done | awk '$2 == "=" && NF >= 3 { print $1, $3 }' > "$out.figures"
 [ -s "$out.figures" ] || fail "no figures in $out/spec"
 
@@ -83,6 +89,14 @@ summary() {
 # Every value printed as "$1 = value" in the deck's log, one a line, in order.
 printed() {
     awk -v n="$1" '$1 == n && $2 == "=" { print $3 }' "$log"
+}
+
+# greatest and least value of figure $1 over every run; the caller fails when it is missing
+highest() {
+    awk -v n="$1" '$1 == n { if (v == "" || $2 + 0 > v + 0) v = $2 } END { if (v == "") exit 1; print v }' "$out.figures"
+}
+lowest() {
+    awk -v n="$1" '$1 == n { if (v == "" || $2 + 0 < v + 0) v = $2 } END { if (v == "") exit 1; print v }' "$out.figures"
 }
 
 # least and greatest of a list on stdin
@@ -178,21 +192,26 @@ qdiv)
     works=$(awk -v h="${fmax:-0}" -v l="${low:-99}" 'BEGIN { print ((h >= 8.1 && l <= 6.4) ? "yes" : "no") }')
     ;;
 cml2cmos)
-    spacing=$(summary spacing_error_ps) || fail "no spacing_error_ps in $out.sim"
-    cmos_spacing=$(summary cmos_spacing_error_ps) || fail "no cmos_spacing_error_ps in $out.sim"
-    duties=$(for phase in 0 90 180 270; do summary cmos_duty_ck${phase}_pct || echo missing; done | tr '\n' ' ')
-    case $duties in *missing*) fail "no CMOS duty of every phase in $out.sim" ;; esac
-    figures=$(echo "$duties" | awk -v s="$spacing" -v c="$cmos_spacing" '{
-        lo = $1; hi = $1; for (i = 2; i <= 4; i++) { if ($i < lo) lo = $i; if ($i > hi) hi = $i }
+    spacing=$(highest spacing_error_ps) || fail "no spacing_error_ps in $out.sim"
+    cmos_spacing=$(highest cmos_spacing_error_ps) || fail "no cmos_spacing_error_ps in $out.sim"
+    for phase in 0 90 180 270; do
+        summary cmos_duty_ck${phase}_pct > /dev/null || fail "no CMOS duty of every phase in $out.sim"
+    done
+    duties=$(awk '$1 ~ /^cmos_duty_ck[0-9]+_pct$/ { print $2 }' "$out.figures")
+    duty_low=$(echo "$duties" | least)
+    duty_high=$(echo "$duties" | greatest)
+    figures=$(awk -v lo="$duty_low" -v hi="$duty_high" -v s="$spacing" -v c="$cmos_spacing" 'BEGIN {
         printf "CMOS duty %.1f to %.1f%%, CMOS spacing error %.2f ps, divider spacing error %.2f ps", lo, hi, c, s }')
-    # swing of the four converter outputs over the measured window
-    swing=$(awk -v from=4.167e-9 'NR > 1 && $1 >= from { for (i = 6; i <= 9; i++) {
-            if (n++ == 0 || $i < lo) lo = $i; if ($i > hi) hi = $i } }
-        END { if (n == 0) exit 1; printf "%.3f %.3f", lo, hi }' "$dir/quadrature.txt") || fail "no converter outputs in $dir/quadrature.txt"
+    # swing of the four converter outputs over the measured window of every run
+    for folder in $folders; do
+        [ -s "$folder/quadrature.txt" ] || fail "no converter outputs in $folder/quadrature.txt"
+    done
+    swing=$(for folder in $folders; do awk 'NR > 1' "$folder/quadrature.txt"; done | awk -v from=4.167e-9 '$1 >= from {
+            for (i = 6; i <= 9; i++) { if (n++ == 0 || $i < lo) lo = $i; if ($i > hi) hi = $i } }
+        END { if (n == 0) exit 1; printf "%.3f %.3f", lo, hi }') || fail "no converter outputs in $dir/quadrature.txt"
     figures="$figures, swing $(echo "$swing" | awk '{ printf "%.2f to %.2f V", $1, $2 }')"
-    works=$(echo "$duties $swing" | awk -v c="$cmos_spacing" -v v="$vdd" '{
-        ok = c <= 3 && $5 < 0.1 * v && $6 > 0.9 * v
-        for (i = 1; i <= 4; i++) if ($i < 48 || $i > 52) ok = 0; print (ok ? "yes" : "no") }')
+    works=$(echo "$swing" | awk -v c="$cmos_spacing" -v v="$vdd" -v lo="$duty_low" -v hi="$duty_high" '{
+        print ((c <= 3 && $1 < 0.1 * v && $2 > 0.9 * v && lo >= 48 && hi <= 52) ? "yes" : "no") }')
     ;;
 pfdcp)
     spur=$(summary spur_dbc) || fail "no spur_dbc in $out.sim"
@@ -231,28 +250,29 @@ quadrature)
     out_duties=$(awk '$1 == "out_duty_pct" { print $2 }' "$out.figures")
     [ -n "$duties" ] || fail "no duty_pct in $out.sim"
     [ -n "$out_duties" ] || fail "no out_duty_pct in $out.sim"
-    spacing=$(summary spacing_error_ps) || fail "no spacing_error_ps in $out.sim"
-    out_spacing=$(summary out_spacing_error_ps) || fail "no out_spacing_error_ps in $out.sim"
-    out_swing=$(summary out_swing_pct) || fail "no out_swing_pct in $out.sim"
-    ratio=$(summary fb_ratio) || fail "no fb_ratio in $out.sim"
+    spacing=$(highest spacing_error_ps) || fail "no spacing_error_ps in $out.sim"
+    out_spacing=$(highest out_spacing_error_ps) || fail "no out_spacing_error_ps in $out.sim"
+    out_swing=$(lowest out_swing_pct) || fail "no out_swing_pct in $out.sim"
+    ratio=$(lowest fb_ratio) || fail "no fb_ratio in $out.sim"
+    ratio_high=$(highest fb_ratio) || fail "no fb_ratio in $out.sim"
     duty_low=$(echo "$duties" | least)
     duty_high=$(echo "$duties" | greatest)
     out_low=$(echo "$out_duties" | least)
     out_high=$(echo "$out_duties" | greatest)
     figures=$(awk -v a="$duty_low" -v b="$duty_high" -v s="$spacing" -v c="$out_low" -v d="$out_high" \
-        -v t="$out_spacing" -v w="$out_swing" -v r="$ratio" 'BEGIN {
-        printf "divider duty %.1f to %.1f%%, spacing error %.2f ps, outputs duty %.1f to %.1f%%, spacing error %.2f ps, swing %.1f%%, fb ratio %.2f", a, b, s, c, d, t, w, r }')
+        -v t="$out_spacing" -v w="$out_swing" -v r="$ratio" -v q="$ratio_high" 'BEGIN {
+        printf "divider duty %.1f to %.1f%%, spacing error %.2f ps, outputs duty %.1f to %.1f%%, spacing error %.2f ps, swing %.1f%%, fb ratio %.2f to %.2f", a, b, s, c, d, t, w, r, q }')
     works=$(awk -v a="$duty_low" -v b="$duty_high" -v s="$spacing" -v c="$out_low" -v d="$out_high" \
-        -v t="$out_spacing" -v w="$out_swing" -v r="$ratio" 'BEGIN {
-        print ((a >= 48 && b <= 52 && s <= 3 && c >= 48 && d <= 52 && t <= 3 && w >= 90 && r >= 15.99 && r <= 16.01) ? "yes" : "no") }')
+        -v t="$out_spacing" -v w="$out_swing" -v r="$ratio" -v q="$ratio_high" 'BEGIN {
+        print ((a >= 48 && b <= 52 && s <= 3 && c >= 48 && d <= 52 && t <= 3 && w >= 90 && r >= 15.99 && q <= 16.01) ? "yes" : "no") }')
     ;;
 lanes)
     duties=$(awk '$1 == "duty_pct" { print $2 }' "$out.figures")
     [ -n "$duties" ] || fail "no duty_pct in $out.sim"
-    spacing=$(summary spacing_error_ps) || fail "no spacing_error_ps in $out.sim"
-    drift=$(summary spacing_drift_ps) || fail "no spacing_drift_ps in $out.sim"
-    swing=$(summary swing_pct) || fail "no swing_pct in $out.sim"
-    skew=$(summary skew_ps) || fail "no skew_ps in $out.sim"
+    spacing=$(highest spacing_error_ps) || fail "no spacing_error_ps in $out.sim"
+    drift=$(highest spacing_drift_ps) || fail "no spacing_drift_ps in $out.sim"
+    swing=$(lowest swing_pct) || fail "no swing_pct in $out.sim"
+    skew=$(highest skew_ps) || fail "no skew_ps in $out.sim"
     duty_low=$(echo "$duties" | least)
     duty_high=$(echo "$duties" | greatest)
     figures=$(awk -v a="$duty_low" -v b="$duty_high" -v s="$spacing" -v d="$drift" -v w="$swing" -v k="$skew" 'BEGIN {

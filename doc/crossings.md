@@ -59,8 +59,11 @@ A row of the configuration that the bench misses at a crossing also counts again
 full sweep of blocks_tspc16 takes about 25 CPU minutes a crossing with the stock ngspice, so
 `crossings/run.sh` writes a copy that keeps the three points around the operating range. The
 quadrature, lanes, pfdcp and top testbenches run their nominal sample only (`--samples 0`). The
-quadrature testbench runs twice at each crossing, once judged for the converters (cml2cmos) and
-once for the phases (quadrature), which costs about 30 CPU seconds a crossing. The vco block runs
+quadrature and lanes testbenches hold rows at both ends of the temperature range, so `signoff sim`
+runs them at -40 and 125 C in place of the crossing's own temperature, which is one of the two,
+and `crossings/case.sh` judges both runs. The quadrature testbench runs twice at each crossing,
+once judged for the converters (cml2cmos) and once for the phases (quadrature), which costs about
+60 CPU seconds a crossing (58 s at tt_cold_low). The vco block runs
 its two testbenches in one `signoff sim` on one core, so they run one after the other, and its
 least swing is the lesser of the two that they print.
 
