@@ -27,3 +27,11 @@ At ff_hot_high the step between bands 0 and 1 at 7.36 GHz is 1.054%. The post sc
 run above then prints fmin_ghz 6.594, fmax_ghz 7.574, overlap_pct 467, target band 0,
 pushing_mhz_per_v -1330, ivco_ma 3.61 and a least swing of 2.18 Vpp (vco), and a hold margin of
 12.45% (vco_hold, band 6 locked cold at 7.048 GHz).
+
+The whole run on commit f50b1ca (`signoff sim crossings/akaquadclock.toml vco vco_hold --corner
+ff_hot_high -j 1`, 685 CPU seconds) prints the same figures. Its rows vco_fmin, vco_fmax,
+vco_overlap and hold_margin are met there, and supply_pushing and vco_pushing are missed at
+-1330 MHz/V, which is the oscillator's supply pushing. At tt the post scripts of commit df5615b
+and of this one print the same figures on the same run (`signoff sim signoff/akaquadclock.toml vco
+vco_hold --corner tt -j 1`, 754 CPU seconds for the two benches), because 32 fref lies between two
+middles there and the search windows cover the range.
