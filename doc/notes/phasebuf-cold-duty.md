@@ -15,7 +15,7 @@ these figures, each read at vdd/2 over 11.1 to 12.5 ns:
 | tap0 | -0.067 | 0.984 | 32.6% |
 
 The feedback output of tspc16 stayed at 1.14 V, so the divider did not divide. At ss and 125 C
-the same path gave 43.8 to 49% at ph0.
+the same deck gave 43.0 to 43.2% at the four outputs, with full swing.
 
 ## Cause
 
@@ -68,7 +68,7 @@ so the run holds only one rising feedback edge after start-up (9.5 ns at -40 C) 
 16 is read between the falling edges.
 
 The divider rows over the ten mismatch samples at tt (`--samples 10 -j 2`) are met:
-quadrature spacing 0.29 to 1.22 ps and duty 49.38 to 50.33%, the same as before the change.
+quadrature spacing 0.29 to 1.22 ps and duty 49.38 to 50.33%.
 
 At tt the buffers draw 6.58 mA from their own supply against 5.58 mA before, so the converters
 and buffers take 8.8 mW against 7.6 mW (1.2 mW more, measured with the tap's load on tspc16).
@@ -95,8 +95,8 @@ Over ten samples the worst pair comes to about 1.7 sigma, so the buffer alone wo
 3.4 ps, over the 3 ps that the lanes hold at the far end, before the converter adds its own 1 to
 4 ps. The ten samples at tt of cf88296 bear this out: the phase buffer outputs read duty cycles
 of 49.8 to 52.7% and spacing errors of 1.3 to 7.1 ps. The mirror is the largest term. A 4 by 2 um
-or 6 by 1 um mirror (4 times the area) added a pole at its gate and made the loop ring at ss
-(spacing errors of 5.5 and 3.0 ps at ss and -40 C), so it was not taken.
+or 6 by 1 um mirror (4 and 3 times the area) added a pole at its gate and made the loop ring
+(spacing errors at ss and -40 C of 5.5 and 3.0 ps), so neither was taken.
 
 ## Attempts
 
@@ -110,7 +110,7 @@ changed. The converter was not touched in any of them.
 | AC-coupled input, loop on the first stage's bias | outputs stuck, the coupling load cut ck0 to 0.05 to 1.04 V | tt 48.5 to 50.5% | not taken |
 | trim inverter on n1, 216 fF integrator | rings, 45 to 55% | tt not settled, 48 to 51.5% | not taken |
 | trim inverter on n2, 150 fF integrator with a 10 kOhm zero | 49.7 to 50.1%, tspc16 divides | tt 50.3 to 51.5% | committed as e151814 |
-| same, twice the tail current, 75 fF integrator, 20 kOhm zero | 48.9 to 49.9% | ss 48.2 to 51.3%, rings | not taken |
+| same, twice the tail current, 75 fF integrator, 20 kOhm zero, 150 fF on ref | 48.0 to 50.1%, 4.0 ps | ss 49.3 to 51.3%, 3.2 ps | rings, not taken |
 | 5 kOhm reference units, 110 fF integrator, 15 kOhm zero | 49.3 to 50.1% | 49.3 to 51.1% everywhere | committed as cf88296 |
 | 10 kOhm output divider without its capacitor | 48.4 to 50.5%, 4.2 ps | | rings, not taken |
 | tap on its own two inverters from n1 | 14.5 to 57.3% | | the loop lost its margin, not taken |
