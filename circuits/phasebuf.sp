@@ -28,7 +28,7 @@ xcf avg vss cap_cmim w=5u l=5u ; 0.4 ns with 10 kOhm
 xrr1 vdd r1 vss rppd w=1u l=19u ; 5 kOhm, wide for matching
 xrr2 r1 r2 vss rppd w=1u l=19u
 xrr3 r2 ref vss rppd w=1u l=19u
-xrr4 ref vss vss rppd w=1u l=19u
+xrr4 ref vss vss rppd w=1u l=18.9u ; 0.2 points low, since overshoot at tt and ff lifts the duty at vdd/2
 xcr ref vss cap_cmim w=5u l=5u
 
 * error amplifier
