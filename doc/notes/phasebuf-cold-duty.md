@@ -44,35 +44,38 @@ holds the mean of the output at vdd/2 at every corner and temperature. The conve
 so the divider sees the same load and its rows are untouched.
 
 Note that the loop sets the mean, not the crossing at vdd/2. The output's overshoot differs
-between corners, which leaves the duty at vdd/2 between 49.3 and 51.1%.
+between corners, so the target sits 0.2 points under half of vdd (the bottom reference unit is
+18.9 um against 19 um), which centres the duty at vdd/2 between 49.1 and 51.0%.
 
 ## Results
 
-Commit cf88296, schematic, nominal sample, read by a numpy script over 11.1 to 12.5 ns. The points
-are `signoff sim signoff/akaquadclock.toml quadrature --corner C --samples 0 -j 1`, except tt at
-27 C, which is the deck that run writes, run again in ngspice with the buffers on their own supply
-source. ss at 125 C and ff at -40 C are the corners' own temperatures.
+Commit 3f213f0, schematic, nominal sample, read by a numpy script over 11.1 to 12.5 ns. The deck
+is the one that `signoff sim signoff/akaquadclock.toml quadrature --corner ss --at temp=-40` writes,
+run in ngspice at each point with the buffers on their own supply source. The ss and -40 C row
+was checked against the signoff run itself. ss at 125 C and ff at -40 C are the corners' own
+temperatures.
 
 | Point | ph0 | ph90 | ph180 | ph270 | Spacing error | Swing | fb ratio |
 |---|---|---|---|---|---|---|---|
-| tt, 27 C | 50.61% | 50.60% | 51.04% | 51.06% | 0.45 ps | 106% | 16 |
-| tt, -40 C | 50.50% | 50.49% | 50.93% | 50.95% | 0.44 ps | 108% | 16 |
-| tt, 125 C | 50.52% | 50.51% | 50.93% | 50.92% | 0.39 ps | 105% | 16 |
-| ss, 125 C | 50.27% | 50.28% | 51.00% | 50.98% | 0.91 ps | 104% | 16 |
-| ss, -40 C | 49.44% | 49.32% | 50.08% | 50.03% | 1.51 ps | 108% | 16 |
-| ff, -40 C | 50.96% | 50.95% | 51.09% | 51.10% | 0.24 ps | 107% | 16 |
-| ff, 125 C | 50.79% | 50.78% | 50.96% | 50.95% | 0.21 ps | 105% | 16 |
+| tt, 27 C | 50.45% | 50.45% | 50.88% | 50.89% | 0.44 ps | 106% | 16 |
+| tt, -40 C | 50.34% | 50.34% | 50.77% | 50.79% | 0.44 ps | 108% | 16 |
+| tt, 125 C | 50.37% | 50.36% | 50.76% | 50.76% | 0.39 ps | 105% | 16 |
+| ss, 125 C | 50.10% | 50.10% | 50.82% | 50.81% | 0.95 ps | 104% | 16 |
+| ss, -40 C | 49.26% | 49.14% | 49.89% | 49.84% | 1.46 ps | 108% | 16 |
+| ff, -40 C | 50.82% | 50.81% | 50.95% | 50.95% | 0.25 ps | 107% | 16 |
+| ff, 125 C | 50.66% | 50.65% | 50.82% | 50.82% | 0.21 ps | 105% | 16 |
 
 The fb ratio counts tap0 rising edges between two feedback edges. At ss the loop settles later,
 so the run holds only one rising feedback edge after start-up (9.5 ns at -40 C) and the ratio of
 16 is read between the falling edges.
 
-The divider rows over the ten mismatch samples at tt (`--samples 10 -j 2`) are met:
-quadrature spacing 0.29 to 1.22 ps and duty 49.38 to 50.33%.
+The divider rows over the ten mismatch samples at tt (`--samples 10 -j 2`, commit 3f213f0) are
+met: quadrature spacing 0.29 to 1.22 ps and duty 49.38 to 50.33%.
 
 At tt the buffers draw 6.58 mA from their own supply against 5.58 mA before, so the converters
 and buffers take 8.8 mW against 7.6 mW (1.2 mW more, measured with the tap's load on tspc16).
-One quadrature run takes 29 to 34 CPU seconds in ngspice, about the same as before.
+One quadrature run takes 34 to 35 CPU seconds in ngspice against 28 to 29 before (same deck, same
+machine), because the loops add stiff slow nodes to the transient.
 
 ## Mismatch budget
 
@@ -87,14 +90,22 @@ edge by half the duty error times the period.
 | mirror, 2 by 1 um | 3.9 mV | 0.90 ps |
 | output divider, 1.5% a unit | 1.5 mV | 0.35 ps |
 | reference divider, 1.5% a unit | 2.6 mV | 0.60 ps |
-| chain delay, four stages | | 0.7 ps |
+| chain delay, four stages, estimate | | 0.7 ps |
 | sum for one phase | | 1.4 ps |
 | between two phases | | 2.0 ps |
 
-Over ten samples the worst pair comes to about 1.7 sigma, so the buffer alone would give about
-3.4 ps, over the 3 ps that the lanes hold at the far end, before the converter adds its own 1 to
-4 ps. The ten samples at tt of cf88296 bear this out: the phase buffer outputs read duty cycles
-of 49.8 to 52.7% and spacing errors of 1.3 to 7.1 ps. The mirror is the largest term. A 4 by 2 um
+Over ten samples the worst pair comes to about 1.7 sigma, so the loop and chain alone would give
+about 3.4 ps, over the 3 ps that the lanes hold at the far end, before the converter adds its own
+1 to 4 ps. The ten samples at tt give this at the phase buffer outputs:
+
+| Commit | Duty of the four outputs | Spacing error | Converter spacing error |
+|---|---|---|---|
+| df5615b, no loop | 46.1 to 49.2% | 2.0 to 6.0 ps | 1.1 to 4.0 ps |
+| 3f213f0, with the loop | 49.7 to 52.5% | 1.3 to 7.1 ps | 1.0 to 4.0 ps |
+
+So the spread of the spacing was there before the loop, and the estimate of the chain's share
+is too low. The loop centres the duty but widens the worst spacing by about 1 ps. Of the loop's
+terms the mirror is the largest. A 4 by 2 um
 or 6 by 1 um mirror (4 and 3 times the area) added a pole at its gate and made the loop ring
 (spacing errors at ss and -40 C of 5.5 and 3.0 ps), so neither was taken.
 
@@ -112,6 +123,7 @@ changed. The converter was not touched in any of them.
 | trim inverter on n2, 150 fF integrator with a 10 kOhm zero | 49.7 to 50.1%, tspc16 divides | tt 50.3 to 51.5% | committed as e151814 |
 | same, twice the tail current, 75 fF integrator, 20 kOhm zero, 150 fF on ref | 48.0 to 50.1%, 4.0 ps | ss 49.3 to 51.3%, 3.2 ps | rings, not taken |
 | 5 kOhm reference units, 110 fF integrator, 15 kOhm zero | 49.3 to 50.1% | 49.3 to 51.1% everywhere | committed as cf88296 |
+| target 0.2 points lower | 49.1 to 49.9% | 49.1 to 51.0% everywhere | committed as 3f213f0 |
 | 10 kOhm output divider without its capacitor | 48.4 to 50.5%, 4.2 ps | | rings, not taken |
 | tap on its own two inverters from n1 | 14.5 to 57.3% | | the loop lost its margin, not taken |
 
@@ -120,7 +132,6 @@ changed. The converter was not touched in any of them.
 - The loop's phase margin is small. Every change to the amplifier or the chain's third stage so
   far has made it ring at ss, so it should be analysed in the small-signal domain before the
   mismatch terms are reduced.
-- The duty at vdd/2 sits 0.5 to 1.1 points high at tt and ff, because the loop holds the mean.
 - The block testbench (`blocks_phasebuf`) reads the tenth edge, about 2.8 ns after the start,
   where the loop has not settled. At ss and -40 C it printed 53.4% duty and 1.60 mW. It would need
   about 9 ns more to read a settled buffer.
