@@ -14,7 +14,7 @@ xp4 out n3 vdd vdd sg13_lv_pmos w=26.4u l=0.13u ng=8 ; reaches vdd at ss and -40
 * duty trim
 * The loop's inverter fights the second stage. A higher vc pulls n2 down for
 * longer, so the output's high time shrinks.
-xnt n2 vc vss vss sg13_lv_nmos w=1.6u l=0.13u ; moves the duty about 15 points at ss and -40 C
+xnt n2 vc vss vss sg13_lv_nmos w=1.6u l=0.13u ; brings ss and -40 C from 37% to 50%
 xpt n2 vc vdd vdd sg13_lv_pmos w=2.8u l=0.13u
 
 * output average, half of the mean
@@ -34,7 +34,7 @@ xcr ref vss cap_cmim w=5u l=5u
 * error amplifier
 * A PMOS pair works at the 0.3 V common mode down to ss and -40 C. Its tail
 * is a resistor because the block has no bias input.
-xrt vdd tail vss rppd w=0.5u l=6u ; 3.1 kOhm, about 50 uA
+xrt vdd tail vss rppd w=0.5u l=6u ; 3.1 kOhm, 45 to 60 uA
 xpa da avg tail vdd sg13_lv_pmos w=8u l=1u ng=2 ; long and wide for offset
 xpb vc ref tail vdd sg13_lv_pmos w=8u l=1u ng=2
 xna da da vss vss sg13_lv_nmos w=2u l=1u
