@@ -37,7 +37,7 @@ xcr ref vss cap_cmim w=5u l=5u
 xrt vdd tail vss rppd w=0.5u l=6u ; 3.1 kOhm, 45 to 60 uA
 xpa da avg tail vdd sg13_lv_pmos w=8u l=1u ng=2 ; long and wide for offset
 xpb vc ref tail vdd sg13_lv_pmos w=8u l=1u ng=2
-xna da da vss vss sg13_lv_nmos w=2u l=1u
+xna da da vss vss sg13_lv_nmos w=2u l=1u ; a larger mirror adds a pole that makes the loop ring at ss
 xnb vc da vss vss sg13_lv_nmos w=2u l=1u
 
 * loop filter, integrator with a zero for damping
