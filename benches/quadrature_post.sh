@@ -42,6 +42,6 @@ for phase in 0 90 180 270; do
 done | sort -g | awk 'NR == 1 {print "out_swing_pct = " $1}'
 
 # Taps per feedback cycle. The last window is shorter than one feedback cycle, so this reads
-# the settled part from 4.167 ns, where the deck averages its currents.
-$meas cycles "$file" "v(tap0)" "v(fb)" --from 4.167e-9 --to $to --level $half |
+# from 5.556 ns, where the phase buffers' duty loops have let the tap switch at every corner.
+$meas cycles "$file" "v(tap0)" "v(fb)" --from 5.556e-9 --to $to --level $half |
   awk '$1 == "cycles" {print "fb_ratio = " $3}'

@@ -1,6 +1,7 @@
 #include "clock.hpp"
 
 #include "failure.hpp"
+#include "text.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -195,17 +196,40 @@ Results measure_spacing(const std::vector<Trace>& phases, const std::vector<doub
 }
 
 // whole rising edges of FAST from each rising edge of SLOW up to the next one
+// The slow clock is read between successive edges of the same kind, rising and then falling, so a
+// window that holds only one rising edge of a divider's output still counts a whole cycle.
 Results measure_cycles(const Trace& fast, double fast_level, const Trace& slow, double slow_level)
 {
     require_switching(fast, fast_level);
-    require_switching(slow, slow_level);
     std::vector<double> fast_rise = crossings(fast, fast_level, Edge::rising);
     std::vector<double> slow_rise = crossings(slow, slow_level, Edge::rising);
+    std::vector<double> slow_fall = crossings(slow, slow_level, Edge::falling);
+    std::string where = slow.name + " does not switch at " + format_number(slow_level) + " V in the window";
+    if (slow_rise.size() < 2 && slow_fall.size() < 2)
+        throw unmeasurable(where + ": no two crossings of the same direction");
+
+    // slow clock stopping
+    double period = 0.0;
+    for (const std::vector<double>* edges : {&slow_rise, &slow_fall})
+        for (std::size_t k = 1; k < edges->size(); ++k)
+            period = std::max(period, (*edges)[k] - (*edges)[k - 1]);
+    std::vector<double> both = slow_rise;
+    both.insert(both.end(), slow_fall.begin(), slow_fall.end());
+    std::sort(both.begin(), both.end());
+    both.insert(both.begin(), slow.time.front());
+    both.push_back(slow.time.back());
+    for (std::size_t k = 1; k < both.size(); ++k)
+        if (!(both[k] - both[k - 1] < period))
+            throw unmeasurable(where + ": no crossing from " + format_number(both[k - 1]) + " to " +
+                               format_number(both[k]) + " s, against its period of " + format_number(period) + " s");
+
     Results results;
-    for (std::size_t k = 0; k + 1 < slow_rise.size(); ++k) {
-        auto first = std::lower_bound(fast_rise.begin(), fast_rise.end(), slow_rise[k]);
-        auto last = std::lower_bound(fast_rise.begin(), fast_rise.end(), slow_rise[k + 1]);
-        results.push_back({"cycles", double(last - first)});
+    for (const std::vector<double>* edges : {&slow_rise, &slow_fall}) {
+        for (std::size_t k = 0; k + 1 < edges->size(); ++k) {
+            auto first = std::lower_bound(fast_rise.begin(), fast_rise.end(), (*edges)[k]);
+            auto last = std::lower_bound(fast_rise.begin(), fast_rise.end(), (*edges)[k + 1]);
+            results.push_back({"cycles", double(last - first)});
+        }
     }
     return results;
 }

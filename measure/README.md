@@ -63,7 +63,7 @@ For `quad` we walk the edges in the order I rise, Q rise, I fall, Q fall and bac
 
 `spacing` walks the rising edges of the four phases in turn, from the first rising edge of SIG0, always taking the first rising edge of the next phase after the previous edge. The spacing error is the largest |interval - T/4|, where T is the mean period of SIG0, and at least two whole turns (eight intervals) are needed. A swapped pair then reads as intervals near 3T/4, as in `quad`.
 
-`cycles` counts the rising edges of FAST from each rising edge of SLOW up to the next one, so a divider by 16 prints `cycles = 16` once for each whole cycle of SLOW in the window. It needs two rising edges of SLOW.
+`cycles` counts the rising edges of FAST from each rising edge of SLOW up to the next one, and then from each falling edge of SLOW up to the next one, so a divider by 16 prints `cycles = 16` once for each whole cycle of SLOW between edges of the same kind in the window. It needs two edges of SLOW of one kind, and fails when SLOW has a gap longer than its longest cycle.
 
 `swing` is 100·(max - min)/vdd over the window. `pulse` also gives `duty_pct`, the time high over the period summed over the whole cycles in the window, as in `quad`.
 
