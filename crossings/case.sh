@@ -293,7 +293,11 @@ esac
 
 # A row that the bench misses at the crossing also counts against the block.
 if [ -n "$missed" ]; then
-    figures="$figures, rows missed in signoff sim: $missed"
+    # rows on the project's pending list are marked, and still count
+    listed=$(for row in $missed; do
+        if grep -q "^akaquadclock:spec:$row " signoff/pending; then echo "$row (pending)"; else echo "$row"; fi
+    done | paste -s -d ' ' -)
+    figures="$figures, rows missed in signoff sim: $listed"
     works=no
 fi
 printf '%s\t%s\t%s\t%s\t%s\t%s\t%s\n' "$block" "$label" "$corner" "$figures" "$works" "$cpu" "$commit" > "$result"

@@ -55,7 +55,8 @@ clean commit, which the section names. Otherwise it fails and leaves the documen
 | vco | vco and vco_hold | the specification's coverage and overlap rows and the hold margin row |
 | top | top, nominal sample | no cycle slip in the power window of the locked PLL |
 
-A row of the configuration that the bench misses at a crossing also counts against the block. The
+A row of the configuration that the bench misses at a crossing also counts against the block,
+and one on the project's pending list is marked as pending there. The
 full sweep of blocks_tspc16 takes about 25 CPU minutes a crossing with the stock ngspice, so
 `crossings/run.sh` writes a copy that keeps the three points around the operating range. The
 quadrature, lanes, pfdcp and top testbenches run their nominal sample only (`--samples 0`). The
