@@ -7,83 +7,17 @@
 + vlane1 vlane2 vlane3 vlane4 vdd vss
 
 * spine drivers
-* Each driver inverts, so the line fed from ck0 carries phase 180.
-* Every driver is eight two-finger devices a side. The kit draws its length and width offsets
-* once per instance, whatever its width, and the PMOS rising edge moves by about 2% for a 2 nm
-* draw, so one 16-finger device would carry a single draw across all its fingers. We give each
-* finger pair its own draw, which cuts the driver's share of the far lane's edge spread from
-* about 0.6 to 0.3 ps (doc/notes/lanedrive-mismatch.md).
-* line 180, from ck0
-xd180n1 d180 ck0 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2 ; 28 um in all for about 160 fF of line and four taps of 18 um of gate
-xd180p1 d180 ck0 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2 ; P to N of the phase buffer's output stage, so the two rise-fall imbalances cancel
-xd180n2 d180 ck0 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd180p2 d180 ck0 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd180n3 d180 ck0 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd180p3 d180 ck0 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd180n4 d180 ck0 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd180p4 d180 ck0 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd180n5 d180 ck0 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd180p5 d180 ck0 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd180n6 d180 ck0 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd180p6 d180 ck0 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd180n7 d180 ck0 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd180p7 d180 ck0 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd180n8 d180 ck0 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd180p8 d180 ck0 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-
-* line 270, from ck90
-xd270n1 d270 ck90 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd270p1 d270 ck90 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd270n2 d270 ck90 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd270p2 d270 ck90 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd270n3 d270 ck90 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd270p3 d270 ck90 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd270n4 d270 ck90 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd270p4 d270 ck90 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd270n5 d270 ck90 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd270p5 d270 ck90 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd270n6 d270 ck90 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd270p6 d270 ck90 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd270n7 d270 ck90 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd270p7 d270 ck90 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd270n8 d270 ck90 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd270p8 d270 ck90 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-
-* line 0, from ck180
-xd0n1 d0 ck180 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd0p1 d0 ck180 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd0n2 d0 ck180 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd0p2 d0 ck180 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd0n3 d0 ck180 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd0p3 d0 ck180 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd0n4 d0 ck180 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd0p4 d0 ck180 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd0n5 d0 ck180 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd0p5 d0 ck180 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd0n6 d0 ck180 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd0p6 d0 ck180 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd0n7 d0 ck180 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd0p7 d0 ck180 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd0n8 d0 ck180 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd0p8 d0 ck180 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-
-* line 90, from ck270
-xd90n1 d90 ck270 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd90p1 d90 ck270 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd90n2 d90 ck270 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd90p2 d90 ck270 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd90n3 d90 ck270 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd90p3 d90 ck270 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd90n4 d90 ck270 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd90p4 d90 ck270 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd90n5 d90 ck270 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd90p5 d90 ck270 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd90n6 d90 ck270 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd90p6 d90 ck270 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd90n7 d90 ck270 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd90p7 d90 ck270 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xd90n8 d90 ck270 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-xd90p8 d90 ck270 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
+* Each driver inverts, so the line fed from ck0 carries phase 180. Its P to N ratio is that of
+* the phase buffer's output stage and its load is in the same proportion, so the rise-fall
+* imbalance of the two stages cancels at every corner.
+xd180n d180 ck0 vss vss sg13_lv_nmos w=24u l=0.13u ng=8 ; 1.5 times the phase buffer's output stage for about 160 fF of line and taps
+xd180p d180 ck0 vdd vdd sg13_lv_pmos w=33u l=0.13u ng=8 ; same P to N ratio as that stage
+xd270n d270 ck90 vss vss sg13_lv_nmos w=24u l=0.13u ng=8 ; matches xd180n
+xd270p d270 ck90 vdd vdd sg13_lv_pmos w=33u l=0.13u ng=8 ; matches xd180p
+xd0n d0 ck180 vss vss sg13_lv_nmos w=24u l=0.13u ng=8 ; matches xd180n
+xd0p d0 ck180 vdd vdd sg13_lv_pmos w=33u l=0.13u ng=8 ; matches xd180p
+xd90n d90 ck270 vss vss sg13_lv_nmos w=24u l=0.13u ng=8 ; matches xd180n
+xd90p d90 ck270 vdd vdd sg13_lv_pmos w=33u l=0.13u ng=8 ; matches xd180p
 
 * spine
 * The drivers sit one lane pitch before lane 1, so the far lane hangs 600 um down each line.
