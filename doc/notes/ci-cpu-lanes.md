@@ -21,3 +21,12 @@ CPU-minutes allowed.
 
 A first version of the bench ran 110 input cycles and took 77 s at tt, so the windows were
 shortened to 5 cycles each, which still agree within 0.007 ps.
+
+The lane drive of commit eb82882 writes its large devices as repeated two-finger instances,
+which takes the lane drive from 200 to 576 devices. Run in ngspice from the tt deck, two
+simulations at a time, one run of the bench took 91.8 CPU seconds against 43.2 s for the lane
+drive of commit df5615b under the same load. The signoff runs of eb82882 took 1282 s for tt
+with its two temperature ends and ten samples (13 runs, 98.6 s a run), and 283 s and 273 s for
+ss and ff with their temperature ends (3 runs each). So the bench costs about 49 s more a run.
+Over the 13 runs counted above that is about 10.6 CPU-minutes more, and over all 19 runs that
+the corner, temperature and mismatch rows now take it is about 15.5 CPU-minutes more.

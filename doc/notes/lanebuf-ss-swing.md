@@ -166,3 +166,27 @@ All of these ran in the reduced deck at ss with lines of about 47% and 36%, and 
 | second stage 10/9 µm, output 16/30 µm | 46.2 and 49.0% at ss, 49.3% at tt (kept) |
 | latch NMOS 5 µm | 39.6 to 46.9% at ss, stalls or disagrees between phases with lines at 31% |
 | spine driver PMOS 26 or 22 µm | lines at 29 to 33% at ss, where the latch stalls |
+
+## ss at -40 C
+
+At commit eb82882 no lane gets a clock at ss and -40 C, as before. `signoff sim
+signoff/akaquadclock.toml lanes --corner ss --samples 0 -j 2` leaves every lane output between
+1.138 and 1.144 V there. The deck of that run, run again in ngspice with the inner nodes
+written out (schematic lanes behind the extracted divider, last 1.4 ns):
+
+| Node at ss, -40 C | Swing | Time above vdd/2 |
+|---|---|---|
+| converter output ck0 to ck270 | 0.02 to 1.09 V | 45.0 to 47.2% |
+| phase buffer output ph0 to ph270 | -0.05 to 0.73 to 0.80 V | 17.7 to 21.6% |
+| spine driver output d0 | 0.97 to 1.20 V | 100% |
+| far end of the lines | 0.98 to 1.20 V | 100% |
+| lane 4 middle nodes | 0.08 to 0.14 V | 0% |
+| lane 4 outputs | 1.138 to 1.144 V | 100% |
+
+The phase buffers' outputs are above vdd/2 for only about 55 ps a period and never reach 0.8 V,
+so the driver's NMOS gets little overdrive for a short time and its 160 fF line never falls.
+A static inverter can't restore this. The driver would need a trip point that follows the
+input's mean, such as an AC-coupled self-biased first stage like the converter's, and even then
+the lines would carry the phase buffers' duty error. That was not built. Note that the post
+script reads the 6 mV ripple left on the lane outputs as a duty cycle of 20 to 23% and a spacing
+error of 6.1 ps here, where no clock reaches the lane.

@@ -45,3 +45,26 @@ The pair trades duty for spacing. It moves the rising edge of one side onto the 
 of the other, so the duty difference between ck0 and ck180 (or ck90 and ck270) turns into
 spacing error, and at three quarters of the first stage that cost 1.9 ps at ss. The kept
 design is the last row.
+
+## Corner and temperature points at commit eb82882
+
+`signoff sim signoff/akaquadclock.toml lanes --corner C -j 2` for tt, ss and ff, each at its own
+temperature and at -40 and 125 C (schematic lanes behind the extracted divider, nominal sample).
+The swing is (max - min)/vdd of the far lane's outputs over the last window, read from the same
+runs' waveforms, because the post script doesn't print it yet. It exceeds 100% where the
+outputs ring past the rails.
+
+| Corner, temperature | Duty, four phases | Spacing error | Swing | Drift | Power a lane |
+|---|---|---|---|---|---|
+| tt, -40 C | 49.57 to 49.64% | 0.278 ps | 107% | 0.0047 ps | 5.98 mW |
+| tt, 27 C | 49.19 to 49.31% | 0.332 ps | 106% | 0.0048 ps | 6.01 mW |
+| tt, 125 C | 48.80 to 48.98% | 0.419 ps | 104% | 0.0039 ps | 6.09 mW |
+| ss, -40 C | no clock | no clock | 0.5% | | 2.99 mW |
+| ss, 125 C (its own) | 50.85 to 51.46% | 0.603 ps | 103% | 0.0085 ps | 5.17 mW |
+| ff, -40 C (its own) | 49.27 to 49.32% | 0.219 ps | 106% | 0.0031 ps | 6.48 mW |
+| ff, 125 C | 48.82 to 48.90% | 0.272 ps | 104% | 0.0044 ps | 6.70 mW |
+
+At ss and -40 C the phase buffers' outputs don't reach the spine drivers' trip point for long
+enough, and the lane outputs stay at vdd (note "lanebuf: middle nodes stall at ss"). The duty
+rows (48 to 52%) hold at every other point. The aim of 49 to 51% is missed at ss, 125 C (three
+phases up to 51.46%) and at tt and ff, 125 C (48.80 and 48.82%).
