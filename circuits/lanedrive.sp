@@ -12,7 +12,7 @@
 * once per instance, whatever its width, and the PMOS rising edge moves by about 2% for a 2 nm
 * draw, so one 16-finger device would carry a single draw across all its fingers. We give each
 * finger pair its own draw, which cuts the driver's share of the far lane's edge spread from
-* about 0.6 to 0.3 ps (doc/notes/lanedrive-mismatch.md).
+* 0.45 to 0.25 ps (note "lanedrive: quadrature and duty over mismatch").
 * line 180, from ck0
 xd180n1 d180 ck0 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2 ; 28 um in all for about 160 fF of line and four taps of 18 um of gate
 xd180p1 d180 ck0 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2 ; P to N of the phase buffer's output stage, so the two rise-fall imbalances cancel

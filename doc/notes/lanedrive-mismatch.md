@@ -109,6 +109,12 @@ spread of the far lane's rising edges:
 | sum of squares | 1.31 ps | 0.74 ps |
 | all draws at once | 1.43 to 1.57 ps | 0.66 ps |
 
+The second column is the 8/16 um first stage of commit 48681f2 with four-instance drivers. For
+the lane drive kept at commit eb82882 (6/12 um first stage, eight-instance drivers) the same
+deck and seed give 0.25 ps at the line and 0.82 ps at lane 4 with all draws on. The same sizes
+written as one instance a device give 0.45 and 1.28 ps, so about half of the gain over the
+as-built 1.43 to 1.57 ps rests on reading the kit's length draw once per finger pair.
+
 The line's resistors and the wire capacitors carry no mismatch. With the driver alone split
 into eight single-finger instances, its spread at the line fell from 0.59 to 0.22 ps, the
 square root of eight, which shows that the length draw sets it.
@@ -120,7 +126,7 @@ square root of eight, which shows that the length draw sets it.
 | converters | 0.8 ps | quadrature bench, ten samples |
 | phase buffers | 2 to 3 ps, rough | two probed samples, below |
 | lane drive as built | 1.3 to 1.5 ps | table above |
-| lane drive at commit eb82882 | about 0.7 ps | table above, first stage 6/12 um |
+| lane drive at commit eb82882 | 0.82 ps (1.28 ps with each device one instance) | Monte Carlo deck, below |
 | allowed in all | 0.8 to 0.9 ps | ten samples under 3 ps |
 
 The converters already use the whole budget, and the lane drive can't take out what reaches
