@@ -68,3 +68,28 @@ At ss and -40 C the phase buffers' outputs don't reach the spine drivers' trip p
 enough, and the lane outputs stay at vdd (note "lanebuf: middle nodes stall at ss"). The duty
 rows (48 to 52%) hold at every other point. The aim of 49 to 51% is missed at ss, 125 C (three
 phases up to 51.46%) and at tt and ff, 125 C (48.80 and 48.82%).
+
+## With the phase buffer's duty loop (merge of cf88296)
+
+After merging the phase buffer with its duty-cycle loop (commit cf88296) the same commands with
+`--samples 0`,
+with `--out` for each corner, printed this (schematic lanes behind the extracted divider):
+
+| Corner, temperature | Duty, four phases | Spacing error | Drift | Power a lane |
+|---|---|---|---|---|
+| tt, -40 C | 47.77 to 48.37% | 1.03 ps | 0.535 ps | 6.06 mW |
+| tt, 27 C | 47.48 to 48.10% | 1.07 ps | 0.521 ps | 6.08 mW |
+| tt, 125 C | 47.04 to 47.60% | 1.02 ps | 0.500 ps | 6.14 mW |
+| ss, -40 C | post script exits, period 263.6 ps | | | |
+| ss, 125 C (its own) | 40.03 to 49.67% | 13.7 ps | 9.81 ps | 5.09 mW |
+| ff, -40 C (its own) | 48.16 to 48.37% | 0.497 ps | 0.211 ps | 6.56 mW |
+| ff, 125 C | 47.60 to 47.79% | 0.503 ps | 0.231 ps | 6.73 mW |
+
+At ss and -40 C the lane outputs now swing fully (109% of vdd), where before they stayed at
+vdd, but the far lane's time above vdd/2 moves from 15 to 79% in the early window to 31 to 58%
+in the last, and at ss and 125 C from 33 to 53% to 38 to 50%. So the phase buffers' loops
+have not settled by the end of the 12.5 ns run, and at tt and ff the drift row is missed by 10 to 25 times. The duty at tt and ff also fell by
+about 1.5 points, since the lane buffer was centred on the old phase buffer's output.
+The lane drive's spine drivers are 28/38.4 um against the 24/33 um that the loop may have been
+tuned with, and that heavier load on the phase buffers' output stage was not checked against
+the loop. These rows stay open until the loop settles inside the bench.
