@@ -46,7 +46,7 @@ of the other, so the duty difference between ck0 and ck180 (or ck90 and ck270) t
 spacing error, and at three quarters of the first stage that cost 1.9 ps at ss. The kept
 design is the last row.
 
-## Corner and temperature points at commit eb82882
+## Corner and temperature points at commit eb82882 (not landed)
 
 `signoff sim signoff/akaquadclock.toml lanes --corner C -j 2` for tt, ss and ff, each at its own
 temperature and at -40 and 125 C (schematic lanes behind the extracted divider, nominal sample).

@@ -246,3 +246,16 @@ The spread of the duty cycle fell from 1.31 to 0.84 points (sigma over the 40 va
 worst spacing error from 7.1 to 5.2 ps, but both rows are still missed. That is what the budget
 predicts, since the converters and phase buffers alone put more than 3 ps on the spine in most
 samples.
+
+## Outcome
+
+The lane drive of commit eb82882 was not landed. It misses both mismatch rows, as the budget
+predicts, and its repeated two-finger instances (576 devices against 200) double the lanes bench's
+CPU time, about 15 CPU-minutes more over the CI run's 19 lanes runs, which the 200 CPU-minute
+limit cannot take. Behind the duty-looped phase buffers it also missed the duty and settling rows
+at every corner (note "phasebuf: duty cycle and swing lost at ss and -40 C"). The landed lane
+drive is still that of df5615b, and lanes_spacing_mismatch and lanes_duty_mismatch stay listed.
+Their records are this note (the budget, four resizings of the minimum-length chain, an
+interpolating buffer, and the finger-pair split) and doc/notes/lanebuf-ss-swing.md (a three-stage
+buffer with a holding latch). A per-lane correction, a detector and a trim in each lane buffer set
+by a calibration step of the logic, has not been built.

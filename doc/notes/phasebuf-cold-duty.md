@@ -29,9 +29,9 @@ that low, the 22 um output PMOS cannot charge the sampler to vdd in the high tim
 Because the chain amplifies any duty error at slow corners, no fixed P to N ratio holds both ss
 ends. That is why the 5 um converter PMOS of the earlier attempt moved the lanes at ss and 125 C.
 
-## Design
+## Attempt: a duty-cycle loop in each buffer (not landed)
 
-The buffer now trims its own duty cycle. The chain keeps its four stages, the light first stage
+The buffer of commit 3f213f0 on its own branch trims its own duty cycle. The chain keeps its four stages, the light first stage
 on cml2cmos and the tap on the third stage. Its second and fourth PMOS are wider (5.3 and
 26.4 um), so every stage has about the same P to N ratio and the output reaches vdd at ss and
 -40 C. A small inverter driven by the loop voltage vc fights the second stage and moves the
@@ -126,6 +126,25 @@ changed. The converter was not touched in any of them.
 | target 0.2 points lower | 49.1 to 49.9% | 49.1 to 51.0% everywhere | committed as 3f213f0 |
 | 10 kOhm output divider without its capacitor | 48.4 to 50.5%, 4.2 ps | | rings, not taken |
 | tap on its own two inverters from n1 | 14.5 to 57.3% | | the loop lost its margin, not taken |
+
+## Why it was not landed
+
+The lanes bench was run behind the looped buffers (commit 8cc5014 of the integration branch,
+old lane drive, schematic, `signoff sim signoff/akaquadclock.toml lanes`). The loop rings for
+about 10 ns from the start, with vc at ss and 125 C going 0.72, 0.51, 0.57, 0.55 and 0.56 V in
+2 ns windows, because a phase buffer's loop gain at its zero is above one at ss. Inside the bench's
+12.5 ns the far lane read 39.2 to 47.1% at ss and 125 C (period 274 ps against 271.7 ps) and a
+34 ps spacing error at ss and -40 C, where the landed buffers gave 50.48 to 51.22% at ss. The
+same decks run to 25 ns settle by about 15 ns. The far lane then rests at 43.2 to 43.5% at ss and
+125 C and 47.3 to 48.0% at ss and -40 C, so the lane drive, centred for the landed buffers'
+45 to 49% output at ss, loses seven points of duty behind a 50% input. Two changes of the loop
+filter (6 kOhm zero with 220 fF, 28 kOhm with 144 fF) and a halved amplifier tail, run on the
+same ss deck, rang in the same way.
+
+Landing the loop would have broken lanes_duty, lanes_spacing and lanes_settling at ss, which
+the landed design meets, so the buffer stays as it was and the clock rows at the cold slow end
+stay listed. The next step is a loop with its proportional gain under one at every corner and
+its settling inside 6 ns, together with a lane buffer centred for a 50% input.
 
 ## Open points
 
