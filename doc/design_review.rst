@@ -250,3 +250,108 @@ The second reading of the plan gave three cases:
    held. The calibration current is small enough to stay linear (finding 10), the logic measures
    again at each step of its ip_code search, and the model takes the calibration mode's currents
    and clipping from the pump tables.
+
+Review of the built specification
+---------------------------------
+
+With every binding row met at tt, ss and ff, the clock path, the loop filter, the pumps, the
+oscillator and the loop bench were read again, and the landed benches were run at legal points that
+no configuration named. The inner nets of the clock path were probed where the lanes failed. The
+"Status" words in the fix column say what stands in the design now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - At ss, -40 °C and 1.14 V the converter gives 46% duty, each inverter of the phase buffer
+       loses more of the high time (its PMOS-driven edge is the slow one in every stage), the
+       outputs reach 30% duty and 0.98 V, no lane gets a clock, and tspc16 gives no feedback
+       edge, so the PLL cannot lock there. The ss corner runs at 125 °C and never saw it.
+     - high
+     - Locked clock rows at both temperature ends of every corner. A duty-cycle loop in each phase
+       buffer (output mean against vdd/2, error amplifier, trim inverter on the second stage) met
+       every clock row of the quadrature bench at the nine points, but it rang for about 10 ns and
+       the lane drive, centred for the old buffers, lost seven points of duty behind it at ss.
+       Status: not landed, rows listed (``doc/notes/phasebuf-cold-duty.md``).
+     - ``quadrature`` rows ``outputs_*_temps`` and ``feedback_ratio_temps``, ``lanes`` rows
+       ``lanes_*_temps``; ``make crossings`` with the lanes, quadrature and top benches.
+   * - 23
+     - The lanes bench read 14 mV of ripple as a clock with 23 to 26% duty, because crossings were
+       taken at the midpoint of a trace's own extremes.
+     - high
+     - pllmeas reads a differential pair at zero and a single-ended trace only at a given level
+       (vdd/2 for CMOS). A trace with a gap between crossings longer than its period, or with fewer
+       than two rising crossings, fails its command. Swing is printed and held by rows. Status: done.
+     - pllmeas tests on synthetic waveforms (a ripple, a clock that stops halfway, a clipped clock
+       of known duty, a missing level); ``*_swing_temps`` rows.
+   * - 24
+     - Supply pushing is -1.3 to -1.7 GHz/V, and 10 mV of ripple at fref gives -39.3 dBc at ss,
+       from varactor gate biases that follow vdd.
+     - medium
+     - A regulator for the oscillator and its gate biases. Status: not built, rows listed.
+     - locked rows ``supply_pushing`` and ``supply_ripple_spur``.
+   * - 25
+     - Over ten mismatch samples the far lane's spacing is 2.75 to 7.06 ps and its duty 45.9 to
+       52.4%, and no mismatch budget was made before sizing.
+     - medium
+     - The budget is made (``doc/notes/lanedrive-mismatch.md``): the converters alone use the
+       whole 0.8 ps a phase that ten samples under 3 ps allow. A faster lane buffer with its
+       fingers as separate instances gave 2.45 to 5.17 ps and 47.4 to 51.0%, at twice the bench's
+       CPU time. Status: not landed, rows listed; a per-lane correction calibrated by the logic is
+       not built.
+     - ``lanes_spacing_mismatch`` and ``lanes_duty_mismatch``.
+   * - 26
+     - The crossing table mixed runs from seven commits, and the lanes were not in it.
+     - medium
+     - ``make crossings`` runs every block, with the lanes, quadrature and top benches, and
+       ``crossings/table.sh`` writes the table only from runs of one clean commit, which it names.
+       Status: done.
+     - ``doc/crossings.md``.
+   * - 27
+     - The oscillator's hold margin was not measured at two passive crossings.
+     - medium
+     - The end bands' windows reach the ends of 7.04 to 7.36 GHz, where the band search ends on
+       them, so the margin is measured wherever the bands cover the range. Status: done, 27.5% and
+       1.5% there (``doc/notes/vco-crossing-hold.md``).
+     - ``vco_hold`` at the crossings.
+   * - 28
+     - The divider's low end reaches 6.49 GHz at ff, 125 °C and 1.26 V, over the project's
+       6.4 GHz row.
+     - low
+     - The divider grid gains a 6.4 GHz point, so the row reads the limit itself. Status: the
+       miss stands at that crossing and is listed.
+     - ``divider_span_low`` at the crossings.
+   * - 29
+     - Start-up from reset to lock takes 1.19 to 1.45 ms, almost all of it the bandwidth
+       calibration's long windows.
+     - low
+     - None yet. The time is printed by the model bench at every corner.
+     - ``model`` (start-up time).
+   * - 30
+     - The transistor loop rests 15 to 33 ps from the reference while pfdcp reads 6.4 ps with the
+       pump outputs held.
+     - low
+     - Not explained yet; the note keeps both figures (``doc/notes/loop-rest-point.md``).
+     - ``loop`` against ``pfdcp``.
+   * - 31
+     - The top bench printed its power "in lock" from a run that had slipped five cycles.
+     - medium
+     - The top bench prints ``slips`` over its power window and fails when the loop slipped.
+       Status: done.
+     - ``top`` at every corner and crossing.
+   * - 32
+     - Two legal points were missing from the crossings: typical transistors at -40 °C and
+       1.14 V, where pfdcp's detector deck was said to abort, and fast transistors at 125 °C and
+       1.26 V, where the calibration margin is -21 mV and the vco bench printed no band figures.
+     - medium
+     - Both points join ``make crossings``. The vco bench takes the band step from the end pair,
+       so it prints its figures wherever the bands cover the range. The pfdcp abort was not
+       reproduced at 220, 225 and 230 MHz nor over ten samples. Status: the calibration margin
+       at the fast hot point is still -21 mV and listed.
+     - ``make crossings``; ``cal_margin``.
