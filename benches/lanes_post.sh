@@ -31,8 +31,12 @@ last=$(spacing $from $to)
 early=$(spacing $early_from $from)
 echo "spacing_error_ps = $last"
 echo "spacing_early_ps = $early"
-echo "$last $early" | awk '{d = $1 - $2; if (d < 0) d = -d; printf "spacing_drift_ps = %.6f\n", d}'
-$meas quad "$file" "v(l4_0):v(l4_180)" "v(l4_90):v(l4_270)" --from $from --to $to |
+
+# A lane that does not switch leaves the spacing empty, and then no drift is printed, so that
+# the settling row fails with the others instead of reading zero.
+[ -n "$last" ] && [ -n "$early" ] &&
+  echo "$last $early" | awk '{d = $1 - $2; if (d < 0) d = -d; printf "spacing_drift_ps = %.6f\n", d}'
+[ -n "$last" ] && $meas quad "$file" "v(l4_0):v(l4_180)" "v(l4_90):v(l4_270)" --from $from --to $to |
   awk '$1 == "spacing_error_ps" {print "differential_" $0}'
 
 drift=0
@@ -41,9 +45,13 @@ for phase in 0 90 180 270; do
   before=$(duty l4_$phase $early_from $from)
   echo "duty_ck${phase}_pct = $value"
   echo "duty_pct = $value"
-  drift=$(echo "$value $before $drift" | awk '{d = $1 - $2; if (d < 0) d = -d; print (d > $3) ? d : $3}')
+  if [ -z "$value" ] || [ -z "$before" ]; then
+    drift=
+  elif [ -n "$drift" ]; then
+    drift=$(echo "$value $before $drift" | awk '{d = $1 - $2; if (d < 0) d = -d; print (d > $3) ? d : $3}')
+  fi
 done
-echo "duty_drift_pct = $drift"
+[ -n "$drift" ] && echo "duty_drift_pct = $drift"
 for phase in 0 90 180 270; do
   $meas swing "$file" "v(l4_$phase)" --from $from --to $to --vdd "$vdd" | awk '{print $3}'
 done | sort -g | awk 'NR == 1 {print "swing_pct = " $1}'

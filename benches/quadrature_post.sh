@@ -16,7 +16,7 @@ echo "$last"
 early=$($meas quad "$file" "v(ip):v(in)" "v(qp):v(qn)" --from $early_from --to $from |
   awk '$1 == "spacing_error_ps" {print $3}')
 echo "spacing_early_ps = $early"
-echo "$last" | awk -v early="$early" '$1 == "spacing_error_ps" {
+[ -n "$early" ] && echo "$last" | awk -v early="$early" '$1 == "spacing_error_ps" {
   d = $3 - early; if (d < 0) d = -d; printf "spacing_drift_ps = %.6f\n", d}'
 
 # converter outputs, renamed so that the rows judge the divider alone
