@@ -17,6 +17,27 @@ void require_edges(const std::vector<double>& edges, std::size_t needed, const s
                            std::to_string(needed) + " needed");
 }
 
+// Walks the edge lists in turn from start, each step taking the first edge of the next list after
+// the previous edge, and gives the worst |interval - step|. A list of the wrong sense then shows
+// up as intervals near three steps instead of passing as a clean one.
+double worst_step(const std::vector<const std::vector<double>*>& order, double start, double step,
+                  long& intervals)
+{
+    double now = start;
+    double worst = 0.0;
+    intervals = 0;
+    for (std::size_t k = 1;; ++k) {
+        const std::vector<double>& edges = *order[k % order.size()];
+        auto next = std::upper_bound(edges.begin(), edges.end(), now);
+        if (next == edges.end())
+            break;
+        worst = std::max(worst, std::fabs(*next - now - step));
+        now = *next;
+        ++intervals;
+    }
+    return worst;
+}
+
 }  // namespace
 
 Frequency frequency(const std::vector<double>& rising, const std::string& name)
@@ -101,21 +122,8 @@ Results measure_quadrature(const Trace& in_phase, double i_level, const Trace& q
     double quarter = measured.period / 4.0;
 
     // quarter intervals
-    // Each step takes the first edge of the expected kind after the previous edge. A swapped pair
-    // then shows up as intervals near 3/4 of a period instead of passing as a clean quarter.
-    const std::vector<double>* order[4] = {&i_rise, &q_rise, &i_fall, &q_fall};
-    double now = i_rise.front();
     long intervals = 0;
-    double worst = 0.0;
-    for (int step = 1;; ++step) {
-        const std::vector<double>& edges = *order[step % 4];
-        auto next = std::upper_bound(edges.begin(), edges.end(), now);
-        if (next == edges.end())
-            break;
-        worst = std::max(worst, std::fabs(*next - now - quarter));
-        now = *next;
-        ++intervals;
-    }
+    double worst = worst_step({&i_rise, &q_rise, &i_fall, &q_fall}, i_rise.front(), quarter, intervals);
     if (intervals < 4)
         throw unmeasurable("too few edges: " + std::to_string(intervals) +
                            " quarter intervals in the window, 4 needed");
@@ -164,8 +172,7 @@ Results measure_ratio(const Trace& input, double in_level, const Trace& output, 
             {"swing_v", maximum(output) - minimum(output)}};
 }
 
-// The walk takes the first rising edge of each phase in turn after the previous one, as quad
-// does, so a swapped pair reads as intervals near 3T/4.
+// rising edges of each phase in turn
 Results measure_spacing(const std::vector<Trace>& phases, const std::vector<double>& levels)
 {
     std::vector<std::vector<double>> rising;
@@ -176,18 +183,11 @@ Results measure_spacing(const std::vector<Trace>& phases, const std::vector<doub
     Frequency measured = frequency(rising.front(), phases.front().name);
     double quarter = measured.period / double(phases.size());
 
-    double now = rising.front().front();
+    std::vector<const std::vector<double>*> order;
+    for (const std::vector<double>& edges : rising)
+        order.push_back(&edges);
     long intervals = 0;
-    double worst = 0.0;
-    for (std::size_t step = 1;; ++step) {
-        const std::vector<double>& edges = rising[step % rising.size()];
-        auto next = std::upper_bound(edges.begin(), edges.end(), now);
-        if (next == edges.end())
-            break;
-        worst = std::max(worst, std::fabs(*next - now - quarter));
-        now = *next;
-        ++intervals;
-    }
+    double worst = worst_step(order, rising.front().front(), quarter, intervals);
     long needed = 2 * static_cast<long>(phases.size());
     if (intervals < needed)
         throw unmeasurable("too few edges: " + std::to_string(intervals) + " intervals in the window, " +
