@@ -57,24 +57,27 @@ for phase in 0 90 180 270; do
 done | sort -g | awk 'NR == 1 {print "swing_pct = " $1}'
 
 # lane-to-lane skew: each lane's rising edges against lane 1's, averaged over the window
-worst=0
-for phase in 0 90 180 270; do
-  $meas edges "$file" "v(l1_$phase)" --from $from --to $to --level $half | awk '{print $3}' > "$SIGNOFF_DIR/edges_ref.txt"
-  spread=$(for lane in 2 3 4; do
-    $meas edges "$file" "v(l${lane}_$phase)" --from $from --to $to --level $half | awk '{print $3}' |
-      awk -v ref="$SIGNOFF_DIR/edges_ref.txt" '
-        BEGIN { while ((getline t < ref) > 0) edge[++n] = t }
-        {
-          best = 1
-          for (i = 2; i <= n; i++) if ((edge[i] - $1)^2 < (edge[best] - $1)^2) best = i
-          sum += $1 - edge[best]; count++
-        }
-        END { printf "%.6f\n", sum / count * 1e12 }'
-  done | awk 'BEGIN { low = 0; high = 0 } { if ($1 < low) low = $1; if ($1 > high) high = $1 } END { printf "%.6f\n", high - low }')
-  echo "skew_ck${phase}_ps = $spread"
-  worst=$(echo "$spread $worst" | awk '{print ($1 > $2) ? $1 : $2}')
-done
-echo "skew_ps = $worst"
+# Only where the far lane switches, since lanes without edges would read as no skew.
+if [ -n "$last" ]; then
+  worst=0
+  for phase in 0 90 180 270; do
+    $meas edges "$file" "v(l1_$phase)" --from $from --to $to --level $half | awk '{print $3}' > "$SIGNOFF_DIR/edges_ref.txt"
+    spread=$(for lane in 2 3 4; do
+      $meas edges "$file" "v(l${lane}_$phase)" --from $from --to $to --level $half | awk '{print $3}' |
+        awk -v ref="$SIGNOFF_DIR/edges_ref.txt" '
+          BEGIN { while ((getline t < ref) > 0) edge[++n] = t }
+          {
+            best = 1
+            for (i = 2; i <= n; i++) if ((edge[i] - $1)^2 < (edge[best] - $1)^2) best = i
+            sum += $1 - edge[best]; count++
+          }
+          END { printf "%.6f\n", sum / count * 1e12 }'
+    done | awk 'BEGIN { low = 0; high = 0 } { if ($1 < low) low = $1; if ($1 > high) high = $1 } END { printf "%.6f\n", high - low }')
+    echo "skew_ck${phase}_ps = $spread"
+    worst=$(echo "$spread $worst" | awk '{print ($1 > $2) ? $1 : $2}')
+  done
+  echo "skew_ps = $worst"
+fi
 
 # supply power of each lane's buffers with their samplers
 power=0

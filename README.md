@@ -118,6 +118,31 @@ Other figures of the same run:
 | supply-ripple spur, 10 mV at fref, and the tank's peak deviation | -40.6 dBc, 8.4 MHz | -39.3 dBc, 10.0 MHz | -41.1 dBc, 7.7 MHz | pfdcp |
 | far lane: lane-to-lane skew, worst phase, and power per lane | 3.41 ps, 5.38 mW | 4.12 ps, 4.49 mW | 2.64 ps, 5.85 mW | lanes |
 
+### Clocks at both ends of the temperature range
+
+The clock rows are read at both ends of the temperature range at each corner's supply, every clock
+at vdd/2 and every differential pair at zero. These figures come from the CI run of commit 2d992d9
+(`CI=true bash .ci/run` on a clean clone, schematic converters, phase buffers and lanes behind the
+extracted divider, nominal sample). "none" means that the trace did not switch at vdd/2, so the
+figure was not read and its row failed.
+
+| Point | Divider duty, spacing | Output duty | Output spacing, swing | fb_ratio | Far-lane duty | Far-lane spacing, swing | Lane power |
+|---|---|---|---|---|---|---|---|
+| tt, -40 °C | 49.94 to 50.08%, 0.25 ps | 47.33 to 47.38% | 0.38 ps, 108.4% | 16 | 50.28 to 50.37% | 0.31 ps, 106.0% | 5.37 mW |
+| tt, 125 °C | 49.87 to 50.02%, 0.27 ps | 47.42 to 47.54% | 0.27 ps, 105.7% | 16 | 49.27 to 49.49% | 0.48 ps, 103.5% | 5.43 mW |
+| ss, -40 °C | 49.85 to 50.03%, 0.31 ps | 29.96 to 31.23% | 0.97 ps, 89.4% | none | none | none, 0.7% | 1.88 mW |
+| ss, 125 °C | 49.74 to 49.94%, 0.48 ps | 43.01 to 43.20% | 0.29 ps, 102.0% | 16 | 50.79 to 51.75% | 0.86 ps, 100.1% | 4.49 mW |
+| ff, -40 °C | 49.99 to 50.10%, 0.22 ps | 48.66 to 48.70% | 0.41 ps, 107.4% | 16 | 49.69 to 49.75% | 0.23 ps, 104.9% | 5.85 mW |
+| ff, 125 °C | 49.95 to 50.08%, 0.24 ps | 48.19 to 48.28% | 0.31 ps, 105.4% | 16 | 49.10 to 49.18% | 0.28 ps, 103.4% | 6.07 mW |
+
+The rows hold 48 to 52% duty, 3 ps spacing, 90% swing and exactly 16 tap edges a feedback cycle.
+The divider meets its rows everywhere. The phase buffers' outputs miss the duty row at tt, at ss
+and at ff, and at ss and -40 °C the chain loses so much of the high time that the outputs swing
+only 89% of vdd, tspc16 gets no whole clock and no lane gets a clock. A duty-cycle loop in each
+phase buffer met every output row at the six points, but it rang for about 10 ns and broke the
+lanes at ss, so it was not landed (`doc/notes/phasebuf-cold-duty.md`). These rows stand in
+`signoff/pending`.
+
 ![Tuning curves at tt](doc/plots/vco_tuning.png)
 
 ## Start-up and calibration

@@ -70,69 +70,94 @@ least swing is the lesser of the two that they print.
 
 ## Results
 
-Every figure below is simulated on the schematic with estimated wire loads. The runs are those of
-`crossings/case.sh`, which `make crossings` calls, and the table is `build/crossings/table.md` as
-`CROSSING_JUDGE=1 make crossings` read them last. The oscillator, pumps and filter are those of the
-redesign that raised the integral gain to about 1 GHz/V and cascoded the integral pump. The other
-blocks were run before that redesign was merged, and none of their testbenches contains the
-oscillator or the pumps. The vco rows were run before the oscillator's testbench was split in two,
-with the tuning and hold stairs in the one `vco` testbench. The run folders under
-`build/crossings/` keep every other figure. The qdiv rows come from the extracted layout of
-commit 70a9e89, the drawn divider after its quadrature fix (`qdiv-layout-quadrature.md`), and
-were run again after the divider bench began to read fmax from the low end of its span (on top
-of commit 784e813, `qdiv-low-frequency.md`). The cml2cmos rows were run on commit 5ef86a4 with
-the converter's second-stage PMOS at 5 um (`cml2cmos-cold-swing.md`), a change that was taken
-back because it broke the lane drive at ss, and the pfdcp rows after
-the calibration stacks of cpp changed (on top of commit 910c727, `cpp-crossing-cal-margin.md`).
-Both benches hold the same extracted divider, so the qdiv, cml2cmos and pfdcp rows are the only
-figures here that are not purely schematic.
+Every row below was run by `make crossings` on commit af210e4fb12f, on the schematic
+with estimated wire loads and the extracted divider in every testbench that holds it.
+The run folders are under `build/crossings/`. The lanes post script changed after this run, so that
+a lane without edges prints no settling drift and no skew (it had printed 0 for both); the figures of
+every lane that switches are the same.
 
 | Block | Bench | Crossing | Figures | Works | CPU s |
 |---|---|---|---|---|---|
-| bias | blocks_bias | ss_cold | ib_vco 31.5 uA, start-up node 0.010 V, 0.3 to 0.8 V compliance 4.52% | yes | 51 |
-| bias | blocks_bias | ff_hot_low | ib_vco 80.9 uA, start-up node 0.004 V, 0.3 to 0.8 V compliance 4.53% | yes | 54 |
-| bias | blocks_bias | ss_passive_bcs | ib_vco 75.7 uA, start-up node 0.003 V, 0.3 to 0.8 V compliance 4.58% | yes | 57 |
-| bias | blocks_bias | ff_passive_wcs | ib_vco 36.6 uA, start-up node 0.012 V, 0.3 to 0.8 V compliance 3.47% | yes | 61 |
-| refbuf | blocks_refbuf | ss_cold | ctrl_clk ratio 2.000, 2.000 at 220, 230 MHz, ref to refo 281, 281 ps, 0.031 mW | yes | 17 |
-| refbuf | blocks_refbuf | ff_hot_low | ctrl_clk ratio 2.000, 2.000 at 220, 230 MHz, ref to refo 191, 191 ps, 0.032 mW | yes | 16 |
-| refbuf | blocks_refbuf | ss_passive_bcs | ctrl_clk ratio 2.000, 2.000 at 220, 230 MHz, ref to refo 286, 286 ps, 0.029 mW | yes | 17 |
-| refbuf | blocks_refbuf | ff_passive_wcs | ctrl_clk ratio 2.000, 2.000 at 220, 230 MHz, ref to refo 153, 153 ps, 0.040 mW | yes | 17 |
-| presc4 | blocks_presc4 | ss_cold | divides by 4 up to 1500 MHz of the swept 225 to 1500 MHz, fb to fb4 709 ps at 225 MHz | yes | 73 |
-| presc4 | blocks_presc4 | ff_hot_low | divides by 4 up to 1500 MHz of the swept 225 to 1500 MHz, fb to fb4 456 ps at 225 MHz | yes | 73 |
-| presc4 | blocks_presc4 | ss_passive_bcs | divides by 4 up to 1500 MHz of the swept 225 to 1500 MHz, fb to fb4 700 ps at 225 MHz | yes | 69 |
-| presc4 | blocks_presc4 | ff_passive_wcs | divides by 4 up to 1500 MHz of the swept 225 to 1500 MHz, fb to fb4 371 ps at 225 MHz | yes | 73 |
-| phasebuf | blocks_phasebuf | ss_cold | duty 51.5%, swing -0.046 to 1.195 V, edges 43, 32 ps, delay 190 ps | yes | 3 |
-| phasebuf | blocks_phasebuf | ff_hot_low | duty 48.8%, swing -0.028 to 1.177 V, edges 28, 24 ps, delay 138 ps | yes | 3 |
-| phasebuf | blocks_phasebuf | ss_passive_bcs | duty 51.0%, swing -0.032 to 1.180 V, edges 42, 33 ps, delay 190 ps | yes | 3 |
-| phasebuf | blocks_phasebuf | ff_passive_wcs | duty 49.4%, swing -0.036 to 1.310 V, edges 24, 19 ps, delay 115 ps | yes | 3 |
-| tspc16 | tspc16_points | ss_cold | divides by 16 up to 3.90 GHz of 3.6, 3.9, 4.3 GHz, 0.324 mW at the first | yes | 320 |
-| tspc16 | tspc16_points | ff_hot_low | divides by 16 up to 4.30 GHz of 3.6, 3.9, 4.3 GHz, 0.340 mW at the first | yes | 328 |
-| tspc16 | tspc16_points | ss_passive_bcs | divides by 16 up to 3.90 GHz of 3.6, 3.9, 4.3 GHz, 0.322 mW at the first | yes | 323 |
-| tspc16 | tspc16_points | ff_passive_wcs | divides by 16 up to 4.30 GHz of 3.6, 3.9, 4.3 GHz, 0.416 mW at the first | yes | 358 |
-| qdiv | divider | ss_cold | ratio 2 from 4.0 to 9.9 GHz, swing 0.88 V at 7.2 GHz, fmax_ghz 9.89, span_low_ghz 4.00, 8.75 mA | yes | 52 |
-| qdiv | divider | ff_hot_low | ratio 2 from 6.2 to 9.5 GHz, swing 0.76 V at 7.2 GHz, fmax_ghz 9.49, span_low_ghz 6.25, 11.60 mA | yes | 76 |
-| qdiv | divider | ss_passive_bcs | ratio 2 from 5.8 to 9.3 GHz, swing 0.67 V at 7.2 GHz, fmax_ghz 9.09, span_low_ghz 5.75, 9.87 mA | yes | 69 |
-| qdiv | divider | ff_passive_wcs | ratio 2 from 4.0 to 9.7 GHz, swing 0.94 V at 7.2 GHz, fmax_ghz 9.69, span_low_ghz 4.00, 11.42 mA | yes | 56 |
-| cml2cmos | quadrature | ss_cold | CMOS duty 49.2 to 49.2%, CMOS spacing error 0.25 ps, divider spacing error 0.39 ps, swing 0.04 to 1.14 V | yes | 26 |
-| cml2cmos | quadrature | ff_hot_low | CMOS duty 50.9 to 51.0%, CMOS spacing error 0.21 ps, divider spacing error 0.32 ps, swing -0.02 to 1.17 V | yes | 30 |
-| cml2cmos | quadrature | ss_passive_bcs | CMOS duty 51.0 to 51.1%, CMOS spacing error 0.30 ps, divider spacing error 0.35 ps, swing 0.01 to 1.16 V | yes | 33 |
-| cml2cmos | quadrature | ff_passive_wcs | CMOS duty 50.3 to 50.5%, CMOS spacing error 1.40 ps, divider spacing error 0.36 ps, swing -0.03 to 1.31 V | yes | 35 |
-| pfdcp | pfdcp | ss_cold | spur -57.4 dBc, flag 0 in lock and 1 at 400 ps, static phase 4.7 ps, Ip 0.90 mA (0.32 to 1.56), preset band 5 at 0.624 V | yes | 153 |
-| pfdcp | pfdcp | ff_hot_low | spur -57.3 dBc, flag 0 in lock and 1 at 400 ps, static phase 5.7 ps, Ip 2.09 mA (0.77 to 3.06), preset band 4 at 0.573 V | yes | 138 |
-| pfdcp | pfdcp | ss_passive_bcs | spur -55.1 dBc, flag 0 in lock and 1 at 400 ps, static phase 6.1 ps, Ip 1.55 mA (0.61 to 2.00), preset band 5 at 0.613 V | yes | 148 |
-| pfdcp | pfdcp | ff_passive_wcs | spur -60.1 dBc, flag 0 in lock and 1 at 400 ps, static phase 3.8 ps, Ip 1.33 mA (0.48 to 2.48), preset band 2 at 0.575 V | yes | 146 |
-| lanedrive | lanes | ss_cold | far-lane spacing error 4.33 ps, duty 23.1 to 25.6%, drift 2.21 ps, rows missed in signoff sim: lanes_spacing, lanes_duty, lanes_settling | no | not recorded |
-| lanedrive | lanes | ff_hot_low | far-lane spacing error 0.39 ps, duty 48.98 to 49.14%, drift 0.004 ps | yes | not recorded |
-| lanedrive | lanes | ss_passive_bcs | far-lane spacing error 2.57 ps, duty 49.56 to 51.36%, drift 0.009 ps | yes | not recorded |
-| lanedrive | lanes | ff_passive_wcs | far-lane spacing error 0.25 ps, duty 49.55 to 49.61%, drift 0.0006 ps | yes | not recorded |
-| vco | vco | ss_cold | 6.734 to 8.322 GHz, overlap 552.5%, least swing 1.19 Vpp, hold margin 10.1% | yes | 574 |
-| vco | vco | ff_hot_low | 6.658 to 7.790 GHz, overlap 567.6%, least swing 1.75 Vpp, hold margin 14.8% | yes | 595 |
-| vco | vco | ss_passive_bcs | 6.912 to 8.213 GHz, overlap 585.7%, least swing 1.58 Vpp, hold margin not measured, rows missed in signoff sim: hold_margin | no | 619 |
-| vco | vco | ff_passive_wcs | 6.487 to 7.748 GHz, overlap 517.2%, least swing 1.60 Vpp, hold margin not measured, rows missed in signoff sim: hold_margin | no | 572 |
+| bias | blocks_bias | ss_cold | ib_vco 31.5 uA, start-up node 0.010 V, 0.3 to 0.8 V compliance 4.52% | yes | 38 |
+| bias | blocks_bias | ff_hot_low | ib_vco 80.9 uA, start-up node 0.004 V, 0.3 to 0.8 V compliance 4.53% | yes | 39 |
+| bias | blocks_bias | ss_passive_bcs | ib_vco 75.7 uA, start-up node 0.003 V, 0.3 to 0.8 V compliance 4.58% | yes | 38 |
+| bias | blocks_bias | ff_passive_wcs | ib_vco 36.6 uA, start-up node 0.012 V, 0.3 to 0.8 V compliance 3.47% | yes | 39 |
+| bias | blocks_bias | tt_cold_low | ib_vco 37.5 uA, start-up node 0.009 V, 0.3 to 0.8 V compliance 4.45% | yes | 38 |
+| bias | blocks_bias | ff_hot_high | ib_vco 85.2 uA, start-up node 0.005 V, 0.3 to 0.8 V compliance 2.72% | yes | 37 |
+| refbuf | blocks_refbuf | ss_cold | ctrl_clk ratio 2.000, 2.000 at 220, 230 MHz, ref to refo 281, 281 ps, 0.031 mW | yes | 12 |
+| refbuf | blocks_refbuf | ff_hot_low | ctrl_clk ratio 2.000, 2.000 at 220, 230 MHz, ref to refo 191, 191 ps, 0.032 mW | yes | 11 |
+| refbuf | blocks_refbuf | ss_passive_bcs | ctrl_clk ratio 2.000, 2.000 at 220, 230 MHz, ref to refo 286, 286 ps, 0.029 mW | yes | 12 |
+| refbuf | blocks_refbuf | ff_passive_wcs | ctrl_clk ratio 2.000, 2.000 at 220, 230 MHz, ref to refo 153, 153 ps, 0.040 mW | yes | 12 |
+| refbuf | blocks_refbuf | tt_cold_low | ctrl_clk ratio 2.000, 2.000 at 220, 230 MHz, ref to refo 230, 230 ps, 0.031 mW | yes | 11 |
+| refbuf | blocks_refbuf | ff_hot_high | ctrl_clk ratio 2.000, 2.000 at 220, 230 MHz, ref to refo 164, 164 ps, 0.040 mW | yes | 11 |
+| presc4 | blocks_presc4 | ss_cold | divides by 4 up to 1500 MHz of the swept 225 to 1500 MHz, fb to fb4 709 ps at 225 MHz | yes | 41 |
+| presc4 | blocks_presc4 | ff_hot_low | divides by 4 up to 1500 MHz of the swept 225 to 1500 MHz, fb to fb4 456 ps at 225 MHz | yes | 40 |
+| presc4 | blocks_presc4 | ss_passive_bcs | divides by 4 up to 1500 MHz of the swept 225 to 1500 MHz, fb to fb4 700 ps at 225 MHz | yes | 40 |
+| presc4 | blocks_presc4 | ff_passive_wcs | divides by 4 up to 1500 MHz of the swept 225 to 1500 MHz, fb to fb4 371 ps at 225 MHz | yes | 40 |
+| presc4 | blocks_presc4 | tt_cold_low | divides by 4 up to 1500 MHz of the swept 225 to 1500 MHz, fb to fb4 577 ps at 225 MHz | yes | 42 |
+| presc4 | blocks_presc4 | ff_hot_high | divides by 4 up to 1500 MHz of the swept 225 to 1500 MHz, fb to fb4 387 ps at 225 MHz | yes | 40 |
+| phasebuf | blocks_phasebuf | ss_cold | duty 51.5%, swing -0.046 to 1.195 V, edges 43, 32 ps, delay 190 ps | yes | 2 |
+| phasebuf | blocks_phasebuf | ff_hot_low | duty 48.8%, swing -0.028 to 1.177 V, edges 28, 24 ps, delay 138 ps | yes | 2 |
+| phasebuf | blocks_phasebuf | ss_passive_bcs | duty 51.0%, swing -0.032 to 1.180 V, edges 42, 33 ps, delay 190 ps | yes | 2 |
+| phasebuf | blocks_phasebuf | ff_passive_wcs | duty 49.4%, swing -0.036 to 1.310 V, edges 24, 19 ps, delay 115 ps | yes | 2 |
+| phasebuf | blocks_phasebuf | tt_cold_low | duty 50.2%, swing -0.044 to 1.198 V, edges 33, 26 ps, delay 162 ps | yes | 2 |
+| phasebuf | blocks_phasebuf | ff_hot_high | duty 48.9%, swing -0.028 to 1.300 V, edges 25, 21 ps, delay 120 ps | yes | 2 |
+| tspc16 | tspc16_points | ss_cold | divides by 16 up to 3.90 GHz of 3.6, 3.9, 4.3 GHz, 0.324 mW at the first | yes | 152 |
+| tspc16 | tspc16_points | ff_hot_low | divides by 16 up to 4.30 GHz of 3.6, 3.9, 4.3 GHz, 0.340 mW at the first | yes | 159 |
+| tspc16 | tspc16_points | ss_passive_bcs | divides by 16 up to 3.90 GHz of 3.6, 3.9, 4.3 GHz, 0.322 mW at the first | yes | 148 |
+| tspc16 | tspc16_points | ff_passive_wcs | divides by 16 up to 4.30 GHz of 3.6, 3.9, 4.3 GHz, 0.416 mW at the first | yes | 167 |
+| tspc16 | tspc16_points | tt_cold_low | divides by 16 up to 4.30 GHz of 3.6, 3.9, 4.3 GHz, 0.330 mW at the first | yes | 156 |
+| tspc16 | tspc16_points | ff_hot_high | divides by 16 up to 4.30 GHz of 3.6, 3.9, 4.3 GHz, 0.419 mW at the first | yes | 158 |
+| qdiv | divider | ss_cold | ratio 2 from 4.0 to 9.9 GHz, swing 0.88 V at 7.2 GHz, fmax_ghz 9.89, span_low_ghz 4.00, 8.75 mA | yes | 33 |
+| qdiv | divider | ff_hot_low | ratio 2 from 6.2 to 9.5 GHz, swing 0.76 V at 7.2 GHz, fmax_ghz 9.49, span_low_ghz 6.25, 11.60 mA | yes | 57 |
+| qdiv | divider | ss_passive_bcs | ratio 2 from 5.8 to 9.3 GHz, swing 0.67 V at 7.2 GHz, fmax_ghz 9.09, span_low_ghz 5.75, 9.87 mA | yes | 54 |
+| qdiv | divider | ff_passive_wcs | ratio 2 from 4.0 to 9.7 GHz, swing 0.94 V at 7.2 GHz, fmax_ghz 9.69, span_low_ghz 4.00, 11.42 mA | yes | 39 |
+| qdiv | divider | tt_cold_low | ratio 2 from 4.0 to 10.2 GHz, swing 0.86 V at 7.2 GHz, fmax_ghz 10.19, span_low_ghz 4.00, 10.12 mA | yes | 34 |
+| qdiv | divider | ff_hot_high | ratio 2 from 6.5 to 9.6 GHz, swing 0.92 V at 7.2 GHz, fmax_ghz 9.59, span_low_ghz 6.49, 13.72 mA, rows missed in signoff sim: divider_span_low | no | 51 |
+| cml2cmos | quadrature | ss_cold | CMOS duty 46.2 to 48.5%, CMOS spacing error 0.16 ps, divider spacing error 0.48 ps, swing 0.00 to 1.14 V, rows missed in signoff sim: outputs_duty_temps (pending) outputs_swing_temps (pending) feedback_ratio_temps (pending) | no | 56 |
+| cml2cmos | quadrature | ff_hot_low | CMOS duty 49.3 to 49.6%, CMOS spacing error 0.21 ps, divider spacing error 0.26 ps, swing -0.03 to 1.19 V, rows missed in signoff sim: outputs_duty_temps (pending) | no | 57 |
+| cml2cmos | quadrature | ss_passive_bcs | CMOS duty 46.7 to 48.8%, CMOS spacing error 0.27 ps, divider spacing error 0.28 ps, swing 0.00 to 1.14 V, rows missed in signoff sim: outputs_duty_temps (pending) | no | 57 |
+| cml2cmos | quadrature | ff_passive_wcs | CMOS duty 49.4 to 49.5%, CMOS spacing error 0.16 ps, divider spacing error 0.29 ps, swing -0.03 to 1.31 V, rows missed in signoff sim: outputs_duty_temps (pending) | no | 65 |
+| cml2cmos | quadrature | tt_cold_low | CMOS duty 48.5 to 49.3%, CMOS spacing error 0.22 ps, divider spacing error 0.28 ps, swing -0.03 to 1.19 V, rows missed in signoff sim: outputs_duty_temps (pending) | no | 63 |
+| cml2cmos | quadrature | ff_hot_high | CMOS duty 49.7 to 49.8%, CMOS spacing error 0.16 ps, divider spacing error 0.24 ps, swing -0.03 to 1.31 V | yes | 65 |
+| quadrature | quadrature | ss_cold | divider duty 49.7 to 50.0%, spacing error 0.48 ps, outputs duty 30.0 to 43.2%, spacing error 0.97 ps, swing 89.4%, fb ratio 16.00 to 16.00, rows missed in signoff sim: outputs_duty_temps (pending) outputs_swing_temps (pending) feedback_ratio_temps (pending) | no | 62 |
+| quadrature | quadrature | ff_hot_low | divider duty 49.9 to 50.1%, spacing error 0.26 ps, outputs duty 47.6 to 47.9%, spacing error 0.35 ps, swing 105.7%, fb ratio 16.00 to 16.00, rows missed in signoff sim: outputs_duty_temps (pending) | no | 62 |
+| quadrature | quadrature | ss_passive_bcs | divider duty 49.9 to 50.1%, spacing error 0.28 ps, outputs duty 36.5 to 45.2%, spacing error 0.47 ps, swing 105.0%, fb ratio 16.00 to 16.00, rows missed in signoff sim: outputs_duty_temps (pending) | no | 60 |
+| quadrature | quadrature | ff_passive_wcs | divider duty 49.9 to 50.1%, spacing error 0.29 ps, outputs duty 47.8 to 48.2%, spacing error 0.45 ps, swing 105.0%, fb ratio 16.00 to 16.00, rows missed in signoff sim: outputs_duty_temps (pending) | no | 65 |
+| quadrature | quadrature | tt_cold_low | divider duty 49.8 to 50.1%, spacing error 0.28 ps, outputs duty 46.4 to 47.0%, spacing error 0.34 ps, swing 105.7%, fb ratio 16.00 to 16.00, rows missed in signoff sim: outputs_duty_temps (pending) | no | 61 |
+| quadrature | quadrature | ff_hot_high | divider duty 50.0 to 50.1%, spacing error 0.24 ps, outputs duty 48.2 to 48.7%, spacing error 0.41 ps, swing 105.4%, fb ratio 16.00 to 16.00 | yes | 64 |
+| lanes | lanes | ss_cold | far lane duty 50.8 to 51.7%, spacing error 0.86 ps (drift 0.007 ps), swing 0.7%, lane skew 4.07 ps, rows missed in signoff sim: lanes_duty_temps (pending) lanes_spacing_temps (pending) lanes_swing_temps (pending) lanes_spacing lanes_duty lanes_settling | no | 145 |
+| lanes | lanes | ff_hot_low | far lane duty 49.1 to 50.0%, spacing error 0.39 ps (drift 0.004 ps), swing 103.6%, lane skew 4.44 ps | yes | 159 |
+| lanes | lanes | ss_passive_bcs | far lane duty 49.7 to 51.7%, spacing error 2.77 ps (drift 0.008 ps), swing 15.7%, lane skew 3.78 ps, rows missed in signoff sim: lanes_duty_temps (pending) lanes_spacing_temps (pending) lanes_swing_temps (pending) | no | 145 |
+| lanes | lanes | ff_passive_wcs | far lane duty 49.1 to 49.7%, spacing error 0.30 ps (drift 0.003 ps), swing 103.1%, lane skew 4.90 ps | yes | 164 |
+| lanes | lanes | tt_cold_low | far lane duty 49.3 to 50.6%, spacing error 0.61 ps (drift 0.006 ps), swing 103.5%, lane skew 4.33 ps | yes | 194 |
+| lanes | lanes | ff_hot_high | far lane duty 49.1 to 49.8%, spacing error 0.29 ps (drift 0.004 ps), swing 103.4%, lane skew 4.47 ps | yes | 198 |
+| pfdcp | pfdcp | ss_cold | spur -57.4 dBc, flag 0 in lock and 1 at 400 ps, static phase 4.7 ps, Ip 0.90 mA (0.32 to 1.56), preset band 5 at 0.624 V, rows missed in signoff sim: supply_ripple_spur (pending) | no | 284 |
+| pfdcp | pfdcp | ff_hot_low | spur -57.3 dBc, flag 0 in lock and 1 at 400 ps, static phase 5.7 ps, Ip 2.09 mA (0.77 to 3.06), preset band 4 at 0.573 V, rows missed in signoff sim: supply_ripple_spur (pending) | no | 269 |
+| pfdcp | pfdcp | ss_passive_bcs | spur -55.1 dBc, flag 0 in lock and 1 at 400 ps, static phase 6.1 ps, Ip 1.55 mA (0.61 to 2.00), preset band 5 at 0.613 V, rows missed in signoff sim: supply_ripple_spur (pending) | no | 284 |
+| pfdcp | pfdcp | ff_passive_wcs | spur -60.1 dBc, flag 0 in lock and 1 at 400 ps, static phase 3.8 ps, Ip 1.33 mA (0.48 to 2.48), preset band 2 at 0.575 V, rows missed in signoff sim: supply_ripple_spur (pending) | no | 274 |
+| pfdcp | pfdcp | tt_cold_low | spur -56.9 dBc, flag 0 in lock and 1 at 400 ps, static phase 10.3 ps, Ip 1.14 mA (0.40 to 2.13), preset band 7 at 0.592 V, rows missed in signoff sim: supply_ripple_spur (pending) | no | 261 |
+| pfdcp | pfdcp | ff_hot_high | spur -57.5 dBc, flag 0 in lock and 1 at 400 ps, static phase 3.6 ps, Ip 2.43 mA (0.88 to 3.89), preset band 0 at 0.702 V, rows missed in signoff sim: supply_ripple_spur (pending) cal_margin | no | 254 |
+| vco | vco, vco_hold | ss_cold | 6.709 to 8.221 GHz, overlap 543.1%, least swing 1.16 Vpp, hold margin 11.1%, rows missed in signoff sim: supply_pushing (pending) vco_pushing (pending) | no | 662 |
+| vco | vco, vco_hold | ff_hot_low | 6.654 to 7.752 GHz, overlap 557.4%, least swing 1.73 Vpp, hold margin 17.4%, rows missed in signoff sim: supply_pushing (pending) vco_pushing (pending) | no | 695 |
+| vco | vco, vco_hold | ss_passive_bcs | 6.896 to 8.153 GHz, overlap 579.6%, least swing 1.55 Vpp, hold margin 27.5%, rows missed in signoff sim: supply_pushing (pending) vco_pushing (pending) | no | 713 |
+| vco | vco, vco_hold | ff_passive_wcs | 6.476 to 7.692 GHz, overlap 525.6%, least swing 1.58 Vpp, hold margin 1.5%, rows missed in signoff sim: supply_pushing (pending) vco_pushing (pending) | no | 689 |
+| vco | vco, vco_hold | tt_cold_low | 6.719 to 8.062 GHz, overlap 614.6%, least swing 1.50 Vpp, hold margin 19.2%, rows missed in signoff sim: supply_pushing (pending) vco_pushing (pending) | no | 657 |
+| vco | vco, vco_hold | ff_hot_high | 6.594 to 7.574 GHz, overlap 467.0%, least swing 1.90 Vpp, hold margin 12.4%, rows missed in signoff sim: supply_pushing (pending) vco_pushing (pending) | no | 696 |
+| top | top | ss_cold | no slips_at_power in build/crossings/top/ss_cold.sim | error | 415 |
+| top | top | ff_hot_low | 31.11 mW in lock, 0 slips, phase error -9.4 ps, preset band 4, rows missed in signoff sim: power_eight (pending) | no | 459 |
+| top | top | ss_passive_bcs | 25.89 mW in lock, 0 slips, phase error -10.9 ps, preset band 5, rows missed in signoff sim: power_eight (pending) | no | 413 |
+| top | top | ff_passive_wcs | 31.88 mW in lock, 0 slips, phase error 5.3 ps, preset band 2, rows missed in signoff sim: power_eight (pending) | no | 436 |
+| top | top | tt_cold_low | 25.02 mW in lock, 0 slips, phase error -3.5 ps, preset band 7, rows missed in signoff sim: power_eight (pending) | no | 388 |
+| top | top | ff_hot_high | 40.24 mW in lock, 0 slips, phase error -14.1 ps, preset band 0, rows missed in signoff sim: power power_eight (pending) | no | 405 |
+
+The 72 runs took 11757 CPU seconds with the stock ngspice 45. By block: bias 229 s, refbuf 69 s,
+presc4 243 s, phasebuf 12 s, tspc16 940 s, qdiv 268 s, cml2cmos 363 s, quadrature 374 s, lanes 1005
+s, pfdcp 1626 s, vco 4112 s, top 2516 s.
 
 ## What broke
 
-Seven blocks failed, or were reported to fail, at a crossing. Each has a note in `doc/notes/`.
+These blocks failed, or were reported to fail, at a crossing. Each has a note in `doc/notes/`.
 
 | Block | Crossing | What was seen | Status |
 |---|---|---|---|
@@ -145,6 +170,12 @@ Seven blocks failed, or were reported to fail, at a crossing. Each has a note in
 | vco | ff_hot_high | neither vco nor vco_hold prints a figure, because 7.36 GHz lies above the middle of band 0 although the bands cover 6.59 to 7.57 GHz | mended in the testbench, the band step is taken from the end pair there (`vco-band-step-end.md`) |
 | pfdcp | tt_cold_low | the detector deck was reported to abort on a time step too small | not reproduced at 220, 225 and 230 MHz nor over ten mismatch samples (`pfdcp-bench.md`) |
 | cpp | ff_hot_low | cal_margin_v is -7 mV, because the calibration swing at the top code grows to 0.18 V while the linear range ends at 0.75 V | mended, a 30 um up calibration switch and a down cascode bias from a stack of the down stack's unit devices give 9.3 mV (`cpp-crossing-cal-margin.md`) |
+| quadrature | every crossing but ff_hot_high | the phase buffers' outputs read 30.0 to 48.2% duty at vdd/2, 30.0 to 43.2% at ss_cold with 89.4% swing | open, the duty-looped buffer that met these was not landed (`phasebuf-cold-duty.md`) |
+| lanes | ss_cold, ss_passive_bcs | at their -40 C end the far lane swings 0.7% and 15.7% of vdd, so no sampler gets a clock | open (`lanebuf-ss-swing.md`, `phasebuf-cold-duty.md`) |
+| top | ss_cold | the locked transistor PLL gives no power window, because the feedback divider does not divide there | open, the same cause as quadrature at ss_cold |
+| qdiv | ff_hot_high | the span starts at 6.49 GHz, over the project's 6.4 GHz row, under the lowest band's 6.594 GHz | open (`qdiv-low-frequency.md`) |
+| cpp | ff_hot_high | cal_margin_v is -21.2 mV | open (`cpp-crossing-cal-margin.md`) |
+| vco | ff_passive_wcs | hold margin 1.5%, met but thin, because cold band 0 reaches only 7.042 GHz | reported (`vco-crossing-hold.md`) |
 
 The phasebuf mend keeps its own testbench within 48 to 52% at tt, ss and ff (50.1, 50.5 and
 49.6%), and it leaves the first stage, and so the load on cml2cmos, as it was. qdiv and cml2cmos

@@ -150,52 +150,96 @@ in the row's unit.
 <!-- results table: written by scripts/datasheet_results.py -->
 | Row | Limit | Worst | At | Margin | Status | Source | Run |
 |---|---|---|---|---|---|---|---|
-| vco_fmin | at most 7.04 GHz | 6.683 | ss | 0.357 | pass | schematic, extracted qdiv | release a39248a |
-| vco_fmax | at least 7.36 GHz | 7.72 | ff | 0.36 | pass | schematic, extracted qdiv | release a39248a |
-| vco_overlap | at least 30 % | 487.4 | ss | 457.4 | pass | schematic, extracted qdiv | release a39248a |
-| divider_fmax | at least 8.1 GHz | 8.491 | ss | 0.391 | pass | extracted qdiv | release a39248a |
-| quadrature_spacing | at most 3 ps | 1.224 | tt sample 6 | 1.776 | pass | extracted qdiv | release a39248a |
-| duty_cycle | at least 48, at most 52 % | 49.38 | tt sample 7 | 1.384 | pass | extracted qdiv | release a39248a |
-| bandwidth_low | at least 3.75 MHz | 4.439 | ff | 0.689 | pass | model | release a39248a |
-| bandwidth_high | at most 6.25 MHz | 5.498 | ss | 0.752 | pass | model | release a39248a |
-| peaking | at most 1.5 dB | 0.776 | ff | 0.724 | pass | model | release a39248a |
-| jitter | at most 1.5 ps | 0.768 | ss | 0.732 | pass | model (estimate) | release a39248a |
-| reference_spur | at most -40 dBc | -56.89 | ss | 16.89 | pass | schematic, extracted qdiv | release a39248a |
-| lock_time | at most 10 us | 7.127 | ff | 2.873 | pass | model | release a39248a |
-| power | at most 36 mW | 29.92 | tt | 6.085 | pass | schematic, extracted qdiv | release a39248a |
-| lock_typical | at least 1 | 1 | tt | 0 | pass | two-run form, schematic, extracted qdiv | release a39248a |
-| lock_corners | at least 1 | 1 | all 3 | 0 | pass | two-run form, schematic, extracted qdiv | release a39248a |
-| model_agreement | at most 20 % | 16.89 | ff | 3.106 | pass | schematic against model | release a39248a |
-| logic_bench | at most 0 | 0 | one run | 0 | pass | RTL against model | release a39248a |
-| logic_reset | at most 0 | 0 | one run | 0 | pass | RTL | release a39248a |
-| flow_violations | at most 0 | 0 | one run | 0 | pass | routed logic | release a39248a |
-| flow_slack_slow | at least 0 ns | 0.317 | slow corner | 0.317 | pass | routed logic | release a39248a |
-| flow_slack_fast | at least 0 ns | 0.102 | fast corner | 0.102 | pass | routed logic | release a39248a |
-| lockwin_in_lock | at most 0 | 0 | all 3 | 0 | pass | schematic, extracted qdiv | release a39248a |
-| lockwin_at_400ps | at least 1 | 1 | all 3 | 0 | pass | schematic, extracted qdiv | release a39248a |
-| cal_margin | at least 0 V | 0.0947 | tt | 0.0947 | pass | schematic, extracted qdiv | release a39248a |
-| hold_margin | at least 0 % | 11.24 | tt | 11.24 | pass | schematic, extracted qdiv | release a39248a |
-| vco_pushing | at least -200, at most 200 MHz/V | -1,734 | ss | -1,534 | fail, pending | schematic, extracted qdiv | release a39248a |
-| divider_span_low | at most 6.4 GHz | 5.496 | ff | 0.904 | pass | extracted qdiv | release a39248a |
-| lanes_spacing | at most 3 ps | 0.717 | ss | 2.283 | pass | schematic, extracted qdiv | release a39248a |
-| lanes_spacing_mismatch | at most 3 ps | 7.058 | tt sample 10 | -4.058 | fail, pending | schematic, extracted qdiv | release a39248a |
-| lanes_duty | at least 48, at most 52 % | 51.22 | ss | 0.778 | pass | schematic, extracted qdiv | release a39248a |
-| lanes_duty_mismatch | at least 48, at most 52 % | 45.93 | tt sample 8 | -2.072 | fail, pending | schematic, extracted qdiv | release a39248a |
-| lanes_settling | at most 0.02 ps | 0.00998 | ss | 0.01 | pass | schematic, extracted qdiv | release a39248a |
-| lanes_settling_mismatch | at most 0.02 ps | 0.0064 | tt sample 2 | 0.0136 | pass | schematic, extracted qdiv | release a39248a |
-| quadrature_settling | at most 0.02 ps | 0.00593 | tt sample 9 | 0.0141 | pass | extracted qdiv | release a39248a |
-| static_phase (stretch) | at most 15 ps | 33.74 | worst of 10 samples | -18.74 | missed | schematic, extracted qdiv | release a39248a |
-| jitter_stretch (stretch) | at most 1.2 ps | 0.768 | ss | 0.432 | met | model (estimate) | release a39248a |
-| area (stretch) | no limit | 97,418 | tt |  | reported | estimate | release a39248a |
+| vco_fmin | at most 7.04 GHz | 6.683 | ss | 0.357 | pass | schematic, extracted qdiv | CI 2d992d9 |
+| vco_fmax | at least 7.36 GHz | 7.72 | ff | 0.36 | pass | schematic, extracted qdiv | CI 2d992d9 |
+| vco_overlap | at least 30 % | 487.4 | ss | 457.4 | pass | schematic, extracted qdiv | CI 2d992d9 |
+| divider_fmax | at least 8.1 GHz | 8.491 | ss | 0.391 | pass | extracted qdiv | CI 2d992d9 |
+| quadrature_spacing | at most 3 ps | 1.224 | tt sample 6 | 1.776 | pass | extracted qdiv | CI 2d992d9 |
+| duty_cycle | at least 48, at most 52 % | 49.38 | tt sample 7 | 1.384 | pass | extracted qdiv | CI 2d992d9 |
+| bandwidth_low | at least 3.75 MHz | 4.439 | ff | 0.689 | pass | model | CI 2d992d9 |
+| bandwidth_high | at most 6.25 MHz | 5.498 | ss | 0.752 | pass | model | CI 2d992d9 |
+| peaking | at most 1.5 dB | 0.776 | ff | 0.724 | pass | model | CI 2d992d9 |
+| jitter | at most 1.5 ps | 0.768 | ss | 0.732 | pass | model (estimate) | CI 2d992d9 |
+| reference_spur | at most -40 dBc | -56.89 | ss | 16.89 | pass | schematic, extracted qdiv | CI 2d992d9 |
+| lock_time | at most 10 us | 7.127 | ff | 2.873 | pass | model | CI 2d992d9 |
+| power | at most 36 mW | 29.92 | tt | 6.085 | pass | schematic, extracted qdiv | CI 2d992d9 |
+| lock_typical | at least 1 | 1 | tt | 0 | pass | two-run form, schematic, extracted qdiv | CI 2d992d9 |
+| lock_corners | at least 1 | 1 | all 3 | 0 | pass | two-run form, schematic, extracted qdiv | CI 2d992d9 |
+| model_agreement | at most 20 % | 16.89 | ff | 3.113 | pass | schematic against model | CI 2d992d9 |
+| logic_bench | at most 0 | 0 | one run | 0 | pass | RTL against model | CI 2d992d9 |
+| logic_reset | at most 0 | 0 | one run | 0 | pass | RTL | CI 2d992d9 |
+| flow_violations | at most 0 | 0 | one run | 0 | pass | routed logic | CI 2d992d9 |
+| flow_slack_slow | at least 0 ns | 0.317 | slow corner | 0.317 | pass | routed logic | CI 2d992d9 |
+| flow_slack_fast | at least 0 ns | 0.102 | fast corner | 0.102 | pass | routed logic | CI 2d992d9 |
+| quadrature_duty_temps | at least 48, at most 52 % | 49.74 | ss temp=125 | 1.738 | pass | extracted qdiv | CI 2d992d9 |
+| quadrature_spacing_temps | at most 3 ps | 0.478 | ss temp=125 | 2.522 | pass | extracted qdiv | CI 2d992d9 |
+| outputs_duty_temps | at least 48, at most 52 % | 29.96 | ss temp=-40 | -18.04 | fail, pending | schematic, extracted qdiv | CI 2d992d9 |
+| outputs_spacing_temps | at most 3 ps | 0.967 | ss temp=-40 | 2.033 | pass | schematic, extracted qdiv | CI 2d992d9 |
+| outputs_swing_temps | at least 90 % | 89.4 | ss temp=-40 | -0.598 | fail, pending | schematic, extracted qdiv | CI 2d992d9 |
+| feedback_ratio_temps | | | | | fail | schematic, extracted qdiv | 1 of 6 runs gave no value: at ss temp=-40, no line 'fb_ratio = number' was printed (only: iq, ic, iqdiv_ma, icml_ma, period_ps, spacing_error_ps, duty_i_pct, duty_q_pct and 18 more); see build/signoff/akaquadclock/spec/quadrature/ss_temp_-40/run.log |
+| lanes_duty_temps | | | | | fail | schematic, extracted qdiv | 1 of 6 runs gave no value: at ss temp=-40, duty_pct has no value: its measure found nothing, or it is not one finite real number; see build/signoff/akaquadclock/spec/lanes/ss_temp_-40/run.log |
+| lanes_spacing_temps | | | | | fail | schematic, extracted qdiv | 1 of 6 runs gave no value: at ss temp=-40, spacing_error_ps has no value: its measure found nothing, or it is not one finite real number; see build/signoff/akaquadclock/spec/lanes/ss_temp_-40/run.log |
+| lanes_swing_temps | at least 90 % | 0.702 | ss temp=-40 | -89.3 | fail, pending | schematic, extracted qdiv | CI 2d992d9 |
+| eight_spacing | | | | | fail | not built | there is no [[bench]] named eight yet |
+| eight_duty | | | | | fail | not built | there is no [[bench]] named eight yet |
+| eight_spacing_temps | | | | | fail | not built | there is no [[bench]] named eight yet |
+| eight_duty_temps | | | | | fail | not built | there is no [[bench]] named eight yet |
+| eight_swing_temps | | | | | fail | not built | there is no [[bench]] named eight yet |
+| eight_order | | | | | fail | not built | there is no [[bench]] named eight yet |
+| power_eight | | | | | fail | not built | 1 of 1 runs gave no value: at tt, no line 'power_eight_mw = number' was printed (only: preset_band, preset_vtune_i, supply_ma, power_mw, power_bias_mw, power_vco_mw, power_qdiv_mw, power_cmli_mw and 18 more); see build/signoff/akaquadclock/spec/top/tt/command.log |
+| supply_pushing | at least -200, at most 200 MHz/V | -1,734 | ss | -1,534 | fail, pending | schematic, extracted qdiv | CI 2d992d9 |
+| supply_ripple_spur | at most -50 dBc | -39.29 | ss | -10.71 | fail, pending | schematic, extracted qdiv | CI 2d992d9 |
+| lockwin_in_lock | at most 0 | 0 | all 3 | 0 | pass | schematic, extracted qdiv | CI 2d992d9 |
+| lockwin_at_400ps | at least 1 | 1 | all 3 | 0 | pass | schematic, extracted qdiv | CI 2d992d9 |
+| cal_margin | at least 0 V | 0.0947 | tt | 0.0947 | pass | schematic, extracted qdiv | CI 2d992d9 |
+| hold_margin | at least 0 % | 11.24 | tt | 11.24 | pass | schematic, extracted qdiv | CI 2d992d9 |
+| vco_pushing | at least -200, at most 200 MHz/V | -1,734 | ss | -1,534 | fail, pending | schematic, extracted qdiv | CI 2d992d9 |
+| divider_span_low | at most 6.4 GHz | 5.496 | ff | 0.904 | pass | extracted qdiv | CI 2d992d9 |
+| lanes_spacing | at most 3 ps | 0.864 | ss | 2.136 | pass | schematic, extracted qdiv | CI 2d992d9 |
+| lanes_spacing_mismatch | at most 3 ps | 7.016 | tt sample 10 | -4.016 | fail, pending | schematic, extracted qdiv | CI 2d992d9 |
+| lanes_duty | at least 48, at most 52 % | 51.75 | ss | 0.254 | pass | schematic, extracted qdiv | CI 2d992d9 |
+| lanes_duty_mismatch | at least 48, at most 52 % | 46.08 | tt sample 8 | -1.922 | fail, pending | schematic, extracted qdiv | CI 2d992d9 |
+| lanes_settling | at most 0.02 ps | 0.00729 | ss | 0.0127 | pass | schematic, extracted qdiv | CI 2d992d9 |
+| lanes_settling_mismatch | at most 0.02 ps | 0.0066 | tt sample 2 | 0.0134 | pass | schematic, extracted qdiv | CI 2d992d9 |
+| quadrature_settling | at most 0.02 ps | 0.00593 | tt sample 9 | 0.0141 | pass | extracted qdiv | CI 2d992d9 |
+| static_phase (stretch) | at most 15 ps | 33.74 | worst of 10 samples | -18.74 | missed | schematic, extracted qdiv | CI 2d992d9 |
+| jitter_stretch (stretch) | at most 1.2 ps | 0.768 | ss | 0.432 | met | model (estimate) | CI 2d992d9 |
+| area (stretch) | no limit | 97,418 | tt |  | reported | estimate | CI 2d992d9 |
 <!-- end of results table -->
 
-"release a39248a" is `signoff run signoff/akaquadclock.toml --release` on a clean clone of commit
-a39248a. Where a row holds over mismatch, the worst of its ten fixed-seed samples at tt is given.
-The flow rows come from one run of the stock OpenROAD flow, which times its own slow and fast
-corners. The power row counts the PLL with its four phase buffers, each into a 100 fF sampler.
-The lane drive's power is given under "Power and area". The release run ends SIGNOFF FAIL,
-because a release allows no open item. Its three failed rows are the ones marked pending, and
-they are described under "Not met".
+"CI 2d992d9" is `CI=true bash .ci/run` on a clean clone of commit 2d992d9, which ran
+`signoff run signoff/akaquadclock.toml` and ended SIGNOFF OPEN. Where a row holds over mismatch,
+the worst of its ten fixed-seed samples at tt is given, and a row read at both temperature ends
+gives the worst of the six points. The flow rows come from one run of the stock OpenROAD flow,
+which times its own slow and fast corners. The power row counts the PLL with its four phase
+buffers, each into a 100 fF sampler. The lane drive's power is given under "Power and area".
+Every failed row stands in `signoff/pending` and is described under "Not met". The eight-phase
+rows fail because that mode is not built.
+
+### Clocks at both ends of the temperature range
+
+The clock rows are read at both ends of the temperature range at each corner's supply, every clock
+at vdd/2 and every differential pair at zero. These figures come from the CI run of commit 2d992d9
+(`CI=true bash .ci/run` on a clean clone, schematic converters, phase buffers and lanes behind the
+extracted divider, nominal sample). "none" means that the trace did not switch at vdd/2, so the
+figure was not read and its row failed.
+
+| Point | Divider duty, spacing | Output duty | Output spacing, swing | fb_ratio | Far-lane duty | Far-lane spacing, swing | Lane power |
+|---|---|---|---|---|---|---|---|
+| tt, -40 °C | 49.94 to 50.08%, 0.25 ps | 47.33 to 47.38% | 0.38 ps, 108.4% | 16 | 50.28 to 50.37% | 0.31 ps, 106.0% | 5.37 mW |
+| tt, 125 °C | 49.87 to 50.02%, 0.27 ps | 47.42 to 47.54% | 0.27 ps, 105.7% | 16 | 49.27 to 49.49% | 0.48 ps, 103.5% | 5.43 mW |
+| ss, -40 °C | 49.85 to 50.03%, 0.31 ps | 29.96 to 31.23% | 0.97 ps, 89.4% | none | none | none, 0.7% | 1.88 mW |
+| ss, 125 °C | 49.74 to 49.94%, 0.48 ps | 43.01 to 43.20% | 0.29 ps, 102.0% | 16 | 50.79 to 51.75% | 0.86 ps, 100.1% | 4.49 mW |
+| ff, -40 °C | 49.99 to 50.10%, 0.22 ps | 48.66 to 48.70% | 0.41 ps, 107.4% | 16 | 49.69 to 49.75% | 0.23 ps, 104.9% | 5.85 mW |
+| ff, 125 °C | 49.95 to 50.08%, 0.24 ps | 48.19 to 48.28% | 0.31 ps, 105.4% | 16 | 49.10 to 49.18% | 0.28 ps, 103.4% | 6.07 mW |
+
+The rows hold 48 to 52% duty, 3 ps spacing, 90% swing and exactly 16 tap edges a feedback cycle.
+The divider meets its rows everywhere. The phase buffers' outputs miss the duty row at tt, at ss
+and at ff, and at ss and -40 °C the chain loses so much of the high time that the outputs swing
+only 89% of vdd, tspc16 gets no whole clock and no lane gets a clock. A duty-cycle loop in each
+phase buffer met every output row at the six points, but it rang for about 10 ns and broke the
+lanes at ss, so it was not landed (`doc/notes/phasebuf-cold-duty.md`). These rows stand in
+`signoff/pending`.
 
 ## Power and area
 
@@ -261,7 +305,7 @@ The drawn quadrature divider, 112.8 by 102.6 µm:
 
 ## Not met
 
-The items below are open in the release run and stand in `signoff/pending` with their reasons.
+The items below are open in the CI run of commit 2d992d9 and stand in `signoff/pending` with their reasons.
 
 **Supply pushing.** The oscillator moves by -1.31 to -1.73 GHz/V with the supply (row
 vco_pushing, at most ±200 MHz/V). The varactor gate biases are a divider of vdd, because the bands
@@ -285,11 +329,20 @@ recorded. Larger, longer-channel stages from the converters on are the next step
 33.7 ps from the reference edge, against the 15 ps goal. The nominal offset is 7.1 ps at tt.
 Three changes of the integral pump were tried and recorded.
 
-**Crossings.** Two blocks miss at ss, -40 °C and 1.14 V: the converters' duty cycle is 46.7%, and
-the far lane's duty cycle is 23 to 26%, because the duty that reaches the lanes wanders with the
-phase buffers' edges at slow corners. The oscillator's hold margin is not measured with the
-passives at the opposite extreme, because the band set then moves past one end of 7.04 to
-7.36 GHz at the other temperature. The three sign-off corners are not affected. The crossing runs, on the schematic with the
+**Clocks at the cold slow end.** At ss, -40 °C and 1.14 V the phase buffers lose the high time
+stage by stage, the outputs reach 30% duty and 89% swing, tspc16 gets no whole clock, and no lane
+gets a clock, so the PLL cannot lock there. The phase buffers' outputs also miss the 48% duty row
+at tt (47.3%), at ss and 125 °C (43.0%) and read 48.2% at ff. The table above gives every point.
+The same cause stops the top bench at the ss_cold crossing, and at ss, -40 °C with bcs passives
+the far lane swings 15.7%. A duty-cycle loop in each phase buffer met every output row but rang
+and broke the lane drive at ss, so it was not landed.
+
+**Eight-phase mode and oscillator regulator.** Neither is built, so the eight-phase rows, the
+locked supply_pushing and supply_ripple_spur rows, and the drawn oscillator stand open.
+
+**Crossings.** The converters' duty cycle is 46.2 to 48.5% at ss_cold. At ff, 125 °C and 1.26 V
+the calibration margin is -21.2 mV and the divider's span starts at 6.49 GHz, over the project's
+6.4 GHz row and under the lowest band's 6.594 GHz. The crossing runs, on the schematic with the
 extracted divider, are named in the project's crossing document.
 
 **Pump code steps.** At ss the codes 8 to 15 of the proportional pump are compressed into 0.73 to
