@@ -514,21 +514,20 @@ beside it. A run takes 46 to 50 CPU seconds a corner or sample on this machine u
 
 ## Corner crossings
 
-Before the corners count as closed, `make crossings` runs each block's shortest testbench at four
+Before the corners count as closed, `make crossings` runs each block's shortest testbench at six
 crossings that the specification's ranges allow (`crossings/akaquadclock.toml`, outside CI): ss at
--40 °C, ff at 125 °C and 1.14 V, and ss and ff with the resistors and capacitors at the opposite
-extreme. bias, refbuf, presc4, phasebuf and tspc16 work at all four, after a duty fix of phasebuf.
-The converters swing rail to rail at all four, but at ss and -40 °C their duty cycle is 46.7%. A
-5 um PMOS in their second inverters brought it to 49.2%, but the phase buffers turned that small
-move into 17 points at ss and stalled the lane buffers, so it was taken back and the case stands in
-`signoff/pending` (`doc/notes/cml2cmos-cold-swing.md`). The lane drive works at three crossings
-and fails at ss and -40 °C, where the far lane's duty cycle is 23 to 26%, also in
-`signoff/pending`. pfdcp works at all four after a wider
-up calibration switch and a new cascode bias for the down calibration stack, which take the
-calibration margin at ff, 125 °C and 1.14 V from -7.0 to 9.3 mV. The hold margin of the oscillator
-at the two passive crossings stands in `signoff/pending`. The drawn divider, run on its extracted
-layout, works at all four. At ff, 125 °C and 1.14 V it races under the 300 mV drive up to 6.0 GHz
-and divides by two from 6.25 GHz, under the lowest band, with an fmax of 9.49 GHz.
+-40 °C, ff at 125 °C and 1.14 V, ss and ff with the resistors and capacitors at the opposite
+extreme, tt at -40 °C and 1.14 V, and ff at 125 °C and 1.26 V. The quadrature and lanes benches run
+at both temperature ends there, as their rows do. The last sweep ran on commit af210e4, and its
+table names the commit. bias, refbuf, presc4, phasebuf (its own testbench) and tspc16 work at all
+six. The divider divides over the band range at all six, but at ff, 125 °C and 1.26 V its span
+starts at 6.49 GHz, over the project's 6.4 GHz row. The phase buffers' outputs in the quadrature
+bench miss the 48% duty row at five crossings, and at ss and -40 °C they reach 30% duty, so tspc16
+gets no whole clock, the top bench finds no power window and no lane gets a clock. The lanes also
+die at ss, -40 °C with bcs passives (15.7% swing). pfdcp runs to its end at all six, and its
+calibration margin is -21.2 mV at ff, 125 °C and 1.26 V. The oscillator covers the range at all
+six, and its hold margin is now measured at the passive crossings (27.5% and 1.5%). Each open case
+stands in `signoff/pending`.
 The results, the pass criteria and the CPU time are in `doc/crossings.md`.
 
 ## Running it
