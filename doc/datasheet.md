@@ -89,14 +89,14 @@ whole sequence again. Setting manual band or manual code skips the band search o
 and uses the register value instead. Bits [7:3] of control are free and read 0.
 
 The lane calibration sets the duty_i, duty_q and skew trims of the four lanes (4 bits each, code 8
-at the middle) by successive approximation against each lane's detectors. With enable at its
-reset value it runs once the loop is in the locked state, after every lane reports ready, and
-takes four settle counts, 256 ctrl_clk cycles (2.3 µs at 225 MHz) with the reset settle. A lane without ready within
-1024 cycles sets lane_cal[4], cal_fail and fail_cause[4], and puts every code back at 8. The lock
-output is left alone, so lock and cal_fail both high mean a locked PLL with its lanes at the
-middle codes. Writing rerun, or a restart, runs the calibration again. With manual set the codes
-are held, and a write to lane_code sets the code at its index. Outside manual that write only
-selects the code to read back.
+at the middle) by successive approximation against each lane's detectors. With enable at its reset
+value it runs once the loop is in the locked state, after every lane reports ready, and takes four
+settle counts, 256 ctrl_clk cycles (2.3 µs at 225 MHz) with the reset settle. A lane without ready
+within 1024 cycles sets lane_cal[4], cal_fail and fail_cause[4], and puts every code back at 8. The
+lock output is left alone, so lock and cal_fail both high mean a locked PLL with its lanes at the
+middle codes. Writing rerun, or a restart, runs the calibration again. With manual set the codes are
+held, and a write to lane_code sets the code at its index. Outside manual that write only selects
+the code to read back.
 
 ## Operating conditions
 
