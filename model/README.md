@@ -75,9 +75,7 @@ The rms jitter of each source is the square root of its integrated phase divided
 | `lane_unready` | lane 1 never ready: cal_fail with fail_cause 0x10 alone 1024 ctrl_clk cycles after lock (±8), codes at 8, lock held, then a rerun with every lane ready ends in done with cal_fail clear |
 | `lane_manual` | manual codes written through lane_code reach lane_trim and read back, stay through a rerun in manual, and a calibration follows when manual is cleared |
 
-Every harness drives the lane inputs from a behavioural model of the four lanes. Each trim's
-detector reads 1 while the code that it saw 100 ns earlier lies above that trim's own optimum
-(a fixed table of twelve values between -0.3 and 15.4), and ready has one bit a lane.
+Every harness drives the lane inputs from a behavioural model of the four lanes. Each trim's detector reads 1 while the code that it saw 100 ns earlier lies above that trim's own optimum (a fixed table of twelve values between -0.3 and 15.4), and ready has one bit a lane.
 
 ## Exit codes
 
