@@ -90,3 +90,15 @@ comparison fault of the sign-off still fails the bench (failures = 20).
 
 `make logic-synth` at the same commit maps the logic to 2725 cells and 43,099 µm² at the typical
 corner, against 2092 cells and 32,509 µm² before the lane calibration.
+
+## Routed logic
+
+lane_detect and lane_ready are bounded in the flow's SDC like lockwin and rst_n (an input delay
+of 0 against clk, a max delay of 4 ns and no hold check), because their synchronisers would
+otherwise be unconstrained endpoints and the timing script stops on those. lane_trim comes
+straight from flops and takes the output budget of every other output.
+
+`signoff sim signoff/akaquadclock.toml flow` at commit 2c63f97 (routed logic, stock ORFS flow)
+printed violations = 0 (router 0, antenna 0, KLayout 0), slack_slow_ns = 0.323 (setup 1.995,
+hold 0.323) and slack_fast_ns = 0.1003 (setup 3.493, hold 0.1003). The run took 5.7 minutes
+wall and 7.9 CPU-minutes on a shared machine.
