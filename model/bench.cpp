@@ -655,7 +655,8 @@ int case_lanes(const Case& c, Output& out)
 }
 
 // Lane 1 never reports ready, so the run must end in cal_fail with the lane cause after 1024
-// cycles, with lock kept. A rerun once the lane is ready must then clear it.
+// cycles, with lock kept. A rerun clears it, a lane that drops ready in a step fails that run at
+// once, and a last rerun with every lane ready must end in done.
 int case_lane_unready(const Case& c, Output& out)
 {
     Verdict v(out, c.name);
@@ -681,10 +682,22 @@ int case_lane_unready(const Case& c, Output& out)
     check_holding(h, v, "held");
     v.check(h.state() == state::locked && h.losses() == losses, "the loop left Locked");
 
+    // lane 2 drops ready in the second step of a rerun
     h.lanes().ready = 0xf;
     h.logic().write(reg::lane_cal, static_cast<std::uint8_t>((status & 0xe5) | lane::rerun));
     h.run(8);
     v.check(!h.failed(), "a rerun did not clear cal_fail");
+    h.run(2 * 96);
+    h.lanes().ready = 0xb;
+    double dropped = h.sim().time();
+    failed = h.run(64, [&] { return h.failed(); });
+    v.figure("drop_cycles", (h.sim().time() - dropped) * 0.5 * c.params.fref);
+    v.check(failed && h.logic().read(reg::fail_cause) == 0x10, "a lane dropping ready did not end in cal_fail");
+    v.check(h.logic().lane_trim() == mid_codes, "the codes left code 8 after a lane dropped ready");
+
+    h.lanes().ready = 0xf;
+    h.logic().write(reg::lane_cal, static_cast<std::uint8_t>((status & 0xe5) | lane::rerun));
+    h.run(8);
     bool ended = lanes_end(h, static_cast<long>(20e-6 * c.params.fref));
     v.check(ended && (h.logic().read(reg::lane_cal) & lane::done), "the rerun did not end in done");
     v.check(!h.failed() && h.logic().read(reg::fail_cause) == 0, "cal_fail or its cause stayed after the rerun");
