@@ -72,7 +72,7 @@ The rms jitter of each source is the square root of its integrated phase divided
 | `registers` | reset values (lane_trim and lane_code included), writes and reads of every writable register with 0x55 and 0xaa, the control bits |
 | `reset_mid_cal` | reset held for 20 reference cycles during the first calibration window: outputs at their reset values, then a full start-up to lock |
 | `lanes` | the default lane calibration after lock, lane 3 ready 3 µs late: no code moves before lock, done within 20 µs, every code within one LSB of its optimum (output and read-back), lock held for 10 µs and the codes with it |
-| `lane_unready` | lane 1 never ready: cal_fail with fail_cause 0x10 alone 1024 ctrl_clk cycles after lock (±8), codes at 8, lock held, then a rerun with every lane ready ends in done with cal_fail clear |
+| `lane_unready` | lane 1 never ready: cal_fail with fail_cause 0x10 alone 1024 ctrl_clk cycles after lock (±8), codes at 8, lock held; in a rerun lane 2 drops ready during a step, which fails at once with the codes at 8; a last rerun with every lane ready ends in done with cal_fail clear |
 | `lane_manual` | manual codes written through lane_code reach lane_trim and read back, stay through a rerun in manual, and a calibration follows when manual is cleared |
 
 Every harness drives the lane inputs from a behavioural model of the four lanes. Each trim's detector reads 1 while the code that it saw 100 ns earlier lies above that trim's own optimum (a fixed table of twelve values between -0.3 and 15.4), and ready has one bit a lane.

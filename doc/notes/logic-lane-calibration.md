@@ -76,13 +76,13 @@ lane. The three cases run at tt:
 | Case | What it checks | Result |
 |---|---|---|
 | lanes | default run after lock, lane 3 ready 3 µs late, every code within one LSB of its optimum by lane_trim and by read-back, done, lock held | done 5.30 µs after lock, worst code error 0.9 LSB |
-| lane_unready | lane 1 never ready, cal_fail with fail_cause 0x10 only, codes at 8, lock held, then a rerun with every lane ready | cal_fail 1024 cycles after lock, rerun ends in done with cal_fail clear |
+| lane_unready | lane 1 never ready, cal_fail with fail_cause 0x10 only, codes at 8, lock held; a rerun in which lane 2 drops ready during the second step; a last rerun with every lane ready | cal_fail 1024 cycles after lock and 3 cycles after the drop, last rerun ends in done with cal_fail clear |
 | lane_manual | twelve manual codes reach lane_trim and read back, stay through a rerun in manual, and the calibration returns when manual is cleared | 0 codes wrong |
 
 The registers case checks the reset values of lane_cal, lane_code, fail_cause and lane_trim, and
 the Icarus reset test counts lane_trim with the other outputs (191 bits, none unknown).
 
-These results come from `signoff sim signoff/akaquadclock.toml logic` at commit 2c63f97 (model
+These results come from `signoff sim signoff/akaquadclock.toml logic` at commit b20f609 (model
 parameter file of tt, RTL in Verilator and Icarus). The bench printed failures = 0 over 19 cases
 and reset_unknowns = 0. We also checked that the cases catch a swapped detector polarity (lanes
 and lane_manual fail) and a ready timeout of 2048 cycles (lane_unready fails), and that the band
@@ -98,7 +98,7 @@ of 0 against clk, a max delay of 4 ns and no hold check), because their synchron
 otherwise be unconstrained endpoints and the timing script stops on those. lane_trim comes
 straight from flops and takes the output budget of every other output.
 
-`signoff sim signoff/akaquadclock.toml flow` at commit 2c63f97 (routed logic, stock ORFS flow)
-printed violations = 0 (router 0, antenna 0, KLayout 0), slack_slow_ns = 0.323 (setup 1.995,
-hold 0.323) and slack_fast_ns = 0.1003 (setup 3.493, hold 0.1003). The run took 5.7 minutes
-wall and 7.9 CPU-minutes on a shared machine.
+`signoff sim signoff/akaquadclock.toml flow` at commit 2c63f97 (the RTL and SDC of b20f609; routed
+logic, stock ORFS flow) printed violations = 0 (router 0, antenna 0, KLayout 0), slack_slow_ns =
+0.323 (setup 1.995, hold 0.323) and slack_fast_ns = 0.1003 (setup 3.493, hold 0.1003). The run took
+5.7 minutes wall and 7.9 CPU-minutes on a shared machine.
