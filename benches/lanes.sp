@@ -23,10 +23,8 @@ xpadn ckn 0 cap_cmim w=3.65u l=3.65u
 xdiv ckp ckn ip in qp qn ib_qdiv vdd 0 qdiv
 xcmli ip in ck0 ck180 ib_cmli vdd 0 cml2cmos
 xcmlq qp qn ck90 ck270 ib_cmlq vdd 0 cml2cmos
-xbuf0 ck0 ph0 tap0 vdd 0 phasebuf
-xbuf90 ck90 ph90 tap90 vdd 0 phasebuf
-xbuf180 ck180 ph180 tap180 vdd 0 phasebuf
-xbuf270 ck270 ph270 tap270 vdd 0 phasebuf
+xbufi ck0 ck180 ph0 ph180 tap0 tap180 vdd 0 phasepair
+xbufq ck90 ck270 ph90 ph270 tap90 tap270 vdd 0 phasepair
 xtspc tap0 tap90 tap180 tap270 fb vdd 0 tspc16
 
 * spine and lanes

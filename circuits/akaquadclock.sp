@@ -13,10 +13,8 @@ xqdiv tankp tankn ip in qp qn ib_qdiv vdd vss qdiv
 * phase path
 xcmli ip in ci0 ci180 ib_cmli vdd vss cml2cmos
 xcmlq qp qn cq90 cq270 ib_cmlq vdd vss cml2cmos
-xbuf0 ci0 ck0 tap0 vdd vss phasebuf
-xbuf90 cq90 ck90 tap90 vdd vss phasebuf
-xbuf180 ci180 ck180 tap180 vdd vss phasebuf
-xbuf270 cq270 ck270 tap270 vdd vss phasebuf
+xbufi ci0 ci180 ck0 ck180 tap0 tap180 vdd vss phasepair
+xbufq cq90 cq270 ck90 ck270 tap90 tap270 vdd vss phasepair
 
 * feedback dividers
 xdiv16 tap0 tap90 tap180 tap270 fb vdd vss tspc16
