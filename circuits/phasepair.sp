@@ -10,7 +10,7 @@ xa1n a1 in0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; light load on cml2cmos, who
 xa1p a1 in0 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; P to N of 1.5 trips at mid-rail at every corner
 xb1n b1 in180 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; matches xa1n
 xb1p b1 in180 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; matches xa1p
-xk1an a1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; a quarter of the stage, pulls the pair together without holding it
+xk1an a1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; a quarter of the stage, since 0.15 let the duty fall under 48% at ss and -40 C
 xk1ap a1 b1 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ; same ratio as the stage
 xk1bn b1 a1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; matches xk1an
 xk1bp b1 a1 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ; matches xk1ap

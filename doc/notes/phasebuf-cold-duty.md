@@ -155,3 +155,9 @@ its settling inside 6 ns, together with a lane buffer centred for a 50% input.
   where the loop has not settled. At ss and -40 C it printed 53.4% duty and 1.60 mW. It would need
   about 9 ns more to read a settled buffer.
 - At ss the feedback output has only one rising edge after start-up in the 12.5 ns run.
+
+## Outcome
+
+The four single buffers were replaced by two complementary pairs with cross-coupled stages and no
+loop (note "phasebuf: a complementary buffer pair for the cold slow corner"). They meet the
+quadrature rows at tt, ss and ff at both temperature ends, with 49.28 to 50.84% at the outputs.
