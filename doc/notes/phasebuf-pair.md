@@ -167,6 +167,10 @@ not taken.
   0.13 ps at 27 C, 48.77 to 48.80% with 0.08 ps at -40 C and 47.69 to 47.83% with 0.25 ps at
   125 C, against 49.27 to 49.49% before. So lanes_duty_temps is now missed at tt and 125 C until
   the lane drive is set again for a 50% input. Every lane gets a clock, with 103.3 to 105.8% swing.
+- At ss and -40 C, where no lane got a clock behind the old buffers, the same bench (`--corner ss
+  --at temp=-40 --samples 0 -j 1`, commit bb4c715) now gives the far lane 103.1% swing and
+  2.68 ps, but 45.39 to 49.78% duty and a settling drift of 0.026 ps, so lanes_duty_temps and
+  the drift there are still missed by the lane drive.
 - The divider bench, the noise bench, the model bench's divider chain and the tspc16 block bench
   still instance the single buffer `phasebuf`, which stays in the library for them until they are
   moved to the pair.
