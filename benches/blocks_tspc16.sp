@@ -13,10 +13,8 @@ r0 s0 i0 50
 r90 s90 i90 50
 r180 s180 i180 50
 r270 s270 i270 50
-xb0 i0 ck0 tap0 vdd 0 phasebuf
-xb90 i90 ck90 tap90 vdd 0 phasebuf
-xb180 i180 ck180 tap180 vdd 0 phasebuf
-xb270 i270 ck270 tap270 vdd 0 phasebuf
+xbi i0 i180 ck0 ck180 tap0 tap180 vdd 0 phasepair
+xbq i90 i270 ck90 ck270 tap90 tap270 vdd 0 phasepair
 xl0 ck0 0 cap_cmim w=8.16u l=8.16u
 xl90 ck90 0 cap_cmim w=8.16u l=8.16u
 xl180 ck180 0 cap_cmim w=8.16u l=8.16u

@@ -22,10 +22,8 @@ xcmli ip in ck0 ck180 ib_cmli vdd 0 cml2cmos
 xcmlq qp qn ck90 ck270 ib_cmlq vdd 0 cml2cmos
 
 * phase buffers and samplers
-xbuf0 ck0 ph0 tap0 vdd 0 phasebuf
-xbuf90 ck90 ph90 tap90 vdd 0 phasebuf
-xbuf180 ck180 ph180 tap180 vdd 0 phasebuf
-xbuf270 ck270 ph270 tap270 vdd 0 phasebuf
+xbufi ck0 ck180 ph0 ph180 tap0 tap180 vdd 0 phasepair
+xbufq ck90 ck270 ph90 ph270 tap90 tap270 vdd 0 phasepair
 xs0 ph0 0 cap_cmim w=8.16u l=8.16u
 xs90 ph90 0 cap_cmim w=8.16u l=8.16u
 xs180 ph180 0 cap_cmim w=8.16u l=8.16u

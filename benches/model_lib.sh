@@ -415,8 +415,8 @@ EOF
     } > "$name.sp"
 }
 
-# Feedback path at band $1, vtune_i $2, vtune_p $3: the phase-0 buffer into its sampler load and
-# tspc16 into the input flip-flops of the detector and the prescaler. The other three buffers
+# Feedback path at band $1, vtune_i $2, vtune_p $3: the buffer pair of phases 0 and 180 into its
+# sampler loads and tspc16 into the input flip-flops of the detector and the prescaler. The Q pair
 # and the dummy taps are left out, because they cost three times the oscillator's CPU time and
 # do not load the phase-0 path.
 write_divider_chain() {
@@ -431,8 +431,9 @@ vvi vi 0 $2
 vvp vp 0 $3
 
 * phase-0 path to the detector
-xbuf0 ci0 ck0 tap0 vdd 0 phasebuf
+xbufi ci0 ci180 ck0 ck180 tap0 tap180 vdd 0 phasepair
 xload0 ck0 0 cap_cmim w=8.16u l=8.16u
+xload180 ck180 0 cap_cmim w=8.16u l=8.16u
 vdummy dummy 0 0
 xdiv16 tap0 dummy dummy dummy fb vdd 0 tspc16
 xwfb fb 0 cparasitic c=15f

@@ -610,10 +610,8 @@ EOF
 # phase buffers with their samplers and the feedback divider on the taps
 noise_phases_body() {
     cat <<EOF
-xbuf0 ci0 ck0 tap0 vdd 0 phasebuf
-xbuf90 cq90 ck90 tap90 vdd 0 phasebuf
-xbuf180 ci180 ck180 tap180 vdd 0 phasebuf
-xbuf270 cq270 ck270 tap270 vdd 0 phasebuf
+xbufi ci0 ci180 ck0 ck180 tap0 tap180 vdd 0 phasepair
+xbufq cq90 cq270 ck90 ck270 tap90 tap270 vdd 0 phasepair
 xs0 ck0 0 cap_cmim w=8.16u l=8.16u
 xs90 ck90 0 cap_cmim w=8.16u l=8.16u
 xs180 ck180 0 cap_cmim w=8.16u l=8.16u
@@ -680,8 +678,8 @@ noise_edges() {
     stop=3.6e-9
     edge_run noise_clock "$stop" ".ic v(xqdiv.mp)={vdd-0.18} v(xqdiv.mn)={vdd-0.22} v(xqdiv.sp)={vdd-0.18} v(xqdiv.sn)={vdd-0.22}"
     rm -f noise_clock_*.events
-    edge_events noise_clock out "xqdiv.mp:xqdiv.mn xqdiv.ia1p:xqdiv.ia1n ip:in xcmli.aout1 ci0 xbuf0.n1 xbuf0.n2
-        xbuf0.n3 ck0" rise "$(calc "$stop - 0.2e-9")" 0.1e-9
+    edge_events noise_clock out "xqdiv.mp:xqdiv.mn xqdiv.ia1p:xqdiv.ia1n ip:in xcmli.aout1 ci0 xbufi.a1 xbufi.a2
+        xbufi.a3 ck0" rise "$(calc "$stop - 0.2e-9")" 0.1e-9
     out_variance=$(edge_noise noise_clock out) || exit 1
 
     # feedback divider
