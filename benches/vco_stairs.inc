@@ -67,6 +67,9 @@ let band_settle = 10n
 
 echo "# file temp band vtune_i vtune_p vdd end_s" > vco_stairs.txt
 
+* The runs keep only the vectors that are written, which saves memory and time.
+save v(outp) v(outn) i(vddvco)
+
 * Each stair code is band*1000 + vtune_i*100 + vtune_p*10 + supply: vtune_i 0, 1, 2 for 0.3 V,
 * vmid and 0.9 V; vtune_p 0, 1 for vmid and half of the stepped supply; supply 0, 1, 2 for the
 * corner's value, 30 mV below and 30 mV above.
