@@ -9,6 +9,10 @@ enter_run_folder
 build_lock_detector
 model="$root/build/bin/pllmodel"
 
+# Both runs hold the blocks that only drive the outputs as the loads that the loop sees.
+loop_top_netlist loop_top.sp
+top_netlist=$PWD/loop_top.sp
+
 # The settling run starts with the feedback edge 200 ps behind the reference and runs a fixed
 # count of reference cycles, long enough for the settling and the 64 clean ctrl_clk cycles that
 # the lock detector needs. The settled error is read over the last 20 cycles.

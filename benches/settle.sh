@@ -44,6 +44,7 @@ write_settle() {
 * akaquadclock settling run
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+$(loop_front_cells)
 vdd vdd 0 {vdd}
 
 * reference through its source impedance
@@ -89,13 +90,13 @@ bphase 0 phase i = 1n * $fb_nominal * 1e-6 * v(detune)
 bdivider fbsource 0 v = {vdd/2}*(1 - tanh($sharpness*cos(2*pi*($fb_nominal*(time - $8) + v(phase)
 + - $8 * $fb_nominal * 1e-6 * v(detune)))))
 
-* feedback driver, tspc16's output stage behind a kit inverter, loaded by the prescaler
+* feedback driver, tspc16's output stage behind a kit inverter, loaded by the prescaler's input
+* flip-flop, because nothing in this run reads fb4
 rfbsource fbsource fbin 50
 xfbinv fbmid fbin vdd 0 sg13g2_inv_1
 xfbn fb fbmid 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=1
 xfbp fb fbmid vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=1
-xpresc fb fb4 vdd 0 presc4
-xfb4 fb4_in fb4 vdd 0 sg13g2_inv_1
+xpresc fb vdd 0 presc4_front
 EOF
         lock_detector "$3"
         cat <<EOF
