@@ -1,0 +1,156 @@
+# CI run: CPU time per bench
+
+## Where the time goes
+
+The clean-clone CI run of commit 08b0613 (`make test`) took 217.1 CPU-minutes and 64.3 minutes wall
+for `signoff run signoff/akaquadclock.toml`, and 3.3 CPU-minutes for the divider's own
+configuration. The machine was shared with other simulations throughout, at a load average of 8 to
+15 on its 8 cores.
+
+signoff keeps no CPU time per run, and the run logs give none for the deck benches. The time that
+ngspice prints under `rusage` ("Transient analysis time") is elapsed time, not CPU time. Two copies
+of a 30 ns settling deck, both pinned to one core, each took 14.0 CPU seconds under `/usr/bin/time`
+and printed 23.0 s. The table therefore gives each bench's elapsed time summed over its runs, from
+the first to the last file of each run folder, and its estimated CPU time, which is that sum scaled
+by the ratio of the whole run's CPU time to the summed elapsed time of all runs (13,028 s against
+22,970 s, 0.57). The share is good to perhaps 20% for a bench, because the load changed over the
+hour. The loop ran in the busiest part of the run, so its share is, if anything, too large.
+
+| Bench | Runs | Elapsed per run (s) | Elapsed, all runs (s) | Estimated CPU (min) | Share |
+|---|---|---|---|---|---|
+| loop | 3 (tt, ss, ff) | 2813 | 8439 | 79.8 | 37% |
+| vco_hold | 3 | 1139 | 3418 | 32.3 | 15% |
+| pfdcp | 13 (3 corners, 10 samples) | 195 | 2533 | 23.9 | 11% |
+| lanes | 19 (3 corners, 6 temperature ends, 10 samples) | 116 | 2200 | 20.8 | 10% |
+| vco_varactor_line (vco) | 3 | 423 | 1268 | 12.0 | 6% |
+| filter_ci_fingers (model) | 3 | 382 | 1145 | 10.8 | 5% |
+| top | 1 | 798 | 798 | 7.5 | 3% |
+| vco | 3 | 234 | 702 | 6.6 | 3% |
+| model | 3 | 197 | 591 | 5.6 | 3% |
+| quadrature | 16 (6 temperature ends, 10 samples) | 36 | 573 | 5.4 | 2% |
+| lanes_swapped_inputs (lanes) | 3 | 186 | 558 | 5.3 | 2% |
+| flow | 1 | 461 | 461 | 4.4 | 2% |
+| divider | 3 | 56 | 167 | 1.6 | 1% |
+| logic_band_compare (logic) | 1 | 71 | 71 | 0.7 | 0% |
+| logic | 1 | 46 | 46 | 0.4 | 0% |
+| all | 76 | | 22970 | 217.1 | |
+
+The fault runs repeat their row's bench at all three corners, and they ran last, twelve at a time on
+two cores each, so their elapsed time overstates their CPU time by up to about half. The
+logic_band_compare fault also rebuilds the tools, which is in the total but in no run folder. Inside
+the loop bench, ngspice's own times split a corner into the model measurements (145, 138 and 151 s
+at tt, ss and ff, CPU time from the shell), the settling run (591, 575 and 582 s elapsed) and the
+transistor step run (2111, 1996 and 2008 s elapsed), so the step run is three quarters of the bench.
+
+## Loop bench: blocks behind the outputs held as their loads
+
+The step run simulated the whole top level, yet three of the four phase buffers, the tap dummies of
+tspc16 and the second half of presc4 only drive the outputs (ck90, ck180, ck270 and fb4), which
+nothing in the run reads. The bench now writes its own copy of the top level in the run folder, in
+which those blocks keep only the load that they put on the loop:
+
+| Block | In the step run | Load kept |
+|---|---|---|
+| xbuf90, xbuf180, xbuf270 | phasebuf_front, the first two stages | the converter outputs see the same gates, and the first stage the same load |
+| xdiv16 | tspc16_core, without the three tap dummies | tap0 sees the same clock input |
+| xpresc | presc4_front, the input flip-flop | fb sees the same flip-flop |
+
+The settling run uses presc4_front in the same way, because fb4 is not read there either. The
+supplies are ideal sources in both runs, so the cut blocks reach the loop only through their inputs.
+The copy is made from the netlists that signoff supplies, and the bench stops if the top level or
+the three blocks no longer hold the instances and devices named above. The model bench's divider run
+already leaves the same blocks out, for the same reason.
+
+This takes out 89 of the 603 transistors of the step run and 40 of the 415 of the settling run. The
+iteration count does not change, so the CPU time falls with the device count and with the edges of
+the large output stages.
+
+## Staircase runs keep only the written vectors
+
+The oscillator staircase deck (benches/vco_stairs.inc, both `vco` and `vco_hold`) kept every node of
+every run in memory, about 450 vectors of 90,000 to 116,000 points each, over 1 GB for the three
+runs of `vco_hold` at tt. It now saves only v(outp), v(outn) and i(vddvco), which are the vectors
+that it writes and measures. The written waveforms and every figure are the same to the byte (`vco`
+at tt, `vco_hold` at ss). The CPU gain is within the spread of this machine: 198 s against 205 s for
+`vco` at tt side by side, and 415 s against 371 s for `vco_hold` at ss, run one after the other
+beside a loop run.
+
+## Figures
+
+Before is the loop bench of the clean-clone CI run (commit 08b0613), after is `signoff sim
+signoff/akaquadclock.toml loop --corner X --samples 0 -j 1` on this change, both schematic with the
+extracted divider.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| locked (rows lock_typical, lock_corners) | 1 | 1 | 1 | 1 | 1 | 1 |
+| model_error_pct (row model_agreement) | 14.591 | 14.465 | 10.6858 | 10.6873 | 16.8874 | 16.9371 |
+| model_error_cycle | 29 | 29 | 29 | 27 | 25 | 27 |
+| check_trim_first_error_mhz | 0.104402 | 0.104402 | -0.125118 | -0.125118 | -0.906635 | -0.891151 |
+| check_trim_second_error_mhz | 0.0072 | -0.0090 | 0.145731 | 0.145731 | 0.0535 | 0.0225 |
+| check_before_ps | 0.880 | 0.828 | 0.655 | 0.656 | 1.695 | 1.661 |
+| check_peak_error_ps | -98.576 | -98.643 | -99.139 | -99.135 | -97.241 | -97.276 |
+| zero crossing, settled cycle | 18, 7 | 18, 7 | 19, 8 | 19, 8 | 16, 6 | 16, 6 |
+| reference and feedback edges, slips | 33, 33, 0 | same | 34, 34, 0 | same | 31, 31, 0 | same |
+| flags after settling, flag at end | 0, 0 | same | 0, 0 | same | 0, 0 | same |
+| behavioural_lock_us | 0.597894393 | 0.597894396 | 0.567583454 | 0.567583452 | 0.629608469 | 0.629608226 |
+| behavioural_error_ps | 24.0645 | 24.3938 | 30.7442 | 30.8774 | 14.5349 | 14.5533 |
+| behavioural slips, lost | 0, 0 | same | 0, 0 | same | 0, 0 | same |
+
+The model measurements, the preset and the model's own step are unchanged to the last digit. Over
+the 30, 30 and 28 cycles after the step, the transistor error of each cycle moved by at most 0.18 ps
+(tt), 0.012 ps (ss) and 0.061 ps (ff). At ss every trim reading is the same to six digits. At tt and
+ff the first trim already differs by up to 15 kHz (2 ppm, or 9 fs on one feedback period), which is
+the edge interpolation of two runs that take other time steps, and the second trim carries it on.
+The residual that the trim itself leaves is 7 to 146 kHz, so the difference lies well inside the
+bench's resolution. model_agreement moved by 0.13, 0.002 and 0.05 points of its 20% limit. At ss the
+largest difference lies on a flat stretch of the response, so its cycle moved from 29 to 27 with a
+change of hundredths of a picosecond.
+
+## CPU time
+
+The loop runs of the CI run took place at the busiest part of the hour, and the same settling deck
+took 3.8 ms an iteration there against 1.7 ms in the runs of this change at a load of 8 to 10, so
+the whole runs cannot be compared with the CI run. The parts below ran side by side on the same load
+(user and system time of ngspice under `/usr/bin/time`, tt decks of the CI run against the same
+decks of this change):
+
+| Run | Before | After | Iterations, before / after |
+|---|---|---|---|
+| step run, first 20 ns | 121.9 s | 94.1 s (-22.8%) | 28,862 / 28,841 |
+| settling run, first 100 ns | 42.1 s | 38.3 s (-9.0%) | 17,678 / 17,438 |
+
+Over the whole runs the iteration counts stay within 0.4% (step run 318,258 / 318,198 at tt, 290,842
+/ 290,860 at ss, 303,504 / 303,172 at ff). The whole bench (`signoff sim`, user and system time)
+took 1340 s at tt, 1256 s at ss and 1342 s at ff after the change.
+
+In the CI run the step run was 74% of the loop bench and the settling run 21%, so the bench takes
+about 19% less, some 15 of its 80 estimated CPU-minutes. The CI run would then come to about 202
+CPU-minutes at the load of the clean-clone run.
+
+## Tried and dropped
+
+The staircase gives every stair after a band change 10 ns more before its windows, which is 70 ns of
+each run that crosses all eight bands. Only a bit that turns off settles slowly, through its weak
+pull-up, so the extra time was given only after such a change (3 of the 7 changes). `vco` at tt then
+ran 235 ns instead of 275 ns (181.5 s of CPU, against 198 s an hour earlier), but the stairs moved
+by up to 422 ppm, and not only those after the shorter changes, because the switch nodes remember
+the whole history of the run. overlap_pct went from 544.56 to 536.51% and band_step_pct from 1.3038
+to 1.3187%. That is beyond the staircase's own spread of about 250 ppm, so the change was taken
+back.
+
+## What is left
+
+The aim of 150 CPU-minutes is not reached. The largest parts after this change:
+
+| Part | Estimated CPU-minutes | Why it stays |
+|---|---|---|
+| loop, step run | about 45 | 14.2 open cycles, then 35 closed. The trim needs the oscillator settled: at ss it still drifts by 270 kHz between the trims at cycles 11 and 14. The closed part is set by the model's zero crossing and its largest difference (cycle 25 to 29). |
+| vco_hold | 32 | every stair of the tables at both temperature ends feeds the hold figure, and the band ends at 27 C give the search's offset at tt |
+| pfdcp | 24 | see the pfdcp note: a sample needs both staircases |
+| lanes and its fault | 26 | lanes.sp is not part of this change |
+| fault runs of vco and model | 23 | signoff repeats the row's whole bench at every corner of the row; a fault cannot be narrowed to one corner |
+| loop, settling run | about 15 | 170 cycles, of which the logic's lock detector needs 128 in lock |
+
+The CPU time per iteration depends strongly on the machine's load (a factor of 2.2 above), so the CI
+total moves with whatever else runs beside it.
