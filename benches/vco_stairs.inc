@@ -67,7 +67,8 @@ let band_settle = 10n
 
 echo "# file temp band vtune_i vtune_p vdd end_s" > vco_stairs.txt
 
-* The runs keep only the vectors that are written, which saves memory and time.
+* The runs keep only the vectors that they write. Every node of the three runs at tt would hold
+* over 1 GB.
 save v(outp) v(outn) i(vddvco)
 
 * Each stair code is band*1000 + vtune_i*100 + vtune_p*10 + supply: vtune_i 0, 1, 2 for 0.3 V,

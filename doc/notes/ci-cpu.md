@@ -44,10 +44,10 @@ transistor step run (2111, 1996 and 2008 s elapsed), so the step run is three qu
 
 ## Loop bench: blocks behind the outputs held as their loads
 
-The step run simulated the whole top level, yet three of the four phase buffers, the tap dummies of
-tspc16 and the second half of presc4 only drive the outputs (ck90, ck180, ck270 and fb4), which
-nothing in the run reads. The bench now writes its own copy of the top level in the run folder, in
-which those blocks keep only the load that they put on the loop:
+The step run simulated the whole top level, yet three of the four phase buffers and the second half
+of presc4 only drive the outputs (ck90, ck180, ck270 and fb4), which nothing in the run reads, and
+the tap dummies of tspc16 only load those three buffers. The bench now writes its own copy of the
+top level in the run folder, in which those blocks keep only the load that they put on the loop:
 
 | Block | In the step run | Load kept |
 |---|---|---|
@@ -59,7 +59,8 @@ The settling run uses presc4_front in the same way, because fb4 is not read ther
 supplies are ideal sources in both runs, so the cut blocks reach the loop only through their inputs.
 The copy is made from the netlists that signoff supplies, and the bench stops if the top level or
 the three blocks no longer hold the instances and devices named above. The model bench's divider run
-already leaves the same blocks out, for the same reason.
+already leaves the other three phase buffers out and loads fb with the prescaler's input flip-flop
+alone, for the same reason.
 
 This takes out 89 of the 603 transistors of the step run and 40 of the 415 of the settling run. The
 iteration count does not change, so the CPU time falls with the device count and with the edges of
@@ -71,9 +72,9 @@ The oscillator staircase deck (benches/vco_stairs.inc, both `vco` and `vco_hold`
 every run in memory, about 450 vectors of 90,000 to 116,000 points each, over 1 GB for the three
 runs of `vco_hold` at tt. It now saves only v(outp), v(outn) and i(vddvco), which are the vectors
 that it writes and measures. The written waveforms and every figure are the same to the byte (`vco`
-at tt, `vco_hold` at ss). The CPU gain is within the spread of this machine: 198 s against 205 s for
-`vco` at tt side by side, and 415 s against 371 s for `vco_hold` at ss, run one after the other
-beside a loop run.
+at tt, `vco_hold` at ss). The CPU time does not change: side by side, `vco_hold` at ss took 369 s
+before and 371 s after, and `vco` at tt 205 s and 198 s. The change is kept for the memory, because
+CI runs eight simulations at once.
 
 ## Figures
 
