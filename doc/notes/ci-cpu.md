@@ -72,7 +72,7 @@ The oscillator staircase deck (benches/vco_stairs.inc, both `vco` and `vco_hold`
 every run in memory, about 450 vectors of 90,000 to 116,000 points each, over 1 GB for the three
 runs of `vco_hold` at tt. It now saves only v(outp), v(outn) and i(vddvco), which are the vectors
 that it writes and measures. The written waveforms and every figure are the same to the byte (`vco`
-at tt, `vco_hold` at ss). The CPU time does not change: side by side, `vco_hold` at ss took 369 s
+at tt, `vco_hold` at ss). The CPU time does not change. Side by side, `vco_hold` at ss took 369 s
 before and 371 s after, and `vco` at tt 205 s and 198 s. The change is kept for the memory, because
 CI runs eight simulations at once.
 
@@ -146,11 +146,11 @@ The aim of 150 CPU-minutes is not reached. The largest parts after this change:
 
 | Part | Estimated CPU-minutes | Why it stays |
 |---|---|---|
-| loop, step run | about 45 | 14.2 open cycles, then 35 closed. The trim needs the oscillator settled: at ss it still drifts by 270 kHz between the trims at cycles 11 and 14. The closed part is set by the model's zero crossing and its largest difference (cycle 25 to 29). |
+| loop, step run | about 45 | 14.2 open cycles, then 35 closed. The trim needs the oscillator settled, and at ss it still drifts by about 150 kHz between the trims at cycles 11 and 14 (the second reads +146 kHz after the first corrected -125 kHz). The closed part is set by the model's zero crossing and its largest difference (cycle 25 to 29). |
 | vco_hold | 32 | every stair of the tables at both temperature ends feeds the hold figure, and the band ends at 27 C give the search's offset at tt |
-| pfdcp | 24 | see the pfdcp note: a sample needs both staircases |
+| pfdcp | 24 | a sample needs both staircases (pfdcp note) |
 | lanes and its fault | 26 | lanes.sp is not part of this change |
-| fault runs of vco and model | 23 | signoff repeats the row's whole bench at every corner of the row; a fault cannot be narrowed to one corner |
+| fault runs of vco and model | 23 | signoff repeats the row's whole bench at every corner of the row, and a fault cannot be narrowed to one corner |
 | loop, settling run | about 15 | 170 cycles, of which the logic's lock detector needs 128 in lock |
 
 The CPU time per iteration depends strongly on the machine's load (a factor of 2.2 above), so the CI
