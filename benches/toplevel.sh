@@ -294,54 +294,54 @@ align_reference() {
     enable=$(calc "$fb_edge - 0.5 * $period")
 }
 
-# Subcircuits for the loop's runs, cut from the netlist that signoff supplies: phasebuf_front
-# (the first two stages of a phase buffer), tspc16_core (tspc16 without its tap dummies) and
-# presc4_front (the prescaler's input flip-flop). Each keeps the load that its block puts on the
-# loop, and the bench stops if the blocks no longer hold the devices named here.
+# Subcircuits for the loop's runs, cut from the netlist that signoff supplies: phasepair_front
+# (the first two cross-coupled stages of a buffer pair), tspc16_core (tspc16 without its tap
+# dummies) and presc4_front (the prescaler's input flip-flop). Each keeps the load that its block
+# puts on the loop, and the bench stops if the blocks no longer hold the devices named here.
 loop_front_cells() {
     awk '
         $1 == ".subckt" {
             name = $2
-            if (name == "phasebuf") print ".subckt phasebuf_front in vdd vss"
+            if (name == "phasepair") print ".subckt phasepair_front in0 in180 vdd vss"
             if (name == "tspc16") print ".subckt tspc16_core ck fb vdd vss"
             if (name == "presc4") print ".subckt presc4_front fb vdd vss"
             next
         }
         $1 == ".ends" {
-            if (name == "phasebuf" || name == "tspc16" || name == "presc4") print ".ends"
+            if (name == "phasepair" || name == "tspc16" || name == "presc4") print ".ends"
             name = ""
             next
         }
-        name == "phasebuf" && $1 ~ /^(xn1|xp1|xn2|xp2|xc_n1|xc_n2)$/ { print; kept["phasebuf"]++ }
+        name == "phasepair" && $1 ~ /^(x[ab][12][np]|xk[12][ab][np]|xc[ab][12])$/ { print; kept["phasepair"]++ }
         name == "tspc16" {
             if ($1 ~ /^(xd[0-9]_|xdi[0-9]_|xc_dum)/) dropped++
             else { print; if ($0 ~ /dum[0-9]/) bad = 1 }
         }
         name == "presc4" && $1 == "xff1" { print; kept["presc4"]++ }
-        END { exit !(kept["phasebuf"] == 6 && kept["presc4"] == 1 && dropped == 36 && !bad) }
-    ' "$SIGNOFF_NETLIST" || fail "phasebuf, tspc16 or presc4 no longer holds the devices that the loop keeps"
+        END { exit !(kept["phasepair"] == 20 && kept["presc4"] == 1 && dropped == 36 && !bad) }
+    ' "$SIGNOFF_NETLIST" || fail "phasepair, tspc16 or presc4 no longer holds the devices that the loop keeps"
 }
 
-# Writes $1, the top level for the loop's transistor run with its front cells. The three phase
-# buffers off the feedback tap keep their first two stages, tspc16 loses its tap dummies and
-# presc4 keeps its input flip-flop. Those parts only drive the outputs, and without them the run
-# takes a fifth less CPU time.
+# Writes $1, the top level for the loop's transistor run with its front cells. The buffer pair
+# off the feedback tap stays whole, the other pair keeps its first two stages, tspc16 loses its
+# tap dummies and presc4 keeps its input flip-flop. Those parts only drive the outputs, and
+# without them the run takes a fifth less CPU time.
 loop_top_netlist() {
     awk '
         { sub(/[ \t]*;.*/, "") }
         $NF == "tspc16" { clock = $2; $0 = $1 " " $2 " " $6 " " $7 " " $8 " tspc16_core"; cut++ }
-        $NF == "phasebuf" { buffer[++buffers] = $0; next }
+        $NF == "phasepair" { buffer[++buffers] = $0; next }
         $NF == "presc4" { $0 = $1 " " $2 " " $4 " " $5 " presc4_front"; cut++ }
         $1 == ".ends" {
             for (k = 1; k <= buffers; k++) {
                 split(buffer[k], part, " ")
-                if (part[4] == clock) print buffer[k]
-                else { print part[1], part[2], part[5], part[6], "phasebuf_front"; cut++ }
+                if (part[6] == clock) print buffer[k]
+                else { print part[1], part[2], part[3], part[8], part[9], "phasepair_front"; cut++ }
             }
         }
         { print }
-        END { exit !(cut == 5 && buffers == 4) }
-    ' "$root/circuits/akaquadclock.sp" > "$1" || fail "the top level no longer has four phase buffers, tspc16 and presc4"
+        END { exit !(cut == 3 && buffers == 2) }
+    ' "$root/circuits/akaquadclock.sp" > "$1" || fail "the top level no longer has two buffer pairs, tspc16 and presc4"
     loop_front_cells >> "$1"
 }
 

@@ -44,14 +44,14 @@ transistor step run (2111, 1996 and 2008 s elapsed), so the step run is three qu
 
 ## Loop bench: blocks behind the outputs held as their loads
 
-The step run simulated the whole top level, yet three of the four phase buffers and the second half
-of presc4 only drive the outputs (ck90, ck180, ck270 and fb4), which nothing in the run reads, and
-the tap dummies of tspc16 only load those three buffers. The bench now writes its own copy of the
+The step run simulated the whole top level, yet the Q buffer pair, the second half of presc4 and
+the tap dummies of tspc16 only drive the outputs (ck90, ck270 and fb4) or load them, and nothing in
+the run reads those. The bench now writes its own copy of the
 top level in the run folder, in which those blocks keep only the load that they put on the loop:
 
 | Block | In the step run | Load kept |
 |---|---|---|
-| xbuf90, xbuf180, xbuf270 | phasebuf_front, the first two stages | the converter outputs see the same gates, and the first stage the same load |
+| xbufq | phasepair_front, the first two cross-coupled stages of both paths | the Q converter's outputs see the same gates, and the first stage the same load |
 | xdiv16 | tspc16_core, without the three tap dummies | tap0 sees the same clock input |
 | xpresc | presc4_front, the input flip-flop | fb sees the same flip-flop |
 
@@ -59,8 +59,14 @@ The settling run uses presc4_front in the same way, because fb4 is not read ther
 supplies are ideal sources in both runs, so the cut blocks reach the loop only through their inputs.
 The copy is made from the netlists that signoff supplies, and the bench stops if the top level or
 the three blocks no longer hold the instances and devices named above. The model bench's divider run
-already leaves the other three phase buffers out and loads fb with the prescaler's input flip-flop
+already leaves the Q buffer pair out and loads fb with the prescaler's input flip-flop
 alone, for the same reason.
+
+The figures below were taken with the four single phase buffers of commit 08b0613. With the
+buffer pairs that replaced them, the I pair stays whole because phase 180 is tied to the feedback
+path by its cross-coupled stages, and the Q pair keeps its first two stages. The loop bench at tt on
+that top level (`signoff sim signoff/akaquadclock.toml loop --corner tt`, schematic with the
+extracted divider) printed locked 1 and model_error_pct 14.48.
 
 This takes out 89 of the 603 transistors of the step run and 40 of the 415 of the settling run. The
 iteration count does not change, so the CPU time falls with the device count and with the edges of
