@@ -68,50 +68,73 @@ xdnoff dndump dnb nsrc vss sg13_lv_nmos w=60u l=0.13u ng=12
 xdndump dndump dndump vdd vdd sg13_lv_pmos w=160u l=0.3u ng=32 ; sits near 0.6 V at 3 mA, like out
 
 * calibration sources, Ip/24
-* Each source is a stack of six unit-length devices, so it copies the
-* reference at 1/6 of a finger per finger and keeps its current within 2%
-* while vtune_p moves about 0.2 V either way from its rest.
-xcalinvn calupb cal_up vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xcalinvp calupb cal_up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xcalup1 pcal1 g5 vdd vdd sg13_lv_pmos w=75u l=0.5u ng=15 ; 15 fingers / 6 in series / 60 fingers of the up source
-xcalup2 pcal2 g5 pcal1 vdd sg13_lv_pmos w=75u l=0.5u ng=15
-xcalup3 pcal3 g5 pcal2 vdd sg13_lv_pmos w=75u l=0.5u ng=15
-xcalup4 pcal4 g5 pcal3 vdd sg13_lv_pmos w=75u l=0.5u ng=15
-xcalup5 pcal5 g5 pcal4 vdd sg13_lv_pmos w=75u l=0.5u ng=15
-xcalup6 pcal g5 pcal5 vdd sg13_lv_pmos w=75u l=0.5u ng=15
-xcalupsw out calupb pcal vdd sg13_lv_pmos w=30u l=0.13u ng=6 ; drops 38 mV at the top code at ff, 125 C and 1.14 V
-xcaldn1 ncal1 g6 vss vss sg13_lv_nmos w=25u l=0.5u ng=5 ; 5 fingers / 6 in series / 20 fingers of the down source
-xcaldn2 ncal2 g6 ncal1 vss sg13_lv_nmos w=25u l=0.5u ng=5
-xcaldn3 ncal3 g6 ncal2 vss sg13_lv_nmos w=25u l=0.5u ng=5
-xcaldn4 ncal4 g6 ncal3 vss sg13_lv_nmos w=25u l=0.5u ng=5
-xcaldn5 ncal5 g6 ncal4 vss sg13_lv_nmos w=25u l=0.5u ng=5
-xcaldn6 ncal g6 ncal5 vss sg13_lv_nmos w=25u l=0.5u ng=5
+* Each source is a stack of unit-length devices with its own diode stack of the
+* same devices, fed with Ip/60. The stacks run at a half and a third of the
+* density of the up and down sources. At the top code at ff, 125 C and 1.26 V
+* their gates then sit 0.14 and 0.19 V nearer the rails than g5 and g6, and
+* the currents hold within 2% while vtune_p moves 0.23 V either way from its
+* rest. Copied from g5 and g6 directly, they ran out of Vds there.
+xcalinvn calupb cal_up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; logic inverter
+xcalinvp calupb cal_up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; logic inverter
+xcalrefn1 gcalp g6 cref1 vss sg13_lv_nmos w=5u l=0.5u ng=1 ; three in series, one finger of g6's two, give Ip/60
+xcalrefn2 cref1 g6 cref2 vss sg13_lv_nmos w=5u l=0.5u ng=1 ; one of three
+xcalrefn3 cref2 g6 vss vss sg13_lv_nmos w=5u l=0.5u ng=1 ; one of three
+xcalupd1 gcalp gcalp calupd1 vdd sg13_lv_pmos w=60u l=0.5u ng=12 ; diode, six in series at the up stack density
+xcalupd2 calupd1 gcalp calupd2 vdd sg13_lv_pmos w=60u l=0.5u ng=12 ; one of six
+xcalupd3 calupd2 gcalp calupd3 vdd sg13_lv_pmos w=60u l=0.5u ng=12 ; one of six
+xcalupd4 calupd3 gcalp calupd4 vdd sg13_lv_pmos w=60u l=0.5u ng=12 ; one of six
+xcalupd5 calupd4 gcalp calupd5 vdd sg13_lv_pmos w=60u l=0.5u ng=12 ; one of six
+xcalupd6 calupd5 gcalp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12 ; one of six
+xcalup1 pcal gcalp calup1 vdd sg13_lv_pmos w=140u l=0.5u ng=28 ; 28 against 12 fingers sets Ip/24 as measured at code 19 at tt
+xcalup2 calup1 gcalp calup2 vdd sg13_lv_pmos w=140u l=0.5u ng=28 ; one of six
+xcalup3 calup2 gcalp calup3 vdd sg13_lv_pmos w=140u l=0.5u ng=28 ; one of six
+xcalup4 calup3 gcalp calup4 vdd sg13_lv_pmos w=140u l=0.5u ng=28 ; one of six
+xcalup5 calup4 gcalp calup5 vdd sg13_lv_pmos w=140u l=0.5u ng=28 ; one of six
+xcalup6 calup5 gcalp vdd vdd sg13_lv_pmos w=140u l=0.5u ng=28 ; one of six
+xcalupsw out calupb pcal vdd sg13_lv_pmos w=30u l=0.13u ng=6 ; drops 35 mV at the top code at ff, 125 C and 1.26 V
+xcalrefp gcaln g5 vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ; one finger of g5's six, Ip/60
+xcaldnd1 gcaln gcaln caldnd1 vss sg13_lv_nmos w=40u l=0.5u ng=8 ; diode, eight in series at the down stack density
+xcaldnd2 caldnd1 gcaln caldnd2 vss sg13_lv_nmos w=40u l=0.5u ng=8 ; one of eight
+xcaldnd3 caldnd2 gcaln caldnd3 vss sg13_lv_nmos w=40u l=0.5u ng=8 ; one of eight
+xcaldnd4 caldnd3 gcaln caldnd4 vss sg13_lv_nmos w=40u l=0.5u ng=8 ; one of eight
+xcaldnd5 caldnd4 gcaln caldnd5 vss sg13_lv_nmos w=40u l=0.5u ng=8 ; one of eight
+xcaldnd6 caldnd5 gcaln caldnd6 vss sg13_lv_nmos w=40u l=0.5u ng=8 ; one of eight
+xcaldnd7 caldnd6 gcaln caldnd7 vss sg13_lv_nmos w=40u l=0.5u ng=8 ; one of eight
+xcaldnd8 caldnd7 gcaln vss vss sg13_lv_nmos w=40u l=0.5u ng=8 ; one of eight
+xcaldn1 ncal gcaln caldn1 vss sg13_lv_nmos w=95u l=0.5u ng=19 ; 19 against 8 fingers sets Ip/24 as measured at code 19 at tt
+xcaldn2 caldn1 gcaln caldn2 vss sg13_lv_nmos w=95u l=0.5u ng=19 ; one of eight
+xcaldn3 caldn2 gcaln caldn3 vss sg13_lv_nmos w=95u l=0.5u ng=19 ; one of eight
+xcaldn4 caldn3 gcaln caldn4 vss sg13_lv_nmos w=95u l=0.5u ng=19 ; one of eight
+xcaldn5 caldn4 gcaln caldn5 vss sg13_lv_nmos w=95u l=0.5u ng=19 ; one of eight
+xcaldn6 caldn5 gcaln caldn6 vss sg13_lv_nmos w=95u l=0.5u ng=19 ; one of eight
+xcaldn7 caldn6 gcaln caldn7 vss sg13_lv_nmos w=95u l=0.5u ng=19 ; one of eight
+xcaldn8 caldn7 gcaln vss vss sg13_lv_nmos w=95u l=0.5u ng=19 ; one of eight
 
 * down calibration cascode
 * The down switch is driven to vcasn instead of vdd, so it works as a cascode
-* and holds the stack at 0.22 to 0.49 V at the top code over the corners.
-* vcasn is the Vgs of a diode-connected stack of the same unit devices as the
-* down stack at nearly four times its current density, so it follows the stack's
-* overdrive over code, process and temperature. A single long diode rose too
-* far at ff and 125 C and left the cascode in triode there.
-xcaldnsw out caldngate ncal vss sg13_lv_nmos w=80u l=0.13u ng=16
+* on the stack. vcasn is the Vgs of eleven unit devices in series on their own
+* Ip/60, which rises with code, process and temperature as the stack's need
+* for Vds does. Eight levels in the down stack, against six on the up side,
+* give it the output resistance that the cascode cannot add once vtune_p
+* falls far enough to put the cascode in triode.
+xcaldnsw out caldngate ncal vss sg13_lv_nmos w=80u l=0.13u ng=16 ; wide for a small Vgs as a cascode
 xcalbiasp vcasn g5 vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ; Ip/60
-xcalbiasn1 vcasn vcasn nb1 vss sg13_lv_nmos w=5u l=0.5u ng=1 ; eleven in series
-xcalbiasn2 nb1 vcasn nb2 vss sg13_lv_nmos w=5u l=0.5u ng=1
-xcalbiasn3 nb2 vcasn nb3 vss sg13_lv_nmos w=5u l=0.5u ng=1
-xcalbiasn4 nb3 vcasn nb4 vss sg13_lv_nmos w=5u l=0.5u ng=1
-xcalbiasn5 nb4 vcasn nb5 vss sg13_lv_nmos w=5u l=0.5u ng=1
-xcalbiasn6 nb5 vcasn nb6 vss sg13_lv_nmos w=5u l=0.5u ng=1
-xcalbiasn7 nb6 vcasn nb7 vss sg13_lv_nmos w=5u l=0.5u ng=1
-xcalbiasn8 nb7 vcasn nb8 vss sg13_lv_nmos w=5u l=0.5u ng=1
-xcalbiasn9 nb8 vcasn nb9 vss sg13_lv_nmos w=5u l=0.5u ng=1
-xcalbiasn10 nb9 vcasn nb10 vss sg13_lv_nmos w=5u l=0.5u ng=1
-xcalbiasn11 nb10 vcasn vss vss sg13_lv_nmos w=5u l=0.5u ng=1
-xcaldninvn caldnb cal_dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xcaldninvp caldnb cal_dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xcaldntgn caldngate cal_dn vcasn vss sg13_lv_nmos w=1u l=0.13u ng=1
-xcaldntgp caldngate caldnb vcasn vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xcaldnoff caldngate caldnb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xcalbiasn1 vcasn vcasn nb1 vss sg13_lv_nmos w=5u l=0.5u ng=1 ; eleven in series, about ten times the down stack density
+xcalbiasn2 nb1 vcasn nb2 vss sg13_lv_nmos w=5u l=0.5u ng=1 ; one of eleven
+xcalbiasn3 nb2 vcasn nb3 vss sg13_lv_nmos w=5u l=0.5u ng=1 ; one of eleven
+xcalbiasn4 nb3 vcasn nb4 vss sg13_lv_nmos w=5u l=0.5u ng=1 ; one of eleven
+xcalbiasn5 nb4 vcasn nb5 vss sg13_lv_nmos w=5u l=0.5u ng=1 ; one of eleven
+xcalbiasn6 nb5 vcasn nb6 vss sg13_lv_nmos w=5u l=0.5u ng=1 ; one of eleven
+xcalbiasn7 nb6 vcasn nb7 vss sg13_lv_nmos w=5u l=0.5u ng=1 ; one of eleven
+xcalbiasn8 nb7 vcasn nb8 vss sg13_lv_nmos w=5u l=0.5u ng=1 ; one of eleven
+xcalbiasn9 nb8 vcasn nb9 vss sg13_lv_nmos w=5u l=0.5u ng=1 ; one of eleven
+xcalbiasn10 nb9 vcasn nb10 vss sg13_lv_nmos w=5u l=0.5u ng=1 ; one of eleven
+xcalbiasn11 nb10 vcasn vss vss sg13_lv_nmos w=5u l=0.5u ng=1 ; one of eleven
+xcaldninvn caldnb cal_dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; logic inverter
+xcaldninvp caldnb cal_dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; logic inverter
+xcaldntgn caldngate cal_dn vcasn vss sg13_lv_nmos w=1u l=0.13u ng=1 ; passes vcasn, static
+xcaldntgp caldngate caldnb vcasn vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; passes vcasn, static
+xcaldnoff caldngate caldnb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; holds the cascode off
 
 * wire loads
 xcwout out vss cparasitic c=20f
