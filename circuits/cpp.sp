@@ -3,41 +3,66 @@
 
 * Ip = 10 x 50 uA x r^code with r = 6^(1/31), so every code step is 5.9%.
 * Five cascaded mirrors each gain r^(2^k) when bit k is set. The extra
-* segment of each output is switched at its drain, where a series switch only
-* costs a few millivolts of its own Vds. Base and extra segments keep the same
-* finger width so narrow-width effects cancel in the ratio.
+* segment of each output shares the drain of its base segment and is switched
+* at its gate, where a transmission gate passes the mirror's gate line and a
+* small device holds it at the rail while the bit is clear. No switch sits in
+* the current path, so every output keeps its Vds at 1.14 V and 125 C.
+* Every chain device is 4 um long and in strong inversion, with fingers near
+* 4 um wide, so the ratios hold from ss to ff. Each extra segment is drawn for
+* r^(2^k / (1 - e)), where e (0.19 for bit 0 down to 0.04 for bit 4) makes up
+* for the current that a mirror output loses as the next diode's Vgs rises.
 
 * input diode
-xin ib ib vss vss sg13_lv_nmos w=5u l=2u ng=16 ; long and narrow to stay out of weak inversion, where DIBL spoils the ratios
+xin ib ib vss vss sg13_lv_nmos w=11.6u l=4u ng=3 ; 16% wider than the bit-0 base, so code 0 gives 0.5 mA at tt
 
 * bit 0, gain 1.0595
-xs0base g1 ib vss vss sg13_lv_nmos w=5u l=2u ng=16
-xs0step s0 ib vss vss sg13_lv_nmos w=0.355u l=2u ng=1 ; nominal 5u x (r - 1), widened for the lower Vds of the output
-xs0sw g1 ip0 s0 vss sg13_lv_nmos w=2u l=0.13u ng=1
-xd1 g1 g1 vdd vdd sg13_lv_pmos w=20u l=2u ng=8 ; up to 53 uA
+xs0base g1 ib vss vss sg13_lv_nmos w=10u l=4u ng=2 ; up to 50 uA at 0.2 V overdrive
+xs0step g1 sg0 vss vss sg13_lv_nmos w=0.7396u l=4u ng=1 ; 10u x (r^(1/0.81) - 1)
+xs0invn ipb0 ip0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; logic inverter
+xs0invp ipb0 ip0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; logic inverter
+xs0tgn sg0 ip0 ib vss sg13_lv_nmos w=1u l=0.13u ng=1 ; passes the gate line, static
+xs0tgp sg0 ipb0 ib vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; passes the gate line, static
+xs0off sg0 ipb0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; holds the segment off
+xd1 g1 g1 vdd vdd sg13_lv_pmos w=140u l=4u ng=35 ; up to 53 uA, wide for a small Vsg at ss
 
 * bit 1, gain 1.1225
-xs1base g2 g1 vdd vdd sg13_lv_pmos w=20u l=2u ng=8
-xs1step s1 g1 vdd vdd sg13_lv_pmos w=2.449u l=2u ng=1 ; 20u x (r^2 - 1)
-xs1sw s1 ip1 g2 vss sg13_lv_nmos w=10u l=0.13u ng=2
-xd2 g2 g2 vss vss sg13_lv_nmos w=5u l=2u ng=4 ; up to 60 uA
+xs1base g2 g1 vdd vdd sg13_lv_pmos w=140u l=4u ng=35 ; matches xd1
+xs1step g2 sg1 vdd vdd sg13_lv_pmos w=19.65u l=4u ng=5 ; 140u x (r^(2/0.88) - 1)
+xs1invn ipb1 ip1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; logic inverter
+xs1invp ipb1 ip1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; logic inverter
+xs1tgn sg1 ip1 g1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ; passes the gate line, static
+xs1tgp sg1 ipb1 g1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; passes the gate line, static
+xs1off sg1 ip1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; holds the segment off
+xd2 g2 g2 vss vss sg13_lv_nmos w=12u l=4u ng=3 ; up to 60 uA
 
 * bit 2, gain 1.2599
-xs2base g3 g2 vss vss sg13_lv_nmos w=5u l=2u ng=4
-xs2step s2 g2 vss vss sg13_lv_nmos w=1.395u l=2u ng=1 ; nominal 5u x (r^4 - 1), widened likewise
-xs2sw g3 ip2 s2 vss sg13_lv_nmos w=4u l=0.13u ng=1
-xd3 g3 g3 vdd vdd sg13_lv_pmos w=30u l=2u ng=6 ; up to 75 uA
+xs2base g3 g2 vss vss sg13_lv_nmos w=12u l=4u ng=3 ; matches xd2
+xs2step g3 sg2 vss vss sg13_lv_nmos w=3.428u l=4u ng=1 ; 12u x (r^(4/0.92) - 1)
+xs2invn ipb2 ip2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; logic inverter
+xs2invp ipb2 ip2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; logic inverter
+xs2tgn sg2 ip2 g2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ; passes the gate line, static
+xs2tgp sg2 ipb2 g2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; passes the gate line, static
+xs2off sg2 ipb2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; holds the segment off
+xd3 g3 g3 vdd vdd sg13_lv_pmos w=210u l=4u ng=52 ; up to 75 uA, wide for a small Vsg at ss
 
 * bit 3, gain 1.5874
-xs3base g4 g3 vdd vdd sg13_lv_pmos w=30u l=2u ng=6
-xs3step s3 g3 vdd vdd sg13_lv_pmos w=17.62u l=2u ng=4 ; 30u x (r^8 - 1)
-xs3sw s3 ip3 g4 vss sg13_lv_nmos w=40u l=0.13u ng=8
-xd4 g4 g4 vss vss sg13_lv_nmos w=6u l=2u ng=2 ; up to 119 uA
+xs3base g4 g3 vdd vdd sg13_lv_pmos w=210u l=4u ng=52 ; matches xd3
+xs3step g4 sg3 vdd vdd sg13_lv_pmos w=133.4u l=4u ng=33 ; 210u x (r^(8/0.94) - 1)
+xs3invn ipb3 ip3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; logic inverter
+xs3invp ipb3 ip3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; logic inverter
+xs3tgn sg3 ip3 g3 vss sg13_lv_nmos w=1u l=0.13u ng=1 ; passes the gate line, static
+xs3tgp sg3 ipb3 g3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; passes the gate line, static
+xs3off sg3 ip3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; holds the segment off
+xd4 g4 g4 vss vss sg13_lv_nmos w=24u l=4u ng=6 ; up to 119 uA
 
 * bit 4, gain 2.5198
-xs4base g5 g4 vss vss sg13_lv_nmos w=6u l=2u ng=2
-xs4step s4 g4 vss vss sg13_lv_nmos w=9.58u l=2u ng=3 ; nominal 6u x (r^16 - 1), widened likewise
-xs4sw g5 ip4 s4 vss sg13_lv_nmos w=16u l=0.13u ng=4
+xs4base g5 g4 vss vss sg13_lv_nmos w=24u l=4u ng=6 ; matches xd4
+xs4step g5 sg4 vss vss sg13_lv_nmos w=38.89u l=4u ng=10 ; 24u x (r^(16/0.96) - 1)
+xs4invn ipb4 ip4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; logic inverter
+xs4invp ipb4 ip4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; logic inverter
+xs4tgn sg4 ip4 g4 vss sg13_lv_nmos w=1u l=0.13u ng=1 ; passes the gate line, static
+xs4tgp sg4 ipb4 g4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; passes the gate line, static
+xs4off sg4 ipb4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; holds the segment off
 
 * output reference, Ip/10
 xd5 g5 g5 vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 ; 50 to 300 uA, same density as the up source
@@ -69,54 +94,70 @@ xdndump dndump dndump vdd vdd sg13_lv_pmos w=160u l=0.3u ng=32 ; sits near 0.6 V
 
 * calibration sources, Ip/24
 * Each source is a stack of unit-length devices with its own diode stack of the
-* same devices, fed with Ip/60. The stacks run at a half and a third of the
-* density of the up and down sources. At the top code at ff, 125 C and 1.26 V
-* their gates then sit 0.14 and 0.19 V nearer the rails than g5 and g6, and
-* the currents hold within 2% while vtune_p moves 0.23 V either way from its
-* rest. Copied from g5 and g6 directly, they ran out of Vds there.
+* same devices, fed with Ip/60. The stacks run at about a third of the density
+* of the up and down sources, so at the top code at ff, 125 C and 1.26 V their
+* gates sit nearer the rails than g5 and g6. Eight levels on the up side and
+* fourteen on the down side give the output resistance that keeps the currents
+* within 2% while vtune_p moves 0.27 V either way from its rest at the top code.
+* Copied from g5 and g6 directly, six levels ran out of Vds there.
 xcalinvn calupb cal_up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; logic inverter
 xcalinvp calupb cal_up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; logic inverter
 xcalrefn1 gcalp g6 cref1 vss sg13_lv_nmos w=5u l=0.5u ng=1 ; three in series, one finger of g6's two, give Ip/60
 xcalrefn2 cref1 g6 cref2 vss sg13_lv_nmos w=5u l=0.5u ng=1 ; one of three
 xcalrefn3 cref2 g6 vss vss sg13_lv_nmos w=5u l=0.5u ng=1 ; one of three
-xcalupd1 gcalp gcalp calupd1 vdd sg13_lv_pmos w=60u l=0.5u ng=12 ; diode, six in series at the up stack density
-xcalupd2 calupd1 gcalp calupd2 vdd sg13_lv_pmos w=60u l=0.5u ng=12 ; one of six
-xcalupd3 calupd2 gcalp calupd3 vdd sg13_lv_pmos w=60u l=0.5u ng=12 ; one of six
-xcalupd4 calupd3 gcalp calupd4 vdd sg13_lv_pmos w=60u l=0.5u ng=12 ; one of six
-xcalupd5 calupd4 gcalp calupd5 vdd sg13_lv_pmos w=60u l=0.5u ng=12 ; one of six
-xcalupd6 calupd5 gcalp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12 ; one of six
-xcalup1 pcal gcalp calup1 vdd sg13_lv_pmos w=140u l=0.5u ng=28 ; 28 against 12 fingers sets Ip/24 as measured at code 19 at tt
-xcalup2 calup1 gcalp calup2 vdd sg13_lv_pmos w=140u l=0.5u ng=28 ; one of six
-xcalup3 calup2 gcalp calup3 vdd sg13_lv_pmos w=140u l=0.5u ng=28 ; one of six
-xcalup4 calup3 gcalp calup4 vdd sg13_lv_pmos w=140u l=0.5u ng=28 ; one of six
-xcalup5 calup4 gcalp calup5 vdd sg13_lv_pmos w=140u l=0.5u ng=28 ; one of six
-xcalup6 calup5 gcalp vdd vdd sg13_lv_pmos w=140u l=0.5u ng=28 ; one of six
-xcalupsw out calupb pcal vdd sg13_lv_pmos w=30u l=0.13u ng=6 ; drops 35 mV at the top code at ff, 125 C and 1.26 V
+xcalupd1 gcalp gcalp calupd1 vdd sg13_lv_pmos w=90u l=0.5u ng=18 ; diode, eight in series at the up stack density
+xcalupd2 calupd1 gcalp calupd2 vdd sg13_lv_pmos w=90u l=0.5u ng=18 ; one of eight
+xcalupd3 calupd2 gcalp calupd3 vdd sg13_lv_pmos w=90u l=0.5u ng=18 ; one of eight
+xcalupd4 calupd3 gcalp calupd4 vdd sg13_lv_pmos w=90u l=0.5u ng=18 ; one of eight
+xcalupd5 calupd4 gcalp calupd5 vdd sg13_lv_pmos w=90u l=0.5u ng=18 ; one of eight
+xcalupd6 calupd5 gcalp calupd6 vdd sg13_lv_pmos w=90u l=0.5u ng=18 ; one of eight
+xcalupd7 calupd6 gcalp calupd7 vdd sg13_lv_pmos w=90u l=0.5u ng=18 ; one of eight
+xcalupd8 calupd7 gcalp vdd vdd sg13_lv_pmos w=90u l=0.5u ng=18 ; one of eight
+xcalup1 pcal gcalp calup1 vdd sg13_lv_pmos w=210u l=0.5u ng=42 ; 42 against 18 fingers sets Ip/24 as measured at code 19 at tt
+xcalup2 calup1 gcalp calup2 vdd sg13_lv_pmos w=210u l=0.5u ng=42 ; one of eight
+xcalup3 calup2 gcalp calup3 vdd sg13_lv_pmos w=210u l=0.5u ng=42 ; one of eight
+xcalup4 calup3 gcalp calup4 vdd sg13_lv_pmos w=210u l=0.5u ng=42 ; one of eight
+xcalup5 calup4 gcalp calup5 vdd sg13_lv_pmos w=210u l=0.5u ng=42 ; one of eight
+xcalup6 calup5 gcalp calup6 vdd sg13_lv_pmos w=210u l=0.5u ng=42 ; one of eight
+xcalup7 calup6 gcalp calup7 vdd sg13_lv_pmos w=210u l=0.5u ng=42 ; one of eight
+xcalup8 calup7 gcalp vdd vdd sg13_lv_pmos w=210u l=0.5u ng=42 ; one of eight
+xcalupsw out calupb pcal vdd sg13_lv_pmos w=30u l=0.13u ng=6 ; drops under 40 mV at the top code at ff, 125 C and 1.26 V
 xcalrefp gcaln g5 vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ; one finger of g5's six, Ip/60
-xcaldnd1 gcaln gcaln caldnd1 vss sg13_lv_nmos w=40u l=0.5u ng=8 ; diode, eight in series at the down stack density
-xcaldnd2 caldnd1 gcaln caldnd2 vss sg13_lv_nmos w=40u l=0.5u ng=8 ; one of eight
-xcaldnd3 caldnd2 gcaln caldnd3 vss sg13_lv_nmos w=40u l=0.5u ng=8 ; one of eight
-xcaldnd4 caldnd3 gcaln caldnd4 vss sg13_lv_nmos w=40u l=0.5u ng=8 ; one of eight
-xcaldnd5 caldnd4 gcaln caldnd5 vss sg13_lv_nmos w=40u l=0.5u ng=8 ; one of eight
-xcaldnd6 caldnd5 gcaln caldnd6 vss sg13_lv_nmos w=40u l=0.5u ng=8 ; one of eight
-xcaldnd7 caldnd6 gcaln caldnd7 vss sg13_lv_nmos w=40u l=0.5u ng=8 ; one of eight
-xcaldnd8 caldnd7 gcaln vss vss sg13_lv_nmos w=40u l=0.5u ng=8 ; one of eight
-xcaldn1 ncal gcaln caldn1 vss sg13_lv_nmos w=95u l=0.5u ng=19 ; 19 against 8 fingers sets Ip/24 as measured at code 19 at tt
-xcaldn2 caldn1 gcaln caldn2 vss sg13_lv_nmos w=95u l=0.5u ng=19 ; one of eight
-xcaldn3 caldn2 gcaln caldn3 vss sg13_lv_nmos w=95u l=0.5u ng=19 ; one of eight
-xcaldn4 caldn3 gcaln caldn4 vss sg13_lv_nmos w=95u l=0.5u ng=19 ; one of eight
-xcaldn5 caldn4 gcaln caldn5 vss sg13_lv_nmos w=95u l=0.5u ng=19 ; one of eight
-xcaldn6 caldn5 gcaln caldn6 vss sg13_lv_nmos w=95u l=0.5u ng=19 ; one of eight
-xcaldn7 caldn6 gcaln caldn7 vss sg13_lv_nmos w=95u l=0.5u ng=19 ; one of eight
-xcaldn8 caldn7 gcaln vss vss sg13_lv_nmos w=95u l=0.5u ng=19 ; one of eight
+xcaldnd1 gcaln gcaln caldnd1 vss sg13_lv_nmos w=80u l=0.5u ng=16 ; diode, fourteen in series at the down stack density
+xcaldnd2 caldnd1 gcaln caldnd2 vss sg13_lv_nmos w=80u l=0.5u ng=16 ; one of fourteen
+xcaldnd3 caldnd2 gcaln caldnd3 vss sg13_lv_nmos w=80u l=0.5u ng=16 ; one of fourteen
+xcaldnd4 caldnd3 gcaln caldnd4 vss sg13_lv_nmos w=80u l=0.5u ng=16 ; one of fourteen
+xcaldnd5 caldnd4 gcaln caldnd5 vss sg13_lv_nmos w=80u l=0.5u ng=16 ; one of fourteen
+xcaldnd6 caldnd5 gcaln caldnd6 vss sg13_lv_nmos w=80u l=0.5u ng=16 ; one of fourteen
+xcaldnd7 caldnd6 gcaln caldnd7 vss sg13_lv_nmos w=80u l=0.5u ng=16 ; one of fourteen
+xcaldnd8 caldnd7 gcaln caldnd8 vss sg13_lv_nmos w=80u l=0.5u ng=16 ; one of fourteen
+xcaldnd9 caldnd8 gcaln caldnd9 vss sg13_lv_nmos w=80u l=0.5u ng=16 ; one of fourteen
+xcaldnd10 caldnd9 gcaln caldnd10 vss sg13_lv_nmos w=80u l=0.5u ng=16 ; one of fourteen
+xcaldnd11 caldnd10 gcaln caldnd11 vss sg13_lv_nmos w=80u l=0.5u ng=16 ; one of fourteen
+xcaldnd12 caldnd11 gcaln caldnd12 vss sg13_lv_nmos w=80u l=0.5u ng=16 ; one of fourteen
+xcaldnd13 caldnd12 gcaln caldnd13 vss sg13_lv_nmos w=80u l=0.5u ng=16 ; one of fourteen
+xcaldnd14 caldnd13 gcaln vss vss sg13_lv_nmos w=80u l=0.5u ng=16 ; one of fourteen
+xcaldn1 ncal gcaln caldn1 vss sg13_lv_nmos w=190u l=0.5u ng=38 ; 38 against 16 fingers sets Ip/24 as measured at code 19 at tt
+xcaldn2 caldn1 gcaln caldn2 vss sg13_lv_nmos w=190u l=0.5u ng=38 ; one of fourteen
+xcaldn3 caldn2 gcaln caldn3 vss sg13_lv_nmos w=190u l=0.5u ng=38 ; one of fourteen
+xcaldn4 caldn3 gcaln caldn4 vss sg13_lv_nmos w=190u l=0.5u ng=38 ; one of fourteen
+xcaldn5 caldn4 gcaln caldn5 vss sg13_lv_nmos w=190u l=0.5u ng=38 ; one of fourteen
+xcaldn6 caldn5 gcaln caldn6 vss sg13_lv_nmos w=190u l=0.5u ng=38 ; one of fourteen
+xcaldn7 caldn6 gcaln caldn7 vss sg13_lv_nmos w=190u l=0.5u ng=38 ; one of fourteen
+xcaldn8 caldn7 gcaln caldn8 vss sg13_lv_nmos w=190u l=0.5u ng=38 ; one of fourteen
+xcaldn9 caldn8 gcaln caldn9 vss sg13_lv_nmos w=190u l=0.5u ng=38 ; one of fourteen
+xcaldn10 caldn9 gcaln caldn10 vss sg13_lv_nmos w=190u l=0.5u ng=38 ; one of fourteen
+xcaldn11 caldn10 gcaln caldn11 vss sg13_lv_nmos w=190u l=0.5u ng=38 ; one of fourteen
+xcaldn12 caldn11 gcaln caldn12 vss sg13_lv_nmos w=190u l=0.5u ng=38 ; one of fourteen
+xcaldn13 caldn12 gcaln caldn13 vss sg13_lv_nmos w=190u l=0.5u ng=38 ; one of fourteen
+xcaldn14 caldn13 gcaln vss vss sg13_lv_nmos w=190u l=0.5u ng=38 ; one of fourteen
 
 * down calibration cascode
 * The down switch is driven to vcasn instead of vdd, so it works as a cascode
 * on the stack. vcasn is the Vgs of eleven unit devices in series on their own
 * Ip/60, which rises with code, process and temperature as the stack's need
-* for Vds does. Eight levels in the down stack, against six on the up side,
-* give it the output resistance that the cascode cannot add once vtune_p
-* falls far enough to put the cascode in triode.
+* for Vds does. Once vtune_p falls far enough to put the cascode in triode,
+* the stack's own length holds the current.
 xcaldnsw out caldngate ncal vss sg13_lv_nmos w=80u l=0.13u ng=16 ; wide for a small Vgs as a cascode
 xcalbiasp vcasn g5 vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ; Ip/60
 xcalbiasn1 vcasn vcasn nb1 vss sg13_lv_nmos w=5u l=0.5u ng=1 ; eleven in series, about ten times the down stack density
