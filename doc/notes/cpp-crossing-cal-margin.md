@@ -123,5 +123,81 @@ vtune_p rests at 0.630 V with 1360 Ohm of DC resistance, and Ip at code 19 is 2.
 1.49 mA at tt. The higher supply widens the range against ff_hot_low (0.385 to 0.760 V), but the
 calibration current grows with the bias, so the swing at the top code rises from 0.180 to 0.228 V
 and outgrows it. The bench reads the range and the swing as it does at every corner, so this is
-the pump's, and it is open. Spur, flag and static phase hold there (-57.5 dBc, 0 in lock and 1 at
+the pump's. Spur, flag and static phase hold there (-57.5 dBc, 0 in lock and 1 at
 400 ps, 3.6 ps), and the supply-ripple run gives -41.8 dBc against the -50 dBc row.
+
+The run was repeated on commit 08b0613 (`--out /work/runs/cross2/pfdcp_ffhh_base`) and printed the
+same -21.2 mV.
+
+### Where the Vds goes
+
+At code 31 and rest the up stack's gate g5 sits at 0.541 V, so the PMOS reference runs at 0.72 V
+of Vsg. A common-gate stack leaves saturation once its drain rises past its gate plus one
+threshold, whatever its length, so the up stack's range ends near 0.84 V. The down side is the
+same story at g6 (0.603 V). There the cascode is already in triode at rest (75 mV across it), so
+the stack's own output resistance sets the 2% edge. Neither the up switch nor the cascode bias
+can buy the 16 and 21 mV that are missing, because both stacks copy the densest devices of the
+pump.
+
+### Attempts
+
+Each attempt ran the bench's calibration deck in scratch form (`pfdcp_cal.sp` of the run above,
+the bench's awk for range, swing and margin) at all nine points, with vtune_p at rest and the DC
+resistance from a filter operating point at each. The unchanged pump gives the bench's figures
+to the last printed digit in this form (-21.2, 94.7, 97.5, 147.7, 60.5, 9.3, 113.6, 140.4 and
+85.7 mV at the points of the table below).
+
+In every attempt the stacks get their own gate. An NMOS copy of g6 (three unit devices in series,
+Ip/60) feeds a diode-connected PMOS stack, and a PMOS copy of g5 (one finger, Ip/60) feeds a
+diode-connected NMOS stack, each of the same unit devices as the source it biases. The finger
+counts of the sources and the diodes then set both the fraction and the density.
+
+| Attempt | Up source / diode (levels, fingers) | Down source / diode (levels, fingers) | vcasn stack | ff_hot_high | ss_cold | tt_cold_low | ff_hot_low |
+|---|---|---|---|---|---|---|---|
+| A | 6, 30 / 12 | 6, 10 / 4 | 11 | -4.0 mV | 56.2 mV | 99.6 mV | 29.0 mV |
+| A with a shorter vcasn stack | same | same | 9 (7) | 19.7 (46.6) mV | 4.6 (-32.7) mV | 27.5 (-29.6) mV | |
+| B1 | 6, 30 / 12 | 6, 15 / 6 | 11 | -9.9 mV | 77.7 mV | 131.6 mV | 27.1 mV |
+| B2 | same | 8, 15 / 6 | 11 | 18.5 mV | 59.7 mV | 107.1 mV | 48.2 mV |
+| B3 | same | 6, 15 / 6 | 9 | 19.4 mV | 17.2 mV | 50.3 mV | 52.4 mV |
+| B4 | same | 8, 20 / 8 | 11 | 18.0 mV | 74.8 mV | 130.0 mV | 50.8 mV |
+| C1 | 6, 28 / 12 | 8, 19 / 8 | 11 | 28.6 mV | 86.7 mV | 145.3 mV | 59.1 mV |
+| C2 | 6, 28 / 12 | 8, 24 / 10 | 11 | 24.1 mV | 95.5 mV | 158.4 mV | 57.1 mV |
+
+The lower density alone mends the up side (67 mV in A). On the down side a shorter vcasn stack
+trades ff_hot_high against the cold points as before, and it is the longer down stack (eight
+levels) that holds the current once the cascode is in triode. B4 drew 6% more calibration current
+than the old pump at code 19 at tt, so C1 takes two fingers off the up source and one off the down
+source, which brings the fraction back (59.4 against 59.2 uA, mean of up and down at tt).
+
+### Fix
+
+C1 went into circuits/cpp.sp on commit 9927f3e. The up stack is six levels of 28 fingers on a
+diode of six levels of 12, and the down stack eight levels of 19 on a diode of eight levels of 8,
+about a half and a third of the density of the up and down sources. At the top code at
+ff_hot_high the new gates sit 0.14 V above g5 and 0.19 V below g6. The two Ip/60 branches add
+50 uA to the pump's supply at code 19 at tt.
+
+The pfdcp bench on commit 9927f3e (schematic, extracted divider, `--samples 0 -j 1`, `signoff sim
+crossings/akaquadclock.toml pfdcp --corner C` at the crossings and `signoff sim
+signoff/akaquadclock.toml pfdcp --corner C` at tt, ss and ff), with the figures before the change
+in parentheses:
+
+| Point | cal_margin_v | Range | Swing | cal_fraction | Spur | Static phase | CPU |
+|---|---|---|---|---|---|---|---|
+| ff_hot_high | 28.7 mV (-21.2) | 0.375 to 0.926 V | 0.226 V | 0.0408 | -58.0 dBc (-57.5) | 3.4 ps (3.6) | 184 s |
+| ff_hot_low | 59.1 mV (9.3) | 0.333 to 0.834 V | 0.178 V | 0.0408 | -57.6 dBc (-57.3) | 5.5 ps (5.7) | 198 s |
+| ss_cold | 86.7 mV (60.5) | 0.379 to 0.928 V | 0.104 V | 0.0390 | -57.3 dBc (-57.4) | 4.5 ps (4.7) | 197 s |
+| ss_passive_bcs | 168.9 mV (113.6) | 0.285 to 0.867 V | 0.116 V | 0.0407 | -54.9 dBc (-55.1) | 6.4 ps (6.1) | 207 s |
+| ff_passive_wcs | 210.8 mV (140.4) | 0.229 to 1.000 V | 0.162 V | 0.0392 | -61.1 dBc (-60.1) | 3.5 ps (3.8) | 226 s |
+| tt_cold_low | 145.3 mV (85.7) | 0.295 to 0.906 V | 0.130 V | 0.0393 | -56.6 dBc (-56.9) | 10.6 ps (10.3) | 227 s |
+| tt | 168.9 mV (94.7) | 0.244 to 0.932 V | 0.171 V | 0.0398 (0.0396) | -59.6 dBc (-60.4) | 7.4 ps (7.1) | 210 s |
+| ss | 152.2 mV (97.5) | 0.282 to 0.870 V | 0.136 V | 0.0405 | -56.6 dBc (-56.9) | 0.2 ps (0.1) | 208 s |
+| ff | 199.1 mV (147.7) | 0.203 to 0.990 V | 0.166 V | 0.0395 | -62.9 dBc (-61.9) | 1.3 ps (1.0) | 218 s |
+
+The lock-window flag is 0 in lock and 1 at 400 ps at all nine points. The normal pump currents do
+not move (ip_ma 2.428, 1.493, 1.411 and 1.637 mA at ff_hot_high, tt, ss and ff). The supply-ripple
+row stays missed, as before, at every point (-41.8 dBc at ff_hot_high), because the oscillator
+runs from the raw supply.
+
+The gate-switched mirror chain of `cpp-code-compression.md` came in on top of this fix with longer
+stacks again. The figures of the pump as it now stands are in that note.

@@ -119,3 +119,8 @@ abort could not be traced, and its cause is still open. At 220 MHz the bench pri
 -38.1 dBc against the -50 dBc row, which is the oscillator's supply pushing and not a bench matter.
 Over the ten mismatch samples static_phase_ps runs from 2.5 to 48.0 ps, over the 15 ps stretch row
 in eight of them.
+
+It was tried once more on commit 9927f3e, with the crossing's own 220 MHz (`signoff sim
+crossings/akaquadclock.toml pfdcp --corner tt_cold_low --samples 0 -j 1`, schematic, extracted
+divider, 227 CPU seconds). Every deck ran to its end, the six flag decks included, and no log
+holds "too small" or "aborted". lockwin_window_ps is 175 as before, so the record stands as it is.
