@@ -53,3 +53,41 @@ band, 0.1 GHz above the span's low end. This is open for the divider's owner.
 At tt the new grid gives the same figures as before (`signoff sim signoff/akaquadclock.toml divider
 --corner tt -j 1`, fmax_ghz 9.987, span_low_ghz 4.747, 61 CPU seconds), because the bisection
 never reaches 6.4 GHz there.
+
+### Attempt through the divider's bias
+
+The drawn divider stays as it is, so the only handles are ib_qdiv and the drive, and the drive is
+the row's own 300 mV sine. The tails take their gate from the replica loop, so ib_qdiv reaches
+them only through the loop's OTA. At ff_hot_high that OTA runs its two halves at very different
+drain voltages (0.638 V on the diode side, 0.430 V on tb), and the systematic offset leaves rep
+36 mV under vref. The tails then carry more than the 0.42 vdd drop asks for, and the stronger
+latches race further up. A larger ib_qdiv evens the OTA out. With an ideal source in place of the
+bias output (scratch copy of the bench's deck, ten output cycles), rep came to 20 and 6 mV under
+vref at 200 and 300 uA, tb fell from 0.430 to 0.425 and 0.422 V, and the divider's current from
+13.64 to 13.38 and 13.21 mA.
+
+The bench was then run with the bias block's qdiv output made two and four times wider (40 and 80
+um, one scratch copy of the tree at commit 9927f3e, extracted divider, `--samples 0 -j 1`).
+
+| Point | span_low_ghz, fmax_ghz now | Twice ib_qdiv | Four times ib_qdiv |
+|---|---|---|---|
+| ff_hot_high | 6.495, 9.589 | 6.495, 9.589 (6.4 GHz gives a ratio of 1.987) | 6.395, 9.688 |
+| tt | 4.747, 9.987 | | 4.497, 9.987 |
+| ss | 4.500, 8.491 | | 4.500, 8.491 |
+| ff | 5.496, 10.785 | | 5.496, 10.785 |
+| ss_cold | 4.00, 9.89 | | 4.00, 9.887 |
+| ff_hot_low | 6.25, 9.49 | | 5.996, 9.489 |
+| ss_passive_bcs | 5.75, 9.09 | | 5.496, 8.990 |
+| ff_passive_wcs | 4.00, 9.69 | | 3.998, 9.687 |
+| tt_cold_low | 4.00, 10.19 | | 3.998, 10.186 |
+
+Four times ib_qdiv holds every divider row at the nine points, with 6.4 GHz just dividing at
+ff_hot_high and 6.25 GHz still racing. It also takes swing from the divider everywhere (0.92 to
+0.85 V at 7.2 GHz at ff_hot_high), and the quadrature bench on the same copy (`signoff sim
+signoff/akaquadclock.toml quadrature --corner C --samples 0 -j 1`) shows what that costs
+downstream. At ss and -40 C the phase buffers' outputs fall from 29.96 to 31.23% duty to 25.9 to
+27.9%, and their swing from 89.4 to 81.1% of vdd. At ss and 125 C the duty goes from 43.0 to 43.2%
+to 42.8 to 42.9%. At tt and ff the rows move by less than 0.1%. Those rows are already open at ss,
+and the change would put them further out, so it was not landed. The row stays missed at
+ff_hot_high by less than one grid step, and a fix needs either a divider that races less (a
+layout change) or a clock drive larger than the row's 300 mV.
