@@ -62,14 +62,14 @@ them only through the loop's OTA. At ff_hot_high that OTA runs its two halves at
 drain voltages (0.638 V on the diode side, 0.430 V on tb), and the systematic offset leaves rep
 36 mV under vref. The tails then carry more than the 0.42 vdd drop asks for, and the stronger
 latches race further up. A larger ib_qdiv evens the OTA out. With an ideal source in place of the
-bias output (scratch copy of the bench's deck, ten output cycles), rep came to 20 and 6 mV under
+bias output (operating points of a scratch copy of the bench's deck), rep came to 17 and 6 mV under
 vref at 200 and 300 uA, tb fell from 0.430 to 0.425 and 0.422 V, and the divider's current from
 13.64 to 13.38 and 13.21 mA.
 
 The bench was then run with the bias block's qdiv output made two and four times wider (40 and 80
 um, one scratch copy of the tree at commit 9927f3e, extracted divider, `--samples 0 -j 1`).
 
-| Point | span_low_ghz, fmax_ghz now | Twice ib_qdiv | Four times ib_qdiv |
+| Point | span_low_ghz, fmax_ghz as landed | Twice ib_qdiv | Four times ib_qdiv |
 |---|---|---|---|
 | ff_hot_high | 6.495, 9.589 | 6.495, 9.589 (6.4 GHz gives a ratio of 1.987) | 6.395, 9.688 |
 | tt | 4.747, 9.987 | | 4.497, 9.987 |
