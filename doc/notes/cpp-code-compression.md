@@ -110,45 +110,122 @@ schematic tables). The ss row before the fix is from the earlier ss file.
 The pump's current noise record at tt is about 2% above the old one, and jitter_cpp_ps stays at
 0.342 ps. The logic bench's sixteen cases on the new files all pass.
 
-## Still open
+## What stood in the way
 
-cal_margin is now missed at ss. The chain reaches 2.82 mA at code 31 at ss instead of 1.94 mA, so
-the Ip/24 calibration current moves vtune_p by 0.212 V, while the calibration stacks keep their
-current within 2% only up to 0.727 V at that current. The old chain passed this row at ss
-(0.079 V) only because its top codes were compressed. For the same reason comply_up_pct at ss
-fell from 89.4% to 82.5%, although the output stage is unchanged. Bringing the row back needs
-either more headroom in the UP calibration stack and the output stage at 1.14 V, or a smaller
-calibration fraction, and both were left unchanged here.
-
-## Held back
-
-The gate-switched chain is not in circuits/cpp.sp. It trades a met row (cal_margin at ss) for a
-pump that is geometric at every corner, and the calibration copes with the compressed chain
-once the logic keeps the measured code nearest the target (doc/notes/model-ss-trim-step.md):
-the model trims ss to code 16 at 107% of the product, with 5.28 to 5.60 MHz of bandwidth. The
-chain comes back together with a calibration stack that keeps its 2% range up to about 0.8 V at
-1.14 V, or a smaller calibration fraction with the target register scaled to match, so that
-both rows hold at ss. Until then the compressed steps at ss stand in signoff/pending.
-
-## Attempts so far
+With the chain above cal_margin was missed at ss. The chain reached 2.82 mA at code 31 at ss
+instead of 1.94 mA, so the Ip/24 calibration current moved vtune_p by 0.212 V, while the
+calibration stacks of that time kept their current within 2% only up to 0.727 V at that current.
+The old chain passed this row at ss (0.079 V) only because its top codes were compressed. For the
+same reason comply_up_pct at ss fell from 89.4% to 82.5%, although the output stage is unchanged.
+So the chain was held back, and the compressed steps stood in the pending list.
 
 Three attempts at the chain are recorded above, each in the pump's DC testbench: gate switches with
 a 64/2 um base (carry step 13.4% at tt, code 31 30% under at ss), gate switches with 16/4 um and
 8/4 um bases (10.5% and 11.8%, 17% and 21% under), and the same 16/4 um chain with compensated
-segments, which is also the only one run through the pfdcp and model benches. That last chain is
-the best. It keeps every step at 3.8 to 7.1% at ss and holds the model's bandwidth rows, but the
-pfdcp bench prints cal_margin_v = -56 mV at ss.
+segments, which was also run through the pfdcp and model benches. It kept every step at 3.8 to
+7.1% at ss and held the model's bandwidth rows, but the pfdcp bench printed cal_margin_v = -56 mV
+at ss. A fourth, smaller attempt kept the drain switches and made those of bits 1 and 3 four times
+wider (40 and 160 um). The Ip/24 copies then stepped 45% into code 16 instead of 60% at ss, but
+codes 9 to 15 still stepped only 1.4 to 3.4%, because the chain's own headroom is the larger
+cause. It was not kept.
 
-A fourth, smaller attempt kept the drain switches and made those of bits 1 and 3 four times wider
-(40 and 160 um). The Ip/24 copies of the pfdcp bench's calibration deck at ss (all 32 codes at
-rest, mean of up and down) then step 45% into code 16 instead of 60%, but codes 9 to 15 still step
-only 1.4 to 3.4%, because the chain's own headroom is the larger cause. It was not kept.
+## Calibration stacks with their own gates
 
-The calibration stacks were since changed for the crossing at ff, 125 C and 1.14 V
-(`cpp-crossing-cal-margin.md`). With the present chain the 30 um up calibration switch raises the
-top of the 2% range at ss by 12 mV, to 0.807 V in the pfdcp bench, far short of the 56 mV that
-the geometric chain needs there. Any chain that
-holds its steps at ss reaches about 2.8 mA at code 31, so the calibration swing at ss grows to
-about 0.21 V whatever the mirrors look like. The row comes back only with an up calibration stack of
-much more headroom at 1.14 V, or with a smaller calibration fraction and the target register
-scaled to match, which reaches into the logic and the model. The chain stays held back.
+The calibration stacks now take their gates from diode stacks of their own at a lower density
+than the up and down sources (`cpp-crossing-cal-margin.md`, commit 9927f3e). That changes the
+architecture of the calibration side, and it removes what held the chain back. To see how far it
+goes, the chain was first replaced by a behavioural current source into g5 that is exactly
+geometric (ib times r^code), and the bench's calibration deck was run in scratch form (all 32
+codes at rest, and the sweeps at codes 0, 19 and 31).
+
+| Calibration stacks (up levels, fingers / diode; down levels, fingers / diode) | ss | ff_hot_high | ss_cold |
+|---|---|---|---|
+| 6, 28 / 12; 8, 19 / 8 (commit 9927f3e) | 30.7 mV | -33.7 mV | |
+| 6, 42 / 18; 8, 28 / 12 | 35.7 mV | -34.2 mV | 98.5 mV |
+| 8, 42 / 18; 10, 28 / 12 | 50.6 mV | -7.2 mV | 86.2 mV |
+| 8, 42 / 18; 14, 28 / 12 | 52.9 mV | 9.3 mV | 66.0 mV |
+| 8, 42 / 18; 14, 38 / 16 | 62.0 mV | 17.4 mV | 77.3 mV |
+| 8, 42 / 18; 12, 28 / 12, vcasn stack of 10 | 58.3 mV | 10.8 mV | 42.3 mV |
+
+A geometric chain reaches about 4.9 mA at code 31 at ff_hot_high, so the swing there grows to 0.27
+V either way, and the stacks of commit 9927f3e miss by 34 mV on the down side. A longer down stack
+holds it, and the last full row keeps every point at 17 mV or more.
+
+## The landed chain
+
+The chain was then rebuilt as the gate-switched form of the fix above, in the same scratch form
+with the stacks of the last full row. Each step was read from the Ip/24 copies of all 32 codes, and
+each bit's gain in r-steps from codes 1, 2, 4, 8 and 16 against code 0 (1, 2, 4, 8 and 16 when
+exact).
+
+| Chain | Bit gains at tt | Bit gains at ss | Steps at tt, ss |
+|---|---|---|---|
+| G1: 16/4 um NMOS, 56/4 um PMOS, single-finger devices | 0.70, 4.41, 2.97, 10.01, 17.16 | 0.61, 3.47, 2.98, 9.61, 16.54 | -11.4 to 24.4%, -5.4 to 19.4% |
+| G2: 4/4 um NMOS, 140/4 um PMOS, single-finger devices | 1.02, 7.60, 3.72, 9.27, 17.01 | 0.73, 4.83, 3.53, 9.09, 16.72 | -23.4 to 46.2%, -9.1 to 26.7% |
+| G3: as G2 with fingers near 4 um | 1.04, 2.05, 3.75, 8.02, 15.88 | 0.98, 1.98, 3.76, 7.93, 15.80 | 3.8 to 7.0%, 3.3 to 9.9% |
+| G4: as G3 with the NMOS 2.5 times wider | 0.95, 2.01, 3.92, 7.91, 15.99 | 0.96, 2.01, 3.91, 7.88, 15.85 | 5.6 to 7.1%, 4.3 to 6.6% |
+
+Devices of one wide finger gave ratios far from their widths, so every chain device now has
+fingers near 4 um wide. In G3 the NMOS diodes sat at 0.87 to 0.90 V of Vgs at code 31 at ss, which
+left the mirror outputs short of Vds (code 31 at 28.4 r-steps). G4 balances the NMOS and PMOS
+overdrives, so the chain loses at most 2.2 r-steps at code 31 (ss_passive_bcs), and 0.4 at tt. The landed chain is
+G4 with an input diode 16% wider than the bit-0 base, which brings code 0 to 0.5 mA at tt. The
+bit-0 base is 10/4 um with an extra segment of 0.74/4 um, the PMOS diodes are 140/4 and 210/4 um,
+and the extra segments take e = 0.19, 0.12, 0.08, 0.06 and 0.04 for bits 0 to 4.
+
+In the same scratch form the landed pump (commit ce4df05) gives:
+
+| Point | cal_margin | Smallest step | Largest step | Code 31 over code 0 |
+|---|---|---|---|---|
+| tt | 177.9 mV | 5.53% (code 17) | 7.30% (code 16) | 5.87 |
+| ss | 82.7 mV | 4.74% (code 31) | 6.64% (code 16) | 5.65 |
+| ff | 203.3 mV | 5.47% (code 17) | 8.20% (code 16) | 5.82 |
+| ss_cold | 77.7 mV | 4.84% (code 17) | 8.11% (code 16) | 6.13 |
+| ff_hot_low | 16.2 mV | 4.62% (code 31) | 6.45% (code 16) | 5.45 |
+| ss_passive_bcs | 79.0 mV | 3.53% (code 31) | 6.79% (code 16) | 5.29 |
+| ff_passive_wcs | 205.7 mV | 5.39% (code 17) | 8.79% (code 16) | 5.81 |
+| tt_cold_low | 148.8 mV | 5.19% (code 17) | 7.92% (code 16) | 5.97 |
+| ff_hot_high | 22.3 mV | 5.03% (code 28) | 6.44% (code 16) | 5.62 |
+
+Every step lies within 5.9% ± 3% at the nine points. The carry into bit 4 is the largest step
+everywhere, and it reaches 8.8% at ff_passive_wcs.
+
+## Benches on the landed chain
+
+The pfdcp bench on commit ce4df05 (schematic, extracted divider, `--samples 0 -j 1`, `signoff sim
+crossings/akaquadclock.toml pfdcp --corner C` at the crossings and `signoff sim
+signoff/akaquadclock.toml pfdcp --corner C` at tt, ss and ff) prints the same margins as the
+scratch form.
+
+| Point | cal_margin_v | Range | Swing | cal_fraction | ip_min / ip_ma / ip_max (mA) | mismatch_p_pct | comply_up_pct | Spur | Static phase | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_high | 22.3 mV | 0.334 to 0.925 V | 0.274 V | 0.0408 | 0.877 / 2.490 / 4.642 | 0.23 | 90.4 | -58.1 dBc | 2.9 ps | 222 s |
+| ff_hot_low | 16.2 mV | 0.310 to 0.821 V | 0.244 V | 0.0409 | 0.798 / 2.256 / 4.047 | 1.69 | 79.0 | -57.5 dBc | 3.9 ps | 206 s |
+| ss_cold | 77.7 mV | 0.370 to 0.945 V | 0.122 V | 0.0395 | 0.324 / 0.925 / 1.793 | 3.44 | 94.5 | -57.2 dBc | 4.8 ps | 240 s |
+| ss_passive_bcs | 79.0 mV | 0.290 to 0.832 V | 0.201 V | 0.0412 | 0.674 / 1.915 / 3.238 | 4.77 | 79.7 | -53.9 dBc | 5.5 ps | 251 s |
+| ff_passive_wcs | 205.7 mV | 0.216 to 1.000 V | 0.169 V | 0.0394 | 0.475 / 1.340 / 2.559 | -4.55 | 97.0 | -61.2 dBc | 3.5 ps | 242 s |
+| tt_cold_low | 148.8 mV | 0.284 to 0.930 V | 0.137 V | 0.0397 | 0.407 / 1.157 / 2.228 | 1.31 | 93.2 | -56.5 dBc | 10.2 ps | 251 s |
+| tt | 177.9 mV | 0.218 to 0.949 V | 0.180 V | 0.0400 | 0.528 / 1.505 / 2.889 | 0.37 | 93.3 | -59.5 dBc | 7.3 ps | 248 s |
+| ss | 82.7 mV | 0.279 to 0.849 V | 0.208 V | 0.0408 | 0.543 / 1.546 / 2.832 | 3.70 | 82.4 | -56.1 dBc | 0.3 ps | 230 s |
+| ff | 203.3 mV | 0.200 to 1.000 V | 0.172 V | 0.0397 | 0.580 / 1.642 / 3.144 | -2.93 | 96.7 | -62.9 dBc | 1.3 ps | 236 s |
+
+The lock-window flag is 0 in lock and 1 at 400 ps at all nine points, and every pfdcp row is met
+but the pending supply-ripple row (-41.1 dBc at ff, for example). The top code now reaches 4.64 mA
+at ff_hot_high (3.89 mA before), and comply_up_pct falls to 79.0 and 79.7% at ff_hot_low and
+ss_passive_bcs and to 82.4% at ss,
+as with the earlier geometric chain. No row reads it.
+
+The model bench on the same commit (`signoff sim signoff/akaquadclock.toml model --corner C
+--samples 0 -j 1`, model on the schematic tables), with the README's figures in parentheses:
+
+| Corner | Pump steps at 0.6 V (model table) | ip_code, trimmed product | bandwidth_low | bandwidth_high | peaking | lock_time | jitter | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5.30 to 7.04%, 0.528 to 2.889 mA | 18, 100.2% (18, 99.8%) | 4.54 (4.49) MHz | 4.92 (4.86) MHz | 0.63 (0.63) dB | 7.05 (7.05) us | | 235 s |
+| ss | 4.15 to 6.41%, 0.544 to 2.828 mA | 14, 97.5% (16, 105.9%) | 4.73 (5.22) MHz | 4.99 (5.50) MHz | 0.54 (0.51) dB | 7.07 (6.99) us | 0.83 (0.77) ps | 278 s |
+| ff | 5.24 to 7.90%, 0.577 to 3.141 mA | 20, 106.7% (20, 106.9%) | 4.41 (4.44) MHz | 5.17 (5.20) MHz | 0.78 (0.78) dB | 7.20 (7.13) us | | 220 s |
+
+Every model row is met at the three corners. At ss the trim now lands on code 14 near the target
+instead of code 16 at 106%, because the steps it computes are the steps it gets.
+
+The parameter files of the logic bench (tests/cases/model_{tt,ss,ff}.params) were not made again
+here, so `make model-params` and the logic bench are still to be run on this chain.

@@ -31,3 +31,7 @@ block.
 Not made in the model bench, which measures the pump as it is. The pump's mirror chain has to hold
 its steps at ss up to the top code, or the calibration has to measure again after each step of
 ip_code instead of computing the code from one measurement.
+
+The pump's mirror chain has since been switched at the gates of its extra segments, with
+calibration stacks that keep their range at the top code, and the model's pump table at ss now
+steps 4.2 to 6.4% from 0.544 to 2.828 mA (`cpp-code-compression.md`, commit ce4df05).
