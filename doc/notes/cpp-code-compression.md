@@ -35,9 +35,9 @@ step in the exponent and bit 4 96%. This is what made the carry step 10 to 13% a
 grows quickly toward weak inversion, where DIBL dominates, so widening the chain for headroom
 made it worse (13.4% at the carry at tt with a 64/2 um input diode).
 
-## Fix
+## First gate-switched chain
 
-The extra segment of every bit now shares the drain of its base segment and is switched at its
+In this first form the extra segment of every bit shares the drain of its base segment and is switched at its
 gate. A transmission gate connects its gate to the mirror's gate line and a small device pulls it
 to the rail when the bit is clear, so no switch sits in the current path. The chain devices are
 4 um long and in strong inversion (16/4 um for the base of bit 0, against 5/2 um before), which
@@ -56,7 +56,7 @@ Tried on the way, all in the same DC testbench. The ss column is code 31 against
 | gate switches, 8/4 um | 11.8% | 21% under, bits 0 to 2 lose headroom |
 | gate switches, 16/4 um, compensated segments (committed) | 5.1% | 13% under |
 
-## Figures
+### Its figures
 
 Schematic, DC testbench of the pump alone (scratch deck in the form of the pfdcp bench's current
 deck), mean of UP and DN at vtune_p = vdd/2, with the committed circuit.
@@ -75,7 +75,7 @@ run the last mirror into 0.40 V of Vds. The top code at ff is 3.2 mA.
 
 The UP to DN difference follows the output current as before, because the output stage is the same.
 
-## Benches after the fix
+### Its benches
 
 The pfdcp bench (`signoff sim signoff/akaquadclock.toml pfdcp --corner C --samples 0 -j 1`,
 schematic) gives the following, with the same bench on the old chain in parentheses. CPU time was
