@@ -41,3 +41,8 @@ The stacks copy the reference at a ratio that depends on the inversion level, so
 not exactly constant over the code range (about 1/26.5 at code 0 and 1/23.6 at code 31 for UP at
 tt). The calibration trims against a target computed for one fraction, so this spread adds to
 the error of the trimmed product.
+
+The stacks have since moved to gates of their own, from diode stacks of the same devices at a
+lower density, with eight levels on the up side and fourteen on the down side
+(`cpp-crossing-cal-margin.md`, `cpp-code-compression.md`). The fraction at code 19 at tt stays at
+0.0400.
