@@ -229,3 +229,11 @@ instead of code 16 at 106%, because the steps it computes are the steps it gets.
 
 The parameter files of the logic bench (tests/cases/model_{tt,ss,ff}.params) were not made again
 here, so `make model-params` and the logic bench are still to be run on this chain.
+
+The ten-sample run at tt (`signoff sim signoff/akaquadclock.toml pfdcp --corner tt --samples 10
+-j 2`, 1,096 CPU seconds) prints static_phase_ps from 2.0 to 40.3 ps on commit ce4df05, over the
+15 ps stretch row in 4 of the 10 samples. The same run on commit 08b0613, before either pump
+change, prints 0.5 to 33.7 ps, over the row in 6 samples (892 CPU seconds). The new devices take
+their own mismatch draws, so sample k is a different die in the two runs, and ten samples cannot
+tell the two pumps apart. The stretch row stays missed, for the integral pump's reasons
+(`cpi-lock-point-mismatch.md`). The top and loop benches were not run on this chain.
