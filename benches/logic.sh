@@ -21,7 +21,6 @@ ff="$cases/model_ff.params"
     "lock:$ff:fref=220e6" "lock:$ff:fref=230e6" \
     "unreachable:$tt" "no_fb4:$tt" "band_off:$tt" "band_forced:$tt" "band_unholdable:$tt" "relock:$tt" \
     "hold:$ff" "hold:$ss" "registers:$tt" "reset_mid_cal:$tt" \
-    "lanes:$tt" "lane_unready:$tt" "lane_manual:$tt" \
     > "$work/logic_bench.txt" 2> "$work/logic_bench.log" ||
     fail "pllmodel logic-bench failed (see $work/logic_bench.log)"
 grep ' = ' "$work/logic_bench.txt"

@@ -5,29 +5,25 @@ module logic_reset_tb;
 
     localparam int ClockHalf = 4444;  // 112.5 MHz ctrl_clk
     localparam int Fb4Half   = 8889;  // 56.25 MHz, fvco/128 at 7.2 GHz
-    localparam int Controls  = 15 + 48;
-    localparam int Outputs   = Controls + 16 * 8;
+    localparam int Outputs   = 15 + 16 * 8;
 
-    logic        clk = 1'b0;
-    logic        rst_n = 1'b1;
-    logic        fb4 = 1'b0;
-    logic        lockwin = 1'b0;
-    logic [11:0] lane_detect = 12'd0;
-    logic [3:0]  lane_ready = 4'd0;
-    logic [3:0]  reg_addr = 4'h0;
-    logic [7:0]  reg_wdata = 8'h00;
-    logic        reg_wr = 1'b0;
-    logic [7:0]  reg_rdata;
-    logic [2:0]  band;
-    logic [4:0]  ip_code;
-    logic        cp_en;
-    logic        vi_hold;
-    logic        cal_up;
-    logic        cal_dn;
-    logic        lockwin_clr;
-    logic [47:0] lane_trim;
-    logic        lock;
-    logic        cal_fail;
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       fb4 = 1'b0;
+    logic       lockwin = 1'b0;
+    logic [3:0] reg_addr = 4'h0;
+    logic [7:0] reg_wdata = 8'h00;
+    logic       reg_wr = 1'b0;
+    logic [7:0] reg_rdata;
+    logic [2:0] band;
+    logic [4:0] ip_code;
+    logic       cp_en;
+    logic       vi_hold;
+    logic       cal_up;
+    logic       cal_dn;
+    logic       lockwin_clr;
+    logic       lock;
+    logic       cal_fail;
 
     logic [Outputs-1:0] unknown = '0;
     integer             count;
@@ -37,8 +33,6 @@ module logic_reset_tb;
         .rst_n       (rst_n),
         .fb4         (fb4),
         .lockwin     (lockwin),
-        .lane_detect (lane_detect),
-        .lane_ready  (lane_ready),
         .reg_addr    (reg_addr),
         .reg_wdata   (reg_wdata),
         .reg_wr      (reg_wr),
@@ -50,7 +44,6 @@ module logic_reset_tb;
         .cal_up      (cal_up),
         .cal_dn      (cal_dn),
         .lockwin_clr (lockwin_clr),
-        .lane_trim   (lane_trim),
         .lock        (lock),
         .cal_fail    (cal_fail)
     );
@@ -60,16 +53,16 @@ module logic_reset_tb;
 
     // Marks every output bit that is X or Z now, reading each register address in turn.
     task automatic sample_outputs;
-        logic [Controls-1:0] control;
-        control = {lane_trim, band, ip_code, cp_en, vi_hold, cal_up, cal_dn, lockwin_clr, lock, cal_fail};
-        for (int i = 0; i < Controls; i++) begin
+        logic [14:0] control;
+        control = {band, ip_code, cp_en, vi_hold, cal_up, cal_dn, lockwin_clr, lock, cal_fail};
+        for (int i = 0; i < 15; i++) begin
             if (control[i] === 1'bx || control[i] === 1'bz) unknown[i] = 1'b1;
         end
         for (int address = 0; address < 16; address++) begin
             reg_addr = address[3:0];
             #1;
             for (int i = 0; i < 8; i++) begin
-                if (reg_rdata[i] === 1'bx || reg_rdata[i] === 1'bz) unknown[Controls + address * 8 + i] = 1'b1;
+                if (reg_rdata[i] === 1'bx || reg_rdata[i] === 1'bz) unknown[15 + address * 8 + i] = 1'b1;
             end
         end
         reg_addr = 4'h0;

@@ -38,9 +38,8 @@ set_false_path -hold -from [get_clocks clk] -to [get_clocks fb4]
 set_max_delay 8.0 -ignore_clock_latency -from [get_clocks fb4] -to [get_clocks clk]
 set_false_path -hold -from [get_clocks fb4] -to [get_clocks clk]
 
-# lockwin, rst_n and the lane detectors are asynchronous and each enters through a two-flop
-# synchroniser. The input delay only makes their paths clocked, so that the bound applies.
-set asynchronous_inputs [get_ports {lockwin rst_n lane_detect[*] lane_ready[*]}]
-set_input_delay 0.0 -clock clk $asynchronous_inputs
-set_max_delay 4.0 -ignore_clock_latency -from $asynchronous_inputs
-set_false_path -hold -from $asynchronous_inputs
+# lockwin and rst_n are asynchronous and each enters through a two-flop synchroniser. The input
+# delay only makes their paths clocked, so that the bound applies.
+set_input_delay 0.0 -clock clk [get_ports {lockwin rst_n}]
+set_max_delay 4.0 -ignore_clock_latency -from [get_ports {lockwin rst_n}]
+set_false_path -hold -from [get_ports {lockwin rst_n}]

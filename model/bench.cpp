@@ -3,9 +3,7 @@
 #include "sim.hpp"
 
 #include <algorithm>
-#include <array>
 #include <cmath>
-#include <deque>
 #include <functional>
 #include <random>
 #include <sstream>
@@ -17,17 +15,6 @@ namespace {
 // Calibration takes 12 windows of 2^14 ctrl_clk cycles at the reset window, so a start-up that
 // has not ended after 600,000 reference cycles (2.7 ms at 225 MHz) is taken as hung.
 const long startup_cycles = 600000;
-
-const std::uint64_t mid_codes = 0x888888888888;
-
-// The receive lanes as the lane calibration sees them. Each trim's detector reads high while the
-// code that it saw one delay ago lies above that trim's own optimum, and ready has one bit a lane.
-struct Lanes {
-    std::array<double, lane::trims> optimum = {3.4, 11.7, 8.2, 14.6, -0.3, 6.5,
-                                               9.9, 15.4, 5.1, 12.3, 1.8, 7.6};
-    int ready = 0xf;
-    double delay = 100e-9;
-};
 
 // The loop with the Verilated logic, watched on every ctrl_clk edge
 class Harness {
@@ -43,7 +30,6 @@ public:
 
     PllLogic& logic() { return logic_; }
     Simulator& sim() { return sim_; }
-    Lanes& lanes() { return lanes_; }
     const Params& params() const { return params_; }
 
     // runs for a count of reference cycles, or until done() holds on a clock edge
@@ -115,22 +101,6 @@ private:
         state_ = now;
         locked_ = lock;
         failed_ = logic_.cal_fail();
-        drive_lanes(t);
-    }
-
-    void drive_lanes(double t)
-    {
-        std::uint64_t trim = logic_.lane_trim();
-        if (trims_.empty() || trims_.back().second != trim)
-            trims_.push_back({t, trim});
-        while (trims_.size() > 1 && trims_[1].first <= t - lanes_.delay)
-            trims_.pop_front();
-        std::uint64_t seen = trims_.front().second;
-        int detect = 0;
-        for (int k = 0; k < lane::trims; ++k)
-            if (static_cast<double>((seen >> (4 * k)) & 15) > lanes_.optimum[k])
-                detect |= 1 << k;
-        logic_.lanes(detect, lanes_.ready);
     }
 
     Params params_;
@@ -145,8 +115,6 @@ private:
     bool locked_ = false;
     bool failed_ = false;
     bool reset_seen_ = false;
-    Lanes lanes_;
-    std::deque<std::pair<double, std::uint64_t>> trims_;
 };
 
 struct Startup {
@@ -552,14 +520,10 @@ int case_registers(const Case& c, Output& out)
     const Register registers[] = {
         {reg::manual_band, 4, 0x07}, {reg::manual_code, 19, 0x1f}, {reg::preset_band, 4, 0x07},
         {reg::cal_target, 127, 0xff}, {reg::cal_window, 14, 0x0f},  {reg::band_offset, 1, 0xff},
-        {reg::lane_cal, 0x41, 0xe5},
     };
     for (const auto& r : registers)
         v.check(h.logic().read(r.address) == r.reset,
                 "register " + std::to_string(r.address) + " does not reset to " + std::to_string(r.reset));
-    v.check(h.logic().read(reg::fail_cause) == 0, "fail_cause does not reset to 0");
-    v.check(h.logic().read(reg::lane_code) == 0x08, "lane_code does not reset to index 0, code 8");
-    v.check(h.logic().lane_trim() == mid_codes, "lane_trim does not reset to code 8");
     for (int pattern : {0x55, 0xaa}) {
         for (const auto& r : registers)
             h.logic().write(r.address, static_cast<std::uint8_t>(pattern));
@@ -576,173 +540,7 @@ int case_registers(const Case& c, Output& out)
     h.logic().write(reg::control, 0x00);
     h.run(4);
     v.check((h.logic().read(reg::control) & 0x06) == 0, "control bits do not clear");
-    return v.finish();
-}
-
-// code at one index through the read-back register, whose data field is a write in manual only
-int code_at(Harness& h, int index, int data = 0)
-{
-    h.logic().write(reg::lane_code, static_cast<std::uint8_t>(index << 4 | data));
-    h.run(8);
-    int read = h.logic().read(reg::lane_code);
-    return read >> 4 == index ? read & 15 : -1;
-}
-
-// largest distance of a code from its optimum, and every code read back through the register
-double code_error(Harness& h, Verdict& v)
-{
-    double worst = 0.0;
-    std::uint64_t trim = h.logic().lane_trim();
-    for (int k = 0; k < lane::trims; ++k) {
-        int code = h.logic().lane_code(k);
-        worst = std::max(worst, std::fabs(code - h.lanes().optimum[k]));
-        v.check(code_at(h, k) == code, "trim " + std::to_string(k) + " does not read back");
-    }
-    v.check(h.logic().lane_trim() == trim, "a read-back changed the codes outside manual");
-    return worst;
-}
-
-bool lock_up(Harness& h)
-{
-    h.run(startup_cycles, [&] { return h.locked() || h.failed(); });
-    return h.locked() && !h.failed();
-}
-
-// runs until the lane calibration sets done or fail, or the loop leaves Locked
-bool lanes_end(Harness& h, long cycles)
-{
-    return h.run(cycles, [&] {
-        return (h.logic().read(reg::lane_cal) & (lane::done | lane::fail)) != 0 || h.state() != state::locked;
-    });
-}
-
-// The default calibration runs after lock and must bring every code within one LSB of its
-// optimum without touching the loop. Lane 3 reports ready 3 us after lock, so the run waits.
-int case_lanes(const Case& c, Output& out)
-{
-    Verdict v(out, c.name);
-    Harness h(c.params, 10);
-    h.lanes().ready = 0x7;
-    bool moved = false;
-    h.run(startup_cycles, [&] {
-        moved = moved || h.logic().lane_trim() != mid_codes;
-        return h.locked() || h.failed();
-    });
-    v.check(h.locked() && !h.failed(), "no lock");
-    v.check(!moved, "the codes moved before lock");
-    if (!h.locked())
-        return v.finish();
-
-    double locked_at = h.sim().time();
-    int losses = h.losses();
-    h.sim().at(locked_at + 3e-6, [&h] { h.lanes().ready = 0xf; });
-    bool ended = lanes_end(h, static_cast<long>(20e-6 * c.params.fref));
-    int status = h.logic().read(reg::lane_cal);
-    double took = h.sim().time() - locked_at;
-    v.figure("lanes_us", took * 1e6);
-    v.check(ended && (status & lane::done), "done not set within 20 us of lock");
-    v.check(!(status & lane::fail) && !h.failed(), "fail set");
-    v.check(took > 3e-6, "the run did not wait for lane 3");
-    v.check(h.state() == state::locked && h.locked() && h.losses() == losses, "lock lost during the calibration");
-
-    double worst = code_error(h, v);
-    v.figure("worst_code_error", worst);
-    v.check(worst <= 1.0, "a code ended more than one LSB from its optimum");
-    std::uint64_t trim = h.logic().lane_trim();
-    check_holding(h, v, "held");
-    v.check(h.logic().lane_trim() == trim, "the codes moved after done");
-    return v.finish();
-}
-
-// Lane 1 never reports ready, so the run must end in cal_fail with the lane cause after 1024
-// cycles, with lock kept. A rerun clears it, a lane that drops ready in a step fails that run at
-// once, and a last rerun with every lane ready must end in done.
-int case_lane_unready(const Case& c, Output& out)
-{
-    Verdict v(out, c.name);
-    Harness h(c.params, 11);
-    h.lanes().ready = 0xd;
-    v.check(lock_up(h), "no lock");
-    if (!h.locked())
-        return v.finish();
-
-    double locked_at = h.sim().time();
-    int losses = h.losses();
-    bool failed = h.run(static_cast<long>(4 * 1024), [&] { return h.failed(); });
-    double cycles = (h.sim().time() - locked_at) * 0.5 * c.params.fref;
-    v.figure("fail_cycles", cycles);
-    v.check(failed, "cal_fail not set within 2048 cycles of lock");
-    v.check(cycles > 1024 - 8 && cycles < 1024 + 8, "cal_fail came outside the ready timeout");
-    int cause = h.logic().read(reg::fail_cause);
-    v.figure("fail_cause", cause);
-    v.check(cause == 0x10, "fail_cause is not the lane cause alone");
-    int status = h.logic().read(reg::lane_cal);
-    v.check((status & lane::fail) && !(status & lane::done), "lane_cal does not read fail without done");
-    v.check(h.logic().lane_trim() == mid_codes, "the codes left code 8");
-    check_holding(h, v, "held");
-    v.check(h.state() == state::locked && h.losses() == losses, "the loop left Locked");
-
-    // lane 2 drops ready in the second step of a rerun
-    h.lanes().ready = 0xf;
-    h.logic().write(reg::lane_cal, static_cast<std::uint8_t>((status & 0xe5) | lane::rerun));
-    h.run(8);
-    v.check(!h.failed(), "a rerun did not clear cal_fail");
-    h.run(2 * 96);
-    h.lanes().ready = 0xb;
-    double dropped = h.sim().time();
-    failed = h.run(64, [&] { return h.failed(); });
-    v.figure("drop_cycles", (h.sim().time() - dropped) * 0.5 * c.params.fref);
-    v.check(failed && h.logic().read(reg::fail_cause) == 0x10, "a lane dropping ready did not end in cal_fail");
-    v.check(h.logic().lane_trim() == mid_codes, "the codes left code 8 after a lane dropped ready");
-
-    h.lanes().ready = 0xf;
-    h.logic().write(reg::lane_cal, static_cast<std::uint8_t>((status & 0xe5) | lane::rerun));
-    h.run(8);
-    bool ended = lanes_end(h, static_cast<long>(20e-6 * c.params.fref));
-    v.check(ended && (h.logic().read(reg::lane_cal) & lane::done), "the rerun did not end in done");
-    v.check(!h.failed() && h.logic().read(reg::fail_cause) == 0, "cal_fail or its cause stayed after the rerun");
-    v.check(code_error(h, v) <= 1.0, "a code ended more than one LSB from its optimum after the rerun");
-    return v.finish();
-}
-
-// Codes written in manual must reach lane_trim and read back, and stay while a rerun waits.
-// Clearing manual then lets that rerun bring back the calibration's own codes.
-int case_lane_manual(const Case& c, Output& out)
-{
-    Verdict v(out, c.name);
-    Harness h(c.params, 12);
-    v.check(lock_up(h), "no lock");
-    if (!h.locked())
-        return v.finish();
-    bool ended = lanes_end(h, static_cast<long>(20e-6 * c.params.fref));
-    v.check(ended && (h.logic().read(reg::lane_cal) & lane::done), "the default calibration did not end in done");
-
-    int control = h.logic().read(reg::lane_cal) & 0xe5;
-    h.logic().write(reg::lane_cal, static_cast<std::uint8_t>(control | lane::manual));
-    std::array<int, lane::trims> wanted{};
-    for (int k = 0; k < lane::trims; ++k) {
-        wanted[k] = (7 * k + 2) & 15;
-        h.logic().write(reg::lane_code, static_cast<std::uint8_t>(k << 4 | wanted[k]));
-    }
-    h.run(64);
-    int wrong = 0;
-    for (int k = 0; k < lane::trims; ++k)
-        wrong += h.logic().lane_code(k) != wanted[k];
-    v.figure("codes_wrong", wrong);
-    v.check(wrong == 0, "manual codes did not reach lane_trim");
-    for (int k = 0; k < lane::trims; ++k)
-        v.check(code_at(h, k, wanted[k]) == wanted[k], "manual trim " + std::to_string(k) + " does not read back");
-
-    h.logic().write(reg::lane_cal, static_cast<std::uint8_t>(control | lane::manual | lane::rerun));
-    h.run(4 * 1024);
-    for (int k = 0; k < lane::trims; ++k)
-        v.check(h.logic().lane_code(k) == wanted[k], "manual trim " + std::to_string(k) + " moved on a rerun");
-
-    h.logic().write(reg::lane_cal, static_cast<std::uint8_t>(control));
-    ended = lanes_end(h, static_cast<long>(20e-6 * c.params.fref));
-    v.check(ended && (h.logic().read(reg::lane_cal) & lane::done), "no calibration after manual was cleared");
-    v.check(code_error(h, v) <= 1.0, "a code ended more than one LSB from its optimum after manual");
-    v.check(h.locked() && !h.failed(), "lock lost or cal_fail set");
+    v.check(h.logic().read(0xf) == 0, "an unused address does not read zero");
     return v.finish();
 }
 
@@ -805,9 +603,6 @@ Output command_logic_bench(int argc, char** argv)
         {"hold", case_hold},
         {"registers", case_registers},
         {"reset_mid_cal", case_reset_mid_cal},
-        {"lanes", case_lanes},
-        {"lane_unready", case_lane_unready},
-        {"lane_manual", case_lane_manual},
     };
     std::vector<Case> cases;
     for (int i = 2; i < argc; ++i) {

@@ -13,8 +13,6 @@ PllLogic::PllLogic() : context_(new VerilatedContext), top_(new Vpll_logic(conte
     top_->rst_n = 1;
     top_->fb4 = 0;
     top_->lockwin = 0;
-    top_->lane_detect = 0;
-    top_->lane_ready = 0;
     top_->reg_addr = 0;
     top_->reg_wdata = 0;
     top_->reg_wr = 0;
@@ -92,18 +90,6 @@ bool PllLogic::lock() const
 bool PllLogic::cal_fail() const
 {
     return top_->cal_fail;
-}
-
-std::uint64_t PllLogic::lane_trim() const
-{
-    return top_->lane_trim;
-}
-
-void PllLogic::lanes(int detect, int ready)
-{
-    top_->lane_detect = static_cast<std::uint16_t>(detect);
-    top_->lane_ready = static_cast<std::uint8_t>(ready);
-    top_->eval();
 }
 
 // The read port is combinational, so the address is put back for a write in flight.

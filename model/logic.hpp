@@ -25,19 +25,7 @@ const int preset_band = 0x7;
 const int cal_target = 0x8;
 const int cal_window = 0x9;
 const int band_offset = 0xa;
-const int lane_cal = 0xe;
-const int lane_code = 0xf;
 }  // namespace reg
-
-// lane_cal bits
-namespace lane {
-const int enable = 0x01;
-const int rerun = 0x02;
-const int manual = 0x04;
-const int done = 0x08;
-const int fail = 0x10;
-const int trims = 12;
-}  // namespace lane
 
 // sequencer states in the status register's top nibble
 namespace state {
@@ -66,9 +54,6 @@ public:
 
     bool lock() const;
     bool cal_fail() const;
-    std::uint64_t lane_trim() const;
-    int lane_code(int index) const { return static_cast<int>(lane_trim() >> (4 * index)) & 15; }
-    void lanes(int detect, int ready);
     int state();
     std::uint8_t read(int address);
     void write(int address, std::uint8_t data) { writes_.push_back({address, data}); }

@@ -1,30 +1,24 @@
 // akaquadclock control logic, clocked by ctrl_clk (fref/2).
 
 module pll_logic (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic        fb4,
-    input  logic        lockwin,
-    input  logic [11:0] lane_detect,
-    input  logic [3:0]  lane_ready,
-    input  logic [3:0]  reg_addr,
-    input  logic [7:0]  reg_wdata,
-    input  logic        reg_wr,
-    output logic [7:0]  reg_rdata,
-    output logic [2:0]  band,
-    output logic [4:0]  ip_code,
-    output logic        cp_en,
-    output logic        vi_hold,
-    output logic        cal_up,
-    output logic        cal_dn,
-    output logic        lockwin_clr,
-    output logic [47:0] lane_trim,
-    output logic        lock,
-    output logic        cal_fail
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       fb4,
+    input  logic       lockwin,
+    input  logic [3:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    input  logic       reg_wr,
+    output logic [7:0] reg_rdata,
+    output logic [2:0] band,
+    output logic [4:0] ip_code,
+    output logic       cp_en,
+    output logic       vi_hold,
+    output logic       cal_up,
+    output logic       cal_dn,
+    output logic       lockwin_clr,
+    output logic       lock,
+    output logic       cal_fail
 );
-
-    // sequencer state of lock, as read in the status register
-    localparam logic [3:0] StateLocked = 4'd6;
 
     logic [1:0]  rst_sync;
     logic        reset_n;
@@ -55,19 +49,8 @@ module pll_logic (
     logic        detector_lost;
     logic [2:0]  sequencer_band;
     logic [4:0]  sequencer_code;
-    logic        sequencer_fail;
-    logic [3:0]  sequencer_cause;
+    logic [3:0]  fail_cause;
     logic [3:0]  state;
-
-    logic        lane_enable;
-    logic        lane_manual;
-    logic        lane_rerun;
-    logic [2:0]  lane_settle_log2;
-    logic [3:0]  lane_index;
-    logic [3:0]  lane_code_data;
-    logic        lane_code_write;
-    logic        lane_done;
-    logic        lane_fail;
 
     // reset release
     always_ff @(posedge clk or negedge rst_n) begin
@@ -77,43 +60,30 @@ module pll_logic (
 
     assign reset_n = rst_sync[1];
 
-    // A lane failure leaves the loop and its lock alone, so it joins cal_fail only here.
-    assign cal_fail = sequencer_fail || lane_fail;
-
     pll_regs regs (
-        .clk              (clk),
-        .rst_n            (reset_n),
-        .reg_addr         (reg_addr),
-        .reg_wdata        (reg_wdata),
-        .reg_wr           (reg_wr),
-        .reg_rdata        (reg_rdata),
-        .restart          (restart),
-        .band_manual      (band_manual),
-        .code_manual      (code_manual),
-        .manual_band      (manual_band),
-        .manual_code      (manual_code),
-        .preset_band      (preset_band),
-        .cal_target       (cal_target),
-        .cal_window_log2  (cal_window_log2),
-        .band_offset      (band_offset),
-        .lane_enable      (lane_enable),
-        .lane_manual      (lane_manual),
-        .lane_rerun       (lane_rerun),
-        .lane_settle_log2 (lane_settle_log2),
-        .lane_index       (lane_index),
-        .lane_code_data   (lane_code_data),
-        .lane_code_write  (lane_code_write),
-        .lock             (lock),
-        .cal_fail         (cal_fail),
-        .state            (state),
-        .fail_cause       ({lane_fail, sequencer_cause}),
-        .band             (band),
-        .ip_code          (ip_code),
-        .count            (count),
-        .scaled           (scaled[13:4]),
-        .lane_done        (lane_done),
-        .lane_fail        (lane_fail),
-        .lane_trim        (lane_trim)
+        .clk             (clk),
+        .rst_n           (reset_n),
+        .reg_addr        (reg_addr),
+        .reg_wdata       (reg_wdata),
+        .reg_wr          (reg_wr),
+        .reg_rdata       (reg_rdata),
+        .restart         (restart),
+        .band_manual     (band_manual),
+        .code_manual     (code_manual),
+        .manual_band     (manual_band),
+        .manual_code     (manual_code),
+        .preset_band     (preset_band),
+        .cal_target      (cal_target),
+        .cal_window_log2 (cal_window_log2),
+        .band_offset     (band_offset),
+        .lock            (lock),
+        .cal_fail        (cal_fail),
+        .state           (state),
+        .fail_cause      (fail_cause),
+        .band            (band),
+        .ip_code         (ip_code),
+        .count           (count),
+        .scaled          (scaled[13:4])
     );
 
     pll_sequencer sequencer (
@@ -146,8 +116,8 @@ module pll_logic (
         .cal_up           (cal_up),
         .cal_dn           (cal_dn),
         .lock             (lock),
-        .cal_fail         (sequencer_fail),
-        .fail_cause       (sequencer_cause),
+        .cal_fail         (cal_fail),
+        .fail_cause       (fail_cause),
         .state            (state)
     );
 
@@ -173,24 +143,6 @@ module pll_logic (
         .window_log2 (window_log2),
         .done        (scale_done),
         .scaled      (scaled)
-    );
-
-    lane_cal lanes (
-        .clk         (clk),
-        .rst_n       (reset_n),
-        .locked      (state == StateLocked),
-        .enable      (lane_enable),
-        .manual      (lane_manual),
-        .rerun       (lane_rerun || restart),
-        .settle_log2 (lane_settle_log2),
-        .code_index  (lane_index),
-        .code_data   (lane_code_data),
-        .code_write  (lane_code_write),
-        .lane_detect (lane_detect),
-        .lane_ready  (lane_ready),
-        .lane_trim   (lane_trim),
-        .done        (lane_done),
-        .fail        (lane_fail)
     );
 
     lock_detect detector (

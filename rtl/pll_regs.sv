@@ -17,25 +17,15 @@ module pll_regs (
     output logic [7:0]  cal_target,
     output logic [3:0]  cal_window_log2,
     output logic [7:0]  band_offset,
-    output logic        lane_enable,
-    output logic        lane_manual,
-    output logic        lane_rerun,
-    output logic [2:0]  lane_settle_log2,
-    output logic [3:0]  lane_index,
-    output logic [3:0]  lane_code_data,
-    output logic        lane_code_write,
 
     input  logic        lock,
     input  logic        cal_fail,
     input  logic [3:0]  state,
-    input  logic [4:0]  fail_cause,
+    input  logic [3:0]  fail_cause,
     input  logic [2:0]  band,
     input  logic [4:0]  ip_code,
     input  logic [15:0] count,
-    input  logic [9:0]  scaled,
-    input  logic        lane_done,
-    input  logic        lane_fail,
-    input  logic [47:0] lane_trim
+    input  logic [9:0]  scaled
 );
 
     // addresses
@@ -53,8 +43,6 @@ module pll_regs (
     localparam logic [3:0] AddrCountLow   = 4'hb;
     localparam logic [3:0] AddrCountHigh  = 4'hc;
     localparam logic [3:0] AddrScaled     = 4'hd;
-    localparam logic [3:0] AddrLaneCal    = 4'he;
-    localparam logic [3:0] AddrLaneCode   = 4'hf;
 
     // reset values
     localparam logic [2:0] ResetManualBand = 3'd4;
@@ -66,58 +54,33 @@ module pll_regs (
     localparam logic [3:0] ResetCalWindow  = 4'd14;
     // half a band step of 1.0 to 1.5% at 180 counts
     localparam logic [7:0] ResetBandOffset = 8'd1;
-    // 64 cycles
-    localparam logic [2:0] ResetLaneSettle = 3'd2;
 
     logic       write_control;
     logic [7:0] count_low;
     logic [7:0] count_high;
     logic [7:0] scaled_count;
-    logic       write_lane_cal;
-    logic       write_lane_code;
-    logic [3:0] lane_code;
 
-    assign write_control   = reg_wr && reg_addr == AddrControl;
-    assign write_lane_cal  = reg_wr && reg_addr == AddrLaneCal;
-    assign write_lane_code = reg_wr && reg_addr == AddrLaneCode;
+    assign write_control = reg_wr && reg_addr == AddrControl;
     assign count_low     = count[7:0];
     assign count_high    = count[15:8];
     assign scaled_count  = scaled[9:8] != 2'b00 ? 8'hff : scaled[7:0];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            restart          <= 1'b0;
-            band_manual      <= 1'b0;
-            code_manual      <= 1'b0;
-            manual_band      <= ResetManualBand;
-            manual_code      <= ResetManualCode;
-            preset_band      <= ResetPresetBand;
-            cal_target       <= ResetCalTarget;
-            cal_window_log2  <= ResetCalWindow;
-            band_offset      <= ResetBandOffset;
-            lane_enable      <= 1'b1;
-            lane_manual      <= 1'b0;
-            lane_rerun       <= 1'b0;
-            lane_settle_log2 <= ResetLaneSettle;
-            lane_index       <= '0;
-            lane_code_data   <= '0;
-            lane_code_write  <= 1'b0;
+            restart         <= 1'b0;
+            band_manual     <= 1'b0;
+            code_manual     <= 1'b0;
+            manual_band     <= ResetManualBand;
+            manual_code     <= ResetManualCode;
+            preset_band     <= ResetPresetBand;
+            cal_target      <= ResetCalTarget;
+            cal_window_log2 <= ResetCalWindow;
+            band_offset     <= ResetBandOffset;
         end else begin
-            restart         <= write_control && reg_wdata[0];
-            lane_rerun      <= write_lane_cal && reg_wdata[1];
-            lane_code_write <= write_lane_code;
+            restart <= write_control && reg_wdata[0];
             if (write_control) begin
                 band_manual <= reg_wdata[1];
                 code_manual <= reg_wdata[2];
-            end
-            if (write_lane_cal) begin
-                lane_enable      <= reg_wdata[0];
-                lane_manual      <= reg_wdata[2];
-                lane_settle_log2 <= reg_wdata[7:5];
-            end
-            if (write_lane_code) begin
-                lane_index     <= reg_wdata[7:4];
-                lane_code_data <= reg_wdata[3:0];
             end
             if (reg_wr) begin
                 case (reg_addr)
@@ -133,19 +96,11 @@ module pll_regs (
         end
     end
 
-    // code in use at the index, 0 past the last trim
-    always_comb begin
-        lane_code = 4'd0;
-        for (int k = 0; k < 12; k++) begin
-            if (lane_index == 4'(k)) lane_code = lane_trim[k*4 +: 4];
-        end
-    end
-
     always_comb begin
         case (reg_addr)
             AddrControl:    reg_rdata = {5'd0, code_manual, band_manual, 1'b0};
             AddrStatus:     reg_rdata = {state, 2'b00, cal_fail, lock};
-            AddrFailCause:  reg_rdata = {3'd0, fail_cause};
+            AddrFailCause:  reg_rdata = {4'd0, fail_cause};
             AddrBand:       reg_rdata = {5'd0, band};
             AddrCode:       reg_rdata = {3'd0, ip_code};
             AddrManualBand: reg_rdata = {5'd0, manual_band};
@@ -157,8 +112,6 @@ module pll_regs (
             AddrCountLow:   reg_rdata = count_low;
             AddrCountHigh:  reg_rdata = count_high;
             AddrScaled:     reg_rdata = scaled_count;
-            AddrLaneCal:    reg_rdata = {lane_settle_log2, lane_fail, lane_done, lane_manual, 1'b0, lane_enable};
-            AddrLaneCode:   reg_rdata = {lane_index, lane_code};
             default:        reg_rdata = 8'h00;
         endcase
     end

@@ -68,7 +68,7 @@ release rst_n. Writes take effect on the rising edge of ctrl_clk.
 |---|---|---|---|---|
 | 0x0 | control | read, write | [0] restart (write 1, reads 0), [1] manual band, [2] manual code | 0x00 |
 | 0x1 | status | read | [0] lock, [1] cal_fail, [7:4] state (0 bias, 1 cal up, 2 cal down, 3 cal scale, 4 band search, 5 closed, 6 locked, 7 failed) | 0x00 |
-| 0x2 | fail_cause | read | [0] ip_code at 0 or 31, [1] target outside every band, [2] no lock after a second search, [3] no fb4, [4] a lane without ready in the lane calibration | 0x00 |
+| 0x2 | fail_cause | read | [0] ip_code at 0 or 31, [1] target outside every band, [2] no lock after a second search, [3] no fb4 | 0x00 |
 | 0x3 | band | read | [2:0] band in use | 0x04 |
 | 0x4 | ip_code | read | [4:0] proportional pump code in use | 0x10 |
 | 0x5 | manual_band | read, write | [2:0] band used when control[1] is set | 0x04 |
@@ -80,23 +80,12 @@ release rst_n. Writes take effect on the rising edge of ctrl_clk.
 | 0xB | count_low | read | last feedback count [7:0] | 0x00 |
 | 0xC | count_high | read | last feedback count [15:8] | 0x00 |
 | 0xD | cal_scaled | read | integer part of the last scaled count difference, saturating at 255 | 0x00 |
-| 0xE | lane_cal | read, write | [0] enable, [1] rerun (write 1, reads 0), [2] manual, [3] done (read only), [4] fail (read only), [7:5] s, a settle of 16·2^s ctrl_clk cycles | 0x41 |
-| 0xF | lane_code | read, write | [7:4] index, lane·3 + trim (0 duty_i, 1 duty_q, 2 skew), [3:0] code in use at the index, 0 above index 11, written as that code in manual only | 0x08 |
+| 0xE, 0xF | reserved | read | reads 0 | 0x00 |
 
 The default cal_target is 2·2^14·(0.70 GHz·0.0399)/7.2 GHz, the count difference that gives a
 proportional gain Kvp·Ip·Rp of 0.70 GHz, which sets the 5 MHz bandwidth. Writing restart starts the
 whole sequence again. Setting manual band or manual code skips the band search or the calibration
-and uses the register value instead. Bits [7:3] of control are free and read 0.
-
-The lane calibration sets the duty_i, duty_q and skew trims of the four lanes (4 bits each, code 8
-at the middle) by successive approximation against each lane's detectors. With enable at its reset
-value it runs once the loop is in the locked state, after every lane reports ready, and takes four
-settle counts, 256 ctrl_clk cycles (2.3 µs at 225 MHz) with the reset settle. A lane without ready
-within 1024 cycles sets lane_cal[4], cal_fail and fail_cause[4], and puts every code back at 8. The
-lock output is left alone, so lock and cal_fail both high mean a locked PLL with its lanes at the
-middle codes. Writing rerun, or a restart, runs the calibration again. With manual set the codes are
-held, and a write to lane_code sets the code at its index. Outside manual that write only selects
-the code to read back.
+and uses the register value instead.
 
 ## Operating conditions
 

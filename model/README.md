@@ -69,13 +69,8 @@ The rms jitter of each source is the square root of its integrated phase divided
 | `band_unholdable` | the manual band register on the band farthest from the search's choice whose table never meets 32·fref: cal_fail with the lock cause after two waits for lock (900 ctrl_clk cycles), lock never asserted |
 | `relock` | after lock, a jump of half a reference period: loss of lock within 2 µs, lock again within 20 µs, no cal_fail |
 | `hold` | lock on the colder of the corner's two oscillator tables, then the table moves to the hotter one over 100 µs: lock never lost and vtune_i inside the pump's usable range |
-| `registers` | reset values (lane_trim and lane_code included), writes and reads of every writable register with 0x55 and 0xaa, the control bits |
+| `registers` | reset values, writes and reads of every writable register with 0x55 and 0xaa, the control bits, an unused address reading zero |
 | `reset_mid_cal` | reset held for 20 reference cycles during the first calibration window: outputs at their reset values, then a full start-up to lock |
-| `lanes` | the default lane calibration after lock, lane 3 ready 3 µs late: no code moves before lock, done within 20 µs, every code within one LSB of its optimum (output and read-back), lock held for 10 µs and the codes with it |
-| `lane_unready` | lane 1 never ready: cal_fail with fail_cause 0x10 alone 1024 ctrl_clk cycles after lock (±8), codes at 8, lock held; in a rerun lane 2 drops ready during a step, which fails at once with the codes at 8; a last rerun with every lane ready ends in done with cal_fail clear |
-| `lane_manual` | manual codes written through lane_code reach lane_trim and read back, stay through a rerun in manual, and a calibration follows when manual is cleared |
-
-Every harness drives the lane inputs from a behavioural model of the four lanes. Each trim's detector reads 1 while the code that it saw 100 ns earlier lies above that trim's own optimum (a fixed table of twelve values between -0.3 and 15.4), and ready has one bit a lane.
 
 ## Exit codes
 
