@@ -7,17 +7,16 @@
 + vlane1 vlane2 vlane3 vlane4 vdd vss
 
 * spine drivers
-* Each driver inverts, so the line fed from ck0 carries phase 180. Its P to N ratio is that of
-* the phase buffer's output stage and its load is in the same proportion, so the rise-fall
-* imbalance of the two stages cancels at every corner.
-xd180n d180 ck0 vss vss sg13_lv_nmos w=24u l=0.13u ng=8 ; 1.5 times the phase buffer's output stage for about 160 fF of line and taps
-xd180p d180 ck0 vdd vdd sg13_lv_pmos w=33u l=0.13u ng=8 ; same P to N ratio as that stage
+* Each driver inverts, so the line fed from ck0 carries phase 180. The phase buffers hold their
+* own outputs at 50%, so the driver is centred on its own and not on the stage before it.
+xd180n d180 ck0 vss vss sg13_lv_nmos w=24u l=0.13u ng=8 ; 1.5 times the phase buffer's output stage for about 170 fF of line and taps
+xd180p d180 ck0 vdd vdd sg13_lv_pmos w=44u l=0.13u ng=8 ; line within 48.2 to 49.7% at every corner behind a 50% input
 xd270n d270 ck90 vss vss sg13_lv_nmos w=24u l=0.13u ng=8 ; matches xd180n
-xd270p d270 ck90 vdd vdd sg13_lv_pmos w=33u l=0.13u ng=8 ; matches xd180p
+xd270p d270 ck90 vdd vdd sg13_lv_pmos w=44u l=0.13u ng=8 ; matches xd180p
 xd0n d0 ck180 vss vss sg13_lv_nmos w=24u l=0.13u ng=8 ; matches xd180n
-xd0p d0 ck180 vdd vdd sg13_lv_pmos w=33u l=0.13u ng=8 ; matches xd180p
+xd0p d0 ck180 vdd vdd sg13_lv_pmos w=44u l=0.13u ng=8 ; matches xd180p
 xd90n d90 ck270 vss vss sg13_lv_nmos w=24u l=0.13u ng=8 ; matches xd180n
-xd90p d90 ck270 vdd vdd sg13_lv_pmos w=33u l=0.13u ng=8 ; matches xd180p
+xd90p d90 ck270 vdd vdd sg13_lv_pmos w=44u l=0.13u ng=8 ; matches xd180p
 
 * spine
 * The drivers sit one lane pitch before lane 1, so the far lane hangs 600 um down each line.
