@@ -9,7 +9,7 @@
 * spine drivers
 * Each driver inverts, so the line fed from ck0 carries phase 180. The phase buffers hold their
 * own outputs at 50%, so the driver is centred on its own and not on the stage before it.
-xd180n d180 ck0 vss vss sg13_lv_nmos w=24u l=0.13u ng=8 ; 1.5 times the phase buffer's output stage for about 170 fF of line and taps
+xd180n d180 ck0 vss vss sg13_lv_nmos w=24u l=0.13u ng=8 ; 1.5 times the phase buffer's output stage for about 210 fF of line and taps
 xd180p d180 ck0 vdd vdd sg13_lv_pmos w=44u l=0.13u ng=8 ; line within 48.2 to 49.7% at every corner behind a 50% input
 xd270n d270 ck90 vss vss sg13_lv_nmos w=24u l=0.13u ng=8 ; matches xd180n
 xd270p d270 ck90 vdd vdd sg13_lv_pmos w=44u l=0.13u ng=8 ; matches xd180p
