@@ -86,3 +86,12 @@ at 11 ns to 49.2 to 49.4% at 25 ns). That belongs to the phase buffer, not to th
 At ss and -40 C the far lane sits 1.3 to 1.6 points above the reduced deck, because the phase
 buffers settle at 49.2 to 49.4% there and the lane drive inverts an odd number of times. The
 lane power at tt rose from 5.41 to 5.93 mW with the wider first stage.
+
+## Mismatch, untrimmed
+
+`signoff sim signoff/akaquadclock.toml lanes --corner tt --samples 10 -j 2` at commit 96e811b,
+behind the same stand-in, read inside the bench's 12.5 ns: the far lane's spacing error is 0.70
+to 6.40 ps (8 of 10 over 3 ps), its duty 48.12 to 52.11% (one value of 40 outside) and its drift
+0.002 to 1.04 ps. The lane drive alone does not meet the mismatch rows, as note "lanedrive:
+quadrature and duty over mismatch" predicts, and the correction of note "lanedrive: trim,
+detector and calibration of each lane" follows from it.
