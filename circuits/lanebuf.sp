@@ -19,9 +19,9 @@ xxnp midp midn vdd vdd sg13_lv_pmos w=6u l=0.13u ; matches xxpp
 
 * output stage
 xp2n outp midp vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ; 100 fF sampler at 3.6 GHz
-xp2p outp midp vdd vdd sg13_lv_pmos w=29u l=0.13u ng=8 ; centres the far lane at every corner behind a 50% input
+xp2p outp midp vdd vdd sg13_lv_pmos w=26u l=0.13u ng=8 ; centres the far lane between ss at -40 and at 125 C behind the buffer pairs
 xn2n outn midn vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ; matches xp2n
-xn2p outn midn vdd vdd sg13_lv_pmos w=29u l=0.13u ng=8 ; matches xp2p
+xn2p outn midn vdd vdd sg13_lv_pmos w=26u l=0.13u ng=8 ; matches xp2p
 
 * wire estimate
 xwmidp midp vss cparasitic c=2f

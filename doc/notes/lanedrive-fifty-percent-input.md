@@ -95,3 +95,22 @@ to 6.40 ps (8 of 10 over 3 ps), its duty 48.12 to 52.11% (one value of 40 outsid
 0.002 to 1.04 ps. The lane drive alone does not meet the mismatch rows, as note "lanedrive:
 quadrature and duty over mismatch" predicts, and the correction of note "lanedrive: trim,
 detector and calibration of each lane" follows from it.
+
+## Behind the buffer pairs
+
+The buffer pairs (note "phasebuf: complementary pairs") replaced the stand-in. Behind them the far
+lane sits higher at ss and -40 C than behind the stand-in, because the Q pair gives 49.3% there
+and the lane drive inverts. `signoff sim signoff/akaquadclock.toml lanes --corner C --at
+temp=-40,125 --samples 0 -j 2` (schematic lanes and buffers behind the extracted divider, nominal
+sample) gave for three output PMOS widths:
+
+| Output PMOS | tt, -40 and 125 C | ss, -40 C | ss, 125 C | ff, -40 and 125 C |
+|---|---|---|---|---|
+| 29 µm | 50.18 to 50.69% | 50.62 to 52.78% | 49.76 to 50.17% | 49.92 to 50.31% |
+| 27 µm | 49.59 to 50.16% | 49.86 to 51.92% | 48.86 to 49.34% | 49.50 to 49.94% |
+| 26 µm (kept) | 49.27 to 49.88% | 49.40 to 51.47% | 48.37 to 48.75% | 49.27 to 49.74% |
+
+With 26 µm every duty, spacing and swing row of the far lane holds at the six points, with the
+spacing error at most 1.45 ps (ss, -40 C). The ss and -40 C run is still settling at the end of
+the bench (drift 0.023 ps against the 0.02 ps that lanes_settling holds at the corners' own
+temperatures), so its figures carry about that much uncertainty.
