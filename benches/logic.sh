@@ -15,11 +15,13 @@ mkdir -p "$work"
 tt="$cases/model_tt.params"
 ss="$cases/model_ss.params"
 ff="$cases/model_ff.params"
+# At 225 MHz every band of the tt tables comes within 0.2% of 32 fref, so the band that cannot
+# hold is sought at the top of the reference range.
 "$model" logic-bench \
     "lock:$tt:fref=220e6" "lock:$tt:fref=230e6" \
     "lock:$ss:fref=220e6" "lock:$ss:fref=230e6" \
     "lock:$ff:fref=220e6" "lock:$ff:fref=230e6" \
-    "unreachable:$tt" "no_fb4:$tt" "band_off:$tt" "band_forced:$tt" "band_unholdable:$tt" "relock:$tt" \
+    "unreachable:$tt" "no_fb4:$tt" "band_off:$tt" "band_forced:$tt" "band_unholdable:$tt:fref=230e6" "relock:$tt" \
     "hold:$ff" "hold:$ss" "registers:$tt" "reset_mid_cal:$tt" \
     > "$work/logic_bench.txt" 2> "$work/logic_bench.log" ||
     fail "pllmodel logic-bench failed (see $work/logic_bench.log)"

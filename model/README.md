@@ -66,7 +66,7 @@ The rms jitter of each source is the square root of its integrated phase divided
 | `no_fb4` | no fb4 edges at all: cal_fail set and lock never asserted |
 | `band_off` | the band offset register a band step and a half above its reset value: the search ends on another band than with the reset value, and then locks and holds or sets cal_fail |
 | `band_forced` | the manual band register one band off the search's own choice: the band output follows it, and the loop locks and holds or sets cal_fail |
-| `band_unholdable` | the manual band register on the band farthest from the search's choice whose table never meets 32·fref: cal_fail with the lock cause after two waits for lock (900 ctrl_clk cycles), lock never asserted |
+| `band_unholdable` | at the top of the reference range, the manual band register on the band farthest from the search's choice whose table never meets 32·fref: cal_fail with the lock cause after two waits for lock (900 ctrl_clk cycles), lock never asserted |
 | `relock` | after lock, a jump of half a reference period: loss of lock within 2 µs, lock again within 20 µs, no cal_fail |
 | `hold` | lock on the colder of the corner's two oscillator tables, then the table moves to the hotter one over 100 µs: lock never lost and vtune_i inside the pump's usable range |
 | `registers` | reset values, writes and reads of every writable register with 0x55 and 0xaa, the control bits, an unused address reading zero |
