@@ -161,3 +161,10 @@ The aim of 150 CPU-minutes is not reached. The largest parts after this change:
 
 The CPU time per iteration depends strongly on the machine's load (a factor of 2.2 above), so the CI
 total moves with whatever else runs beside it.
+
+## Outcome
+
+The clean-clone CI run of commit d69cc9a (`CI=true bash .ci/run`, alone on the 8 cores, with the
+changes above, the buffer pairs and the faults judged on rows of the typical corner) took 173.5
+CPU-minutes and 29.6 minutes wall for `signoff run signoff/akaquadclock.toml`, against 259.3 and
+45.9 for commit 7a408e5. The three simulated faults took 174 s of wall time in all, one run each.
