@@ -201,11 +201,14 @@ Three faults were found while these fixes were built or first run in CI, and are
        0.82 mA and code 16 jumps by 55%. The calibration, which kept the last code below its
        window, ended on code 15 with 69% of the product and 3.2 MHz of bandwidth.
      - high
-     - The logic keeps the measured code nearest the target when no code lands inside the window,
-       which trims ss to code 16 (107%). A gate-switched chain that is geometric at every corner
-       was built and held back, because its full top code moves vtune_p out of the calibration
-       stacks' 2% range at ss (``doc/notes/cpp-code-compression.md``).
-     - The model's bandwidth rows at ss. The compressed steps stand in ``signoff/pending``.
+     - The logic keeps the measured code nearest the target when no code lands inside the window.
+       The mirror chain is rebuilt with 4 µm long devices, and the extra segment of each bit is
+       switched at its gate, so no switch sits in the current path. Its full top code first moved
+       vtune_p out of the calibration stacks' 2% range at ss, so the chain landed only once the
+       stacks had gates of their own (finding 32). Status: done, every code step within 3.5 to
+       8.8% at the nine points (note "cpp: code steps compress at the slow corner").
+     - The model's bandwidth rows at ss, where the trim now lands on code 14 near its target.
+       pfdcp prints ``ip_min_ma``, ``ip_ma`` and ``ip_max_ma`` at every corner.
    * - 19
      - The lock-window flag is a level clear, so a lock detector that clears it after every sample
        would hold it clear for good and never see a fault.
@@ -222,11 +225,11 @@ Three faults were found while these fixes were built or first run in CI, and are
      - medium
      - The pump sources stay biased, always-on transmission gates keep their gates apart from the
        mirrors, and a low cp_en holds the detector in reset, so both pumps steer into their dumps
-       until the loop closes (``doc/notes/cp-enable-kick.md``).
+       until the loop closes (note "Pumps: closing the loop kicked vtune_p").
      - ``loop.model_error_pct`` (row model_agreement) at every corner. The pfdcp rows held, with
        the spur within 1 dB of its old figures. With the kick gone, the runs at tt and ss no longer
        crossed zero, which led to starting both step runs at the loop's rest point
-       (``doc/notes/loop-rest-point.md``).
+       (note "loop: step runs start at the loop's rest point").
    * - 21
      - The transistor run of the loop started 7 MHz fast. The swing of the starting oscillator
        pumps about 6 mV into vtune_i through the AC-coupled main varactor, and vtune_i has only
@@ -235,7 +238,7 @@ Three faults were found while these fixes were built or first run in CI, and are
      - medium
      - The run holds vtune_i with a bench switch for ten open cycles, while the varactor gate bias
        settles, trims the held level twice from the measured feedback period, and releases it as
-       the loop closes (``doc/notes/loop-rest-point.md``).
+       the loop closes (note "loop: step runs start at the loop's rest point").
      - ``loop.locked`` (rows lock_typical and lock_corners) and ``loop.model_error_pct`` at every
        corner, with ``check_hold_level_v`` and the two trim readings.
 
@@ -275,12 +278,19 @@ no configuration named. The inner nets of the clock path were probed where the l
        edge, so the PLL cannot lock there. The ss corner runs at 125 °C and never saw it.
      - high
      - Locked clock rows at both temperature ends of every corner. A duty-cycle loop in each phase
-       buffer (output mean against vdd/2, error amplifier, trim inverter on the second stage) met
-       every clock row of the quadrature bench at the nine points, but it rang for about 10 ns and
-       the lane drive, centred for the old buffers, lost seven points of duty behind it at ss.
-       Status: not landed, rows listed (``doc/notes/phasebuf-cold-duty.md``).
+       buffer met the quadrature rows but rang for about 10 ns and broke the lanes at ss, so it
+       was not landed (note "phasebuf: duty cycle and swing lost at ss and -40 C"). The four
+       single buffers are replaced by two complementary pairs, I and Q, whose paths are tied at
+       the first three of their four stages by cross-coupled inverters, so the two nodes of a
+       stage cross together and the error no longer grows along the taper (note "phasebuf: a
+       complementary buffer pair for the cold slow corner"). The lane drive is centred for a 50%
+       input behind them (note "lanedrive: centred for a 50% input"). Status: done. The outputs,
+       fb_ratio and the lanes work at ss, -40 °C and 1.14 V. The converters' 45.6 to 45.8%
+       there, which the pairs' own offset makes up for, is listed.
      - ``quadrature`` rows ``outputs_*_temps`` and ``feedback_ratio_temps``, ``lanes`` rows
-       ``lanes_*_temps``; ``make crossings`` with the lanes, quadrature and top benches.
+       ``lanes_*_temps``, every one met at the six points in the CI run of commit d69cc9a.
+       ``make crossings`` with the lanes, quadrature and top benches has not been run again
+       behind the pairs.
    * - 23
      - The lanes bench read 14 mV of ripple as a clock with 23 to 26% duty, because crossings were
        taken at the midpoint of a trace's own extremes.
@@ -289,7 +299,8 @@ no configuration named. The inner nets of the clock path were probed where the l
        (vdd/2 for CMOS). A trace with a gap between crossings longer than its period, or with fewer
        than two rising crossings, fails its command. Swing is printed and held by rows. Status: done.
      - pllmeas tests on synthetic waveforms (a ripple, a clock that stops halfway, a clipped clock
-       of known duty, a missing level); ``*_swing_temps`` rows.
+       of known duty, a missing level); ``*_swing_temps`` rows, which read 108.3% at the
+       outputs and 108.1% at the far lane at ss and -40 °C in the CI run of commit d69cc9a.
    * - 24
      - Supply pushing is -1.3 to -1.7 GHz/V, and 10 mV of ripple at fref gives -39.3 dBc at ss,
        from varactor gate biases that follow vdd.
@@ -300,32 +311,38 @@ no configuration named. The inner nets of the clock path were probed where the l
      - Over ten mismatch samples the far lane's spacing is 2.75 to 7.06 ps and its duty 45.9 to
        52.4%, and no mismatch budget was made before sizing.
      - medium
-     - The budget is made (``doc/notes/lanedrive-mismatch.md``): the converters alone use the
-       whole 0.8 ps a phase that ten samples under 3 ps allow. A faster lane buffer with its
-       fingers as separate instances gave 2.45 to 5.17 ps and 47.4 to 51.0%, at twice the bench's
-       CPU time. Status: not landed, rows listed; a per-lane correction calibrated by the logic is
-       not built.
-     - ``lanes_spacing_mismatch`` and ``lanes_duty_mismatch``.
+     - The budget is made (note "lanedrive: quadrature and duty over mismatch"). The converters
+       alone use the whole 0.8 ps a phase that ten samples under 3 ps allow. A faster lane buffer
+       with its fingers as separate instances gave 2.45 to 5.17 ps and 47.4 to 51.0%, at twice the
+       bench's CPU time. A duty and skew trim in every lane, with its own detectors and a successive
+       approximation in the logic, was built and run, but its comparators were too slow for the
+       calibration's steps and three of ten samples stayed over 3 ps (note "lanedrive: trim,
+       detector and calibration of each lane"). Status: neither landed, rows listed.
+     - ``lanes_spacing_mismatch`` and ``lanes_duty_mismatch``, behind the buffer pairs 2.03 to
+       5.04 ps and 47.4 to 52.1% in the CI run of commit d69cc9a.
    * - 26
      - The crossing table mixed runs from seven commits, and the lanes were not in it.
      - medium
      - ``make crossings`` runs every block, with the lanes, quadrature and top benches, and
        ``crossings/table.sh`` writes the table only from runs of one clean commit, which it names.
        Status: done.
-     - ``doc/crossings.md``.
+     - The document "Crossing corners".
    * - 27
      - The oscillator's hold margin was not measured at two passive crossings.
      - medium
      - The end bands' windows reach the ends of 7.04 to 7.36 GHz, where the band search ends on
        them, so the margin is measured wherever the bands cover the range. Status: done, 27.5% and
-       1.5% there (``doc/notes/vco-crossing-hold.md``).
+       1.5% there (note "vco: no hold margin with passives against the transistors").
      - ``vco_hold`` at the crossings.
    * - 28
      - The divider's low end reaches 6.49 GHz at ff, 125 °C and 1.26 V, over the project's
        6.4 GHz row.
      - low
-     - The divider grid gains a 6.4 GHz point, so the row reads the limit itself. Status: the
-       miss stands at that crossing and is listed.
+     - The divider grid gains a 6.4 GHz point, so the row reads the limit itself, and the low end
+       lies between 6.4 and 6.5 GHz. Four times the divider's bias current brought it to
+       6.395 GHz but cut the divider's swing and the duty of the phase buffers of that time at ss,
+       so it was not landed (note "qdiv: racing at low input frequency"). Status: the miss stands
+       at that crossing and is listed. It needs a divider that races less or a larger drive.
      - ``divider_span_low`` at the crossings.
    * - 29
      - Start-up from reset to lock takes 1.19 to 1.45 ms, almost all of it the bandwidth
@@ -337,7 +354,8 @@ no configuration named. The inner nets of the clock path were probed where the l
      - The transistor loop rests 15 to 33 ps from the reference while pfdcp reads 6.4 ps with the
        pump outputs held.
      - low
-     - Not explained yet; the note keeps both figures (``doc/notes/loop-rest-point.md``).
+     - Not explained yet. The note "loop: step runs start at the loop's rest point" keeps both
+       figures.
      - ``loop`` against ``pfdcp``.
    * - 31
      - The top bench printed its power "in lock" from a run that had slipped five cycles.
@@ -352,6 +370,11 @@ no configuration named. The inner nets of the clock path were probed where the l
      - medium
      - Both points join ``make crossings``. The vco bench takes the band step from the end pair,
        so it prints its figures wherever the bands cover the range. The pfdcp abort was not
-       reproduced at 220, 225 and 230 MHz nor over ten samples. Status: the calibration margin
-       at the fast hot point is still -21 mV and listed.
-     - ``make crossings``; ``cal_margin``.
+       reproduced at 220, 225 and 230 MHz nor over ten samples. The calibration stacks now take
+       their gates from diode stacks of their own at about a third of the sources' density, with
+       eight levels on the UP side and fourteen on the DN side (notes "cpp: calibration margin at
+       ff, 125 C and 1.14 V" and "cpp: code steps compress at the slow corner"). Status: done,
+       22.3 mV at the fast hot point and 16.2 mV at ff, 125 °C and 1.14 V.
+     - ``make crossings`` and ``cal_margin``. pfdcp ran at the nine points on commit ce4df05
+       (schematic with the extracted divider), and the row reads 177.9, 82.7 and 203.3 mV at tt,
+       ss and ff in the CI run of commit d69cc9a.
