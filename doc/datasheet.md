@@ -8,7 +8,7 @@ pump drives a large capacitor and the main varactor, so the zero of the loop is 
 the two pumps and not by a resistor in series with a large capacitor. The oscillator is a
 complementary cross-coupled LC with a 3-bit capacitor bank and an external coil. The quadrature
 phases come from a static CML divide-by-two with rppd loads and no inductors, the one drawn block,
-followed by CML-to-CMOS converters and CMOS buffers.
+followed by CML-to-CMOS converters and two complementary CMOS buffer pairs.
 
 A small control block, clocked at half the reference, starts the PLL from reset with no register
 write. It calibrates the proportional pump current against the measured oscillator gain, so that
@@ -25,11 +25,11 @@ feedback clock, closes the loop and watches lock.
   lock <----| logic |<------| presc4 |<-| tspc16 |<-| tap |<--+           | vco + bank |<-- coil
             +-------+       +--------+  +--------+  +-----+   |           +------------+
                                                               |                 |
-  ck0, ck90, ck180, ck270 <------ phasebuf <------------------+-- cml2cmos <-- qdiv
+  ck0, ck90, ck180, ck270 <----- phasepair <------------------+-- cml2cmos <-- qdiv
                                                    bias --> every block
 ```
 
-The measured values below come from the release run named under "Results" (schematic with the
+The measured values below come from the CI run named under "Results" (schematic with the
 extracted divider, and model for the bandwidth and jitter).
 
 | Parameter | Value |
@@ -37,9 +37,9 @@ extracted divider, and model for the bandwidth and jitter).
 | Output | four phases at 3.6 GHz (7.2 GHz oscillator divided by two), each into a 100 fF sampler |
 | Reference | 220 to 230 MHz, N = 32 |
 | Oscillator range | 7.04 to 7.36 GHz required, at least 6.68 to 7.72 GHz at every corner, in 8 overlapping bands |
-| Loop bandwidth | 5 MHz ±25% required, 4.44 to 5.50 MHz after trim over bands and corners, at most 0.78 dB of peaking |
-| Jitter | 0.77 ps rms at ss, 10 kHz to 100 MHz at 3.6 GHz, with a clean reference (model estimate) |
-| Power | 29.9 mW at tt in lock, four phases into 100 fF each |
+| Loop bandwidth | 5 MHz ±25% required, 4.41 to 5.17 MHz after trim over bands and corners, at most 0.78 dB of peaking |
+| Jitter | 0.83 ps rms at ss, 10 kHz to 100 MHz at 3.6 GHz, with a clean reference (model estimate) |
+| Power | 31.1 mW at tt in lock, four phases into 100 fF each |
 | Supply, temperature | 1.2 V ±5%, -40 to 125 °C |
 
 ## Ports
@@ -105,9 +105,9 @@ The three sign-off corners combine these ends:
 | ss | slow | worst case | 1.14 V | 125 °C | 230 MHz |
 | ff | fast | best case | 1.26 V | -40 °C | 220 MHz |
 
-Four crossings between them (slow and cold, fast and hot at 1.14 V, and the passives at the
-opposite extreme of the devices) were run once, outside CI. What fails there is described under
-"Not met".
+Six crossings between them (slow and cold, fast and hot at 1.14 V and at 1.26 V, typical and cold
+at 1.14 V, and the passives at the opposite extreme of the devices) are run outside CI. What fails
+there is described under "Not met".
 
 ## Start-up
 
@@ -122,13 +122,13 @@ corner (`model` bench).
 | lock | cp_en closes the loop, and lock is set after 64 clean ctrl_clk cycles of the lock-window flag | about 0.6 µs after cp_en |
 
 The loop model at each corner gives these times, counted from the release of rst_n (`model`
-bench of the release run named under "Results", model):
+bench of the CI run named under "Results", model):
 
 | Corner | Band found | ip_code (untrimmed 19) | Reset to lock | Band search to lock, worst of 8 start phases |
 |---|---|---|---|---|
 | tt, 225 MHz | 3 | 18 | 1187 µs | 7.05 µs |
-| ss, 230 MHz | 2 | 16 | 1447 µs | 6.99 µs |
-| ff, 220 MHz | 5 | 20 | 914 µs | 7.13 µs |
+| ss, 230 MHz | 2 | 14 | 1161 µs | 7.07 µs |
+| ff, 220 MHz | 4 | 20 | 1214 µs | 7.20 µs |
 
 Almost all of the start-up is calibration. The lock_time row of the specification counts from
 the start of the band search.
@@ -150,125 +150,136 @@ in the row's unit.
 <!-- results table: written by scripts/datasheet_results.py -->
 | Row | Limit | Worst | At | Margin | Status | Source | Run |
 |---|---|---|---|---|---|---|---|
-| vco_fmin | at most 7.04 GHz | 6.683 | ss | 0.357 | pass | schematic, extracted qdiv | CI 2d992d9 |
-| vco_fmax | at least 7.36 GHz | 7.72 | ff | 0.36 | pass | schematic, extracted qdiv | CI 2d992d9 |
-| vco_overlap | at least 30 % | 487.4 | ss | 457.4 | pass | schematic, extracted qdiv | CI 2d992d9 |
-| divider_fmax | at least 8.1 GHz | 8.491 | ss | 0.391 | pass | extracted qdiv | CI 2d992d9 |
-| quadrature_spacing | at most 3 ps | 1.224 | tt sample 6 | 1.776 | pass | extracted qdiv | CI 2d992d9 |
-| duty_cycle | at least 48, at most 52 % | 49.38 | tt sample 7 | 1.384 | pass | extracted qdiv | CI 2d992d9 |
-| bandwidth_low | at least 3.75 MHz | 4.439 | ff | 0.689 | pass | model | CI 2d992d9 |
-| bandwidth_high | at most 6.25 MHz | 5.498 | ss | 0.752 | pass | model | CI 2d992d9 |
-| peaking | at most 1.5 dB | 0.776 | ff | 0.724 | pass | model | CI 2d992d9 |
-| jitter | at most 1.5 ps | 0.768 | ss | 0.732 | pass | model (estimate) | CI 2d992d9 |
-| reference_spur | at most -40 dBc | -56.89 | ss | 16.89 | pass | schematic, extracted qdiv | CI 2d992d9 |
-| lock_time | at most 10 us | 7.127 | ff | 2.873 | pass | model | CI 2d992d9 |
-| power | at most 36 mW | 29.92 | tt | 6.085 | pass | schematic, extracted qdiv | CI 2d992d9 |
-| lock_typical | at least 1 | 1 | tt | 0 | pass | two-run form, schematic, extracted qdiv | CI 2d992d9 |
-| lock_corners | at least 1 | 1 | all 3 | 0 | pass | two-run form, schematic, extracted qdiv | CI 2d992d9 |
-| model_agreement | at most 20 % | 16.89 | ff | 3.113 | pass | schematic against model | CI 2d992d9 |
-| logic_bench | at most 0 | 0 | one run | 0 | pass | RTL against model | CI 2d992d9 |
-| logic_reset | at most 0 | 0 | one run | 0 | pass | RTL | CI 2d992d9 |
-| flow_violations | at most 0 | 0 | one run | 0 | pass | routed logic | CI 2d992d9 |
-| flow_slack_slow | at least 0 ns | 0.317 | slow corner | 0.317 | pass | routed logic | CI 2d992d9 |
-| flow_slack_fast | at least 0 ns | 0.102 | fast corner | 0.102 | pass | routed logic | CI 2d992d9 |
-| quadrature_duty_temps | at least 48, at most 52 % | 49.74 | ss temp=125 | 1.738 | pass | extracted qdiv | CI 2d992d9 |
-| quadrature_spacing_temps | at most 3 ps | 0.478 | ss temp=125 | 2.522 | pass | extracted qdiv | CI 2d992d9 |
-| outputs_duty_temps | at least 48, at most 52 % | 29.96 | ss temp=-40 | -18.04 | fail, pending | schematic, extracted qdiv | CI 2d992d9 |
-| outputs_spacing_temps | at most 3 ps | 0.967 | ss temp=-40 | 2.033 | pass | schematic, extracted qdiv | CI 2d992d9 |
-| outputs_swing_temps | at least 90 % | 89.4 | ss temp=-40 | -0.598 | fail, pending | schematic, extracted qdiv | CI 2d992d9 |
-| feedback_ratio_temps | | | | | fail | schematic, extracted qdiv | 1 of 6 runs gave no value: at ss temp=-40, no line 'fb_ratio = number' was printed (only: iq, ic, iqdiv_ma, icml_ma, period_ps, spacing_error_ps, duty_i_pct, duty_q_pct and 18 more); see build/signoff/akaquadclock/spec/quadrature/ss_temp_-40/run.log |
-| lanes_duty_temps | | | | | fail | schematic, extracted qdiv | 1 of 6 runs gave no value: at ss temp=-40, duty_pct has no value: its measure found nothing, or it is not one finite real number; see build/signoff/akaquadclock/spec/lanes/ss_temp_-40/run.log |
-| lanes_spacing_temps | | | | | fail | schematic, extracted qdiv | 1 of 6 runs gave no value: at ss temp=-40, spacing_error_ps has no value: its measure found nothing, or it is not one finite real number; see build/signoff/akaquadclock/spec/lanes/ss_temp_-40/run.log |
-| lanes_swing_temps | at least 90 % | 0.702 | ss temp=-40 | -89.3 | fail, pending | schematic, extracted qdiv | CI 2d992d9 |
+| vco_fmin | at most 7.04 GHz | 6.683 | ss | 0.357 | pass | schematic, extracted qdiv | CI d69cc9a |
+| vco_fmax | at least 7.36 GHz | 7.72 | ff | 0.36 | pass | schematic, extracted qdiv | CI d69cc9a |
+| vco_overlap | at least 30 % | 487.4 | ss | 457.4 | pass | schematic, extracted qdiv | CI d69cc9a |
+| divider_fmax | at least 8.1 GHz | 8.491 | ss | 0.391 | pass | extracted qdiv | CI d69cc9a |
+| quadrature_spacing | at most 3 ps | 1.224 | tt sample 6 | 1.776 | pass | extracted qdiv | CI d69cc9a |
+| duty_cycle | at least 48, at most 52 % | 49.38 | tt sample 7 | 1.381 | pass | extracted qdiv | CI d69cc9a |
+| bandwidth_low | at least 3.75 MHz | 4.409 | ff | 0.659 | pass | model | CI d69cc9a |
+| bandwidth_high | at most 6.25 MHz | 5.169 | ff | 1.081 | pass | model | CI d69cc9a |
+| peaking | at most 1.5 dB | 0.78 | ff | 0.72 | pass | model | CI d69cc9a |
+| jitter | at most 1.5 ps | 0.829 | ss | 0.671 | pass | model (estimate) | CI d69cc9a |
+| reference_spur | at most -40 dBc | -56.12 | ss | 16.12 | pass | schematic, extracted qdiv | CI d69cc9a |
+| lock_time | at most 10 us | 7.2 | ff | 2.8 | pass | model | CI d69cc9a |
+| power | at most 36 mW | 31.13 | tt | 4.872 | pass | schematic, extracted qdiv | CI d69cc9a |
+| lock_typical | at least 1 | 1 | tt | 0 | pass | two-run form, schematic, extracted qdiv | CI d69cc9a |
+| lock_corners | at least 1 | 1 | all 3 | 0 | pass | two-run form, schematic, extracted qdiv | CI d69cc9a |
+| model_agreement | at most 20 % | 15.74 | ff | 4.257 | pass | schematic against model | CI d69cc9a |
+| logic_bench | at most 0 | 2 | one run | -2 | fail | RTL against model | CI d69cc9a |
+| logic_reset | at most 0 | 0 | one run | 0 | pass | RTL | CI d69cc9a |
+| flow_violations | at most 0 | 0 | one run | 0 | pass | routed logic | CI d69cc9a |
+| flow_slack_slow | at least 0 ns | 0.317 | slow corner | 0.317 | pass | routed logic | CI d69cc9a |
+| flow_slack_fast | at least 0 ns | 0.102 | fast corner | 0.102 | pass | routed logic | CI d69cc9a |
+| quadrature_duty_temps | at least 48, at most 52 % | 49.74 | ss temp=125 | 1.738 | pass | extracted qdiv | CI d69cc9a |
+| quadrature_spacing_temps | at most 3 ps | 0.478 | ss temp=125 | 2.522 | pass | extracted qdiv | CI d69cc9a |
+| outputs_duty_temps | at least 48, at most 52 % | 50.84 | tt temp=-40 | 1.164 | pass | schematic, extracted qdiv | CI d69cc9a |
+| outputs_spacing_temps | at most 3 ps | 0.726 | ss temp=-40 | 2.274 | pass | schematic, extracted qdiv | CI d69cc9a |
+| outputs_swing_temps | at least 90 % | 104.7 | ss temp=125 | 14.72 | pass | schematic, extracted qdiv | CI d69cc9a |
+| feedback_ratio_temps | at least 15.99, at most 16.01 | 16 | all 6 | 0.01 | pass | schematic, extracted qdiv | CI d69cc9a |
+| lanes_duty_temps | at least 48, at most 52 % | 48.37 | ss temp=125 | 0.37 | pass | schematic, extracted qdiv | CI d69cc9a |
+| lanes_spacing_temps | at most 3 ps | 1.454 | ss temp=-40 | 1.546 | pass | schematic, extracted qdiv | CI d69cc9a |
+| lanes_swing_temps | at least 90 % | 103.1 | ss temp=125 | 13.08 | pass | schematic, extracted qdiv | CI d69cc9a |
 | eight_spacing | | | | | fail | not built | there is no [[bench]] named eight yet |
 | eight_duty | | | | | fail | not built | there is no [[bench]] named eight yet |
 | eight_spacing_temps | | | | | fail | not built | there is no [[bench]] named eight yet |
 | eight_duty_temps | | | | | fail | not built | there is no [[bench]] named eight yet |
 | eight_swing_temps | | | | | fail | not built | there is no [[bench]] named eight yet |
 | eight_order | | | | | fail | not built | there is no [[bench]] named eight yet |
-| power_eight | | | | | fail | not built | 1 of 1 runs gave no value: at tt, no line 'power_eight_mw = number' was printed (only: preset_band, preset_vtune_i, supply_ma, power_mw, power_bias_mw, power_vco_mw, power_qdiv_mw, power_cmli_mw and 18 more); see build/signoff/akaquadclock/spec/top/tt/command.log |
-| supply_pushing | at least -200, at most 200 MHz/V | -1,734 | ss | -1,534 | fail, pending | schematic, extracted qdiv | CI 2d992d9 |
-| supply_ripple_spur | at most -50 dBc | -39.29 | ss | -10.71 | fail, pending | schematic, extracted qdiv | CI 2d992d9 |
-| lockwin_in_lock | at most 0 | 0 | all 3 | 0 | pass | schematic, extracted qdiv | CI 2d992d9 |
-| lockwin_at_400ps | at least 1 | 1 | all 3 | 0 | pass | schematic, extracted qdiv | CI 2d992d9 |
-| cal_margin | at least 0 V | 0.0947 | tt | 0.0947 | pass | schematic, extracted qdiv | CI 2d992d9 |
-| hold_margin | at least 0 % | 11.24 | tt | 11.24 | pass | schematic, extracted qdiv | CI 2d992d9 |
-| vco_pushing | at least -200, at most 200 MHz/V | -1,734 | ss | -1,534 | fail, pending | schematic, extracted qdiv | CI 2d992d9 |
-| divider_span_low | at most 6.4 GHz | 5.496 | ff | 0.904 | pass | extracted qdiv | CI 2d992d9 |
-| lanes_spacing | at most 3 ps | 0.864 | ss | 2.136 | pass | schematic, extracted qdiv | CI 2d992d9 |
-| lanes_spacing_mismatch | at most 3 ps | 7.016 | tt sample 10 | -4.016 | fail, pending | schematic, extracted qdiv | CI 2d992d9 |
-| lanes_duty | at least 48, at most 52 % | 51.75 | ss | 0.254 | pass | schematic, extracted qdiv | CI 2d992d9 |
-| lanes_duty_mismatch | at least 48, at most 52 % | 46.08 | tt sample 8 | -1.922 | fail, pending | schematic, extracted qdiv | CI 2d992d9 |
-| lanes_settling | at most 0.02 ps | 0.00729 | ss | 0.0127 | pass | schematic, extracted qdiv | CI 2d992d9 |
-| lanes_settling_mismatch | at most 0.02 ps | 0.0066 | tt sample 2 | 0.0134 | pass | schematic, extracted qdiv | CI 2d992d9 |
-| quadrature_settling | at most 0.02 ps | 0.00593 | tt sample 9 | 0.0141 | pass | extracted qdiv | CI 2d992d9 |
-| static_phase (stretch) | at most 15 ps | 33.74 | worst of 10 samples | -18.74 | missed | schematic, extracted qdiv | CI 2d992d9 |
-| jitter_stretch (stretch) | at most 1.2 ps | 0.768 | ss | 0.432 | met | model (estimate) | CI 2d992d9 |
-| area (stretch) | no limit | 97,418 | tt |  | reported | estimate | CI 2d992d9 |
+| power_eight | | | | | fail | not built | 1 of 1 runs gave no value: at tt, no line 'power_eight_mw = number' was printed (only: preset_band, preset_vtune_i, supply_ma, power_mw, power_bias_mw, power_vco_mw, power_qdiv_mw, power_cmli_mw and 16 more); see build/signoff/akaquadclock/spec/top/tt/command.log |
+| supply_pushing | at least -200, at most 200 MHz/V | -1,734 | ss | -1,534 | fail, pending | schematic, extracted qdiv | CI d69cc9a |
+| supply_ripple_spur | at most -50 dBc | -39.29 | ss | -10.71 | fail, pending | schematic, extracted qdiv | CI d69cc9a |
+| lockwin_in_lock | at most 0 | 0 | all 3 | 0 | pass | schematic, extracted qdiv | CI d69cc9a |
+| lockwin_at_400ps | at least 1 | 1 | all 3 | 0 | pass | schematic, extracted qdiv | CI d69cc9a |
+| cal_margin | at least 0 V | 0.0827 | ss | 0.0827 | pass | schematic, extracted qdiv | CI d69cc9a |
+| hold_margin | at least 0 % | 11.24 | tt | 11.24 | pass | schematic, extracted qdiv | CI d69cc9a |
+| vco_pushing | at least -200, at most 200 MHz/V | -1,734 | ss | -1,534 | fail, pending | schematic, extracted qdiv | CI d69cc9a |
+| divider_span_low | at most 6.4 GHz | 5.496 | ff | 0.904 | pass | extracted qdiv | CI d69cc9a |
+| vco_overlap_typical | at least 30 % | 544.6 | tt | 514.6 | pass | schematic, extracted qdiv | CI d69cc9a |
+| peaking_typical | at most 1.5 dB | 0.625 | tt | 0.875 | pass | model | CI d69cc9a |
+| lanes_spacing | at most 3 ps | 0.329 | ss | 2.671 | pass | schematic, extracted qdiv | CI d69cc9a |
+| lanes_spacing_mismatch | at most 3 ps | 5.036 | tt sample 6 | -2.036 | fail, pending | schematic, extracted qdiv | CI d69cc9a |
+| lanes_duty | at least 48, at most 52 % | 48.37 | ss | 0.37 | pass | schematic, extracted qdiv | CI d69cc9a |
+| lanes_duty_mismatch | at least 48, at most 52 % | 47.37 | tt sample 5 | -0.627 | fail, pending | schematic, extracted qdiv | CI d69cc9a |
+| lanes_settling | at most 0.02 ps | 0.00638 | ss | 0.0136 | pass | schematic, extracted qdiv | CI d69cc9a |
+| lanes_settling_mismatch | at most 0.02 ps | 0.00758 | tt sample 2 | 0.0124 | pass | schematic, extracted qdiv | CI d69cc9a |
+| quadrature_settling | at most 0.02 ps | 0.00592 | tt sample 9 | 0.0141 | pass | extracted qdiv | CI d69cc9a |
+| lanes_spacing_typical | at most 3 ps | 0.12 | tt | 2.88 | pass | schematic, extracted qdiv | CI d69cc9a |
+| static_phase (stretch) | at most 15 ps | 40.34 | worst of 10 samples | -25.34 | missed | schematic, extracted qdiv | CI d69cc9a |
+| jitter_stretch (stretch) | at most 1.2 ps | 0.829 | ss | 0.371 | met | model (estimate) | CI d69cc9a |
+| area (stretch) | no limit | 116,692 | tt |  | reported | estimate | CI d69cc9a |
 <!-- end of results table -->
 
-"CI 2d992d9" is `CI=true bash .ci/run` on a clean clone of commit 2d992d9, which ran
-`signoff run signoff/akaquadclock.toml` and ended SIGNOFF OPEN. Where a row holds over mismatch,
+"CI d69cc9a" is the CI run of commit d69cc9a (`CI=true bash .ci/run` on a clean clone), which ran
+`signoff run signoff/akaquadclock.toml` and ended SIGNOFF FAIL. Where a row holds over mismatch,
 the worst of its ten fixed-seed samples at tt is given, and a row read at both temperature ends
 gives the worst of the six points. The flow rows come from one run of the stock OpenROAD flow,
-which times its own slow and fast corners. The power row counts the PLL with its four phase
-buffers, each into a 100 fF sampler. The lane drive's power is given under "Power and area".
-Every failed row stands in `signoff/pending` and is described under "Not met". The eight-phase
+which times its own slow and fast corners. The rows vco_overlap_typical, peaking_typical and
+lanes_spacing_typical read the same figures as their full rows at tt alone, and the simulated
+faults are judged on them. The power row counts the PLL with its two buffer pairs, each phase into
+a 100 fF sampler. The lane drive's power is given under "Power and area".
+Every failed row but logic_bench stands in `signoff/pending`, and each is described under "Not
+met". The eight-phase
 rows fail because that mode is not built.
 
 ### Clocks at both ends of the temperature range
 
 The clock rows are read at both ends of the temperature range at each corner's supply, every clock
-at vdd/2 and every differential pair at zero. These figures come from the CI run of commit 2d992d9
-(`CI=true bash .ci/run` on a clean clone, schematic converters, phase buffers and lanes behind the
-extracted divider, nominal sample). "none" means that the trace did not switch at vdd/2, so the
-figure was not read and its row failed.
+at vdd/2 and every differential pair at zero. These figures come from the CI run of commit d69cc9a
+(`CI=true bash .ci/run` on a clean clone, schematic converters, buffer pairs and lanes behind the
+extracted divider, nominal sample).
 
 | Point | Divider duty, spacing | Output duty | Output spacing, swing | fb_ratio | Far-lane duty | Far-lane spacing, swing | Lane power |
 |---|---|---|---|---|---|---|---|
-| tt, -40 °C | 49.94 to 50.08%, 0.25 ps | 47.33 to 47.38% | 0.38 ps, 108.4% | 16 | 50.28 to 50.37% | 0.31 ps, 106.0% | 5.37 mW |
-| tt, 125 °C | 49.87 to 50.02%, 0.27 ps | 47.42 to 47.54% | 0.27 ps, 105.7% | 16 | 49.27 to 49.49% | 0.48 ps, 103.5% | 5.43 mW |
-| ss, -40 °C | 49.85 to 50.03%, 0.31 ps | 29.96 to 31.23% | 0.97 ps, 89.4% | none | none | none, 0.7% | 1.88 mW |
-| ss, 125 °C | 49.74 to 49.94%, 0.48 ps | 43.01 to 43.20% | 0.29 ps, 102.0% | 16 | 50.79 to 51.75% | 0.86 ps, 100.1% | 4.49 mW |
-| ff, -40 °C | 49.99 to 50.10%, 0.22 ps | 48.66 to 48.70% | 0.41 ps, 107.4% | 16 | 49.69 to 49.75% | 0.23 ps, 104.9% | 5.85 mW |
-| ff, 125 °C | 49.95 to 50.08%, 0.24 ps | 48.19 to 48.28% | 0.31 ps, 105.4% | 16 | 49.10 to 49.18% | 0.28 ps, 103.4% | 6.07 mW |
+| tt, -40 °C | 49.94 to 50.08%, 0.25 ps | 50.82 to 50.84% | 0.12 ps, 107.9% | 16 | 49.86 to 49.88% | 0.07 ps, 107.0% | 5.75 mW |
+| tt, 125 °C | 49.87 to 50.02%, 0.27 ps | 50.67 to 50.75% | 0.10 ps, 105.3% | 16 | 49.27 to 49.37% | 0.21 ps, 104.3% | 5.86 mW |
+| ss, -40 °C | 49.85 to 50.03%, 0.31 ps | 49.28 to 50.12% | 0.73 ps, 108.3% | 16 | 49.40 to 51.47% | 1.45 ps, 108.1% | 5.15 mW |
+| ss, 125 °C | 49.74 to 49.94%, 0.48 ps | 50.54 to 50.64% | 0.20 ps, 104.7% | 16 | 48.37 to 48.75% | 0.33 ps, 103.1% | 5.10 mW |
+| ff, -40 °C | 49.99 to 50.10%, 0.22 ps | 50.62 to 50.64% | 0.13 ps, 106.8% | 16 | 49.72 to 49.74% | 0.09 ps, 105.8% | 6.19 mW |
+| ff, 125 °C | 49.95 to 50.08%, 0.24 ps | 50.43 to 50.51% | 0.10 ps, 104.9% | 16 | 49.27 to 49.34% | 0.17 ps, 103.8% | 6.40 mW |
 
-The rows hold 48 to 52% duty, 3 ps spacing, 90% swing and exactly 16 tap edges a feedback cycle.
-The divider meets its rows everywhere. The phase buffers' outputs miss the duty row at tt, at ss
-and at ff, and at ss and -40 °C the chain loses so much of the high time that the outputs swing
-only 89% of vdd, tspc16 gets no whole clock and no lane gets a clock. A duty-cycle loop in each
-phase buffer met every output row at the six points, but it rang for about 10 ns and broke the
-lanes at ss, so it was not landed (`doc/notes/phasebuf-cold-duty.md`). These rows stand in
-`signoff/pending`.
+The rows ask for 48 to 52% duty, 3 ps spacing, 90% swing and exactly 16 tap edges a feedback cycle.
+Every clock row holds at the six points. The outputs sit at 49.28 to 50.84% and the far lane at
+48.37 to 51.47%, with at most 1.45 ps of spacing error at the far lane. The four single phase
+buffers that came before lost the high time stage by stage at ss and -40 °C, where their outputs
+reached 30% duty and 89% swing, tspc16 got no whole clock and no lane got a clock. In a buffer pair
+the two nodes of each stage must cross together, so a slow edge in one path is pulled along by the
+fast edge in the other, and the error no longer builds up along the taper (note "phasebuf: a
+complementary buffer pair for the cold slow corner"). Note that at ss and -40 °C the converters give
+only 45.6 to 45.8% duty, and the outputs are centred there because the pairs' own offset of about
+four points makes up for it. Both come from the same slow PMOS edges, so they track over the
+crossings, but the converters' figure stands in `signoff/pending`.
 
 ## Power and area
 
-The PLL draws 29.9 mW at tt in lock from its one 1.2 V supply, with each phase into 100 fF
-(`top` bench of the release run, schematic with the extracted divider). The top bench feeds each
-block's vdd pin through its own 0 V source:
+The PLL draws 31.1 mW at tt in lock from its one 1.2 V supply, with each phase into 100 fF
+(`top` bench of the CI run named under "Results", schematic with the extracted divider). The top
+bench feeds each block's vdd pin through its own 0 V source:
 
 | Block | Power at tt (mW) |
 |---|---|
 | quadrature divider qdiv with its CML amplifiers | 13.74 |
-| four phase buffers into 100 fF each | 6.70 |
-| proportional pump cpp | 4.08 |
+| two buffer pairs into 100 fF a phase | 7.77 |
+| proportional pump cpp | 4.16 |
 | oscillator vco | 3.06 |
-| two CML-to-CMOS converters | 0.93 |
+| two CML-to-CMOS converters | 1.00 |
 | feedback divider tspc16 and prescaler presc4 | 0.39 |
 | bias | 0.36 |
 | loop filter cpfilter | 0.28 |
 | detector pfd | 0.22 |
 | integral pump cpi | 0.12 |
 | reference buffer refbuf | 0.03 |
-| total | 29.92 |
+| total | 31.13 |
 
-The lane drive is outside this figure. Each lane's four buffers with their four 100 fF samplers
-draw 5.38 mW at tt, 4.49 mW at ss and 5.85 mW at ff (`lanes` bench, far lane). The spine drivers
-hang on the PLL's supply and are not counted here either. The logic was not simulated for power.
+The two buffer pairs take 3.89 and 3.88 mW against 6.70 mW for the four single buffers before them
+(29.92 mW in all, `top` bench of the CI run of commit 2d992d9). The lane drive is outside this
+figure. Each lane's four buffers with their four 100 fF samplers draw 5.78 mW at tt, 5.10 mW at ss
+and 6.19 mW at ff (`lanes` bench, far lane, same run). The spine drivers hang on the PLL's supply
+and are not counted here either. The logic was not simulated for power.
 
 | Area | Value | Source |
 |---|---|---|
-| analog part, estimate | 97,418 µm² | the summed device area of the netlist, doubled for spacing, wells and routing, plus 40,000 µm² for the coil (`pllmeas area`) |
+| analog part, estimate | 116,692 µm² | the summed device area of the netlist, doubled for spacing, wells and routing, plus 40,000 µm² for the coil (`pllmeas area`) |
 | quadrature divider, drawn | 112.8 × 102.6 µm, 11,576 µm² | the layout built by `layout/qdiv.py` |
 | logic, routed | 314.3 × 314.3 µm die, 278.9 × 275.9 µm core, 39,006 µm² of cells | the stock OpenROAD flow (`flow` bench) |
 
@@ -277,25 +288,27 @@ The coil and the rest of the analog part are not drawn.
 ## Plots
 
 Tuning curves of the eight bands at tt, the oscillator loaded by the extracted divider (model
-bench of the release run):
+bench of the release run of commit a39248a):
 
 ![Tuning curves at tt](plots/vco_tuning.png)
 
 Response of the transistor loop to a 100 ps reference step at tt, against the model (loop bench
-of the release run):
+of the release run of commit a39248a, with the single phase buffers and the earlier pump):
 
 ![Phase step at tt](plots/phase_step.png)
 
-Lock transient of the single-run transistor loop at tt, from a 200 ps phase error with the
-logic's lock detector in the run (`loop_long` bench at commit e999d4f, whose converters had a 5 µm
-second-stage PMOS against 4 µm now, schematic with the extracted divider). Lock was declared
-0.60 µs after cp_en and held, and the loop rests at +18 ps. The single run takes two to three and
-a half CPU-hours, so CI holds the loop in its two-run form and this run was made once, outside CI:
+Lock transient of the single-run transistor loop at tt, from a 200 ps phase error with the logic's
+lock detector in the run (`loop_long` bench at commit e999d4f, schematic with the extracted divider,
+before the buffer pairs, the pump's gate-switched chain and calibration stacks, and the converters'
+4 µm second-stage PMOS). Lock was declared 0.60 µs after cp_en and held, and the loop rests at +18
+ps. The single run takes two to three and a half CPU-hours, so CI holds the loop in its two-run form
+and this run was made once, outside CI:
 
 ![Lock transient at tt](plots/lock_transient.png)
 
 Phase noise at 3.6 GHz by source at ss, an estimate from .noise and the impulse sensitivity
-function, with a clean reference (model, on the parameters of the release run's model bench):
+function, with a clean reference (model, on the parameters of the model bench of the release run
+of commit a39248a):
 
 ![Phase noise by source at ss](plots/phase_noise.png)
 
@@ -305,51 +318,61 @@ The drawn quadrature divider, 112.8 by 102.6 µm:
 
 ## Not met
 
-The items below are open in the CI run of commit 2d992d9 and stand in `signoff/pending` with their reasons.
+The items below are open in the CI run named under "Results". All but the first stand in
+`signoff/pending` with their reasons.
 
-**Supply pushing.** The oscillator moves by -1.31 to -1.73 GHz/V with the supply (row
-vco_pushing, at most ±200 MHz/V). The varactor gate biases are a divider of vdd, because the bands
-need their gates near 1.16 V to reach above mid-rail, and no ground-referenced bias fits that
-level under the 1.11 V that the supply can fall to at ss. Six ground-referenced gate biases were
-tried and recorded. The best held the row at tt and ff but lost the hold over temperature. A
-varactor whose C-V step sits higher is the next step. For the integrator it means that 10 mV of
-ripple at fref on vdd gives a spur of -39.3 dBc at ss (-40.6 dBc at tt) on the 3.6 GHz phases
-(pfdcp bench of the release run, schematic with the extracted divider),
-and the spur falls by 20 dB for every tenfold less ripple, so the PLL's supply should carry less
-than about 1 mV of ripple at fref for a -60 dBc spur.
+**Logic bench and the divider's own configuration.** The run ended SIGNOFF FAIL, not SIGNOFF OPEN,
+on two items outside the pending list. The logic bench failed two checks of its case band_unholdable_tt
+(a forced band that cannot hold 32·fref must end in cal_fail after a second wait for lock) on the
+parameter files made again for the present pump and buffer pairs, so the logic_band_compare fault
+could catch nothing. The divider's own configuration, signoff/qdiv.toml, passed DRC and LVS, but
+it still includes `circuits/phasebuf.sp`, the single phase buffer that the buffer pairs replaced,
+so qdiv_fmax gave no value. The divider_fmax row of the PLL, on the same extracted netlist, is met.
 
-**Lane drive over mismatch.** At the far lane and over ten mismatch samples at tt, the spacing
-error reaches 7.06 ps against 3 ps, and the duty cycle spans 45.9 to 52.4% against 48 to 52%.
-Without mismatch both rows hold at tt, ss and ff. Every minimum-length stage after the divider
-adds its own delay spread, and the spine already carries up to 3.4 ps before the lane buffers.
-Four changes of the lane buffer and a three-stage buffer with a holding latch were tried and
-recorded. Larger, longer-channel stages from the converters on are the next step.
+**Supply pushing.** The oscillator moves by -1.31 to -1.73 GHz/V with the supply (row vco_pushing,
+at most ±200 MHz/V). The varactor gate biases are a divider of vdd, because the bands need their
+gates near 1.16 V to reach above mid-rail, and no ground-referenced bias fits that level under the
+1.11 V that the supply can fall to at ss. Six ground-referenced gate biases were tried and recorded.
+The best held the row at tt and ff but lost the hold over temperature. A varactor whose C-V step
+sits higher is the next step. For the integrator it means that 10 mV of ripple at fref on vdd gives
+a spur of -39.3 dBc at ss (-40.6 dBc at tt) on the 3.6 GHz phases (pfdcp bench, schematic with the
+extracted divider), and the spur falls by 20 dB for every tenfold less ripple, so the PLL's supply
+should carry less than about 1 mV of ripple at fref for a -60 dBc spur.
 
-**Static phase offset (stretch goal).** The worst of ten mismatch samples of the pumps rests
-33.7 ps from the reference edge, against the 15 ps goal. The nominal offset is 7.1 ps at tt.
-Three changes of the integral pump were tried and recorded.
+**Lane drive over mismatch.** At the far lane and over ten mismatch samples at tt, the spacing error
+reaches 5.04 ps against 3 ps (7 of 10 samples over), and the duty cycle spans 47.4 to 52.1% against
+48 to 52% (6 of 40 figures outside). Without mismatch both rows hold at tt, ss and ff and at both
+temperature ends. Every minimum-length stage after the divider adds its own delay spread, from the
+threshold and the length of each device, and the converters alone use the whole budget that ten
+samples under 3 ps allow. Four changes of the lane buffer and a three-stage buffer with a holding
+latch were tried and recorded, and a duty and skew trim in every lane with its own detectors and a
+calibration in the logic was built and run. Its comparators were too slow for the calibration's
+steps and it missed the spacing row, so it was not landed, and the logic and the register map carry
+no lane calibration. Fewer stages on the whole path, or a per-lane correction with faster detectors,
+is the next step.
 
-**Clocks at the cold slow end.** At ss, -40 °C and 1.14 V the phase buffers lose the high time
-stage by stage, the outputs reach 30% duty and 89% swing, tspc16 gets no whole clock, and no lane
-gets a clock, so the PLL cannot lock there. The phase buffers' outputs also miss the 48% duty row
-at tt (47.3%), at ss and 125 °C (43.0%) and read 48.2% at ff. The table above gives every point.
-The same cause stops the top bench at the ss_cold crossing, and at ss, -40 °C with bcs passives
-the far lane swings 15.7%. A duty-cycle loop in each phase buffer met every output row but rang
-and broke the lane drive at ss, so it was not landed.
+**Static phase offset (stretch goal).** The worst of ten mismatch samples of the pumps rests 40.3 ps
+from the reference edge, against the 15 ps goal, with 4 of the ten over it. The nominal offset is
+7.3 ps at tt. Three changes of the integral pump were tried and recorded.
+
+**Converter duty at the cold slow end.** At ss, -40 °C and 1.14 V the CML-to-CMOS converters give
+45.6 to 45.8% duty, under the 48% that the crossing criterion holds. The buffer pairs behind them
+are centred there only because their own offset of about four points, which comes from the same slow
+PMOS edges, makes up for it. Cross-coupling on the converter outputs and a 5 µm second-stage PMOS
+each broke another point and were not taken.
 
 **Eight-phase mode and oscillator regulator.** Neither is built, so the eight-phase rows, the
 locked supply_pushing and supply_ripple_spur rows, and the drawn oscillator stand open.
 
-**Crossings.** The converters' duty cycle is 46.2 to 48.5% at ss_cold. At ff, 125 °C and 1.26 V
-the calibration margin is -21.2 mV and the divider's span starts at 6.49 GHz, over the project's
-6.4 GHz row and under the lowest band's 6.594 GHz. The crossing runs, on the schematic with the
-extracted divider, are named in the project's crossing document.
-
-**Pump code steps.** At ss the codes 8 to 15 of the proportional pump are compressed into 0.73 to
-0.82 mA, and code 16 steps by 55%. The calibration still finds a code within the bandwidth rows at
-every corner, but its step is coarse there. A gate-switched chain fixes the steps but costs the
-calibration margin at ss, so it is held back. These currents come from a DC testbench of the pump
-at ss (schematic), recorded with its run in the design notes on the pump's code steps.
+**Crossings.** At ff, 125 °C and 1.26 V the divider's span starts between 6.4 and 6.5 GHz, over
+the project's 6.4 GHz row and under the lowest band's 6.594 GHz. Four times the divider's bias
+current brought it to 6.395 GHz but cut the divider's swing, so it was not landed. The top bench at
+ss and -40 °C, where the single phase buffers gave tspc16 no whole clock, and the lanes at ss and
+-40 °C with bcs passives, where the far lane swung 15.7% behind those buffers, have not been run
+again behind the buffer pairs. The calibration margin now holds at every crossing (16.2 mV at
+ff, 125 °C and 1.14 V, 22.3 mV at ff, 125 °C and 1.26 V, pfdcp bench on commit ce4df05). The
+crossing runs, on the schematic with the extracted divider, are named in the project's crossing
+document.
 
 **Spine resistance (tool).** The sign-off tool refuses the kit's Rparasitic device in a schematic,
 so the spine's metal resistance is a plain resistor with the same value, corner factor and
