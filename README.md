@@ -19,7 +19,7 @@ A small digital block calibrates the loop gain, searches the band and watches lo
             +-------+       +--------+  +--------+  +-----+   |           +------------+
      band, ip_code, cp_en, vi_hold, cal_up, cal_dn            |                 |
                                                               |                 v
-  ck0, ck90, ck180, ck270 <------ phasebuf <------------------+-- cml2cmos <-- qdiv
+  ck0, ck90, ck180, ck270 <----- phasepair <------------------+-- cml2cmos <-- qdiv
                                                    bias --> every block
 ```
 
@@ -30,21 +30,26 @@ as measured at each corner.
 
 ## Results
 
-The figures below come from the release run of commit a39248a (`signoff run
-signoff/akaquadclock.toml --release` in a clean clone) at the specification's corners (tt: 1.2 V,
-27 °C, fref 225 MHz; ss: 1.14 V, 125 °C, fref 230 MHz; ff: 1.26 V, -40 °C, fref 220 MHz). It runs
-the same benches as `.ci/run`. The divider qdiv is drawn, and every bench that holds it simulates
-its extracted layout. Every other block is its schematic with estimated wire loads. "extracted
-qdiv" in the source column marks the rows whose bench holds the drawn divider. Model figures come
-from the loop model on the parameters that the `model` bench measured at the same corner. Rows
-marked "project" are the project's own. The release run ends SIGNOFF FAIL, because a release
-allows no open item, and the three missed rows below stand in `signoff/pending`.
+The figures below come from the CI run of commit d69cc9a (`CI=true bash .ci/run` on a clean clone),
+which ran `signoff run signoff/akaquadclock.toml` at the specification's corners (tt: 1.2 V, 27 °C,
+fref 225 MHz; ss: 1.14 V, 125 °C, fref 230 MHz; ff: 1.26 V, -40 °C, fref 220 MHz). The divider qdiv
+is drawn, and every bench that holds it simulates its extracted layout. Every other block is its
+schematic with estimated wire loads. "extracted qdiv" in the source column marks the rows whose
+bench holds the drawn divider. Model figures come from the loop model on the parameters that the
+`model` bench measured at the same corner. Rows marked "project" are the project's own. The run
+ended SIGNOFF FAIL on two items that are not in `signoff/pending`. The logic bench failed two checks
+of one case, band_unholdable_tt, in which a forced band that cannot hold 32·fref must end in
+cal_fail after a second wait for lock. It ran on the parameter files made again for the
+gate-switched pump and the buffer pairs. With logic_bench failing on its own, the logic_band_compare
+fault can catch nothing, so the fault check failed as well. Every other failed row stands in
+`signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
 | vco_fmin, lowest frequency over all bands | at most 7.04 GHz | 6.665 | 6.683 | 6.649 | vco | schematic, extracted qdiv | met |
 | vco_fmax, highest frequency over all bands | at least 7.36 GHz | 7.899 | 8.051 | 7.720 | vco | schematic, extracted qdiv | met |
 | vco_overlap, least overlap of adjacent bands | at least 30% of a step | 545 | 487 | 576 | vco | schematic, extracted qdiv | met |
+| vco_overlap_typical (project), vco_overlap at tt alone | at least 30% of a step | 545 | | | vco | schematic, extracted qdiv | met |
 | vco_pushing (project), supply pushing with vtune_p held | -200 to 200 MHz/V | -1486 | -1734 | -1306 | vco | schematic, extracted qdiv | missed, pending |
 | hold_margin (project), reach left after a move between -40 and 125 °C | at least 0% | 11.2 | 12.5 | 13.5 | vco_hold | schematic, extracted qdiv | met |
 | divider_fmax, 300 mV peak differential drive | at least 8.1 GHz | 9.99 | 8.49 | 10.79 | divider | extracted qdiv | met |
@@ -52,53 +57,63 @@ allows no open item, and the three missed rows below stand in `signoff/pending`.
 | quadrature_spacing, worst of 10 mismatch samples | at most 3 ps | 1.22 | | | quadrature | extracted qdiv | met |
 | duty_cycle, I and Q over 10 mismatch samples | 48 to 52% | 49.38 to 50.33 | | | quadrature | extracted qdiv | met |
 | quadrature_settling (project), spacing drift between the last two windows | at most 0.02 ps | 0.006 | | | quadrature | extracted qdiv | met |
-| lanes_spacing (project), far lane | at most 3 ps | 0.369 | 0.717 | 0.233 | lanes | schematic, extracted qdiv | met |
-| lanes_duty (project), far lane, four phases | 48 to 52% | 49.72 to 49.86 | 50.48 to 51.22 | 49.58 to 49.63 | lanes | schematic, extracted qdiv | met |
-| lanes_settling (project), far-lane drift between windows | at most 0.02 ps | 0.005 | 0.010 | 0.003 | lanes | schematic, extracted qdiv | met |
-| lanes_spacing_mismatch (project), worst of 10 samples | at most 3 ps | 7.06 | | | lanes | schematic, extracted qdiv | missed, pending |
-| lanes_duty_mismatch (project), 10 samples | 48 to 52% | 45.93 to 52.36 | | | lanes | schematic, extracted qdiv | missed, pending |
-| lanes_settling_mismatch (project), 10 samples | at most 0.02 ps | 0.006 | | | lanes | schematic, extracted qdiv | met |
-| reference_spur, with the measured VCO gain | at most -40 dBc | -60.4 | -56.9 | -61.9 | pfdcp | schematic, extracted qdiv | met |
-| cal_margin (project), calibration swing inside the pump's 2% range | at least 0 V | 0.095 | 0.098 | 0.148 | pfdcp | schematic, extracted qdiv | met |
+| lanes_spacing_typical (project), lanes_spacing at tt alone | at most 3 ps | 0.120 | | | lanes | schematic, extracted qdiv | met |
+| lanes_spacing (project), far lane | at most 3 ps | 0.120 | 0.329 | 0.089 | lanes | schematic, extracted qdiv | met |
+| lanes_duty (project), far lane, four phases | 48 to 52% | 49.65 to 49.68 | 48.37 to 48.75 | 49.72 to 49.74 | lanes | schematic, extracted qdiv | met |
+| lanes_settling (project), far-lane drift between windows | at most 0.02 ps | 0.006 | 0.006 | 0.004 | lanes | schematic, extracted qdiv | met |
+| lanes_spacing_mismatch (project), worst of 10 samples | at most 3 ps | 5.04 | | | lanes | schematic, extracted qdiv | missed, pending |
+| lanes_duty_mismatch (project), 10 samples | 48 to 52% | 47.37 to 52.10 | | | lanes | schematic, extracted qdiv | missed, pending |
+| lanes_settling_mismatch (project), 10 samples | at most 0.02 ps | 0.008 | | | lanes | schematic, extracted qdiv | met |
+| reference_spur, with the measured VCO gain | at most -40 dBc | -59.5 | -56.1 | -62.9 | pfdcp | schematic, extracted qdiv | met |
+| cal_margin (project), calibration swing inside the pump's 2% range | at least 0 V | 0.178 | 0.083 | 0.203 | pfdcp | schematic, extracted qdiv | met |
 | lockwin_in_lock (project), flag in lock | 0 | 0 | 0 | 0 | pfdcp | schematic, extracted qdiv | met |
 | lockwin_at_400ps (project), flag with the reference 400 ps ahead | 1 | 1 | 1 | 1 | pfdcp | schematic, extracted qdiv | met |
-| bandwidth_low, least over every band that holds 32·fref, after trim | at least 3.75 MHz | 4.49 | 5.22 | 4.44 | model | model | met |
-| bandwidth_high, greatest over those bands, after trim | at most 6.25 MHz | 4.86 | 5.50 | 5.20 | model | model | met |
-| peaking, greatest over those bands, after trim | at most 1.5 dB | 0.63 | 0.51 | 0.78 | model | model | met |
-| jitter, 10 kHz to 100 MHz at 3.6 GHz (estimate, reference clean) | at most 1.5 ps at ss | | 0.77 | | model | model | met |
-| lock_time from the start of band search, worst of 8 start phases | at most 10 µs | 7.05 | 6.99 | 7.13 | model | model | met |
-| power, four phases into 100 fF each, in lock | at most 36 mW at tt | 29.9 | | | top | schematic, extracted qdiv | met |
+| bandwidth_low, least over every band that holds 32·fref, after trim | at least 3.75 MHz | 4.54 | 4.73 | 4.41 | model | model | met |
+| bandwidth_high, greatest over those bands, after trim | at most 6.25 MHz | 4.92 | 4.99 | 5.17 | model | model | met |
+| peaking, greatest over those bands, after trim | at most 1.5 dB | 0.63 | 0.54 | 0.78 | model | model | met |
+| peaking_typical (project), peaking at tt alone | at most 1.5 dB | 0.63 | | | model | model | met |
+| jitter, 10 kHz to 100 MHz at 3.6 GHz (estimate, reference clean) | at most 1.5 ps at ss | | 0.83 | | model | model | met |
+| lock_time from the start of band search, worst of 8 start phases | at most 10 µs | 7.05 | 7.07 | 7.20 | model | model | met |
+| power, four phases into 100 fF each, in lock | at most 36 mW at tt | 31.1 | | | top | schematic, extracted qdiv | met |
 | lock_typical, closed loop in the two-run form | locked = 1 | 1 | | | loop | schematic, extracted qdiv | met |
 | lock_corners, closed loop in the two-run form | locked = 1 | 1 | 1 | 1 | loop | schematic, extracted qdiv | met |
-| model_agreement, response to a 100 ps reference step | at most 20% | 14.6 | 10.7 | 16.9 | loop | transistors and model | met |
-| logic_bench, failed checks of the 16 cases | 0 | 0 | | | logic | model | met |
+| model_agreement, response to a 100 ps reference step | at most 20% | 13.5 | 11.6 | 15.7 | loop | transistors and model | met |
+| logic_bench, failed checks of the 16 cases | 0 | 2 | | | logic | model | missed |
 | logic_reset, outputs X or Z after reset in Icarus | 0 | 0 | | | logic | RTL | met |
 | flow_violations, routing and DRC of the routed logic | 0 | 0 | | | flow | routed logic | met |
 | flow_slack_slow, flow_slack_fast, worst of setup and hold | at least 0 ns | | 0.317 (slow) | 0.102 (fast) | flow | routed logic | met |
-| static_phase (stretch), worst of 10 mismatch samples | at most 15 ps | 33.7 | | | pfdcp | schematic, extracted qdiv | missed |
-| jitter_stretch (stretch) | at most 1.2 ps at ss | | 0.77 | | model | model | met |
-| area (stretch), reported | none | 97,418 µm² | | | top | estimate | reported |
+| static_phase (stretch), worst of 10 mismatch samples | at most 15 ps | 40.3 | | | pfdcp | schematic, extracted qdiv | missed |
+| jitter_stretch (stretch) | at most 1.2 ps at ss | | 0.83 | | model | model | met |
+| area (stretch), reported | none | 116,692 µm² | | | top | estimate | reported |
 
 The quadrature rows are worst over ten fixed-seed mismatch samples at tt, as the specification
 asks. The quadrature bench reads the last of two 5-cycle windows that must agree within 0.02 ps
-(`doc/notes/quadrature-settling.md`). signoff/qdiv.toml, which signs the drawn divider off alone,
-ended SIGNOFF PASS in the CI run of commit e999d4f (zero DRC errors, an LVS match, qdiv_fmax 9.99
-/ 8.49 / 10.79 GHz on the extracted layout). The static-phase row took three recorded attempts at
-the integral pump, and its third (cascoded sources, a dump node held at vtune_i by followers)
-gives 7.1 ps at tt without mismatch and 33.7 ps in the worst of the ten samples
-(`doc/notes/cpi-lock-point-mismatch.md`).
+(note "quadrature: reading a settled window"). The three rows of the typical corner alone read the
+same figures as their full rows, and the simulated faults are judged on them (see "Running it").
+The static-phase row took three recorded attempts at the integral pump, and its third (cascoded
+sources, a dump node held at vtune_i by followers) gives 7.3 ps at tt without mismatch and 40.3 ps
+in the worst of the ten samples (note "cpi: mismatch at the lock point").
+
+signoff/qdiv.toml, which signs the drawn divider off alone, ended SIGNOFF FAIL in the same run. Its
+layout passed DRC with no violation and LVS with 57 devices and 9 ports matched, but the
+configuration still includes `circuits/phasebuf.sp`, the single phase buffer that the buffer pairs
+replaced, so qdiv_fmax gave no value. The divider_fmax row of the PLL, on the same extracted
+netlist, is met.
 
 The supply pushing misses its row by a factor of seven to nine. The varactor gate biases are a
 divider of vdd at 0.97 of vdd, because the bands need their gates near 1.16 V to reach above
 mid-rail. Six ground-referenced, filtered and buffered gate biases were tried, and the best met
 the row at tt and ff (-89 and +22 MHz/V) but held vbias near 0.8 V, where the hold over
-temperature fails (`doc/notes/vco-supply-pushing.md`). 10 mV of supply ripple at fref gives a spur
-of -40.6, -39.3 and -41.1 dBc at tt, ss and ff on the 3.6 GHz phases (pfdcp `ripple_spur_dbc`,
-frequency modulation only).
+temperature fails (note "vco: supply pushing through the varactor bias"). 10 mV of supply ripple
+at fref gives a spur of -40.6, -39.3 and -41.1 dBc at tt, ss and ff on the 3.6 GHz phases (pfdcp
+`ripple_spur_dbc`, frequency modulation only).
 
 The area is an estimate from the netlist (`pllmeas area`): the summed area of every transistor,
 resistor, capacitor and kit cell, doubled for spacing, wells and routing, plus 40,000 µm² for the
-coil, which is not drawn. The capacitors of the loop filter and the oscillator make up most of it.
+coil, which is not drawn. Of the 38,346 µm² of devices, the capacitors of the loop filter and the
+oscillator take 20,025 µm² and the transistors 16,678 µm². The transistors took 7,041 µm² in the CI
+run of commit 08b0613, before the pump's 4 µm long mirror chain, its longer calibration stacks and
+the buffer pairs came in.
 It leaves out the logic, whose routed block is 314.3 by 314.3 µm (see "The routed logic"). The
 drawn divider itself measures 11,576 µm².
 
@@ -111,37 +126,40 @@ Other figures of the same run:
 | supply pushing with vtune_p following vdd/2 (MHz/V) | -1294 | -1521 | -1148 | vco |
 | filter: DC resistance at vtune_p, impedance at 3.5 MHz with the pumps idle | 1483, 1461 Ω | 1657, 1621 Ω | 1328, 1315 Ω | pfdcp |
 | lock-window flag's window, least offset that sets it | 150 ps | 212.5 ps | 112.5 ps | pfdcp |
-| integral pump UP/DN difference, at the lock point and worst over 0.3 to 0.9 V | 0.55%, 1.26% | 0.29%, 1.88% | 0.77%, 1.50% | pfdcp |
-| detector reset time, divider delay | 452, 568 ps | 646, 619 ps | 325, 329 ps | model |
-| trimmed ip_code, product against 0.70 GHz (untrimmed at code 19) | 18, 99.2% (104.8%) | 16, 105.7% (117.6%) | 20, 96.8% (91.0%) | model |
-| jitter by source: cpp, cpi, ref, div, out, vco, filter (ps), at ss only in CI | | 0.48, 0.41, 0.38, 0.19, 0.07, 0.07, 0.03 | | model |
+| integral pump UP/DN difference, at the lock point and worst over 0.3 to 0.9 V | 0.55%, 1.25% | 0.24%, 1.98% | 0.77%, 1.50% | pfdcp |
+| detector reset time, divider delay | 452, 575 ps | 645, 628 ps | 325, 334 ps | model |
+| trimmed ip_code, product against 0.70 GHz (untrimmed at code 19) | 18, 100.2% (105.6%) | 14, 97.5% (128.9%) | 20, 106.7% (101.2%) | model |
+| jitter by source: cpp, cpi, ref, div, out, vco, filter (ps), at ss only in CI | | 0.53, 0.47, 0.36, 0.19, 0.07, 0.07, 0.03 | | model |
 | supply-ripple spur, 10 mV at fref, and the tank's peak deviation | -40.6 dBc, 8.4 MHz | -39.3 dBc, 10.0 MHz | -41.1 dBc, 7.7 MHz | pfdcp |
-| far lane: lane-to-lane skew, worst phase, and power per lane | 3.41 ps, 5.38 mW | 4.12 ps, 4.49 mW | 2.64 ps, 5.85 mW | lanes |
+| far lane: lane-to-lane skew, worst phase, and power per lane | 4.59 ps, 5.78 mW | 5.66 ps, 5.10 mW | 3.48 ps, 6.19 mW | lanes |
 
 ### Clocks at both ends of the temperature range
 
 The clock rows are read at both ends of the temperature range at each corner's supply, every clock
-at vdd/2 and every differential pair at zero. These figures come from the CI run of commit 2d992d9
-(`CI=true bash .ci/run` on a clean clone, schematic converters, phase buffers and lanes behind the
-extracted divider, nominal sample). "none" means that the trace did not switch at vdd/2, so the
-figure was not read and its row failed.
+at vdd/2 and every differential pair at zero. These figures come from the CI run of commit d69cc9a
+(`CI=true bash .ci/run` on a clean clone, schematic converters, buffer pairs and lanes behind the
+extracted divider, nominal sample).
 
 | Point | Divider duty, spacing | Output duty | Output spacing, swing | fb_ratio | Far-lane duty | Far-lane spacing, swing | Lane power |
 |---|---|---|---|---|---|---|---|
-| tt, -40 °C | 49.94 to 50.08%, 0.25 ps | 47.33 to 47.38% | 0.38 ps, 108.4% | 16 | 50.28 to 50.37% | 0.31 ps, 106.0% | 5.37 mW |
-| tt, 125 °C | 49.87 to 50.02%, 0.27 ps | 47.42 to 47.54% | 0.27 ps, 105.7% | 16 | 49.27 to 49.49% | 0.48 ps, 103.5% | 5.43 mW |
-| ss, -40 °C | 49.85 to 50.03%, 0.31 ps | 29.96 to 31.23% | 0.97 ps, 89.4% | none | none | none, 0.7% | 1.88 mW |
-| ss, 125 °C | 49.74 to 49.94%, 0.48 ps | 43.01 to 43.20% | 0.29 ps, 102.0% | 16 | 50.79 to 51.75% | 0.86 ps, 100.1% | 4.49 mW |
-| ff, -40 °C | 49.99 to 50.10%, 0.22 ps | 48.66 to 48.70% | 0.41 ps, 107.4% | 16 | 49.69 to 49.75% | 0.23 ps, 104.9% | 5.85 mW |
-| ff, 125 °C | 49.95 to 50.08%, 0.24 ps | 48.19 to 48.28% | 0.31 ps, 105.4% | 16 | 49.10 to 49.18% | 0.28 ps, 103.4% | 6.07 mW |
+| tt, -40 °C | 49.94 to 50.08%, 0.25 ps | 50.82 to 50.84% | 0.12 ps, 107.9% | 16 | 49.86 to 49.88% | 0.07 ps, 107.0% | 5.75 mW |
+| tt, 125 °C | 49.87 to 50.02%, 0.27 ps | 50.67 to 50.75% | 0.10 ps, 105.3% | 16 | 49.27 to 49.37% | 0.21 ps, 104.3% | 5.86 mW |
+| ss, -40 °C | 49.85 to 50.03%, 0.31 ps | 49.28 to 50.12% | 0.73 ps, 108.3% | 16 | 49.40 to 51.47% | 1.45 ps, 108.1% | 5.15 mW |
+| ss, 125 °C | 49.74 to 49.94%, 0.48 ps | 50.54 to 50.64% | 0.20 ps, 104.7% | 16 | 48.37 to 48.75% | 0.33 ps, 103.1% | 5.10 mW |
+| ff, -40 °C | 49.99 to 50.10%, 0.22 ps | 50.62 to 50.64% | 0.13 ps, 106.8% | 16 | 49.72 to 49.74% | 0.09 ps, 105.8% | 6.19 mW |
+| ff, 125 °C | 49.95 to 50.08%, 0.24 ps | 50.43 to 50.51% | 0.10 ps, 104.9% | 16 | 49.27 to 49.34% | 0.17 ps, 103.8% | 6.40 mW |
 
-The rows hold 48 to 52% duty, 3 ps spacing, 90% swing and exactly 16 tap edges a feedback cycle.
-The divider meets its rows everywhere. The phase buffers' outputs miss the duty row at tt, at ss
-and at ff, and at ss and -40 °C the chain loses so much of the high time that the outputs swing
-only 89% of vdd, tspc16 gets no whole clock and no lane gets a clock. A duty-cycle loop in each
-phase buffer met every output row at the six points, but it rang for about 10 ns and broke the
-lanes at ss, so it was not landed (`doc/notes/phasebuf-cold-duty.md`). These rows stand in
-`signoff/pending`.
+The rows ask for 48 to 52% duty, 3 ps spacing, 90% swing and exactly 16 tap edges a feedback cycle.
+Every clock row holds at the six points. The outputs sit at 49.28 to 50.84% and the far lane at
+48.37 to 51.47%, with at most 1.45 ps of spacing error at the far lane. The four single phase
+buffers that came before lost the high time stage by stage at ss and -40 °C, where their outputs
+reached 30% duty and 89% swing, tspc16 got no whole clock and no lane got a clock. In a buffer pair
+the two nodes of each stage must cross together, so a slow edge in one path is pulled along by the
+fast edge in the other, and the error no longer builds up along the taper (note "phasebuf: a
+complementary buffer pair for the cold slow corner"). Note that at ss and -40 °C the converters give
+only 45.6 to 45.8% duty, and the outputs are centred there because the pairs' own offset of about
+four points makes up for it. Both come from the same slow PMOS edges, so they track over the
+crossings, but the converters' figure stands in `signoff/pending`.
 
 ![Tuning curves at tt](doc/plots/vco_tuning.png)
 
@@ -164,8 +182,9 @@ loop, and lock is declared after 64 clean ctrl_clk cycles of the lock-window fla
 (the flag in 4 of 16 cycles) starts the band search again, not the calibration. Every wait has an
 exit that sets cal_fail, and the loop is then left closed at the nearest setting with lock low.
 
-The model gives the start-up time from reset to lock as 1187 µs at tt, 1447 µs at ss and
-914 µs at ff (model bench of the release run of commit a39248a, model). Almost all of it is calibration, about 292 µs a trial of the
+The model gives the start-up time from reset to lock as 1187 µs at tt, 1161 µs at ss and
+1214 µs at ff (model bench of
+the CI run of commit d69cc9a, model). Almost all of it is calibration, about 292 µs a trial of the
 ip_code search. The lock-time row counts from the start of band search, which takes three or four
 windows of 203 cycles, and lock follows 0.6 µs after cp_en.
 
@@ -240,7 +259,7 @@ paths down, and the clock uncertainty is 0.2 ns for setup and 0.05 ns for hold.
 | Clock | Period | Reason |
 |---|---|---|
 | clk (ctrl_clk) | 8.696 ns | fref/2 at the highest fref, 230 MHz |
-| fb4 | 15.61 ns | fvco/128 at 8.2 GHz, above the 8.051 GHz top of the highest band at ff in the last CI run, so a re-centred oscillator stays inside it |
+| fb4 | 15.61 ns | fvco/128 at 8.2 GHz, above the 8.051 GHz top of the highest band at ss in the CI runs, so a re-centred oscillator stays inside it |
 
 The register ports have 2.0 ns of budget outside the block against the mean clock arrival. Paths
 between the two clocks end on synchronisers, or carry the counts that the handshake holds steady,
@@ -248,19 +267,19 @@ so they are bounded with `set_max_delay -ignore_clock_latency` (4 ns into fb4, 8
 and have no hold check. lockwin and rst_n are asynchronous and are bounded to 4 ns the same way.
 
 A few settings differ from the platform's defaults. The clock trees have leaf clusters of 8 and
-buffers every 100 µm, because the Liberty's fanout limit of 8 binds the clock nets too. The
-routing tracks are laid on the cells' grid (0.48 µm by 0.42 µm on Metal1 to Metal5), the global
-router keeps 30% of every layer free, and the fill holds no decap cells. Timing is repaired only
-after the SDC has been read again against the built tree (`flow/post_cts.tcl`). ABC maps for area,
-every cell gets a site of room on each side, and the pins are placed on the top and bottom edges
-only (`doc/notes/flow-pin-spacing.md`, `doc/notes/flow-cpu.md`).
+buffers every 100 µm, because the Liberty's fanout limit of 8 binds the clock nets too. The routing
+tracks are laid on the cells' grid (0.48 µm by 0.42 µm on Metal1 to Metal5), the global router keeps
+30% of every layer free, and the fill holds no decap cells. Timing is repaired only after the SDC
+has been read again against the built tree (`flow/post_cts.tcl`). ABC maps for area, every cell gets
+a site of room on each side, and the pins are placed on the top and bottom edges only (notes "flow:
+a pin beside the power ring's via stacks" and "flow: CPU time of the flow bench").
 
-The `flow` bench runs `flow/run.sh` and counts the detailed router's markers, the antenna
-violations after routing and the KLayout markers together as violations. The deck's global
-density rules are left out, because the block has no fill of its own and is filled with the chip
-(`doc/notes/flow-density-rules.md`). Each slack is the worst of setup and hold at that corner.
-From `signoff sim signoff/akaquadclock.toml flow` at commit 53f68f7 (routed layout with its
-extracted parasitics):
+The `flow` bench runs `flow/run.sh` and counts the detailed router's markers, the antenna violations
+after routing and the KLayout markers together as violations. The deck's global density rules are
+left out, because the block has no fill of its own and is filled with the chip (note "flow: density
+markers of the flow's KLayout DRC"). Each slack is the worst of setup and hold at that corner. From
+`signoff sim signoff/akaquadclock.toml flow` at commit 53f68f7 (routed layout with its extracted
+parasitics):
 
 | Figure | Value |
 |---|---|
@@ -317,7 +336,7 @@ transfer function and integrates it from 10 kHz to 100 MHz at 3.6 GHz.
 Each edge stage counts only the devices on its own output. Near DC all tank noise is taken as
 modulated alike over the cycle, so the 1/f³ region is uncertain by several dB, well inside the loop
 bandwidth where it matters little. The output path ahead of the divider tap is inside the loop but
-is taken unfiltered (`doc/notes/noise-estimate.md`).
+is taken unfiltered (note "noise: edge-time jitter of the dividers and the output path").
 
 ![Phase noise by source at ss](doc/plots/phase_noise.png)
 
@@ -361,21 +380,22 @@ take over an hour a corner. The `loop` bench runs four steps at each corner and 
    proportional pump's UP and DN mismatch moves vtune_p once the loop closes, and the integral path
    takes that back only over hundreds of cycles. The transistor run starts from the same level
    and trims it as above, because the two-point oscillator table near vmid is only good to a few
-   MHz, which is a standing error of several picoseconds (`doc/notes/loop-rest-point.md`).
-   `pllmodel step` then takes the same step after the same two
-   cycles. `model_error_pct` is the largest difference of the two responses over the transistor
-   run, as a share of the step, where each response is the phase error less that run's own error
-   just before the step. The static phase error is held by its own row.
+   MHz, which is a standing error of several picoseconds (note "loop: step runs start at the
+   loop's rest point"). `pllmodel step` then takes the same step after the same two cycles.
+   `model_error_pct` is the largest difference of the two responses over the transistor run, as a
+   share of the step, where each response is the phase error less that run's own error just
+   before the step. The static phase error is held by its own row.
 
-The pumps keep their sources biased while the loop is open, and the detector is held in reset
-until cp_en, so closing the loop does not disturb vtune_p (`doc/notes/cp-enable-kick.md`).
+The pumps keep their sources biased while the loop is open, and the detector is held in reset until
+cp_en, so closing the loop does not disturb vtune_p (note "Pumps: closing the loop kicked vtune_p").
 
 The phase error is the feedback edge less the reference edge at the detector's inputs, so a
 positive step first reads -100 ps.
 
-The figures of the loop bench in the release run of commit a39248a (schematic with the extracted
-divider, and model where named; CPU seconds are those of the single runs, with eight runs at a
-time on this machine):
+The figures of the loop bench in the release run of commit a39248a, with the single phase buffers
+and the earlier pump (schematic with the extracted divider, and model where named; CPU seconds are
+those of the single runs, with eight runs at a time on this machine). The CI run named under
+"Results" locked at every corner with model_agreement at 13.5, 11.6 and 15.7% at tt, ss and ff.
 
 | Loop bench figure | tt | ss | ff |
 |---|---|---|---|
@@ -400,7 +420,7 @@ way after the step, so the largest difference to the model falls at the end of t
 with the pump outputs held at the lock point, reads a static phase of 7.1 ps at tt. Why the closed
 loop rests so much further out is not yet understood. The trim after eleven open cycles came in
 after the CI run of commit e999d4f missed lock_corners at ss, where the first trim had read the
-oscillator's start-up (`doc/notes/loop-rest-point.md`).
+oscillator's start-up (note "loop: step runs start at the loop's rest point").
 
 ![Phase step at tt](doc/plots/phase_step.png)
 
@@ -413,13 +433,14 @@ inside the lock-window flag, so lock is declared.
 The single-run form is kept as the `loop_long` bench (`make loop-long`), outside CI. It takes the
 preset of `benches/preset.sh`, starts the whole transistor PLL 200 ps off and closes it for 1.2 µs
 with the logic's lock detector in the run. `signoff sim signoff/akaquadclock.toml loop_long --corner
-tt --samples 0 -j 1` ran it on commit e999d4f, whose circuits differ from the present ones only in
-the converters' second-stage PMOS (5 um there, 4 um now), beside other simulations on the machine
-(schematic, extracted qdiv). It took 200 CPU-minutes (9,740 CPU seconds per simulated µs). The loop
-started in band 3 at vtune_i = 0.560 V, came within 50 ps of the reference 0.069 µs after cp_en and
-stayed there, and the logic's lock detector declared lock 0.602 µs after cp_en and never lost it.
-Both sides gave 270 edges with no slip, and the run ended at +18.3 ps, the same standing offset that
-the settling run of the loop bench shows.
+tt --samples 0 -j 1` ran it on commit e999d4f, beside other simulations on the machine (schematic,
+extracted qdiv). Its circuits differ from the present ones in the converters' second-stage PMOS (5
+µm there, 4 µm now), in the four single phase buffers that the buffer pairs replaced, and in the
+proportional pump's mirror chain and calibration stacks. It took 200 CPU-minutes (9,740 CPU seconds
+per simulated µs). The loop started in band 3 at vtune_i = 0.560 V, came within 50 ps of the
+reference 0.069 µs after cp_en and stayed there, and the logic's lock detector declared lock 0.602
+µs after cp_en and never lost it. Both sides gave 270 edges with no slip, and the run ended at +18.3
+ps, the same standing offset that the settling run of the loop bench shows.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
@@ -428,31 +449,31 @@ the settling run of the loop bench shows.
 
 The quadrature divider is the one drawn block. `layout/qdiv.py` places the kit's PCells and draws
 every wire and via itself. The latches sit in the middle, the I path to the left and the Q path to
-the right as its mirror image, each pair interleaved about a common centroid
-(`doc/notes/qdiv-layout.md`). `make layout` writes build/gds/qdiv.gds. `make extracted` takes
-Magic's netlist of it through `signoff extract` and merges the parallel fingers of each device
-into one kit device with m set (`doc/notes/qdiv-extraction-fingers.md`), which is the same
+the right as its mirror image, each pair interleaved about a common centroid (note "qdiv layout").
+`make layout` writes build/gds/qdiv.gds. `make extracted` takes Magic's netlist of it through
+`signoff extract` and merges the parallel fingers of each device into one kit device with m set
+(note "qdiv: simulating the extracted divider at the speed of the schematic"), which is the same
 circuit and simulates about five times faster. Every bench of the PLL that holds qdiv (vco,
-vco_hold, divider, quadrature, pfdcp, top, model, loop) simulates that netlist, and every other
-block is still its schematic. signoff/qdiv.toml signs the block off alone: DRC, LVS, and
+vco_hold, divider, quadrature, lanes, pfdcp, top, model, loop) simulates that netlist, and every
+other block is still its schematic. signoff/qdiv.toml signs the block off alone: DRC, LVS, and
 qdiv_fmax on the extracted netlist, with a planted layout fault (one clock finger on the wrong
 phase) that LVS must refuse.
 
 ![qdiv layout](doc/plots/qdiv_layout.png)
 
-The block is 112.8 by 102.6 µm (11,576 µm²). Before drawing, the divider was resized for
-wire estimates of 15 fF on each latch output and 5 fF on tails and clock gates, and its tails were
-moved to a replica bias so that the swing holds at the cold and low-resistance crossings
-(`doc/notes/qdiv-wire-loads.md`). The drawn latch outputs came out at 22 to 24 fF and the tails
-and clock gates at 23 to 49 fF, so the first extracted divider reached only 8.2 GHz at ss and
-lost the quadrature row (3.87 ps in one sample). Faster latch edges (3.7 mA tails, 182 Ω loads)
-and longer first-stage input pairs mended both (`doc/notes/qdiv-layout-quadrature.md`).
+The block is 112.8 by 102.6 µm (11,576 µm²). Before drawing, the divider was resized for wire
+estimates of 15 fF on each latch output and 5 fF on tails and clock gates, and its tails were moved
+to a replica bias so that the swing holds at the cold and low-resistance crossings (note "qdiv:
+sizes for drawn wire loads"). The drawn latch outputs came out at 22 to 24 fF and the tails and
+clock gates at 23 to 49 fF, so the first extracted divider reached only 8.2 GHz at ss and lost the
+quadrature row (3.87 ps in one sample). Faster latch edges (3.7 mA tails, 182 Ω loads) and longer
+first-stage input pairs mended both (note "qdiv: quadrature spacing of the drawn divider").
 
-The divider on its own testbench, before and after drawing. The first column is the resize for
-wire estimates (runs of `signoff sim` at commit e1b50f2, `doc/notes/qdiv-wire-loads.md`), the
+The divider on its own testbench, before and after drawing. The first column is the resize for wire
+estimates (runs of `signoff sim` at commit e1b50f2, note "qdiv: sizes for drawn wire loads"), the
 second the drawn sizes on the bare schematic, which has no wire loads once the block is drawn
-(`signoff sim signoff/qdiv.toml divider --schematic` and the quadrature bench with `--schematic`
-at commit 64a15e8), and the third the extracted layout (`signoff run signoff/qdiv.toml` and the
+(`signoff sim signoff/qdiv.toml divider --schematic` and the quadrature bench with `--schematic` at
+commit 64a15e8), and the third the extracted layout (`signoff run signoff/qdiv.toml` and the
 quadrature bench of the PLL at commit 70a9e89).
 
 | Figure | Schematic, wire estimates | Schematic, drawn sizes | Extracted layout |
@@ -469,48 +490,56 @@ divides from 5.5 GHz at ff.
 
 ## The lane drive
 
-The four phases leave the phase buffers on a spine that runs past four receive lanes at 150 µm
-pitch (`circuits/lanedrive.sp`). Each phase has its own spine driver, a 24/33 µm inverter one lane
+The four phases leave the buffer pairs on a spine that runs past four receive lanes at 150 µm
+pitch (`circuits/lanedrive.sp`). Each phase has its own spine driver, a 24/44 µm inverter one lane
 pitch before lane 1, so the far lane sits 600 µm down a Metal4 line 1 µm wide between grounded
 shields (`circuits/spineseg.sp`, 4.4 Ω and 8.3 fF every 50 µm at typical, three pi sections a
-segment). The driver has the P to N ratio of the phase buffer's output stage and inverts, so the
-line fed from ck0 carries phase 180 and the rise-fall imbalance of the two stages cancels. In
-each lane a buffer pair (`circuits/lanebuf.sp`) takes each complementary pair of lines (0 and 180,
-90 and 270) into the lane's four 100 fF samplers. A cross-coupled pair between its middle nodes
-pulls each rising edge onto the opposite falling edge, which takes out most of what is left of
-the duty error at ss (`doc/notes/lanedrive-duty.md`). The wire capacitance is the kit's
+segment). The driver inverts, so the line fed from ck0 carries phase 180. Because the buffer pairs
+hold their outputs near 50%, the driver no longer cancels an imbalance of the stage before it. It
+is centred on its own, and its wide PMOS keeps the lines at 48.2 to 49.7% behind an ideal 50%
+input at every corner. In each lane a buffer pair (`circuits/lanebuf.sp`) takes each complementary
+pair of lines (0 and 180, 90 and 270) into the lane's four 100 fF samplers. Its first stage is
+6/12 µm, so the middle nodes swing fully at ss and 125 °C, and a 3/6 µm cross-coupled pair between
+them pulls each rising edge onto the opposite falling edge, which takes out most of what is left
+of the duty error. The 16/26 µm output stage centres the far lane between the two temperature ends
+of ss. The sizes were found on a reduced deck driven by ideal 50% pulses and then set behind the
+buffer pairs (note "lanedrive: centred for a 50% input"). The wire capacitance is the kit's
 cparasitic, so it follows the corner's cap setting (0.9, 1.0 and 1.1 times typical at ff, tt and
 ss, printed as `wire_cap_scale`).
 
+The lanes carry no trims. A duty and skew trim in every lane, with its own detectors and a
+calibration in the logic, was built and run but not landed, because its comparators could not
+follow the calibration's steps and it missed the mismatch rows (note "lanedrive: trim, detector
+and calibration of each lane"). The register map has no lane registers.
+
 The `lanes` bench feeds the drive as the quadrature bench feeds the divider, with the same source
-into the extracted divider, the converters and the phase buffers, then the spine and the four
-lanes. It runs the source at 32 times the corner's fref (7.2 GHz at tt, 7.36 GHz at ss and 7.04 GHz
-at ff). The figures below come from the release run of commit a39248a, which gave the same
-figures as the earlier runs of the bench at commits f26b63e and 942588d. They come from
-the schematic lanes behind the extracted divider. The spacing error is read on the rising edges of
-the four far-lane phases in turn, which is what a sampler sees. The differential figure is read on
-the crossings of the two complementary pairs, as the quadrature bench reads the divider.
+into the extracted divider, the converters and the buffer pairs, then the spine and the four lanes.
+It runs the source at 32 times the corner's fref (7.2 GHz at tt, 7.36 GHz at ss and 7.04 GHz at ff).
+The figures below come from the CI run of commit d69cc9a, with the schematic lanes behind the
+extracted divider. The spacing error is read on the rising edges of the four far-lane phases in
+turn, which is what a sampler sees. The differential figure is read on the crossings of the two
+complementary pairs, as the quadrature bench reads the divider.
 
 | Far lane | tt | ss | ff | tt, 10 mismatch samples | Row |
 |---|---|---|---|---|---|
-| spacing error, rising edges (ps) | 0.369 | 0.717 | 0.233 | 2.75 to 7.06 | at most 3 |
-| spacing error, differential (ps) | 0.218 | 0.791 | 0.099 | 2.11 to 7.22 | printed |
-| duty cycle over the four phases (%) | 49.72 to 49.86 | 50.48 to 51.22 | 49.58 to 49.63 | 45.93 to 52.36 | 48 to 52 |
-| lane-to-lane skew, worst phase (ps) | 3.41 | 4.12 | 2.64 | 4.22 to 6.36 | printed |
-| power per lane (mW) | 5.38 | 4.49 | 5.85 | 5.37 to 5.39 | printed |
-| spacing drift between the last two windows (ps) | 0.005 | 0.010 | 0.003 | 0.0004 to 0.0064 | at most 0.02 |
+| spacing error, rising edges (ps) | 0.120 | 0.329 | 0.089 | 2.03 to 5.04 | at most 3 |
+| spacing error, differential (ps) | 0.097 | 0.353 | 0.087 | 2.81 to 4.63 | printed |
+| duty cycle over the four phases (%) | 49.65 to 49.68 | 48.37 to 48.75 | 49.72 to 49.74 | 47.37 to 52.10 | 48 to 52 |
+| lane-to-lane skew, worst phase (ps) | 4.59 | 5.66 | 3.48 | 4.17 to 7.27 | printed |
+| power per lane (mW) | 5.78 | 5.10 | 6.19 | 5.77 to 5.79 | printed |
+| spacing drift between the last two windows (ps) | 0.006 | 0.006 | 0.004 | 0.0015 to 0.0076 | at most 0.02 |
 
-The rows hold at tt, ss and ff and miss over mismatch, where they stand in `signoff/pending`.
-Every minimum-length stage after the divider adds its own delay spread, and the spine already
-carries up to 3.4 ps before the lane buffers (`doc/notes/lanedrive-mismatch.md`). At ss the duty
-cycle still moves by 0.08% between the two windows, against 0.01% or less elsewhere. The skew is
-the spread of each phase's mean rising edge over the four lanes, and at the nominal corners
-nearly all of it is the spine's RC. The power per lane is the supply of one lane's four buffers
-with their four samplers at 3.6 GHz. It leaves out the spine drivers and the spine, which hang
-on the PLL's supply. The power row of the specification still counts the PLL with its four
-phase buffers each into 100 fF, as the specification asks, and the lane power is given here
-beside it. A run takes 46 to 50 CPU seconds a corner or sample on this machine under load
-(`doc/notes/ci-cpu-lanes.md`).
+The rows hold at tt, ss and ff and miss over mismatch, where 7 of the ten samples are over 3 ps and
+6 of the 40 duty figures lie outside 48 to 52%. They stand in `signoff/pending`. Every
+minimum-length stage after the divider adds its own delay spread, and the converters alone use the
+whole budget that ten samples under 3 ps allow (note "lanedrive: quadrature and duty over
+mismatch"). The skew is the spread of each phase's mean rising edge over the four lanes, and at the
+nominal corners nearly all of it is the spine's RC. The power per lane is the supply of one lane's
+four buffers with their four samplers at 3.6 GHz. It leaves out the spine drivers and the spine,
+which hang on the PLL's supply. The power row of the specification counts the PLL with its two
+buffer pairs, each phase into 100 fF, as the specification asks, and the lane power is given here
+beside it. A run took 46 to 50 CPU seconds a corner or sample on this machine under load (note
+"lanes: CPU time in CI").
 
 ## Corner crossings
 
@@ -518,17 +547,32 @@ Before the corners count as closed, `make crossings` runs each block's shortest 
 crossings that the specification's ranges allow (`crossings/akaquadclock.toml`, outside CI): ss at
 -40 °C, ff at 125 °C and 1.14 V, ss and ff with the resistors and capacitors at the opposite
 extreme, tt at -40 °C and 1.14 V, and ff at 125 °C and 1.26 V. The quadrature and lanes benches run
-at both temperature ends there, as their rows do. The last sweep ran on commit af210e4, and its
-table names the commit. bias, refbuf, presc4, phasebuf (its own testbench) and tspc16 work at all
-six. The divider divides over the band range at all six, but at ff, 125 °C and 1.26 V its span
-starts at 6.49 GHz, over the project's 6.4 GHz row. The phase buffers' outputs in the quadrature
-bench miss the 48% duty row at five crossings, and at ss and -40 °C they reach 30% duty, so tspc16
-gets no whole clock, the top bench finds no power window and no lane gets a clock. The lanes also
-die at ss, -40 °C with bcs passives (15.7% swing). pfdcp runs to its end at all six, and its
-calibration margin is -21.2 mV at ff, 125 °C and 1.26 V. The oscillator covers the range at all
-six, and its hold margin is now measured at the passive crossings (27.5% and 1.5%). Each open case
-stands in `signoff/pending`.
-The results, the pass criteria and the CPU time are in `doc/crossings.md`.
+at both temperature ends there, as their rows do. The results, the pass criteria and the CPU time
+are in the document "Crossing corners", whose table names the one clean commit that it was run on.
+
+The last full sweep ran on commit af210e4, before the buffer pairs, the centred lane drive and the
+gate-switched pump came in. On that design bias, refbuf, presc4, the single phase buffer (its own
+testbench) and tspc16 worked at all six crossings, the oscillator covered the range at all six
+with its hold margin measured at the passive crossings (27.5% and 1.5%), and pfdcp ran to its end
+at all six. The single phase buffers missed the 48% duty row at five crossings and reached 30% at
+ss and -40 °C, where tspc16 got no whole clock, the top bench found no power window and no lane got
+a clock. The lanes also died at ss and -40 °C with bcs passives (15.7% swing), and the calibration
+margin was -21.2 mV at ff, 125 °C and 1.26 V.
+
+Since then the pump and the buffer pairs were run at the crossings on their own, but not yet in one
+sweep. The pump with its gate-switched chain and its own calibration stacks holds cal_margin at all
+nine points, with 22.3 mV at ff, 125 °C and 1.26 V and 16.2 mV at ff, 125 °C and 1.14 V, and every
+code step lies within 3.5 to 8.8% (pfdcp bench on commit ce4df05, schematic with the extracted
+divider, note "cpp: code steps compress at the slow corner"). The buffer pairs, run in a scratch
+copy of the quadrature deck at the five crossings other than ss at -40 °C, which the clock rows
+above cover, gave 50.3 to 51.2% at the outputs, spacing errors under 0.5 ps and 16 tap edges a
+feedback cycle at every one (commit bb4c715, note "phasebuf: a complementary buffer pair for the
+cold slow corner"). The top bench at ss and -40 °C and the lanes at ss and -40 °C with bcs passives
+have not been run behind the buffer pairs, so both stay listed. The divider's span still starts
+between 6.4 and 6.5 GHz at ff, 125 °C and 1.26 V, over the project's 6.4 GHz row but under the
+lowest band's 6.594 GHz. Four times the divider's bias current mended it but cut the divider's swing
+and the duty of the old phase buffers at ss, so it was not landed (note "qdiv: racing at low input
+frequency"). Each open case stands in `signoff/pending`.
 
 ## Running it
 
@@ -558,20 +602,27 @@ make test
 
 `.ci/run` installs the Debian packages that the build uses and then calls `make test`.
 
-The clean-clone run of `.ci/run` at commit 164f430 on this machine's 8 cores took 32.7 minutes of
-wall time in all and passed. `signoff run signoff/akaquadclock.toml` took 161.2 CPU-minutes and
-31.0 minutes (SIGNOFF OPEN, exit 0), and `signoff run signoff/qdiv.toml` 2.9 CPU-minutes and 1.0
-minute (SIGNOFF PASS), with the single-run loop bench on one core of the machine at the same time.
-Every figure of that run equals the release run's. That is within the 200 CPU-minutes that the
-project must stay under and one minute over the 30 minutes that it aims at. The release run of
-commit a39248a took 197.3 CPU-minutes and 38.5 minutes with two more simulations beside it for
-part of the time. The CI run of commit e999d4f took 181.5 CPU-minutes and 36.5 minutes beside
-three, and failed on lock_corners and the lanes rows at ss, which commit a39248a mended
-(`doc/notes/loop-rest-point.md`, `doc/notes/cml2cmos-cold-swing.md`). ngspice's CPU time grows with the machine's load: the loop bench's settling run at tt took
-239 CPU seconds at commit a503d74, 478 in the release run and 284 in the CI run of commit 164f430
-(`doc/notes/ci-cpu-*.md`). Since commit 1c61672 (153.0 CPU-minutes) the lanes bench added thirteen
-runs, the flow bench 5 to 7 CPU-minutes (`doc/notes/flow-cpu.md`), pfdcp its supply-ripple run and
-the loop bench four open cycles a corner.
+The clean-clone run of `.ci/run` on commit d69cc9a on this machine's 8 cores took 173.5 CPU-minutes
+and 29.6 minutes for `signoff run signoff/akaquadclock.toml` and 0.4 CPU-minutes and 0.3 minutes for
+`signoff run signoff/qdiv.toml`. That is within the 200 CPU-minutes that the project must stay
+under, and the main sign-off is within the 30 minutes that it aims at. Both configurations ended
+SIGNOFF FAIL (see "Results"), so `make test` stopped with an error. The divider's configuration did
+not simulate qdiv_fmax, so its 0.4 CPU-minutes are well under its usual 3.
+
+Two changes cut the CI run's CPU time since the CI run of commit 08b0613. The loop bench writes its
+own copy of the top level, in which the blocks that only drive outputs keep only the load that they
+put on the loop: the Q buffer pair keeps its first two stages, tspc16 loses its three tap dummies
+and presc4 keeps its input flip-flop. That takes about a fifth off the bench with the same iteration
+count and the same figures within 0.2 ps (note "CI run: CPU time per bench"). The three simulated
+faults are judged on rows of the typical corner alone (vco_overlap_typical, peaking_typical and
+lanes_spacing_typical, which read the same figures as vco_overlap, peaking and lanes_spacing), so a
+fault run repeats one run of its bench instead of three. ngspice's CPU time grows with the machine's
+load: the loop bench's settling run at tt took 239 CPU seconds at commit a503d74, 478 in the release
+run of commit a39248a and 284 in the CI run of commit 164f430, and the same settling deck took 3.8
+ms an iteration at a load of 8 to 15 against 1.7 ms at a load of 8 to 10 (the notes on the CPU time
+of each bench). The CI run of commit 08b0613 took 217.1 CPU-minutes and 64.3 minutes for the main
+sign-off beside other simulations, and that of commit 7a408e5 259.3 CPU-minutes and 45.9 minutes
+alone on the machine.
 
 Other targets:
 
@@ -581,15 +632,15 @@ Other targets:
 | `make logic-lint`, `make logic-synth`, `make logic-reset` | Verilator lint, Yosys mapping with the cell count, the Icarus reset test |
 | `make flow` | the logic through the stock OpenROAD flow into build/flow, with the slacks at each corner |
 | `make model-params` | the model bench at tt, ss and ff, with the other temperature, into `tests/cases/model_*.params` |
-| `make crossings` | each block's shortest testbench at the four crossings (about 125 CPU minutes) |
+| `make crossings` | each block's shortest testbench at the six crossings (11,757 CPU seconds in the last sweep) |
 | `make loop-long` | the single-run loop at tt |
 | `make loop-behavioural` | the first all-behavioural loop with the first-cut budget values |
 | `make plots` | the tuning curves and the phase noise by source from `tests/cases/model_*.params`, or from a run folder's `model.params` given as `TUNING_PARAMS` and `JITTER_PARAMS` (the committed plots come from the release run of commit a39248a); `make plot-step` draws the phase step of the last `make loop`, `make plot-lock` the lock transient of `make loop-long` (gnuplot) |
 
-`benches/blocks_*.sp` are the block checks of bias, phasebuf, tspc16, presc4 and refbuf, and
-`noise_check` runs the noise records alone. No row reads them, so `signoff run` skips them, and
-they are run with `signoff sim` (for example `signoff sim signoff/akaquadclock.toml blocks_tspc16
---corner ss`).
+`benches/blocks_*.sp` are the block checks of bias, the buffer pair (`blocks_phasebuf`), tspc16,
+presc4 and refbuf, and `noise_check` runs the noise records alone. No row reads them, so
+`signoff run` skips them, and they are run with `signoff sim` (for example `signoff sim
+signoff/akaquadclock.toml blocks_tspc16 --corner ss`).
 
 
 ## Blocks
@@ -599,23 +650,23 @@ they are run with `signoff sim` (for example `signoff sim signoff/akaquadclock.t
 | bias | Beta multiplier with an rppd resistor and a start-up branch that turns off once running; five 50 µA PMOS outputs, each into a diode of the block it feeds |
 | coil | Pi model of the tank coil: 0.98 nH with 4.03 Ω in series (Q of 11 at 7.2 GHz) and 15 fF to ground at each end. Its L, R and C are the only ideal elements of the design |
 | vco | Complementary cross-coupled LC with an NMOS tail mirrored 1:60, the NMOS gates AC-coupled for the cold start. A 3-bit bank of cap_cmim (30, 60 and 120 fF a side, a step of 1.0 to 1.5%) with NMOS switches, where a set bit lowers the frequency. The main (48 cells a side) and proportional (13 cells) varactors are arrays of lv NMOS cells (rfmode=1), AC-coupled through 2.0 pF and biased at 1.16 V, for Kvi near 1.2 GHz/V and Kvp near 330 MHz/V at the target |
-| qdiv | The static divider with quadrature outputs of C. Kromer et al., "A 40-GHz Static Frequency Divider With Quadrature Outputs in 80-nm CMOS" (Sections II and III), without inductors: two CML latches with 182 Ω rppd loads in a toggle loop, the clock AC-coupled through 490 fF with its common mode at 0.76 of the supply, and a two-stage CML amplifier on each of I and Q, every tail biased from a replica of the output stage that holds 0.42 of the supply across its load (`doc/notes/qdiv-wire-loads.md`). It is the one drawn block (`layout/qdiv.py`) |
+| qdiv | The static divider with quadrature outputs of C. Kromer et al., "A 40-GHz Static Frequency Divider With Quadrature Outputs in 80-nm CMOS" (Sections II and III), without inductors: two CML latches with 182 Ω rppd loads in a toggle loop, the clock AC-coupled through 490 fF with its common mode at 0.76 of the supply, and a two-stage CML amplifier on each of I and Q, every tail biased from a replica of the output stage that holds 0.42 of the supply across its load (note "qdiv: sizes for drawn wire loads"). It is the one drawn block (`layout/qdiv.py`) |
 | cml2cmos | A coupling capacitor into a self-biased inverter, then a second inverter, one for I and one for Q |
-| phasebuf | Four-stage inverter taper into the 100 fF sampler load, and a tap inverter off the third stage, one a phase so that all four see the same load |
+| phasepair | Two complementary buffer pairs, I for ck0 and ck180 and Q for ck90 and ck270. Each path is a four-stage inverter taper (2/3, 4/6, 8/12 and 16/24 µm N/P at 0.13 µm) into its 100 fF sampler, and at the first three stages the two paths are tied by cross-coupled inverters a quarter of the stage's size, so the two nodes of a stage cross together. Both paths carry a tap inverter off the third stage, so they see the same load |
 | tspc16 | Four TSPC divide-by-two stages clocked from the phase-0 tap, with copies of the first stage on the other three taps |
 | presc4 | Two kit flip-flops in ripple toggle |
 | refbuf | Kit delay gate and buffer to the detector, and a kit flip-flop toggling at half the reference for ctrl_clk |
 | pfd | Two kit flip-flops with a NAND reset path. The lock-window flag samples UP xor DN with a copy delayed by a kit delay gate and two inverters, so the window tracks the corner, and holds until lockwin_clr |
-| cpp | Current-steering pump with a dummy branch. ip_code sets Ip from about 0.5 to 3.0 mA through five cascaded switched-ratio mirrors, each multiplying by 6^(2^k/31) when bit k is set. cal_up and cal_dn force Ip/24 from stacks of six unit devices (the DN switch works as a cascode, biased by a diode-connected stack of the same unit devices), and itrim feeds Ip/100 to cpi |
+| cpp | Current-steering pump with a dummy branch. ip_code sets Ip from about 0.5 to 3.0 mA through five cascaded mirrors of 4 µm long devices, each multiplying by 6^(2^k/31) when bit k is set. The extra segment of a bit shares the drain of its base segment and is switched at its gate, so no switch sits in the current path. cal_up and cal_dn force Ip/24 from stacks of unit devices, eight levels on the UP side and fourteen on the DN side, whose gates come from diode stacks of their own at about a third of the density of the UP and DN sources. The DN switch works as a cascode, biased by a stack of eleven unit devices, and itrim feeds Ip/100 to cpi |
 | cpi | Ip/100 from itrim, every source cascoded with the reference at the outputs' drain voltages, and a dump node held at vtune_i by two five-transistor followers |
 | cpfilter | Rp as two 3 kΩ rppd from vtune_p to vdd and to vss (1.5 kΩ to vdd/2, 0.24 mW) with Cp of 5.0 pF, Ci of 12.2 pF on vtune_i, and a transmission gate that ties vtune_i to vmid when vi_hold is set |
-| lanedrive | Per phase a 24/33 µm spine driver and a 600 µm Metal4 line with a tap at each of four lanes, and in each lane two lanebuf pairs |
-| lanebuf | Two 4/8 µm inverters into 16/28 µm output stages for a complementary pair of phases, with a 2/4 µm cross-coupled pair between the middle nodes |
+| lanedrive | Per phase a 24/44 µm spine driver and a 600 µm Metal4 line with a tap at each of four lanes, and in each lane two lanebuf pairs |
+| lanebuf | Two 6/12 µm inverters into 16/26 µm output stages for a complementary pair of phases, with a 3/6 µm cross-coupled pair between the middle nodes |
 | spineseg | 150 µm of shielded Metal4 line as three pi sections, cparasitic for the capacitance and plain resistors that copy the kit's Rparasitic |
 
 Sizes and the reason for each are given beside every device in its file. `doc/notes/` keeps each
 design failure met on the way, with its cause and fix, and `doc/design_review.rst` keeps the reviews
-of the plan and of the first transistor loop.
+of the plan, of the first transistor loop and of the built specification.
 
 ## Layout of the repository
 
