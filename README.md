@@ -37,11 +37,14 @@ is drawn, and every bench that holds it simulates its extracted layout. Every ot
 schematic with estimated wire loads. "extracted qdiv" in the source column marks the rows whose
 bench holds the drawn divider. Model figures come from the loop model on the parameters that the
 `model` bench measured at the same corner. Rows marked "project" are the project's own. The run
-ended SIGNOFF FAIL on two items that are not in `signoff/pending`. The logic bench failed two checks
-of one case, band_unholdable_tt, in which a forced band that cannot hold 32·fref must end in
-cal_fail after a second wait for lock. It ran on the parameter files made again for the
-gate-switched pump and the buffer pairs. With logic_bench failing on its own, the logic_band_compare
-fault can catch nothing, so the fault check failed as well. Every other failed row stands in
+ended SIGNOFF FAIL on two items that were not in `signoff/pending`, and both were mended in commit
+3409c5f. The logic bench failed two checks of its case band_unholdable_tt, in which a forced band
+that cannot hold 32·fref must end in cal_fail after a second wait for lock. On the parameter files
+made again for the gate-switched pump and the buffer pairs, every band of the tt tables comes within
+0.2% of 32·fref at 225 MHz, so no band is clearly out of reach, and with logic_bench failing on its
+own the logic_band_compare fault could catch nothing. The case now runs at the top of the reference
+range (230 MHz), where `signoff sim signoff/akaquadclock.toml logic` on commit 3409c5f printed
+logic_bench 0, and 16 with the band-compare fault planted. Every other failed row stands in
 `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
@@ -78,7 +81,7 @@ fault can catch nothing, so the fault check failed as well. Every other failed r
 | lock_typical, closed loop in the two-run form | locked = 1 | 1 | | | loop | schematic, extracted qdiv | met |
 | lock_corners, closed loop in the two-run form | locked = 1 | 1 | 1 | 1 | loop | schematic, extracted qdiv | met |
 | model_agreement, response to a 100 ps reference step | at most 20% | 13.5 | 11.6 | 15.7 | loop | transistors and model | met |
-| logic_bench, failed checks of the 16 cases | 0 | 2 | | | logic | model | missed |
+| logic_bench, failed checks of the 16 cases | 0 | 2 (0 on commit 3409c5f) | | | logic | model | missed in this run, mended |
 | logic_reset, outputs X or Z after reset in Icarus | 0 | 0 | | | logic | RTL | met |
 | flow_violations, routing and DRC of the routed logic | 0 | 0 | | | flow | routed logic | met |
 | flow_slack_slow, flow_slack_fast, worst of setup and hold | at least 0 ns | | 0.317 (slow) | 0.102 (fast) | flow | routed logic | met |
@@ -98,7 +101,8 @@ signoff/qdiv.toml, which signs the drawn divider off alone, ended SIGNOFF FAIL i
 layout passed DRC with no violation and LVS with 57 devices and 9 ports matched, but the
 configuration still includes `circuits/phasebuf.sp`, the single phase buffer that the buffer pairs
 replaced, so qdiv_fmax gave no value. The divider_fmax row of the PLL, on the same extracted
-netlist, is met.
+netlist, is met. Commit 3409c5f includes the buffer pairs there, and `signoff run signoff/qdiv.toml`
+on it ended SIGNOFF PASS.
 
 The supply pushing misses its row by a factor of seven to nine. The varactor gate biases are a
 divider of vdd at 0.97 of vdd, because the bands need their gates near 1.16 V to reach above
@@ -606,8 +610,9 @@ The clean-clone run of `.ci/run` on commit d69cc9a on this machine's 8 cores too
 and 29.6 minutes for `signoff run signoff/akaquadclock.toml` and 0.4 CPU-minutes and 0.3 minutes for
 `signoff run signoff/qdiv.toml`. That is within the 200 CPU-minutes that the project must stay
 under, and the main sign-off is within the 30 minutes that it aims at. Both configurations ended
-SIGNOFF FAIL (see "Results"), so `make test` stopped with an error. The divider's configuration did
-not simulate qdiv_fmax, so its 0.4 CPU-minutes are well under its usual 3.
+SIGNOFF FAIL (see "Results") on the two items that commit 3409c5f mended, so `make test` stopped
+with an error. The divider's configuration did not simulate qdiv_fmax, so its 0.4 CPU-minutes are
+well under its usual 3.
 
 Two changes cut the CI run's CPU time since the CI run of commit 08b0613. The loop bench writes its
 own copy of the top level, in which the blocks that only drive outputs keep only the load that they

@@ -219,7 +219,7 @@ lanes_spacing_typical read the same figures as their full rows at tt alone, and 
 faults are judged on them. The power row counts the PLL with its two buffer pairs, each phase into
 a 100 fF sampler. The lane drive's power is given under "Power and area".
 Every failed row but logic_bench stands in `signoff/pending`, and each is described under "Not
-met". The eight-phase
+met". logic_bench was mended in commit 3409c5f (see "Not met"). The eight-phase
 rows fail because that mode is not built.
 
 ### Clocks at both ends of the temperature range
@@ -319,7 +319,7 @@ The drawn quadrature divider, 112.8 by 102.6 µm:
 ## Not met
 
 The items below are open in the CI run named under "Results". All but the first stand in
-`signoff/pending` with their reasons.
+`signoff/pending` with their reasons, and the first was mended after that run.
 
 **Logic bench and the divider's own configuration.** The run ended SIGNOFF FAIL, not SIGNOFF OPEN,
 on two items outside the pending list. The logic bench failed two checks of its case band_unholdable_tt
@@ -328,6 +328,10 @@ parameter files made again for the present pump and buffer pairs, so the logic_b
 could catch nothing. The divider's own configuration, signoff/qdiv.toml, passed DRC and LVS, but
 it still includes `circuits/phasebuf.sp`, the single phase buffer that the buffer pairs replaced,
 so qdiv_fmax gave no value. The divider_fmax row of the PLL, on the same extracted netlist, is met.
+Commit 3409c5f runs the case at the top of the reference range (230 MHz), where a band of the tt
+tables is clearly out of reach, and includes the buffer pairs in signoff/qdiv.toml. On that commit
+`signoff sim signoff/akaquadclock.toml logic` printed logic_bench 0 (16 with the band-compare fault
+planted) and `signoff run signoff/qdiv.toml` ended SIGNOFF PASS.
 
 **Supply pushing.** The oscillator moves by -1.31 to -1.73 GHz/V with the supply (row vco_pushing,
 at most ±200 MHz/V). The varactor gate biases are a divider of vdd, because the bands need their
