@@ -554,29 +554,27 @@ extreme, tt at -40 °C and 1.14 V, and ff at 125 °C and 1.26 V. The quadrature 
 at both temperature ends there, as their rows do. The results, the pass criteria and the CPU time
 are in the document "Crossing corners", whose table names the one clean commit that it was run on.
 
-The last full sweep ran on commit af210e4, before the buffer pairs, the centred lane drive and the
-gate-switched pump came in. On that design bias, refbuf, presc4, the single phase buffer (its own
-testbench) and tspc16 worked at all six crossings, the oscillator covered the range at all six
-with its hold margin measured at the passive crossings (27.5% and 1.5%), and pfdcp ran to its end
-at all six. The single phase buffers missed the 48% duty row at five crossings and reached 30% at
-ss and -40 °C, where tspc16 got no whole clock, the top bench found no power window and no lane got
-a clock. The lanes also died at ss and -40 °C with bcs passives (15.7% swing), and the calibration
-margin was -21.2 mV at ff, 125 °C and 1.26 V.
+The last sweep ran on commit 3409c5f, with the buffer pairs, the centred lane drive and the
+gate-switched pump (72 runs, 9,506 CPU seconds, schematic with the extracted divider). bias,
+refbuf, presc4, the buffer pairs (their own testbench) and tspc16 work at all six crossings. The
+quadrature bench meets every clock row at all six: the outputs read 49.3 to 51.2% with spacing
+errors of 0.73 ps or less and 16 tap edges a feedback cycle, 49.3 to 50.6% at ss and -40 °C where
+the single buffers gave 30%. The top bench now locks at ss and -40 °C (23.1 mW, no slip), and the
+far lane holds its duty, spacing and swing at all six, with bcs passives at ss and -40 °C included
+(48.9 to 50.9%, 104.8% swing, where it swung 15.7% before). pfdcp runs to its end everywhere and its
+calibration margin holds. The oscillator covers the range at all six, with hold margins of 1.5 to
+27.5%.
 
-Since then the pump and the buffer pairs were run at the crossings on their own, but not yet in one
-sweep. The pump with its gate-switched chain and its own calibration stacks holds cal_margin at all
-nine points, with 22.3 mV at ff, 125 °C and 1.26 V and 16.2 mV at ff, 125 °C and 1.14 V, and every
-code step lies within 3.5 to 8.8% (pfdcp bench on commit ce4df05, schematic with the extracted
-divider, note "cpp: code steps compress at the slow corner"). The buffer pairs, run in a scratch
-copy of the quadrature deck at the five crossings other than ss at -40 °C, which the clock rows
-above cover, gave 50.3 to 51.2% at the outputs, spacing errors under 0.5 ps and 16 tap edges a
-feedback cycle at every one (commit bb4c715, note "phasebuf: a complementary buffer pair for the
-cold slow corner"). The top bench at ss and -40 °C and the lanes at ss and -40 °C with bcs passives
-have not been run behind the buffer pairs, so both stay listed. The divider's span still starts
-between 6.4 and 6.5 GHz at ff, 125 °C and 1.26 V, over the project's 6.4 GHz row but under the
-lowest band's 6.594 GHz. Four times the divider's bias current mended it but cut the divider's swing
-and the duty of the old phase buffers at ss, so it was not landed (note "qdiv: racing at low input
-frequency"). Each open case stands in `signoff/pending`.
+Four cases are still open. The divider's span starts at 6.49 GHz at ff, 125 °C and 1.26 V, over the
+project's 6.4 GHz row but under the lowest band's 6.594 GHz. Four times the divider's bias current
+mended it but cut the divider's swing, so it was not landed (note "qdiv: racing at low input
+frequency"). The converters give 45.6% duty at ss and -40 °C and 46.1% at ss with bcs passives,
+under the 48% of the crossing criterion, though the buffer pairs behind them hold. At ss and -40 °C
+the far lane's spacing error still moves by 0.023 ps between the bench's last two windows, against
+the 0.02 ps that lanes_settling holds at the corners. At ff, 125 °C and 1.26 V the top bench draws
+41.9 mW in lock, over the 36 mW that the specification holds at tt only. The rows that stand open
+in CI (supply pushing and ripple, the eight-phase power) also show at every crossing. Each open
+case stands in `signoff/pending`.
 
 ## Running it
 
