@@ -317,7 +317,10 @@ no configuration named. The inner nets of the clock path were probed where the l
        bench's CPU time. A duty and skew trim in every lane, with its own detectors and a successive
        approximation in the logic, was built and run, but its comparators were too slow for the
        calibration's steps and three of ten samples stayed over 3 ps (note "lanedrive: trim,
-       detector and calibration of each lane"). Status: neither landed, rows listed.
+       detector and calibration of each lane"). A second build with resistor-loaded comparators,
+       full-swing detectors and 5-bit trims gave 1.06 to 3.55 ps and 49.0 to 51.8% at tt, but its
+       trims stopped the lane buffers at ss (note "lanedrive: resistor-loaded comparators,
+       full-swing detectors and 5-bit trims"). Status: none landed, rows listed.
      - ``lanes_spacing_mismatch`` and ``lanes_duty_mismatch``, behind the buffer pairs 2.03 to
        5.04 ps and 47.4 to 52.1% in the CI run of commit d69cc9a.
    * - 26

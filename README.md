@@ -512,9 +512,12 @@ cparasitic, so it follows the corner's cap setting (0.9, 1.0 and 1.1 times typic
 ss, printed as `wire_cap_scale`).
 
 The lanes carry no trims. A duty and skew trim in every lane, with its own detectors and a
-calibration in the logic, was built and run but not landed, because its comparators could not
-follow the calibration's steps and it missed the mismatch rows (note "lanedrive: trim, detector
-and calibration of each lane"). The register map has no lane registers.
+calibration in the logic, was built twice and not landed. The first comparators could not follow
+the calibration's steps (note "lanedrive: trim, detector and calibration of each lane"). The
+second build, with faster comparators and 5-bit trims, brought the ten tt samples to 1.06 to
+3.55 ps and 49.00 to 51.78%, but its trims stopped the lane buffers at ss and raised the lane
+power from 5.8 to 8.9 mW at tt (note "lanedrive: resistor-loaded comparators, full-swing detectors
+and 5-bit trims"). The register map has no lane registers.
 
 The `lanes` bench feeds the drive as the quadrature bench feeds the divider, with the same source
 into the extracted divider, the converters and the buffer pairs, then the spine and the four lanes.

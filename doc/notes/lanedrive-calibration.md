@@ -2,9 +2,12 @@
 
 ## Status
 
-Not landed. The trims, detectors and bench of this note are on commit 8292f40, and the control
-logic's side (a successive approximation of all twelve codes after lock, registers at 0xe and 0xf,
-a 1024-cycle ready timeout into cal_fail, three logic-bench cases and the routed logic's figures)
+Not landed. A second calibration, with faster comparators, full-swing detectors and 5-bit trims,
+is recorded in note "lanedrive: resistor-loaded comparators, full-swing detectors and 5-bit trims".
+
+The trims, detectors and bench of this note are on commit 8292f40, and the control logic's side
+(a successive approximation of all twelve codes after lock, registers at 0xe and 0xf, a
+1024-cycle ready timeout into cal_fail, three logic-bench cases and the routed logic's figures)
 is on commit 851e6fb. The product keeps the lane drive of commit 96e811b without trims, because
 the comparators below are too slow for the bench's steps and the calibration missed the mismatch
 rows. The logic is held back with it, since without detectors its default run would end in
