@@ -289,9 +289,9 @@ no configuration named. The inner nets of the clock path were probed where the l
        there, which the pairs' own offset makes up for, is listed.
      - ``quadrature`` rows ``outputs_*_temps`` and ``feedback_ratio_temps``, ``lanes`` rows
        ``lanes_*_temps``, every one met at the six points in the CI run of commit d69cc9a.
-       The crossing sweep of commit 18380d9 (document "Crossing corners") meets every clock row
+       The crossing sweep of commit 53d6223 (document "Crossing corners") meets every clock row
        at the six crossings, the top bench locks at ss and -40 °C, and the lanes settle within
-       0.008 ps there since their bench reads one window later.
+       0.006 ps there since their bench reads one window later.
    * - 23
      - The lanes bench read 14 mV of ripple as a clock with 23 to 26% duty, because crossings were
        taken at the midpoint of a trace's own extremes.

@@ -546,7 +546,7 @@ four buffers with their four samplers at 3.6 GHz. It leaves out the spine driver
 which hang on the PLL's supply. The power row of the specification counts the PLL with its two
 buffer pairs, each phase into 100 fF, as the specification asks, and the lane power is given here
 beside it. A run took 46 to 50 CPU seconds a corner or sample on this machine under load (note
-"lanes: CPU time in CI").
+"lanes: CPU time in CI"), and about 30 s since its steps are a hundredth of the 3.6 GHz period.
 
 ## Corner crossings
 
@@ -557,15 +557,15 @@ extreme, tt at -40 °C and 1.14 V, and ff at 125 °C and 1.26 V. The quadrature 
 at both temperature ends there, as their rows do. The results, the pass criteria and the CPU time
 are in the document "Crossing corners", whose table names the one clean commit that it was run on.
 
-The last sweep ran on commit 18380d9, with the buffer pairs, the centred lane drive, the
-gate-switched pump and the lanes bench reading one window later (72 runs, 10,583 CPU seconds,
+The last sweep ran on commit 53d6223, with the buffer pairs, the centred lane drive, the
+gate-switched pump and the lanes bench reading one window later (72 runs, 12,757 CPU seconds,
 schematic with the extracted divider). bias, refbuf, presc4, the buffer pairs (their own
 testbench) and tspc16 work at all six crossings. The quadrature bench meets every clock row at all
 six: the outputs read 49.3 to 51.2% with spacing errors of 0.73 ps or less and 16 tap edges a
 feedback cycle, 49.3 to 50.6% at ss and -40 °C where the single buffers gave 30%. The top bench
 locks at every crossing (23.1 mW at ss and -40 °C, no slip), and the far lane holds its duty,
 spacing, swing and settling at all six, with bcs passives at ss and -40 °C included (48.9 to 50.9%,
-104.8% swing). At ss and -40 °C its drift between the last two windows is now 0.008 ps, where it
+104.8% swing). At ss and -40 °C its drift between the last two windows is now 0.006 ps, where it
 was 0.023 ps before the bench read one window later (note "lanes: reading a settled far lane at
 ss, -40 C and 1.14 V"). pfdcp runs to its end everywhere and its calibration margin holds. The
 oscillator covers the range at all six, with hold margins of 1.5 to 27.5%.
@@ -629,7 +629,12 @@ run of commit a39248a and 284 in the CI run of commit 164f430, and the same sett
 ms an iteration at a load of 8 to 15 against 1.7 ms at a load of 8 to 10 (the notes on the CPU time
 of each bench). The CI run of commit 08b0613 took 217.1 CPU-minutes and 64.3 minutes for the main
 sign-off beside other simulations, and that of commit 7a408e5 259.3 CPU-minutes and 45.9 minutes
-alone on the machine.
+alone on the machine. The clean-clone run of commit 1f113f2, also alone, took 202.5 CPU-minutes
+and 34.7 minutes for the main sign-off, over both bounds, although nothing in it had grown but the
+lanes bench's last window. Every bench's wall time was 10 to 28% longer than in the run of
+commit f7e9607 (163.7 CPU-minutes, 27.6 minutes), and the crossing sweep ran 11% longer, so the
+machine itself was slower. The lanes bench now takes its steps at a hundredth of the 3.6 GHz
+period, which halves its CPU time (note "CI run: CPU time per bench").
 
 Other targets:
 

@@ -368,13 +368,13 @@ each broke another point and were not taken.
 **Eight-phase mode and oscillator regulator.** Neither is built, so the eight-phase rows, the
 locked supply_pushing and supply_ripple_spur rows, and the drawn oscillator stand open.
 
-**Crossings.** In the crossing sweep of commit 18380d9 (schematic with the extracted divider)
+**Crossings.** In the crossing sweep of commit 53d6223 (schematic with the extracted divider)
 every clock row holds at all six crossings, the top bench locks at every crossing, and the lanes
 work at ss and -40 °C with bcs passives. At ff, 125 °C and 1.26 V the divider's span starts at
 6.49 GHz, over the project's 6.4 GHz row and under the lowest band's 6.594 GHz. Four times the
 divider's bias current brought it to 6.395 GHz but cut the divider's swing, so it was not landed.
 At ss and -40 °C the converters' own duty is 45.6%. The far lane's drift between the lanes
-bench's last two windows is 0.008 ps there, since the bench reads one window later. The calibration margin holds at
+bench's last two windows is 0.006 ps there, since the bench reads one window later. The calibration margin holds at
 every crossing (16.2 mV at ff, 125 °C and 1.14 V, 22.3 mV at ff, 125 °C and 1.26 V). The crossing
 runs are named in the project's crossing document.
 

@@ -168,3 +168,34 @@ The clean-clone CI run of commit d69cc9a (`CI=true bash .ci/run`, alone on the 8
 changes above, the buffer pairs and the faults judged on rows of the typical corner) took 173.5
 CPU-minutes and 29.6 minutes wall for `signoff run signoff/akaquadclock.toml`, against 259.3 and
 45.9 for commit 7a408e5. The three simulated faults took 174 s of wall time in all, one run each.
+
+## A slower machine, and the lanes bench's steps
+
+The clean-clone CI run of commit 1f113f2 (alone on the 8 cores) took 202.5 CPU-minutes and 34.7
+minutes wall for the main sign-off, against 163.7 and 27.6 for commit f7e9607. The only change that
+simulates more was the lanes bench's extra window (100 input cycles instead of 90). The wall time
+of every bench's runs, summed from the run folders, grew by 10 to 28% (loop 3743 to 4785 s, vco_hold
+1154 to 1415 s, pfdcp 1409 to 1715 s, lanes 766 to 1060 s). The crossing sweep of 18380d9 took
+10,583 CPU seconds against 9,506 for 3409c5f, with the same decks but the lanes. On the idle machine
+afterwards, `signoff sim signoff/akaquadclock.toml lanes --corner tt --samples 0 -j 1` took 182.9
+CPU seconds on f7e9607 and 176.2 on 18380d9, so the extra window costs nothing measurable, and
+the machine itself had become slower.
+
+To get back a margin, the lanes bench now takes its time steps at 2.778 ps, a hundredth of the
+3.6 GHz period, instead of 1.389 ps. At tt (the same command, `-j 3`) its three runs took 91.6
+CPU seconds instead of 176.2, and the figures moved by little:
+
+| Far lane at tt | steps of 1.389 ps | steps of 2.778 ps |
+|---|---|---|
+| spacing error at 27, -40 and 125 C | 0.1177, 0.0716, 0.2131 ps | 0.1172, 0.0693, 0.2118 ps |
+| duty cycle at 27 C | 49.651 to 49.681% | 49.646 to 49.677% |
+| drift at 27 and -40 C | 0.0019, 0.0020 ps | 0.0020, 0.0039 ps |
+| ten samples: spacing error | 2.0292 to 5.0340 ps | 2.0278 to 5.0373 ps |
+| ten samples: drift | 0.0007 to 0.0039 ps | 0.0007 to 0.0058 ps |
+
+At ss, -40 C and 1.14 V (`sh crossings/case.sh lanes ss_cold`) the drift is 0.006 ps.
+
+The crossing sweep of commit 53d6223, run right after, took 12,757 CPU seconds against 10,583 for
+18380d9, although its only change halves the lanes (981 to 709 s). The decks that did not change
+took 23 to 30% more: tspc16 966 to 1193 s, vco 3478 to 4311 s, top 2247 to 2913 s. The CI total
+therefore follows the machine's speed at the time of the run more than any change here.

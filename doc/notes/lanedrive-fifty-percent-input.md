@@ -114,5 +114,5 @@ With 26 µm every duty, spacing and swing row of the far lane holds at the six p
 spacing error at most 1.45 ps (ss, -40 C). The ss and -40 C run is still settling at the end of
 the bench (drift 0.023 ps against the 0.02 ps that lanes_settling holds at the corners' own
 temperatures), so its figures carry about that much uncertainty. The bench now reads one window
-later, which gives 0.008 ps there (note "lanes: reading a settled far lane at ss, -40 C and
+later, which gives 0.006 ps there (note "lanes: reading a settled far lane at ss, -40 C and
 1.14 V").

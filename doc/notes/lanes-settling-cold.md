@@ -18,7 +18,8 @@ the lane drive was wrong. The bench simply read it too early.
 The bench now runs 100 input cycles (13.9 ns at tt) and reads its two windows one window later,
 from 11.1 ns. The deck at ss_cold then gave a drift of 0.008 ps (`sh crossings/case.sh lanes
 ss_cold`, schematic lanes behind the extracted divider, before the change was committed as
-18380d9), and the whole sweep of 18380d9 is in the document "Crossing corners".
+18380d9). The whole sweep of commit 53d6223, which also doubles the bench's time steps, is in
+the document "Crossing corners" and gives 0.006 ps there.
 
 At tt the change moved the far lane's figures by at most 0.003 ps and 0.003 points
 (`signoff sim signoff/akaquadclock.toml lanes --corner tt -j 8` at 18380d9):
@@ -31,4 +32,5 @@ At tt the change moved the far lane's figures by at most 0.003 ps and 0.003 poin
 | ten samples: spacing error | 2.03 to 5.04 ps | 2.03 to 5.03 ps |
 | ten samples: drift | 0.0015 to 0.0076 ps | 0.0007 to 0.0039 ps |
 
-A run takes about a ninth longer.
+A run takes about a ninth longer. The bench's steps were later doubled to 2.778 ps, which gives
+0.006 ps at ss_cold (note "CI run: CPU time per bench").
