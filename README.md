@@ -634,7 +634,9 @@ and 34.7 minutes for the main sign-off, over both bounds, although nothing in it
 lanes bench's last window. Every bench's wall time was 10 to 28% longer than in the run of
 commit f7e9607 (163.7 CPU-minutes, 27.6 minutes), and the crossing sweep ran 11% longer, so the
 machine itself was slower. The lanes bench now takes its steps at a hundredth of the 3.6 GHz
-period, which halves its CPU time (note "CI run: CPU time per bench").
+period, which halves its CPU time, and the run of commit ebfc858 still took 206.5 CPU-minutes and
+36.8 minutes, with every other bench slower again. The CI time stands on the pending list (note
+"CI run: CPU time per bench").
 
 Other targets:
 

@@ -199,3 +199,10 @@ The crossing sweep of commit 53d6223, run right after, took 12,757 CPU seconds a
 18380d9, although its only change halves the lanes (981 to 709 s). The decks that did not change
 took 23 to 30% more: tspc16 966 to 1193 s, vco 3478 to 4311 s, top 2247 to 2913 s. The CI total
 therefore follows the machine's speed at the time of the run more than any change here.
+
+The clean-clone CI run of commit ebfc858 (alone, with the halved lanes bench) took 206.5
+CPU-minutes and 36.8 minutes wall for the main sign-off and 4.4 CPU-minutes for the divider's own
+configuration. The lanes' summed wall time fell from 1060 to 539 s against the run of 1f113f2, and
+every other bench's rose again (loop 4785 to 5023 s, pfdcp 1715 to 1862 s, quadrature 482 to
+581 s, vco 610 to 696 s). The run is over the 200 CPU-minute limit, and the CI time stands on the
+pending list. The loop bench's step run, a third of the total, is the next place to cut.
