@@ -635,8 +635,8 @@ lanes bench's last window. Every bench's wall time was 10 to 28% longer than in 
 commit f7e9607 (163.7 CPU-minutes, 27.6 minutes), and the crossing sweep ran 11% longer, so the
 machine itself was slower. The lanes bench now takes its steps at a hundredth of the 3.6 GHz
 period, which halves its CPU time, and the run of commit ebfc858 still took 206.5 CPU-minutes and
-36.8 minutes, with every other bench slower again. The CI time stands on the pending list (note
-"CI run: CPU time per bench").
+36.8 minutes, with every other bench slower again. The run of commit d0be7eb, with the same decks
+an hour later, took 176.1 CPU-minutes and 31.0 minutes (note "CI run: CPU time per bench").
 
 Other targets:
 
