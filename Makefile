@@ -47,13 +47,22 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 test: test-measure signoff
 
 # CPU time counts every simulator that signoff starts, because CI must stay under 200 CPU-minutes.
+# ngspice runs under /usr/bin/time through build/timed/ngspice, and the CPU table of each
+# configuration's benches comes last.
 signoff: tools extracted
-	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	@mkdir -p build/timed
+	@ln -sf ../../scripts/ngspice-timed build/timed/ngspice
+	@real=$$(command -v ngspice) && [ "$$real" != "$(CURDIR)/build/timed/ngspice" ] || { echo "error: no ngspice on PATH but build/timed" >&2; exit 1; }; \
+	export NGSPICE_REAL=$$real PATH=$(CURDIR)/build/timed:$$PATH; \
+	status=0; for config in $(SIGNOFF_CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    /usr/bin/time -f "%e %U %S" -o build/signoff-$$name.time signoff run $$config || status=1; \
 	    awk -v n=$$name 'NF == 3 { printf "CPU time of signoff run %s: %.1f CPU-minutes, %.1f minutes wall\n", n, ($$2 + $$3) / 60, $$1 / 60 }' build/signoff-$$name.time; \
 	done; \
-	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	    sh scripts/cpu_table.sh build/signoff/$$(basename $$config .toml) || status=1; \
+	done; exit $$status
 
 loop: tools
 	signoff sim signoff/akaquadclock.toml loop --corner tt
