@@ -208,3 +208,35 @@ every other bench's rose again (loop 4785 to 5023 s, pfdcp 1715 to 1862 s, quadr
 later and with the same decks, took 176.1 CPU-minutes and 31.0 minutes wall (qdiv 3.3
 CPU-minutes), so the CI time is off the pending list again. The loop bench's step run, a third of
 the total, is the next place to cut if the machine slows again.
+
+## Before the bench rework
+
+The clean-clone CI run of commit 0cd6947 (`CI=true bash .ci/run`, alone on the 8 cores apart from
+tool builds in other folders) took 186.9 CPU-minutes and 32.4 minutes wall for the main sign-off
+and 3.7 CPU-minutes for the divider's configuration. Its verdict was SIGNOFF FAIL on the lock check
+alone, because its copy of the locked limits predates the rows of the lane correction, so every
+simulation ran. The summed wall time of each bench's run folders, from the first to the last file
+of each run:
+
+| Bench | Runs | Wall s, all runs |
+|---|---|---|
+| loop | 3 | 4437 |
+| pfdcp | 13 | 1704 |
+| vco_hold | 3 | 1291 |
+| vco | 3 | 641 |
+| model | 3 | 621 |
+| quadrature | 16 | 549 |
+| lanes | 19 | 545 |
+| top | 1 | 497 |
+| flow | 1 | 239 |
+| divider | 3 | 214 |
+| faults (vco, model, lanes, logic) | 4 | 356 |
+
+`make test` now runs every ngspice call under /usr/bin/time (scripts/ngspice-timed, first on PATH
+during the sign-off) and ends with the CPU seconds of each bench (scripts/cpu_table.sh). The first
+run of it, `make signoff SIGNOFF_CONFIGS=signoff/qdiv.toml` on commit 11850ff, gave 195.3 CPU
+seconds for the divider bench's three runs. No CI run of the main configuration has used it yet.
+
+The decks of the command benches have not been moved out of their here-documents, and no CPU time
+has been cut yet. The measurements of the loop bench and the trials on the oscillator staircases
+made on the way are in the notes "bench decks: loop" and "bench decks: oscillator".
