@@ -239,4 +239,4 @@ seconds for the divider bench's three runs. No CI run of the main configuration 
 
 The decks of the command benches have not been moved out of their here-documents, and no CPU time
 has been cut yet. The measurements of the loop bench and the trials on the oscillator staircases
-made on the way are in the notes "bench decks: loop" and "bench decks: oscillator".
+made on the way are in the notes "Loop and top benches: decks and CPU time" and "vco and vco_hold: decks and CPU time".
