@@ -25,24 +25,13 @@ enter_run_folder() {
     } > .spiceinit
 }
 
-# run_deck NAME [DECK] runs DECK (a deck in benches/, by its path) or else NAME.sp in the run
-# folder, and fails on any simulator error. NAME.log and NAME.time (user, system and elapsed
-# seconds from /usr/bin/time) go into the run folder. ngspice writes its progress without line
+# Runs deck $1.sp and fails on any simulator error. ngspice writes its progress without line
 # breaks, so an error message can start in the middle of a line.
 run_deck() {
-    run_deck_file=${2:-$1.sp}
-    [ -f "$run_deck_file" ] || fail "no deck $run_deck_file"
-    /usr/bin/time -f "%U %S %e" -o "$1.time" ngspice -b "$run_deck_file" > "$1.log" 2>&1 ||
-        fail "ngspice failed on $run_deck_file (see $SIGNOFF_DIR/$1.log)"
+    ngspice -b "$1.sp" > "$1.log" 2>&1 || fail "ngspice failed on $1.sp (see $SIGNOFF_DIR/$1.log)"
     if grep -qiE '^error|(^|[^a-z_])error:|fatal|no such vector|simulation\(s\) aborted|timestep too small' "$1.log"; then
-        fail "ngspice reported an error in $run_deck_file (see $SIGNOFF_DIR/$1.log)"
+        fail "ngspice reported an error in $1.sp (see $SIGNOFF_DIR/$1.log)"
     fi
-}
-
-# CPU seconds (user and system) of the last run of deck NAME, from NAME.time
-deck_cpu_seconds() {
-    awk 'NF == 3 { cpu = $1 + $2 } END { if (cpu == "") exit 1; printf "%.1f\n", cpu }' "$1.time" 2> /dev/null ||
-        fail "no CPU time of $1 (no $1.time)"
 }
 
 # bias with every output but the pump's into the diode of its consumer

@@ -6,7 +6,7 @@ start from them.
 
 ## Where the loop bench spends its time
 
-Figures from the CI run before this change (run folders of the loop bench at tt, ss and ff,
+Figures from the clean-clone CI run of commit 0cd6947 (run folders of the loop bench at tt, ss and ff,
 schematic with the extracted divider). The times are ngspice's own analysis times, which are
 elapsed seconds on a loaded machine.
 

@@ -26,7 +26,7 @@ deck with vco_stairs.inc written out.
 vco_hold was run with no extra settling after a band change (`band_settle_ns = 0`), which takes
 its simulated time at tt from 820 to 610 ns. At tt (`signoff sim ... vco_hold --corner tt
 --out build/sim-hold-tt -j 1`, schematic with the extracted divider) the 64 stairs moved by 173 ppm
-rms (at most 631 ppm, mean -11 ppm) against the CI run of the commit before this change, and
+rms (at most 631 ppm, mean -11 ppm) against the clean-clone CI run of commit 0cd6947, and
 hold_margin_pct went from 11.2366 to 11.0797, hold_hot_lock_pct from 15.928 to 15.496 and the
 band step at 27 C from 1.30384 to 1.30085%. The whole command took 440 CPU seconds against 607 s
 for the unchanged bench. At ss the stair after the change from band 1 to band 2 at 125 C did not
@@ -63,17 +63,14 @@ User and system time of `signoff sim signoff/akaquadclock.toml vco_hold --corner
 
 | Run | CPU seconds |
 |---|---|
-| vco_hold at tt, commit before this change | 607.2 |
+| vco_hold at tt, commit 0cd6947 | 607.2 |
 | vco_hold at tt, no extra band settling (not kept) | 440.4 |
 
-The committed decks simulate the same stairs as before, so their CPU time is that of the commit
-before, less the writing of one column in vco_hold. The target of half the vco_hold time is not
-reached.
+The target of half the vco_hold time is not reached, and vco.sp, vco_hold.sp and vco_stairs.inc are
+unchanged on main.
 
 ## Figures
 
-The committed vco deck runs the same stairs as before, and vco_hold the same stairs without the
-supply current column, so every figure (vco.fmin_ghz, fmax_ghz, overlap_pct, step_pct,
-band_step_pct, pushing_mhz_per_v and vco_hold.hold_margin_pct) is expected to equal the CI run of
-the commit before this change. The committed decks were not run at ss and ff after the last edit,
-and the fault vco_varactor_line was not run on them, because the session ran out of time.
+No figure changed, because no deck change was landed. A version that let each deck set its band
+settling and dropped the supply current column from vco_hold was written, but it was never run after
+its last edit, nor with the fault vco_varactor_line planted, so it was left out.

@@ -239,4 +239,19 @@ seconds for the divider bench's three runs. No CI run of the main configuration 
 
 The decks of the command benches have not been moved out of their here-documents, and no CPU time
 has been cut yet. The measurements of the loop bench and the trials on the oscillator staircases
-made on the way are in the notes "Loop and top benches: decks and CPU time" and "vco and vco_hold: decks and CPU time".
+made on the way are in the notes "Loop and top benches: decks and CPU time" and "vco and vco_hold:
+decks and CPU time". Two more attempts were not landed:
+
+- pfdcp with its decks in files (one deck a run, a parameter file each). At tt every figure that a
+  row reads came out as before (spur -59.531 against -59.533 dBc, cal_margin 0.1779 V, static phase
+  7.30 ps, schematic with the extracted divider), but the bench took 236 CPU seconds against 239.
+  The loaded oscillator's staircases are about 140 s of a corner run and 50 s of a mismatch
+  sample's 77 s. Each cheaper form that was measured moved a figure: a 20 ps step limit in the lock
+  run moved a sample's static phase by 0.8 ps, and six lock cycles instead of eight moved it by
+  0.33 ps at ss. The committed form was not rerun at ss, ff or over the samples, so it was left out.
+- The model bench with its decks in files, the two oscillator staircases merged into one run.
+  The merged staircase moved the oscillator table. At tt Kvp fell from 324.2 to 314.8 MHz/V, the
+  trimmed ip_code went from 18 to 20 and bw_min_mhz from 4.54 to 5.14 MHz (model), well outside any
+  tolerance, and the CPU time stayed at 209 s. The likely cause is the first stair of band 4, a
+  9 ns start-up stair in the split form and a 3.5 ns band change in the merged one. The fix is to
+  keep two staircases with a start-up stair each. It was not landed.
