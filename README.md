@@ -97,6 +97,12 @@ The static-phase row took three recorded attempts at the integral pump, and its 
 sources, a dump node held at vtune_i by followers) gives 7.3 ps at tt without mismatch and 40.3 ps
 in the worst of the ten samples (note "cpi: mismatch at the lock point").
 
+The lock has since gained five rows for the lane correction and the converters. The locked
+lanes_quadrature_mismatch and lanes_duty_cycle_mismatch read the same figures as the project's
+lanes_spacing_mismatch and lanes_duty_mismatch above, which they replace, but after a lane
+correction that is not built yet. lanes_drift_duty, lanes_drift_spacing and converter_duty_temps
+read figures that no bench prints yet. All five stand in `signoff/pending`.
+
 signoff/qdiv.toml, which signs the drawn divider off alone, ended SIGNOFF FAIL in the same run. Its
 layout passed DRC with no violation and LVS with 57 devices and 9 ports matched, but the
 configuration still includes `circuits/phasebuf.sp`, the single phase buffer that the buffer pairs
@@ -600,13 +606,16 @@ make loop
 
 Run the tests (the ctest cases of the measurement tool and the model, the layout of qdiv and its
 extracted netlist, then `signoff run` on every configuration in `signoff/` with its CPU time, then
-the list of open items):
+the list of open items, and last a table of each bench's CPU seconds):
 
 ```
 make test
 ```
 
-`.ci/run` installs the Debian packages that the build uses and then calls `make test`.
+`.ci/run` installs the Debian packages that the build uses and then calls `make test`. During the
+sign-off, `scripts/ngspice-timed` stands first on PATH as `ngspice`, so every simulation that
+signoff starts runs under /usr/bin/time and leaves its CPU seconds in `ngspice.time` in its run
+folder, and `scripts/cpu_table.sh` sums them by bench and by fault.
 
 The clean-clone run of `.ci/run` on commit d69cc9a on this machine's 8 cores took 173.5 CPU-minutes
 and 29.6 minutes for `signoff run signoff/akaquadclock.toml` and 0.4 CPU-minutes and 0.3 minutes for
