@@ -645,7 +645,10 @@ commit f7e9607 (163.7 CPU-minutes, 27.6 minutes), and the crossing sweep ran 11%
 machine itself was slower. The lanes bench now takes its steps at a hundredth of the 3.6 GHz
 period, which halves its CPU time, and the run of commit ebfc858 still took 206.5 CPU-minutes and
 36.8 minutes, with every other bench slower again. The run of commit d0be7eb, with the same decks
-an hour later, took 176.1 CPU-minutes and 31.0 minutes (note "CI run: CPU time per bench").
+an hour later, took 176.1 CPU-minutes and 31.0 minutes (note "CI run: CPU time per bench"). The clean-clone run of commit 2094011, with the decks of commit 0cd6947,
+took 255.2 CPU-minutes and 44.4 minutes for the main sign-off, against 186.9 and 32.4 for 0cd6947
+the same morning, and its per-bench table is in that note. That is over the 200 CPU-minutes, and
+the row ci-cpu stands in `signoff/pending` until the benches are cut.
 
 Other targets:
 

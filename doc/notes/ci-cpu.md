@@ -235,7 +235,37 @@ of each run:
 `make test` now runs every ngspice call under /usr/bin/time (scripts/ngspice-timed, first on PATH
 during the sign-off) and ends with the CPU seconds of each bench (scripts/cpu_table.sh). The first
 run of it, `make signoff SIGNOFF_CONFIGS=signoff/qdiv.toml` on commit 11850ff, gave 195.3 CPU
-seconds for the divider bench's three runs. No CI run of the main configuration has used it yet.
+seconds for the divider bench's three runs.
+
+The clean-clone CI run of commit 2094011 (`CI=true bash .ci/run`, empty HOME, alone on the 8
+cores) exited 0. The main sign-off ended SIGNOFF OPEN with 43 of 58 spec items, every failure on
+the pending list, and faults 4 of 4, and qdiv ended SIGNOFF PASS. Its decks are those of commit
+0cd6947, yet it took 255.2 CPU-minutes and 44.4 minutes wall for the main sign-off (qdiv 5.1),
+against 186.9 and 32.4 for 0cd6947 a few hours earlier. The divider's three runs in the qdiv
+configuration took 263.4 CPU seconds against 195.3 in the morning. Right after the run, on the
+idle machine, one divider run at tt took 96.6 CPU seconds without the timing wrapper and 96.2 with
+it, so the wrapper costs nothing and the machine itself had slowed by about a third. The CPU
+seconds of ngspice by bench in that run (schematic with the extracted divider):
+
+| Bench | Runs | Simulations | CPU s |
+|---|---|---|---|
+| loop | 3 | 27 | 6283.7 |
+| pfdcp | 13 | 108 | 2037.0 |
+| vco_hold | 3 | 3 | 1727.2 |
+| model | 3 | 31 | 935.6 |
+| lanes | 19 | 19 | 831.7 |
+| vco | 3 | 3 | 746.4 |
+| quadrature | 16 | 16 | 722.1 |
+| top | 1 | 6 | 627.3 |
+| divider | 3 | 3 | 320.6 |
+| filter_ci_fingers (model) | 1 | 6 | 212.2 |
+| vco_varactor_line (vco) | 1 | 1 | 175.5 |
+| lanes_swapped_inputs (lanes) | 1 | 1 | 22.9 |
+| all ngspice runs | | | 14642.5 |
+
+The remaining 10.8 CPU-minutes are the flow, the logic bench, the fault's rebuild and signoff
+itself. The run is over the 200 CPU-minutes that CI may take, so the pending list holds the row
+ci-cpu again until the benches are cut.
 
 The decks of the command benches have not been moved out of their here-documents, and no CPU time
 has been cut yet. The measurements of the loop bench and the trials on the oscillator staircases
