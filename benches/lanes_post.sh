@@ -1,5 +1,6 @@
 #!/bin/sh
-# far-lane quadrature, duty, lane-to-lane skew and lane power from the waveform that lanes.sp leaves
+# far-lane quadrature, duty, lane-to-lane skew, lost cycles of every lane and lane power from the
+# waveform that lanes.sp leaves
 set -e
 meas=build/bin/pllmeas
 file=${SIGNOFF_DIR:?}/lanes.txt
@@ -77,6 +78,27 @@ if [ -n "$last" ]; then
     worst=$(echo "$spread $worst" | awk '{print ($1 > $2) ? $1 : $2}')
   done
   echo "skew_ps = $worst"
+fi
+
+# Cycles of each lane output without exactly one rising edge, over both windows against the
+# divider's output. A failed count prints no total, so that the row fails rather than reading zero.
+total=0
+for lane in 1 2 3 4; do
+  for phase in 0 90 180 270; do
+    missed=$($meas slips "$file" "v(l${lane}_$phase)" "v(ip):v(in)" --from $early_from --to $to --level $half |
+      awk '$1 == "missed_cycles" {print $3}')
+    if [ -z "$missed" ]; then
+      total=
+      continue
+    fi
+    echo "missed_l${lane}_$phase = $missed"
+    if [ -n "$total" ]; then
+      total=$((total + missed))
+    fi
+  done
+done
+if [ -n "$total" ]; then
+  echo "missed_cycles = $total"
 fi
 
 # supply power of each lane's buffers with their samplers

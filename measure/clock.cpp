@@ -10,6 +10,8 @@ namespace pllmeas {
 
 namespace {
 
+constexpr double pi = 3.14159265358979323846;
+
 void require_edges(const std::vector<double>& edges, std::size_t needed, const std::string& what)
 {
     if (edges.size() < needed)
@@ -232,6 +234,61 @@ Results measure_cycles(const Trace& fast, double fast_level, const Trace& slow, 
         }
     }
     return results;
+}
+
+// REF cycles without exactly one rising edge of SIG, in windows of one REF period centred on the
+// circular mean phase of SIG's rising edges. A window aligned with the REF edges would count 0 and
+// 2 in turn for a SIG whose edges straddle them, so the windows follow SIG.
+Results measure_slips(const Trace& signal, double signal_level, const Trace& reference, double reference_level)
+{
+    require_switching(reference, reference_level);
+    std::vector<double> anchors = crossings(reference, reference_level, Edge::rising);
+    require_edges(anchors, 3, "rising edges of " + reference.name);
+    std::vector<double> rising = crossings(signal, signal_level, Edge::rising);
+    double start = reference.time.front();
+    double stop = reference.time.back();
+
+    // The REF edges are carried past both ends of the window at the period of the end cycles, so
+    // that the windows cover the whole trace whatever the phase of SIG.
+    double first_period = anchors[1] - anchors[0];
+    double last_period = anchors.back() - anchors[anchors.size() - 2];
+    while (anchors.front() > start)
+        anchors.insert(anchors.begin(), anchors.front() - first_period);
+    while (anchors.back() <= stop)
+        anchors.push_back(anchors.back() + last_period);
+
+    // mean phase of the rising edges
+    double sum_cos = 0.0;
+    double sum_sin = 0.0;
+    for (double edge : rising) {
+        auto next = std::upper_bound(anchors.begin(), anchors.end(), edge);
+        double phase = (edge - *(next - 1)) / (*next - *(next - 1));
+        sum_cos += std::cos(2 * pi * phase);
+        sum_sin += std::sin(2 * pi * phase);
+    }
+
+    // A SIG without edges has no phase, and then its windows are the REF cycles.
+    double boundary_phase = 0.0;
+    if (!rising.empty()) {
+        double mean = std::atan2(sum_sin, sum_cos) / (2 * pi);
+        boundary_phase = mean + 0.5 - std::floor(mean + 0.5);
+    }
+
+    // windows between boundaries half a period from the mean, wholly inside the trace
+    std::vector<double> boundaries;
+    for (std::size_t k = 0; k + 1 < anchors.size(); ++k) {
+        double boundary = anchors[k] + boundary_phase * (anchors[k + 1] - anchors[k]);
+        if (boundary >= start && boundary <= stop)
+            boundaries.push_back(boundary);
+    }
+    long missed = 0;
+    for (std::size_t k = 0; k + 1 < boundaries.size(); ++k) {
+        auto first = std::lower_bound(rising.begin(), rising.end(), boundaries[k]);
+        auto last = std::lower_bound(rising.begin(), rising.end(), boundaries[k + 1]);
+        if (last - first != 1)
+            ++missed;
+    }
+    return {{"cycles", double(boundaries.size()) - 1.0}, {"missed_cycles", double(missed)}};
 }
 
 Results measure_swing(const Trace& trace, double vdd)

@@ -23,6 +23,7 @@ Results measure_pulse(const Trace& trace, double level);
 Results measure_ratio(const Trace& input, double in_level, const Trace& output, double out_level);
 Results measure_spacing(const std::vector<Trace>& phases, const std::vector<double>& levels);
 Results measure_cycles(const Trace& fast, double fast_level, const Trace& slow, double slow_level);
+Results measure_slips(const Trace& signal, double signal_level, const Trace& reference, double reference_level);
 
 Results measure_swing(const Trace& trace, double vdd);
 

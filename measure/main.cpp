@@ -31,6 +31,7 @@ const char* usage_text =
     "  quad FILE IPOS:INEG QPOS:QNEG [--from T] [--to T] [--level V]\n"
     "  spacing FILE SIG0 SIG90 SIG180 SIG270 [--from T] [--to T] [--level V]\n"
     "  cycles FILE FAST SLOW [--from T] [--to T] [--level V]\n"
+    "  slips FILE SIG REF [--from T] [--to T] [--level V]\n"
     "  swing FILE SIG --vdd V [--from T] [--to T]\n"
     "  lock FILE REF FB [--window-ps W] [--last N] [--from T] [--to T] [--level V]\n"
     "  spur FILE VP VI --kvp HZ_PER_V --kvi HZ_PER_V --fref HZ [--from T] [--cycles N]\n"
@@ -86,6 +87,7 @@ const std::map<std::string, Command>& commands()
         {"quad", {3, {"from", "to", "level"}, {}, {}}},
         {"spacing", {5, {"from", "to", "level"}, {}, {}}},
         {"cycles", {3, {"from", "to", "level"}, {}, {}}},
+        {"slips", {3, {"from", "to", "level"}, {}, {}}},
         {"swing", {2, {"from", "to", "vdd"}, {}, {"vdd"}}},
         {"lock", {3, {"from", "to", "level", "window-ps", "last"}, {}, {}}},
         {"spur", {3, {"from", "kvp", "kvi", "fref", "cycles"}, {}, {"kvp", "kvi", "fref"}}},
@@ -294,6 +296,11 @@ Results run(const std::string& name, const Arguments& arguments)
         Trace fast = windowed_trace(waveform, p[1], arguments);
         Trace slow = windowed_trace(waveform, p[2], arguments);
         return measure_cycles(fast, level_of(fast, arguments), slow, level_of(slow, arguments));
+    }
+    if (name == "slips") {
+        Trace signal = windowed_trace(waveform, p[1], arguments);
+        Trace reference = windowed_trace(waveform, p[2], arguments);
+        return measure_slips(signal, level_of(signal, arguments), reference, level_of(reference, arguments));
     }
     if (name == "swing")
         return measure_swing(windowed_trace(waveform, p[1], arguments), arguments.number("vdd", 0.0));

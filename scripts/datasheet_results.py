@@ -34,6 +34,8 @@ SOURCE = {
     "lanes_drift_spacing": "schematic, extracted qdiv",
     "converter_duty_temps": "extracted qdiv",
     "lanes_settling_mismatch": "schematic, extracted qdiv",
+    "lanes_missed_cycles": "schematic, extracted qdiv",
+    "lanes_missed_cycles_cold": "schematic, extracted qdiv",
     "quadrature_settling": "extracted qdiv",
     "reference_spur": "schematic, extracted qdiv",
     "cal_margin": "schematic, extracted qdiv",

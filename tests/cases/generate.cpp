@@ -252,6 +252,61 @@ void switching_cases(std::map<std::string, std::string>& files)
                                         {phases[0], phases[1], phases[2], phases[3]});
 }
 
+// Lane outputs against the divider's differential output, whose rising edges lie at (k + 0.1) T.
+// The clean clock rises 0.3 T after each of them. The near cases alternate their rising edges
+// 0.05 T after and 0.03 T before the REF edges, and 0.47 T and 0.55 T after them, so a window
+// aligned with the REF edges or centred on them counts 0 and 2 in turn.
+void slip_cases(std::map<std::string, std::string>& files)
+{
+    double period = 1.0 / 3.6e9;
+    int cycles = 12;
+    Signal reference = [=](double t) { return std::sin(2 * pi * (t / period - 0.1)); };
+
+    Clock clean = square_clock(period, 0.4 * period, 0.5, cycles, 20 * ps);
+
+    // the rising edge at 5.4 T taken out with its falling edge
+    Clock missing = clean;
+    missing.edges.erase(missing.edges.begin() + 10, missing.edges.begin() + 12);
+
+    // a 40 ps pulse in the low time before the rising edge at 7.4 T
+    Clock glitch = clean;
+    glitch.edges.insert(glitch.edges.begin() + 14, {7.0 * period, 7.0 * period + 40 * ps});
+
+    // The clean rising edges with 85% and 15% duty in turn. Its falling edges pair up around every
+    // second rising edge, so counting them in place of the rising edges gives 2 and 0 in turn.
+    Clock uneven;
+    for (int k = 0; k < cycles; ++k) {
+        uneven.edges.push_back((k + 0.4) * period);
+        uneven.edges.push_back((k + 0.4 + (k % 2 ? 0.15 : 0.85)) * period);
+    }
+
+    Clock near_edge;
+    Clock near_half;
+    for (int k = 0; k < cycles; ++k) {
+        double edge = (k + 0.1) * period;
+        double early = k % 2 ? -0.03 : 0.05;
+        double middle = k % 2 ? 0.55 : 0.47;
+        near_edge.edges.push_back(edge + early * period);
+        near_edge.edges.push_back(edge + (early + 0.5) * period);
+        near_half.edges.push_back(edge + middle * period);
+        near_half.edges.push_back(edge + (middle + 0.5) * period);
+    }
+
+    // The file ends at twelve periods, before the last falling edge of the half-period case.
+    std::vector<Clock> lanes = {clean, missing, glitch, uneven, near_edge, near_half};
+    double stop = cycles * period;
+    std::vector<double> times = uniform_grid(0.0, stop, 1200, false);
+    for (const auto& lane : lanes)
+        lane.add_breakpoints(times);
+    times.erase(std::remove_if(times.begin(), times.end(), [=](double t) { return t > stop; }), times.end());
+    files["slips.txt"] = waveform_file(merged_grid(times),
+                                       {"v(ip)", "v(in)", "v(clean)", "v(missing)", "v(glitch)", "v(uneven)",
+                                        "v(near_edge)", "v(near_half)", "v(flat)"},
+                                       {[=](double t) { return 0.6 + 0.3 * reference(t); },
+                                        [=](double t) { return 0.6 - 0.3 * reference(t); }, lanes[0], lanes[1],
+                                        lanes[2], lanes[3], lanes[4], lanes[5], [](double) { return 1.2; }});
+}
+
 void spur_cases(std::map<std::string, std::string>& files)
 {
     double fref = 225e6;
@@ -484,6 +539,7 @@ std::map<std::string, std::string> all_cases()
     quadrature_cases(files);
     lock_cases(files);
     switching_cases(files);
+    slip_cases(files);
     spur_cases(files);
     pulse_and_level_cases(files);
     table_cases(files);

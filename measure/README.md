@@ -10,6 +10,8 @@ Clock figures are read at a fixed level. A differential signal is always read at
 
 Every command that reads a clock (`freq`, `settle`, `edges`, `quad`, `spacing`, `cycles`, `lock`, `pulse`, `ratio`, `stair`, `isf`) first checks that the signal switches at its level. With T the median interval between its rising crossings in the window, there must be at least two rising crossings, and every gap between successive crossings of either direction, as well as the gaps from the start of the window to the first crossing and from the last crossing to the end of the window, must be shorter than T. So each stretch of one period holds at least two crossings, and a clock that stops inside the window fails. A signal that fails exits 1 with an error naming it and saying that it does not switch at that level.
 
+`slips` checks REF alone, because a SIG that stops or never switches is what it counts.
+
 `lock` allows gaps up to 2T, because a slipped cycle leaves one gap near 1.5T, and counting that is the job of its slip rule. A clock that stops for two periods or more still fails. `stair` checks each of its three windows, `settle --windows` each window, and `isf` the part from one spacing before the first kick to the end, where its fit starts.
 
 `events` lists crossings like `edges` but without the switching check. It is for signals that are not clocks (a lock flag that rises once) and for single edges in a window shorter than a period.
@@ -25,6 +27,7 @@ Every command that reads a clock (`freq`, `settle`, `edges`, `quad`, `spacing`, 
 | `quad` | `FILE IPOS:INEG QPOS:QNEG [--from --to --level]` | `period_ps`, `spacing_error_ps`, `duty_i_pct`, `duty_q_pct`, `duty_pct` (twice, I then Q) |
 | `spacing` | `FILE SIG0 SIG90 SIG180 SIG270 [--from --to --level]` | `period_ps`, `spacing_error_ps` |
 | `cycles` | `FILE FAST SLOW [--from --to --level]` | `cycles`, once for each cycle of SLOW |
+| `slips` | `FILE SIG REF [--from --to --level]` | `cycles`, `missed_cycles` |
 | `swing` | `FILE SIG --vdd V [--from --to]` | `swing_pct` |
 | `lock` | `FILE REF FB [--window-ps W] [--last N] [--from --to --level]` | `locked`, `slips`, `ref_edges`, `fb_edges`, `final_error_ps`, `max_error_ps`, `settle_us` |
 | `spur` | `FILE VP VI --kvp HZ_PER_V --kvi HZ_PER_V --fref HZ [--from T] [--cycles N]` | `spur_dbc`, `ripple_p_mv`, `ripple_i_mv` |
@@ -64,6 +67,8 @@ For `quad` we walk the edges in the order I rise, Q rise, I fall, Q fall and bac
 `spacing` walks the rising edges of the four phases in turn, from the first rising edge of SIG0, always taking the first rising edge of the next phase after the previous edge. The spacing error is the largest |interval - T/4|, where T is the mean period of SIG0, and at least two whole turns (eight intervals) are needed. A swapped pair then reads as intervals near 3T/4, as in `quad`.
 
 `cycles` counts the rising edges of FAST from each rising edge of SLOW up to the next one, and then from each falling edge of SLOW up to the next one, so a divider by 16 prints `cycles = 16` once for each whole cycle of SLOW between edges of the same kind in the window. It needs two edges of SLOW of one kind, and fails when SLOW has a gap longer than its longest cycle.
+
+`slips` counts the cycles in which SIG does not have exactly one rising edge, against a REF of the same frequency. Each rising edge of SIG gets a phase in the REF cycle that holds it, and the counting windows run from half a period before the circular mean of these phases to half a period after it, one for each REF cycle, so that the edges of SIG fall in their middle. A window aligned with the REF edges would count 0 and 2 in turn for a SIG whose edges sit near them. REF is carried past both ends of the window at the period of its end cycles, and every counting window that lies wholly inside the window is judged, so ten periods give nine or ten. `cycles` is the number judged and `missed_cycles` the number whose count is not one. A SIG without a rising edge has its windows on the REF cycles and misses every one. It needs two whole cycles of REF.
 
 `swing` is 100·(max - min)/vdd over the window. `pulse` also gives `duty_pct`, the time high over the period summed over the whole cycles in the window, as in `quad`.
 
