@@ -66,9 +66,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* 100 input cycles at 50 steps a cycle at tt; the post script reads the last two
+* 120 input cycles at 50 steps a cycle at tt; the post script reads the last two
 * 5-cycle windows of the 3.6 GHz phases and checks that they agree
-tran 2.778p 13.889n
+tran 2.778p 16.667n
 wrdata lanes.txt v(l1_0) v(l1_90) v(l1_180) v(l1_270) v(l2_0) v(l2_90) v(l2_180) v(l2_270) v(l3_0) v(l3_90) v(l3_180) v(l3_270) v(l4_0) v(l4_90) v(l4_180) v(l4_270) v(ip) v(in) i(vlane1) i(vlane2) i(vlane3) i(vlane4)
 .endc
 

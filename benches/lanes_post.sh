@@ -8,9 +8,9 @@ vdd=${SIGNOFF_VDD:?}
 half=$(awk -v v="$vdd" 'BEGIN {print v / 2}')
 
 # two adjacent windows at the end of the run, 5 cycles at tt and 4.9 to 5.1 at the other corners
-early_from=11.111e-9
-from=12.5e-9
-to=13.889e-9
+early_from=13.889e-9
+from=15.278e-9
+to=16.667e-9
 
 # rising-edge spacing of the four far-lane phases: ck0, ck90, ck180, ck270 in turn, each
 # interval against a quarter of the period

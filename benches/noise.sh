@@ -678,7 +678,7 @@ noise_edges() {
     stop=3.6e-9
     edge_run noise_clock "$stop" ".ic v(xqdiv.mp)={vdd-0.18} v(xqdiv.mn)={vdd-0.22} v(xqdiv.sp)={vdd-0.18} v(xqdiv.sn)={vdd-0.22}"
     rm -f noise_clock_*.events
-    edge_events noise_clock out "xqdiv.mp:xqdiv.mn xqdiv.ia1p:xqdiv.ia1n ip:in xcmli.aout1 ci0 xbufi.a1 xbufi.a2
+    edge_events noise_clock out "xqdiv.mp:xqdiv.mn xqdiv.ia1p:xqdiv.ia1n ip:in xcmli.p1 xcmli.p2 ci0 xbufi.a1 xbufi.a2
         xbufi.a3 ck0" rise "$(calc "$stop - 0.2e-9")" 0.1e-9
     out_variance=$(edge_noise noise_clock out) || exit 1
 

@@ -27,7 +27,9 @@ $meas quad "$file" "v(ck0):v(ck180)" "v(ck90):v(ck270)" --from $from --to $to |
 period=$($meas freq "$file" "v(ck0)" --from $from --to $to --level $half | awk '$1 == "period_s" {print $3}')
 for phase in 0 90 180 270; do
   $meas pulse "$file" "v(ck$phase)" --from $from --to $to --level $half |
-    awk -v p="$period" -v n="$phase" '$1 == "width_ps" {printf "cmos_duty_ck%s_pct = %.4f\n", n, 100 * $3 * 1e-12 / p}'
+    awk -v p="$period" -v n="$phase" '$1 == "width_ps" {
+      duty = 100 * $3 * 1e-12 / p
+      printf "cmos_duty_ck%s_pct = %.4f\ncmos_duty_pct = %.4f\n", n, duty, duty}'
 done
 
 # phase-buffer outputs at vdd/2

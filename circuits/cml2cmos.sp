@@ -1,41 +1,65 @@
-* CML to CMOS converter, self-biased inverters behind coupling caps
+* CML to CMOS converter, a current-biased inverter and a self-biased inverter behind coupling caps
 .subckt cml2cmos inp inn outp outn ib vdd vss
 
-* bias load
-* The converter biases itself, so ib only ends in its diode. The diode is
-* kept so that the bias block sees the same load at every output.
+* The path to outp starts at inn, because three inverting stages follow each input.
+
+* bias
 xbias ib ib vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ; 50 uA at 0.1 V overdrive, matches the other consumers
+xmirror pbias ib vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ; copies ib into the PMOS diode
+xpdiode pbias pbias vdd vdd sg13_lv_pmos w=2u l=0.13u ; a quarter of the first-stage PMOS
+xpdecap pbias vdd cap_cmim w=6u l=6u ; 54 fF, holds the gate bias to the supply
 
 * input coupling
-xcoupa inp agate cap_cmim w=12u l=12u ; 216 fF, ten times the first inverter gate
-xcoupb inn bgate cap_cmim w=12u l=12u ; matches xcoupa
+* Each first-stage gate has its own capacitor, so the PMOS runs from pbias and the NMOS
+* biases itself to carry that current. A self-biased inverter sits at its trip point, where
+* both devices are barely on at slow transistors, 1.14 V and -40 C, and gave only 65% swing
+* there. The set current keeps the gain at every corner.
+xcpn inn pgn cap_cmim w=12u l=12u ; 216 fF, ten times the gate
+xcpp inn pgp cap_cmim w=6u l=6u ; 54 fF, so the passive PMOS gate bias settles in 0.6 ns after a start
+xcnn inp ngn cap_cmim w=12u l=12u ; matches xcpn
+xcnp inp ngp cap_cmim w=6u l=6u ; matches xcpp
+xfpn p1 pgn vss rppd w=0.5u l=19u ; 10 kOhm, settles in 3 ns, high-pass corner near 0.5 GHz
+xfnn n1 ngn vss rppd w=0.5u l=19u ; matches xfpn
+xbpp pbias pgp vss rppd w=0.5u l=19u ; 10 kOhm
+xbnp pbias ngp vss rppd w=0.5u l=19u ; matches xfpn
 
-* Each first inverter is held at its own trip point by a feedback resistor,
-* so the crossing follows the mean of the CML input at every corner and the
-* duty cycle does not depend on the divider's common mode.
-xfba aout1 agate vss rppd w=0.5u l=19u ; 10 kOhm, settles in 3 ns, high-pass corner near 0.5 GHz
-xfbb bout1 bgate vss rppd w=0.5u l=19u ; matches xfba
+* first stage
+xp1n p1 pgn vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xp1p p1 pgp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; four times pbias, about 200 uA at tt
+xn1n n1 ngn vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matches xp1n
+xn1p n1 ngp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; matches xp1p
 
-* true path, follows inp
-xa1n aout1 agate vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; gain about 5 at the trip point for a 0.3 V input
-xa1p aout1 agate vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; trip point near mid-rail
-xa2n outp aout1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; drives the phase buffer input
-xa2p outp aout1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; same ratio as the first stage, since a wider PMOS moves the phase buffers' duty at ss
+* second stage
+* The first stage centres on the NMOS gate voltage rather than an inverter trip point, so a
+* second coupling capacitor and a self-biased inverter bring the swing back to the trip point.
+xcp2 p1 pg2 cap_cmim w=8u l=8u ; 96 fF, about ten times the gate
+xcn2 n1 ng2 cap_cmim w=8u l=8u ; matches xcp2
+xfp2 p2 pg2 vss rppd w=0.5u l=19u ; 10 kOhm
+xfn2 n2 ng2 vss rppd w=0.5u l=19u ; matches xfp2
+xp2n p2 pg2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xp2p p2 pg2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; trip point near mid-rail
+xn2n n2 ng2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; matches xp2n
+xn2p n2 ng2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; matches xp2p
 
-* complement path, follows inn
-xb1n bout1 bgate vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matches xa1n
-xb1p bout1 bgate vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; matches xa1p
-xb2n outn bout1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; matches xa2n
-xb2p outn bout1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; matches xa2p
+* output stage
+xp3n outp p2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; drives the buffer pair input
+xp3p outp p2 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2 ; centres the output at 49 to 51% over the corners
+xn3n outn n2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; matches xp3n
+xn3p outn n2 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2 ; matches xp3p
 
 * wire loads
 xwinp inp vss cparasitic c=3f
 xwinn inn vss cparasitic c=3f
 xwib ib vss cparasitic c=5f
-xwagate agate vss cparasitic c=2f
-xwbgate bgate vss cparasitic c=2f
-xwaout1 aout1 vss cparasitic c=2f
-xwbout1 bout1 vss cparasitic c=2f
+xwpbias pbias vss cparasitic c=3f
+xwpgn pgn vss cparasitic c=2f
+xwpgp pgp vss cparasitic c=2f
+xwngn ngn vss cparasitic c=2f
+xwngp ngp vss cparasitic c=2f
+xwp1 p1 vss cparasitic c=2f
+xwn1 n1 vss cparasitic c=2f
+xwp2 p2 vss cparasitic c=2f
+xwn2 n2 vss cparasitic c=2f
 xwoutp outp vss cparasitic c=5f
 xwoutn outn vss cparasitic c=5f
 

@@ -32,7 +32,7 @@ SOURCE = {
     "lanes_duty_cycle_mismatch": "schematic, extracted qdiv",
     "lanes_drift_duty": "schematic, extracted qdiv",
     "lanes_drift_spacing": "schematic, extracted qdiv",
-    "converter_duty_temps": "extracted qdiv",
+    "converter_duty_temps": "schematic, extracted qdiv",
     "lanes_settling_mismatch": "schematic, extracted qdiv",
     "lanes_missed_cycles": "schematic, extracted qdiv",
     "lanes_missed_cycles_cold": "schematic, extracted qdiv",
