@@ -382,3 +382,9 @@ no configuration named. The inner nets of the clock path were probed where the l
      - ``make crossings`` and ``cal_margin``. pfdcp ran at the nine points on commit ce4df05
        (schematic with the extracted divider), and the row reads 177.9, 82.7 and 203.3 mV at tt,
        ss and ff in the CI run of commit d69cc9a.
+   * - 34
+     - At ss, -40 °C and 1.14 V the converters gave 45% duty at 87% swing, and under mismatch
+       lane outputs lost whole cycles.
+     - high
+     - The first-stage PMOS runs from a copy of ib. The converters hold 49.4 to 50.5% alone.
+     - ``lanes_missed_cycles_cold``, ``converter_duty_temps``.

@@ -225,30 +225,38 @@ rows fail because that mode is not built.
 ### Clocks at both ends of the temperature range
 
 The clock rows are read at both ends of the temperature range at each corner's supply, every clock
-at vdd/2 and every differential pair at zero. These figures come from the CI run of commit d69cc9a
-(`CI=true bash .ci/run` on a clean clone, schematic converters, buffer pairs and lanes behind the
-extracted divider, nominal sample).
+at vdd/2 and every differential pair at zero. These figures come from `signoff sim
+signoff/akaquadclock.toml quadrature` and `lanes` with `--at temp=-40,125 --samples 0` at each
+corner on commit 9988c6b (schematic converters, buffer pairs and lanes behind the extracted divider,
+nominal sample).
 
-| Point | Divider duty, spacing | Output duty | Output spacing, swing | fb_ratio | Far-lane duty | Far-lane spacing, swing | Lane power |
+| Point | Divider duty, spacing | Converter duty | Output duty | Output spacing, swing | fb_ratio | Far-lane duty | Far-lane spacing, swing |
 |---|---|---|---|---|---|---|---|
-| tt, -40 °C | 49.94 to 50.08%, 0.25 ps | 50.82 to 50.84% | 0.12 ps, 107.9% | 16 | 49.86 to 49.88% | 0.07 ps, 107.0% | 5.75 mW |
-| tt, 125 °C | 49.87 to 50.02%, 0.27 ps | 50.67 to 50.75% | 0.10 ps, 105.3% | 16 | 49.27 to 49.37% | 0.21 ps, 104.3% | 5.86 mW |
-| ss, -40 °C | 49.85 to 50.03%, 0.31 ps | 49.28 to 50.12% | 0.73 ps, 108.3% | 16 | 49.40 to 51.47% | 1.45 ps, 108.1% | 5.15 mW |
-| ss, 125 °C | 49.74 to 49.94%, 0.48 ps | 50.54 to 50.64% | 0.20 ps, 104.7% | 16 | 48.37 to 48.75% | 0.33 ps, 103.1% | 5.10 mW |
-| ff, -40 °C | 49.99 to 50.10%, 0.22 ps | 50.62 to 50.64% | 0.13 ps, 106.8% | 16 | 49.72 to 49.74% | 0.09 ps, 105.8% | 6.19 mW |
-| ff, 125 °C | 49.95 to 50.08%, 0.24 ps | 50.43 to 50.51% | 0.10 ps, 104.9% | 16 | 49.27 to 49.34% | 0.17 ps, 103.8% | 6.40 mW |
+| tt, -40 °C | 49.93 to 50.08%, 0.26 ps | 50.48 to 50.51% | 51.03 to 51.09% | 0.18 ps, 107.9% | 16 | 49.77 to 49.81% | 0.10 ps, 107.0% |
+| tt, 125 °C | 49.86 to 50.02%, 0.28 ps | 50.26 to 50.33% | 50.72 to 50.82% | 0.24 ps, 105.3% | 16 | 49.24 to 49.36% | 0.17 ps, 104.3% |
+| ss, -40 °C | 49.83 to 50.03%, 0.33 ps | 49.57 to 49.61% | 50.76 to 50.86% | 0.23 ps, 108.7% | 16 | 49.66 to 49.81% | 0.16 ps, 108.0% |
+| ss, 125 °C | 49.72 to 49.93%, 0.51 ps | 49.41 to 49.46% | 50.26 to 50.39% | 0.30 ps, 104.7% | 16 | 48.63 to 48.91% | 0.34 ps, 103.2% |
+| ff, -40 °C | 49.99 to 50.10%, 0.22 ps | 49.56 to 49.58% | 50.52 to 50.57% | 0.15 ps, 106.8% | 16 | 49.74 to 49.78% | 0.09 ps, 105.7% |
+| ff, 125 °C | 49.95 to 50.08%, 0.25 ps | 49.70 to 49.76% | 50.35 to 50.41% | 0.20 ps, 104.9% | 16 | 49.30 to 49.37% | 0.13 ps, 103.8% |
 
 The rows ask for 48 to 52% duty, 3 ps spacing, 90% swing and exactly 16 tap edges a feedback cycle.
-Every clock row holds at the six points. The outputs sit at 49.28 to 50.84% and the far lane at
-48.37 to 51.47%, with at most 1.45 ps of spacing error at the far lane. The four single phase
-buffers that came before lost the high time stage by stage at ss and -40 °C, where their outputs
-reached 30% duty and 89% swing, tspc16 got no whole clock and no lane got a clock. In a buffer pair
-the two nodes of each stage must cross together, so a slow edge in one path is pulled along by the
-fast edge in the other, and the error no longer builds up along the taper (note "phasebuf: a
-complementary buffer pair for the cold slow corner"). Note that at ss and -40 °C the converters give
-only 45.6 to 45.8% duty, and the outputs are centred there because the pairs' own offset of about
-four points makes up for it. Both come from the same slow PMOS edges, so they track over the
-crossings, but the converters' figure stands in `signoff/pending`.
+Every clock row holds at the six points. The converters hold 49.41 to 50.51% on their own, the
+outputs sit at 50.26 to 51.09% and the far lane at 48.63 to 49.81%, with at most 0.34 ps of spacing
+error at the far lane.
+
+The converter's first-stage PMOS runs from a copy of the bias current, and the NMOS biases itself to
+carry it. An inverter held at its own trip point barely conducts at slow transistors, -40 °C and
+1.14 V, while the set current keeps the first stage's gain at every corner. A second coupling
+capacitor with a self-biased inverter brings its swing back to a trip point before the output
+inverter (note "cml2cmos: a current-biased first stage for the cold slow end"). In a buffer pair the two nodes of each stage
+must cross together, so a slow edge in one path is pulled along by the fast edge in the other, and
+the error no longer builds up along the taper (note "phasebuf: a complementary buffer pair for the
+cold slow corner"). Each stage is centred on its own, the pair sitting 0.5 to 1.2 points above its
+input.
+
+Over four mismatch samples at ss and -40 °C every lane output gets exactly one rising edge in every
+cycle (row lanes_missed_cycles_cold). The far lane then runs at 46.4 to 53.2% with up to 12.3 ps of
+spacing error, which is left to a lane correction (see "Not met").
 
 ## Power and area
 
@@ -344,11 +352,13 @@ extracted divider), and the spur falls by 20 dB for every tenfold less ripple, s
 should carry less than about 1 mV of ripple at fref for a -60 dBc spur.
 
 **Lane drive over mismatch.** At the far lane and over ten mismatch samples at tt, the spacing error
-reaches 5.04 ps against 3 ps (7 of 10 samples over), and the duty cycle spans 47.4 to 52.1% against
-48 to 52% (6 of 40 figures outside). Without mismatch both rows hold at tt, ss and ff and at both
+reaches 8.70 ps against 3 ps (7 of 10 samples over), and the duty cycle spans 46.6 to 52.7% against
+48 to 52% (4 of 40 figures outside). Without mismatch both rows hold at tt, ss and ff and at both
 temperature ends. Every minimum-length stage after the divider adds its own delay spread, from the
-threshold and the length of each device, and the converters alone use the whole budget that ten
-samples under 3 ps allow. Four changes of the lane buffer and a three-stage buffer with a holding
+threshold and the length of each device. The converters alone give up to 4.0 ps, more than the
+budget that ten samples under 3 ps allow, and their current-biased first stage and third inverter,
+which keep the lanes switching at the cold slow end, added to that spread (2.0 to 5.0 ps at the far
+lane before them). Four changes of the lane buffer and a three-stage buffer with a holding
 latch were tried and recorded, and a duty and skew trim in every lane with its own detectors and a
 calibration in the logic was built and run. Its comparators were too slow for the calibration's
 steps and it missed the spacing row, so it was not landed, and the logic and the register map carry
@@ -358,12 +368,6 @@ is the next step.
 **Static phase offset (stretch goal).** The worst of ten mismatch samples of the pumps rests 40.3 ps
 from the reference edge, against the 15 ps goal, with 4 of the ten over it. The nominal offset is
 7.3 ps at tt. Three changes of the integral pump were tried and recorded.
-
-**Converter duty at the cold slow end.** At ss, -40 °C and 1.14 V the CML-to-CMOS converters give
-45.6 to 45.8% duty, under the 48% that the crossing criterion holds. The buffer pairs behind them
-are centred there only because their own offset of about four points, which comes from the same slow
-PMOS edges, makes up for it. Cross-coupling on the converter outputs and a 5 µm second-stage PMOS
-each broke another point and were not taken.
 
 **Eight-phase mode and oscillator regulator.** Neither is built, so the eight-phase rows, the
 locked supply_pushing and supply_ripple_spur rows, and the drawn oscillator stand open.
