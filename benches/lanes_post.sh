@@ -58,11 +58,13 @@ for phase in 0 90 180 270; do
 done | sort -g | awk 'NR == 1 {print "swing_pct = " $1}'
 
 # lane-to-lane skew: each lane's rising edges against lane 1's, averaged over the window
-# Only where the far lane switches, since lanes without edges would read as no skew.
+# Only where the far lane switches, since lanes without edges would read as no skew. Lane 1's
+# edges start a period early, so that an edge at the start of the window finds its own partner.
 if [ -n "$last" ]; then
+  ref_from=$(awk -v t=$from 'BEGIN {print t - 0.3e-9}')
   worst=0
   for phase in 0 90 180 270; do
-    $meas edges "$file" "v(l1_$phase)" --from $from --to $to --level $half | awk '{print $3}' > "$SIGNOFF_DIR/edges_ref.txt"
+    $meas edges "$file" "v(l1_$phase)" --from $ref_from --to $to --level $half | awk '{print $3}' > "$SIGNOFF_DIR/edges_ref.txt"
     spread=$(for lane in 2 3 4; do
       $meas edges "$file" "v(l${lane}_$phase)" --from $from --to $to --level $half | awk '{print $3}' |
         awk -v ref="$SIGNOFF_DIR/edges_ref.txt" '
