@@ -162,7 +162,7 @@ These blocks failed, or were reported to fail, at a crossing. Each has a note in
 | phasebuf | ss_cold, ss_passive_bcs | duty cycle 53.5% and 53.1%, because the third stage's slow rising edge delays the falling output | mended, the third PMOS went from 12 to 13 um (`phasebuf-crossing-duty.md`) |
 | qdiv | ss_cold, ss_passive_bcs | divides by two over the VCO range, but the amplifier swing is 0.34 V and 0.38 V, under the bench's 0.4 V, so fmax_ghz is not measured | mended, the tails follow a replica of the output stage (`qdiv-crossing-swing.md`, `qdiv-wire-loads.md`) |
 | qdiv | ff_hot_low | the 300 mV sine drive races through both latches up to 6.75 GHz, so fmax_ghz is not measured | mended on the schematic, racing started below 6.0 GHz (`qdiv-wire-loads.md`). The drawn divider with its faster latches races again up to 6.0 GHz and divides by two from 6.25 GHz, under the lowest band. The bench now reads fmax from the low end of the span, and prints 9.49 GHz (`qdiv-low-frequency.md`) |
-| cml2cmos | ss_cold | outputs swing only 0.42 to 0.75 V and the CMOS spacing error is 10.7 ps in the nominal sample, and with rail-to-rail outputs the CMOS duty cycle is 46.7% on the extracted divider | the divider's replica bias restores the swing. A 5 um PMOS in the second inverter centred the duty at 49.2% but moved the phase buffer's duty at ss enough to break the lane drive, so it was taken back. Open (`cml2cmos-cold-swing.md`) |
+| cml2cmos | ss_cold | outputs swing only 0.42 to 0.75 V and the CMOS spacing error is 10.7 ps in the nominal sample, and with rail-to-rail outputs the CMOS duty cycle is 46.7% on the extracted divider | the divider's replica bias restores the swing. Mended, the first-stage PMOS runs from a copy of ib and a self-biased stage follows, 49.4 to 49.6% at ss_cold and 49.4 to 50.6% at all six crossings on commit f77fa3f (`cml2cmos-current-bias.md`) |
 | lanedrive | ss_cold | the far-lane outputs have a duty cycle of 23 to 26% and a spacing error of 4.3 ps, with the 4 um converter and the lane buffer of commit e999d4f | open. The duty that reaches the lanes wanders with the phase buffer's edges at slow corners (`lanebuf-ss-swing.md`), and the lines at ss_cold were not probed |
 | vco | ss_passive_bcs, ff_passive_wcs | hold_margin_pct is not measured, because at the other temperature extreme no band's vmid frequency lies near one end of the range | mended in the testbench, where the search ends on an end band its window now reaches the end of the range. 27.5% at ss_passive_bcs (`vco-crossing-hold.md`) |
 | vco | ff_hot_high | neither vco nor vco_hold prints a figure, because 7.36 GHz lies above the middle of band 0 although the bands cover 6.59 to 7.57 GHz | mended in the testbench, the band step is taken from the end pair there (`vco-band-step-end.md`) |

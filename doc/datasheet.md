@@ -377,8 +377,10 @@ every clock row holds at all six crossings, the top bench locks at every crossin
 work at ss and -40 °C with bcs passives. At ff, 125 °C and 1.26 V the divider's span starts at
 6.49 GHz, over the project's 6.4 GHz row and under the lowest band's 6.594 GHz. Four times the
 divider's bias current brought it to 6.395 GHz but cut the divider's swing, so it was not landed.
-At ss and -40 °C the converters' own duty is 45.6%. The far lane's drift between the lanes
-bench's last two windows is 0.006 ps there, since the bench reads one window later. The calibration margin holds at
+The converters, the quadrature bench and the lanes were run again at the six crossings on commit
+f77fa3f, after the converter changed. The converters give 49.4 to 50.6% and the far lane 48.6 to
+50.3% with at most 0.73 ps of spacing error there (note "cml2cmos: a current-biased first stage for
+the cold slow end"). The calibration margin holds at
 every crossing (16.2 mV at ff, 125 °C and 1.14 V, 22.3 mV at ff, 125 °C and 1.26 V). The crossing
 runs are named in the project's crossing document.
 

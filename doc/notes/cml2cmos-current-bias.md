@@ -92,3 +92,22 @@ converter or buffer cells replaced, schematic behind the extracted divider.
 | lane buffer without its cross-coupled pair, or with half of it | lanes still dead in the samples whose lines reach them at 34% high time | not taken |
 | CML differential stage ahead of the inverters, tail copied from ib | ib is 31 uA at ss and -40 C, so the stage swung 0.26 to 0.30 V a side, less than the divider's own 0.45 V, and the converter 35 to 43% | not taken |
 | first-stage PMOS biased from a copy of ib, then a coupling capacitor and a self-biased stage | as above | landed |
+
+## Crossings
+
+`CROSSING_JOBS=7 sh crossings/run.sh cml2cmos quadrature lanes` on commit f77fa3f (schematic behind
+the extracted divider, nominal sample) ran the three benches that hold the converter at the six
+crossings. The other blocks were not run again, so the crossing document keeps the sweep of commit
+53d6223.
+
+| Crossing | Converter duty | Outputs | Far lane |
+|---|---|---|---|
+| ss_cold | 49.4 to 49.6%, swing -0.02 to 1.17 V | 50.3 to 50.9%, 0.30 ps | 48.6 to 49.8%, 0.34 ps, drift 0.003 ps |
+| ff_hot_low | 50.2 to 50.3% | 50.5 to 50.9%, 0.23 ps | 49.2 to 49.7%, 0.18 ps, drift 0.004 ps |
+| ss_passive_bcs | 49.5 to 49.6% | 50.6 to 51.2%, 0.46 ps | 49.1 to 50.3%, 0.73 ps, drift 0.002 ps |
+| ff_passive_wcs | 49.4 to 49.5% | 50.2 to 50.5%, 0.21 ps | 49.3 to 49.7%, 0.13 ps, drift 0.004 ps |
+| tt_cold_low | 50.3 to 50.6% | 50.8 to 51.2%, 0.27 ps | 49.2 to 49.8%, 0.20 ps, drift 0.001 ps |
+| ff_hot_high | 49.6 to 49.8% | 50.3 to 50.6%, 0.20 ps | 49.3 to 49.8%, 0.13 ps, drift 0.003 ps |
+
+The converter and the quadrature bench pass at all six. The lanes cases read "no" only because the
+locked drift rows, which wait for the lane correction, print no figure.
