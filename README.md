@@ -30,22 +30,15 @@ as measured at each corner.
 
 ## Results
 
-The figures below come from the CI run of commit d69cc9a (`CI=true bash .ci/run` on a clean clone),
+The figures below come from the CI run of commit 340196d (`CI=true bash .ci/run` on a clean clone),
 which ran `signoff run signoff/akaquadclock.toml` at the specification's corners (tt: 1.2 V, 27 °C,
 fref 225 MHz; ss: 1.14 V, 125 °C, fref 230 MHz; ff: 1.26 V, -40 °C, fref 220 MHz). The divider qdiv
 is drawn, and every bench that holds it simulates its extracted layout. Every other block is its
 schematic with estimated wire loads. "extracted qdiv" in the source column marks the rows whose
 bench holds the drawn divider. Model figures come from the loop model on the parameters that the
 `model` bench measured at the same corner. Rows marked "project" are the project's own. The run
-ended SIGNOFF FAIL on two items that were not in `signoff/pending`, and both were mended in commit
-3409c5f. The logic bench failed two checks of its case band_unholdable_tt, in which a forced band
-that cannot hold 32·fref must end in cal_fail after a second wait for lock. On the parameter files
-made again for the gate-switched pump and the buffer pairs, every band of the tt tables comes within
-0.2% of 32·fref at 225 MHz, so no band is clearly out of reach, and with logic_bench failing on its
-own the logic_band_compare fault could catch nothing. The case now runs at the top of the reference
-range (230 MHz), where `signoff sim signoff/akaquadclock.toml logic` on commit 3409c5f printed
-logic_bench 0, and 16 with the band-compare fault planted. Every other failed row stands in
-`signoff/pending` with its reason.
+ended SIGNOFF OPEN with 46 of 60 items passed, every failure on the pending list and the four
+simulated faults caught, and `signoff run signoff/qdiv.toml` ended SIGNOFF PASS.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -57,37 +50,40 @@ logic_bench 0, and 16 with the band-compare fault planted. Every other failed ro
 | hold_margin (project), reach left after a move between -40 and 125 °C | at least 0% | 11.2 | 12.5 | 13.5 | vco_hold | schematic, extracted qdiv | met |
 | divider_fmax, 300 mV peak differential drive | at least 8.1 GHz | 9.99 | 8.49 | 10.79 | divider | extracted qdiv | met |
 | divider_span_low (project), low end of the divide-by-two span | at most 6.4 GHz | 4.75 | 4.50 | 5.50 | divider | extracted qdiv | met |
-| quadrature_spacing, worst of 10 mismatch samples | at most 3 ps | 1.22 | | | quadrature | extracted qdiv | met |
-| duty_cycle, I and Q over 10 mismatch samples | 48 to 52% | 49.38 to 50.33 | | | quadrature | extracted qdiv | met |
+| quadrature_spacing, worst of 10 mismatch samples | at most 3 ps | 1.21 | | | quadrature | extracted qdiv | met |
+| duty_cycle, I and Q over 10 mismatch samples | 48 to 52% | 49.35 to 50.35 | | | quadrature | extracted qdiv | met |
 | quadrature_settling (project), spacing drift between the last two windows | at most 0.02 ps | 0.006 | | | quadrature | extracted qdiv | met |
-| lanes_spacing_typical (project), lanes_spacing at tt alone | at most 3 ps | 0.120 | | | lanes | schematic, extracted qdiv | met |
-| lanes_spacing (project), far lane | at most 3 ps | 0.120 | 0.329 | 0.089 | lanes | schematic, extracted qdiv | met |
-| lanes_duty (project), far lane, four phases | 48 to 52% | 49.65 to 49.68 | 48.37 to 48.75 | 49.72 to 49.74 | lanes | schematic, extracted qdiv | met |
-| lanes_settling (project), far-lane drift between windows | at most 0.02 ps | 0.006 | 0.006 | 0.004 | lanes | schematic, extracted qdiv | met |
-| lanes_spacing_mismatch (project), worst of 10 samples | at most 3 ps | 5.04 | | | lanes | schematic, extracted qdiv | missed, pending |
-| lanes_duty_mismatch (project), 10 samples | 48 to 52% | 47.37 to 52.10 | | | lanes | schematic, extracted qdiv | missed, pending |
-| lanes_settling_mismatch (project), 10 samples | at most 0.02 ps | 0.008 | | | lanes | schematic, extracted qdiv | met |
+| lanes_spacing_typical (project), lanes_spacing at tt alone | at most 3 ps | 0.123 | | | lanes | schematic, extracted qdiv | met |
+| lanes_spacing (project), far lane | at most 3 ps | 0.123 | 0.341 | 0.086 | lanes | schematic, extracted qdiv | met |
+| lanes_duty (project), far lane, four phases | 48 to 52% | 49.59 to 49.65 | 48.63 to 48.91 | 49.74 to 49.78 | lanes | schematic, extracted qdiv | met |
+| lanes_settling (project), far-lane drift between windows | at most 0.02 ps | 0.0003 | 0.003 | 0.0006 | lanes | schematic, extracted qdiv | met |
+| lanes_quadrature_mismatch, worst of 10 samples, after a lane correction | at most 3 ps | 8.70 | | | lanes | schematic, extracted qdiv | missed, pending |
+| lanes_duty_cycle_mismatch, 10 samples, after a lane correction | 48 to 52% | 46.58 to 52.71 | | | lanes | schematic, extracted qdiv | missed, pending |
+| lanes_settling_mismatch (project), 10 samples | at most 0.02 ps | 0.003 | | | lanes | schematic, extracted qdiv | met |
+| lanes_missed_cycles (project), lane outputs' cycles without one rising edge | 0 | 0 | 0 | 0 | lanes | schematic, extracted qdiv | met |
+| lanes_missed_cycles_cold (project), the same at -40 °C over 4 mismatch samples | 0 | | 0 | | lanes | schematic, extracted qdiv | met |
+| converter_duty_temps, each converter output at both temperature ends | 48 to 52% | 50.26 to 50.51 | 49.41 to 49.61 | 49.56 to 49.75 | quadrature | schematic, extracted qdiv | met |
 | reference_spur, with the measured VCO gain | at most -40 dBc | -59.5 | -56.1 | -62.9 | pfdcp | schematic, extracted qdiv | met |
 | cal_margin (project), calibration swing inside the pump's 2% range | at least 0 V | 0.178 | 0.083 | 0.203 | pfdcp | schematic, extracted qdiv | met |
 | lockwin_in_lock (project), flag in lock | 0 | 0 | 0 | 0 | pfdcp | schematic, extracted qdiv | met |
 | lockwin_at_400ps (project), flag with the reference 400 ps ahead | 1 | 1 | 1 | 1 | pfdcp | schematic, extracted qdiv | met |
-| bandwidth_low, least over every band that holds 32·fref, after trim | at least 3.75 MHz | 4.54 | 4.73 | 4.41 | model | model | met |
-| bandwidth_high, greatest over those bands, after trim | at most 6.25 MHz | 4.92 | 4.99 | 5.17 | model | model | met |
-| peaking, greatest over those bands, after trim | at most 1.5 dB | 0.63 | 0.54 | 0.78 | model | model | met |
+| bandwidth_low, least over every band that holds 32·fref, after trim | at least 3.75 MHz | 4.55 | 4.72 | 3.92 | model | model | met |
+| bandwidth_high, greatest over those bands, after trim | at most 6.25 MHz | 4.93 | 5.00 | 4.60 | model | model | met |
+| peaking, greatest over those bands, after trim | at most 1.5 dB | 0.63 | 0.54 | 0.84 | model | model | met |
 | peaking_typical (project), peaking at tt alone | at most 1.5 dB | 0.63 | | | model | model | met |
 | jitter, 10 kHz to 100 MHz at 3.6 GHz (estimate, reference clean) | at most 1.5 ps at ss | | 0.83 | | model | model | met |
-| lock_time from the start of band search, worst of 8 start phases | at most 10 µs | 7.05 | 7.07 | 7.20 | model | model | met |
-| power, four phases into 100 fF each, in lock | at most 36 mW at tt | 31.1 | | | top | schematic, extracted qdiv | met |
+| lock_time from the start of band search, worst of 8 start phases | at most 10 µs | 6.89 | 7.03 | 7.05 | model | model | met |
+| power, four phases into 100 fF each, in lock | at most 36 mW at tt | 31.9 | | | top | schematic, extracted qdiv | met |
 | lock_typical, closed loop in the two-run form | locked = 1 | 1 | | | loop | schematic, extracted qdiv | met |
 | lock_corners, closed loop in the two-run form | locked = 1 | 1 | 1 | 1 | loop | schematic, extracted qdiv | met |
-| model_agreement, response to a 100 ps reference step | at most 20% | 13.5 | 11.6 | 15.7 | loop | transistors and model | met |
-| logic_bench, failed checks of the 16 cases | 0 | 2 (0 on commit 3409c5f) | | | logic | model | missed in this run, mended |
+| model_agreement, response to a 100 ps reference step | at most 20% | 13.4 | 11.5 | 15.9 | loop | transistors and model | met |
+| logic_bench, failed checks of the 16 cases | 0 | 0 | | | logic | model | met |
 | logic_reset, outputs X or Z after reset in Icarus | 0 | 0 | | | logic | RTL | met |
 | flow_violations, routing and DRC of the routed logic | 0 | 0 | | | flow | routed logic | met |
 | flow_slack_slow, flow_slack_fast, worst of setup and hold | at least 0 ns | | 0.317 (slow) | 0.102 (fast) | flow | routed logic | met |
 | static_phase (stretch), worst of 10 mismatch samples | at most 15 ps | 40.3 | | | pfdcp | schematic, extracted qdiv | missed |
 | jitter_stretch (stretch) | at most 1.2 ps at ss | | 0.83 | | model | model | met |
-| area (stretch), reported | none | 116,692 µm² | | | top | estimate | reported |
+| area (stretch), reported | none | 118,186 µm² | | | top | estimate | reported |
 
 The quadrature rows are worst over ten fixed-seed mismatch samples at tt, as the specification
 asks. The quadrature bench reads the last of two 5-cycle windows that must agree within 0.02 ps
@@ -98,17 +94,13 @@ sources, a dump node held at vtune_i by followers) gives 7.3 ps at tt without mi
 in the worst of the ten samples (note "cpi: mismatch at the lock point").
 
 The lock has since gained five rows for the lane correction and the converters. The locked
-lanes_quadrature_mismatch and lanes_duty_cycle_mismatch read the same figures as the project's
-lanes_spacing_mismatch and lanes_duty_mismatch above, which they replace, but after a lane
-correction that is not built yet. lanes_drift_duty, lanes_drift_spacing and converter_duty_temps
-read figures that no bench prints yet. All five stand in `signoff/pending`.
-
-signoff/qdiv.toml, which signs the drawn divider off alone, ended SIGNOFF FAIL in the same run. Its
-layout passed DRC with no violation and LVS with 57 devices and 9 ports matched, but the
-configuration still includes `circuits/phasebuf.sp`, the single phase buffer that the buffer pairs
-replaced, so qdiv_fmax gave no value. The divider_fmax row of the PLL, on the same extracted
-netlist, is met. Commit 3409c5f includes the buffer pairs there, and `signoff run signoff/qdiv.toml`
-on it ended SIGNOFF PASS.
+lanes_quadrature_mismatch and lanes_duty_cycle_mismatch replace the project's lanes_spacing_mismatch
+and lanes_duty_mismatch and read the same figures, but after a lane correction that is not built
+yet. lanes_drift_duty and lanes_drift_spacing read figures that no bench prints yet. These four
+stand in `signoff/pending`. converter_duty_temps reads the duty of each converter output from the
+quadrature bench at both temperature ends. The project's rows lanes_missed_cycles and
+lanes_missed_cycles_cold count the cycles of any of the 16 lane outputs without exactly one rising
+edge, the second at ss and -40 °C over four mismatch samples.
 
 The supply pushing misses its row by a factor of seven to nine. The varactor gate biases are a
 divider of vdd at 0.97 of vdd, because the bands need their gates near 1.16 V to reach above
@@ -120,10 +112,8 @@ at fref gives a spur of -40.6, -39.3 and -41.1 dBc at tt, ss and ff on the 3.6 G
 
 The area is an estimate from the netlist (`pllmeas area`): the summed area of every transistor,
 resistor, capacitor and kit cell, doubled for spacing, wells and routing, plus 40,000 µm² for the
-coil, which is not drawn. Of the 38,346 µm² of devices, the capacitors of the loop filter and the
-oscillator take 20,025 µm² and the transistors 16,678 µm². The transistors took 7,041 µm² in the CI
-run of commit 08b0613, before the pump's 4 µm long mirror chain, its longer calibration stacks and
-the buffer pairs came in.
+coil, which is not drawn. Of the 39,093 µm² of devices, the capacitors take 20,582 µm², most of
+them the loop filter's and the oscillator's, and the transistors 16,718 µm².
 It leaves out the logic, whose routed block is 314.3 by 314.3 µm (see "The routed logic"). The
 drawn divider itself measures 11,576 µm².
 
@@ -132,44 +122,52 @@ Other figures of the same run:
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | band step at 32·fref | 1.22% | 1.39% | 1.04% | vco |
-| Kvi, Kvp at the preset (MHz/V) | 1181, 324 | 1278, 364 | 1070, 297 | model |
+| Kvi, Kvp at the preset (MHz/V) | 1181, 323 | 1282, 367 | 1070, 295 | model |
 | supply pushing with vtune_p following vdd/2 (MHz/V) | -1294 | -1521 | -1148 | vco |
 | filter: DC resistance at vtune_p, impedance at 3.5 MHz with the pumps idle | 1483, 1461 Ω | 1657, 1621 Ω | 1328, 1315 Ω | pfdcp |
 | lock-window flag's window, least offset that sets it | 150 ps | 212.5 ps | 112.5 ps | pfdcp |
 | integral pump UP/DN difference, at the lock point and worst over 0.3 to 0.9 V | 0.55%, 1.25% | 0.24%, 1.98% | 0.77%, 1.50% | pfdcp |
-| detector reset time, divider delay | 452, 575 ps | 645, 628 ps | 325, 334 ps | model |
-| trimmed ip_code, product against 0.70 GHz (untrimmed at code 19) | 18, 100.2% (105.6%) | 14, 97.5% (128.9%) | 20, 106.7% (101.2%) | model |
-| jitter by source: cpp, cpi, ref, div, out, vco, filter (ps), at ss only in CI | | 0.53, 0.47, 0.36, 0.19, 0.07, 0.07, 0.03 | | model |
+| detector reset time, divider delay | 452, 592 ps | 645, 653 ps | 325, 353 ps | model |
+| trimmed ip_code, product against 0.70 GHz (untrimmed at code 19) | 18, 100.4% (105.8%) | 14, 97.5% (129.0%) | 18, 96.4% (101.5%) | model |
+| jitter by source: cpp, cpi, ref, div, out, vco, filter (ps), at ss only in CI | | 0.53, 0.47, 0.36, 0.19, 0.06, 0.07, 0.03 | | model |
 | supply-ripple spur, 10 mV at fref, and the tank's peak deviation | -40.6 dBc, 8.4 MHz | -39.3 dBc, 10.0 MHz | -41.1 dBc, 7.7 MHz | pfdcp |
-| far lane: lane-to-lane skew, worst phase, and power per lane | 4.59 ps, 5.78 mW | 5.66 ps, 5.10 mW | 3.48 ps, 6.19 mW | lanes |
+| far lane: lane-to-lane skew, worst phase, and power per lane | 4.59 ps, 5.78 mW | 5.64 ps, 5.10 mW | 3.47 ps, 6.13 mW | lanes |
 
 ### Clocks at both ends of the temperature range
 
 The clock rows are read at both ends of the temperature range at each corner's supply, every clock
-at vdd/2 and every differential pair at zero. These figures come from the CI run of commit d69cc9a
-(`CI=true bash .ci/run` on a clean clone, schematic converters, buffer pairs and lanes behind the
-extracted divider, nominal sample).
+at vdd/2 and every differential pair at zero. These figures come from `signoff sim
+signoff/akaquadclock.toml quadrature` and `lanes` with `--at temp=-40,125 --samples 0` at each
+corner on commit 9988c6b (schematic converters, buffer pairs and lanes behind the extracted divider,
+nominal sample).
 
-| Point | Divider duty, spacing | Output duty | Output spacing, swing | fb_ratio | Far-lane duty | Far-lane spacing, swing | Lane power |
+| Point | Divider duty, spacing | Converter duty | Output duty | Output spacing, swing | fb_ratio | Far-lane duty | Far-lane spacing, swing |
 |---|---|---|---|---|---|---|---|
-| tt, -40 °C | 49.94 to 50.08%, 0.25 ps | 50.82 to 50.84% | 0.12 ps, 107.9% | 16 | 49.86 to 49.88% | 0.07 ps, 107.0% | 5.75 mW |
-| tt, 125 °C | 49.87 to 50.02%, 0.27 ps | 50.67 to 50.75% | 0.10 ps, 105.3% | 16 | 49.27 to 49.37% | 0.21 ps, 104.3% | 5.86 mW |
-| ss, -40 °C | 49.85 to 50.03%, 0.31 ps | 49.28 to 50.12% | 0.73 ps, 108.3% | 16 | 49.40 to 51.47% | 1.45 ps, 108.1% | 5.15 mW |
-| ss, 125 °C | 49.74 to 49.94%, 0.48 ps | 50.54 to 50.64% | 0.20 ps, 104.7% | 16 | 48.37 to 48.75% | 0.33 ps, 103.1% | 5.10 mW |
-| ff, -40 °C | 49.99 to 50.10%, 0.22 ps | 50.62 to 50.64% | 0.13 ps, 106.8% | 16 | 49.72 to 49.74% | 0.09 ps, 105.8% | 6.19 mW |
-| ff, 125 °C | 49.95 to 50.08%, 0.24 ps | 50.43 to 50.51% | 0.10 ps, 104.9% | 16 | 49.27 to 49.34% | 0.17 ps, 103.8% | 6.40 mW |
+| tt, -40 °C | 49.93 to 50.08%, 0.26 ps | 50.48 to 50.51% | 51.03 to 51.09% | 0.18 ps, 107.9% | 16 | 49.77 to 49.81% | 0.10 ps, 107.0% |
+| tt, 125 °C | 49.86 to 50.02%, 0.28 ps | 50.26 to 50.33% | 50.72 to 50.82% | 0.24 ps, 105.3% | 16 | 49.24 to 49.36% | 0.17 ps, 104.3% |
+| ss, -40 °C | 49.83 to 50.03%, 0.33 ps | 49.57 to 49.61% | 50.76 to 50.86% | 0.23 ps, 108.7% | 16 | 49.66 to 49.81% | 0.16 ps, 108.0% |
+| ss, 125 °C | 49.72 to 49.93%, 0.51 ps | 49.41 to 49.46% | 50.26 to 50.39% | 0.30 ps, 104.7% | 16 | 48.63 to 48.91% | 0.34 ps, 103.2% |
+| ff, -40 °C | 49.99 to 50.10%, 0.22 ps | 49.56 to 49.58% | 50.52 to 50.57% | 0.15 ps, 106.8% | 16 | 49.74 to 49.78% | 0.09 ps, 105.7% |
+| ff, 125 °C | 49.95 to 50.08%, 0.25 ps | 49.70 to 49.76% | 50.35 to 50.41% | 0.20 ps, 104.9% | 16 | 49.30 to 49.37% | 0.13 ps, 103.8% |
 
 The rows ask for 48 to 52% duty, 3 ps spacing, 90% swing and exactly 16 tap edges a feedback cycle.
-Every clock row holds at the six points. The outputs sit at 49.28 to 50.84% and the far lane at
-48.37 to 51.47%, with at most 1.45 ps of spacing error at the far lane. The four single phase
-buffers that came before lost the high time stage by stage at ss and -40 °C, where their outputs
-reached 30% duty and 89% swing, tspc16 got no whole clock and no lane got a clock. In a buffer pair
-the two nodes of each stage must cross together, so a slow edge in one path is pulled along by the
-fast edge in the other, and the error no longer builds up along the taper (note "phasebuf: a
-complementary buffer pair for the cold slow corner"). Note that at ss and -40 °C the converters give
-only 45.6 to 45.8% duty, and the outputs are centred there because the pairs' own offset of about
-four points makes up for it. Both come from the same slow PMOS edges, so they track over the
-crossings, but the converters' figure stands in `signoff/pending`.
+Every clock row holds at the six points. The converters hold 49.41 to 50.51% on their own, the
+outputs sit at 50.26 to 51.09% and the far lane at 48.63 to 49.81%, with at most 0.34 ps of spacing
+error at the far lane.
+
+The converter's first-stage PMOS runs from a copy of the bias current, and the NMOS biases itself to
+carry it. An inverter held at its own trip point barely conducts at slow transistors, -40 °C and
+1.14 V, while the set current keeps the first stage's gain at every corner. A second coupling
+capacitor with a self-biased inverter brings its swing back to a trip point before the output
+inverter (note "cml2cmos: a current-biased first stage for the cold slow end"). In a buffer pair the two nodes of each stage
+must cross together, so a slow edge in one path is pulled along by the fast edge in the other, and
+the error no longer builds up along the taper (note "phasebuf: a complementary buffer pair for the
+cold slow corner"). Each stage is centred on its own, the pair sitting 0.5 to 1.2 points above its
+input.
+
+Over four mismatch samples at ss and -40 °C every lane output gets exactly one rising edge in every
+cycle (row lanes_missed_cycles_cold). The far lane then runs at 46.4 to 53.2% with up to 12.3 ps of
+spacing error, which is left to a lane correction (see "The lane drive").
 
 ![Tuning curves at tt](doc/plots/vco_tuning.png)
 
@@ -444,9 +442,9 @@ The single-run form is kept as the `loop_long` bench (`make loop-long`), outside
 preset of `benches/preset.sh`, starts the whole transistor PLL 200 ps off and closes it for 1.2 µs
 with the logic's lock detector in the run. `signoff sim signoff/akaquadclock.toml loop_long --corner
 tt --samples 0 -j 1` ran it on commit e999d4f, beside other simulations on the machine (schematic,
-extracted qdiv). Its circuits differ from the present ones in the converters' second-stage PMOS (5
-µm there, 4 µm now), in the four single phase buffers that the buffer pairs replaced, and in the
-proportional pump's mirror chain and calibration stacks. It took 200 CPU-minutes (9,740 CPU seconds
+extracted qdiv). Its circuits differ from the present ones in the converters (two self-biased
+inverters with a 5 µm second-stage PMOS there), in the four single phase buffers that the buffer
+pairs replaced, and in the proportional pump's mirror chain and calibration stacks. It took 200 CPU-minutes (9,740 CPU seconds
 per simulated µs). The loop started in band 3 at vtune_i = 0.560 V, came within 50 ps of the
 reference 0.069 µs after cp_en and stayed there, and the logic's lock detector declared lock 0.602
 µs after cp_en and never lost it. Both sides gave 270 edges with no slip, and the run ended at +18.3
@@ -528,31 +526,32 @@ and 5-bit trims"). The register map has no lane registers.
 The `lanes` bench feeds the drive as the quadrature bench feeds the divider, with the same source
 into the extracted divider, the converters and the buffer pairs, then the spine and the four lanes.
 It runs the source at 32 times the corner's fref (7.2 GHz at tt, 7.36 GHz at ss and 7.04 GHz at ff).
-The figures below come from the CI run of commit d69cc9a, with the schematic lanes behind the
+The figures below come from the CI run of commit 340196d, with the schematic lanes behind the
 extracted divider. The spacing error is read on the rising edges of the four far-lane phases in
 turn, which is what a sampler sees. The differential figure is read on the crossings of the two
 complementary pairs, as the quadrature bench reads the divider.
 
 | Far lane | tt | ss | ff | tt, 10 mismatch samples | Row |
 |---|---|---|---|---|---|
-| spacing error, rising edges (ps) | 0.120 | 0.329 | 0.089 | 2.03 to 5.04 | at most 3 |
-| spacing error, differential (ps) | 0.097 | 0.353 | 0.087 | 2.81 to 4.63 | printed |
-| duty cycle over the four phases (%) | 49.65 to 49.68 | 48.37 to 48.75 | 49.72 to 49.74 | 47.37 to 52.10 | 48 to 52 |
-| lane-to-lane skew, worst phase (ps) | 4.59 | 5.66 | 3.48 | 4.17 to 7.27 | printed |
-| power per lane (mW) | 5.78 | 5.10 | 6.19 | 5.77 to 5.79 | printed |
-| spacing drift between the last two windows (ps) | 0.006 | 0.006 | 0.004 | 0.0015 to 0.0076 | at most 0.02 |
+| spacing error, rising edges (ps) | 0.123 | 0.341 | 0.086 | 1.52 to 8.70 | at most 3 |
+| spacing error, differential (ps) | 0.143 | 0.389 | 0.098 | 0.95 to 10.24 | printed |
+| duty cycle over the four phases (%) | 49.59 to 49.65 | 48.63 to 48.91 | 49.74 to 49.78 | 46.58 to 52.71 | 48 to 52 |
+| lane-to-lane skew, worst phase (ps) | 4.59 | 5.64 | 3.47 | 5.63 to 7.85 | printed |
+| power per lane (mW) | 5.78 | 5.10 | 6.13 | 5.77 to 5.79 | printed |
+| spacing drift between the last two windows (ps) | 0.0003 | 0.003 | 0.0006 | 0.00001 to 0.0033 | at most 0.02 |
+| cycles of any lane output without one rising edge | 0 | 0 | 0 | 0 at ss and -40 °C over four samples | 0 |
 
 The rows hold at tt, ss and ff and miss over mismatch, where 7 of the ten samples are over 3 ps and
-6 of the 40 duty figures lie outside 48 to 52%. They stand in `signoff/pending`. Every
-minimum-length stage after the divider adds its own delay spread, and the converters alone use the
-whole budget that ten samples under 3 ps allow (note "lanedrive: quadrature and duty over
-mismatch"). The skew is the spread of each phase's mean rising edge over the four lanes, and at the
-nominal corners nearly all of it is the spine's RC. The power per lane is the supply of one lane's
-four buffers with their four samplers at 3.6 GHz. It leaves out the spine drivers and the spine,
-which hang on the PLL's supply. The power row of the specification counts the PLL with its two
-buffer pairs, each phase into 100 fF, as the specification asks, and the lane power is given here
-beside it. A run took 46 to 50 CPU seconds a corner or sample on this machine under load (note
-"lanes: CPU time in CI"), and about 30 s since its steps are a hundredth of the 3.6 GHz period.
+4 of the 40 duty figures lie outside 48 to 52%. They stand in `signoff/pending`. Every
+minimum-length stage after the divider adds its own delay spread, and the converters alone give up
+to 4.0 ps, more than the budget that ten samples under 3 ps allow (notes "lanedrive: quadrature and
+duty over mismatch" and "cml2cmos: a current-biased first stage for the cold slow end"). The skew is
+the spread of each phase's mean rising edge over the four lanes, and at the nominal corners nearly
+all of it is the spine's RC. The power per lane is the supply of one lane's four buffers with their
+four samplers at 3.6 GHz. It leaves out the spine drivers and the spine, which hang on the PLL's
+supply. The power row of the specification counts the PLL with its two buffer pairs, each phase into
+100 fF, as the specification asks, and the lane power is given here beside it. A run of 120 input
+cycles took 38 CPU seconds on average in the CI run (874 s for 23 runs).
 
 ## Corner crossings
 
@@ -576,13 +575,17 @@ was 0.023 ps before the bench read one window later (note "lanes: reading a sett
 ss, -40 C and 1.14 V"). pfdcp runs to its end everywhere and its calibration margin holds. The
 oscillator covers the range at all six, with hold margins of 1.5 to 27.5%.
 
-Three cases are still open. The divider's span starts at 6.49 GHz at ff, 125 °C and 1.26 V, over
+The converters, the quadrature bench and the lanes were run again at the six crossings on commit
+f77fa3f, after the converter changed: the converters give 49.4 to 50.6%, the outputs 50.2 to 51.2%
+and the far lane 48.6 to 50.3% with at most 0.73 ps of spacing error (note "cml2cmos: a
+current-biased first stage for the cold slow end").
+
+Two cases are still open. The divider's span starts at 6.49 GHz at ff, 125 °C and 1.26 V, over
 the project's 6.4 GHz row but under the lowest band's 6.594 GHz. Four times the divider's bias
 current mended it but cut the divider's swing, so it was not landed (note "qdiv: racing at low
-input frequency"). The converters give 45.6% duty at ss and -40 °C and 46.1% at ss with bcs
-passives, under the 48% of the crossing criterion, though the buffer pairs behind them hold. The
-detector deck's abort at tt, -40 °C and 1.14 V was not seen again. At ff, 125 °C and 1.26 V the top
-bench draws 41.9 mW in lock, over the 36 mW that the specification holds at tt only. The rows that
+input frequency"). The detector deck's abort at tt, -40 °C and 1.14 V was not seen again. At ff,
+125 °C and 1.26 V the top bench draws 41.9 mW in lock, over the 36 mW that the specification holds
+at tt only. The rows that
 stand open in CI (supply pushing and ripple, the eight-phase power) also show at every crossing.
 Each open case stands in `signoff/pending`.
 

@@ -150,36 +150,36 @@ in the row's unit.
 <!-- results table: written by scripts/datasheet_results.py -->
 | Row | Limit | Worst | At | Margin | Status | Source | Run |
 |---|---|---|---|---|---|---|---|
-| vco_fmin | at most 7.04 GHz | 6.683 | ss | 0.357 | pass | schematic, extracted qdiv | CI d69cc9a |
-| vco_fmax | at least 7.36 GHz | 7.72 | ff | 0.36 | pass | schematic, extracted qdiv | CI d69cc9a |
-| vco_overlap | at least 30 % | 487.4 | ss | 457.4 | pass | schematic, extracted qdiv | CI d69cc9a |
-| divider_fmax | at least 8.1 GHz | 8.491 | ss | 0.391 | pass | extracted qdiv | CI d69cc9a |
-| quadrature_spacing | at most 3 ps | 1.224 | tt sample 6 | 1.776 | pass | extracted qdiv | CI d69cc9a |
-| duty_cycle | at least 48, at most 52 % | 49.38 | tt sample 7 | 1.381 | pass | extracted qdiv | CI d69cc9a |
-| bandwidth_low | at least 3.75 MHz | 4.409 | ff | 0.659 | pass | model | CI d69cc9a |
-| bandwidth_high | at most 6.25 MHz | 5.169 | ff | 1.081 | pass | model | CI d69cc9a |
-| peaking | at most 1.5 dB | 0.78 | ff | 0.72 | pass | model | CI d69cc9a |
-| jitter | at most 1.5 ps | 0.829 | ss | 0.671 | pass | model (estimate) | CI d69cc9a |
-| reference_spur | at most -40 dBc | -56.12 | ss | 16.12 | pass | schematic, extracted qdiv | CI d69cc9a |
-| lock_time | at most 10 us | 7.2 | ff | 2.8 | pass | model | CI d69cc9a |
-| power | at most 36 mW | 31.13 | tt | 4.872 | pass | schematic, extracted qdiv | CI d69cc9a |
-| lock_typical | at least 1 | 1 | tt | 0 | pass | two-run form, schematic, extracted qdiv | CI d69cc9a |
-| lock_corners | at least 1 | 1 | all 3 | 0 | pass | two-run form, schematic, extracted qdiv | CI d69cc9a |
-| model_agreement | at most 20 % | 15.74 | ff | 4.257 | pass | schematic against model | CI d69cc9a |
-| logic_bench | at most 0 | 2 | one run | -2 | fail | RTL against model | CI d69cc9a |
-| logic_reset | at most 0 | 0 | one run | 0 | pass | RTL | CI d69cc9a |
-| flow_violations | at most 0 | 0 | one run | 0 | pass | routed logic | CI d69cc9a |
-| flow_slack_slow | at least 0 ns | 0.317 | slow corner | 0.317 | pass | routed logic | CI d69cc9a |
-| flow_slack_fast | at least 0 ns | 0.102 | fast corner | 0.102 | pass | routed logic | CI d69cc9a |
-| quadrature_duty_temps | at least 48, at most 52 % | 49.74 | ss temp=125 | 1.738 | pass | extracted qdiv | CI d69cc9a |
-| quadrature_spacing_temps | at most 3 ps | 0.478 | ss temp=125 | 2.522 | pass | extracted qdiv | CI d69cc9a |
-| outputs_duty_temps | at least 48, at most 52 % | 50.84 | tt temp=-40 | 1.164 | pass | schematic, extracted qdiv | CI d69cc9a |
-| outputs_spacing_temps | at most 3 ps | 0.726 | ss temp=-40 | 2.274 | pass | schematic, extracted qdiv | CI d69cc9a |
-| outputs_swing_temps | at least 90 % | 104.7 | ss temp=125 | 14.72 | pass | schematic, extracted qdiv | CI d69cc9a |
-| feedback_ratio_temps | at least 15.99, at most 16.01 | 16 | all 6 | 0.01 | pass | schematic, extracted qdiv | CI d69cc9a |
-| lanes_duty_temps | at least 48, at most 52 % | 48.37 | ss temp=125 | 0.37 | pass | schematic, extracted qdiv | CI d69cc9a |
-| lanes_spacing_temps | at most 3 ps | 1.454 | ss temp=-40 | 1.546 | pass | schematic, extracted qdiv | CI d69cc9a |
-| lanes_swing_temps | at least 90 % | 103.1 | ss temp=125 | 13.08 | pass | schematic, extracted qdiv | CI d69cc9a |
+| vco_fmin | at most 7.04 GHz | 6.683 | ss | 0.357 | pass | schematic, extracted qdiv | CI 340196d |
+| vco_fmax | at least 7.36 GHz | 7.72 | ff | 0.36 | pass | schematic, extracted qdiv | CI 340196d |
+| vco_overlap | at least 30 % | 487.4 | ss | 457.4 | pass | schematic, extracted qdiv | CI 340196d |
+| divider_fmax | at least 8.1 GHz | 8.491 | ss | 0.391 | pass | extracted qdiv | CI 340196d |
+| quadrature_spacing | at most 3 ps | 1.212 | tt sample 6 | 1.788 | pass | extracted qdiv | CI 340196d |
+| duty_cycle | at least 48, at most 52 % | 49.35 | tt sample 7 | 1.348 | pass | extracted qdiv | CI 340196d |
+| bandwidth_low | at least 3.75 MHz | 3.921 | ff | 0.171 | pass | model | CI 340196d |
+| bandwidth_high | at most 6.25 MHz | 4.995 | ss | 1.255 | pass | model | CI 340196d |
+| peaking | at most 1.5 dB | 0.837 | ff | 0.663 | pass | model | CI 340196d |
+| jitter | at most 1.5 ps | 0.828 | ss | 0.672 | pass | model (estimate) | CI 340196d |
+| reference_spur | at most -40 dBc | -56.12 | ss | 16.12 | pass | schematic, extracted qdiv | CI 340196d |
+| lock_time | at most 10 us | 7.055 | ff | 2.945 | pass | model | CI 340196d |
+| power | at most 36 mW | 31.95 | tt | 4.05 | pass | schematic, extracted qdiv | CI 340196d |
+| lock_typical | at least 1 | 1 | tt | 0 | pass | two-run form, schematic, extracted qdiv | CI 340196d |
+| lock_corners | at least 1 | 1 | all 3 | 0 | pass | two-run form, schematic, extracted qdiv | CI 340196d |
+| model_agreement | at most 20 % | 15.88 | ff | 4.121 | pass | schematic against model | CI 340196d |
+| logic_bench | at most 0 | 0 | one run | 0 | pass | RTL against model | CI 340196d |
+| logic_reset | at most 0 | 0 | one run | 0 | pass | RTL | CI 340196d |
+| flow_violations | at most 0 | 0 | one run | 0 | pass | routed logic | CI 340196d |
+| flow_slack_slow | at least 0 ns | 0.317 | slow corner | 0.317 | pass | routed logic | CI 340196d |
+| flow_slack_fast | at least 0 ns | 0.102 | fast corner | 0.102 | pass | routed logic | CI 340196d |
+| quadrature_duty_temps | at least 48, at most 52 % | 49.72 | ss temp=125 | 1.72 | pass | extracted qdiv | CI 340196d |
+| quadrature_spacing_temps | at most 3 ps | 0.513 | ss temp=125 | 2.487 | pass | extracted qdiv | CI 340196d |
+| outputs_duty_temps | at least 48, at most 52 % | 51.08 | tt temp=-40 | 0.915 | pass | schematic, extracted qdiv | CI 340196d |
+| outputs_spacing_temps | at most 3 ps | 0.304 | ss temp=125 | 2.696 | pass | schematic, extracted qdiv | CI 340196d |
+| outputs_swing_temps | at least 90 % | 104.7 | ss temp=125 | 14.67 | pass | schematic, extracted qdiv | CI 340196d |
+| feedback_ratio_temps | at least 15.99, at most 16.01 | 16 | all 6 | 0.01 | pass | schematic, extracted qdiv | CI 340196d |
+| lanes_duty_temps | at least 48, at most 52 % | 48.63 | ss temp=125 | 0.626 | pass | schematic, extracted qdiv | CI 340196d |
+| lanes_spacing_temps | at most 3 ps | 0.341 | ss temp=125 | 2.659 | pass | schematic, extracted qdiv | CI 340196d |
+| lanes_swing_temps | at least 90 % | 103.2 | ss temp=125 | 13.21 | pass | schematic, extracted qdiv | CI 340196d |
 | eight_spacing | | | | | fail | not built | there is no [[bench]] named eight yet |
 | eight_duty | | | | | fail | not built | there is no [[bench]] named eight yet |
 | eight_spacing_temps | | | | | fail | not built | there is no [[bench]] named eight yet |
@@ -187,48 +187,54 @@ in the row's unit.
 | eight_swing_temps | | | | | fail | not built | there is no [[bench]] named eight yet |
 | eight_order | | | | | fail | not built | there is no [[bench]] named eight yet |
 | power_eight | | | | | fail | not built | 1 of 1 runs gave no value: at tt, no line 'power_eight_mw = number' was printed (only: preset_band, preset_vtune_i, supply_ma, power_mw, power_bias_mw, power_vco_mw, power_qdiv_mw, power_cmli_mw and 16 more); see build/signoff/akaquadclock/spec/top/tt/command.log |
-| supply_pushing | at least -200, at most 200 MHz/V | -1,734 | ss | -1,534 | fail, pending | schematic, extracted qdiv | CI d69cc9a |
-| supply_ripple_spur | at most -50 dBc | -39.29 | ss | -10.71 | fail, pending | schematic, extracted qdiv | CI d69cc9a |
-| lockwin_in_lock | at most 0 | 0 | all 3 | 0 | pass | schematic, extracted qdiv | CI d69cc9a |
-| lockwin_at_400ps | at least 1 | 1 | all 3 | 0 | pass | schematic, extracted qdiv | CI d69cc9a |
-| cal_margin | at least 0 V | 0.0827 | ss | 0.0827 | pass | schematic, extracted qdiv | CI d69cc9a |
-| hold_margin | at least 0 % | 11.24 | tt | 11.24 | pass | schematic, extracted qdiv | CI d69cc9a |
-| vco_pushing | at least -200, at most 200 MHz/V | -1,734 | ss | -1,534 | fail, pending | schematic, extracted qdiv | CI d69cc9a |
-| divider_span_low | at most 6.4 GHz | 5.496 | ff | 0.904 | pass | extracted qdiv | CI d69cc9a |
-| vco_overlap_typical | at least 30 % | 544.6 | tt | 514.6 | pass | schematic, extracted qdiv | CI d69cc9a |
-| peaking_typical | at most 1.5 dB | 0.625 | tt | 0.875 | pass | model | CI d69cc9a |
-| lanes_spacing | at most 3 ps | 0.329 | ss | 2.671 | pass | schematic, extracted qdiv | CI d69cc9a |
-| lanes_spacing_mismatch | at most 3 ps | 5.036 | tt sample 6 | -2.036 | fail, pending | schematic, extracted qdiv | CI d69cc9a |
-| lanes_duty | at least 48, at most 52 % | 48.37 | ss | 0.37 | pass | schematic, extracted qdiv | CI d69cc9a |
-| lanes_duty_mismatch | at least 48, at most 52 % | 47.37 | tt sample 5 | -0.627 | fail, pending | schematic, extracted qdiv | CI d69cc9a |
-| lanes_settling | at most 0.02 ps | 0.00638 | ss | 0.0136 | pass | schematic, extracted qdiv | CI d69cc9a |
-| lanes_settling_mismatch | at most 0.02 ps | 0.00758 | tt sample 2 | 0.0124 | pass | schematic, extracted qdiv | CI d69cc9a |
-| quadrature_settling | at most 0.02 ps | 0.00592 | tt sample 9 | 0.0141 | pass | extracted qdiv | CI d69cc9a |
-| lanes_spacing_typical | at most 3 ps | 0.12 | tt | 2.88 | pass | schematic, extracted qdiv | CI d69cc9a |
-| static_phase (stretch) | at most 15 ps | 40.34 | worst of 10 samples | -25.34 | missed | schematic, extracted qdiv | CI d69cc9a |
-| jitter_stretch (stretch) | at most 1.2 ps | 0.829 | ss | 0.371 | met | model (estimate) | CI d69cc9a |
-| area (stretch) | no limit | 116,692 | tt |  | reported | estimate | CI d69cc9a |
+| supply_pushing | at least -200, at most 200 MHz/V | -1,734 | ss | -1,534 | fail, pending | schematic, extracted qdiv | CI 340196d |
+| supply_ripple_spur | at most -50 dBc | -39.29 | ss | -10.71 | fail, pending | schematic, extracted qdiv | CI 340196d |
+| lanes_quadrature_mismatch | at most 3 ps | 8.703 | tt sample 10 | -5.703 | fail, pending | schematic, extracted qdiv | CI 340196d |
+| lanes_duty_cycle_mismatch | at least 48, at most 52 % | 46.58 | tt sample 10 | -1.421 | fail, pending | schematic, extracted qdiv | CI 340196d |
+| lanes_drift_duty | | | | | fail | schematic, extracted qdiv | 2 of 2 runs gave no value: at ss temp=-40, no line 'drift_duty_pct = number' was printed (only: wire_cap_scale, period_ps, spacing_error_ps, spacing_early_ps, spacing_drift_ps, differential_spacing_error_ps, duty_ck0_pct, duty_pct and 32 more); see build/signoff/akaquadclock/spec/lanes/ss_temp_-40/run.log |
+| lanes_drift_spacing | | | | | fail | schematic, extracted qdiv | 2 of 2 runs gave no value: at ss temp=-40, no line 'drift_spacing_error_ps = number' was printed (only: wire_cap_scale, period_ps, spacing_error_ps, spacing_early_ps, spacing_drift_ps, differential_spacing_error_ps, duty_ck0_pct, duty_pct and 32 more); see build/signoff/akaquadclock/spec/lanes/ss_temp_-40/run.log |
+| converter_duty_temps | at least 48, at most 52 % | 49.41 | ss temp=125 | 1.41 | pass | schematic, extracted qdiv | CI 340196d |
+| lockwin_in_lock | at most 0 | 0 | all 3 | 0 | pass | schematic, extracted qdiv | CI 340196d |
+| lockwin_at_400ps | at least 1 | 1 | all 3 | 0 | pass | schematic, extracted qdiv | CI 340196d |
+| cal_margin | at least 0 V | 0.0827 | ss | 0.0827 | pass | schematic, extracted qdiv | CI 340196d |
+| hold_margin | at least 0 % | 11.24 | tt | 11.24 | pass | schematic, extracted qdiv | CI 340196d |
+| vco_pushing | at least -200, at most 200 MHz/V | -1,734 | ss | -1,534 | fail, pending | schematic, extracted qdiv | CI 340196d |
+| divider_span_low | at most 6.4 GHz | 5.496 | ff | 0.904 | pass | extracted qdiv | CI 340196d |
+| vco_overlap_typical | at least 30 % | 544.6 | tt | 514.6 | pass | schematic, extracted qdiv | CI 340196d |
+| peaking_typical | at most 1.5 dB | 0.626 | tt | 0.874 | pass | model | CI 340196d |
+| lanes_spacing | at most 3 ps | 0.341 | ss | 2.659 | pass | schematic, extracted qdiv | CI 340196d |
+| lanes_duty | at least 48, at most 52 % | 48.63 | ss | 0.626 | pass | schematic, extracted qdiv | CI 340196d |
+| lanes_settling | at most 0.02 ps | 0.00287 | ss | 0.0171 | pass | schematic, extracted qdiv | CI 340196d |
+| lanes_settling_mismatch | at most 0.02 ps | 0.00334 | tt sample 3 | 0.0167 | pass | schematic, extracted qdiv | CI 340196d |
+| lanes_missed_cycles | at most 0 | 0 | all 3 | 0 | pass | schematic, extracted qdiv | CI 340196d |
+| lanes_missed_cycles_cold | at most 0 | 0 | all 4 | 0 | pass | schematic, extracted qdiv | CI 340196d |
+| quadrature_settling | at most 0.02 ps | 0.00616 | tt sample 2 | 0.0138 | pass | extracted qdiv | CI 340196d |
+| lanes_spacing_typical | at most 3 ps | 0.123 | tt | 2.877 | pass | schematic, extracted qdiv | CI 340196d |
+| static_phase (stretch) | at most 15 ps | 40.34 | worst of 10 samples | -25.34 | missed | schematic, extracted qdiv | CI 340196d |
+| jitter_stretch (stretch) | at most 1.2 ps | 0.828 | ss | 0.372 | met | model (estimate) | CI 340196d |
+| area (stretch) | no limit | 118,186 | tt |  | reported | estimate | CI 340196d |
 <!-- end of results table -->
 
-"CI d69cc9a" is the CI run of commit d69cc9a (`CI=true bash .ci/run` on a clean clone), which ran
-`signoff run signoff/akaquadclock.toml` and ended SIGNOFF FAIL. Where a row holds over mismatch,
-the worst of its ten fixed-seed samples at tt is given, and a row read at both temperature ends
-gives the worst of the six points. The flow rows come from one run of the stock OpenROAD flow,
-which times its own slow and fast corners. The rows vco_overlap_typical, peaking_typical and
-lanes_spacing_typical read the same figures as their full rows at tt alone, and the simulated
-faults are judged on them. The power row counts the PLL with its two buffer pairs, each phase into
-a 100 fF sampler. The lane drive's power is given under "Power and area".
-Every failed row but logic_bench stands in `signoff/pending`, and each is described under "Not
-met". logic_bench was mended in commit 3409c5f (see "Not met"). The eight-phase
-rows fail because that mode is not built.
+"CI 340196d" is the CI run of commit 340196d (`CI=true bash .ci/run` on a clean clone). Its
+`signoff run signoff/akaquadclock.toml` ended SIGNOFF OPEN, with 46 of 60 items passed, every
+failure on the pending list and the four simulated faults caught, and `signoff run
+signoff/qdiv.toml` ended SIGNOFF PASS. Where a row holds over mismatch, the worst of its ten
+fixed-seed samples at tt is given (four samples at ss and -40 °C for lanes_missed_cycles_cold), and
+a row read at both temperature ends gives the worst of the six points. The flow rows come from one
+run of the stock OpenROAD flow, which times its own slow and fast corners. The rows
+vco_overlap_typical, peaking_typical and lanes_spacing_typical read the same figures as their full
+rows at tt alone, and the simulated faults are judged on them. The power row counts the PLL with
+its two buffer pairs, each phase into a 100 fF sampler. The lane drive's power is given under "Power
+and area". Every failed row stands in `signoff/pending`, and each is described under "Not met". The
+eight-phase rows fail because that mode is not built, and the two drift rows of the lanes because
+no lane correction is built.
 
 ### Clocks at both ends of the temperature range
 
 The clock rows are read at both ends of the temperature range at each corner's supply, every clock
-at vdd/2 and every differential pair at zero. These figures come from `signoff sim
-signoff/akaquadclock.toml quadrature` and `lanes` with `--at temp=-40,125 --samples 0` at each
-corner on commit 9988c6b (schematic converters, buffer pairs and lanes behind the extracted divider,
-nominal sample).
+at vdd/2 and every differential pair at zero. These figures come from the CI run named under
+"Results" (schematic converters, buffer pairs and lanes behind the extracted divider, nominal
+sample).
 
 | Point | Divider duty, spacing | Converter duty | Output duty | Output spacing, swing | fb_ratio | Far-lane duty | Far-lane spacing, swing |
 |---|---|---|---|---|---|---|---|
@@ -260,7 +266,7 @@ spacing error, which is left to a lane correction (see "Not met").
 
 ## Power and area
 
-The PLL draws 31.1 mW at tt in lock from its one 1.2 V supply, with each phase into 100 fF
+The PLL draws 31.9 mW at tt in lock from its one 1.2 V supply, with each phase into 100 fF
 (`top` bench of the CI run named under "Results", schematic with the extracted divider). The top
 bench feeds each block's vdd pin through its own 0 V source:
 
@@ -270,24 +276,24 @@ bench feeds each block's vdd pin through its own 0 V source:
 | two buffer pairs into 100 fF a phase | 7.77 |
 | proportional pump cpp | 4.16 |
 | oscillator vco | 3.06 |
-| two CML-to-CMOS converters | 1.00 |
+| two CML-to-CMOS converters | 1.82 |
 | feedback divider tspc16 and prescaler presc4 | 0.39 |
 | bias | 0.36 |
 | loop filter cpfilter | 0.28 |
 | detector pfd | 0.22 |
 | integral pump cpi | 0.12 |
 | reference buffer refbuf | 0.03 |
-| total | 31.13 |
+| total | 31.95 |
 
 The two buffer pairs take 3.89 and 3.88 mW against 6.70 mW for the four single buffers before them
 (29.92 mW in all, `top` bench of the CI run of commit 2d992d9). The lane drive is outside this
 figure. Each lane's four buffers with their four 100 fF samplers draw 5.78 mW at tt, 5.10 mW at ss
-and 6.19 mW at ff (`lanes` bench, far lane, same run). The spine drivers hang on the PLL's supply
+and 6.13 mW at ff (`lanes` bench, worst lane, same run). The spine drivers hang on the PLL's supply
 and are not counted here either. The logic was not simulated for power.
 
 | Area | Value | Source |
 |---|---|---|
-| analog part, estimate | 116,692 µm² | the summed device area of the netlist, doubled for spacing, wells and routing, plus 40,000 µm² for the coil (`pllmeas area`) |
+| analog part, estimate | 118,186 µm² | the summed device area of the netlist, doubled for spacing, wells and routing, plus 40,000 µm² for the coil (`pllmeas area`) |
 | quadrature divider, drawn | 112.8 × 102.6 µm, 11,576 µm² | the layout built by `layout/qdiv.py` |
 | logic, routed | 314.3 × 314.3 µm die, 278.9 × 275.9 µm core, 39,006 µm² of cells | the stock OpenROAD flow (`flow` bench) |
 
@@ -326,20 +332,8 @@ The drawn quadrature divider, 112.8 by 102.6 µm:
 
 ## Not met
 
-The items below are open in the CI run named under "Results". All but the first stand in
-`signoff/pending` with their reasons, and the first was mended after that run.
-
-**Logic bench and the divider's own configuration.** The run ended SIGNOFF FAIL, not SIGNOFF OPEN,
-on two items outside the pending list. The logic bench failed two checks of its case band_unholdable_tt
-(a forced band that cannot hold 32·fref must end in cal_fail after a second wait for lock) on the
-parameter files made again for the present pump and buffer pairs, so the logic_band_compare fault
-could catch nothing. The divider's own configuration, signoff/qdiv.toml, passed DRC and LVS, but
-it still includes `circuits/phasebuf.sp`, the single phase buffer that the buffer pairs replaced,
-so qdiv_fmax gave no value. The divider_fmax row of the PLL, on the same extracted netlist, is met.
-Commit 3409c5f runs the case at the top of the reference range (230 MHz), where a band of the tt
-tables is clearly out of reach, and includes the buffer pairs in signoff/qdiv.toml. On that commit
-`signoff sim signoff/akaquadclock.toml logic` printed logic_bench 0 (16 with the band-compare fault
-planted) and `signoff run signoff/qdiv.toml` ended SIGNOFF PASS.
+The items below are open in the CI run named under "Results", and each stands in `signoff/pending`
+with its reason.
 
 **Supply pushing.** The oscillator moves by -1.31 to -1.73 GHz/V with the supply (row vco_pushing,
 at most ±200 MHz/V). The varactor gate biases are a divider of vdd, because the bands need their

@@ -111,3 +111,12 @@ crossings. The other blocks were not run again, so the crossing document keeps t
 
 The converter and the quadrature bench pass at all six. The lanes cases read "no" only because the
 locked drift rows, which wait for the lane correction, print no figure.
+
+## Effect on the loop model
+
+The converters' extra stage adds about 20 ps to the divider delay that the model bench measures
+(334 to 353 ps at ff). At ff the calibration's successive approximation then ends on ip_code 18
+(96.4% of the target product) instead of 20 (106.7%), both inside its 7% window, and the least
+bandwidth over the held bands falls from 4.41 to 3.92 MHz against the 3.75 MHz of the row
+(`signoff sim signoff/akaquadclock.toml model --corner ff` on commit 5cbb7e6, against the CI run of
+commit 340196d, model). tt and ss keep their codes and bandwidths.
