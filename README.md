@@ -191,8 +191,7 @@ loop, and lock is declared after 64 clean ctrl_clk cycles of the lock-window fla
 exit that sets cal_fail, and the loop is then left closed at the nearest setting with lock low.
 
 The model gives the start-up time from reset to lock as 1187 µs at tt, 1161 µs at ss and
-1214 µs at ff (model bench of
-the CI run of commit d69cc9a, model). Almost all of it is calibration, about 292 µs a trial of the
+1214 µs at ff (model bench of the CI run of commit 340196d, model). Almost all of it is calibration, about 292 µs a trial of the
 ip_code search. The lock-time row counts from the start of band search, which takes three or four
 windows of 203 cycles, and lock follows 0.6 µs after cp_en.
 
@@ -620,13 +619,12 @@ sign-off, `scripts/ngspice-timed` stands first on PATH as `ngspice`, so every si
 signoff starts runs under /usr/bin/time and leaves its CPU seconds in `ngspice.time` in its run
 folder, and `scripts/cpu_table.sh` sums them by bench and by fault.
 
-The clean-clone run of `.ci/run` on commit d69cc9a on this machine's 8 cores took 173.5 CPU-minutes
-and 29.6 minutes for `signoff run signoff/akaquadclock.toml` and 0.4 CPU-minutes and 0.3 minutes for
-`signoff run signoff/qdiv.toml`. That is within the 200 CPU-minutes that the project must stay
-under, and the main sign-off is within the 30 minutes that it aims at. Both configurations ended
-SIGNOFF FAIL (see "Results") on the two items that commit 3409c5f mended, so `make test` stopped
-with an error. The divider's configuration did not simulate qdiv_fmax, so its 0.4 CPU-minutes are
-well under its usual 3.
+The clean-clone run of `.ci/run` on commit 340196d on this machine's 8 cores took 228.1
+CPU-minutes and 39.8 minutes for `signoff run signoff/akaquadclock.toml` and 5.1 CPU-minutes and
+1.8 minutes for `signoff run signoff/qdiv.toml`, and exited 0. The main sign-off is over the 200
+CPU-minutes that the project must stay under and the 30 minutes that it aims at, and that item
+stands in `signoff/pending`. ngspice took 13,072 CPU seconds of it, the loop bench 5,445, pfdcp
+1,780, vco_hold 1,467, lanes 874 and quadrature 628.
 
 Two changes cut the CI run's CPU time since the CI run of commit 08b0613. The loop bench writes its
 own copy of the top level, in which the blocks that only drive outputs keep only the load that they

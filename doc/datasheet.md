@@ -126,9 +126,9 @@ bench of the CI run named under "Results", model):
 
 | Corner | Band found | ip_code (untrimmed 19) | Reset to lock | Band search to lock, worst of 8 start phases |
 |---|---|---|---|---|
-| tt, 225 MHz | 3 | 18 | 1187 µs | 7.05 µs |
-| ss, 230 MHz | 2 | 14 | 1161 µs | 7.07 µs |
-| ff, 220 MHz | 4 | 20 | 1214 µs | 7.20 µs |
+| tt, 225 MHz | 3 | 18 | 1187 µs | 6.89 µs |
+| ss, 230 MHz | 2 | 14 | 1161 µs | 7.03 µs |
+| ff, 220 MHz | 4 | 18 | 1214 µs | 7.05 µs |
 
 Almost all of the start-up is calibration. The lock_time row of the specification counts from
 the start of the band search.
