@@ -86,12 +86,15 @@ simulated faults caught, and `signoff run signoff/qdiv.toml` ended SIGNOFF PASS.
 | area (stretch), reported | none | 118,186 µm² | | | top | estimate | reported |
 
 The quadrature rows are worst over ten fixed-seed mismatch samples at tt, as the specification
-asks. The quadrature bench reads the last of two 5-cycle windows that must agree within 0.02 ps
+asks. They are read at the divider's amplifier outputs, and over the same samples the four CMOS
+outputs ck0 to ck270 give 0.60 to 9.13 ps of spacing error and 48.25 to 53.15% duty. The quadrature bench reads the last of two 5-cycle windows that must agree within 0.02 ps
 (note "quadrature: reading a settled window"). The three rows of the typical corner alone read the
 same figures as their full rows, and the simulated faults are judged on them (see "Running it").
 The static-phase row took three recorded attempts at the integral pump, and its third (cascoded
 sources, a dump node held at vtune_i by followers) gives 7.3 ps at tt without mismatch and 40.3 ps
-in the worst of the ten samples (note "cpi: mismatch at the lock point").
+in the worst of the ten samples, both with the pump outputs held at the lock point (pfdcp bench,
+note "cpi: mismatch at the lock point"). The closed loop rests further out: the loop bench's
+settling run, with the transistor detector and pumps, ends at +24.2 ps at tt.
 
 The lock has since gained five rows for the lane correction and the converters. The locked
 lanes_quadrature_mismatch and lanes_duty_cycle_mismatch replace the project's lanes_spacing_mismatch

@@ -229,6 +229,10 @@ and area". Every failed row stands in `signoff/pending`, and each is described u
 eight-phase rows fail because that mode is not built, and the two drift rows of the lanes because
 no lane correction is built.
 
+quadrature_spacing and duty_cycle are read at the divider's amplifier outputs, and over the same
+ten samples at tt the four CMOS outputs ck0 to ck270 give 0.60 to 9.13 ps of spacing error and
+48.25 to 53.15% duty (quadrature bench, same run).
+
 ### Clocks at both ends of the temperature range
 
 The clock rows are read at both ends of the temperature range at each corner's supply, every clock
@@ -359,9 +363,12 @@ steps and it missed the spacing row, so it was not landed, and the logic and the
 no lane calibration. Fewer stages on the whole path, or a per-lane correction with faster detectors,
 is the next step.
 
-**Static phase offset (stretch goal).** The worst of ten mismatch samples of the pumps rests 40.3 ps
-from the reference edge, against the 15 ps goal, with 4 of the ten over it. The nominal offset is
-7.3 ps at tt. Three changes of the integral pump were tried and recorded.
+**Static phase offset (stretch goal).** With both pump outputs held at the lock point (`pfdcp`
+bench), the worst of ten mismatch samples of the pumps rests 40.3 ps from the reference edge,
+against the 15 ps goal, with 4 of the ten over it, and the nominal offset is 7.3 ps at tt. The
+closed loop rests further out: the settling run of the `loop` bench, with the transistor detector
+and pumps, ends at +24.2 ps at tt (+30.4 ps at ss, +14.5 ps at ff). Three changes of the integral
+pump were tried and recorded.
 
 **Eight-phase mode and oscillator regulator.** Neither is built, so the eight-phase rows, the
 locked supply_pushing and supply_ripple_spur rows, and the drawn oscillator stand open.
