@@ -85,16 +85,17 @@ simulated faults caught, and `signoff run signoff/qdiv.toml` ended SIGNOFF PASS.
 | jitter_stretch (stretch) | at most 1.2 ps at ss | | 0.83 | | model | model | met |
 | area (stretch), reported | none | 118,186 µm² | | | top | estimate | reported |
 
-The quadrature rows are worst over ten fixed-seed mismatch samples at tt, as the specification
-asks. They are read at the divider's amplifier outputs, and over the same samples the four CMOS
-outputs ck0 to ck270 give 0.60 to 9.13 ps of spacing error and 48.25 to 53.15% duty. The quadrature bench reads the last of two 5-cycle windows that must agree within 0.02 ps
-(note "quadrature: reading a settled window"). The three rows of the typical corner alone read the
-same figures as their full rows, and the simulated faults are judged on them (see "Running it").
-The static-phase row took three recorded attempts at the integral pump, and its third (cascoded
-sources, a dump node held at vtune_i by followers) gives 7.3 ps at tt without mismatch and 40.3 ps
-in the worst of the ten samples, both with the pump outputs held at the lock point (pfdcp bench,
-note "cpi: mismatch at the lock point"). The closed loop rests further out: the loop bench's
-settling run, with the transistor detector and pumps, ends at +24.2 ps at tt.
+The quadrature rows are worst over ten fixed-seed mismatch samples at tt, as the specification asks.
+They are read at the divider's amplifier outputs, and over the same samples the four CMOS outputs
+ck0 to ck270 give 0.60 to 9.13 ps of spacing error and 48.25 to 53.15% duty. The quadrature bench
+reads the last of two 5-cycle windows that must agree within 0.02 ps (note "quadrature: reading a
+settled window"). The three rows of the typical corner alone read the same figures as their full
+rows, and the simulated faults are judged on them (see "Running it"). The static-phase row took
+three recorded attempts at the integral pump, and its third (cascoded sources, a dump node held at
+vtune_i by followers) gives 7.3 ps at tt without mismatch and 40.3 ps in the worst of the ten
+samples, both with the pump outputs held at the lock point (pfdcp bench, note "cpi: mismatch at the
+lock point"). The closed loop rests further out: the loop bench's settling run, with the transistor
+detector and pumps, ends at +24.2 ps at tt.
 
 The lock has since gained five rows for the lane correction and the converters. The locked
 lanes_quadrature_mismatch and lanes_duty_cycle_mismatch replace the project's lanes_spacing_mismatch
@@ -162,11 +163,11 @@ The converter's first-stage PMOS runs from a copy of the bias current, and the N
 carry it. An inverter held at its own trip point barely conducts at slow transistors, -40 °C and
 1.14 V, while the set current keeps the first stage's gain at every corner. A second coupling
 capacitor with a self-biased inverter brings its swing back to a trip point before the output
-inverter (note "cml2cmos: a current-biased first stage for the cold slow end"). In a buffer pair the two nodes of each stage
-must cross together, so a slow edge in one path is pulled along by the fast edge in the other, and
-the error no longer builds up along the taper (note "phasebuf: a complementary buffer pair for the
-cold slow corner"). Each stage is centred on its own, the pair sitting 0.5 to 1.2 points above its
-input.
+inverter (note "cml2cmos: a current-biased first stage for the cold slow end"). In a buffer pair the
+two nodes of each stage must cross together, so a slow edge in one path is pulled along by the fast
+edge in the other, and the error no longer builds up along the taper (note "phasebuf: a
+complementary buffer pair for the cold slow corner"). Each stage is centred on its own, the pair
+sitting 0.5 to 1.2 points above its input.
 
 Over four mismatch samples at ss and -40 °C every lane output gets exactly one rising edge in every
 cycle (row lanes_missed_cycles_cold). The far lane then runs at 46.4 to 53.2% with up to 12.3 ps of
@@ -193,10 +194,10 @@ loop, and lock is declared after 64 clean ctrl_clk cycles of the lock-window fla
 (the flag in 4 of 16 cycles) starts the band search again, not the calibration. Every wait has an
 exit that sets cal_fail, and the loop is then left closed at the nearest setting with lock low.
 
-The model gives the start-up time from reset to lock as 1187 µs at tt, 1161 µs at ss and
-1214 µs at ff (model bench of the CI run of commit 340196d, model). Almost all of it is calibration, about 292 µs a trial of the
-ip_code search. The lock-time row counts from the start of band search, which takes three or four
-windows of 203 cycles, and lock follows 0.6 µs after cp_en.
+The model gives the start-up time from reset to lock as 1187 µs at tt, 1161 µs at ss and 1214 µs at
+ff (model bench of the CI run of commit 340196d, model). Almost all of it is calibration, about 292
+µs a trial of the ip_code search. The lock-time row counts from the start of band search, which
+takes three or four windows of 203 cycles, and lock follows 0.6 µs after cp_en.
 
 ## The logic
 
@@ -681,7 +682,7 @@ signoff/akaquadclock.toml blocks_tspc16 --corner ss`).
 | coil | Pi model of the tank coil: 0.98 nH with 4.03 Ω in series (Q of 11 at 7.2 GHz) and 15 fF to ground at each end. Its L, R and C are the only ideal elements of the design |
 | vco | Complementary cross-coupled LC with an NMOS tail mirrored 1:60, the NMOS gates AC-coupled for the cold start. A 3-bit bank of cap_cmim (30, 60 and 120 fF a side, a step of 1.0 to 1.5%) with NMOS switches, where a set bit lowers the frequency. The main (48 cells a side) and proportional (13 cells) varactors are arrays of lv NMOS cells (rfmode=1), AC-coupled through 2.0 pF and biased at 1.16 V, for Kvi near 1.2 GHz/V and Kvp near 330 MHz/V at the target |
 | qdiv | The static divider with quadrature outputs of C. Kromer et al., "A 40-GHz Static Frequency Divider With Quadrature Outputs in 80-nm CMOS" (Sections II and III), without inductors: two CML latches with 182 Ω rppd loads in a toggle loop, the clock AC-coupled through 490 fF with its common mode at 0.76 of the supply, and a two-stage CML amplifier on each of I and Q, every tail biased from a replica of the output stage that holds 0.42 of the supply across its load (note "qdiv: sizes for drawn wire loads"). It is the one drawn block (`layout/qdiv.py`) |
-| cml2cmos | A coupling capacitor into a self-biased inverter, then a second inverter, one for I and one for Q |
+| cml2cmos | Coupling capacitors into an inverter whose PMOS runs from a copy of ib, a second coupling capacitor into a self-biased inverter, then an output inverter, one for I and one for Q |
 | phasepair | Two complementary buffer pairs, I for ck0 and ck180 and Q for ck90 and ck270. Each path is a four-stage inverter taper (2/3, 4/6, 8/12 and 16/24 µm N/P at 0.13 µm) into its 100 fF sampler, and at the first three stages the two paths are tied by cross-coupled inverters a quarter of the stage's size, so the two nodes of a stage cross together. Both paths carry a tap inverter off the third stage, so they see the same load |
 | tspc16 | Four TSPC divide-by-two stages clocked from the phase-0 tap, with copies of the first stage on the other three taps |
 | presc4 | Two kit flip-flops in ripple toggle |

@@ -258,11 +258,11 @@ The converter's first-stage PMOS runs from a copy of the bias current, and the N
 carry it. An inverter held at its own trip point barely conducts at slow transistors, -40 °C and
 1.14 V, while the set current keeps the first stage's gain at every corner. A second coupling
 capacitor with a self-biased inverter brings its swing back to a trip point before the output
-inverter (note "cml2cmos: a current-biased first stage for the cold slow end"). In a buffer pair the two nodes of each stage
-must cross together, so a slow edge in one path is pulled along by the fast edge in the other, and
-the error no longer builds up along the taper (note "phasebuf: a complementary buffer pair for the
-cold slow corner"). Each stage is centred on its own, the pair sitting 0.5 to 1.2 points above its
-input.
+inverter (note "cml2cmos: a current-biased first stage for the cold slow end"). In a buffer pair the
+two nodes of each stage must cross together, so a slow edge in one path is pulled along by the fast
+edge in the other, and the error no longer builds up along the taper (note "phasebuf: a
+complementary buffer pair for the cold slow corner"). Each stage is centred on its own, the pair
+sitting 0.5 to 1.2 points above its input.
 
 Over four mismatch samples at ss and -40 °C every lane output gets exactly one rising edge in every
 cycle (row lanes_missed_cycles_cold). The far lane then runs at 46.4 to 53.2% with up to 12.3 ps of
