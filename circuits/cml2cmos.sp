@@ -18,10 +18,10 @@ xcpn inn pgn cap_cmim w=12u l=12u ; 216 fF, ten times the gate
 xcpp inn pgp cap_cmim w=6u l=6u ; 54 fF, so the passive PMOS gate bias settles in 0.6 ns after a start
 xcnn inp ngn cap_cmim w=12u l=12u ; matches xcpn
 xcnp inp ngp cap_cmim w=6u l=6u ; matches xcpp
-xfpn p1 pgn vss rppd w=0.5u l=19u ; 10 kOhm, settles in 3 ns, high-pass corner near 0.5 GHz
+xfpn p1 pgn vss rppd w=0.5u l=19u ; 10 kOhm, settles in 3 ns, high-pass corner near 70 MHz
 xfnn n1 ngn vss rppd w=0.5u l=19u ; matches xfpn
-xbpp pbias pgp vss rppd w=0.5u l=19u ; 10 kOhm
-xbnp pbias ngp vss rppd w=0.5u l=19u ; matches xfpn
+xbpp pbias pgp vss rppd w=0.5u l=19u ; 10 kOhm, high-pass corner near 0.2 GHz
+xbnp pbias ngp vss rppd w=0.5u l=19u ; matches xbpp
 
 * first stage
 xp1n p1 pgn vss vss sg13_lv_nmos w=4u l=0.13u ng=2
