@@ -94,8 +94,9 @@ rows, and the simulated faults are judged on them (see "Running it"). The static
 three recorded attempts at the integral pump, and its third (cascoded sources, a dump node held at
 vtune_i by followers) gives 7.3 ps at tt without mismatch and 40.3 ps in the worst of the ten
 samples, both with the pump outputs held at the lock point (pfdcp bench, note "cpi: mismatch at the
-lock point"). The closed loop rests further out: the loop bench's settling run, with the transistor
-detector and pumps, ends at +24.2 ps at tt.
+lock point, schematic with the extracted divider). The closed loop rests further out: the loop
+bench's settling run, with the transistor detector and pumps and the behavioural oscillator and
+dividers, ends at +24.2 ps at tt in the same CI run.
 
 The lock has since gained five rows for the lane correction and the converters. The locked
 lanes_quadrature_mismatch and lanes_duty_cycle_mismatch replace the project's lanes_spacing_mismatch
@@ -579,7 +580,7 @@ ss, -40 C and 1.14 V"). pfdcp runs to its end everywhere and its calibration mar
 oscillator covers the range at all six, with hold margins of 1.5 to 27.5%.
 
 The converters, the quadrature bench and the lanes were run again at the six crossings on commit
-f77fa3f, after the converter changed: the converters give 49.4 to 50.6%, the outputs 50.2 to 51.2%
+f77fa3f, after the converter changed (schematic with the extracted divider, nominal sample): the converters give 49.4 to 50.6%, the outputs 50.2 to 51.2%
 and the far lane 48.6 to 50.3% with at most 0.73 ps of spacing error (note "cml2cmos: a
 current-biased first stage for the cold slow end").
 

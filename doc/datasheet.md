@@ -231,7 +231,8 @@ no lane correction is built.
 
 quadrature_spacing and duty_cycle are read at the divider's amplifier outputs, and over the same
 ten samples at tt the four CMOS outputs ck0 to ck270 give 0.60 to 9.13 ps of spacing error and
-48.25 to 53.15% duty (quadrature bench, same run).
+48.25 to 53.15% duty (quadrature bench of the same run, schematic converters and buffer pairs behind
+the extracted divider).
 
 ### Clocks at both ends of the temperature range
 
@@ -265,8 +266,8 @@ complementary buffer pair for the cold slow corner"). Each stage is centred on i
 sitting 0.5 to 1.2 points above its input.
 
 Over four mismatch samples at ss and -40 °C every lane output gets exactly one rising edge in every
-cycle (row lanes_missed_cycles_cold). The far lane then runs at 46.4 to 53.2% with up to 12.3 ps of
-spacing error, which is left to a lane correction (see "Not met").
+cycle (row lanes_missed_cycles_cold, same run). The far lane then runs at 46.4 to 53.2% with up to
+12.3 ps of spacing error, which is left to a lane correction (see "Not met").
 
 ## Power and area
 
@@ -356,19 +357,20 @@ temperature ends. Every minimum-length stage after the divider adds its own dela
 threshold and the length of each device. The converters alone give up to 4.0 ps, more than the
 budget that ten samples under 3 ps allow, and their current-biased first stage and third inverter,
 which keep the lanes switching at the cold slow end, added to that spread (2.0 to 5.0 ps at the far
-lane before them). Four changes of the lane buffer and a three-stage buffer with a holding
-latch were tried and recorded, and a duty and skew trim in every lane with its own detectors and a
-calibration in the logic was built and run. Its comparators were too slow for the calibration's
-steps and it missed the spacing row, so it was not landed, and the logic and the register map carry
-no lane calibration. Fewer stages on the whole path, or a per-lane correction with faster detectors,
-is the next step.
+lane before them, CI run of commit d69cc9a). Four changes of the lane buffer and a three-stage
+buffer with a holding latch were tried and recorded, and a duty and skew trim in every lane with its
+own detectors and a calibration in the logic was built and run. Its comparators were too slow for
+the calibration's steps and it missed the spacing row, so it was not landed, and the logic and the
+register map carry no lane calibration. Fewer stages on the whole path, or a per-lane correction
+with faster detectors, is the next step.
 
 **Static phase offset (stretch goal).** With both pump outputs held at the lock point (`pfdcp`
 bench), the worst of ten mismatch samples of the pumps rests 40.3 ps from the reference edge,
 against the 15 ps goal, with 4 of the ten over it, and the nominal offset is 7.3 ps at tt. The
 closed loop rests further out: the settling run of the `loop` bench, with the transistor detector
-and pumps, ends at +24.2 ps at tt (+30.4 ps at ss, +14.5 ps at ff). Three changes of the integral
-pump were tried and recorded.
+and pumps and the behavioural oscillator and dividers, ends at +24.2 ps at tt (+30.4 ps at ss, +14.5
+ps at ff) in the CI run named under "Results". Three changes of the integral pump were tried and
+recorded.
 
 **Eight-phase mode and oscillator regulator.** Neither is built, so the eight-phase rows, the
 locked supply_pushing and supply_ripple_spur rows, and the drawn oscillator stand open.
@@ -379,7 +381,7 @@ work at ss and -40 °C with bcs passives. At ff, 125 °C and 1.26 V the divider'
 6.49 GHz, over the project's 6.4 GHz row and under the lowest band's 6.594 GHz. Four times the
 divider's bias current brought it to 6.395 GHz but cut the divider's swing, so it was not landed.
 The converters, the quadrature bench and the lanes were run again at the six crossings on commit
-f77fa3f, after the converter changed. The converters give 49.4 to 50.6% and the far lane 48.6 to
+f77fa3f, after the converter changed (schematic with the extracted divider). The converters give 49.4 to 50.6% and the far lane 48.6 to
 50.3% with at most 0.73 ps of spacing error there (note "cml2cmos: a current-biased first stage for
 the cold slow end"). The calibration margin holds at
 every crossing (16.2 mV at ff, 125 °C and 1.14 V, 22.3 mV at ff, 125 °C and 1.26 V). The crossing

@@ -120,3 +120,12 @@ The converters' extra stage adds about 20 ps to the divider delay that the model
 bandwidth over the held bands falls from 4.41 to 3.92 MHz against the 3.75 MHz of the row
 (`signoff sim signoff/akaquadclock.toml model --corner ff` on commit 5cbb7e6, against the CI run of
 commit 340196d, model). tt and ss keep their codes and bandwidths.
+
+## Lanes bench: skew read across the window start
+
+With the read windows moved to 13.9 ns, the crossing run at tt, 125 C and 1.14 V printed 56 ps of
+lane-to-lane skew for phase 270 and 5.9 ps for the others. The skew matches each lane's rising edge
+to the nearest edge of lane 1 inside the same window, and one far-lane edge near the start of the
+window found lane 1's next edge, a period away, so one edge in five added a period to the mean.
+Lane 1's edges are now read from 0.3 ns before the window, more than a period, and the same run
+reads 5.91 ps for every phase (commit f77fa3f).
